@@ -1,0 +1,189 @@
+=============
+Design review
+=============
+
+This table holds the findings of the design review of the plan (Yolt architecture). Each row gives the failing
+case and severity of one finding, the fix or the reason for none, the test or run that covers it, and its state.
+
+1. Findings
+===========
+
+A finding stays open while the part that covers it is not built, and the phrase after its state names what is
+missing. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 14 27 26 22 14
+
+   * - id
+     - severity
+     - title
+     - failing case
+     - fix
+     - covering test or run
+     - state
+   * - DR-01
+     - high
+     - Reference netlist has no subcircuit
+     - xschem writes the top level of inv_1 as a comment because ``top_is_subckt`` is 0 by default and the kit
+       xschemrc leaves it there. LVS then finds no ``yolt__inv_1``.
+     - The project xschemrc sources the kit file and sets ``top_is_subckt 1``, with ``lvs_netlist`` left off to
+       keep ad, as, pd and ps. The schematic carries the full cell name.
+     - signoff ``lvs`` passes on inv_1, and a project test reads the first non-comment line as
+       ``.subckt yolt__NAME`` with the source ports in order.
+     - open: covering test lands with inv_1
+   * - DR-02
+     - high
+     - Wire labels do not name nets
+     - The inner node of buf_2 is exported as ``net1``. This breaks the automatic-name invariant and leaves
+       benches without a stable probe name.
+     - The emitter places a ``lab_pin.sym`` instance on each inner net.
+     - The automatic-name invariant over buf_2 and all later cells.
+     - open: emitter and buf_2 not built
+   * - DR-03
+     - high
+     - Rebuilt check compares a view with itself
+     - Generators write straight into ``views/``, so a stale committed LEF is replaced before the comparison and
+       the check cannot fail.
+     - Generators write to ``build/views/``, ``make views`` copies into ``views/``, and each ``[[rebuilt]]``
+       entry pairs the two.
+     - signoff ``rebuilt`` passes with one entry for each kind of committed view.
+     - open: view writers and rebuilt entries not built
+   * - DR-04
+     - high
+     - Routed block misses row cells
+     - A block fixed at inv_1, buf_2 and conb_1 fails ``routed`` once inv_4 or nand2_1 exist. Two blocks also
+       wrote to one output path.
+     - The library block netlist is generated from the cell list with one instance of each row cell that has
+       transistors. The LFSR proof block has a separate configuration.
+     - signoff ``routed`` passes in the issue that first routes the block and in each later cell issue.
+     - open: library block and flow platform not built
+   * - DR-05
+     - high
+     - plat_1 Liberty constrains the wrong edge
+     - Rising setup and hold on a latch that captures on the falling GATE edge, with no D to Q arc, fail
+       ``liberty`` and ``arcs``.
+     - setup_falling and hold_falling on GATE, rising_edge GATE to Q, combinational D to Q, and min_pulse_width
+       high on GATE.
+     - ``liberty`` and ``arcs`` pass on plat_1, and a project test compares its timing groups with those of
+       dlxtp_1.
+     - open: plat_1 and its characterisation not built
+   * - DR-06
+     - high
+     - Narrow nfets have no model bin
+     - An nfet of W = 0.36 um finds no valid model name in the combined models and is extracted by Magic as
+       ``special_nfet_01v8``. It can be neither simulated nor matched.
+     - Yolt uses 0.42 um as the nfet floor for each device and finger. The invariant keeps the specification
+       floor of 0.36 um.
+     - A source nfet of 0.415 um fails with a named error, and folding 0.835 um into two fingers of 0.4175 um is
+       refused.
+     - open: covering test lands with inv_1
+   * - DR-07
+     - high
+     - One poly stripe per column cannot draw clocked stages
+     - In the clocked inverter of plat_1 the p-device is gated by GATE_N and the n-device by GATE. A shared
+       stripe shorts the two nets.
+     - A column holds a p-device over an n-device, and the poly is cut between the rows where their gates differ.
+       The ordering step decides the split.
+     - A clocked-inverter case in ``tests/cases/`` builds and passes ``lvs``, followed by spff_1 and plat_1.
+     - open: split columns and the clocked-inverter case not built
+   * - DR-08
+     - high
+     - Euler fault cannot be seen on nand2_1
+     - Reversing the parallel pull-up of nand2_1 gives the same circuit. LVS passes and the fault goes
+       undetected.
+     - The fault is judged on nor2_1, whose series pull-up changes with the order. The ordering step fixes the
+       gate nets of each column.
+     - ``faults`` reports ``euler_pullup_reversed`` caught by ``lvs:yolt__nor2_1``.
+     - open: nor2_1, the ordering step and the fault not built
+   * - DR-09
+     - high
+     - Feedback fault cannot probe the plat_1 storage node
+     - A layout-fault build can probe only nets labelled in the top cell. The sleep bench probe voids the run and
+       the fault counts as a crash.
+     - Each net that a bench probes is listed in the source and carries a li1 label that is not a pin.
+     - A project test that each inner net probed in ``benches/`` is labelled in the GDS, and
+       ``plat_no_feedback`` reported as caught rather than crashed.
+     - open: probe labels, plat_1 and its sleep bench not built
+   * - DR-10
+     - high
+     - CI does not fit on two cores
+     - The 45 min estimated on eight cores grows to 90 to 135 min on two, against the 60 min that the
+       specification allows.
+     - Stage budgets for two cores, 50 min in total, each bounded by a count.
+     - ``taskset -c 0,1 bash .ci/run`` timed in each issue that adds a stage, and ``make bench`` printing the
+       counts.
+     - open: ``.ci/run`` and ``make bench`` not built
+   * - DR-11
+     - high
+     - 1 ms benches priced at a 1 ns step
+     - One flip-flop for 1 ms at 1 ns took 137 s and 789 MB. Twelve instances at six points exceed the 30 min
+       run limit of signoff and the memory of the machine.
+     - State is written in 20 ns with PWL edges, then stepped at 1 us or more, with only measured nodes saved and
+       one deck per pair. Retention stops at a stated time printed as a lower bound.
+     - ``make bench`` prints at most 20,000 timepoints and 500 MB peak memory for each bench run.
+     - open: sleep and retention benches not built
+   * - DR-12
+     - high
+     - 7 by 7 constraint tables are too slow
+     - 196 searches of ten steps give about 2,000 transients per flip-flop and corner, or 44 to 400 CPU minutes
+       for four flip-flops.
+     - 3 by 3 constraint tables, with searches seeded from the neighbouring point and stopped at 1 ps.
+     - ``make bench`` counts at most 1,500 transients per sequential cell and corner.
+     - open: sequential characterisation not built
+   * - DR-13
+     - medium
+     - Faults rebuild and judge the whole library
+     - Each fault copy recompiles, rebuilds fourteen cells and runs LVS on all of them, one core per copy on two
+       cores.
+     - ``fails = "lvs:CELL"``, a build that remakes only that cell, and the Cargo ``target/`` folder inside the
+       project under a relative path.
+     - The time of the ``faults`` check in ``make bench``.
+     - open: fault entries and ``make bench`` not built
+   * - DR-14
+     - medium
+     - Leakage reads gmin rather than the devices
+     - An off nfet reads 1.81 pA at the default gmin and 0.012 pA at 1e-15. States with off nfets read about 17
+       times high.
+     - Leakage is measured with gmin at 1e-15.
+     - One leakage state of inv_1 compared with a separate operating-point simulation of a lone off device.
+     - open: ngspice driver and leakage measurement not built
+   * - DR-15
+     - medium
+     - A ``.mag`` run with ``--only`` cannot fail CI
+     - A run with ``--only`` ends in SIGNOFF PARTIAL and exits 0.
+     - A project check has Magic write GDS from each ``.mag``, and a KLayout XOR against the built GDS on the
+       drawn layers must be empty. The whole configuration runs on the ``.mag`` files before a release.
+     - The XOR check fails on a case with one shape moved.
+     - open: ``.mag`` writer and XOR check not built
+   * - DR-16
+     - medium
+     - Flow platform has no ``setRC.tcl``
+     - Detailed placement in the flow sources ``setRC.tcl`` unconditionally and stops when it is missing.
+     - The project platform includes a ``setRC.tcl``.
+     - The flow of the library block completes.
+     - open: flow platform not built
+   * - DR-17
+     - high
+     - Pulsed-latch LFSR can race through
+     - With a 150 ps write width, a 300 ps pulse and 180 ps GATE to Q, pulse_margin reads 2.0 and passes, yet
+       the new bit of latch 1 reaches latch 2 while it is still open. No row bounds the pulse from above, and the
+       SDC carries the clock waveform instead of the real pulse.
+     - A binding specification row that the shortest plat_1 Q-to-D path delay exceeds the pulse width plus hold
+       at each corner, delay cells (buf_2) in the short paths as needed, and the real pulse edges in the SDC.
+     - The new path-delay row, judged at each corner in the proof block sign-off.
+     - open: pgen_1, plat_1 and the proof block not built
+   * - DR-18
+     - high
+     - Sleep and retention benches can hide floating nodes
+     - With D left at the stored value, off input devices leak towards that value and droop reads near 0 V even
+       where a master node lacks feedback. If D changes while CLK is high, such a node (2 fF at 10 pA) moves
+       0.9 V in 180 us and Q flips.
+     - After each park, each sleep and retention bench runs with D left alone and with D driven to the opposite
+       value. It reports the worst over stored value, park and D, with each node judged against its correct
+       level.
+     - ``spff_1_sleep_droop``, ``plat_1_sleep_droop`` and ``tspcff_1_retention`` run with both D cases.
+     - open: sleep and retention benches not built
+
+DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
+of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples.

@@ -1,0 +1,280 @@
+// ---------------------------------------------------------------------------
+// route.rs: grid maze router on li1 and met1
+// ---------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+use std::cmp::Reverse;
+use std::collections::{BTreeSet, BinaryHeap};
+
+pub const LI1: usize = 0;
+pub const MET1: usize = 1;
+
+const STEP_COST: i64 = 10;
+const VIA_COST: i64 = 60;
+
+pub type Node = (usize, i64, i64);
+
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub columns: i64,
+    pub rows: i64,
+    pub ranges: [(i64, i64); 2],
+    occupant: Vec<Option<usize>>,
+    pub edges: Vec<(Node, Node, usize)>,
+    pub vias: Vec<(i64, i64, usize)>,
+}
+
+impl Grid {
+    // Columns run 1..=columns, rows 0..=rows; ranges bound the rows a signal may use on each layer.
+    pub fn new(columns: i64, rows: i64, ranges: [(i64, i64); 2]) -> Grid {
+        let size = 2 * (columns as usize + 2) * (rows as usize + 1);
+        Grid { columns, rows, ranges, occupant: vec![None; size], edges: Vec::new(), vias: Vec::new() }
+    }
+
+    fn index(&self, node: Node) -> Option<usize> {
+        let (layer, m, k) = node;
+        if m < 1 || m > self.columns || k < 0 || k > self.rows {
+            return None;
+        }
+        Some((layer * (self.columns as usize + 2) + m as usize) * (self.rows as usize + 1) + k as usize)
+    }
+
+    pub fn occupant(&self, node: Node) -> Option<usize> {
+        self.index(node).and_then(|index| self.occupant[index])
+    }
+
+    pub fn occupy(&mut self, node: Node, net: usize) -> Result<()> {
+        let index = self.index(node).ok_or_else(|| Error::new(format!("node {:?} lies off the grid", node)))?;
+        match self.occupant[index] {
+            Some(other) if other != net => Err(Error::new(format!("node {:?} is claimed by two nets", node))),
+            _ => {
+                self.occupant[index] = Some(net);
+                Ok(())
+            }
+        }
+    }
+
+    pub fn free_for(&self, node: Node, net: usize) -> bool {
+        let Some(index) = self.index(node) else { return false };
+        match self.occupant[index] {
+            Some(owner) => return owner == net,
+            None => {}
+        }
+        let (layer, m, k) = node;
+        let (low, high) = self.ranges[layer];
+        if k < low || k > high {
+            return false;
+        }
+        for dm in -1..=1 {
+            for dk in -1..=1 {
+                if let Some(owner) = self.occupant((layer, m + dm, k + dk)) {
+                    if owner != net {
+                        return false;
+                    }
+                }
+            }
+        }
+        true
+    }
+
+    // mcon.2 and the met1 pads keep vias three rows or two columns apart.
+    pub fn via_fits(&self, m: i64, k: i64) -> bool {
+        self.vias.iter().all(|&(vm, vk, _)| (vm - m).abs() >= 2 || (vk - k).abs() >= 3)
+    }
+
+    pub fn nodes_of(&self, net: usize) -> Vec<Node> {
+        let mut nodes = Vec::new();
+        for layer in [LI1, MET1] {
+            for m in 1..=self.columns {
+                for k in 0..=self.rows {
+                    if self.occupant((layer, m, k)) == Some(net) {
+                        nodes.push((layer, m, k));
+                    }
+                }
+            }
+        }
+        nodes
+    }
+
+    // Connects each group to the tree grown from the first, shortest path first.
+    pub fn route(&mut self, net: usize, name: &str, groups: &[Vec<Node>]) -> Result<()> {
+        if groups.len() < 2 {
+            return Ok(());
+        }
+        for group in groups {
+            for node in group {
+                self.occupy(*node, net)?;
+            }
+        }
+        let mut tree: BTreeSet<Node> = groups[0].iter().copied().collect();
+        let mut pending: Vec<&Vec<Node>> = groups[1..].iter().collect();
+        while !pending.is_empty() {
+            let targets: BTreeSet<Node> = pending.iter().flat_map(|group| group.iter().copied()).collect();
+            let path = self
+                .search(net, &tree, &|node| targets.contains(&node))
+                .ok_or_else(|| Error::new(format!("unrouted net {}", name)))?;
+            let end = *path.last().unwrap();
+            let reached = pending.iter().position(|group| group.contains(&end)).unwrap();
+            self.commit(net, &path)?;
+            tree.extend(path.iter().copied());
+            tree.extend(pending[reached].iter().copied());
+            pending.remove(reached);
+        }
+        Ok(())
+    }
+
+    // A li1 node of the net on a pin crossing, extended to the nearest free one if the net has none.
+    pub fn pin(&mut self, net: usize, name: &str, crossing: &dyn Fn(i64, i64) -> bool, covered: &BTreeSet<Node>) -> Result<Node> {
+        let tree: BTreeSet<Node> = self.nodes_of(net).into_iter().filter(|node| node.0 == LI1).collect();
+        if tree.is_empty() {
+            return Err(Error::new(format!("net {} has no li1 to carry its pin", name)));
+        }
+        let middle = self.rows / 2;
+        let mut candidates: Vec<Node> = tree.iter().copied().filter(|&(_, m, k)| crossing(m, k) && covered.contains(&(LI1, m, k))).collect();
+        candidates.sort_by_key(|&(_, m, k)| ((k - middle).abs(), k, m));
+        if let Some(node) = candidates.first() {
+            return Ok(*node);
+        }
+        let path = self
+            .search_layer(net, &tree, LI1, &|(layer, m, k)| layer == LI1 && crossing(m, k))
+            .ok_or_else(|| Error::new(format!("no pin crossing reachable for net {}", name)))?;
+        self.commit(net, &path)?;
+        Ok(*path.last().unwrap())
+    }
+
+    fn commit(&mut self, net: usize, path: &[Node]) -> Result<()> {
+        for node in path {
+            self.occupy(*node, net)?;
+        }
+        for pair in path.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            if a.0 == b.0 {
+                self.edges.push((a, b, net));
+            } else {
+                self.vias.push((a.1, a.2, net));
+            }
+        }
+        Ok(())
+    }
+
+    fn search(&self, net: usize, sources: &BTreeSet<Node>, target: &dyn Fn(Node) -> bool) -> Option<Vec<Node>> {
+        self.search_with(net, sources, None, target)
+    }
+
+    fn search_layer(&self, net: usize, sources: &BTreeSet<Node>, layer: usize, target: &dyn Fn(Node) -> bool) -> Option<Vec<Node>> {
+        self.search_with(net, sources, Some(layer), target)
+    }
+
+    fn search_with(&self, net: usize, sources: &BTreeSet<Node>, only: Option<usize>, target: &dyn Fn(Node) -> bool) -> Option<Vec<Node>> {
+        let size = self.occupant.len();
+        let mut cost = vec![i64::MAX; size];
+        let mut previous: Vec<Option<Node>> = vec![None; size];
+        let mut heap = BinaryHeap::new();
+        for &node in sources {
+            if let Some(index) = self.index(node) {
+                cost[index] = 0;
+                heap.push(Reverse((0i64, node)));
+            }
+        }
+        while let Some(Reverse((spent, node))) = heap.pop() {
+            let index = self.index(node).unwrap();
+            if spent > cost[index] {
+                continue;
+            }
+            if !sources.contains(&node) && target(node) {
+                let mut path = vec![node];
+                let mut current = node;
+                while let Some(step) = previous[self.index(current).unwrap()] {
+                    path.push(step);
+                    current = step;
+                }
+                path.reverse();
+                return Some(path);
+            }
+            let (layer, m, k) = node;
+            let mut moves: Vec<(Node, i64)> = vec![
+                ((layer, m + 1, k), STEP_COST),
+                ((layer, m - 1, k), STEP_COST),
+                ((layer, m, k + 1), STEP_COST),
+                ((layer, m, k - 1), STEP_COST),
+            ];
+            if only.is_none() && self.via_fits(m, k) {
+                moves.push(((1 - layer, m, k), VIA_COST));
+            }
+            for (next, step) in moves {
+                if !self.free_for(next, net) {
+                    continue;
+                }
+                if next.0 != layer && (!self.free_for((LI1, m, k), net) || !self.free_for((MET1, m, k), net)) {
+                    continue;
+                }
+                let Some(next_index) = self.index(next) else { continue };
+                let total = spent + step;
+                if total < cost[next_index] {
+                    cost[next_index] = total;
+                    previous[next_index] = Some(node);
+                    heap.push(Reverse((total, next)));
+                }
+            }
+        }
+        None
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid() -> Grid {
+        Grid::new(7, 24, [(2, 22), (3, 21)])
+    }
+
+    #[test]
+    fn routes_around_another_net() {
+        let mut grid = grid();
+        for k in 6..=14 {
+            grid.occupy((LI1, 4, k), 1).unwrap();
+        }
+        grid.route(0, "A", &[vec![(LI1, 2, 10)], vec![(LI1, 6, 10)]]).unwrap();
+        for (a, b, _) in &grid.edges {
+            for node in [a, b] {
+                assert!((node.1 - 4).abs() >= 2 || node.2 < 5 || node.2 > 15 || node.0 == MET1, "{:?}", node);
+            }
+        }
+    }
+
+    #[test]
+    fn unroutable_net_fails() {
+        let mut grid = grid();
+        for k in 0..=24 {
+            grid.occupy((LI1, 4, k), 1).unwrap();
+            grid.occupy((MET1, 4, k), 1).unwrap();
+        }
+        let error = grid.route(0, "A", &[vec![(LI1, 2, 10)], vec![(LI1, 6, 10)]]).unwrap_err();
+        assert_eq!(error.message, "unrouted net A");
+    }
+
+    #[test]
+    fn vias_keep_apart() {
+        let mut grid = grid();
+        grid.vias.push((3, 10, 0));
+        assert!(!grid.via_fits(4, 12));
+        assert!(!grid.via_fits(2, 8));
+        assert!(grid.via_fits(5, 10));
+        assert!(grid.via_fits(3, 13));
+        assert!(grid.via_fits(3, 7));
+    }
+
+    #[test]
+    fn nets_never_touch_diagonally() {
+        let mut grid = grid();
+        grid.occupy((LI1, 3, 10), 1).unwrap();
+        assert!(!grid.free_for((LI1, 4, 11), 0));
+        assert!(grid.free_for((LI1, 5, 11), 0));
+        assert!(grid.free_for((LI1, 4, 11), 1));
+    }
+}

@@ -1,0 +1,170 @@
+// ---------------------------------------------------------------------------
+// lef.rs: LEF abstracts through lef21
+// ---------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::layout::{Direction, Drawn, Usage};
+use crate::netlist::CellClass;
+use crate::tech::Layer;
+use crate::template::{Template, SITE_NAME};
+use lef21::*;
+
+fn decimal(nanometres: i64) -> LefDecimal {
+    LefDecimal::new(nanometres, 3)
+}
+
+fn area(square_nanometres: i64) -> LefDecimal {
+    LefDecimal::new(square_nanometres, 6).normalize()
+}
+
+fn rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(decimal(rect.x0), decimal(rect.y0)),
+        LefPoint::new(decimal(rect.x1), decimal(rect.y1)),
+    ))
+}
+
+fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    let mut rects = rects.to_vec();
+    rects.sort();
+    rects.dedup();
+    LefLayerGeometries { layer_name: layer.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+fn header(text: String, source: &str) -> String {
+    format!("# Written by yolt from {}\n{}", source, text)
+}
+
+pub fn write_macro(drawn: &Drawn, template: &Template) -> Result<String> {
+    let rail = template.get("rail_width") / 2;
+    let mut pins = Vec::new();
+    let mut obstructions: Vec<(Layer, Rect)> = Vec::new();
+    for port in &drawn.ports {
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        match port.name.as_str() {
+            "VPWR" | "VGND" => {
+                let y = if port.name == "VPWR" { drawn.height } else { 0 };
+                layers.push(geometries("met1", &[Rect::new(0, y - rail, drawn.width, y + rail)]));
+            }
+            "VPB" => {
+                let wells: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Nwell).map(|shape| shape.rect).collect();
+                layers.push(geometries("nwell", &wells));
+            }
+            "VNB" => {
+                layers.push(geometries("pwell", &[Rect::new(0, 0, drawn.width, template.get("nwell_bottom"))]));
+            }
+            _ => {
+                for layer in [Layer::Li1, Layer::Met1] {
+                    let rects: Vec<Rect> = drawn
+                        .shapes
+                        .iter()
+                        .filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(port.name.as_str()))
+                        .map(|shape| shape.rect)
+                        .collect();
+                    if !rects.is_empty() {
+                        layers.push(geometries(layer.lef_name(), &rects));
+                    }
+                }
+            }
+        }
+        if layers.is_empty() {
+            continue;
+        }
+        let mut antenna = Vec::new();
+        if port.usage == Usage::Signal {
+            if port.gate_area_nm2 > 0 {
+                antenna.push(LefPinAntennaAttr { key: "ANTENNAGATEAREA".into(), val: area(port.gate_area_nm2), layer: None });
+            }
+            if port.diff_area_nm2 > 0 {
+                antenna.push(LefPinAntennaAttr { key: "ANTENNADIFFAREA".into(), val: area(port.diff_area_nm2), layer: None });
+            }
+        }
+        pins.push(LefPin {
+            name: port.name.clone(),
+            ports: vec![LefPort { class: None, layers }],
+            direction: Some(match port.direction {
+                Direction::Input => LefPinDirection::Input,
+                Direction::Output => LefPinDirection::Output { tristate: false },
+                Direction::Inout => LefPinDirection::Inout,
+            }),
+            use_: Some(match port.usage {
+                Usage::Signal => LefPinUse::Signal,
+                Usage::Power => LefPinUse::Power,
+                Usage::Ground => LefPinUse::Ground,
+            }),
+            shape: if port.name == "VPWR" || port.name == "VGND" { Some(LefPinShape::Abutment) } else { None },
+            antenna_attrs: antenna,
+            ..Default::default()
+        });
+    }
+
+    // metal of no signal pin, supply rails aside
+    for shape in &drawn.shapes {
+        if shape.layer != Layer::Li1 && shape.layer != Layer::Met1 {
+            continue;
+        }
+        let net = shape.net.as_deref().unwrap_or("");
+        let is_rail = shape.layer == Layer::Met1
+            && (net == "VPWR" || net == "VGND")
+            && shape.rect.x0 == 0
+            && shape.rect.x1 == drawn.width
+            && shape.rect.height() == 2 * rail;
+        let is_signal_pin = drawn.ports.iter().any(|port| port.name == net && port.usage == Usage::Signal);
+        if !is_rail && !is_signal_pin {
+            obstructions.push((shape.layer, shape.rect));
+        }
+    }
+    let mut obs = Vec::new();
+    for layer in [Layer::Li1, Layer::Met1] {
+        let rects: Vec<Rect> = obstructions.iter().filter(|(found, _)| *found == layer).map(|(_, rect)| *rect).collect();
+        if !rects.is_empty() {
+            obs.push(geometries(layer.lef_name(), &rects));
+        }
+    }
+
+    let class = match drawn.class {
+        CellClass::Core => LefMacroClass::Core { tp: None },
+        CellClass::Tap => LefMacroClass::Core { tp: Some(LefCoreClassType::WellTap) },
+        CellClass::Fill => LefMacroClass::Core { tp: Some(LefCoreClassType::Spacer) },
+    };
+    let lef_macro = LefMacro {
+        name: drawn.name.clone(),
+        pins,
+        obs,
+        class: Some(class),
+        foreign: Some(LefForeign { cell_name: drawn.name.clone(), pt: Some(LefPoint::new(decimal(0), decimal(0))), orient: None }),
+        origin: Some(LefPoint::new(decimal(0), decimal(0))),
+        size: Some((decimal(drawn.width), decimal(drawn.height))),
+        symmetry: Some(vec![LefSymmetry::X, LefSymmetry::Y]),
+        site: Some(SITE_NAME.to_string()),
+        ..Default::default()
+    };
+    let library = LefLibrary {
+        macros: vec![lef_macro],
+        version: Some(LefDecimal::new(58, 1)),
+        bus_bit_chars: Some(('[', ']')),
+        divider_char: Some('/'),
+        ..Default::default()
+    };
+    let text = library.to_string().map_err(|error| Error::new(format!("{}: LEF write failed: {:?}", drawn.name, error)))?;
+
+    // lef21 ends the MACRO line with a semicolon, which OpenROAD's LEF parser refuses.
+    let broken = format!("MACRO {} ;", drawn.name);
+    if !text.contains(&broken) {
+        return Err(Error::new(format!("{}: lef21 wrote an unexpected MACRO line", drawn.name)));
+    }
+    let text = text.replacen(&broken, &format!("MACRO {}", drawn.name), 1);
+    Ok(header(text, &format!("cells/{}.sp (yolt cell)", drawn.name.trim_start_matches("yolt__"))))
+}
+
+// lef21 writes SITE with a semicolon after the name, which LEF readers refuse, so the site is written here.
+pub fn write_site(template: &Template) -> Result<String> {
+    let text = format!(
+        "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\nSITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {width} BY {height} ;\nEND {name}\n\nEND LIBRARY\n",
+        name = SITE_NAME,
+        width = decimal(template.site_width()),
+        height = decimal(template.height()),
+    );
+    Ok(header(text, "template/yolt12t.toml (yolt site)"))
+}

@@ -1,0 +1,210 @@
+// ---------------------------------------------------------------------------
+// main.rs: yolt command line
+// ---------------------------------------------------------------------------
+
+mod cdl;
+mod error;
+mod gds;
+mod geom;
+mod layout;
+mod lef;
+mod mag;
+mod netlist;
+mod rules;
+mod sch;
+mod tech;
+mod template;
+
+use error::{Error, Result};
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage:
+  yolt template --write | --check  [--tech FILE] [--template FILE]
+  yolt sch  CELL.sp ... [--out DIR]          xschem schematic into DIR/yolt__NAME.sch
+  yolt cell CELL.sp ... [--out DIR] [--template FILE]
+                                             GDS into DIR/gds, .mag and LEF into DIR/views
+  yolt site [--out DIR]                      the yolt12t SITE LEF
+  yolt cdl  NETLIST.spice ... [--out DIR]    CDL from xschem netlists
+  yolt check-netlist CELL.sp NETLIST.spice   the reference netlist opens with the cell's subcircuit";
+
+const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
+
+struct Arguments {
+    positional: Vec<String>,
+    options: Vec<(String, Option<String>)>,
+}
+
+impl Arguments {
+    fn parse(words: &[String], flags: &[&str], valued: &[&str]) -> Result<Arguments> {
+        let mut positional = Vec::new();
+        let mut options = Vec::new();
+        let mut index = 0;
+        while index < words.len() {
+            let word = &words[index];
+            if flags.contains(&word.as_str()) {
+                options.push((word.clone(), None));
+            } else if valued.contains(&word.as_str()) {
+                let value = words.get(index + 1).ok_or_else(|| Error::new(format!("{} needs a value", word)))?;
+                options.push((word.clone(), Some(value.clone())));
+                index += 1;
+            } else if word.starts_with("--") {
+                return Err(Error::new(format!("unknown option {}\n{}", word, USAGE)));
+            } else {
+                positional.push(word.clone());
+            }
+            index += 1;
+        }
+        Ok(Arguments { positional, options })
+    }
+
+    fn flag(&self, name: &str) -> bool {
+        self.options.iter().any(|(option, _)| option == name)
+    }
+
+    fn value(&self, name: &str) -> Option<String> {
+        self.options.iter().rev().find(|(option, _)| option == name).and_then(|(_, value)| value.clone())
+    }
+}
+
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?;
+    let root = PathBuf::from(root);
+    if !root.join("sky130A").is_dir() {
+        return Err(Error::new(format!("{}: no sky130A kit here", root.display())));
+    }
+    Ok(root)
+}
+
+fn default_tech() -> Result<PathBuf> {
+    let path = pdk_root()?.join("sky130A/libs.tech/magic/sky130A.tech");
+    if !path.is_file() {
+        return Err(Error::new(format!("{}: missing kit file", path.display())));
+    }
+    Ok(path)
+}
+
+fn main() {
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    if let Err(error) = run(&words) {
+        eprintln!("yolt: {}", error);
+        std::process::exit(1);
+    }
+}
+
+fn run(words: &[String]) -> Result<()> {
+    let command = words.first().ok_or_else(|| Error::new(USAGE))?;
+    let rest = &words[1..];
+    match command.as_str() {
+        "template" => command_template(rest),
+        "sch" => command_sch(rest),
+        "cell" => command_cell(rest),
+        "site" => command_site(rest),
+        "cdl" => command_cdl(rest),
+        "check-netlist" => sch::command_check_netlist(rest),
+        "help" | "--help" | "-h" => {
+            println!("{}", USAGE);
+            Ok(())
+        }
+        other => Err(Error::new(format!("unknown command '{}'\n{}", other, USAGE))),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Commands
+// ---------------------------------------------------------------------------
+
+fn command_template(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &["--write", "--check"], &["--tech", "--template"])?;
+    let tech = match arguments.value("--tech") {
+        Some(path) => PathBuf::from(path),
+        None => default_tech()?,
+    };
+    let path = PathBuf::from(arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string()));
+    let rules = rules::read_rules(&tech)?;
+    let derived = template::derive(&rules)?;
+    let tech_name = tech_label(&tech);
+    if arguments.flag("--write") {
+        error::write_file(&path, template::to_text(&derived, &tech_name).as_bytes())?;
+        println!("wrote {}", path.display());
+        Ok(())
+    } else if arguments.flag("--check") {
+        let on_file = template::load(&path)?;
+        let differences = template::compare(&on_file, &derived);
+        if differences.is_empty() {
+            println!("{}: matches the rules of {}", path.display(), tech.display());
+            Ok(())
+        } else {
+            Err(Error::new(format!("{} differs from the rules:\n  {}", path.display(), differences.join("\n  "))))
+        }
+    } else {
+        Err(Error::new(format!("template needs --write or --check\n{}", USAGE)))
+    }
+}
+
+fn tech_label(tech: &Path) -> String {
+    if let Ok(root) = std::env::var("PDK_ROOT") {
+        if let Ok(relative) = tech.strip_prefix(&root) {
+            return format!("$PDK_ROOT/{}", relative.display());
+        }
+    }
+    tech.display().to_string()
+}
+
+fn read_cells(paths: &[String]) -> Result<Vec<netlist::Cell>> {
+    if paths.is_empty() {
+        return Err(Error::new("no cell source given"));
+    }
+    paths.iter().map(|path| netlist::read_cell(Path::new(path))).collect()
+}
+
+fn command_sch(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["--out"])?;
+    let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build/views/sch".to_string()));
+    let cells = read_cells(&arguments.positional)?;
+    let symbols = pdk_root()?.join("sky130A/libs.tech/xschem");
+    for cell in &cells {
+        let text = sch::schematic(cell, &symbols)?;
+        let path = out.join(format!("{}.sch", cell.name));
+        error::write_file(&path, text.as_bytes())?;
+    }
+    Ok(())
+}
+
+fn command_cell(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["--out", "--template"])?;
+    let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build".to_string()));
+    let template = template::load(Path::new(&arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string())))?;
+    let cells = read_cells(&arguments.positional)?;
+    let mut built = Vec::new();
+    for cell in &cells {
+        built.push(layout::build(cell, &template)?);
+    }
+    for (cell, drawn) in cells.iter().zip(&built) {
+        error::write_file(&out.join("gds").join(format!("{}.gds", cell.name)), &gds::write(drawn)?)?;
+        error::write_file(&out.join("views/mag").join(format!("{}.mag", cell.name)), mag::write(drawn).as_bytes())?;
+        error::write_file(&out.join("views/lef").join(format!("{}.lef", cell.name)), lef::write_macro(drawn, &template)?.as_bytes())?;
+    }
+    Ok(())
+}
+
+fn command_site(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["--out", "--template"])?;
+    let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build/views/lef".to_string()));
+    let template = template::load(Path::new(&arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string())))?;
+    error::write_file(&out.join(format!("{}_site.lef", template::SITE_NAME)), lef::write_site(&template)?.as_bytes())
+}
+
+fn command_cdl(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["--out"])?;
+    let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build/views/cdl".to_string()));
+    if arguments.positional.is_empty() {
+        return Err(Error::new("no netlist given"));
+    }
+    for path in &arguments.positional {
+        let path = Path::new(path);
+        let text = error::read_text(path)?;
+        let (name, cdl_text) = cdl::from_xschem(path, &text)?;
+        error::write_file(&out.join(format!("{}.cdl", name)), cdl_text.as_bytes())?;
+    }
+    Ok(())
+}

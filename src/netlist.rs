@@ -1,0 +1,392 @@
+// ---------------------------------------------------------------------------
+// netlist.rs: cell source reader
+// ---------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+use std::path::{Path, PathBuf};
+
+pub const CELL_PREFIX: &str = "yolt__";
+pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET_MODEL: &str = "sky130_fd_pr__pfet_01v8_hvt";
+
+// Yolt's floors: the combined models have no nfet bin under 0.42 um
+pub const NFET_FLOOR_NM: i64 = 420;
+pub const PFET_FLOOR_NM: i64 = 420;
+pub const LENGTH_FLOOR_NM: i64 = 150;
+pub const GRID_NM: i64 = 5;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    pub fn model(self) -> &'static str {
+        match self {
+            Polarity::N => NFET_MODEL,
+            Polarity::P => PFET_MODEL,
+        }
+    }
+
+    pub fn floor_nm(self) -> i64 {
+        match self {
+            Polarity::N => NFET_FLOOR_NM,
+            Polarity::P => PFET_FLOOR_NM,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CellClass {
+    Core,
+    Tap,
+    Fill,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub polarity: Polarity,
+    pub width_nm: i64,
+    pub length_nm: i64,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+    pub probes: Vec<String>,
+    pub class: CellClass,
+    pub path: PathBuf,
+}
+
+impl Cell {
+    pub fn short_name(&self) -> &str {
+        self.name.strip_prefix(CELL_PREFIX).unwrap_or(&self.name)
+    }
+
+    pub fn inner_nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for device in &self.devices {
+            for net in [&device.drain, &device.gate, &device.source, &device.body] {
+                if !self.ports.contains(net) && !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        nets
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Reading
+// ---------------------------------------------------------------------------
+
+pub fn read_cell(path: &Path) -> Result<Cell> {
+    let text = crate::error::read_text(path)?;
+    parse_cell(path, &text)
+}
+
+pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
+    let lines = logical_lines(text);
+    let mut name: Option<String> = None;
+    let mut ports: Vec<String> = Vec::new();
+    let mut devices: Vec<Device> = Vec::new();
+    let mut probes: Vec<String> = Vec::new();
+    let mut class = CellClass::Core;
+    let mut ended = false;
+
+    for (line_number, line) in &lines {
+        let line_number = *line_number;
+        let trimmed = line.trim();
+        if trimmed.is_empty() {
+            continue;
+        }
+        if let Some(comment) = trimmed.strip_prefix('*') {
+            let comment = comment.trim();
+            if let Some(rest) = comment.strip_prefix("probe:") {
+                probes.extend(rest.split_whitespace().map(str::to_string));
+            } else if let Some(rest) = comment.strip_prefix("class:") {
+                class = match rest.trim() {
+                    "core" => CellClass::Core,
+                    "tap" => CellClass::Tap,
+                    "fill" => CellClass::Fill,
+                    other => return Err(Error::at(path, line_number, format!("unknown cell class '{}'", other))),
+                };
+            }
+            continue;
+        }
+        if ended {
+            return Err(Error::at(path, line_number, "text after .ends"));
+        }
+        let words: Vec<&str> = trimmed.split_whitespace().collect();
+        let keyword = words[0].to_ascii_lowercase();
+        if keyword == ".subckt" {
+            if name.is_some() {
+                return Err(Error::at(path, line_number, "a second .subckt; one cell per source"));
+            }
+            if words.len() < 2 {
+                return Err(Error::at(path, line_number, ".subckt without a name"));
+            }
+            let cell_name = words[1];
+            if !cell_name.starts_with(CELL_PREFIX) {
+                return Err(Error::at(path, line_number, format!("cell name '{}' lacks the prefix {}", cell_name, CELL_PREFIX)));
+            }
+            for port in &words[2..] {
+                if port.contains('=') {
+                    return Err(Error::at(path, line_number, format!("parameters on .subckt are not supported ('{}')", port)));
+                }
+                if ports.iter().any(|known: &String| known == port) {
+                    return Err(Error::at(path, line_number, format!("port '{}' listed twice", port)));
+                }
+                ports.push(port.to_string());
+            }
+            name = Some(cell_name.to_string());
+        } else if keyword == ".ends" {
+            if name.is_none() {
+                return Err(Error::at(path, line_number, ".ends before .subckt"));
+            }
+            ended = true;
+        } else if keyword.starts_with('x') || keyword.starts_with('m') {
+            if name.is_none() {
+                return Err(Error::at(path, line_number, "device outside .subckt"));
+            }
+            let device = parse_device(path, line_number, &words)?;
+            if devices.iter().any(|known: &Device| known.name == device.name) {
+                return Err(Error::at(path, line_number, format!("device '{}' defined twice", device.name)));
+            }
+            devices.push(device);
+        } else {
+            return Err(Error::at(path, line_number, format!("unknown line '{}'", words[0])));
+        }
+    }
+
+    let name = name.ok_or_else(|| Error::new(format!("{}: no .subckt found", path.display())))?;
+    if !ended {
+        return Err(Error::new(format!("{}: .subckt {} has no .ends", path.display(), name)));
+    }
+    let cell = Cell { name, ports, devices, probes, class, path: path.to_path_buf() };
+    check_cell(&cell)?;
+    Ok(cell)
+}
+
+fn logical_lines(text: &str) -> Vec<(usize, String)> {
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let trimmed = raw.trim_start();
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest);
+                continue;
+            }
+        }
+        lines.push((index + 1, raw.to_string()));
+    }
+    lines
+}
+
+fn parse_device(path: &Path, line: usize, words: &[&str]) -> Result<Device> {
+    if words.len() < 6 {
+        return Err(Error::at(path, line, format!("device '{}' needs four terminals, a model, W and L", words[0])));
+    }
+    let model = words[5];
+    let polarity = match model {
+        NFET_MODEL => Polarity::N,
+        PFET_MODEL => Polarity::P,
+        other => {
+            return Err(Error::at(
+                path,
+                line,
+                format!("unknown device model '{}' (expected {} or {})", other, NFET_MODEL, PFET_MODEL),
+            ))
+        }
+    };
+    let mut width_nm: Option<i64> = None;
+    let mut length_nm: Option<i64> = None;
+    for word in &words[6..] {
+        let (key, value) = word
+            .split_once('=')
+            .ok_or_else(|| Error::at(path, line, format!("expected KEY=VALUE, found '{}'", word)))?;
+        let nanometres = parse_length(value).ok_or_else(|| Error::at(path, line, format!("cannot read '{}' as a length", value)))?;
+        match key.to_ascii_lowercase().as_str() {
+            "w" => width_nm = Some(nanometres),
+            "l" => length_nm = Some(nanometres),
+            other => return Err(Error::at(path, line, format!("unsupported device parameter '{}'", other))),
+        }
+    }
+    let width_nm = width_nm.ok_or_else(|| Error::at(path, line, format!("device '{}' has no W", words[0])))?;
+    let length_nm = length_nm.ok_or_else(|| Error::at(path, line, format!("device '{}' has no L", words[0])))?;
+    for (label, value) in [("W", width_nm), ("L", length_nm)] {
+        if value % GRID_NM != 0 {
+            return Err(Error::at(path, line, format!("{} of '{}' is {} nm, off the {} nm grid", label, words[0], value, GRID_NM)));
+        }
+    }
+    if width_nm < polarity.floor_nm() {
+        return Err(Error::at(
+            path,
+            line,
+            format!(
+                "width under floor: '{}' ({}) has W = {} um, under Yolt's floor of {} um",
+                words[0],
+                model,
+                micrometres(width_nm),
+                micrometres(polarity.floor_nm())
+            ),
+        ));
+    }
+    if length_nm < LENGTH_FLOOR_NM {
+        return Err(Error::at(
+            path,
+            line,
+            format!("length under floor: '{}' has L = {} um, under {} um", words[0], micrometres(length_nm), micrometres(LENGTH_FLOOR_NM)),
+        ));
+    }
+    Ok(Device {
+        name: words[0].to_string(),
+        drain: words[1].to_string(),
+        gate: words[2].to_string(),
+        source: words[3].to_string(),
+        body: words[4].to_string(),
+        polarity,
+        width_nm,
+        length_nm,
+        line,
+    })
+}
+
+// Plain numbers are micrometres; u and n suffixes are accepted.
+pub fn parse_length(text: &str) -> Option<i64> {
+    let lower = text.to_ascii_lowercase();
+    let (number, scale) = if let Some(stripped) = lower.strip_suffix('u') {
+        (stripped, 1000.0)
+    } else if let Some(stripped) = lower.strip_suffix('n') {
+        (stripped, 1.0)
+    } else {
+        (lower.as_str(), 1000.0)
+    };
+    let value: f64 = number.parse().ok()?;
+    if !value.is_finite() || value <= 0.0 {
+        return None;
+    }
+    let nanometres = value * scale;
+    let rounded = nanometres.round();
+    if (nanometres - rounded).abs() > 1e-6 {
+        return None;
+    }
+    Some(rounded as i64)
+}
+
+pub fn micrometres(nanometres: i64) -> String {
+    let text = format!("{:.3}", nanometres as f64 / 1000.0);
+    let text = text.trim_end_matches('0');
+    text.strip_suffix('.').map(|head| format!("{}.0", head)).unwrap_or_else(|| text.to_string())
+}
+
+fn check_cell(cell: &Cell) -> Result<()> {
+    let path = &cell.path;
+    for supply in ["VPWR", "VGND"] {
+        if !cell.ports.iter().any(|port| port == supply) {
+            return Err(Error::new(format!("{}: cell {} has no {} port", path.display(), cell.name, supply)));
+        }
+    }
+    for device in &cell.devices {
+        let (rail, well) = match device.polarity {
+            Polarity::N => ("VGND", "VNB"),
+            Polarity::P => ("VPWR", "VPB"),
+        };
+        if device.body != well {
+            return Err(Error::at(path, device.line, format!("body of '{}' must be {}, found {}", device.name, well, device.body)));
+        }
+        let _ = rail;
+    }
+    if cell.class != CellClass::Core && !cell.devices.is_empty() {
+        return Err(Error::new(format!("{}: a tap or fill cell holds no devices", path.display())));
+    }
+    let inner = cell.inner_nets();
+    for probe in &cell.probes {
+        if !inner.contains(probe) {
+            return Err(Error::new(format!("{}: probe '{}' is not an inner net of {}", path.display(), probe, cell.name)));
+        }
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parse(text: &str) -> Result<Cell> {
+        parse_cell(Path::new("cells/test.sp"), text)
+    }
+
+    const INVERTER: &str = "* probe:\n.subckt yolt__inv_1 A VGND VNB VPB VPWR Y\n\
+        XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15\n\
+        XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15\n.ends\n";
+
+    #[test]
+    fn reads_an_inverter() {
+        let cell = parse(INVERTER).unwrap();
+        assert_eq!(cell.name, "yolt__inv_1");
+        assert_eq!(cell.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert_eq!(cell.devices[0].width_nm, 1000);
+        assert_eq!(cell.devices[1].width_nm, 650);
+        assert_eq!(cell.devices[1].polarity, Polarity::N);
+    }
+
+    #[test]
+    fn refuses_nfet_just_under_floor() {
+        let text = INVERTER.replace("W=0.65", "W=0.415");
+        let error = parse(&text).unwrap_err();
+        assert!(error.message.contains("width under floor"), "{}", error);
+        assert!(error.message.starts_with("cells/test.sp:4:"), "{}", error);
+        let text = INVERTER.replace("W=0.65", "W=0.42");
+        assert!(parse(&text).is_ok());
+    }
+
+    #[test]
+    fn refuses_unknown_model_and_garbled_lines() {
+        let text = INVERTER.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet");
+        assert!(parse(&text).unwrap_err().message.contains("unknown device model"));
+        let text = INVERTER.replace("W=1.0", "W=wide");
+        assert!(parse(&text).unwrap_err().message.contains("cannot read"));
+        let text = INVERTER.replace(".ends\n", "");
+        assert!(parse(&text).unwrap_err().message.contains("no .ends"));
+        assert!(parse("garbage here\n").is_err());
+        assert!(parse("").is_err());
+    }
+
+    #[test]
+    fn refuses_off_grid_and_short_devices() {
+        let text = INVERTER.replace("W=0.65", "W=0.652");
+        assert!(parse(&text).unwrap_err().message.contains("off the 5 nm grid"));
+        let text = INVERTER.replace("W=0.65 L=0.15", "W=0.65 L=0.145");
+        assert!(parse(&text).unwrap_err().message.contains("length under floor"));
+    }
+
+    #[test]
+    fn refuses_wrong_body() {
+        let text = INVERTER.replace("VPWR VPB sky130", "VPWR VGND sky130");
+        assert!(parse(&text).unwrap_err().message.contains("body of 'XMP'"));
+    }
+
+    #[test]
+    fn lengths_in_units() {
+        assert_eq!(parse_length("0.42"), Some(420));
+        assert_eq!(parse_length("420n"), Some(420));
+        assert_eq!(parse_length("0.42u"), Some(420));
+        assert_eq!(parse_length("-1"), None);
+        assert_eq!(parse_length("x"), None);
+    }
+}

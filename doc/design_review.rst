@@ -31,7 +31,8 @@ missing. The findings are listed below.
        keep ad, as, pd and ps. The schematic carries the full cell name.
      - signoff ``lvs`` passes on inv_1, and a project test reads the first non-comment line as
        ``.subckt yolt__NAME`` with the source ports in order.
-     - open: covering test lands with inv_1
+     - closed: ``lvs`` passes on inv_1, tap_1 and fill_1, ``yolt check-netlist`` runs on each in ``make test``,
+       and ``tests/sch_export.rs`` exports two test cells through xschem
    * - DR-02
      - high
      - Wire labels do not name nets
@@ -48,7 +49,8 @@ missing. The findings are listed below.
      - Generators write to ``build/views/``, ``make views`` copies into ``views/``, and each ``[[rebuilt]]``
        entry pairs the two.
      - signoff ``rebuilt`` passes with one entry for each kind of committed view.
-     - open: view writers and rebuilt entries not built
+     - open: ``rebuilt`` passes on the LEF, .mag, schematic and CDL views, and the Liberty and Verilog views are
+       not built
    * - DR-04
      - high
      - Routed block misses row cells
@@ -77,7 +79,8 @@ missing. The findings are listed below.
        floor of 0.36 um.
      - A source nfet of 0.415 um fails with a named error, and folding 0.835 um into two fingers of 0.4175 um is
        refused.
-     - open: covering test lands with inv_1
+     - closed: ``netlist::tests::refuses_nfet_just_under_floor`` and ``fold::tests::refuses_fingers_under_floor``
+       run in ``make test``
    * - DR-07
      - high
      - One poly stripe per column cannot draw clocked stages

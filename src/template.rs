@@ -349,3 +349,48 @@ pub fn compare(on_file: &Template, derived: &Template) -> Vec<String> {
     }
     differences
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn kit_template() -> Template {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the template tests");
+        let tech = PathBuf::from(root).join("sky130A/libs.tech/magic/sky130A.tech");
+        derive(&crate::rules::read_rules(&tech).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn written_template_reads_back() {
+        let template = kit_template();
+        let text = to_text(&template, "kit");
+        let read = parse(Path::new("t.toml"), &text).unwrap();
+        assert!(compare(&read, &template).is_empty());
+    }
+
+    #[test]
+    fn value_moved_one_grid_step_names_its_rule() {
+        let template = kit_template();
+        for step in [5, -5] {
+            let mut moved = template.clone();
+            moved.derived.get_mut("nwell_bottom").unwrap().value += step;
+            let differences = compare(&moved, &template);
+            assert_eq!(differences.len(), 1);
+            assert!(differences[0].contains("nwell_bottom") && differences[0].contains("diff/tap.9"), "{}", differences[0]);
+        }
+    }
+
+    #[test]
+    fn garbled_and_incomplete_files_fail() {
+        assert!(parse(Path::new("t.toml"), "site = ").is_err());
+        assert!(parse(Path::new("t.toml"), "site = \"nokit\"\n[fixed]\n[rules]\n[derived]\n").is_err());
+        let text = to_text(&kit_template(), "kit").replace("height                    = 4.080\n", "");
+        assert!(parse(Path::new("t.toml"), &text).is_err());
+        assert!(crate::rules::read_rules(Path::new("/nonexistent/nokit.tech")).is_err());
+    }
+}

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# Makefile: build and test the Yolt cell library
+# ---------------------------------------------------------------------------
+
+CELLS      := inv_1 tap_1 fill_1
+BUILD      := build
+YOLT       := target/release/yolt
+SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+VIEW_KINDS := sch mag lef cdl
+
+export PDK_ROOT ?= /opt/pdk
+
+GDS  := $(CELLS:%=$(BUILD)/gds/yolt__%.gds)
+SCH  := $(CELLS:%=$(BUILD)/views/sch/yolt__%.sch)
+REF  := $(CELLS:%=$(BUILD)/xschem/yolt__%.spice)
+CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
+SITE := $(BUILD)/views/lef/yolt12t_site.lef
+
+.PHONY: all cells views test clean
+.SECONDARY:
+
+all: cells
+
+cells: $(GDS) $(REF) $(CDL) $(SITE)
+
+# ---------------------------------------------------------------------------
+# Generator
+# ---------------------------------------------------------------------------
+
+$(YOLT): $(SOURCES)
+	cargo build --release --locked
+	@touch $@
+
+# ---------------------------------------------------------------------------
+# Layout path: GDS, .mag and LEF from one run
+# ---------------------------------------------------------------------------
+
+$(BUILD)/gds/yolt__%.gds: cells/%.sp template/yolt12t.toml $(YOLT)
+	$(YOLT) cell $< --out $(BUILD)
+
+$(SITE): template/yolt12t.toml $(YOLT)
+	$(YOLT) site --out $(BUILD)/views/lef
+
+# ---------------------------------------------------------------------------
+# Schematic path: xschem schematic, reference netlist, CDL
+# ---------------------------------------------------------------------------
+
+$(BUILD)/views/sch/yolt__%.sch: cells/%.sp $(YOLT)
+	$(YOLT) sch $< --out $(BUILD)/views/sch
+
+$(BUILD)/xschem/yolt__%.spice: $(BUILD)/views/sch/yolt__%.sch xschem/xschemrc scripts/xschem-netlist
+	scripts/xschem-netlist $< $(BUILD)/xschem
+
+$(BUILD)/views/cdl/yolt__%.cdl: $(BUILD)/xschem/yolt__%.spice $(YOLT)
+	$(YOLT) cdl $< --out $(BUILD)/views/cdl
+
+# ---------------------------------------------------------------------------
+# Committed views, copied by hand and never in CI
+# ---------------------------------------------------------------------------
+
+views: cells
+	for kind in $(VIEW_KINDS); do \
+	    rm -rf views/$$kind && mkdir -p views/$$kind && cp $(BUILD)/views/$$kind/* views/$$kind/ || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: cells
+	cargo test --release --locked
+	$(YOLT) template --check
+	for cell in $(CELLS); do \
+	    $(YOLT) check-netlist cells/$$cell.sp $(BUILD)/xschem/yolt__$$cell.spice || exit 1; \
+	done
+	signoff run signoff/yolt.toml
+
+clean:
+	rm -rf $(BUILD)

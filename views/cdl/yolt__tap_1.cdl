@@ -1,0 +1,4 @@
+* Written by yolt cdl from build/xschem/yolt__tap_1.spice
+.SUBCKT yolt__tap_1 VGND VPWR
+*.PININFO VGND:B VPWR:B
+.ENDS

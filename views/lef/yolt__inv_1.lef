@@ -1,0 +1,90 @@
+# Written by yolt from cells/inv_1.sp (yolt cell)
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO yolt__inv_1 
+    CLASS CORE  ;
+    FOREIGN yolt__inv_1 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 1.380 BY 4.080 ;
+    SYMMETRY X Y ;
+    SITE yolt12t ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        ANTENNAGATEAREA 0.2475  ;
+        PORT 
+            LAYER li1 ;
+                RECT 0.605 1.445 0.775 1.955 ; 
+        END 
+    END A 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 -0.240 1.380 0.240 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.000 0.000 1.380 1.675 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.190 1.675 1.570 4.270 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 3.840 1.380 4.320 ; 
+        END 
+    END VPWR 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        ANTENNADIFFAREA 0.462  ;
+        PORT 
+            LAYER li1 ;
+                RECT 0.835 0.255 1.005 0.765 ; 
+                RECT 0.835 0.595 1.005 0.935 ; 
+                RECT 0.835 0.765 1.005 1.105 ; 
+                RECT 0.835 0.935 1.005 1.275 ; 
+                RECT 0.835 1.105 1.235 1.275 ; 
+                RECT 0.835 2.125 1.005 2.465 ; 
+                RECT 0.835 2.125 1.235 2.295 ; 
+                RECT 0.835 2.295 1.005 2.635 ; 
+                RECT 0.835 2.465 1.005 2.805 ; 
+                RECT 0.835 2.635 1.005 2.975 ; 
+                RECT 0.835 2.805 1.005 3.145 ; 
+                RECT 0.835 2.975 1.005 3.825 ; 
+                RECT 1.065 1.105 1.235 1.445 ; 
+                RECT 1.065 1.275 1.235 1.615 ; 
+                RECT 1.065 1.445 1.235 1.785 ; 
+                RECT 1.065 1.615 1.235 1.955 ; 
+                RECT 1.065 1.785 1.235 2.125 ; 
+                RECT 1.065 1.955 1.235 2.295 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER li1 ;
+            RECT 0.000 -0.085 1.380 0.085 ; 
+            RECT 0.000 3.995 1.380 4.165 ; 
+            RECT 0.375 0.000 0.545 0.765 ; 
+            RECT 0.375 2.975 0.545 4.080 ; 
+    END 
+END yolt__inv_1 
+END LIBRARY 
+

@@ -1,0 +1,28 @@
+magic
+# Written by yolt cell
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 335 130 854
+<< locali >>
+rect 0 -17 92 17
+rect 0 799 92 833
+<< viali >>
+rect 29 -17 63 17
+rect 29 799 63 833
+<< metal1 >>
+rect 0 -48 92 48
+rect 0 768 92 864
+<< labels >>
+flabel metal1 s 46 0 46 0 0 FreeSans 200 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel pwell s 46 0 46 0 0 FreeSans 200 0 0 0 VNB
+port 2 nsew ground bidirectional
+flabel nwell s 46 816 46 816 0 FreeSans 200 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel metal1 s 46 816 46 816 0 FreeSans 200 0 0 0 VPWR
+port 4 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 92 816
+<< end >>

@@ -1,0 +1,80 @@
+magic
+# Written by yolt cell
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 335 314 854
+<< pdiff >>
+rect 67 569 209 769
+<< ndiff >>
+rect 67 47 209 177
+<< poly >>
+rect 123 543 153 795
+rect 123 21 153 203
+rect 123 203 153 543
+rect 111 307 165 373
+<< scpmoshvt >>
+rect 123 569 153 769
+<< scnmos >>
+rect 123 47 153 177
+<< polycont >>
+rect 121 323 155 357
+<< pdiffc >>
+rect 75 629 109 663
+rect 75 697 109 731
+rect 167 629 201 663
+rect 167 697 201 731
+<< ndiffc >>
+rect 75 85 109 119
+rect 167 85 201 119
+<< locali >>
+rect 0 -17 276 17
+rect 0 799 276 833
+rect 121 289 155 391
+rect 75 595 109 816
+rect 167 595 201 765
+rect 75 0 109 153
+rect 167 51 201 153
+rect 167 561 201 629
+rect 167 527 201 595
+rect 167 493 201 561
+rect 167 459 201 527
+rect 167 425 201 493
+rect 167 425 247 459
+rect 213 391 247 459
+rect 213 357 247 425
+rect 213 323 247 391
+rect 213 289 247 357
+rect 213 255 247 323
+rect 213 221 247 289
+rect 167 221 247 255
+rect 167 187 201 255
+rect 167 153 201 221
+rect 167 119 201 187
+<< viali >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 29 799 63 833
+rect 121 799 155 833
+rect 213 799 247 833
+<< metal1 >>
+rect 0 -48 276 48
+rect 0 768 276 864
+<< labels >>
+flabel locali s 138 374 138 374 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel locali s 230 374 230 374 0 FreeSans 200 0 0 0 Y
+port 2 nsew signal output
+flabel metal1 s 138 0 138 0 0 FreeSans 200 0 0 0 VGND
+port 3 nsew ground bidirectional
+flabel pwell s 46 0 46 0 0 FreeSans 200 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 46 816 46 816 0 FreeSans 200 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel metal1 s 138 816 138 816 0 FreeSans 200 0 0 0 VPWR
+port 6 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 276 816
+<< end >>

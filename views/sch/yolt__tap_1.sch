@@ -1,0 +1,8 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -240 0 0 1 {name=p1 lab=VGND}
+C {iopin.sym} -240 40 0 1 {name=p2 lab=VPWR}

@@ -1,0 +1,70 @@
+# Yolt
+
+Yolt (Your Own Layout Tiler) generates SKY130 standard cells for a 12-track row (4.08 um high on a 0.46 um site)
+from a transistor netlist, and ships the library of such cells. The library is aimed at low-leakage single-phase
+sequential logic. Pull-ups are `sky130_fd_pr__pfet_01v8_hvt` and pull-downs `sky130_fd_pr__nfet_01v8`.
+
+## 1. Use
+
+The library is built by one command and tested by another, both from the project root.
+
+| command     | result                                                                               |
+|-------------|--------------------------------------------------------------------------------------|
+| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/` |
+| `make test` | runs the unit and integration tests, the template and reference-netlist checks, and `signoff run signoff/yolt.toml` |
+
+`make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
+because the `rebuilt` check of sign-off compares the two.
+
+## 2. Sign-off
+
+The project is judged by the machine's `signoff` command. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is a row of `signoff/pending`, the list of what is not built
+or not met yet, which CI prints in full. `signoff/yolt.limits.toml` holds the locked part of the specification and
+is included by `signoff/yolt.toml`.
+
+## 3. Cells
+
+The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
+
+| cell           | function                                  | sites |
+|----------------|-------------------------------------------|-------|
+| `yolt__inv_1`  | Y = !A                                    | 3     |
+| `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
+| `yolt__fill_1` | filler                                    | 1     |
+
+## 4. Flow
+
+A cell source holds one subcircuit with its ports, four-terminal devices with W and L in um, and an optional
+`* probe:` line naming inner nets that benches measure. `* class: tap` or `* class: fill` marks a cell without
+devices. Two paths start from the source, and LVS judges between them.
+
+| step                  | command                                         | output                                   |
+|-----------------------|-------------------------------------------------|------------------------------------------|
+| row template          | `yolt template --write` / `--check`             | `template/yolt12t.toml`                  |
+| layout                | `yolt cell cells/NAME.sp`                        | `build/gds/`, `build/views/mag/`, `build/views/lef/` |
+| site                  | `yolt site`                                     | `build/views/lef/yolt12t_site.lef`       |
+| schematic             | `yolt sch cells/NAME.sp`                         | `build/views/sch/yolt__NAME.sch`         |
+| reference netlist     | `scripts/xschem-netlist SCH build/xschem`        | `build/xschem/yolt__NAME.spice`          |
+| CDL                   | `yolt cdl build/xschem/yolt__NAME.spice`         | `build/views/cdl/yolt__NAME.cdl`         |
+
+The row template derives the diffusion rows, the n-well edge, the implant edges and the tap distance from the
+rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each value with the rule it came from.
+
+## 5. Tools
+
+The tools below must be on the path. CI installs `make`, `patch` and a C compiler from Debian where they are
+missing and fails with a named message when another tool is absent.
+
+| tool                       | use                                                   |
+|----------------------------|-------------------------------------------------------|
+| `signoff`                  | the project's sign-off (DRC, LVS, extraction, LEF, abutment and the rest) |
+| Rust (cargo)               | builds `yolt`; `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on the path |
+| xschem                     | exports the reference netlist                         |
+| Magic, Netgen, KLayout     | used by `signoff`                                     |
+| ngspice                    | used by `signoff`                                     |
+| SKY130 kit in `$PDK_ROOT`  | rules, symbols, models and the kit's cells            |
+
+The crates `gds21` and `lef21` are used at version 3.0.0-pre.2, the one that crates.io serves. Its LEF writer ends
+the `MACRO` and `SITE` lines with a semicolon, which OpenROAD refuses, so `yolt` mends the `MACRO` line after
+writing and writes the site file itself.

@@ -21,29 +21,11 @@ impl Rect {
         Rect::new(x - width / 2, y - height / 2, x + width - width / 2, y + height - height / 2)
     }
 
-    pub fn width(&self) -> i64 {
-        self.x1 - self.x0
-    }
-
     pub fn height(&self) -> i64 {
         self.y1 - self.y0
     }
 
-    pub fn area(&self) -> i64 {
-        self.width() * self.height()
-    }
 
-    pub fn grow(&self, dx: i64, dy: i64) -> Rect {
-        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
-
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
-    }
-
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
 
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
@@ -53,9 +35,6 @@ impl Rect {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
 
-    pub fn mirror_y(&self, axis: i64) -> Rect {
-        Rect::new(self.x0, 2 * axis - self.y1, self.x1, 2 * axis - self.y0)
-    }
 }
 
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]

@@ -22,12 +22,6 @@ pub enum Polarity {
 }
 
 impl Polarity {
-    pub fn model(self) -> &'static str {
-        match self {
-            Polarity::N => NFET_MODEL,
-            Polarity::P => PFET_MODEL,
-        }
-    }
 
     pub fn floor_nm(self) -> i64 {
         match self {
@@ -68,9 +62,6 @@ pub struct Cell {
 }
 
 impl Cell {
-    pub fn short_name(&self) -> &str {
-        self.name.strip_prefix(CELL_PREFIX).unwrap_or(&self.name)
-    }
 
     pub fn inner_nets(&self) -> Vec<String> {
         let mut nets: Vec<String> = Vec::new();

@@ -63,16 +63,8 @@ pub struct Rules {
 }
 
 impl Rules {
-    pub fn get(&self, name: &str) -> Result<&Rule> {
-        self.rules.get(name).ok_or_else(|| Error::new(format!("no rule named {}", name)))
-    }
-
     pub fn value(&self, name: &str) -> i64 {
         self.rules.get(name).map(|rule| rule.value).unwrap_or_else(|| panic!("rule {} was not read", name))
-    }
-
-    pub fn source(&self, name: &str) -> String {
-        self.rules.get(name).map(|rule| rule.source.clone()).unwrap_or_default()
     }
 }
 

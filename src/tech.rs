@@ -20,22 +20,6 @@ pub enum Layer {
     Pwell,
 }
 
-pub const DRAWN: [Layer; 13] = [
-    Layer::Nwell,
-    Layer::Diff,
-    Layer::Tap,
-    Layer::Poly,
-    Layer::Licon,
-    Layer::Li1,
-    Layer::Mcon,
-    Layer::Met1,
-    Layer::Nsdm,
-    Layer::Psdm,
-    Layer::Hvtp,
-    Layer::Npc,
-    Layer::Standardc,
-];
-
 impl Layer {
     // drawing layer and datatype
     pub fn gds(self) -> (i16, i16) {

@@ -57,8 +57,6 @@ impl Drawn {
     }
 }
 
-pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
-
 // ---------------------------------------------------------------------------
 // Ports
 // ---------------------------------------------------------------------------
@@ -549,10 +547,10 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     // routed wires and vias
     let li_half = t("li_width") / 2;
     let met_half = t("met1_width") / 2;
-    for &((layer, m0, k0), (_, m1, k1), net) in &grid.edges {
+    for (layer, net, (m0, k0), (m1, k1)) in merged_runs(&grid.edges) {
         let (x0, y0, x1, y1) = (template.x_of(m0), template.y_of(k0), template.x_of(m1), template.y_of(k1));
         let (layer, grow) = if layer == LI1 { (Layer::Li1, li_half) } else { (Layer::Met1, met_half) };
-        drawn.add(layer, Rect::new(x0.min(x1) - grow, y0.min(y1) - grow, x0.max(x1) + grow, y0.max(y1) + grow), Some(&names[net]));
+        drawn.add(layer, Rect::new(x0 - grow, y0 - grow, x1 + grow, y1 + grow), Some(&names[net]));
     }
     let mcon = t("mcon_width");
     for &(m, k, net) in &grid.vias {
@@ -589,4 +587,36 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     supply_labels(&mut drawn, cell, template);
     let _ = li_low;
     Ok(drawn)
+}
+
+// Unit edges joined into straight runs, one rectangle each.
+fn merged_runs(edges: &[(Node, Node, usize)]) -> Vec<(usize, usize, (i64, i64), (i64, i64))> {
+    let mut horizontal: BTreeSet<(usize, usize, i64, i64)> = BTreeSet::new();
+    let mut vertical: BTreeSet<(usize, usize, i64, i64)> = BTreeSet::new();
+    for &((layer, m0, k0), (_, m1, k1), net) in edges {
+        if k0 == k1 {
+            horizontal.insert((layer, net, k0, m0.min(m1)));
+        } else {
+            vertical.insert((layer, net, m0, k0.min(k1)));
+        }
+    }
+    let mut runs = Vec::new();
+    for (layer, net, k, from, to) in join_runs(&horizontal) {
+        runs.push((layer, net, (from, k), (to, k)));
+    }
+    for (layer, net, m, from, to) in join_runs(&vertical) {
+        runs.push((layer, net, (m, from), (m, to)));
+    }
+    runs
+}
+
+fn join_runs(steps: &BTreeSet<(usize, usize, i64, i64)>) -> Vec<(usize, usize, i64, i64, i64)> {
+    let mut runs: Vec<(usize, usize, i64, i64, i64)> = Vec::new();
+    for &(layer, net, line, start) in steps {
+        match runs.last_mut() {
+            Some(run) if run.0 == layer && run.1 == net && run.2 == line && run.4 == start => run.4 = start + 1,
+            _ => runs.push((layer, net, line, start, start + 1)),
+        }
+    }
+    runs
 }

@@ -59,23 +59,12 @@ MACRO yolt__inv_1
         PORT 
             LAYER li1 ;
                 RECT 0.835 0.255 1.005 0.765 ; 
-                RECT 0.835 0.595 1.005 0.935 ; 
-                RECT 0.835 0.765 1.005 1.105 ; 
-                RECT 0.835 0.935 1.005 1.275 ; 
+                RECT 0.835 0.595 1.005 1.275 ; 
                 RECT 0.835 1.105 1.235 1.275 ; 
-                RECT 0.835 2.125 1.005 2.465 ; 
+                RECT 0.835 2.125 1.005 3.145 ; 
                 RECT 0.835 2.125 1.235 2.295 ; 
-                RECT 0.835 2.295 1.005 2.635 ; 
-                RECT 0.835 2.465 1.005 2.805 ; 
-                RECT 0.835 2.635 1.005 2.975 ; 
-                RECT 0.835 2.805 1.005 3.145 ; 
                 RECT 0.835 2.975 1.005 3.825 ; 
-                RECT 1.065 1.105 1.235 1.445 ; 
-                RECT 1.065 1.275 1.235 1.615 ; 
-                RECT 1.065 1.445 1.235 1.785 ; 
-                RECT 1.065 1.615 1.235 1.955 ; 
-                RECT 1.065 1.785 1.235 2.125 ; 
-                RECT 1.065 1.955 1.235 2.295 ; 
+                RECT 1.065 1.105 1.235 2.295 ; 
         END 
     END Y 
     OBS 

@@ -36,22 +36,11 @@ rect 75 595 109 816
 rect 167 595 201 765
 rect 75 0 109 153
 rect 167 51 201 153
-rect 167 561 201 629
-rect 167 527 201 595
-rect 167 493 201 561
-rect 167 459 201 527
-rect 167 425 201 493
-rect 167 425 247 459
-rect 213 391 247 459
-rect 213 357 247 425
-rect 213 323 247 391
-rect 213 289 247 357
-rect 213 255 247 323
-rect 213 221 247 289
 rect 167 221 247 255
-rect 167 187 201 255
-rect 167 153 201 221
-rect 167 119 201 187
+rect 167 425 247 459
+rect 167 119 201 255
+rect 167 425 201 629
+rect 213 221 247 459
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17

@@ -1,0 +1,5 @@
+* an nfet one grid step under the 0.42 um floor
+.subckt yolt__narrow A VGND VNB VPB VPWR Y
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.415 L=0.15
+.ends

@@ -25,8 +25,6 @@ impl Rect {
         self.y1 - self.y0
     }
 
-
-
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
     }
@@ -34,7 +32,6 @@ impl Rect {
     pub fn centre(&self) -> (i64, i64) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
-
 }
 
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]

@@ -22,7 +22,6 @@ pub enum Polarity {
 }
 
 impl Polarity {
-
     pub fn floor_nm(self) -> i64 {
         match self {
             Polarity::N => NFET_FLOOR_NM,
@@ -62,7 +61,6 @@ pub struct Cell {
 }
 
 impl Cell {
-
     pub fn inner_nets(&self) -> Vec<String> {
         let mut nets: Vec<String> = Vec::new();
         for device in &self.devices {
@@ -289,14 +287,13 @@ fn check_cell(cell: &Cell) -> Result<()> {
         }
     }
     for device in &cell.devices {
-        let (rail, well) = match device.polarity {
-            Polarity::N => ("VGND", "VNB"),
-            Polarity::P => ("VPWR", "VPB"),
+        let well = match device.polarity {
+            Polarity::N => "VNB",
+            Polarity::P => "VPB",
         };
         if device.body != well {
             return Err(Error::at(path, device.line, format!("body of '{}' must be {}, found {}", device.name, well, device.body)));
         }
-        let _ = rail;
     }
     if cell.class != CellClass::Core && !cell.devices.is_empty() {
         return Err(Error::new(format!("{}: a tap or fill cell holds no devices", path.display())));

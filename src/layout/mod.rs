@@ -236,7 +236,6 @@ fn row_index(polarity: Polarity) -> usize {
 
 // Gates sit on site centres (odd node columns), contacts between them.
 fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, usize)> {
-    let node_x = template.node_x();
     let side = template.get("licon_diff_enclosure") + template.get("licon_width") / 2;
     let spacing = template.get("diff_spacing");
     let mut last: [Option<(i64, String)>; 2] = [None, None];
@@ -244,7 +243,7 @@ fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, 
     let mut breaks = 0;
     let mut previous_gate: Option<i64> = None;
 
-    for (index, column) in columns.iter().enumerate() {
+    for column in columns {
         let mut fingers: [Option<(Finger, String, String)>; 2] = [None, None];
         for finger in [&column.p, &column.n].into_iter().flatten() {
             let row = row_index(finger.polarity);
@@ -281,7 +280,6 @@ fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, 
                 }
             }
         }
-        let _ = node_x;
 
         let mut result = PlacedColumn { gate_column: gate, p: None, n: None, contact_row: 0 };
         for row in 0..2 {
@@ -295,16 +293,13 @@ fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, 
                 }
             }
         }
-        result.contact_row = if index % 2 == 0 { template.get("gate_contact_n") } else { template.get("gate_contact_p") };
-        if let Some(previous) = placed.last() {
-            if previous.gate_column + 2 < gate {
-                result.contact_row = template.get("gate_contact_n");
-            } else if previous.contact_row == template.get("gate_contact_n") {
-                result.contact_row = template.get("gate_contact_p");
-            } else {
-                result.contact_row = template.get("gate_contact_n");
-            }
-        }
+
+        // neighbouring gate pads alternate rows to keep poly.2 between them
+        let (low_row, high_row) = (template.get("gate_contact_n"), template.get("gate_contact_p"));
+        result.contact_row = match placed.last() {
+            Some(previous) if previous.gate_column + 2 == gate && previous.contact_row == low_row => high_row,
+            _ => low_row,
+        };
         previous_gate = Some(gate);
         placed.push(result);
     }
@@ -585,7 +580,6 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
         });
     }
     supply_labels(&mut drawn, cell, template);
-    let _ = li_low;
     Ok(drawn)
 }
 

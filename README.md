@@ -53,7 +53,7 @@ rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each valu
 
 ## 5. Tools
 
-The tools below must be on the path. CI installs `make`, `patch` and a C compiler from Debian where they are
+The tools below must be on the path. CI installs `make` and a C compiler from Debian where they are
 missing and fails with a named message when another tool is absent.
 
 | tool                       | use                                                   |

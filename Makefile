@@ -7,6 +7,7 @@ BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 VIEW_KINDS := sch mag lef cdl
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -69,11 +70,15 @@ views: cells
 
 test: cells
 	cargo test --release --locked
+	$(PYTHON) -m unittest discover --start-directory tests --pattern 'test_*.py'
 	$(YOLT) template --check
 	for cell in $(CELLS); do \
 	    $(YOLT) check-netlist cells/$$cell.sp $(BUILD)/xschem/yolt__$$cell.spice || exit 1; \
 	done
+	$(PYTHON) scripts/mag-xor $(CELLS:%=yolt__%)
 	signoff run signoff/yolt.toml
+	signoff run signoff/yolt.toml -D view=mag -D 'layout=$(BUILD)/views/mag/{cell}.mag' \
+	    --only drc,abutment,lvs,lef,pex,original
 
 clean:
 	rm -rf $(BUILD)

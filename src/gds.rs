@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use crate::error::{Error, Result};
-use crate::geom::Rect;
+use crate::geom::{Rect, Shape};
 use crate::layout::Drawn;
+use crate::tech::Layer;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 // Fixed dates keep two builds byte-identical.
@@ -27,6 +28,9 @@ fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
 pub fn write(drawn: &Drawn) -> Result<Vec<u8>> {
     let mut structure = GdsStruct { name: drawn.name.clone(), dates: fixed_dates(), elems: Vec::new() };
     let mut shapes = drawn.shapes.clone();
+
+    // prBoundary, as Magic writes it from the .mag's FIXED_BBOX
+    shapes.push(Shape { layer: Layer::Boundary, rect: Rect::new(0, 0, drawn.width, drawn.height), net: None });
     shapes.sort_by(|a, b| (a.layer, a.rect).cmp(&(b.layer, b.rect)));
     shapes.dedup_by(|a, b| a.layer == b.layer && a.rect == b.rect);
     for shape in &shapes {

@@ -181,7 +181,7 @@ fn command_cell(words: &[String]) -> Result<()> {
     }
     for (cell, drawn) in cells.iter().zip(&built) {
         error::write_file(&out.join("gds").join(format!("{}.gds", cell.name)), &gds::write(drawn)?)?;
-        error::write_file(&out.join("views/mag").join(format!("{}.mag", cell.name)), mag::write(drawn).as_bytes())?;
+        error::write_file(&out.join("views/mag").join(format!("{}.mag", cell.name)), mag::write(drawn)?.as_bytes())?;
         error::write_file(&out.join("views/lef").join(format!("{}.lef", cell.name)), lef::write_macro(drawn, &template)?.as_bytes())?;
     }
     Ok(())

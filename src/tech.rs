@@ -18,6 +18,7 @@ pub enum Layer {
     Npc,
     Standardc,
     Pwell,
+    Boundary,
 }
 
 impl Layer {
@@ -38,6 +39,7 @@ impl Layer {
             Layer::Npc => (95, 20),
             Layer::Standardc => (81, 4),
             Layer::Pwell => (122, 20),
+            Layer::Boundary => (235, 4),
         }
     }
 

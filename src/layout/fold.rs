@@ -87,9 +87,9 @@ mod tests {
 
     #[test]
     fn refuses_fingers_under_floor() {
-        // 0.835 um in rows of 0.8 um: two fingers of 0.4175 um, off grid and under the floor
+        // 0.835 um in rows of 0.8 um folds on the 5 nm grid into 0.42 and 0.415 um
         let error = fold(&device(Polarity::N, 835), 800).unwrap_err();
-        assert!(error.message.contains("under the 0.42 um floor"), "{}", error);
+        assert!(error.message.contains("gives 0.415 um, under the 0.42 um floor"), "{}", error);
         assert!(fold(&device(Polarity::N, 840), 800).is_ok());
     }
 }

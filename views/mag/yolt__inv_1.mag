@@ -52,18 +52,23 @@ rect 213 799 247 833
 rect 0 -48 276 48
 rect 0 768 276 864
 << labels >>
-flabel locali s 138 374 138 374 0 FreeSans 200 0 0 0 A
+flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 230 374 230 374 0 FreeSans 200 0 0 0 Y
-port 2 nsew signal output
-flabel metal1 s 138 0 138 0 0 FreeSans 200 0 0 0 VGND
+flabel locali s 213 357 247 391 0 FreeSans 200 0 0 0 Y
+port 6 nsew signal output
+flabel metal1 s 0 -48 276 48 0 FreeSans 200 0 0 0 VGND
+port 2 nsew ground bidirectional
+flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel pwell s 46 0 46 0 0 FreeSans 200 0 0 0 VNB
-port 4 nsew ground bidirectional
-flabel nwell s 46 816 46 816 0 FreeSans 200 0 0 0 VPB
+flabel nwell s 29 799 63 833 0 FreeSans 200 0 0 0 VPB
+port 4 nsew power bidirectional
+flabel metal1 s 0 768 276 864 0 FreeSans 200 0 0 0 VPWR
 port 5 nsew power bidirectional
-flabel metal1 s 138 816 138 816 0 FreeSans 200 0 0 0 VPWR
-port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 276 816
+string MASKHINTS_NSDM 0 -38 276 292
+string MASKHINTS_PSDM 0 524 276 854
+string MASKHINTS_HVTP 0 513 276 816
+string MASKHINTS_NPC 0 303 276 513
+string MASKHINTS_STDCELL 0 0 276 816
 << end >>

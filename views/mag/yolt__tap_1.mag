@@ -27,10 +27,14 @@ rect 29 799 63 833
 rect 0 -48 92 48
 rect 0 768 92 864
 << labels >>
-flabel metal1 s 46 0 46 0 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 92 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 s 46 816 46 816 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 768 92 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 92 816
+string MASKHINTS_NSDM 0 -38 92 38 0 546 92 778
+string MASKHINTS_PSDM 0 38 92 270 0 778 92 854
+string MASKHINTS_HVTP 0 513 92 816
+string MASKHINTS_STDCELL 0 0 92 816
 << end >>

@@ -77,8 +77,8 @@ missing. The findings are listed below.
        ``special_nfet_01v8``. It can be neither simulated nor matched.
      - Yolt uses 0.42 um as the nfet floor for each device and finger. The invariant keeps the specification
        floor of 0.36 um.
-     - A source nfet of 0.415 um fails with a named error, and folding 0.835 um into two fingers of 0.4175 um is
-       refused.
+     - A source nfet of 0.415 um fails with a named error, and folding 0.835 um, which gives fingers of 0.42 and
+       0.415 um on the 5 nm grid, is refused.
      - closed: ``netlist::tests::refuses_nfet_just_under_floor`` and ``fold::tests::refuses_fingers_under_floor``
        run in ``make test``
    * - DR-07
@@ -153,12 +153,16 @@ missing. The findings are listed below.
      - open: ngspice driver and leakage measurement not built
    * - DR-15
      - medium
-     - A ``.mag`` run with ``--only`` cannot fail CI
-     - A run with ``--only`` ends in SIGNOFF PARTIAL and exits 0.
-     - A project check has Magic write GDS from each ``.mag``, and a KLayout XOR against the built GDS on the
-       drawn layers must be empty. The whole configuration runs on the ``.mag`` files before a release.
-     - The XOR check fails on a case with one shape moved.
-     - open: ``.mag`` writer and XOR check not built
+     - A ``.mag`` run with ``--only`` cannot fail CI (corrected)
+     - The finding assumed that a run with ``--only`` always ends in SIGNOFF PARTIAL with exit 0. That holds only
+       when nothing failed. A failing check makes the run SIGNOFF FAIL with exit 1.
+     - CI signs off the ``.mag`` views in a second run with ``--only drc,abutment,lvs,lef,pex,original``, and a
+       project check has Magic write GDS from each ``.mag`` and XORs it with the built GDS on every layer, pin and
+       label text included. The whole configuration runs on the ``.mag`` files before a release.
+     - ``make test`` runs ``scripts/mag-xor`` on every cell and the ``.mag`` run. ``tests/test_mag_xor.py``
+       fails the XOR check on a shape moved by one grid step, a layer on one side only, deleted layer headers,
+       port lines, diffusion shapes or mask hints, a moved or renamed label, and a missing or garbled file.
+     - closed: both run in ``make test``, and the ``.mag`` run ends in SIGNOFF PARTIAL with no failed check
    * - DR-16
      - medium
      - Flow platform has no ``setRC.tcl``
@@ -188,5 +192,56 @@ missing. The findings are listed below.
      - ``spff_1_sleep_droop``, ``plat_1_sleep_droop`` and ``tspcff_1_retention`` run with both D cases.
      - open: sleep and retention benches not built
 
+   * - DR-19
+     - high
+     - The ``.mag`` views fail abutment
+     - With the ``.mag`` files as layouts, ``abutment`` failed nsdm.1 (31), psdm.1 (34) and hvtp.2 (4) on inv_1,
+       tap_1 and fill_1, because Magic grows nsdm, psdm and hvtp only around devices.
+     - The ``.mag`` writer carries the drawn nsdm, psdm, hvtp, npc and areaid.standardc bands as
+       ``MASKHINTS_NSDM``, ``MASKHINTS_PSDM``, ``MASKHINTS_HVTP``, ``MASKHINTS_NPC`` and ``MASKHINTS_STDCELL``.
+     - The ``.mag`` run of ``make test`` passes ``abutment``, and ``test_mask_hints_deleted_fails`` shows the XOR
+       check failing on nsdm when the hints are removed.
+     - closed: six cell checks pass on the ``.mag`` views of inv_1, tap_1 and fill_1
+   * - DR-20
+     - high
+     - pulse_race at 1.0 is weaker than the hold check of the proof block
+     - Write width 0.177 ns, pulse 0.212 ns, hold -0.026 ns and path 0.190 ns give pulse_race 1.02, but the 5 %
+       early derate of signoff leaves a hold slack of -5.5 ps, and a cell with only a typical view at the fast
+       corner is derated by 10 %. The feedback path through xnor2_1 was not measured.
+     - buf_2 sized against the hold slack of the block on every plat_1 D pin, a fast-corner Liberty for the cells
+       of the block, and pulse_race over the shift and feedback paths as the transistor-level cross-check.
+     - The proof block sign-off at the slow, typical and fast corners, and row ``pulse_race``.
+     - open: pgen_1, plat_1 and the proof block not built, and ``yolt:spec:pulse_race`` is pending
+   * - DR-21
+     - high
+     - With D driven, tspcff_1_retention records the edge of D
+     - The first TSPC stage follows D while CLK is low. After D moves at t_d that node is 1.8 V from its old level,
+       and the row reads t_d instead of a leakage time.
+     - Only floating nodes are timed, each from 1 ns after the last input edge and against its new correct level.
+       The locked row states this.
+     - Row ``tspcff_1_retention`` with D held and D driven.
+     - open: tspcff_1 and the retention bench not built
+   * - DR-22
+     - medium
+     - The ``.mag`` run collides with the whole run
+     - ``-D view=mag`` on a configuration without ``view`` under ``[vars]`` is SIGNOFF ERROR. Without
+       ``name = "yolt-$view"`` both runs write ``build/signoff/yolt/``, and the second empties the report of
+       the first.
+     - ``signoff/yolt.toml`` sets ``name = "yolt-$view"`` and declares ``view`` and ``layout`` under ``[vars]``.
+     - ``make test`` runs both, reporting into ``build/signoff/yolt-gds/`` and ``build/signoff/yolt-mag/``, and
+       ``signoff lock`` passes.
+     - closed
+   * - DR-23
+     - medium
+     - The budget has no line for the ``.mag`` run or the proof block
+     - The stage budgets summed to 50 min before either was added.
+     - The ``.mag`` run leaves out ``routed`` and has 3 min. The issue of the proof block measures its own cost
+       first.
+     - ``taskset -c 0,1 bash .ci/run`` timed with the ``.mag`` run, and the proof block measured in its issue.
+     - open: on two cores (``taskset -c 0,1``, clean clone) the ``.mag`` run took 12.8 s and ``scripts/mag-xor``
+       2.3 s for three cells, and the proof block is not built
+
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
-of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples.
+of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
+from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of the changed plan. The figures of
+DR-20 are a worked example, and no pulse was simulated for it.

@@ -11,7 +11,7 @@ The library is built by one command and tested by another, both from the project
 | command     | result                                                                               |
 |-------------|--------------------------------------------------------------------------------------|
 | `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/` |
-| `make test` | runs the unit and integration tests, the template and reference-netlist checks, and `signoff run signoff/yolt.toml` |
+| `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, and both sign-off runs of section 2 |
 
 `make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
 because the `rebuilt` check of sign-off compares the two.
@@ -22,6 +22,21 @@ The project is judged by the machine's `signoff` command. Its last line is the v
 signed off. SIGNOFF OPEN means that every failing item is a row of `signoff/pending`, the list of what is not built
 or not met yet, which CI prints in full. `signoff/yolt.limits.toml` holds the locked part of the specification and
 is included by `signoff/yolt.toml`.
+
+The library is signed off twice by `make test`. The whole run judges the GDS files and reports into
+`build/signoff/yolt-gds/`. A second run judges the `.mag` views as layouts, with the cell checks only, and reports
+into `build/signoff/yolt-mag/`.
+
+```
+signoff run signoff/yolt.toml
+signoff run signoff/yolt.toml -D view=mag -D 'layout=build/views/mag/{cell}.mag' --only drc,abutment,lvs,lef,pex,original
+```
+
+The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL with exit 1 when one fails.
+`scripts/mag-xor` also holds each `.mag` to its GDS. Magic reads the `.mag` and writes GDS, and a KLayout XOR with
+`build/gds/` must be empty on every layer and datatype, with the pin and label texts equal in string and position.
+Magic 8.3.629 warns that each `MASKHINTS_` property has a number of values not divisible by four, also for the
+files that Magic saves itself. The hints are read in full, as the empty XOR on the implant layers shows.
 
 ## 3. Cells
 
@@ -63,6 +78,7 @@ missing and fails with a named message when another tool is absent.
 | xschem                     | exports the reference netlist                         |
 | Magic, Netgen, KLayout     | used by `signoff`                                     |
 | ngspice                    | used by `signoff`                                     |
+| Python with KLayout        | `scripts/mag-xor` and its tests, run by `$PYTHON_EXE` (or `python3`) |
 | SKY130 kit in `$PDK_ROOT`  | rules, symbols, models and the kit's cells            |
 
 The crates `gds21` and `lef21` are used at version 3.0.0-pre.2, the one that crates.io serves. Its LEF writer ends

@@ -161,7 +161,8 @@ missing. The findings are listed below.
        label text included. The whole configuration runs on the ``.mag`` files before a release.
      - ``make test`` runs ``scripts/mag-xor`` on every cell and the ``.mag`` run. ``tests/test_mag_xor.py``
        fails the XOR check on a shape moved by one grid step, a layer on one side only, deleted layer headers,
-       port lines, diffusion shapes or mask hints, a moved or renamed label, and a missing or garbled file.
+       port lines, diffusion shapes or mask hints, a moved or renamed label, port numbers that differ from the
+       reference netlist, and a missing or garbled file.
      - closed: both run in ``make test``, and the ``.mag`` run ends in SIGNOFF PARTIAL with no failed check
    * - DR-16
      - medium

@@ -17,13 +17,14 @@ SCRIPT = ROOT / "scripts/mag-xor"
 CELL = "yolt__inv_1"
 BUILT_MAG = ROOT / "build/views/mag" / f"{CELL}.mag"
 BUILT_GDS = ROOT / "build/gds" / f"{CELL}.gds"
+BUILT_NETLIST = ROOT / "build/xschem" / f"{CELL}.spice"
 SCRATCH = ROOT / "build/test-mag-xor"
 
 
 def run_check(folder, environment=None):
     return subprocess.run(
         [sys.executable, str(SCRIPT), CELL, "--mag", str(folder / "mag"), "--gds", str(folder / "gds"),
-         "--run", str(folder / "run")],
+         "--netlist", str(folder / "netlist"), "--run", str(folder / "run")],
         capture_output=True, text=True, env=environment, timeout=300,
     )
 
@@ -31,12 +32,15 @@ def run_check(folder, environment=None):
 class MagXor(unittest.TestCase):
 
     def setUp(self):
-        for path in (BUILT_MAG, BUILT_GDS):
+        for path in (BUILT_MAG, BUILT_GDS, BUILT_NETLIST):
             self.assertTrue(path.is_file(), f"{path} is not built: run make first")
         self.folder = SCRATCH / self.id().split(".")[-1]
         shutil.rmtree(self.folder, ignore_errors=True)
         (self.folder / "mag").mkdir(parents=True)
         (self.folder / "gds").mkdir(parents=True)
+        (self.folder / "netlist").mkdir(parents=True)
+        self.netlist = self.folder / "netlist" / f"{CELL}.spice"
+        shutil.copy(BUILT_NETLIST, self.netlist)
         self.mag = self.folder / "mag" / f"{CELL}.mag"
         self.gds = self.folder / "gds" / f"{CELL}.gds"
         shutil.copy(BUILT_MAG, self.mag)
@@ -113,6 +117,7 @@ class MagXor(unittest.TestCase):
     def test_port_lines_deleted_fails(self):
         self.edit_mag(lambda lines: [line for line in lines if not line.startswith("port ")])
         self.assert_fails(r"67/16 only in yolt__inv_1\.gds")
+        self.assert_fails(r"port A of the subcircuit has no port label")
 
     def test_label_moved_one_grid_step_fails(self):
         def move_label(lines):
@@ -126,7 +131,34 @@ class MagXor(unittest.TestCase):
                                      for line in lines])
         self.assert_fails(r"67/5 texts differ: missing \[\('A'")
 
+    # ---- port numbers
+
+    def test_port_numbers_swapped_fails(self):
+        def swap(lines):
+            numbers = {"port 2 ": "port 6 ", "port 6 ": "port 2 "}
+            return [numbers[line[:7]] + line[7:] if line[:7] in numbers else line for line in lines]
+        self.edit_mag(swap)
+        self.assert_fails(r"port VGND is numbered \[6\] in the \.mag, 2 in the subcircuit")
+
+    def test_port_order_of_subcircuit_changed_fails(self):
+        text = self.netlist.read_text()
+        self.netlist.write_text(text.replace(f".subckt {CELL} A VGND", f".subckt {CELL} VGND A"))
+        self.assert_fails(r"port VGND is numbered \[2\] in the \.mag, 1 in the subcircuit")
+
+    def test_port_missing_from_subcircuit_fails(self):
+        text = self.netlist.read_text()
+        self.netlist.write_text(text.replace(" VPWR Y\n", " VPWR\n", 1))
+        self.assert_fails(r"port label Y of the \.mag is not a port of the subcircuit")
+
     # ---- missing and garbled inputs
+
+    def test_missing_netlist_fails(self):
+        self.netlist.unlink()
+        self.assert_fails(r"no such netlist")
+
+    def test_netlist_without_subcircuit_fails(self):
+        self.netlist.write_text("* nothing here\n")
+        self.assert_fails(r"no \.subckt yolt__inv_1")
 
     def test_missing_mag_fails(self):
         self.mag.unlink()

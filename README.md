@@ -35,8 +35,9 @@ signoff run signoff/yolt.toml -D view=mag -D 'layout=build/views/mag/{cell}.mag'
 The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL with exit 1 when one fails.
 `scripts/mag-xor` also holds each `.mag` to its GDS. Magic reads the `.mag` and writes GDS, and a KLayout XOR with
 `build/gds/` must be empty on every layer and datatype, with the pin and label texts equal in string and position.
-Magic 8.3.629 warns that each `MASKHINTS_` property has a number of values not divisible by four, also for the
-files that Magic saves itself. The hints are read in full, as the empty XOR on the implant layers shows.
+The port numbers of each `.mag` must also follow the port order of its reference netlist. Magic 8.3.629 warns that
+each `MASKHINTS_` property has a number of values not divisible by four, also for the files that Magic saves
+itself. The hints are read in full, as the empty XOR on the implant layers shows.
 
 ## 3. Cells
 

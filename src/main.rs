@@ -179,10 +179,14 @@ fn command_cell(words: &[String]) -> Result<()> {
     for cell in &cells {
         built.push(layout::build(cell, &template)?);
     }
+    let mut files = Vec::new();
     for (cell, drawn) in cells.iter().zip(&built) {
-        error::write_file(&out.join("gds").join(format!("{}.gds", cell.name)), &gds::write(drawn)?)?;
-        error::write_file(&out.join("views/mag").join(format!("{}.mag", cell.name)), mag::write(drawn)?.as_bytes())?;
-        error::write_file(&out.join("views/lef").join(format!("{}.lef", cell.name)), lef::write_macro(drawn, &template)?.as_bytes())?;
+        files.push((out.join("gds").join(format!("{}.gds", cell.name)), gds::write(drawn)?));
+        files.push((out.join("views/mag").join(format!("{}.mag", cell.name)), mag::write(drawn)?.into_bytes()));
+        files.push((out.join("views/lef").join(format!("{}.lef", cell.name)), lef::write_macro(drawn, &template)?.into_bytes()));
+    }
+    for (path, bytes) in &files {
+        error::write_file(path, bytes)?;
     }
     Ok(())
 }

@@ -93,7 +93,7 @@ class MagXor(unittest.TestCase):
 
     def test_layer_header_deleted_fails(self):
         self.edit_mag(lambda lines: [line for line in lines if line != "<< pdiff >>"])
-        self.assert_fails(r"XOR holds|only in")
+        self.assert_fails(r"65/20 XOR holds")
 
     def test_diffusion_shapes_deleted_fails(self):
         def drop_diffusion(lines):

@@ -241,8 +241,61 @@ missing. The findings are listed below.
      - ``taskset -c 0,1 bash .ci/run`` timed with the ``.mag`` run, and the proof block measured in its issue.
      - open: on two cores (``taskset -c 0,1``, clean clone) the ``.mag`` run took 12.8 s and ``scripts/mag-xor``
        2.3 s for three cells, and the proof block is not built
+   * - DR-24
+     - high
+     - The netlist check cannot fail on devices
+     - ``yolt check-netlist`` compared the subcircuit name and ports only, and no test ran the command on a bad
+       netlist. A seeded mutation draw deleted its call to the comparison, and no result changed.
+     - The check also compares ``*.PININFO`` with the port table and each device with its source (terminals,
+       model, W, L, and nf, mult and m of 1), and reports a missing or extra device.
+     - ``tests/cli_errors.rs`` runs the command on ``tests/cases/netlist/``: the inverter passes, and a missing
+       port, reordered ports, a wrong model, swapped terminals, a wrong W, a missing device and a wrong direction
+       each fail. Unit tests in ``src/sch.rs`` cover L, nf, m, a duplicate and an unknown device.
+     - closed
+   * - DR-25
+     - medium
+     - GDS layer numbers are not tied to the kit
+     - The pin of VNB moved from 122/16 to 122/15 passed every check. The pwell drawing pair 122/20 of
+       ``src/tech.rs`` is no layer of the kit's GDS output.
+     - ``yolt template --check`` compares every layer and purpose pair of ``src/tech.rs`` with the first
+       ``cifoutput`` style of the Magic tech file, and each LEF pin layer with ``sky130A.map``. Pwell is only a
+       pin and label layer, and drawing it is an error.
+     - Unit tests in ``src/tech.rs`` on the kit files, with a pin purpose moved in the tech file and in the map,
+       a drawing layer moved, and garbled files. ``make test`` runs ``yolt template --check``.
+     - closed
+   * - DR-26
+     - medium
+     - ANTENNADIFFAREA counts a shared contact twice
+     - On the X pin of the two-stage test buffer the LEF gave 0.588 um2, against 0.4305 um2 of drawn diffusion,
+       because each pfet finger added the contact it shares with the other.
+     - The area is the union of the source and drain rectangles of the net.
+     - A unit test in ``src/layout/mod.rs`` holds X of ``tests/cases/sch/test_buf.sp`` to the hand calculation
+       0.84 x 0.28 + 0.63 x 0.31 = 0.4305 um2.
+     - closed
+   * - DR-27
+     - medium
+     - Port directions follow what a port touches
+     - A data input that enters a transmission gate touches diffusion, and was written as an output in the LEF
+       and the schematic.
+     - Directions and uses come from the port table of the architecture (section 1.3), and a port outside the
+       table is a named error of the source reader.
+     - Unit tests in ``src/layout/mod.rs`` (a transmission gate with D on diffusion), ``src/netlist.rs`` and
+       ``src/lef.rs``.
+     - closed
+   * - DR-28
+     - low
+     - Views state their sources wrongly
+     - The LEF always named ``cells/NAME.sp``, also for a source built from another folder, and the CDL held the
+       netlist path as given, so an absolute path changed its bytes. The pin Y of inv_1 had seven overlapping
+       rectangles.
+     - Both first lines hold the source's file name. Pin and obstruction shapes are written as their union in
+       disjoint rectangles.
+     - Unit tests in ``src/lef.rs`` and ``src/cdl.rs``, and ``src/geom.rs`` for the union in both orders.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
 from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of the changed plan. The figures of
-DR-20 are a worked example, and no pulse was simulated for it.
+DR-20 are a worked example, and no pulse was simulated for it. DR-24 to DR-28 come from a review of the first
+cells, which ran a seeded draw of 30 one-line mutants of the generator and read the code of the views. The 0.588 um2
+of DR-26 was measured again on the LEF that ``yolt cell tests/cases/sch/test_buf.sp`` wrote before the fix.

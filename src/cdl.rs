@@ -65,7 +65,7 @@ pub fn from_xschem(path: &Path, text: &str) -> Result<(String, String)> {
         return Err(Error::new(format!("{}: .subckt {} has no .ends", path.display(), name)));
     }
 
-    let mut cdl = format!("* Written by yolt cdl from {}\n", path.display());
+    let mut cdl = format!("* Written by yolt cdl from {}\n", crate::error::file_name(path));
     for line in body {
         cdl.push_str(&line);
         cdl.push('\n');
@@ -112,7 +112,7 @@ fn logical_lines(text: &str) -> Vec<(usize, String)> {
 }
 
 // Whitespace splits words except inside single quotes, as in ad='int((nf+1)/2) * W/nf * 0.29'.
-fn split_words(text: &str) -> Vec<String> {
+pub fn split_words(text: &str) -> Vec<String> {
     let mut words = Vec::new();
     let mut word = String::new();
     let mut quoted = false;
@@ -158,13 +158,21 @@ XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * 
         assert_eq!(name, "yolt__inv_1");
         assert_eq!(
             cdl,
-            "* Written by yolt cdl from build/xschem/yolt__inv_1.spice\n\
+            "* Written by yolt cdl from yolt__inv_1.spice\n\
              .SUBCKT yolt__inv_1 A VGND VNB VPB VPWR Y\n\
              *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O\n\
              XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15\n\
              XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15\n\
              .ENDS\n"
         );
+    }
+
+    #[test]
+    fn header_holds_the_file_name_only() {
+        let relative = from_xschem(Path::new("build/xschem/yolt__inv_1.spice"), EXPORTED).unwrap().1;
+        let absolute = from_xschem(Path::new("/tmp/elsewhere/yolt__inv_1.spice"), EXPORTED).unwrap().1;
+        assert_eq!(relative, absolute);
+        assert!(relative.starts_with("* Written by yolt cdl from yolt__inv_1.spice\n"), "{}", relative);
     }
 
     #[test]

@@ -34,6 +34,11 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+// The last part of a path, so that a header does not change with the folder a file was read from
+pub fn file_name(path: &Path) -> String {
+    path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string())
+}
+
 pub fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|error| Error::io(path, error))
 }

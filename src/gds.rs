@@ -34,7 +34,8 @@ pub fn write(drawn: &Drawn) -> Result<Vec<u8>> {
     shapes.sort_by(|a, b| (a.layer, a.rect).cmp(&(b.layer, b.rect)));
     shapes.dedup_by(|a, b| a.layer == b.layer && a.rect == b.rect);
     for shape in &shapes {
-        structure.elems.push(boundary(shape.layer.gds(), &shape.rect)?);
+        let layer = shape.layer.gds().ok_or_else(|| Error::new(format!("{}: layer {:?} is not drawn", drawn.name, shape.layer)))?;
+        structure.elems.push(boundary(layer, &shape.rect)?);
     }
     for label in &drawn.labels {
         let (pin, text) = label

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::error::{Error, Result};
-use crate::geom::Rect;
+use crate::geom::{self, Rect};
 use crate::layout::{Direction, Drawn, Usage};
 use crate::netlist::CellClass;
 use crate::tech::Layer;
@@ -25,11 +25,10 @@ fn rect(rect: &Rect) -> LefGeometry {
     ))
 }
 
+// Overlapping shapes of one layer are written as their union, in disjoint rectangles.
 fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
-    let mut rects = rects.to_vec();
-    rects.sort();
-    rects.dedup();
-    LefLayerGeometries { layer_name: layer.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+    let merged = geom::merge(rects);
+    LefLayerGeometries { layer_name: layer.to_string(), geometries: merged.iter().map(rect).collect(), ..Default::default() }
 }
 
 fn header(text: String, source: &str) -> String {
@@ -155,16 +154,89 @@ pub fn write_macro(drawn: &Drawn, template: &Template) -> Result<String> {
         return Err(Error::new(format!("{}: lef21 wrote an unexpected MACRO line", drawn.name)));
     }
     let text = text.replacen(&broken, &format!("MACRO {}", drawn.name), 1);
-    Ok(header(text, &format!("cells/{}.sp (yolt cell)", drawn.name.trim_start_matches("yolt__"))))
+    Ok(header(text, &format!("{} (yolt cell)", drawn.source)))
 }
 
 // lef21 writes SITE with a semicolon after the name, which LEF readers refuse, so the site is written here.
-pub fn write_site(template: &Template) -> Result<String> {
+pub fn write_site(template: &Template, source: &str) -> Result<String> {
     let text = format!(
         "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\nSITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {width} BY {height} ;\nEND {name}\n\nEND LIBRARY\n",
         name = SITE_NAME,
         width = decimal(template.site_width()),
         height = decimal(template.height()),
     );
-    Ok(header(text, "template/yolt12t.toml (yolt site)"))
+    Ok(header(text, &format!("{} (yolt site)", source)))
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{layout, netlist, template};
+    use std::path::Path;
+
+    fn inverter() -> (Drawn, Template) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let template = template::load(&root.join("template/yolt12t.toml")).unwrap();
+        let cell = netlist::read_cell(&root.join("cells/inv_1.sp")).unwrap();
+        (layout::build(&cell, &template).unwrap(), template)
+    }
+
+    fn pin_rects(text: &str, pin: &str) -> Vec<Rect> {
+        let block = text.split(&format!("PIN {} ", pin)).nth(1).unwrap();
+        let block = block.split(&format!("END {}", pin)).next().unwrap();
+        let nanometres = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
+        block
+            .lines()
+            .filter_map(|line| line.trim().strip_prefix("RECT "))
+            .map(|rest| {
+                let words: Vec<i64> = rest.trim_end_matches(';').split_whitespace().map(nanometres).collect();
+                Rect::new(words[0], words[1], words[2], words[3])
+            })
+            .collect()
+    }
+
+    #[test]
+    fn pin_shapes_are_their_union() {
+        let (drawn, template) = inverter();
+        let text = write_macro(&drawn, &template).unwrap();
+        let written = pin_rects(&text, "Y");
+        let drawn_rects: Vec<Rect> =
+            drawn.shapes.iter().filter(|shape| shape.layer == Layer::Li1 && shape.net.as_deref() == Some("Y")).map(|shape| shape.rect).collect();
+        assert!(drawn_rects.len() > written.len(), "{} drawn, {} written", drawn_rects.len(), written.len());
+        assert_eq!(written, geom::merge(&drawn_rects));
+        let total: i64 = written.iter().map(Rect::area).sum();
+        assert_eq!(total, geom::union_area(&drawn_rects));
+        for (i, a) in written.iter().enumerate() {
+            for b in &written[i + 1..] {
+                assert!(a.x1 <= b.x0 || b.x1 <= a.x0 || a.y1 <= b.y0 || b.y1 <= a.y0, "{:?} overlaps {:?}", a, b);
+            }
+        }
+    }
+
+    #[test]
+    fn header_names_the_source() {
+        let (mut drawn, template) = inverter();
+        assert!(write_macro(&drawn, &template).unwrap().starts_with("# Written by yolt from inv_1.sp (yolt cell)\n"));
+        drawn.source = "test_buf.sp".to_string();
+        assert!(write_macro(&drawn, &template).unwrap().starts_with("# Written by yolt from test_buf.sp (yolt cell)\n"));
+        let site = write_site(&template, "other.toml").unwrap();
+        assert!(site.starts_with("# Written by yolt from other.toml (yolt site)\n"), "{}", site);
+    }
+
+    #[test]
+    fn directions_and_uses() {
+        let (drawn, template) = inverter();
+        let text = write_macro(&drawn, &template).unwrap();
+        for (pin, direction, usage) in
+            [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("VPB", "INOUT", "POWER"), ("VNB", "INOUT", "GROUND")]
+        {
+            let block = text.split(&format!("PIN {} ", pin)).nth(1).unwrap();
+            assert!(block.contains(&format!("DIRECTION {} ;", direction)), "{}", pin);
+            assert!(block.contains(&format!("USE {} ;", usage)), "{}", pin);
+        }
+    }
 }

@@ -19,13 +19,14 @@ use error::{Error, Result};
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage:
-  yolt template --write | --check  [--tech FILE] [--template FILE]
+  yolt template --write | --check  [--tech FILE] [--template FILE] [--map FILE]
   yolt sch  CELL.sp ... [--out DIR]          xschem schematic into DIR/yolt__NAME.sch
   yolt cell CELL.sp ... [--out DIR] [--template FILE]
                                              GDS into DIR/gds, .mag and LEF into DIR/views
-  yolt site [--out DIR]                      the yolt12t SITE LEF
+  yolt site [--out DIR] [--template FILE]    the yolt12t SITE LEF
   yolt cdl  NETLIST.spice ... [--out DIR]    CDL from xschem netlists
-  yolt check-netlist CELL.sp NETLIST.spice   the reference netlist opens with the cell's subcircuit";
+  yolt check-netlist CELL.sp NETLIST.spice   the reference netlist holds the cell's ports, pin directions
+                                             and devices";
 
 const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
 
@@ -114,7 +115,7 @@ fn run(words: &[String]) -> Result<()> {
 // ---------------------------------------------------------------------------
 
 fn command_template(words: &[String]) -> Result<()> {
-    let arguments = Arguments::parse(words, &["--write", "--check"], &["--tech", "--template"])?;
+    let arguments = Arguments::parse(words, &["--write", "--check"], &["--tech", "--template", "--map"])?;
     let tech = match arguments.value("--tech") {
         Some(path) => PathBuf::from(path),
         None => default_tech()?,
@@ -130,12 +131,17 @@ fn command_template(words: &[String]) -> Result<()> {
     } else if arguments.flag("--check") {
         let on_file = template::load(&path)?;
         let differences = template::compare(&on_file, &derived);
-        if differences.is_empty() {
-            println!("{}: matches the rules of {}", path.display(), tech.display());
-            Ok(())
-        } else {
-            Err(Error::new(format!("{} differs from the rules:\n  {}", path.display(), differences.join("\n  "))))
+        if !differences.is_empty() {
+            return Err(Error::new(format!("{} differs from the rules:\n  {}", path.display(), differences.join("\n  "))));
         }
+        println!("{}: matches the rules of {}", path.display(), tech.display());
+        let map = match arguments.value("--map") {
+            Some(map) => PathBuf::from(map),
+            None => pdk_root()?.join("sky130A/libs.tech/klayout/tech/sky130A.map"),
+        };
+        tech::check_layer_map((&tech, &error::read_text(&tech)?), (&map, &error::read_text(&map)?))?;
+        println!("layer map: matches the cifoutput of {} and the LEF pins of {}", tech.display(), map.display());
+        Ok(())
     } else {
         Err(Error::new(format!("template needs --write or --check\n{}", USAGE)))
     }
@@ -194,8 +200,10 @@ fn command_cell(words: &[String]) -> Result<()> {
 fn command_site(words: &[String]) -> Result<()> {
     let arguments = Arguments::parse(words, &[], &["--out", "--template"])?;
     let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build/views/lef".to_string()));
-    let template = template::load(Path::new(&arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string())))?;
-    error::write_file(&out.join(format!("{}_site.lef", template::SITE_NAME)), lef::write_site(&template)?.as_bytes())
+    let path = PathBuf::from(arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string()));
+    let template = template::load(&path)?;
+    let text = lef::write_site(&template, &error::file_name(&path))?;
+    error::write_file(&out.join(format!("{}_site.lef", template::SITE_NAME)), text.as_bytes())
 }
 
 fn command_cdl(words: &[String]) -> Result<()> {

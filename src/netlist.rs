@@ -31,6 +31,37 @@ impl Polarity {
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PortRole {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+// Port names and roles, as in sky130_fd_sc_hd
+pub const PORT_TABLE: &[(&str, PortRole)] = &[
+    ("VPWR", PortRole::Power),
+    ("VPB",  PortRole::Power),
+    ("VGND", PortRole::Ground),
+    ("VNB",  PortRole::Ground),
+    ("A",    PortRole::Input),
+    ("B",    PortRole::Input),
+    ("D",    PortRole::Input),
+    ("CLK",  PortRole::Input),
+    ("GATE", PortRole::Input),
+    ("Y",    PortRole::Output),
+    ("X",    PortRole::Output),
+    ("Q",    PortRole::Output),
+    ("P",    PortRole::Output),
+    ("HI",   PortRole::Output),
+    ("LO",   PortRole::Output),
+];
+
+pub fn port_role(name: &str) -> Option<PortRole> {
+    PORT_TABLE.iter().find(|(known, _)| *known == name).map(|(_, role)| *role)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum CellClass {
     Core,
     Tap,
@@ -131,6 +162,15 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
             for port in &words[2..] {
                 if port.contains('=') {
                     return Err(Error::at(path, line_number, format!("parameters on .subckt are not supported ('{}')", port)));
+                }
+                if port_role(port).is_none() {
+                    let known: Vec<&str> = PORT_TABLE.iter().map(|(known, _)| *known).collect();
+                    let hint = if port_role(&port.to_ascii_uppercase()).is_some() { " (names are case-sensitive)" } else { "" };
+                    return Err(Error::at(
+                        path,
+                        line_number,
+                        format!("unknown port name '{}'{}; ports are {}", port, hint, known.join(" ")),
+                    ));
                 }
                 if ports.iter().any(|known: &String| known == port) {
                     return Err(Error::at(path, line_number, format!("port '{}' listed twice", port)));
@@ -367,6 +407,25 @@ mod tests {
     fn refuses_wrong_body() {
         let text = INVERTER.replace("VPWR VPB sky130", "VPWR VGND sky130");
         assert!(parse(&text).unwrap_err().message.contains("body of 'XMP'"));
+    }
+
+    #[test]
+    fn refuses_a_port_outside_the_table() {
+        let text = INVERTER.replace("VPWR Y\n", "VPWR OUT\n").replace("XMP Y", "XMP OUT").replace("XMN Y", "XMN OUT");
+        let error = parse(&text).unwrap_err();
+        assert!(error.message.starts_with("cells/test.sp:2: unknown port name 'OUT'"), "{}", error);
+        let error = parse(&INVERTER.replace(" A VGND", " a VGND").replace(" A VPWR", " a VPWR")).unwrap_err();
+        assert!(error.message.contains("case-sensitive"), "{}", error);
+    }
+
+    #[test]
+    fn roles_from_the_table() {
+        assert_eq!(port_role("D"), Some(PortRole::Input));
+        assert_eq!(port_role("GATE"), Some(PortRole::Input));
+        assert_eq!(port_role("LO"), Some(PortRole::Output));
+        assert_eq!(port_role("VPB"), Some(PortRole::Power));
+        assert_eq!(port_role("VNB"), Some(PortRole::Ground));
+        assert_eq!(port_role("clk"), None);
     }
 
     #[test]

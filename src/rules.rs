@@ -122,7 +122,7 @@ pub fn parse_rules(path: &Path, text: &str) -> Result<Rules> {
 }
 
 // Statements with backslash continuations joined, each with its first line.
-fn statements(text: &str) -> Vec<(usize, String)> {
+pub fn statements(text: &str) -> Vec<(usize, String)> {
     let mut joined: Vec<(usize, String)> = Vec::new();
     let mut open = false;
     for (index, raw) in text.lines().enumerate() {
@@ -144,7 +144,7 @@ fn statements(text: &str) -> Vec<(usize, String)> {
 }
 
 // A section runs from its keyword at the start of a line to the next line reading 'end'.
-fn section<'a>(statements: &'a [(usize, String)], keyword: &str) -> Option<&'a [(usize, String)]> {
+pub fn section<'a>(statements: &'a [(usize, String)], keyword: &str) -> Option<&'a [(usize, String)]> {
     let start = statements.iter().position(|(_, line)| line.trim_end() == keyword && !line.starts_with(' '))?;
     let length = statements[start..].iter().position(|(_, line)| line.trim_end() == "end")?;
     Some(&statements[start + 1..start + length])

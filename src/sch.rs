@@ -2,15 +2,15 @@
 // sch.rs: xschem schematic emitter and netlist check
 // ---------------------------------------------------------------------------
 
+use crate::cdl;
 use crate::error::{Error, Result};
-use crate::netlist::{self, Cell, Device, Polarity};
+use crate::netlist::{self, Cell, Device, Polarity, PortRole};
 use std::fmt::Write;
 use std::path::Path;
 
 const FILE_VERSION: &str = "v {xschem version=3.4.7 file_version=1.2}";
 const NFET_SYMBOL:  &str = "sky130_fd_pr/nfet_01v8.sym";
 const PFET_SYMBOL:  &str = "sky130_fd_pr/pfet_01v8_hvt.sym";
-const SUPPLIES:     [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
 // Placement grid
 const COLUMN_PITCH: f64 = 240.0;
@@ -102,18 +102,11 @@ impl PortKind {
     }
 }
 
-fn port_kind(cell: &Cell, port: &str) -> PortKind {
-    if SUPPLIES.contains(&port) {
-        return PortKind::InOut;
-    }
-    let on_channel = cell.devices.iter().any(|device| device.drain == port || device.source == port);
-    let on_gate = cell.devices.iter().any(|device| device.gate == port);
-    if on_channel {
-        PortKind::Output
-    } else if on_gate {
-        PortKind::Input
-    } else {
-        PortKind::InOut
+fn port_kind(port: &str) -> PortKind {
+    match netlist::port_role(port) {
+        Some(PortRole::Input) => PortKind::Input,
+        Some(PortRole::Output) => PortKind::Output,
+        _ => PortKind::InOut,
     }
 }
 
@@ -188,7 +181,7 @@ pub fn schematic(cell: &Cell, symbols: &Path) -> Result<String> {
     text.push_str("\nG {}\nK {}\nV {}\nS {}\nE {}\n");
     let mut loose = 0.0;
     for (index, port) in cell.ports.iter().enumerate() {
-        let kind = port_kind(cell, port);
+        let kind = port_kind(port);
         let (x, y, left) = port_points[index].unwrap_or_else(|| {
             loose += 1.0;
             (-COLUMN_PITCH, (loose - 1.0) * PORT_PITCH, true)
@@ -297,21 +290,114 @@ pub fn check_reference(cell: &Cell, path: &Path, text: &str) -> Result<()> {
         );
     }
 
-    // Closing .ends
+    // Pin directions, devices and the closing .ends
+    let mut found: Vec<String> = Vec::new();
+    let pin_info = text.lines().position(|raw| raw.trim_start().to_ascii_uppercase().starts_with("*.PININFO"));
+    let index = pin_info.ok_or_else(|| Error::new(format!("{}: no *.PININFO line gives the pin directions", path.display())))?;
+    check_pin_info(cell, path, index + 1, text.lines().nth(index).unwrap())?;
     for (line, content) in &lines[1..] {
-        let words: Vec<&str> = content.split_whitespace().collect();
+        let words = cdl::split_words(content);
         let keyword = words[0].to_ascii_lowercase();
         if keyword == ".subckt" {
             return fail(*line, format!("a second .subckt inside {}", name));
         }
         if keyword == ".ends" {
-            return match words.get(1) {
-                Some(closing) if *closing != name => fail(*line, format!(".ends {} does not close {}", closing, name)),
-                _ => Ok(()),
-            };
+            if let Some(closing) = words.get(1) {
+                if closing != name {
+                    return fail(*line, format!(".ends {} does not close {}", closing, name));
+                }
+            }
+            let missing: Vec<String> =
+                cell.devices.iter().map(netlist_name).filter(|wanted| !found.contains(wanted)).collect();
+            if !missing.is_empty() {
+                return fail(*line, format!("{} has no device {} of {}", name, missing.join(" "), cell.path.display()));
+            }
+            return Ok(());
         }
+        if !keyword.starts_with('x') {
+            return fail(*line, format!("unexpected line '{}' inside {}", words[0], name));
+        }
+        let device = cell
+            .devices
+            .iter()
+            .find(|device| netlist_name(device) == words[0])
+            .ok_or_else(|| Error::at(path, *line, format!("device {} is not in {}", words[0], cell.path.display())))?;
+        if found.contains(&words[0]) {
+            return fail(*line, format!("device {} appears twice", words[0]));
+        }
+        found.push(words[0].clone());
+        check_device(device, &words).map_err(|message| Error::at(path, *line, format!("{}: {}", words[0], message)))?;
     }
     Err(Error::new(format!("{}: .subckt {} has no .ends", path.display(), name)))
+}
+
+fn netlist_name(device: &Device) -> String {
+    format!("X{}", instance_name(device))
+}
+
+// Terminals, model, W and L as in the source, one finger and one multiple.
+fn check_device(device: &Device, words: &[String]) -> std::result::Result<(), String> {
+    if words.len() < 6 {
+        return Err("needs four terminals and a model".to_string());
+    }
+    let expected = [&device.drain, &device.gate, &device.source, &device.body];
+    if words[1..5].iter().zip(expected).any(|(found, wanted)| found != wanted) {
+        return Err(format!(
+            "terminals '{}', expected '{}' (drain gate source body)",
+            words[1..5].join(" "),
+            expected.map(String::as_str).join(" ")
+        ));
+    }
+    let model = match device.polarity {
+        Polarity::N => netlist::NFET_MODEL,
+        Polarity::P => netlist::PFET_MODEL,
+    };
+    if words[5] != model {
+        return Err(format!("model {}, expected {}", words[5], model));
+    }
+    let parameter = |key: &str| {
+        words[6..].iter().find_map(|word| word.split_once('=').filter(|(found, _)| found.eq_ignore_ascii_case(key)).map(|(_, value)| value))
+    };
+    for (key, wanted) in [("W", device.width_nm), ("L", device.length_nm)] {
+        let value = parameter(key).ok_or_else(|| format!("no {}", key))?;
+        match netlist::parse_length(value) {
+            Some(found) if found == wanted => {}
+            _ => return Err(format!("{} = {}, expected {}", key, value, netlist::micrometres(wanted))),
+        }
+    }
+    for key in ["nf", "mult", "m"] {
+        if let Some(value) = parameter(key) {
+            if value != "1" {
+                return Err(format!("{} = {}, expected 1", key, value));
+            }
+        }
+    }
+    Ok(())
+}
+
+// *.PININFO gives each port as NAME:I, NAME:O or NAME:B
+fn check_pin_info(cell: &Cell, path: &Path, line: usize, text: &str) -> Result<()> {
+    let entries: Vec<&str> = text.split_whitespace().skip(1).collect();
+    let mut named = Vec::new();
+    for entry in &entries {
+        let (port, kind) = entry.rsplit_once(':').ok_or_else(|| Error::at(path, line, format!("cannot read pin entry '{}'", entry)))?;
+        let wanted = match port_kind(port) {
+            PortKind::Input => "I",
+            PortKind::Output => "O",
+            PortKind::InOut => "B",
+        };
+        if !cell.ports.iter().any(|known| known == port) {
+            return Err(Error::at(path, line, format!("pin {} is not a port of {}", port, cell.name)));
+        }
+        if kind != wanted {
+            return Err(Error::at(path, line, format!("pin {} is {}, expected {} from the port table", port, kind, wanted)));
+        }
+        named.push(port);
+    }
+    if named.len() != cell.ports.len() || cell.ports.iter().any(|port| !named.contains(&port.as_str())) {
+        return Err(Error::at(path, line, format!("pins '{}' do not list the ports '{}' once each", named.join(" "), cell.ports.join(" "))));
+    }
+    Ok(())
 }
 
 // ---------------------------------------------------------------------------
@@ -395,6 +481,33 @@ mod tests {
     }
 
     #[test]
+    fn refuses_wrong_devices() {
+        for (from, to, expected) in [
+            ("sky130_fd_pr__nfet_01v8 L", "sky130_fd_pr__nfet_01v8_lvt L", "model sky130_fd_pr__nfet_01v8_lvt"),
+            ("XMN Y A VGND", "XMN VGND A Y", "terminals 'VGND A Y VNB'"),
+            ("L=0.15 W=0.65", "L=0.15 W=0.64", "W = 0.64, expected 0.65"),
+            ("L=0.15 W=0.65", "L=0.18 W=0.65", "L = 0.18, expected 0.15"),
+            ("W=0.65 nf=1", "W=0.65 nf=2", "nf = 2, expected 1"),
+            ("W=0.65 nf=1 mult=1 m=1", "W=0.65 nf=1 mult=1 m=2", "m = 2, expected 1"),
+            ("XMN Y", "XMX Y", "device XMX is not in"),
+            (".ends", "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65\n.ends", "device XMN appears twice"),
+            ("Y:O", "Y:B", "pin Y is B, expected O"),
+            ("A:I ", "", "do not list the ports"),
+            ("VGND:B", "Y:O", "do not list the ports"),
+            ("A:I", "a:I", "pin a is not a port"),
+        ] {
+            let text = EXPORTED.replacen(from, to, 1);
+            assert_ne!(text, EXPORTED, "{}", from);
+            let error = check(&text).unwrap_err();
+            assert!(error.message.contains(expected), "{}: {}", from, error);
+        }
+        let error = check(&EXPORTED.replace("*.PININFO", "*.NOTES")).unwrap_err();
+        assert!(error.message.contains("no *.PININFO line"), "{}", error);
+        let error = check(&EXPORTED.replace("XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 mult=1 m=1\n", "")).unwrap_err();
+        assert!(error.message.contains("has no device XMN"), "{}", error);
+    }
+
+    #[test]
     fn refuses_empty_text_and_a_missing_ends() {
         assert!(check("").unwrap_err().message.contains("empty"));
         assert!(check("\n\n").unwrap_err().message.contains("empty"));
@@ -435,9 +548,8 @@ mod tests {
 
     #[test]
     fn classifies_ports() {
-        let cell = inverter();
-        assert_eq!(port_kind(&cell, "A"), PortKind::Input);
-        assert_eq!(port_kind(&cell, "Y"), PortKind::Output);
-        assert_eq!(port_kind(&cell, "VPB"), PortKind::InOut);
+        assert_eq!(port_kind("A"), PortKind::Input);
+        assert_eq!(port_kind("Y"), PortKind::Output);
+        assert_eq!(port_kind("VPB"), PortKind::InOut);
     }
 }

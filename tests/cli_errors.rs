@@ -81,3 +81,38 @@ fn missing_kit() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/nokit.tech"));
 }
+
+fn check_netlist(case: &str) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["check-netlist", "cells/inv_1.sp", &format!("tests/cases/netlist/{}", case)])
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn check_netlist_passes_the_inverter() {
+    let (passed, stdout, stderr) = check_netlist("inv_1.spice");
+    assert!(passed, "{}", stderr);
+    assert!(stdout.contains(".subckt yolt__inv_1 matches cells/inv_1.sp"), "{}", stdout);
+}
+
+#[test]
+fn check_netlist_refuses_each_fault() {
+    for (case, expected) in [
+        ("missing_port.spice", "missing_port.spice:2: ports of yolt__inv_1 are 'A VGND VPB VPWR Y'"),
+        ("reordered_ports.spice", "the same ports in another order"),
+        ("wrong_model.spice", "wrong_model.spice:5: XMN: model sky130_fd_pr__nfet_01v8_lvt, expected sky130_fd_pr__nfet_01v8"),
+        ("swapped_terminals.spice", "XMN: terminals 'VGND A Y VNB', expected 'Y A VGND VNB'"),
+        ("wrong_width.spice", "XMN: W = 0.64, expected 0.65"),
+        ("missing_device.spice", "has no device XMN"),
+        ("wrong_direction.spice", "pin Y is I, expected O"),
+        ("absent.spice", "cannot read the reference netlist"),
+    ] {
+        let (passed, stdout, stderr) = check_netlist(case);
+        assert!(!passed, "{} was accepted: {}", case, stdout);
+        assert!(stderr.contains(expected), "{}: {}", case, stderr);
+        assert!(!stdout.contains("matches"), "{}: {}", case, stdout);
+    }
+}

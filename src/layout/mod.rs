@@ -7,8 +7,8 @@ pub mod order;
 pub mod route;
 
 use crate::error::{Error, Result};
-use crate::geom::{Label, Rect, Shape};
-use crate::netlist::{Cell, CellClass, Polarity};
+use crate::geom::{self, Label, Rect, Shape};
+use crate::netlist::{self, Cell, CellClass, PortRole, Polarity};
 use crate::tech::Layer;
 use crate::template::Template;
 use fold::Finger;
@@ -42,6 +42,7 @@ pub struct Port {
 #[derive(Debug, Clone)]
 pub struct Drawn {
     pub name: String,
+    pub source: String,
     pub class: CellClass,
     pub width: i64,
     pub height: i64,
@@ -61,18 +62,16 @@ impl Drawn {
 // Ports
 // ---------------------------------------------------------------------------
 
-fn classify_ports(cell: &Cell) -> Vec<Port> {
+fn classify_ports(cell: &Cell) -> Result<Vec<Port>> {
     cell.ports
         .iter()
         .map(|name| {
-            let on_gate = cell.devices.iter().any(|device| &device.gate == name);
-            let on_diffusion = cell.devices.iter().any(|device| &device.drain == name || &device.source == name);
-            let (direction, usage) = match name.as_str() {
-                "VPWR" | "VPB" => (Direction::Inout, Usage::Power),
-                "VGND" | "VNB" => (Direction::Inout, Usage::Ground),
-                _ if on_diffusion => (Direction::Output, Usage::Signal),
-                _ if on_gate => (Direction::Input, Usage::Signal),
-                _ => (Direction::Inout, Usage::Signal),
+            let (direction, usage) = match netlist::port_role(name) {
+                Some(PortRole::Power) => (Direction::Inout, Usage::Power),
+                Some(PortRole::Ground) => (Direction::Inout, Usage::Ground),
+                Some(PortRole::Input) => (Direction::Input, Usage::Signal),
+                Some(PortRole::Output) => (Direction::Output, Usage::Signal),
+                None => return Err(Error::new(format!("{}: port {} is not in the port table", cell.name, name))),
             };
             let gate_area_nm2 = cell
                 .devices
@@ -80,7 +79,7 @@ fn classify_ports(cell: &Cell) -> Vec<Port> {
                 .filter(|device| &device.gate == name)
                 .map(|device| device.width_nm * device.length_nm)
                 .sum();
-            Port { name: name.clone(), direction, usage, gate_area_nm2, diff_area_nm2: 0 }
+            Ok(Port { name: name.clone(), direction, usage, gate_area_nm2, diff_area_nm2: 0 })
         })
         .collect()
 }
@@ -98,17 +97,18 @@ pub fn build(cell: &Cell, template: &Template) -> Result<Drawn> {
     Ok(drawn)
 }
 
-fn frame(cell: &Cell, template: &Template, sites: i64) -> Drawn {
+fn frame(cell: &Cell, template: &Template, sites: i64) -> Result<Drawn> {
     let width = sites * template.site_width();
     let height = template.height();
     let mut drawn = Drawn {
         name: cell.name.clone(),
+        source: crate::error::file_name(&cell.path),
         class: cell.class,
         width,
         height,
         shapes: Vec::new(),
         labels: Vec::new(),
-        ports: classify_ports(cell),
+        ports: classify_ports(cell)?,
         breaks: 0,
     };
     let rail = template.get("rail_width") / 2;
@@ -131,7 +131,7 @@ fn frame(cell: &Cell, template: &Template, sites: i64) -> Drawn {
         drawn.add(Layer::Nsdm, Rect::new(0, -implant, width, template.get("nsdm_top")), None);
         drawn.add(Layer::Psdm, Rect::new(0, template.get("psdm_bottom"), width, height + implant), None);
     }
-    drawn
+    Ok(drawn)
 }
 
 fn supply_labels(drawn: &mut Drawn, cell: &Cell, template: &Template) {
@@ -153,7 +153,7 @@ fn supply_labels(drawn: &mut Drawn, cell: &Cell, template: &Template) {
 }
 
 fn build_fill(cell: &Cell, template: &Template) -> Result<Drawn> {
-    let mut drawn = frame(cell, template, 1);
+    let mut drawn = frame(cell, template, 1)?;
     supply_labels(&mut drawn, cell, template);
     Ok(drawn)
 }
@@ -164,7 +164,7 @@ fn build_tap(cell: &Cell, template: &Template) -> Result<Drawn> {
             return Err(Error::new(format!("tap cell {} needs a {} port", cell.name, supply)));
         }
     }
-    let mut drawn = frame(cell, template, 1);
+    let mut drawn = frame(cell, template, 1)?;
     let t = |name: &str| template.get(name);
     let x = t("pin_x0");
     let licon = t("licon_width");
@@ -345,7 +345,7 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let last_contact = placed.iter().map(|column| column.gate_column + 1).max().unwrap();
     let needed = template.x_of(last_contact) + side + t("diff_side_margin");
     let sites = (needed + template.site_width() - 1) / template.site_width();
-    let mut drawn = frame(cell, template, sites);
+    let mut drawn = frame(cell, template, sites)?;
     drawn.breaks = breaks;
     let width = drawn.width;
     let height = drawn.height;
@@ -487,7 +487,7 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     // diffusion, poly and contacts
     let length_half = |finger: &Finger| finger.length_nm / 2;
     let endcap = t("poly_endcap");
-    let mut diff_area: BTreeMap<String, i64> = BTreeMap::new();
+    let mut diffusion: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     for column in &placed {
         let x = template.x_of(column.gate_column);
         let contact_y = template.y_of(column.contact_row);
@@ -506,9 +506,8 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
             drawn.add(Layer::Poly, Rect::new(x - lh, bottom - endcap, x + finger.finger.length_nm - lh, top + endcap), Some(&gate_net));
             poly_low = poly_low.min(top + endcap);
             poly_high = poly_high.max(bottom - endcap);
-            let height_nm = top - bottom;
-            *diff_area.entry(finger.left.clone()).or_default() += (x - lh - left) * height_nm;
-            *diff_area.entry(finger.right.clone()).or_default() += (right - x - finger.finger.length_nm + lh) * height_nm;
+            diffusion.entry(finger.left.clone()).or_default().push(Rect::new(left, bottom, x - lh, top));
+            diffusion.entry(finger.right.clone()).or_default().push(Rect::new(x - lh + finger.finger.length_nm, bottom, right, top));
         }
         let poly_width = t("poly_width");
         drawn.add(Layer::Poly, Rect::new(x - poly_width / 2, poly_low, x + poly_width - poly_width / 2, poly_high), Some(&gate_net));
@@ -522,7 +521,7 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
         drawn.add(Layer::Li1, Rect::new(x - half, contact_y - node_y - half, x + half, contact_y + node_y + half), Some(&gate_net));
     }
     for port in drawn.ports.iter_mut() {
-        port.diff_area_nm2 = diff_area.get(&port.name).copied().unwrap_or(0);
+        port.diff_area_nm2 = diffusion.get(&port.name).map(|rects| geom::union_area(rects)).unwrap_or(0);
     }
     for (contact, licon_rows, strapped) in &stacks {
         let x = template.x_of(contact.column);
@@ -613,4 +612,60 @@ fn join_runs(steps: &BTreeSet<(usize, usize, i64, i64)>) -> Vec<(usize, usize, i
         }
     }
     runs
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::template;
+    use std::path::Path;
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn build_source(relative: &str) -> Drawn {
+        let template = template::load(&root().join("template/yolt12t.toml")).unwrap();
+        let cell = netlist::read_cell(&root().join(relative)).unwrap();
+        build(&cell, &template).unwrap()
+    }
+
+    fn port<'a>(drawn: &'a Drawn, name: &str) -> &'a Port {
+        drawn.ports.iter().find(|port| port.name == name).unwrap()
+    }
+
+    // X: the nfet (W 0.84) has 0.28 um of drain beside its gate, and the two pfet fingers (W 0.63 each) share
+    // one drain 0.31 um wide between their gates, so 0.84 * 0.28 + 0.63 * 0.31 = 0.4305 um2.
+    #[test]
+    fn shared_drain_counts_once() {
+        let drawn = build_source("tests/cases/sch/test_buf.sp");
+        assert_eq!(port(&drawn, "X").diff_area_nm2, 840 * 280 + 630 * 310);
+        assert_eq!(port(&drawn, "A").diff_area_nm2, 0);
+        assert_eq!(port(&drawn, "A").gate_area_nm2, (640 + 420) * 150);
+    }
+
+    #[test]
+    fn directions_follow_the_port_table() {
+        let text = ".subckt yolt__tgate D GATE VGND VNB VPB VPWR Y\n\
+            XMN D GATE Y VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n\
+            XMP D gate_b Y VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15\n\
+            XMPI gate_b GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15\n\
+            XMNI gate_b GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n";
+        let cell = netlist::parse_cell(Path::new("tests/tgate.sp"), text).unwrap();
+        let ports = classify_ports(&cell).unwrap();
+        let direction = |name: &str| ports.iter().find(|port| port.name == name).unwrap().direction;
+        assert_eq!(direction("D"), Direction::Input);
+        assert_eq!(direction("GATE"), Direction::Input);
+        assert_eq!(direction("Y"), Direction::Output);
+        assert_eq!(direction("VPB"), Direction::Inout);
+
+        let mut renamed = cell.clone();
+        renamed.ports[0] = "DATA".to_string();
+        let error = classify_ports(&renamed).unwrap_err();
+        assert!(error.message.contains("port DATA is not in the port table"), "{}", error);
+    }
 }

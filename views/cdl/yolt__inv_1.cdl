@@ -1,4 +1,4 @@
-* Written by yolt cdl from build/xschem/yolt__inv_1.spice
+* Written by yolt cdl from yolt__inv_1.spice
 .SUBCKT yolt__inv_1 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15

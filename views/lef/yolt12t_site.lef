@@ -1,4 +1,4 @@
-# Written by yolt from template/yolt12t.toml (yolt site)
+# Written by yolt from yolt12t.toml (yolt site)
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

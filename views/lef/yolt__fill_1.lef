@@ -1,4 +1,4 @@
-# Written by yolt from cells/fill_1.sp (yolt cell)
+# Written by yolt from fill_1.sp (yolt cell)
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 

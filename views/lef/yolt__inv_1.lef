@@ -1,4 +1,4 @@
-# Written by yolt from cells/inv_1.sp (yolt cell)
+# Written by yolt from inv_1.sp (yolt cell)
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
@@ -58,21 +58,19 @@ MACRO yolt__inv_1
         ANTENNADIFFAREA 0.462  ;
         PORT 
             LAYER li1 ;
-                RECT 0.835 0.255 1.005 0.765 ; 
-                RECT 0.835 0.595 1.005 1.275 ; 
+                RECT 0.835 0.255 1.005 1.105 ; 
                 RECT 0.835 1.105 1.235 1.275 ; 
-                RECT 0.835 2.125 1.005 3.145 ; 
                 RECT 0.835 2.125 1.235 2.295 ; 
-                RECT 0.835 2.975 1.005 3.825 ; 
-                RECT 1.065 1.105 1.235 2.295 ; 
+                RECT 0.835 2.295 1.005 3.825 ; 
+                RECT 1.065 1.275 1.235 2.125 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 1.380 0.085 ; 
             RECT 0.000 3.995 1.380 4.165 ; 
-            RECT 0.375 0.000 0.545 0.765 ; 
-            RECT 0.375 2.975 0.545 4.080 ; 
+            RECT 0.375 0.085 0.545 0.765 ; 
+            RECT 0.375 2.975 0.545 3.995 ; 
     END 
 END yolt__inv_1 
 END LIBRARY 

@@ -1,4 +1,4 @@
-# Written by yolt from cells/tap_1.sp (yolt cell)
+# Written by yolt from tap_1.sp (yolt cell)
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
@@ -31,8 +31,8 @@ MACRO yolt__tap_1
         LAYER li1 ;
             RECT 0.000 -0.085 0.460 0.085 ; 
             RECT 0.000 3.995 0.460 4.165 ; 
-            RECT 0.145 0.000 0.315 1.185 ; 
-            RECT 0.145 2.895 0.315 4.080 ; 
+            RECT 0.145 0.085 0.315 1.185 ; 
+            RECT 0.145 2.895 0.315 3.995 ; 
     END 
 END yolt__tap_1 
 END LIBRARY 

@@ -66,6 +66,25 @@ devices. Two paths start from the source, and LVS judges between them.
 
 The row template derives the diffusion rows, the n-well edge, the implant edges and the tap distance from the
 rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each value with the rule it came from.
+`yolt template --check` also compares each GDS layer and purpose that `yolt` writes with the kit's Magic
+`cifoutput` style, and each LEF pin layer with the `LEFPIN` lines of `sky130A.map`.
+
+Port names are those of the kit's cells, and a port outside the table below is refused. The direction of each
+port in the schematic, CDL and LEF is taken from this table, not from the devices the port touches, so an input
+into a transmission gate stays an input.
+
+| port                     | direction | use    |
+|--------------------------|-----------|--------|
+| VPWR, VPB                | inout     | power  |
+| VGND, VNB                | inout     | ground |
+| A, B, D, CLK, GATE       | input     | signal |
+| Y, X, Q, P, HI, LO       | output    | signal |
+
+`yolt check-netlist` holds each reference netlist to its source: the subcircuit name, the ports in order, the
+directions of `*.PININFO`, and each device with its terminals, model, W and L. In the LEF each pin is written as
+the union of its shapes in disjoint rectangles. ANTENNADIFFAREA is the drawn source and drain area of the pin's
+net, with a contact shared by two fingers counted once. The first line of a LEF or CDL file names its source by
+file name only, so the folder it was read from does not change the bytes.
 
 ## 5. Tools
 

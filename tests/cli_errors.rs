@@ -80,6 +80,13 @@ fn missing_kit() {
         .unwrap();
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/nokit.tech"));
+    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["template", "--check", "--map", "/nonexistent/nokit.map"])
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/nokit.map"));
 }
 
 fn check_netlist(case: &str) -> (bool, String, String) {

@@ -243,11 +243,10 @@ mod tests {
     use super::*;
     use std::path::PathBuf;
 
-    fn kit_file(relative: &str) -> (PathBuf, String) {
+    fn kit_file(relative: &str) -> String {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit for the layer map test");
         let path = PathBuf::from(root).join(relative);
-        let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {}", path.display(), error));
-        (path, text)
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {}", path.display(), error))
     }
 
     fn check(tech: &str, map: &str) -> Result<()> {
@@ -255,7 +254,7 @@ mod tests {
     }
 
     fn kit() -> (String, String) {
-        (kit_file("sky130A/libs.tech/magic/sky130A.tech").1, kit_file("sky130A/libs.tech/klayout/tech/sky130A.map").1)
+        (kit_file("sky130A/libs.tech/magic/sky130A.tech"), kit_file("sky130A/libs.tech/klayout/tech/sky130A.map"))
     }
 
     #[test]
@@ -264,27 +263,19 @@ mod tests {
         check(&tech, &map).unwrap();
     }
 
+    // One pair moved in the kit's tech file or layer map must fail by name.
     #[test]
-    fn a_moved_pin_purpose_fails() {
+    fn a_moved_layer_fails() {
         let (tech, map) = kit();
-        let moved = tech.replacen("calma 122 16", "calma 122 15", 1);
-        assert_ne!(moved, tech);
-        let error = check(&moved, &map).unwrap_err();
-        assert!(error.message.contains("Pwell pin is (122, 16), the kit writes SUBPIN as (122, 15)"), "{}", error);
-
-        let moved = map.replacen("pwell   LEFPIN                   122 16", "pwell   LEFPIN                   122 15", 1);
-        assert_ne!(moved, map);
-        let error = check(&tech, &moved).unwrap_err();
-        assert!(error.message.contains("Pwell pin (122, 16) on LEF layer 'pwell'"), "{}", error);
-    }
-
-    #[test]
-    fn a_moved_drawing_layer_fails() {
-        let (tech, map) = kit();
-        let moved = tech.replacen("calma 	66 20", "calma 	66 21", 1);
-        assert_ne!(moved, tech);
-        let error = check(&moved, &map).unwrap_err();
-        assert!(error.message.contains("Poly drawing is Some((66, 20)), the kit writes POLY as (66, 21)"), "{}", error);
+        for (in_map, from, to, expected) in [
+            (false, "calma 122 16", "calma 122 15", "Pwell pin is (122, 16), the kit writes SUBPIN as (122, 15)"),
+            (false, "calma \t66 20", "calma \t66 21", "Poly drawing is Some((66, 20)), the kit writes POLY as (66, 21)"),
+            (true, "LEFPIN                   122 16", "LEFPIN                   122 15", "Pwell pin (122, 16) on LEF layer 'pwell'"),
+        ] {
+            let (tech, map) = if in_map { (tech.clone(), map.replacen(from, to, 1)) } else { (tech.replacen(from, to, 1), map.clone()) };
+            let error = check(&tech, &map).expect_err(from);
+            assert!(error.message.contains(expected), "{}: {}", from, error);
+        }
     }
 
     #[test]

@@ -73,29 +73,21 @@ fn missing_kit() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("no sky130A kit"));
     assert!(files_under(&out).is_empty());
-    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["template", "--check", "--tech", "/nonexistent/nokit.tech"])
-        .output()
-        .unwrap();
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/nokit.tech"));
-    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["template", "--check", "--map", "/nonexistent/nokit.map"])
-        .output()
-        .unwrap();
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/nokit.map"));
+    for (option, path) in [("--tech", "/nonexistent/nokit.tech"), ("--map", "/nonexistent/nokit.map")] {
+        let (passed, _, stderr) = yolt(&["template", "--check", option, path]);
+        assert!(!passed, "{} was accepted", path);
+        assert!(stderr.contains(path), "{}", stderr);
+    }
+}
+
+// Status, standard output and standard error of one run from the project root
+fn yolt(arguments: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_yolt")).current_dir(env!("CARGO_MANIFEST_DIR")).args(arguments).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
 }
 
 fn check_netlist(case: &str) -> (bool, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["check-netlist", "cells/inv_1.sp", &format!("tests/cases/netlist/{}", case)])
-        .output()
-        .unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+    yolt(&["check-netlist", "cells/inv_1.sp", &format!("tests/cases/netlist/{}", case)])
 }
 
 #[test]

@@ -7,6 +7,7 @@ BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 VIEW_KINDS := sch mag lef cdl
+BENCHES    := $(wildcard benches/*.sp)
 PYTHON     ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT ?= /opt/pdk
@@ -76,6 +77,12 @@ test: cells
 	    $(YOLT) check-netlist cells/$$cell.sp $(BUILD)/xschem/yolt__$$cell.spice || exit 1; \
 	done
 	$(PYTHON) scripts/mag-xor $(CELLS:%=yolt__%)
+	rm -rf $(BUILD)/repeat
+	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/first
+	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/second
+	$(YOLT) same-files $(BUILD)/repeat/first $(BUILD)/repeat/second
+	signoff extract signoff/yolt.toml
+	$(YOLT) invariants $(CELLS:%=cells/%.sp) $(BENCHES:%=--bench %) --pending signoff/pending
 	signoff run signoff/yolt.toml
 	signoff run signoff/yolt.toml -D view=mag -D 'layout=$(BUILD)/views/mag/{cell}.mag' \
 	    --only drc,abutment,lvs,lef,pex,original

@@ -40,7 +40,8 @@ missing. The findings are listed below.
        benches without a stable probe name.
      - The emitter places a ``lab_pin.sym`` instance on each inner net.
      - The automatic-name invariant over buf_2 and all later cells.
-     - open: emitter and buf_2 not built
+     - open: the emitter places ``lab_pin.sym`` on each inner net and ``yolt invariants`` reads every node of the
+       reference and extracted netlists in ``make test``, and buf_2 is not built
    * - DR-03
      - high
      - Rebuilt check compares a view with itself
@@ -107,7 +108,9 @@ missing. The findings are listed below.
      - Each net that a bench probes is listed in the source and carries a li1 label that is not a pin.
      - A project test that each inner net probed in ``benches/`` is labelled in the GDS, and
        ``plat_no_feedback`` reported as caught rather than crashed.
-     - open: probe labels, plat_1 and its sleep bench not built
+     - open: the test is in place (``yolt invariants --bench`` in ``make test``, and
+       ``invariants::tests::probed_inner_net_needs_its_label`` fails a deck that probes a net without a label),
+       and plat_1, its sleep bench and the fault are not built
    * - DR-10
      - high
      - CI does not fit on two cores
@@ -142,7 +145,8 @@ missing. The findings are listed below.
      - ``fails = "lvs:CELL"``, a build that remakes only that cell, and the Cargo ``target/`` folder inside the
        project under a relative path.
      - The time of the ``faults`` check in ``make bench``.
-     - open: fault entries and ``make bench`` not built
+     - open: the two emitter faults rebuild only inv_1's reference netlist, and
+       ``signoff run signoff/yolt.toml --only faults`` judged both in 10 s; ``make bench`` is not built
    * - DR-14
      - medium
      - Leakage reads gmin rather than the devices
@@ -292,10 +296,22 @@ missing. The findings are listed below.
        disjoint rectangles.
      - Unit tests in ``src/lef.rs`` and ``src/cdl.rs``, and ``src/geom.rs`` for the union in both orders.
      - closed
+   * - DR-29
+     - low
+     - Extracted fill cell has no well ports
+     - ``signoff extract`` writes the n-well and p-well of fill_1, which has no transistor, as ``vpb_`` and
+       ``vnb_`` and leaves the ports VPB and VNB unconnected, although Magic's flat netlist makes both labelled
+       wells ports. The automatic-name invariant refuses both nodes.
+     - None in the project, because the names are written by signoff. The invariant is not eased, and the
+       finding stays open under a pending row whose reason starts with ``tool:``.
+     - ``yolt invariants`` prints the eight nodes as open, and the pin-case invariant reads VPB and VNB as pins
+       on the wells of fill_1's GDS.
+     - open: tool
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
 from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of the changed plan. The figures of
 DR-20 are a worked example, and no pulse was simulated for it. DR-24 to DR-28 come from a review of the first
 cells, which ran a seeded draw of 30 one-line mutants of the generator and read the code of the views. The 0.588 um2
-of DR-26 was measured again on the LEF that ``yolt cell tests/cases/sch/test_buf.sp`` wrote before the fix.
+of DR-26 was measured again on the LEF that ``yolt cell tests/cases/sch/test_buf.sp`` wrote before the fix. DR-29
+was found by the first run of ``yolt invariants`` on the built library.

@@ -6,6 +6,7 @@ mod cdl;
 mod error;
 mod gds;
 mod geom;
+mod invariants;
 mod layout;
 mod lef;
 mod mag;
@@ -26,7 +27,12 @@ const USAGE: &str = "usage:
   yolt site [--out DIR] [--template FILE]    the yolt12t SITE LEF
   yolt cdl  NETLIST.spice ... [--out DIR]    CDL from xschem netlists
   yolt check-netlist CELL.sp NETLIST.spice   the reference netlist holds the cell's ports, pin directions
-                                             and devices";
+                                             and devices
+  yolt invariants CELL.sp ... [--build DIR] [--bench DECK ...] [--pending FILE]
+                                             pin case, net names, folding, width floors and probe labels
+                                             of the views built under DIR; findings under a pending row
+                                             are printed as open
+  yolt same-files DIR DIR                    two builds are byte-identical";
 
 const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
 
@@ -102,6 +108,8 @@ fn run(words: &[String]) -> Result<()> {
         "site" => command_site(rest),
         "cdl" => command_cdl(rest),
         "check-netlist" => sch::command_check_netlist(rest),
+        "invariants" => invariants::command_invariants(rest),
+        "same-files" => invariants::command_same_files(rest),
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);
             Ok(())

@@ -206,7 +206,7 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     Ok(cell)
 }
 
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
+pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let trimmed = raw.trim_start();

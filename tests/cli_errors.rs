@@ -115,3 +115,46 @@ fn check_netlist_refuses_each_fault() {
         assert!(!stdout.contains("matches"), "{}: {}", case, stdout);
     }
 }
+
+// ---------------------------------------------------------------------------
+// Template check and build invariants
+// ---------------------------------------------------------------------------
+
+// One row of the template moved by one grid step (5 nm, or one half-track row), up and down
+#[test]
+fn template_check_names_the_moved_rule() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("template/yolt12t.toml")).unwrap();
+    let (passed, _, stderr) = yolt(&["template", "--check"]);
+    assert!(passed, "the committed template fails: {}", stderr);
+    let folder = scratch("template");
+    for (line, moved, name, rule) in [
+        ("poly_diff_spacing         = { value = 0.075 ", ["0.070", "0.080"], "rules.poly_diff_spacing", "poly.4"),
+        ("nwell_bottom              = { value = 1.675 ", ["1.670", "1.680"], "derived.nwell_bottom", "diff/tap.9"),
+        ("gate_contact_n            = { value = 10    ", ["9", "11"], "derived.gate_contact_n", "licon.8a + poly.2"),
+    ] {
+        assert!(text.contains(line), "template has no line '{}'", line);
+        for value in moved {
+            let number = line.split("value = ").nth(1).unwrap().trim();
+            let changed = text.replace(line, &line.replacen(number, value, 1));
+            let path = folder.join(format!("{}_{}.toml", name, value));
+            std::fs::write(&path, changed).unwrap();
+            let (passed, _, stderr) = yolt(&["template", "--check", "--template", path.to_str().unwrap()]);
+            assert!(!passed, "{} = {} was accepted", name, value);
+            assert!(stderr.contains(name) && stderr.contains(rule), "{} = {}: {}", name, value, stderr);
+        }
+    }
+}
+
+#[test]
+fn invariants_refuse_missing_views() {
+    let (passed, _, stderr) = yolt(&["invariants", "cells/inv_1.sp", "--build", "target/test-cli/nobuild"]);
+    assert!(!passed);
+    assert!(stderr.contains("target/test-cli/nobuild/views/sch/yolt__inv_1.sch"), "{}", stderr);
+    let (passed, _, stderr) = yolt(&["invariants", "--build", "build"]);
+    assert!(!passed);
+    assert!(stderr.contains("no cell source given"), "{}", stderr);
+    let (passed, _, stderr) = yolt(&["same-files", "target/test-cli/nobuild"]);
+    assert!(!passed);
+    assert!(stderr.contains("usage: yolt same-files DIR DIR"), "{}", stderr);
+}

@@ -11,7 +11,7 @@ The library is built by one command and tested by another, both from the project
 | command     | result                                                                               |
 |-------------|--------------------------------------------------------------------------------------|
 | `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/` |
-| `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, and both sign-off runs of section 2 |
+| `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and both sign-off runs of section 2 |
 
 `make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
 because the `rebuilt` check of sign-off compares the two.
@@ -38,6 +38,15 @@ The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL
 The port numbers of each `.mag` must also follow the port order of its reference netlist. Magic 8.3.629 warns that
 each `MASKHINTS_` property has a number of values not divisible by four, also for the files that Magic saves
 itself. The hints are read in full, as the empty XOR on the implant layers shows.
+
+Two faults are planted in the schematic emitter to show that LVS sees its bugs. Each is a patch in `tests/faults/`
+that signoff applies to a copy of the project, and a `[[fault]]` entry of `signoff/yolt.toml` whose build remakes
+only inv_1's reference netlist. Both must fail `lvs:yolt__inv_1`.
+
+| patch                    | change                                                    |
+|--------------------------|-----------------------------------------------------------|
+| `pfet_body_to_vss.patch` | the body of the first pfet is wired to VGND                |
+| `pullup_not_hvt.patch`   | the first pull-up is written as `sky130_fd_pr__pfet_01v8`  |
 
 ## 3. Cells
 
@@ -86,7 +95,28 @@ the union of its shapes in disjoint rectangles. ANTENNADIFFAREA is the drawn sou
 net, with a contact shared by two fingers counted once. The first line of a LEF or CDL file names its source by
 file name only, so the folder it was read from does not change the bytes.
 
-## 5. Tools
+## 5. Build invariants
+
+`make test` checks the invariants below on every build. The extracted netlists are written first by
+`signoff extract signoff/yolt.toml`.
+
+| invariant                      | command                   | what is read |
+|--------------------------------|---------------------------|--------------|
+| byte-identical builds          | `yolt same-files A B`     | two runs of `yolt cell` on every cell into `build/repeat/first` and `build/repeat/second`, GDS, `.mag` and LEF compared byte for byte |
+| pin names keep their case      | `yolt invariants`         | the ports of the source against the schematic, reference netlist, CDL, LEF and the pin labels of the GDS |
+| no automatic net names         | `yolt invariants`         | every node of `build/xschem/*.spice` and `build/extracted/*.spice` is a source net, or in an extracted netlist a `NET__` piece of one |
+| folding keeps W                | `yolt invariants`         | the extracted fingers summed per group of source devices with the same terminals, model and L, in nm |
+| width floors                   | `yolt invariants`         | nfets at 0.36 um or more and pfets at 0.42 um or more in the reference and extracted netlists, with areaid.standardc over the cell |
+| probed nets are labelled       | `yolt invariants --bench` | each `INSTANCE.NET` of a Yolt cell that a deck in `benches/` names, other than a port, has a li1 text in the cell's GDS |
+
+Node 0 is accepted only on signoff's `Rfloat` and `Rsubstrate` ties. A finding whose key
+(`brief:invariants:CHECK:CELL`) is a row of `signoff/pending` is printed as open and does not fail, and a row under
+which nothing fails is itself a failure. The extracted netlist of fill_1 is open in this way, because signoff
+names its wells `vpb_` and `vnb_`. `benches/` holds no deck yet, so the probe check has nothing to read in the
+build, and its cases are the decks of `tests/cases/benches/`. The sixth invariant of the plan, no more diffusion
+breaks than the computed minimum, waits for the ordering step.
+
+## 6. Tools
 
 The tools below must be on the path. CI installs `make` and a C compiler from Debian where they are
 missing and fails with a named message when another tool is absent.

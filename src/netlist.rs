@@ -206,16 +206,19 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     Ok(cell)
 }
 
+// A + line continues the last line that is not a comment, as in ngspice.
 pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
+    let mut open: Option<usize> = None;
     for (index, raw) in text.lines().enumerate() {
         let trimmed = raw.trim_start();
-        if let Some(rest) = trimmed.strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.1.push(' ');
-                last.1.push_str(rest);
-                continue;
-            }
+        if let (Some(rest), Some(last)) = (trimmed.strip_prefix('+'), open) {
+            lines[last].1.push(' ');
+            lines[last].1.push_str(rest);
+            continue;
+        }
+        if !trimmed.starts_with('*') {
+            open = Some(lines.len());
         }
         lines.push((index + 1, raw.to_string()));
     }
@@ -426,6 +429,14 @@ mod tests {
         assert_eq!(port_role("VPB"), Some(PortRole::Power));
         assert_eq!(port_role("VNB"), Some(PortRole::Ground));
         assert_eq!(port_role("clk"), None);
+    }
+
+    #[test]
+    fn continuation_skips_comments() {
+        let lines = logical_lines("* title\nXM1 Y A VGND VNB\n* note\n+ sky130_fd_pr__nfet_01v8 W=0.42\n");
+        assert_eq!(lines.len(), 3);
+        assert_eq!(lines[1], (2, "XM1 Y A VGND VNB  sky130_fd_pr__nfet_01v8 W=0.42".to_string()));
+        assert_eq!(lines[2].0, 3);
     }
 
     #[test]

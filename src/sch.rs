@@ -227,21 +227,11 @@ pub fn check_reference(cell: &Cell, path: &Path, text: &str) -> Result<()> {
     let fail = |line: usize, message: String| Err(Error::at(path, line, message));
 
     // Logical lines without comments
-    let mut lines: Vec<(usize, String)> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        let trimmed = raw.trim();
-        if trimmed.is_empty() || trimmed.starts_with('*') {
-            continue;
-        }
-        if let Some(rest) = trimmed.strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.1.push(' ');
-                last.1.push_str(rest);
-                continue;
-            }
-        }
-        lines.push((index + 1, trimmed.to_string()));
-    }
+    let lines: Vec<(usize, String)> = netlist::logical_lines(text)
+        .into_iter()
+        .map(|(line, content)| (line, content.trim().to_string()))
+        .filter(|(_, content)| !content.is_empty() && !content.starts_with('*'))
+        .collect();
 
     let commented = text.lines().position(|raw| raw.trim_start().to_ascii_lowercase().starts_with("**.subckt"));
     let commented_message = "the subcircuit is only a **.subckt comment; netlist with xschem/xschemrc (top_is_subckt 1)";

@@ -9,6 +9,8 @@ SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 VIEW_KINDS := sch mag lef cdl
 BENCHES    := $(wildcard benches/*.sp)
 PYTHON     ?= $(or $(PYTHON_EXE),python3)
+JOBS       ?= $(shell nproc)
+COMMIT     := $(shell git describe --always --dirty 2> /dev/null || echo none)
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -17,13 +19,14 @@ SCH  := $(CELLS:%=$(BUILD)/views/sch/yolt__%.sch)
 REF  := $(CELLS:%=$(BUILD)/xschem/yolt__%.spice)
 CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
 SITE := $(BUILD)/views/lef/yolt12t_site.lef
+CALIBRATION := $(BUILD)/xschem/calibration_inverter.spice
 
-.PHONY: all cells views test clean
+.PHONY: all cells views test calibrate bench clean
 .SECONDARY:
 
 all: cells
 
-cells: $(GDS) $(REF) $(CDL) $(SITE)
+cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -55,6 +58,19 @@ $(BUILD)/xschem/yolt__%.spice: $(BUILD)/views/sch/yolt__%.sch xschem/xschemrc sc
 
 $(BUILD)/views/cdl/yolt__%.cdl: $(BUILD)/xschem/yolt__%.spice $(YOLT)
 	$(YOLT) cdl $< --out $(BUILD)/views/cdl
+
+$(CALIBRATION): xschem/calibration_inverter.sch xschem/xschemrc scripts/xschem-netlist
+	scripts/xschem-netlist $< $(BUILD)/xschem
+
+# ---------------------------------------------------------------------------
+# Calibration study and benchmarks
+# ---------------------------------------------------------------------------
+
+calibrate: $(YOLT) $(CALIBRATION)
+	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/calibration --out doc/calibration.md --commit $(COMMIT)
+
+bench: $(YOLT) $(CALIBRATION)
+	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/bench/calibration --bench
 
 # ---------------------------------------------------------------------------
 # Committed views, copied by hand and never in CI

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 mod cdl;
+mod char;
 mod error;
 mod gds;
 mod geom;
@@ -32,7 +33,11 @@ const USAGE: &str = "usage:
                                              pin case, net names, folding, width floors and probe labels
                                              of the views built under DIR; findings under a pending row
                                              are printed as open
-  yolt same-files DIR DIR                    two builds are byte-identical";
+  yolt same-files DIR DIR                    two builds are byte-identical
+  yolt calibrate NETLIST.spice [-j N] [--runs DIR] [--out FILE --commit TEXT] [--bench]
+                                             the reference inverter over five process corners and three
+                                             temperatures; --bench times one session per corner against
+                                             one ngspice per pair";
 
 const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
 
@@ -110,6 +115,7 @@ fn run(words: &[String]) -> Result<()> {
         "check-netlist" => sch::command_check_netlist(rest),
         "invariants" => invariants::command_invariants(rest),
         "same-files" => invariants::command_same_files(rest),
+        "calibrate" => char::calibrate::command_calibrate(rest),
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);
             Ok(())

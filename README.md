@@ -13,6 +13,10 @@ The library is built by one command and tested by another, both from the project
 | `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/` |
 | `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and both sign-off runs of section 2 |
 
+Two more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 6 and
+writes `doc/calibration.md`. `make bench` prints the benchmark of the ngspice driver. Both use `JOBS` workers
+(default: the number of cores).
+
 `make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
 because the `rebuilt` check of sign-off compares the two.
 
@@ -38,6 +42,11 @@ The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL
 The port numbers of each `.mag` must also follow the port order of its reference netlist. Magic 8.3.629 warns that
 each `MASKHINTS_` property has a number of values not divisible by four, also for the files that Magic saves
 itself. The hints are read in full, as the empty XOR on the implant layers shows.
+
+The bench `benches/calibration.sp` prints the switching threshold of the reference inverter of section 6 as
+`vsp_v`, which the locked row `calibration_vsp` reads at both corners and at -40, 27 and 125 C. The row is printed
+and gates nothing. signoff requires each bench to use a library cell, so the deck also sweeps yolt__inv_1 and prints
+its threshold as `inv_1_vsp_v`.
 
 Two faults are planted in the schematic emitter to show that LVS sees its bugs. Each is a patch in `tests/faults/`
 that signoff applies to a copy of the project, and a `[[fault]]` entry of `signoff/yolt.toml` whose build remakes
@@ -112,11 +121,33 @@ file name only, so the folder it was read from does not change the bytes.
 Node 0 is accepted only on signoff's `Rfloat` and `Rsubstrate` ties. A finding whose key
 (`brief:invariants:CHECK:CELL`) is a row of `signoff/pending` is printed as open and does not fail, and a row under
 which nothing fails is itself a failure. The extracted netlist of fill_1 is open in this way, because signoff
-names its wells `vpb_` and `vnb_`. `benches/` holds no deck yet, so the probe check has nothing to read in the
-build, and its cases are the decks of `tests/cases/benches/`. The sixth invariant of the plan, no more diffusion
+names its wells `vpb_` and `vnb_`. The only deck in `benches/`, the calibration bench, probes no inner
+net, so in the build the probe check reads that deck and finds nothing to check. Its cases are the decks of
+`tests/cases/benches/`. The sixth invariant of the plan, no more diffusion
 breaks than the computed minimum, waits for the ordering step.
 
-## 6. Tools
+## 6. Calibration and the ngspice driver
+
+`yolt` drives ngspice itself, through `src/char/`. A session is one `ngspice -p -n` process fed over a pipe. It
+loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at one process corner once, and every later point
+is run by changing the temperature (`option temp`), sources (`alter`) or parameters (`alterparam` and `reset`) in
+place. Each ngspice runs one thread, and each worker of `-j N` runs its sessions in a folder of its own. An error
+line from ngspice, a failed `meas`, a measure printed twice or not at all, a missing model file or corner, and an
+ngspice that ends early each stop the run with the deck's path, the command and the lines ngspice printed.
+Note that `reset` returns the circuit to the temperature of its deck, so the session sets its temperature again.
+
+`make calibrate` sweeps the reference inverter of *Introduction to Analog IC Design*, chapter 3, over tt, ss, ff,
+sf and fs at -40, 27 and 125 C, in one session per process corner. The inverter is drawn in
+`xschem/calibration_inverter.sch` and netlisted by xschem, so that its ad, as, pd and ps are the ones xschem
+writes. A copy without those four parameters is simulated beside it on the same input. `doc/calibration.md`
+gives the switching threshold, the 20 to 80 % rise and fall times and their shortening for the fifteen pairs, set
+beside the published figures, and names the command and commit that made it.
+
+`make bench` runs the same sweep twice on the same workers, once with one session per process corner and once
+with one ngspice per pair, and prints the number of ngspice starts and the wall time of each, their ratios, and
+the largest difference between the two sweeps' figures.
+
+## 7. Tools
 
 The tools below must be on the path. CI installs `make` and a C compiler from Debian where they are
 missing and fails with a named message when another tool is absent.
@@ -127,7 +158,7 @@ missing and fails with a named message when another tool is absent.
 | Rust (cargo)               | builds `yolt`; `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on the path |
 | xschem                     | exports the reference netlist                         |
 | Magic, Netgen, KLayout     | used by `signoff`                                     |
-| ngspice                    | used by `signoff`                                     |
+| ngspice                    | the calibration study, its tests, and `signoff`       |
 | Python with KLayout        | `scripts/mag-xor` and its tests, run by `$PYTHON_EXE` (or `python3`) |
 | SKY130 kit in `$PDK_ROOT`  | rules, symbols, models and the kit's cells            |
 

@@ -119,7 +119,8 @@ missing. The findings are listed below.
      - Stage budgets for two cores, 50 min in total, each bounded by a count.
      - ``taskset -c 0,1 bash .ci/run`` timed in each issue that adds a stage, and ``make bench`` printing the
        counts.
-     - open: ``.ci/run`` and ``make bench`` not built
+     - open: ``make bench`` prints only the benchmark of the ngspice driver (ngspice starts and wall time of
+       the calibration sweep), and not yet the counts and times of the budget stages
    * - DR-11
      - high
      - 1 ms benches priced at a 1 ns step
@@ -146,7 +147,7 @@ missing. The findings are listed below.
        project under a relative path.
      - The time of the ``faults`` check in ``make bench``.
      - open: the two emitter faults rebuild only inv_1's reference netlist, and
-       ``signoff run signoff/yolt.toml --only faults`` judged both in 10 s; ``make bench`` is not built
+       ``signoff run signoff/yolt.toml --only faults`` judged both in 10 s; ``make bench`` does not time the ``faults`` check yet
    * - DR-14
      - medium
      - Leakage reads gmin rather than the devices
@@ -154,7 +155,7 @@ missing. The findings are listed below.
        times high.
      - Leakage is measured with gmin at 1e-15.
      - One leakage state of inv_1 compared with a separate operating-point simulation of a lone off device.
-     - open: ngspice driver and leakage measurement not built
+     - open: the ngspice driver is built in ``src/char/``, and leakage is not measured yet
    * - DR-15
      - medium
      - A ``.mag`` run with ``--only`` cannot fail CI (corrected)

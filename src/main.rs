@@ -79,7 +79,7 @@ impl Arguments {
 }
 
 pub fn pdk_root() -> Result<PathBuf> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?;
+    let root = std::env::var("PDK_ROOT").ok().filter(|root| !root.is_empty()).ok_or_else(|| Error::new("PDK_ROOT is not set"))?;
     let root = PathBuf::from(root);
     if !root.join("sky130A").is_dir() {
         return Err(Error::new(format!("{}: no sky130A kit here", root.display())));

@@ -217,7 +217,7 @@ pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
             lines[last].1.push_str(rest);
             continue;
         }
-        if !trimmed.starts_with('*') {
+        if !trimmed.starts_with('*') && !trimmed.is_empty() {
             open = Some(lines.len());
         }
         lines.push((index + 1, raw.to_string()));
@@ -437,6 +437,10 @@ mod tests {
         assert_eq!(lines.len(), 3);
         assert_eq!(lines[1], (2, "XM1 Y A VGND VNB  sky130_fd_pr__nfet_01v8 W=0.42".to_string()));
         assert_eq!(lines[2].0, 3);
+
+        // a blank line does not end a statement either
+        let lines = logical_lines("XM1 Y A VGND VNB\n\n+ sky130_fd_pr__nfet_01v8 W=0.42\n");
+        assert_eq!(lines[0], (1, "XM1 Y A VGND VNB  sky130_fd_pr__nfet_01v8 W=0.42".to_string()));
     }
 
     #[test]

@@ -158,3 +158,41 @@ fn invariants_refuse_missing_views() {
     assert!(!passed);
     assert!(stderr.contains("usage: yolt same-files DIR DIR"), "{}", stderr);
 }
+
+// ---------------------------------------------------------------------------
+// Calibration options, refused before any simulation
+// ---------------------------------------------------------------------------
+
+fn calibrate_refused(name: &str, arguments: &[&str], environment: &[(&str, &str)], expected: &str) {
+    let folder = scratch(name);
+    let report = folder.join("calibration.md");
+    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg("calibrate")
+        .args(arguments.iter().map(|word| word.replace("REPORT", &report.display().to_string())))
+        .arg("--runs")
+        .arg(folder.join("runs"))
+        .envs(environment.iter().cloned())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{} was accepted", name);
+    assert!(stderr.contains(expected), "{}: {}", name, stderr);
+    assert!(files_under(&folder).is_empty(), "{} left {:?}", name, files_under(&folder));
+}
+
+#[test]
+fn calibrate_options() {
+    let netlist = "tests/cases/calibration/inverter.spice";
+    calibrate_refused("cal_no_commit", &[netlist, "--out", "REPORT"], &[], "--out needs --commit");
+    calibrate_refused("cal_empty_commit", &[netlist, "--out", "REPORT", "--commit", ""], &[], "--commit needs a commit name");
+    calibrate_refused("cal_commit_alone", &[netlist, "--commit", "abc1234"], &[], "--commit names the commit in the report");
+    calibrate_refused("cal_bench_out", &[netlist, "--bench", "--out", "REPORT", "--commit", "abc1234"], &[], "--bench writes no report");
+    calibrate_refused("cal_zero_workers", &[netlist, "-j", "0"], &[], "-j needs a positive count");
+    calibrate_refused("cal_two_netlists", &[netlist, netlist], &[], "one netlist only");
+    calibrate_refused("cal_no_netlist", &["-j", "2"], &[], "no netlist given");
+    calibrate_refused("cal_missing_netlist", &["tests/cases/calibration/nokit.spice"], &[], "nokit.spice");
+    calibrate_refused("cal_wrong_circuit", &["tests/cases/netlist/inv_1.spice"], &[], "no subcircuit calibration_inverter");
+    calibrate_refused("cal_empty_kit", &[netlist], &[("PDK_ROOT", "")], "PDK_ROOT is not set");
+    calibrate_refused("cal_no_kit", &[netlist], &[("PDK_ROOT", "tests/cases")], "no sky130A kit here");
+}

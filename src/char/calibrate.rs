@@ -45,9 +45,67 @@ pub struct Inverter {
     pub bare: String,
 }
 
+// The devices of the reference inverter: model, then drain, gate, source and body
+const DEVICES: [(&str, [&str; 4]); 2] = [
+    ("sky130_fd_pr__pfet_01v8", ["OUT", "IN", "VDD", "VDD"]),
+    ("sky130_fd_pr__nfet_01v8", ["OUT", "IN", "VSS", "VSS"]),
+];
+const SIZES: [(&str, f64, bool); 5] = [("W", 1.0, true), ("L", 0.15, true), ("nf", 1.0, true), ("mult", 1.0, false), ("m", 1.0, false)];
+const XSCHEM_KEYS: [&str; 14] = ["L", "W", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m"];
+
+// One device line: it must be one of DEVICES as xschem writes it. Returns the model and the line without ad/as/pd/ps.
+fn check_device(path: &Path, line: usize, words: &[String]) -> Result<(&'static str, String)> {
+    let name = &words[0];
+    if !name.to_ascii_lowercase().starts_with('x') || words.len() < 6 {
+        return Err(Error::at(path, line, format!("'{}' is not a four-terminal device of the kit", name)));
+    }
+    let (model, terminals) = DEVICES
+        .iter()
+        .find(|(model, _)| words[5].eq_ignore_ascii_case(model))
+        .ok_or_else(|| Error::at(path, line, format!("device {} is a {}, not one of the reference inverter's models", name, words[5])))?;
+    let connected = words[1..5].iter().zip(terminals.iter()).all(|(word, terminal)| word.eq_ignore_ascii_case(terminal));
+    if !connected {
+        return Err(Error::at(path, line, format!("device {} must connect {} as drain, gate, source and body", name, terminals.join(" "))));
+    }
+
+    let mut values: Vec<(&str, &str)> = Vec::new();
+    for word in &words[6..] {
+        let (key, value) = word
+            .split_once('=')
+            .ok_or_else(|| Error::at(path, line, format!("device {}: '{}' is not a key=value parameter", name, word)))?;
+        let known = XSCHEM_KEYS
+            .iter()
+            .find(|known| key.eq_ignore_ascii_case(known))
+            .ok_or_else(|| Error::at(path, line, format!("device {}: xschem writes no parameter '{}'", name, key)))?;
+        if values.iter().any(|(seen, _)| seen == known) {
+            return Err(Error::at(path, line, format!("device {}: parameter {} is given twice", name, known)));
+        }
+        values.push((known, value));
+    }
+    for key in JUNCTION_KEYS {
+        if !values.iter().any(|(seen, _)| *seen == key) {
+            return Err(Error::at(path, line, format!("device {} has no {}; xschem writes ad, as, pd and ps", name, key)));
+        }
+    }
+    for (key, expected, required) in SIZES {
+        match values.iter().find(|(seen, _)| *seen == key) {
+            Some((_, value)) => {
+                let number: Option<f64> = value.parse().ok();
+                if number.is_none_or(|number| (number - expected).abs() > 1e-9) {
+                    return Err(Error::at(path, line, format!("device {}: {} = {} where the reference inverter has {}", name, key, value, expected)));
+                }
+            }
+            None if required => return Err(Error::at(path, line, format!("device {} has no {}", name, key))),
+            None => {}
+        }
+    }
+    let kept: Vec<&str> = words.iter().filter(|word| !is_junction(word)).map(String::as_str).collect();
+    Ok((model, kept.join(" ")))
+}
+
 // The inverter subcircuit as xschem wrote it, and a copy with ad, as, pd and ps removed from every device.
 pub fn read_inverter(path: &Path, text: &str) -> Result<Inverter> {
-    let mut found: Option<(Vec<String>, Vec<String>)> = None;
+    let mut found: Option<(Vec<String>, Vec<String>, Vec<&str>)> = None;
     let mut inside = false;
     for (line, logical) in netlist::logical_lines(text) {
         let words = cdl::split_words(&logical);
@@ -55,34 +113,29 @@ pub fn read_inverter(path: &Path, text: &str) -> Result<Inverter> {
         if first.starts_with('*') {
             continue;
         }
+        let names_it = words.get(1).is_some_and(|name| name.eq_ignore_ascii_case(SUBCKT));
         match first.as_str() {
-            ".subckt" if words.get(1).map(String::as_str) == Some(SUBCKT) => {
+            ".subckt" if names_it => {
                 if found.is_some() {
                     return Err(Error::at(path, line, format!("a second definition of {}", SUBCKT)));
                 }
-                if words[2..] != PORTS {
+                let ports_match = words.len() == 2 + PORTS.len() && words[2..].iter().zip(PORTS).all(|(word, port)| word.eq_ignore_ascii_case(port));
+                if !ports_match {
                     return Err(Error::at(path, line, format!("{} must have the ports {}", SUBCKT, PORTS.join(" "))));
                 }
                 inside = true;
-                found = Some((Vec::new(), Vec::new()));
+                found = Some((Vec::new(), Vec::new(), Vec::new()));
             }
             ".ends" if inside => inside = false,
             _ if inside => {
-                let (full, bare) = found.as_mut().expect("set at .subckt");
-                if !first.starts_with('x') {
-                    return Err(Error::at(path, line, format!("'{}' is not a device of the kit", words[0])));
+                let (full, bare, models) = found.as_mut().expect("set at .subckt");
+                let (model, kept) = check_device(path, line, &words)?;
+                if models.contains(&model) {
+                    return Err(Error::at(path, line, format!("a second {} in {}", model, SUBCKT)));
                 }
-                let kept: Vec<&String> = words.iter().filter(|word| !is_junction(word)).collect();
-                let removed = words.len() - kept.len();
-                if removed != JUNCTION_KEYS.len() {
-                    return Err(Error::at(
-                        path,
-                        line,
-                        format!("device {} has {} of ad, as, pd and ps, not all four once each", words[0], removed),
-                    ));
-                }
+                models.push(model);
                 full.push(words.join(" "));
-                bare.push(kept.iter().map(|word| word.as_str()).collect::<Vec<_>>().join(" "));
+                bare.push(kept);
             }
             _ => {}
         }
@@ -90,9 +143,11 @@ pub fn read_inverter(path: &Path, text: &str) -> Result<Inverter> {
     if inside {
         return Err(Error::new(format!("{}: {} has no .ends", path.display(), SUBCKT)));
     }
-    let (full, bare) = found.ok_or_else(|| Error::new(format!("{}: no subcircuit {}", path.display(), SUBCKT)))?;
-    if full.is_empty() {
-        return Err(Error::new(format!("{}: {} has no device", path.display(), SUBCKT)));
+    let (full, bare, models) = found.ok_or_else(|| Error::new(format!("{}: no subcircuit {}", path.display(), SUBCKT)))?;
+    for (model, _) in DEVICES {
+        if !models.contains(&model) {
+            return Err(Error::new(format!("{}: {} has no {}", path.display(), SUBCKT, model)));
+        }
     }
     let block = |name: &str, devices: &[String]| format!(".subckt {} {}\n{}\n.ends", name, PORTS.join(" "), devices.join("\n"));
     Ok(Inverter { full: block(SUBCKT, &full), bare: block(BARE_SUBCKT, &bare) })
@@ -501,6 +556,14 @@ pub fn command_calibrate(words: &[String]) -> Result<()> {
     if bench && out.is_some() {
         return Err(Error::new("--bench writes no report; leave out --out"));
     }
+    match (&out, &commit) {
+        (Some(_), None) => return Err(Error::new("--out needs --commit, so that the report names the commit that made it")),
+        (None, Some(_)) => return Err(Error::new("--commit names the commit in the report, so it needs --out")),
+        (_, Some(text)) if text.trim().is_empty() || text.contains(char::is_whitespace) => {
+            return Err(Error::new(format!("--commit needs a commit name, not '{}'", text)))
+        }
+        _ => {}
+    }
     let inverter = read_inverter(&netlist_path, &crate::error::read_text(&netlist_path)?)?;
     let setup = Setup::kit()?;
 
@@ -524,7 +587,7 @@ pub fn command_calibrate(words: &[String]) -> Result<()> {
     if let Some(out) = out {
         let provenance = Provenance {
             command: format!("yolt calibrate {}", shown.join(" ")),
-            commit: commit.ok_or_else(|| Error::new("--out needs --commit, so that the report names the commit that made it"))?,
+            commit: commit.unwrap_or_default(),
             version: sweep.version.clone(),
             models: kit_label(&setup.models),
         };
@@ -584,14 +647,9 @@ mod tests {
     use std::path::PathBuf;
     use std::process::Command;
 
-    const EXPORTED: &str = "** sch_path: xschem/calibration_inverter.sch\n\
-.subckt calibration_inverter IN OUT VDD VSS\n\
-*.PININFO IN:I OUT:O VDD:B VSS:B\n\
-XM2 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'\n\
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1\n\
-XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'\n\
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1\n\
-.ends\n";
+    // The reference inverter as xschem exports it
+    static EXPORTED: std::sync::LazyLock<String> =
+        std::sync::LazyLock::new(|| std::fs::read_to_string(root().join("tests/cases/calibration/inverter.spice")).unwrap());
 
     fn root() -> PathBuf {
         PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -607,7 +665,7 @@ XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W
 
     #[test]
     fn bare_copy_drops_the_four_junction_parameters() {
-        let inverter = read_inverter(path(), EXPORTED).unwrap();
+        let inverter = read_inverter(path(), &EXPORTED).unwrap();
         assert!(inverter.full.starts_with(".subckt calibration_inverter IN OUT VDD VSS\n"));
         assert!(inverter.bare.starts_with(".subckt calibration_inverter_bare IN OUT VDD VSS\n"));
         for key in ["ad=", "as=", "pd=", "ps="] {
@@ -621,20 +679,48 @@ XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W
     #[test]
     fn refuses_netlists_it_cannot_strip() {
         let cases = [
-            (EXPORTED.replacen("+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' ", "+ ", 1), "XM2 has 3 of ad, as, pd and ps"),
-            (EXPORTED.replacen(" sa=0", " ad=0 sa=0", 1), "XM2 has 5 of ad, as, pd and ps"),
+            (EXPORTED.replacen("+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' ", "+ ", 1), "XM2 has no ps"),
+            (EXPORTED.replacen(" sa=0", " ad=0 sa=0", 1), "XM2: parameter ad is given twice"),
+            (EXPORTED.replacen(" as='int((nf+2)/2) * W/nf * 0.29'", " ad=1", 1), "XM2: parameter ad is given twice"),
             (EXPORTED.replace("IN OUT VDD VSS\n", "OUT IN VDD VSS\n"), "must have the ports IN OUT VDD VSS"),
+            (EXPORTED.replace("IN OUT VDD VSS\n", "IN OUT VDD VSS VNB\n"), "must have the ports IN OUT VDD VSS"),
             (EXPORTED.replace("calibration_inverter IN", "nokit_inverter IN"), "no subcircuit calibration_inverter"),
-            (format!("{}{}", EXPORTED, EXPORTED), "a second definition"),
+            (format!("{}{}", *EXPORTED, *EXPORTED), "a second definition"),
             (EXPORTED.replace(".ends\n", ""), "has no .ends"),
-            (EXPORTED.replace("*.PININFO", "R1 OUT VSS 1k\n*.PININFO"), "'R1' is not a device of the kit"),
-            (".subckt calibration_inverter IN OUT VDD VSS\n.ends\n".to_string(), "has no device"),
+            (EXPORTED.replace("*.PININFO", "R1 OUT VSS 1k\n*.PININFO"), "'R1' is not a four-terminal device"),
+            (".subckt calibration_inverter IN OUT VDD VSS\n.ends\n".to_string(), "has no sky130_fd_pr__pfet_01v8"),
             (String::new(), "no subcircuit"),
         ];
         for (text, expected) in cases {
             let error = read_inverter(path(), &text).unwrap_err();
             assert!(error.message.contains(expected), "{} / {}", expected, error.message);
         }
+    }
+
+    #[test]
+    fn refuses_any_other_circuit() {
+        let third = EXPORTED.replace(".ends\n", "XM3 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0 as=0 pd=0 ps=0\n.ends\n");
+        let cases = [
+            (third, "a second sky130_fd_pr__pfet_01v8"),
+            (EXPORTED.replace("sky130_fd_pr__pfet_01v8 L=0.15 W=1", "sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1"), "XM2 is a sky130_fd_pr__pfet_01v8_hvt"),
+            (EXPORTED.replace("sky130_fd_pr__pfet_01v8 L=0.15 W=1", "sky130_fd_pr__pfet_01v8 L=0.15 W=1.005"), "XM2: W = 1.005"),
+            (EXPORTED.replace("sky130_fd_pr__nfet_01v8 L=0.15", "sky130_fd_pr__nfet_01v8 L=0.155"), "XM1: L = 0.155"),
+            (EXPORTED.replace("sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1", "sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=2"), "XM1: nf = 2"),
+            (EXPORTED.replace("sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1", "sky130_fd_pr__nfet_01v8 L=0.15 nf=1"), "XM1 has no W"),
+            (EXPORTED.replacen("mult=1 m=1", "mult=1 m=2", 1), "XM2: m = 2"),
+            (EXPORTED.replace("XM1 OUT IN VSS VSS", "XM1 OUT IN VSS VDD"), "XM1 must connect OUT IN VSS VSS"),
+            (EXPORTED.replacen(" sa=0", " foo=1 sa=0", 1), "xschem writes no parameter 'foo'"),
+            (EXPORTED.replacen(" sa=0", " 0.29 sa=0", 1), "'0.29' is not a key=value parameter"),
+        ];
+        for (text, expected) in cases {
+            let error = read_inverter(path(), &text).unwrap_err();
+            assert!(error.message.contains(expected), "{} / {}", expected, error.message);
+        }
+
+        // names and keys in another case are the same circuit to ngspice
+        let upper = EXPORTED.replace(".subckt calibration_inverter IN OUT VDD VSS", ".SUBCKT CALIBRATION_INVERTER in out vdd vss").replace(" nf=1", " NF=1.0");
+        let inverter = read_inverter(path(), &upper).unwrap();
+        assert!(inverter.full.starts_with(".subckt calibration_inverter IN OUT VDD VSS\n"));
     }
 
     // -----------------------------------------------------------------

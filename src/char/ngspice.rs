@@ -3,13 +3,19 @@
 // ---------------------------------------------------------------------------
 
 use crate::error::{self, Error, Result};
-use std::io::{BufRead, BufReader, Write};
+use std::io::{Read, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::mpsc::{self, Receiver, RecvTimeoutError};
+use std::time::{Duration, Instant};
 
-const MARKER: &str = "@@yolt-done";
-const OUTPUT_TAIL: usize = 12;
+const MARKER:       &str = "@@yolt-done";
+const OUTPUT_TAIL:  usize = 12;
+const ANSWER_LIMIT: Duration = Duration::from_secs(600);
+
+// Commands that open a control block would swallow the marker that ends each command.
+const BLOCK_COMMANDS: &[&str] = &["if", "while", "repeat", "dowhile", "foreach", "define"];
 
 // Set before the deck is read, as a .spiceinit would; -n keeps any user's .spiceinit out.
 const PREAMBLE: &[&str] = &["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"];
@@ -27,14 +33,15 @@ pub fn starts() -> usize {
 
 #[derive(Debug, Clone)]
 pub struct Setup {
-    pub program: PathBuf,
-    pub models:  PathBuf,
+    pub program:      PathBuf,
+    pub models:       PathBuf,
+    pub answer_limit: Duration,
 }
 
 impl Setup {
     pub fn kit() -> Result<Setup> {
         let models = crate::pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice");
-        Ok(Setup { program: PathBuf::from("ngspice"), models })
+        Ok(Setup { program: PathBuf::from("ngspice"), models, answer_limit: ANSWER_LIMIT })
     }
 }
 
@@ -54,8 +61,24 @@ fn is_echo(line: &str, command: &str) -> bool {
     }
 }
 
+// A measure's own result line, "name = 1.5e-11 ...", whatever its name.
+fn is_result(text: &str) -> bool {
+    let Some((name, value)) = text.split_once('=') else { return false };
+    let name = name.trim();
+    let word = value.split_whitespace().next().unwrap_or("");
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && word.parse::<f64>().is_ok()
+}
+
+// ngspice asks on standard input after some netlist errors, and would take the next command as its answer.
+fn is_question(line: &str) -> bool {
+    line.to_ascii_lowercase().contains("y/n")
+}
+
 pub fn is_error(line: &str) -> bool {
     let text = line.trim().to_ascii_lowercase();
+    if is_result(&text) {
+        return false;
+    }
     const INSIDE: &[&str] = &[
         "fatal error",
         "failed!",
@@ -68,6 +91,7 @@ pub fn is_error(line: &str) -> bool {
         "singular matrix",
         "could not find",
         "not found",
+        "undefined parameter",
     ];
     text.starts_with("error") || INSIDE.iter().any(|phrase| text.contains(phrase))
 }
@@ -101,11 +125,14 @@ pub fn measured_value(name: &str, lines: &[String]) -> Result<f64> {
 // ---------------------------------------------------------------------------
 
 pub struct Session {
-    child:       Child,
-    input:       ChildStdin,
-    output:      BufReader<std::io::PipeReader>,
-    deck:        PathBuf,
-    temperature: Option<f64>,
+    child:        Child,
+    input:        ChildStdin,
+    output:       Receiver<Vec<u8>>,
+    pending:      Vec<u8>,
+    deck:         PathBuf,
+    answer_limit: Duration,
+    commands:     usize,
+    temperature:  Option<f64>,
 }
 
 impl Session {
@@ -114,11 +141,15 @@ impl Session {
         if !setup.models.is_file() {
             return Err(Error::new(format!("{}: missing model file", setup.models.display())));
         }
+        let models = std::fs::canonicalize(&setup.models).map_err(|error| Error::io(&setup.models, error))?;
+        if models.display().to_string().contains(char::is_whitespace) {
+            return Err(Error::new(format!("{}: ngspice cannot read a .lib path with white space", models.display())));
+        }
         let deck = folder.join(format!("{}.cir", name));
-        let text = format!("* {} at corner {}\n.lib {} {}\n{}\n.end\n", name, corner, setup.models.display(), corner, circuit.trim_end());
+        let text = format!("* {} at corner {}\n.lib {} {}\n{}\n.end\n", name, corner, models.display(), corner, circuit.trim_end());
         error::write_file(&deck, text.as_bytes())?;
 
-        let (reader, writer) = std::io::pipe().map_err(|error| Error::new(format!("cannot make a pipe for ngspice ({})", error)))?;
+        let (mut reader, writer) = std::io::pipe().map_err(|error| Error::new(format!("cannot make a pipe for ngspice ({})", error)))?;
         let writer_copy = writer.try_clone().map_err(|error| Error::new(format!("cannot make a pipe for ngspice ({})", error)))?;
         let mut child = Command::new(&setup.program)
             .args(["-p", "-n"])
@@ -130,8 +161,33 @@ impl Session {
             .map_err(|error| Error::new(format!("cannot start {} ({})", setup.program.display(), error)))?;
         STARTS.fetch_add(1, Ordering::SeqCst);
         let input = child.stdin.take().expect("stdin is piped");
-        let mut session = Session { child, input, output: BufReader::new(reader), deck, temperature: None };
 
+        // Output arrives on a thread, so that a silent ngspice meets the answer limit instead of a blocked read.
+        let (sender, output) = mpsc::channel();
+        std::thread::spawn(move || {
+            let mut chunk = [0u8; 8192];
+            loop {
+                match reader.read(&mut chunk) {
+                    Ok(0) | Err(_) => break,
+                    Ok(count) => {
+                        if sender.send(chunk[..count].to_vec()).is_err() {
+                            break;
+                        }
+                    }
+                }
+            }
+        });
+
+        let mut session = Session {
+            child,
+            input,
+            output,
+            pending: Vec::new(),
+            deck,
+            answer_limit: setup.answer_limit,
+            commands: 0,
+            temperature: None,
+        };
         for command in PREAMBLE {
             session.run(command)?;
         }
@@ -152,35 +208,55 @@ impl Session {
     // Sends one command and returns what ngspice printed for it; any error line fails.
     pub fn run(&mut self, command: &str) -> Result<Vec<String>> {
         if command.contains('\n') || command.contains(MARKER) {
-            return Err(Error::new(format!("ngspice command '{}' must be one line", command)));
+            return Err(Error::new(format!("ngspice command '{}' must be one line without {}", command, MARKER)));
         }
-        let sent = writeln!(self.input, "{}\necho {}", command, MARKER).and_then(|_| self.input.flush());
+        let first = command.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+        if BLOCK_COMMANDS.contains(&first.as_str()) {
+            return Err(Error::new(format!("ngspice command '{}' opens a control block, which the driver cannot end", command)));
+        }
+        self.commands += 1;
+        let marker = format!("{}-{}", MARKER, self.commands);
+        let sent = writeln!(self.input, "{}\necho {}", command, marker).and_then(|_| self.input.flush());
         if let Err(error) = sent {
             return Err(self.failure(command, &[], &format!("ngspice is no longer running ({})", error)));
         }
-        let mut lines = Vec::new();
+
+        let deadline = Instant::now() + self.answer_limit;
+        let mut lines: Vec<String> = Vec::new();
         loop {
-            let mut line = String::new();
-            let count = self
-                .output
-                .read_line(&mut line)
-                .map_err(|error| self.failure(command, &lines, &format!("cannot read its output ({})", error)))?;
-            if count == 0 {
-                return Err(self.failure(command, &lines, "ngspice ended before the command finished"));
+            while let Some(end) = self.pending.iter().position(|byte| *byte == b'\n') {
+                let line = String::from_utf8_lossy(&self.pending[..end]).trim_end().to_string();
+                self.pending.drain(..=end);
+                if line.trim() == marker {
+                    if let Some(error) = lines.iter().find(|line| is_error(line)) {
+                        let what = error.trim().to_string();
+                        return Err(self.failure(command, &lines, &what));
+                    }
+                    return Ok(lines);
+                }
+                if !line.trim().is_empty() && !is_echo(&line, command) {
+                    lines.push(line);
+                }
             }
-            let line = line.trim_end().to_string();
-            if line.trim() == MARKER {
-                break;
+            let partial = String::from_utf8_lossy(&self.pending).to_string();
+            if let Some(question) = lines.iter().map(String::as_str).chain([partial.as_str()]).find(|line: &&str| is_question(line)) {
+                let what = format!("ngspice asks '{}'", question.trim());
+                return Err(self.failure(command, &lines, &what));
             }
-            if !line.trim().is_empty() && !is_echo(&line, command) {
-                lines.push(line);
+            let left = deadline.saturating_duration_since(Instant::now());
+            match self.output.recv_timeout(left) {
+                Ok(chunk) => self.pending.extend(chunk),
+                Err(RecvTimeoutError::Timeout) => {
+                    lines.push(partial);
+                    let what = format!("no answer within {} s", self.answer_limit.as_secs_f64());
+                    return Err(self.failure(command, &lines, &what));
+                }
+                Err(RecvTimeoutError::Disconnected) => {
+                    lines.push(partial);
+                    return Err(self.failure(command, &lines, "ngspice ended before the command finished"));
+                }
             }
         }
-        if let Some(error) = lines.iter().find(|line| is_error(line)) {
-            let what = error.trim().to_string();
-            return Err(self.failure(command, &lines, &what));
-        }
-        Ok(lines)
     }
 
     // "meas tran NAME ..." or "meas dc NAME ...": the value of NAME.
@@ -201,6 +277,9 @@ impl Session {
     }
 
     pub fn set_temperature(&mut self, celsius: f64) -> Result<()> {
+        if !celsius.is_finite() || celsius < -273.15 {
+            return Err(Error::new(format!("{} C is no temperature", celsius)));
+        }
         self.run(&format!("option temp={}", celsius))?;
         self.temperature = Some(celsius);
         Ok(())
@@ -209,12 +288,16 @@ impl Session {
     // Loads, slews and parameters change in place between characterisation points.
     #[cfg_attr(not(test), allow(dead_code))]
     pub fn alter(&mut self, device: &str, value: &str) -> Result<()> {
+        one_word(device)?;
+        one_word(value)?;
         self.run(&format!("alter {} {}", device, value)).map(|_| ())
     }
 
     // A parameter takes effect at the next reset.
     #[cfg_attr(not(test), allow(dead_code))]
     pub fn alterparam(&mut self, name: &str, value: &str) -> Result<()> {
+        one_word(name)?;
+        one_word(value)?;
         self.run(&format!("alterparam {}={}", name, value)).map(|_| ())
     }
 
@@ -231,14 +314,29 @@ impl Session {
     pub fn finish(mut self) -> Result<()> {
         let _ = writeln!(self.input, "quit");
         let _ = self.input.flush();
-        let mut rest = String::new();
-        let _ = std::io::Read::read_to_string(&mut self.output, &mut rest);
+        let deadline = Instant::now() + self.answer_limit;
+        loop {
+            match self.output.recv_timeout(deadline.saturating_duration_since(Instant::now())) {
+                Ok(_) => continue,
+                Err(RecvTimeoutError::Disconnected) => break,
+                Err(RecvTimeoutError::Timeout) => {
+                    return Err(Error::new(format!("ngspice, deck {}: still running after quit", self.deck.display())));
+                }
+            }
+        }
         let status = self.child.wait().map_err(|error| Error::new(format!("ngspice, deck {}: {}", self.deck.display(), error)))?;
         if !status.success() {
             return Err(Error::new(format!("ngspice, deck {}: exited with {}", self.deck.display(), status)));
         }
         Ok(())
     }
+}
+
+fn one_word(text: &str) -> Result<()> {
+    if text.is_empty() || text.contains(char::is_whitespace) {
+        return Err(Error::new(format!("'{}' must be one word", text)));
+    }
+    Ok(())
 }
 
 impl Drop for Session {
@@ -289,6 +387,7 @@ mod tests {
             "alterparam: too few args.",
             "dc simulation(s) aborted",
             "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+            "Undefined parameter [nothere]",
         ] {
             assert!(is_error(line), "{}", line);
         }
@@ -299,6 +398,8 @@ mod tests {
             "No. of Data Rows : 12026",
             "tf                  =  3.137414e-11 targ=  1.080289e-09 trig=  1.048914e-09",
             "option SCALE: Scale is set to 1e-06 for instance and model parameters",
+            "error_margin        =  5.000000e-01",
+            "aborted             =  5.000000e-01 targ=  1.0e-09",
         ] {
             assert!(!is_error(line), "{}", line);
         }
@@ -318,7 +419,7 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let models = folder.join("small.lib");
         std::fs::write(&models, ".lib tt\n.param unused=1\n.endl tt\n").unwrap();
-        (Setup { program: PathBuf::from("ngspice"), models }, folder)
+        (Setup { program: PathBuf::from("ngspice"), models, answer_limit: ANSWER_LIMIT }, folder)
     }
 
     fn divider_output(session: &mut Session) -> f64 {
@@ -364,12 +465,51 @@ mod tests {
         assert!(session.alterparam("nothing", "1").is_err());
         assert!(session.measure("print v(b)").is_err());
         assert!(session.run("op\nop").is_err());
+        assert!(session.run("repeat 2").unwrap_err().message.contains("opens a control block"));
+        assert!(session.set_temperature(-300.0).is_err());
+        assert!(session.set_temperature(f64::NAN).is_err());
+        assert!(session.alterparam("rtop", "2k 3k").is_err());
+        assert!(session.alter("r1", "").is_err());
+
+        // a measure may be called error or aborted
+        session.run("dc v1 0 1 1").unwrap();
+        assert!((session.measure("meas dc error_margin find v(b) at=1").unwrap() - 0.5).abs() < CLOSE);
+        assert!((session.measure("meas dc aborted find v(b) at=1").unwrap() - 0.5).abs() < CLOSE);
+    }
+
+    #[test]
+    fn netlist_question_fails_at_once_with_the_deck_line() {
+        let (setup, folder) = setup("question");
+        let error = Session::start(&setup, &folder, "undefined", "tt", "V1 a 0 1\nR1 a 0 {nothere}").err().unwrap();
+        assert!(error.message.contains("command 'source undefined.cir': ngspice asks"), "{}", error.message);
+        assert!(error.message.contains("Undefined parameter [nothere]"), "{}", error.message);
+        assert!(error.message.contains("Netlist line no."), "{}", error.message);
+    }
+
+    #[test]
+    fn silent_program_meets_the_answer_limit() {
+        let (setup, folder) = setup("silent");
+        let program = folder.join("silent-ngspice");
+        std::fs::write(&program, "#!/bin/sh\nexec sleep 30\n").unwrap();
+        std::fs::set_permissions(&program, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+        let silent = Setup { program, answer_limit: Duration::from_secs(1), ..setup };
+        let clock = Instant::now();
+        let error = Session::start(&silent, &folder, "divider", "tt", DIVIDER).err().unwrap();
+        assert!(error.message.contains("no answer within 1 s"), "{}", error.message);
+        assert!(clock.elapsed() < Duration::from_secs(20));
+    }
+
+    #[test]
+    fn model_path_with_white_space_is_refused() {
+        let (setup, folder) = setup("white space");
+        let error = Session::start(&setup, &folder, "divider", "tt", DIVIDER).err().unwrap();
+        assert!(error.message.contains("cannot read a .lib path with white space"), "{}", error.message);
     }
 
     #[test]
     fn missing_model_file_corner_or_program_fails() {
         let (setup, folder) = setup("missing");
-        let absent = Setup { program: setup.program.clone(), models: folder.join("nokit.lib") };
+        let absent = Setup { models: folder.join("nokit.lib"), ..setup.clone() };
         let error = Session::start(&absent, &folder, "divider", "tt", DIVIDER).err().unwrap();
         assert!(error.message.contains("nokit.lib: missing model file"), "{}", error.message);
 
@@ -377,7 +517,7 @@ mod tests {
         assert!(error.message.contains("nocorner not found"), "{}", error.message);
         assert!(error.message.contains("ngspice ended before the command finished"), "{}", error.message);
 
-        let no_program = Setup { program: folder.join("no-ngspice"), models: setup.models.clone() };
+        let no_program = Setup { program: folder.join("no-ngspice"), ..setup.clone() };
         let error = Session::start(&no_program, &folder, "divider", "tt", DIVIDER).err().unwrap();
         assert!(error.message.contains("cannot start"), "{}", error.message);
     }

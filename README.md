@@ -131,15 +131,26 @@ breaks than the computed minimum, waits for the ordering step.
 `yolt` drives ngspice itself, through `src/char/`. A session is one `ngspice -p -n` process fed over a pipe. It
 loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at one process corner once, and every later point
 is run by changing the temperature (`option temp`), sources (`alter`) or parameters (`alterparam` and `reset`) in
-place. Each ngspice runs one thread, and each worker of `-j N` runs its sessions in a folder of its own. An error
-line from ngspice, a failed `meas`, a measure printed twice or not at all, a missing model file or corner, and an
-ngspice that ends early each stop the run with the deck's path, the command and the lines ngspice printed.
-Note that `reset` returns the circuit to the temperature of its deck, so the session sets its temperature again.
+place. Each ngspice runs one thread, and each worker of `-j N` runs its sessions in a folder of its own, which is
+emptied first. The run stops with the deck's path, the command and the lines ngspice printed on any of the cases
+below:
+
+- an error line from ngspice, a failed `meas`, or a measure printed twice, not at all or not as a number;
+- a missing model file, a model path with white space (which ngspice's `.lib` cannot read), or a missing corner;
+- a question from ngspice (after an undefined parameter it asks whether to run anyway, and would take the next
+  command as its answer), which names the netlist line;
+- an ngspice that ends early, or gives no answer to a command within 600 s.
+
+Commands that open a control block (`if`, `while`, `repeat`, `dowhile`, `foreach`, `define`) are refused, because
+ngspice would read the driver's end marker as part of the block. Note that `reset` returns the circuit to the
+temperature of its deck, so the session sets its temperature again.
 
 `make calibrate` sweeps the reference inverter of *Introduction to Analog IC Design*, chapter 3, over tt, ss, ff,
 sf and fs at -40, 27 and 125 C, in one session per process corner. The inverter is drawn in
 `xschem/calibration_inverter.sch` and netlisted by xschem, so that its ad, as, pd and ps are the ones xschem
-writes. A copy without those four parameters is simulated beside it on the same input. `doc/calibration.md`
+writes. The netlist must hold that circuit and no other: one pfet_01v8 and one nfet_01v8 with W = 1 um, L = 0.15 um
+and nf = 1, connected as an inverter, with each parameter that xschem writes given once. A copy without ad, as, pd
+and ps is simulated beside it on the same input. `doc/calibration.md`
 gives the switching threshold, the 20 to 80 % rise and fall times and their shortening for the fifteen pairs, set
 beside the published figures, and names the command and commit that made it.
 

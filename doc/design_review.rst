@@ -308,6 +308,43 @@ missing. The findings are listed below.
      - ``yolt invariants`` prints the eight nodes as open, and the pin-case invariant reads VPB and VNB as pins
        on the wells of fill_1's GDS.
      - open: tool
+   * - DR-30
+     - high
+     - A netlist question hangs the ngspice driver
+     - With an undefined parameter in the calibration netlist, ngspice asks ``Run Spice anyway? y/n ?`` on
+       standard input, takes the driver's end marker as its answer and waits. ``yolt calibrate`` never returns.
+     - The driver fails at once on a question and names the netlist line that ngspice printed. Output is read on a
+       thread, so that a command without an answer within 600 s fails. Commands that open a control block are
+       refused.
+     - ``netlist_question_fails_at_once_with_the_deck_line``, ``silent_program_meets_the_answer_limit`` and
+       ``failing_measure_names_its_command_and_deck`` in ``src/char/ngspice.rs``.
+     - closed
+   * - DR-31
+     - high
+     - The calibration reports a circuit it did not simulate
+     - A third pfet in parallel, or a pull-up changed to pfet_01v8_hvt with L = 0.5 um and W = 3 um, was accepted.
+       The threshold moved from 0.836 V to 0.878 V, and the report still described the reference inverter.
+     - The netlist must hold one pfet_01v8 and one nfet_01v8 with W = 1 um, L = 0.15 um and nf = 1, connected as an
+       inverter, with only the parameters that xschem writes, each once.
+     - ``refuses_any_other_circuit`` and ``refuses_netlists_it_cannot_strip`` in ``src/char/calibrate.rs``.
+     - closed
+   * - DR-32
+     - medium
+     - A repeated junction parameter passes the count
+     - ``as`` replaced by a second ``ad`` still gave four junction words. The full inverter then had no ``as`` and
+       its rise time moved from 101.3 ps to 104.6 ps without a message.
+     - Each parameter may appear once, and each of ad, as, pd and ps must appear.
+     - ``refuses_netlists_it_cannot_strip``.
+     - closed
+   * - DR-33
+     - low
+     - Report options checked after the sweep
+     - ``--out`` without ``--commit`` was refused only after the fifteen pairs had been simulated, and an empty
+       commit name was written into the report.
+     - The options are checked before any simulation. An empty commit, or ``--commit`` without ``--out``, is
+       refused.
+     - ``calibrate_options`` in ``tests/cli_errors.rs``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -315,4 +352,6 @@ from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of t
 DR-20 are a worked example, and no pulse was simulated for it. DR-24 to DR-28 come from a review of the first
 cells, which ran a seeded draw of 30 one-line mutants of the generator and read the code of the views. The 0.588 um2
 of DR-26 was measured again on the LEF that ``yolt cell tests/cases/sch/test_buf.sp`` wrote before the fix. DR-29
-was found by the first run of ``yolt invariants`` on the built library.
+was found by the first run of ``yolt invariants`` on the built library. DR-30 to DR-33 come from a review of the
+ngspice driver and the calibration command, which fed them wrong inputs written after the code. The figures of DR-31
+and DR-32 were measured by ``yolt calibrate`` on the altered netlists before the fix.

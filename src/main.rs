@@ -115,7 +115,7 @@ fn run(words: &[String]) -> Result<()> {
         "check-netlist" => sch::command_check_netlist(rest),
         "invariants" => invariants::command_invariants(rest),
         "same-files" => invariants::command_same_files(rest),
-        "calibrate" => char::calibrate::command_calibrate(rest),
+        "calibrate" => command_calibrate(rest),
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);
             Ok(())
@@ -161,7 +161,7 @@ fn command_template(words: &[String]) -> Result<()> {
     }
 }
 
-fn tech_label(tech: &Path) -> String {
+pub fn tech_label(tech: &Path) -> String {
     if let Ok(root) = std::env::var("PDK_ROOT") {
         if let Ok(relative) = tech.strip_prefix(&root) {
             return format!("$PDK_ROOT/{}", relative.display());
@@ -233,4 +233,48 @@ fn command_cdl(words: &[String]) -> Result<()> {
         error::write_file(&out.join(format!("{}.cdl", name)), cdl_text.as_bytes())?;
     }
     Ok(())
+}
+
+fn command_calibrate(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &["--bench"], &["-j", "--runs", "--out", "--commit"])?;
+    let netlist = match arguments.positional.as_slice() {
+        [one] => PathBuf::from(one),
+        [] => return Err(Error::new(format!("no netlist given\n{}", USAGE))),
+        _ => return Err(Error::new(format!("one netlist only\n{}", USAGE))),
+    };
+    let workers = match arguments.value("-j") {
+        Some(text) => text.parse::<usize>().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("-j needs a positive count, not '{}'", text)))?,
+        None => 1,
+    };
+    let runs = PathBuf::from(arguments.value("--runs").unwrap_or_else(|| "build/calibration".to_string()));
+    let bench = arguments.flag("--bench");
+    if bench && arguments.value("--out").is_some() {
+        return Err(Error::new("--bench writes no report; leave out --out"));
+    }
+
+    // The report names its command without the commit, which it states on its own.
+    let report = match (arguments.value("--out"), arguments.value("--commit")) {
+        (Some(_), None) => return Err(Error::new("--out needs --commit, so that the report names the commit that made it")),
+        (None, Some(_)) => return Err(Error::new("--commit names the commit in the report, so it needs --out")),
+        (_, Some(commit)) if commit.trim().is_empty() || commit.contains(char::is_whitespace) => {
+            return Err(Error::new(format!("--commit needs a commit name, not '{}'", commit)))
+        }
+        (Some(path), Some(commit)) => {
+            let mut shown = vec!["yolt".to_string(), "calibrate".to_string()];
+            let mut skip = false;
+            for word in words {
+                if std::mem::take(&mut skip) {
+                    continue;
+                }
+                if word == "--commit" {
+                    skip = true;
+                    continue;
+                }
+                shown.push(word.clone());
+            }
+            Some(char::calibrate::Report { path: PathBuf::from(path), command: shown.join(" "), commit })
+        }
+        (None, None) => None,
+    };
+    char::calibrate::run(&netlist, workers, &runs, report, bench)
 }

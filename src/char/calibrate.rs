@@ -506,72 +506,22 @@ pub fn report(points: &[Point], provenance: &Provenance) -> Result<String> {
 // Command
 // ---------------------------------------------------------------------------
 
-pub fn command_calibrate(words: &[String]) -> Result<()> {
-    let usage = "usage: yolt calibrate NETLIST.spice [-j N] [--runs DIR] [--out FILE] [--commit TEXT] [--bench]";
-    let mut netlist_path = None;
-    let mut workers = 1;
-    let mut runs = std::path::PathBuf::from("build/calibration");
-    let mut out = None;
-    let mut commit = None;
-    let mut bench = false;
-    let mut shown = Vec::new();
-    let mut index = 0;
-    while index < words.len() {
-        let word = words[index].as_str();
-        match word {
-            "-j" | "--runs" | "--out" | "--commit" => {
-                let value = words.get(index + 1).ok_or_else(|| Error::new(format!("{} needs a value\n{}", word, usage)))?;
-                match word {
-                    "-j" => {
-                        workers = value
-                            .parse::<usize>()
-                            .ok()
-                            .filter(|count| *count > 0)
-                            .ok_or_else(|| Error::new(format!("-j needs a positive count, not '{}'", value)))?
-                    }
-                    "--runs" => runs = std::path::PathBuf::from(value),
-                    "--out" => out = Some(std::path::PathBuf::from(value)),
-                    _ => commit = Some(value.clone()),
-                }
-                if word != "--commit" {
-                    shown.push(format!("{} {}", word, value));
-                }
-                index += 1;
-            }
-            "--bench" => {
-                bench = true;
-                shown.push(word.to_string());
-            }
-            other if other.starts_with('-') => return Err(Error::new(format!("unknown option {}\n{}", other, usage))),
-            other => {
-                if netlist_path.replace(std::path::PathBuf::from(other)).is_some() {
-                    return Err(Error::new(format!("one netlist only\n{}", usage)));
-                }
-                shown.insert(0, other.to_string());
-            }
-        }
-        index += 1;
-    }
-    let netlist_path = netlist_path.ok_or_else(|| Error::new(format!("no netlist given\n{}", usage)))?;
-    if bench && out.is_some() {
-        return Err(Error::new("--bench writes no report; leave out --out"));
-    }
-    match (&out, &commit) {
-        (Some(_), None) => return Err(Error::new("--out needs --commit, so that the report names the commit that made it")),
-        (None, Some(_)) => return Err(Error::new("--commit names the commit in the report, so it needs --out")),
-        (_, Some(text)) if text.trim().is_empty() || text.contains(char::is_whitespace) => {
-            return Err(Error::new(format!("--commit needs a commit name, not '{}'", text)))
-        }
-        _ => {}
-    }
-    let inverter = read_inverter(&netlist_path, &crate::error::read_text(&netlist_path)?)?;
+// A report names the command that made it and the commit it was made at.
+pub struct Report {
+    pub path:    std::path::PathBuf,
+    pub command: String,
+    pub commit:  String,
+}
+
+pub fn run(netlist: &Path, workers: usize, runs: &Path, report_to: Option<Report>, bench: bool) -> Result<()> {
+    let inverter = read_inverter(netlist, &crate::error::read_text(netlist)?)?;
     let setup = Setup::kit()?;
 
     if bench {
-        return run_bench(&setup, &inverter, &runs, workers);
+        return run_bench(&setup, &inverter, runs, workers);
     }
 
-    let sweep = sweep(&setup, &inverter, &runs, workers, false)?;
+    let sweep = sweep(&setup, &inverter, runs, workers, false)?;
     for point in &sweep.points {
         println!(
             "calibrate: {:<3} {:>5} C  vsp {:.4} V  rise {} ps  fall {} ps  without ad/as/pd/ps: rise {} ps  fall {} ps",
@@ -584,26 +534,17 @@ pub fn command_calibrate(words: &[String]) -> Result<()> {
             ps(point.fall_bare_s)
         );
     }
-    if let Some(out) = out {
+    if let Some(report_to) = report_to {
         let provenance = Provenance {
-            command: format!("yolt calibrate {}", shown.join(" ")),
-            commit: commit.unwrap_or_default(),
+            command: report_to.command,
+            commit: report_to.commit,
             version: sweep.version.clone(),
-            models: kit_label(&setup.models),
+            models: crate::tech_label(&setup.models),
         };
-        crate::error::write_file(&out, report(&sweep.points, &provenance)?.as_bytes())?;
-        println!("calibrate: wrote {}", out.display());
+        crate::error::write_file(&report_to.path, report(&sweep.points, &provenance)?.as_bytes())?;
+        println!("calibrate: wrote {}", report_to.path.display());
     }
     Ok(())
-}
-
-fn kit_label(path: &Path) -> String {
-    if let Ok(root) = std::env::var("PDK_ROOT") {
-        if let Ok(relative) = path.strip_prefix(&root) {
-            return format!("$PDK_ROOT/{}", relative.display());
-        }
-    }
-    path.display().to_string()
 }
 
 // Models loaded once per session against one ngspice per point, on the same workers.

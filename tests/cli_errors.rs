@@ -25,19 +25,25 @@ fn files_under(folder: &Path) -> Vec<PathBuf> {
     found
 }
 
-fn refused(name: &str, arguments: &[&str], expected: &str) {
-    let out = scratch(name);
+// yolt with the words given must fail with the expected message and leave the folder empty.
+fn refused_in(folder: &Path, name: &str, words: &[String], environment: &[(&str, &str)], expected: &str) {
     let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(arguments)
-        .arg("--out")
-        .arg(&out)
+        .args(words)
+        .envs(environment.iter().cloned())
         .output()
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "{} was accepted", name);
     assert!(stderr.contains(expected), "{}: {}", name, stderr);
-    assert!(files_under(&out).is_empty(), "{} left {:?}", name, files_under(&out));
+    assert!(files_under(folder).is_empty(), "{} left {:?}", name, files_under(folder));
+}
+
+fn refused(name: &str, arguments: &[&str], expected: &str) {
+    let out = scratch(name);
+    let mut words: Vec<String> = arguments.iter().map(|word| word.to_string()).collect();
+    words.extend(["--out".to_string(), out.display().to_string()]);
+    refused_in(&out, name, &words, &[], expected);
 }
 
 #[test]
@@ -165,20 +171,11 @@ fn invariants_refuse_missing_views() {
 
 fn calibrate_refused(name: &str, arguments: &[&str], environment: &[(&str, &str)], expected: &str) {
     let folder = scratch(name);
-    let report = folder.join("calibration.md");
-    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .arg("calibrate")
-        .args(arguments.iter().map(|word| word.replace("REPORT", &report.display().to_string())))
-        .arg("--runs")
-        .arg(folder.join("runs"))
-        .envs(environment.iter().cloned())
-        .output()
-        .unwrap();
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "{} was accepted", name);
-    assert!(stderr.contains(expected), "{}: {}", name, stderr);
-    assert!(files_under(&folder).is_empty(), "{} left {:?}", name, files_under(&folder));
+    let report = folder.join("calibration.md").display().to_string();
+    let mut words = vec!["calibrate".to_string()];
+    words.extend(arguments.iter().map(|word| word.replace("REPORT", &report)));
+    words.extend(["--runs".to_string(), folder.join("runs").display().to_string()]);
+    refused_in(&folder, name, &words, environment, expected);
 }
 
 #[test]

@@ -11,6 +11,7 @@ use std::sync::mpsc::{self, Receiver, RecvTimeoutError};
 use std::time::{Duration, Instant};
 
 const MARKER:       &str = "@@yolt-done";
+const LOST:         &str = "session lost";
 const OUTPUT_TAIL:  usize = 12;
 const ANSWER_LIMIT: Duration = Duration::from_secs(600);
 
@@ -49,16 +50,14 @@ impl Setup {
 // Output reading
 // ---------------------------------------------------------------------------
 
-// ngspice in pipe mode echoes each command behind a prompt such as "ngspice 12 -> ".
-fn is_echo(line: &str, command: &str) -> bool {
+// ngspice in pipe mode echoes each command, behind a prompt such as "ngspice 12 -> " after the first.
+fn is_echo(line: &str, sent: &[&str]) -> bool {
     let text = line.trim();
-    if text == command.trim() {
-        return true;
-    }
-    match text.strip_prefix("ngspice ").and_then(|rest| rest.split_once(" -> ")) {
-        Some((number, _)) => number.chars().all(|c| c.is_ascii_digit()),
-        None => false,
-    }
+    let echoed = match text.strip_prefix("ngspice ").and_then(|rest| rest.split_once(" -> ")) {
+        Some((number, rest)) if number.chars().all(|c| c.is_ascii_digit()) => rest.trim(),
+        _ => text,
+    };
+    sent.iter().any(|command| echoed == command.trim())
 }
 
 // A measure's own result line, "name = 1.5e-11 ...", whatever its name.
@@ -133,6 +132,7 @@ pub struct Session {
     answer_limit: Duration,
     commands:     usize,
     temperature:  Option<f64>,
+    broken:       Option<String>,
 }
 
 impl Session {
@@ -187,6 +187,7 @@ impl Session {
             answer_limit: setup.answer_limit,
             commands: 0,
             temperature: None,
+            broken: None,
         };
         for command in PREAMBLE {
             session.run(command)?;
@@ -205,8 +206,22 @@ impl Session {
         Error::new(message)
     }
 
-    // Sends one command and returns what ngspice printed for it; any error line fails.
+    // Sends one command and returns what ngspice printed for it; any error line fails. After a question, a
+    // time-out or an early end, ngspice's state is unknown, so every later command is refused.
     pub fn run(&mut self, command: &str) -> Result<Vec<String>> {
+        if let Some(earlier) = &self.broken {
+            return Err(self.failure(command, &[], &format!("the session stopped at an earlier command ({})", earlier)));
+        }
+        let result = self.exchange(command);
+        if let Err(error) = &result {
+            if error.message.contains(LOST) {
+                self.broken = Some(command.to_string());
+            }
+        }
+        result
+    }
+
+    fn exchange(&mut self, command: &str) -> Result<Vec<String>> {
         if command.contains('\n') || command.contains(MARKER) {
             return Err(Error::new(format!("ngspice command '{}' must be one line without {}", command, MARKER)));
         }
@@ -216,9 +231,10 @@ impl Session {
         }
         self.commands += 1;
         let marker = format!("{}-{}", MARKER, self.commands);
-        let sent = writeln!(self.input, "{}\necho {}", command, marker).and_then(|_| self.input.flush());
+        let echo = format!("echo {}", marker);
+        let sent = writeln!(self.input, "{}\n{}", command, echo).and_then(|_| self.input.flush());
         if let Err(error) = sent {
-            return Err(self.failure(command, &[], &format!("ngspice is no longer running ({})", error)));
+            return Err(self.failure(command, &[], &format!("{}: ngspice is no longer running ({})", LOST, error)));
         }
 
         let deadline = Instant::now() + self.answer_limit;
@@ -234,13 +250,13 @@ impl Session {
                     }
                     return Ok(lines);
                 }
-                if !line.trim().is_empty() && !is_echo(&line, command) {
+                if !line.trim().is_empty() && !is_echo(&line, &[command, &echo]) {
                     lines.push(line);
                 }
             }
             let partial = String::from_utf8_lossy(&self.pending).to_string();
             if let Some(question) = lines.iter().map(String::as_str).chain([partial.as_str()]).find(|line: &&str| is_question(line)) {
-                let what = format!("ngspice asks '{}'", question.trim());
+                let what = format!("{}: ngspice asks '{}'", LOST, question.trim());
                 return Err(self.failure(command, &lines, &what));
             }
             let left = deadline.saturating_duration_since(Instant::now());
@@ -248,12 +264,12 @@ impl Session {
                 Ok(chunk) => self.pending.extend(chunk),
                 Err(RecvTimeoutError::Timeout) => {
                     lines.push(partial);
-                    let what = format!("no answer within {} s", self.answer_limit.as_secs_f64());
+                    let what = format!("{}: no answer within {} s", LOST, self.answer_limit.as_secs_f64());
                     return Err(self.failure(command, &lines, &what));
                 }
                 Err(RecvTimeoutError::Disconnected) => {
                     lines.push(partial);
-                    return Err(self.failure(command, &lines, "ngspice ended before the command finished"));
+                    return Err(self.failure(command, &lines, &format!("{}: ngspice ended before the command finished", LOST)));
                 }
             }
         }
@@ -481,7 +497,7 @@ mod tests {
     fn netlist_question_fails_at_once_with_the_deck_line() {
         let (setup, folder) = setup("question");
         let error = Session::start(&setup, &folder, "undefined", "tt", "V1 a 0 1\nR1 a 0 {nothere}").err().unwrap();
-        assert!(error.message.contains("command 'source undefined.cir': ngspice asks"), "{}", error.message);
+        assert!(error.message.contains("command 'source undefined.cir': session lost: ngspice asks"), "{}", error.message);
         assert!(error.message.contains("Undefined parameter [nothere]"), "{}", error.message);
         assert!(error.message.contains("Netlist line no."), "{}", error.message);
     }
@@ -527,14 +543,18 @@ mod tests {
         let (setup, folder) = setup("ended");
         let mut session = Session::start(&setup, &folder, "divider", "tt", DIVIDER).unwrap();
         assert!(session.run("quit").unwrap_err().message.contains("ngspice ended before the command finished"));
-        assert!(session.run("op").is_err());
+        assert!(session.run("op").unwrap_err().message.contains("the session stopped at an earlier command (quit)"));
     }
 
     #[test]
     fn knows_its_echo() {
-        assert!(is_echo("ngspice 12 -> meas tran x when v(a)=1", "meas tran x when v(a)=1"));
-        assert!(is_echo("set num_threads=1", "set num_threads=1"));
-        assert!(!is_echo("ngspice-45 done", "quit"));
-        assert!(!is_echo("tf = 1e-11", "meas tran tf when v(a)=1"));
+        let sent = ["meas tran x when v(a)=1", "echo @@yolt-done-3"];
+        assert!(is_echo("ngspice 12 -> meas tran x when v(a)=1", &sent));
+        assert!(is_echo("ngspice 13 -> echo @@yolt-done-3", &sent));
+        assert!(is_echo("set num_threads=1", &["set num_threads=1"]));
+        assert!(!is_echo("ngspice-45 done", &["quit"]));
+        assert!(!is_echo("tf = 1e-11", &sent));
+        // a prompt with other text behind it is output, and is read for errors
+        assert!(!is_echo("ngspice 12 -> Error: no such vector", &sent));
     }
 }

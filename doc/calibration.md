@@ -34,7 +34,7 @@ The transient runs to 12 ns with a step of 1 ps.
 
 ## 3. Results
 
-The fifteen pairs below were simulated by `yolt calibrate build/xschem/calibration_inverter.spice -j 8 --runs build/calibration --out doc/calibration.md` at commit 86511eb with ngspice-45. Times are in ps.
+The fifteen pairs below were simulated by `yolt calibrate build/xschem/calibration_inverter.spice -j 8 --runs build/calibration --out doc/calibration.md` at commit 765deb7 with ngspice-45. Times are in ps.
 
 | process | temperature (C) | threshold (V) |  rise | fall | rise without | fall without | rise shortening (%) | fall shortening (%) |
 |---------|----------------:|--------------:|------:|-----:|-------------:|-------------:|--------------------:|--------------------:|

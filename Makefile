@@ -6,7 +6,8 @@ CELLS      := inv_1 tap_1 fill_1
 BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
-VIEW_KINDS := sch mag lef cdl
+VIEW_KINDS := sch mag lef cdl lib verilog
+CORNERS    := tt_027C_1v80 ss_125C_1v80
 BENCHES    := $(wildcard benches/*.sp)
 PYTHON     ?= $(or $(PYTHON_EXE),python3)
 JOBS       ?= $(shell nproc)
@@ -18,15 +19,18 @@ GDS  := $(CELLS:%=$(BUILD)/gds/yolt__%.gds)
 SCH  := $(CELLS:%=$(BUILD)/views/sch/yolt__%.sch)
 REF  := $(CELLS:%=$(BUILD)/xschem/yolt__%.spice)
 CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
+EXT  := $(CELLS:%=$(BUILD)/extracted/yolt__%.spice)
+LIBS := $(CORNERS:%=$(BUILD)/views/lib/%/yolt12t.lib)
+VLOG := $(CELLS:%=$(BUILD)/views/verilog/yolt__%.v)
 SITE := $(BUILD)/views/lef/yolt12t_site.lef
 CALIBRATION := $(BUILD)/xschem/calibration_inverter.spice
 
-.PHONY: all cells views test calibrate bench clean
+.PHONY: all cells views test calibrate bench datasheets clean
 .SECONDARY:
 
 all: cells
 
-cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION)
+cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -59,6 +63,16 @@ $(BUILD)/xschem/yolt__%.spice: $(BUILD)/views/sch/yolt__%.sch xschem/xschemrc sc
 $(BUILD)/views/cdl/yolt__%.cdl: $(BUILD)/xschem/yolt__%.spice $(YOLT)
 	$(YOLT) cdl $< --out $(BUILD)/views/cdl
 
+# ---------------------------------------------------------------------------
+# Extraction and characterisation: Liberty per corner, Verilog from tt
+# ---------------------------------------------------------------------------
+
+$(BUILD)/extracted/yolt__%.spice: $(BUILD)/gds/yolt__%.gds $(BUILD)/xschem/yolt__%.spice
+	signoff extract signoff/yolt.toml yolt__$* --out $(BUILD)/extract/yolt__$*
+
+$(LIBS) $(VLOG) &: $(EXT) $(CELLS:%=cells/%.sp) signoff/yolt.limits.toml $(YOLT)
+	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/char
+
 $(CALIBRATION): xschem/calibration_inverter.sch xschem/xschemrc scripts/xschem-netlist
 	scripts/xschem-netlist $< $(BUILD)/xschem
 
@@ -69,8 +83,22 @@ $(CALIBRATION): xschem/calibration_inverter.sch xschem/xschemrc scripts/xschem-n
 calibrate: $(YOLT) $(CALIBRATION)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/calibration --out doc/calibration.md --commit $(COMMIT)
 
-bench: $(YOLT) $(CALIBRATION)
+bench: $(YOLT) $(CALIBRATION) $(EXT)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/bench/calibration --bench
+	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/bench/char --out $(BUILD)/bench/views
+
+# Each page sets the cell beside the nearest sky130_fd_sc_hd cell.
+DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
+
+datasheets: cells
+	signoff extract signoff/yolt.toml $(foreach pair,$(DATASHEETS),$(lastword $(subst :, ,$(pair)))) \
+	    --to $(BUILD)/extracted/kit --out $(BUILD)/extract/kit
+	for pair in $(DATASHEETS); do \
+	    cell=$${pair%%:*}; kit=$${pair#*:}; \
+	    $(PYTHON) scripts/layout-picture $(BUILD)/gds/yolt__$$cell.gds doc/datasheets/$$cell.png || exit 1; \
+	    $(YOLT) datasheet cells/$$cell.sp --kit $$kit --picture $$cell.png --out doc/datasheets/$$cell.md \
+	        -j $(JOBS) --commit $(COMMIT) || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Committed views, copied by hand and never in CI
@@ -78,7 +106,7 @@ bench: $(YOLT) $(CALIBRATION)
 
 views: cells
 	for kind in $(VIEW_KINDS); do \
-	    rm -rf views/$$kind && mkdir -p views/$$kind && cp $(BUILD)/views/$$kind/* views/$$kind/ || exit 1; \
+	    rm -rf views/$$kind && mkdir -p views/$$kind && cp -r $(BUILD)/views/$$kind/* views/$$kind/ || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------
@@ -97,7 +125,6 @@ test: cells
 	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/first
 	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/second
 	$(YOLT) same-files $(BUILD)/repeat/first $(BUILD)/repeat/second
-	signoff extract signoff/yolt.toml
 	$(YOLT) invariants $(CELLS:%=cells/%.sp) $(BENCHES:%=--bench %) --pending signoff/pending
 	signoff run signoff/yolt.toml
 	signoff run signoff/yolt.toml -D view=mag -D 'layout=$(BUILD)/views/mag/{cell}.mag' \

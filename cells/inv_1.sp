@@ -1,4 +1,5 @@
 * yolt__inv_1: inverter, one finger each
+* function: Y = !A
 * probe:
 .subckt yolt__inv_1 A VGND VNB VPB VPWR Y
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15

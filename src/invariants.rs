@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 
 use crate::cdl;
+use crate::char::library::LIBRARY_NAME;
+use crate::char::liberty::Group;
 use crate::error::{self, Error, Result};
 use crate::netlist::{self, Cell, Polarity};
 use crate::tech::Layer;
@@ -64,6 +66,62 @@ pub fn lef_ports(path: &Path, text: &str, cell: &str) -> Result<Vec<String>> {
         }
     }
     Err(Error::new(format!("{}: no complete MACRO {}", path.display(), cell)))
+}
+
+pub fn liberty_ports(path: &Path, library: &Group, cell: &str) -> Result<Vec<String>> {
+    let found = library.child("cell", cell).ok_or_else(|| Error::new(format!("{}: no cell {}", path.display(), cell)))?;
+    Ok(found.groups.iter().filter(|group| group.kind == "pin" || group.kind == "pg_pin").map(|group| group.name().to_string()).collect())
+}
+
+fn verilog_tokens(text: &str) -> Vec<(usize, String)> {
+    let mut tokens = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let code = line.split("//").next().unwrap_or("");
+        let mut word = String::new();
+        for c in code.chars().chain([' ']) {
+            if c.is_whitespace() || matches!(c, '(' | ')' | ',' | ';') {
+                if !word.is_empty() {
+                    tokens.push((index + 1, std::mem::take(&mut word)));
+                }
+                if !c.is_whitespace() {
+                    tokens.push((index + 1, c.to_string()));
+                }
+            } else {
+                word.push(c);
+            }
+        }
+    }
+    tokens
+}
+
+// Header ports, both branches of any `ifdef
+pub fn verilog_ports(path: &Path, text: &str, module: &str) -> Result<Vec<String>> {
+    let tokens = verilog_tokens(text);
+    let start = tokens
+        .windows(2)
+        .position(|pair| pair[0].1 == "module" && pair[1].1 == module)
+        .ok_or_else(|| Error::new(format!("{}: no module {}", path.display(), module)))?;
+    let line = tokens[start].0;
+    let mut rest = tokens[start + 2..].iter().map(|(_, token)| token.as_str());
+    match rest.next() {
+        Some("(") => {}
+        Some(";") => return Ok(Vec::new()),
+        _ => return Err(Error::at(path, line, format!("module {} has no port list", module))),
+    }
+
+    let mut ports = Vec::new();
+    while let Some(token) = rest.next() {
+        match token {
+            ")" => return Ok(ports),
+            ";" | "module" | "endmodule" => break,
+            "," | "`else" | "`endif" => {}
+            "`ifdef" | "`ifndef" | "`elsif" => {
+                rest.next();
+            }
+            port => ports.push(port.to_string()),
+        }
+    }
+    Err(Error::at(path, line, format!("the port list of module {} is not closed", module)))
 }
 
 // ---------------------------------------------------------------------------
@@ -570,6 +628,7 @@ struct CellViews {
     xschem:    PathBuf,
     cdl:       PathBuf,
     lef:       PathBuf,
+    verilog:   PathBuf,
     gds:       PathBuf,
     extracted: PathBuf,
 }
@@ -581,15 +640,37 @@ impl CellViews {
             xschem:    build.join(format!("xschem/{}.spice", name)),
             cdl:       build.join(format!("views/cdl/{}.cdl", name)),
             lef:       build.join(format!("views/lef/{}.lef", name)),
+            verilog:   build.join(format!("views/verilog/{}.v", name)),
             gds:       build.join(format!("gds/{}.gds", name)),
             extracted: build.join(format!("extracted/{}.spice", name)),
         }
     }
 }
 
+// Every corner's library under build/views/lib, in path order
+pub fn liberty_files(build: &Path) -> Result<Vec<PathBuf>> {
+    let folder = build.join("views/lib");
+    let file = format!("{}.lib", LIBRARY_NAME);
+    let mut found = Vec::new();
+    if let Ok(entries) = std::fs::read_dir(&folder) {
+        for entry in entries {
+            let path = entry.map_err(|error| Error::io(&folder, error))?.path().join(&file);
+            if path.is_file() {
+                found.push(path);
+            }
+        }
+    }
+    if found.is_empty() {
+        return Err(Error::new(format!("{}: no Liberty file CORNER/{} to check the pins against", folder.display(), file)));
+    }
+    found.sort();
+    Ok(found)
+}
+
 #[derive(Default)]
 struct Tally {
     views:      usize,
+    corners:    usize,
     nodes:      usize,
     groups:     usize,
     devices:    usize,
@@ -605,7 +686,7 @@ impl Tally {
     }
 }
 
-fn check_cell(cell: &Cell, views: &CellViews, tally: &mut Tally) -> Result<Probed> {
+fn check_cell(cell: &Cell, views: &CellViews, libraries: &Result<Vec<(PathBuf, Group)>>, tally: &mut Tally) -> Result<Probed> {
     let read = |path: &Path| error::read_text(path);
     let name = &cell.name;
 
@@ -613,18 +694,25 @@ fn check_cell(cell: &Cell, views: &CellViews, tally: &mut Tally) -> Result<Probe
     let xschem = read(&views.xschem)?;
     let cdl_text = read(&views.cdl)?;
     let lef = read(&views.lef)?;
+    let verilog = read(&views.verilog)?;
     let extracted = read(&views.extracted)?;
     let gds = std::fs::read(&views.gds).map_err(|error| Error::io(&views.gds, error))?;
+    let libraries = libraries.as_ref().map_err(Clone::clone)?;
 
     let facts = gds_facts(&views.gds, &gds, name)?;
-    let port_views = vec![
+    let mut port_views = vec![
         (views.schematic.display().to_string(), schematic_ports(&views.schematic, &schematic)?),
         (views.xschem.display().to_string(), subckt_ports(&views.xschem, &xschem, name)?),
         (views.cdl.display().to_string(), subckt_ports(&views.cdl, &cdl_text, name)?),
         (views.lef.display().to_string(), lef_ports(&views.lef, &lef, name)?),
         (views.gds.display().to_string(), facts.pins.clone()),
+        (views.verilog.display().to_string(), verilog_ports(&views.verilog, &verilog, name)?),
     ];
+    for (path, library) in libraries {
+        port_views.push((path.display().to_string(), liberty_ports(path, library, name)?));
+    }
     tally.views += port_views.len();
+    tally.corners = libraries.len();
     tally.add("pins", name, pin_case(cell, &port_views));
 
     let reference = elements(&views.xschem, &xschem)?;
@@ -733,10 +821,13 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
         return Err(Error::new(format!("no cell source given\n{}", usage)));
     }
 
+    // An unreadable Liberty is raised after the cell's own views, so that an empty build names its schematic first.
+    let libraries: Result<Vec<(PathBuf, Group)>> = liberty_files(&build)
+        .and_then(|paths| paths.into_iter().map(|path| crate::char::liberty::read(&path).map(|library| (path, library))).collect());
     let mut tally = Tally::default();
     let mut library = Vec::new();
     for cell in &cells {
-        library.push(check_cell(cell, &CellViews::under(&build, &cell.name), &mut tally)?);
+        library.push(check_cell(cell, &CellViews::under(&build, &cell.name), &libraries, &mut tally)?);
     }
     for bench in &benches {
         let text = error::read_text(bench)?;
@@ -745,7 +836,7 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
         tally.add("probes", &error::file_name(bench), findings);
     }
 
-    println!("invariants: pin case      {} views of {} cells against their sources", tally.views, cells.len());
+    println!("invariants: pin case      {} views of {} cells against their sources, Liberty at {} corners", tally.views, cells.len(), tally.corners);
     println!("invariants: net names     {} nodes of the reference and extracted netlists", tally.nodes);
     println!("invariants: folding       {} source device groups against the extracted fingers, in nm", tally.groups);
     println!("invariants: width floors  {} reference and extracted devices, areaid.standardc over {} cells", tally.devices, cells.len());
@@ -853,6 +944,97 @@ mod tests {
 
         let extra = ports(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert_eq!(pin_case(&cell, &[("sch".into(), extra)]), ["sch: port B is not a port of the source"]);
+    }
+
+    // ---------------------------------------------------------------------
+    // Liberty and Verilog ports
+    // ---------------------------------------------------------------------
+
+    const LIBERTY: &str = "library (\"yolt12t_tt_027C_1v80\") {\n\
+        cell (\"yolt__inv_1\") {\n\
+        area : 5.630400;\n\
+        pg_pin (\"VGND\") { pg_type : primary_ground; }\n\
+        pg_pin (\"VNB\") { pg_type : pwell; }\n\
+        pg_pin (\"VPB\") { pg_type : nwell; }\n\
+        pg_pin (\"VPWR\") { pg_type : primary_power; }\n\
+        pin (\"A\") { direction : input; }\n\
+        pin (\"Y\") { direction : output; function : \"(!A)\"; timing () { related_pin : \"A\"; } }\n\
+        }\n\
+        }\n";
+
+    const VERILOG: &str = "// Generated by yolt char\n\
+        `celldefine\n\
+        module yolt__inv_1 (\n\
+        A, // B is not a port\n\
+        Y\n\
+        `ifdef USE_POWER_PINS\n\
+        ,\n\
+        VGND,\n\
+        VNB,\n\
+        VPB,\n\
+        VPWR\n\
+        `endif\n\
+        );\n\
+        input  A;\n\
+        output Y;\n\
+        endmodule\n\
+        `endcelldefine\n";
+
+    fn liberty(text: &str) -> Group {
+        crate::char::liberty::parse(path(), text).unwrap()
+    }
+
+    #[test]
+    fn reads_liberty_and_verilog_ports() {
+        let all = ["VGND", "VNB", "VPB", "VPWR", "A", "Y"];
+        assert_eq!(liberty_ports(path(), &liberty(LIBERTY), "yolt__inv_1").unwrap(), all);
+
+        assert_eq!(verilog_ports(path(), VERILOG, "yolt__inv_1").unwrap(), ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]);
+        let plain = "module yolt__inv_1(A, Y);\ninput A;\noutput Y;\nendmodule\n";
+        assert_eq!(verilog_ports(path(), plain, "yolt__inv_1").unwrap(), ["A", "Y"]);
+        let supplies_only = "module yolt__tap_1 (\n`ifdef USE_POWER_PINS\nVGND,\nVPWR\n`else\n`endif\n);\nendmodule\n";
+        assert_eq!(verilog_ports(path(), supplies_only, "yolt__tap_1").unwrap(), ["VGND", "VPWR"]);
+        assert!(verilog_ports(path(), "module yolt__inv_1;\nendmodule\n", "yolt__inv_1").unwrap().is_empty());
+    }
+
+    #[test]
+    fn liberty_and_verilog_case_is_found() {
+        let cell = inverter();
+        let verilog = verilog_ports(path(), &VERILOG.replace("\nY\n", "\ny\n"), "yolt__inv_1").unwrap();
+        assert_eq!(pin_case(&cell, &[("verilog".into(), verilog)]), ["verilog: port y is Y in the source"]);
+
+        let library = liberty(&LIBERTY.replace("pin (\"Y\")", "pin (\"y\")"));
+        let pins = liberty_ports(path(), &library, "yolt__inv_1").unwrap();
+        assert_eq!(pin_case(&cell, &[("lib".into(), pins)]), ["lib: port y is Y in the source"]);
+
+        let library = liberty(&LIBERTY.replace("pg_pin (\"VNB\") { pg_type : pwell; }\n", ""));
+        let pins = liberty_ports(path(), &library, "yolt__inv_1").unwrap();
+        assert_eq!(pin_case(&cell, &[("lib".into(), pins)]), ["lib: no port VNB"]);
+    }
+
+    #[test]
+    fn unreadable_liberty_and_verilog_fail() {
+        let error = verilog_ports(path(), VERILOG, "yolt__buf_2").unwrap_err();
+        assert!(error.message.contains("no module yolt__buf_2"), "{}", error);
+        let error = verilog_ports(path(), &VERILOG.replace(");\n", "\n"), "yolt__inv_1").unwrap_err();
+        assert!(error.message.contains("t.spice:3: the port list of module yolt__inv_1 is not closed"), "{}", error);
+        assert!(verilog_ports(path(), "module yolt__inv_1 (A, Y\n", "yolt__inv_1").is_err());
+
+        let error = liberty_ports(path(), &liberty(LIBERTY), "yolt__buf_2").unwrap_err();
+        assert!(error.message.contains("no cell yolt__buf_2"), "{}", error);
+    }
+
+    #[test]
+    fn every_corner_library_is_found() {
+        let text = LIBERTY.as_bytes();
+        let build = folder("corners", &[("views/lib/tt_027C_1v80/yolt12t.lib", text), ("views/lib/ss_125C_1v80/yolt12t.lib", text), ("views/lib/notes.txt", b"")]);
+        let found = liberty_files(&build).unwrap();
+        assert_eq!(found, [build.join("views/lib/ss_125C_1v80/yolt12t.lib"), build.join("views/lib/tt_027C_1v80/yolt12t.lib")]);
+
+        for (name, files) in [("nolib", &[("views/verilog/yolt__inv_1.v", VERILOG.as_bytes())][..]), ("otherlib", &[("views/lib/tt_027C_1v80/other.lib", text)][..])] {
+            let error = liberty_files(&folder(name, files)).unwrap_err();
+            assert!(error.message.contains("no Liberty file CORNER/yolt12t.lib"), "{}", error);
+        }
     }
 
     // ---------------------------------------------------------------------

@@ -37,7 +37,15 @@ const USAGE: &str = "usage:
   yolt calibrate NETLIST.spice [-j N] [--runs DIR] [--out FILE --commit TEXT] [--bench]
                                              the reference inverter over five process corners and three
                                              temperatures; --bench times one session per corner against
-                                             one ngspice per pair";
+                                             one ngspice per pair
+  yolt char CELL.sp ... [--limits FILE] [--corners NAME,NAME] [--extracted DIR] [--lef DIR] [--out DIR]
+            [--runs DIR] [-j N]           Liberty of each corner into DIR/lib/CORNER/yolt12t.lib and Verilog
+                                             from the tt corner into DIR/verilog
+  yolt datasheet CELL.sp --kit KITCELL --out PAGE.md --commit TEXT [--picture FILE] [--limits FILE]
+            [--corners NAME,NAME] [--extracted DIR] [--kit-extracted DIR] [--lef DIR] [--kit-lef FILE]
+            [--kit-lib FILE] [--runs DIR] [-j N]
+                                             the cell's page beside the kit cell, both simulated in one
+                                             ngspice session per corner";
 
 const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
 
@@ -116,6 +124,8 @@ fn run(words: &[String]) -> Result<()> {
         "invariants" => invariants::command_invariants(rest),
         "same-files" => invariants::command_same_files(rest),
         "calibrate" => command_calibrate(rest),
+        "char" => command_char(rest),
+        "datasheet" => command_datasheet(rest),
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);
             Ok(())
@@ -235,6 +245,103 @@ fn command_cdl(words: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn workers(arguments: &Arguments) -> Result<usize> {
+    match arguments.value("-j") {
+        Some(text) => text.parse::<usize>().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("-j needs a positive count, not '{}'", text))),
+        None => Ok(1),
+    }
+}
+
+fn command_char(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["-j", "--limits", "--corners", "--extracted", "--lef", "--out", "--runs"])?;
+    let cells = read_cells(&arguments.positional)?;
+    let path = |option: &str, default: &str| PathBuf::from(arguments.value(option).unwrap_or_else(|| default.to_string()));
+    let corners = corner_names(&arguments)?;
+    let options = char::library::Options {
+        limits: path("--limits", "signoff/yolt.limits.toml"),
+        corners,
+        extracted: path("--extracted", "build/extracted"),
+        lef: path("--lef", "build/views/lef"),
+        out: path("--out", "build/views"),
+        runs: path("--runs", "build/char"),
+        workers: workers(&arguments)?,
+        command: "yolt char".to_string(),
+    };
+    char::library::run(cells, &options)
+}
+
+fn corner_names(arguments: &Arguments) -> Result<Vec<String>> {
+    match arguments.value("--corners") {
+        Some(list) => {
+            let names: Vec<String> = list.split(',').map(|name| name.trim().to_string()).collect();
+            if names.iter().any(String::is_empty) {
+                return Err(Error::new(format!("--corners needs names separated by commas, not '{}'", list)));
+            }
+            Ok(names)
+        }
+        None => Ok(Vec::new()),
+    }
+}
+
+fn command_datasheet(words: &[String]) -> Result<()> {
+    let valued = [
+        "-j", "--kit", "--out", "--commit", "--picture", "--limits", "--corners", "--extracted", "--kit-extracted", "--lef", "--kit-lef", "--kit-lib", "--runs",
+    ];
+    let arguments = Arguments::parse(words, &[], &valued)?;
+    let source = match arguments.positional.as_slice() {
+        [one] => PathBuf::from(one),
+        [] => return Err(Error::new(format!("no cell source given\n{}", USAGE))),
+        _ => return Err(Error::new(format!("one cell source only\n{}", USAGE))),
+    };
+    let required = |option: &str| arguments.value(option).ok_or_else(|| Error::new(format!("datasheet needs {}", option)));
+    let commit = required("--commit")?;
+    if commit.trim().is_empty() || commit.contains(char::is_whitespace) {
+        return Err(Error::new(format!("--commit needs a commit name, not '{}'", commit)));
+    }
+    let path = |option: &str, default: &str| PathBuf::from(arguments.value(option).unwrap_or_else(|| default.to_string()));
+    let kit_root = || -> Result<PathBuf> { Ok(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd")) };
+    let kit_lef = match arguments.value("--kit-lef") {
+        Some(path) => PathBuf::from(path),
+        None => kit_root()?.join("lef/sky130_fd_sc_hd.lef"),
+    };
+    let kit_lib = match arguments.value("--kit-lib") {
+        Some(path) => PathBuf::from(path),
+        None => kit_root()?.join("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    };
+
+    // The page names its command without the commit, which it states on its own.
+    let mut shown = vec!["yolt".to_string(), "datasheet".to_string()];
+    let mut skip = false;
+    for word in words {
+        if std::mem::take(&mut skip) {
+            continue;
+        }
+        if word == "--commit" {
+            skip = true;
+            continue;
+        }
+        shown.push(word.clone());
+    }
+    let options = char::datasheet::Options {
+        source,
+        kit: required("--kit")?,
+        out: PathBuf::from(required("--out")?),
+        picture: arguments.value("--picture"),
+        commit,
+        command: shown.join(" "),
+        limits: path("--limits", "signoff/yolt.limits.toml"),
+        corners: corner_names(&arguments)?,
+        extracted: path("--extracted", "build/extracted"),
+        kit_extracted: path("--kit-extracted", "build/extracted/kit"),
+        lef: path("--lef", "build/views/lef"),
+        kit_lef,
+        kit_lib,
+        runs: path("--runs", "build/datasheet"),
+        workers: workers(&arguments)?,
+    };
+    char::datasheet::run(&options)
+}
+
 fn command_calibrate(words: &[String]) -> Result<()> {
     let arguments = Arguments::parse(words, &["--bench"], &["-j", "--runs", "--out", "--commit"])?;
     let netlist = match arguments.positional.as_slice() {
@@ -242,10 +349,7 @@ fn command_calibrate(words: &[String]) -> Result<()> {
         [] => return Err(Error::new(format!("no netlist given\n{}", USAGE))),
         _ => return Err(Error::new(format!("one netlist only\n{}", USAGE))),
     };
-    let workers = match arguments.value("-j") {
-        Some(text) => text.parse::<usize>().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("-j needs a positive count, not '{}'", text)))?,
-        None => 1,
-    };
+    let workers = workers(&arguments)?;
     let runs = PathBuf::from(arguments.value("--runs").unwrap_or_else(|| "build/calibration".to_string()));
     let bench = arguments.flag("--bench");
     if bench && arguments.value("--out").is_some() {

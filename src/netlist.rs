@@ -2,6 +2,7 @@
 // netlist.rs: cell source reader
 // ---------------------------------------------------------------------------
 
+use crate::char::function::{self, Expr};
 use crate::error::{Error, Result};
 use std::path::{Path, PathBuf};
 
@@ -87,8 +88,17 @@ pub struct Cell {
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
     pub probes: Vec<String>,
+    pub functions: Vec<Function>,
     pub class: CellClass,
     pub path: PathBuf,
+}
+
+// One "* function: OUTPUT = EXPRESSION" line of the source
+#[derive(Debug, Clone, PartialEq)]
+pub struct Function {
+    pub output: String,
+    pub expression: Expr,
+    pub line: usize,
 }
 
 impl Cell {
@@ -120,6 +130,7 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     let mut ports: Vec<String> = Vec::new();
     let mut devices: Vec<Device> = Vec::new();
     let mut probes: Vec<String> = Vec::new();
+    let mut functions: Vec<Function> = Vec::new();
     let mut class = CellClass::Core;
     let mut ended = false;
 
@@ -133,6 +144,12 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
             let comment = comment.trim();
             if let Some(rest) = comment.strip_prefix("probe:") {
                 probes.extend(rest.split_whitespace().map(str::to_string));
+            } else if let Some(rest) = comment.strip_prefix("function:") {
+                let (output, text) = rest
+                    .split_once('=')
+                    .ok_or_else(|| Error::at(path, line_number, "a function line reads '* function: OUTPUT = EXPRESSION'"))?;
+                let expression = function::parse(text.trim()).map_err(|error| Error::at(path, line_number, error))?;
+                functions.push(Function { output: output.trim().to_string(), expression, line: line_number });
             } else if let Some(rest) = comment.strip_prefix("class:") {
                 class = match rest.trim() {
                     "core" => CellClass::Core,
@@ -201,7 +218,7 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     if !ended {
         return Err(Error::new(format!("{}: .subckt {} has no .ends", path.display(), name)));
     }
-    let cell = Cell { name, ports, devices, probes, class, path: path.to_path_buf() };
+    let cell = Cell { name, ports, devices, probes, functions, class, path: path.to_path_buf() };
     check_cell(&cell)?;
     Ok(cell)
 }
@@ -341,6 +358,20 @@ fn check_cell(cell: &Cell) -> Result<()> {
     if cell.class != CellClass::Core && !cell.devices.is_empty() {
         return Err(Error::new(format!("{}: a tap or fill cell holds no devices", path.display())));
     }
+    for (index, function) in cell.functions.iter().enumerate() {
+        let at = |message: String| Error::at(path, function.line, message);
+        if !cell.ports.contains(&function.output) || port_role(&function.output) != Some(PortRole::Output) {
+            return Err(at(format!("function of '{}', which is no output port of {}", function.output, cell.name)));
+        }
+        if cell.functions[..index].iter().any(|earlier| earlier.output == function.output) {
+            return Err(at(format!("a second function of {}", function.output)));
+        }
+        for pin in function.expression.pins() {
+            if !cell.ports.contains(&pin) || port_role(&pin) != Some(PortRole::Input) {
+                return Err(at(format!("function of {} reads '{}', which is no input port of {}", function.output, pin, cell.name)));
+            }
+        }
+    }
     let inner = cell.inner_nets();
     for probe in &cell.probes {
         if !inner.contains(probe) {
@@ -374,6 +405,30 @@ mod tests {
         assert_eq!(cell.devices[0].width_nm, 1000);
         assert_eq!(cell.devices[1].width_nm, 650);
         assert_eq!(cell.devices[1].polarity, Polarity::N);
+    }
+
+    #[test]
+    fn reads_functions_and_refuses_wrong_ones() {
+        let text = INVERTER.replace("* probe:", "* probe:\n* function: Y = !A");
+        let cell = parse(&text).unwrap();
+        assert_eq!(cell.functions.len(), 1);
+        assert_eq!(cell.functions[0].output, "Y");
+        assert_eq!(cell.functions[0].expression.liberty(), "(!A)");
+        assert!(parse(INVERTER).unwrap().functions.is_empty());
+
+        for (line, expected) in [
+            ("* function: Y = !B", "no input port"),
+            ("* function: Y = !VPWR", "no input port"),
+            ("* function: A = !A", "no output port"),
+            ("* function: X = !A", "no output port"),
+            ("* function: Y = !(A", "not closed"),
+            ("* function: Y !A", "OUTPUT = EXPRESSION"),
+            ("* function: Y = !A\n* function: Y = A", "a second function"),
+        ] {
+            let error = parse(&INVERTER.replace("* probe:", &format!("* probe:\n{}", line))).unwrap_err();
+            assert!(error.message.contains(expected), "{}: {}", line, error);
+            assert!(error.message.starts_with("cells/test.sp:2:") || error.message.starts_with("cells/test.sp:3:"), "{}", error);
+        }
     }
 
     #[test]

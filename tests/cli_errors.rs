@@ -193,3 +193,45 @@ fn calibrate_options() {
     calibrate_refused("cal_empty_kit", &[netlist], &[("PDK_ROOT", "")], "PDK_ROOT is not set");
     calibrate_refused("cal_no_kit", &[netlist], &[("PDK_ROOT", "tests/cases")], "no sky130A kit here");
 }
+
+// ---------------------------------------------------------------------------
+// Characterisation and datasheets
+// ---------------------------------------------------------------------------
+
+fn char_refused(name: &str, arguments: &[&str], expected: &str) {
+    let out = scratch(name);
+    let runs = scratch(&format!("{}-runs", name));
+    let mut words: Vec<String> = ["char", "cells/inv_1.sp", "--lef", "tests/cases/char/lef"].iter().map(|word| word.to_string()).collect();
+    words.extend(arguments.iter().map(|word| word.to_string()));
+    words.extend(["--out".to_string(), out.display().to_string(), "--runs".to_string(), runs.display().to_string()]);
+    refused_in(&out, name, &words, &[], expected);
+}
+
+#[test]
+fn char_refuses_bad_netlists_and_corners() {
+    let garbled = "tests/cases/char/garbled";
+    char_refused("char_garbled", &["--extracted", garbled], "tests/cases/char/garbled/yolt__inv_1.spice:5: '%%%' is no device");
+    char_refused("char_missing", &["--extracted", "tests/cases/char/nokit"], "tests/cases/char/nokit/yolt__inv_1.spice");
+    char_refused("char_wrong_model", &["--extracted", "tests/cases/char/wrong_model", "--corners", "tt_027C_1v80"], "nokit_nfet");
+    char_refused("char_unknown_corner", &["--extracted", garbled, "--corners", "nokit_corner"], "no corner nokit_corner");
+    char_refused("char_empty_corner", &["--corners", "tt_027C_1v80,"], "--corners needs names");
+    char_refused("char_no_corners", &["--limits", "tests/cases/char/no_corner.toml"], "no [[corner]] entry");
+    char_refused("char_no_limits", &["--limits", "tests/cases/char/nokit.toml"], "nokit.toml");
+    char_refused("char_zero_workers", &["-j", "0"], "-j needs a positive count");
+    char_refused("char_no_lef", &["--lef", "tests/cases/char/nokit"], "tests/cases/char/nokit/yolt__inv_1.lef");
+}
+
+#[test]
+fn datasheet_refuses_missing_options() {
+    let out = scratch("datasheet");
+    let page = out.join("inv_1.md").display().to_string();
+    let base = ["datasheet", "cells/inv_1.sp"];
+    let words = |extra: &[&str]| -> Vec<String> { base.iter().chain(extra).map(|word| word.to_string()).collect() };
+    refused_in(&out, "no_kit", &words(&["--out", &page, "--commit", "abc1234"]), &[], "datasheet needs --kit");
+    refused_in(&out, "no_commit", &words(&["--kit", "sky130_fd_sc_hd__inv_1", "--out", &page]), &[], "datasheet needs --commit");
+    refused_in(&out, "no_out", &words(&["--kit", "sky130_fd_sc_hd__inv_1", "--commit", "abc1234"]), &[], "datasheet needs --out");
+    let unknown = words(&["--kit", "sky130_fd_sc_hd__inv_1", "--out", &page, "--commit", "abc1234", "--corners", "nokit_corner"]);
+    refused_in(&out, "unknown_corner", &unknown, &[], "no corner nokit_corner");
+    let kit_missing = words(&["--kit", "nokit_inv_1", "--out", &page, "--commit", "abc1234", "--lef", "tests/cases/char/lef"]);
+    refused_in(&out, "unknown_kit_cell", &kit_missing, &[], "no SIZE for MACRO nokit_inv_1");
+}

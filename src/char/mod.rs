@@ -2,6 +2,12 @@
 // mod.rs: simulation with ngspice
 // ---------------------------------------------------------------------------
 
+pub mod bench;
 pub mod calibrate;
+pub mod datasheet;
+pub mod function;
+pub mod liberty;
+pub mod library;
 pub mod ngspice;
 pub mod pool;
+pub mod verilog;

@@ -14,6 +14,7 @@ const MARKER:       &str = "@@yolt-done";
 const LOST:         &str = "session lost";
 const OUTPUT_TAIL:  usize = 12;
 const ANSWER_LIMIT: Duration = Duration::from_secs(600);
+const CLOCK_TICKS_PER_S: f64 = 100.0;
 
 // Commands that open a control block would swallow the marker that ends each command.
 const BLOCK_COMMANDS: &[&str] = &["if", "while", "repeat", "dowhile", "foreach", "define"];
@@ -327,6 +328,19 @@ impl Session {
         Ok(())
     }
 
+    // CPU seconds of the ngspice process so far, from /proc (Linux clock ticks of 100 Hz)
+    pub fn cpu_seconds(&self) -> Result<f64> {
+        let path = PathBuf::from(format!("/proc/{}/stat", self.child.id()));
+        let text = std::fs::read_to_string(&path).map_err(|error| Error::io(&path, error))?;
+        let after_name = text.rsplit_once(')').map(|(_, rest)| rest).unwrap_or("");
+        let fields: Vec<&str> = after_name.split_whitespace().collect();
+        let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<u64>().ok());
+        match (ticks(11), ticks(12)) {
+            (Some(user), Some(system)) => Ok((user + system) as f64 / CLOCK_TICKS_PER_S),
+            _ => Err(Error::new(format!("{}: cannot read the CPU times", path.display()))),
+        }
+    }
+
     pub fn finish(mut self) -> Result<()> {
         let _ = writeln!(self.input, "quit");
         let _ = self.input.flush();
@@ -461,6 +475,8 @@ mod tests {
         let printed = session.run("print v(b)").unwrap();
         assert!((measured_value("v(b)", &printed).unwrap() - 1.0).abs() < CLOSE);
         assert_eq!(session.version().unwrap(), "ngspice-45");
+        let cpu = session.cpu_seconds().unwrap();
+        assert!((0.0..60.0).contains(&cpu), "{}", cpu);
         session.finish().unwrap();
     }
 

@@ -1,0 +1,382 @@
+// ---------------------------------------------------------------------------
+// library.rs: characterisation of the cells into Liberty
+// ---------------------------------------------------------------------------
+
+use super::bench::{self, Dut, Edge, Stimulus};
+use super::function::{self, Sensitising};
+use super::liberty::{self, Arc, InputPin, OutputPin, PgType, Table};
+use super::ngspice::{Session, Setup};
+use super::pool;
+use crate::error::{Error, Result};
+use crate::netlist::{self, CellClass, PortRole};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+pub const LIBRARY_NAME: &str = "yolt12t";
+
+// Index grids: input slew (20 to 80 %) by load for a drive of one, geometric as in sky130_fd_sc_hd
+pub const SLEWS_NS:    [f64; 7] = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
+pub const LOADS_PF:    [f64; 7] = [0.0005, 0.0013, 0.0035, 0.0095, 0.0254, 0.0679, 0.1813];
+
+// Transients a combinational cell may spend at one corner
+pub const COMBINATIONAL_BUDGET: usize = 250;
+
+// ---------------------------------------------------------------------------
+// Corners of the specification
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct Corner {
+    pub name:    String,
+    pub process: String,
+    pub vdd:     f64,
+    pub temp:    f64,
+}
+
+#[derive(Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<Corner>,
+}
+
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
+    let text = crate::error::read_text(path)?;
+    let file: LimitsFile = toml::from_str(&text).map_err(|error| Error::new(format!("{}: {}", path.display(), error.message())))?;
+    if file.corner.is_empty() {
+        return Err(Error::new(format!("{}: no [[corner]] entry", path.display())));
+    }
+    for corner in &file.corner {
+        if !crate::char::calibrate::PROCESSES.contains(&corner.process.as_str()) {
+            return Err(Error::new(format!("{}: corner {} has process '{}', not one of tt ss ff sf fs", path.display(), corner.name, corner.process)));
+        }
+        if !(corner.vdd > 0.0 && corner.vdd < 5.0) {
+            return Err(Error::new(format!("{}: corner {} has a supply of {} V", path.display(), corner.name, corner.vdd)));
+        }
+    }
+    Ok(file.corner)
+}
+
+pub fn pick_corners(all: &[Corner], names: &[String]) -> Result<Vec<Corner>> {
+    if names.is_empty() {
+        return Ok(all.to_vec());
+    }
+    names
+        .iter()
+        .map(|name| {
+            all.iter().find(|corner| &corner.name == name).cloned().ok_or_else(|| {
+                let known: Vec<&str> = all.iter().map(|corner| corner.name.as_str()).collect();
+                Error::new(format!("no corner {}; the specification names {}", name, known.join(" ")))
+            })
+        })
+        .collect()
+}
+
+// ---------------------------------------------------------------------------
+// Cells
+// ---------------------------------------------------------------------------
+
+pub struct Job {
+    pub cell:      netlist::Cell,
+    pub area:      f64,
+    pub dut:       Option<Dut>,
+}
+
+// Drive strength from the name's suffix (_1, _2, _4)
+pub fn drive(name: &str) -> f64 {
+    name.rsplit_once('_').and_then(|(_, suffix)| suffix.parse::<f64>().ok()).filter(|value| *value > 0.0).unwrap_or(1.0)
+}
+
+pub fn lef_area(path: &Path, name: &str) -> Result<f64> {
+    let text = crate::error::read_text(path)?;
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", macro_name, ..] => inside = *macro_name == name,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let width: f64 = width.parse().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())))?;
+                let height: f64 = height.parse().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())))?;
+                return Ok(width * height);
+            }
+            _ => {}
+        }
+    }
+    Err(Error::new(format!("{}: no SIZE for MACRO {}", path.display(), name)))
+}
+
+pub fn job(cell: netlist::Cell, extracted: &Path, lef: &Path) -> Result<Job> {
+    let area = lef_area(&lef.join(format!("{}.lef", cell.name)), &cell.name)?;
+    let dut = if cell.class == CellClass::Core {
+        for output in cell.ports.iter().filter(|port| netlist::port_role(port) == Some(PortRole::Output)) {
+            if !cell.functions.iter().any(|function| &function.output == output) {
+                return Err(Error::new(format!("{}: output {} has no '* function:' line", cell.path.display(), output)));
+            }
+        }
+        Some(bench::read_extracted(&extracted.join(format!("{}.spice", cell.name)), &cell.name, &cell.ports, "dut")?)
+    } else {
+        None
+    };
+    Ok(Job { cell, area, dut })
+}
+
+fn pg_pins(cell: &netlist::Cell) -> Vec<(String, PgType)> {
+    let kinds = [("VPWR", PgType::PrimaryPower), ("VGND", PgType::PrimaryGround), ("VPB", PgType::Nwell), ("VNB", PgType::Pwell)];
+    cell.ports.iter().filter_map(|port| kinds.iter().find(|(name, _)| name == port).map(|(name, kind)| (name.to_string(), *kind))).collect()
+}
+
+fn comment(cell: &netlist::Cell) -> String {
+    match cell.class {
+        CellClass::Tap => "tap: VPB to VPWR and VNB to VGND".to_string(),
+        CellClass::Fill => "filler".to_string(),
+        CellClass::Core => cell.functions.iter().map(|function| format!("{} = {}", function.output, function.expression.liberty())).collect::<Vec<_>>().join(", "),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Characterisation of one cell at one corner
+// ---------------------------------------------------------------------------
+
+pub struct Characterised {
+    pub cell:        liberty::Cell,
+    pub transients:  usize,
+    pub cpu_seconds: f64,
+}
+
+pub fn grid(name: &str) -> (Vec<f64>, Vec<f64>) {
+    let scale = drive(name);
+    (SLEWS_NS.iter().map(|slew| slew * 1e-9).collect(), LOADS_PF.iter().map(|load| load * 1e-12 * scale).collect())
+}
+
+fn empty(slews: &[f64], loads: &[f64]) -> Table {
+    Table { slews: slews.to_vec(), loads: loads.to_vec(), values: vec![vec![0.0; loads.len()]; slews.len()] }
+}
+
+pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) -> Result<Characterised> {
+    let mut cell = liberty::Cell {
+        name: job.cell.name.clone(),
+        area: job.area,
+        comment: comment(&job.cell),
+        physical: job.cell.class != CellClass::Core,
+        pg_pins: pg_pins(&job.cell),
+        inputs: Vec::new(),
+        outputs: Vec::new(),
+        leakage: Vec::new(),
+    };
+    let Some(dut) = &job.dut else {
+        return Ok(Characterised { cell, transients: 0, cpu_seconds: 0.0 });
+    };
+
+    let circuit = bench::deck(std::slice::from_ref(dut), corner.vdd)?;
+    let mut session = Session::start(setup, folder, &format!("{}_{}", job.cell.name, corner.name), &corner.process, &circuit)?;
+    session.set_temperature(corner.temp)?;
+    let vdd = corner.vdd;
+    let inputs = dut.inputs();
+
+    // Leakage per state
+    for state in function::assignments(&inputs) {
+        let power = bench::leakage(&mut session, std::slice::from_ref(dut), &state, vdd)?[0];
+        cell.leakage.push((function::minterm(&state), power));
+    }
+
+    // Arcs, with the slowest side state at each point
+    let (slews, loads) = grid(&job.cell.name);
+    let mut transients = 0;
+    let mut charges: Vec<(String, Vec<f64>, Vec<f64>)> = inputs.iter().map(|pin| (pin.clone(), Vec::new(), Vec::new())).collect();
+    for function in &job.cell.functions {
+        let mut arcs = Vec::new();
+        for pin in &inputs {
+            let states: Vec<Sensitising> = function::sensitising(&function.expression, &inputs, pin)?;
+            let Some(sense) = function::sense(&states) else { continue };
+            let mut tables: [Table; 6] = std::array::from_fn(|_| empty(&slews, &loads));
+            for (i, slew) in slews.iter().enumerate() {
+                for (j, load) in loads.iter().enumerate() {
+                    let mut found_edges: Vec<Edge> = Vec::new();
+                    for state in &states {
+                        let stimulus = Stimulus {
+                            pin: pin.clone(),
+                            side: state.side.clone(),
+                            output: function.output.clone(),
+                            positive: state.positive,
+                            slew: *slew,
+                            load: *load,
+                        };
+                        let found = bench::edges(&mut session, std::slice::from_ref(dut), &stimulus, vdd)?;
+                        transients += found.transients;
+                        let [rising_input, falling_input] = found.per_dut[0];
+                        let entry = charges.iter_mut().find(|(name, _, _)| name == pin).expect("every input has an entry");
+                        entry.1.push(rising_input.input_charge);
+                        entry.2.push(falling_input.input_charge);
+                        found_edges.extend([rising_input, falling_input]);
+                    }
+                    let worst = bench::slowest(&found_edges);
+                    let [Some(rise), Some(fall)] = worst else {
+                        return Err(Error::new(format!("{}: no rising and falling output from {} to {}", job.cell.name, pin, function.output)));
+                    };
+                    let half_load_energy = 0.5 * load * vdd * vdd;
+                    tables[0].values[i][j] = rise.delay;
+                    tables[1].values[i][j] = fall.delay;
+                    tables[2].values[i][j] = rise.transition;
+                    tables[3].values[i][j] = fall.transition;
+                    tables[4].values[i][j] = rise.energy - half_load_energy;
+                    tables[5].values[i][j] = fall.energy - half_load_energy;
+                }
+            }
+            let [cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power] = tables;
+            arcs.push(Arc { related: pin.clone(), sense: sense.liberty().to_string(), cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power });
+        }
+        let max_transition = arcs
+            .iter()
+            .flat_map(|arc| arc.rise_transition.values.iter().chain(&arc.fall_transition.values).flatten())
+            .fold(0.0_f64, |most, value| most.max(*value));
+        cell.outputs.push(OutputPin {
+            name: function.output.clone(),
+            function: function.expression.liberty(),
+            max_capacitance: *loads.last().expect("seven loads"),
+            max_transition,
+            arcs,
+        });
+    }
+
+    // Pin capacitance: charge over swing, mean over the points of each direction
+    for (pin, rising, falling) in charges {
+        if rising.is_empty() {
+            return Err(Error::new(format!("{}: input {} reaches no output, so its capacitance is not measured", job.cell.name, pin)));
+        }
+        let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64 / vdd;
+        cell.inputs.push(InputPin { name: pin, rise_capacitance: mean(&rising), fall_capacitance: mean(&falling), max_transition: *slews.last().expect("seven slews") });
+    }
+
+    let cpu_seconds = session.cpu_seconds()?;
+    session.finish()?;
+    Ok(Characterised { cell, transients, cpu_seconds })
+}
+
+// ---------------------------------------------------------------------------
+// Whole run
+// ---------------------------------------------------------------------------
+
+pub struct Options {
+    pub limits:    PathBuf,
+    pub corners:   Vec<String>,
+    pub extracted: PathBuf,
+    pub lef:       PathBuf,
+    pub out:       PathBuf,
+    pub runs:      PathBuf,
+    pub workers:   usize,
+    pub command:   String,
+}
+
+pub fn library(corner: &Corner, cells: Vec<liberty::Cell>, command: &str) -> liberty::Library {
+    let (slews, loads) = grid("unit_1");
+    liberty::Library {
+        name: format!("{}_{}", LIBRARY_NAME, corner.name),
+        header: vec![
+            format!("Generated by {}", command),
+            format!("{} at corner {}: process {}, {} V, {} C", LIBRARY_NAME, corner.name, corner.process, corner.vdd, corner.temp),
+            "Delay at 50 % of the supply, slew from 20 to 80 %, input driven by a straight ramp".to_string(),
+            "Internal energy per edge: supply energy less leakage and half the load's C V^2; leakage at gmin 1e-15 from every source".to_string(),
+        ],
+        corner: corner.name.clone(),
+        process: corner.process.clone(),
+        vdd: corner.vdd,
+        temperature: corner.temp,
+        slews,
+        loads,
+        cells,
+    }
+}
+
+pub fn run(cells: Vec<netlist::Cell>, options: &Options) -> Result<()> {
+    let corners = pick_corners(&read_corners(&options.limits)?, &options.corners)?;
+    let setup = Setup::kit()?;
+    let jobs: Vec<Job> = cells.into_iter().map(|cell| job(cell, &options.extracted, &options.lef)).collect::<Result<_>>()?;
+    let pairs: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..jobs.len()).map(move |j| (c, j))).collect();
+    let results = pool::run(&pairs, options.workers, &options.runs, |(c, j), folder| characterise(&setup, folder, &jobs[*j], &corners[*c]))?;
+
+    let mut written = Vec::new();
+    for (index, corner) in corners.iter().enumerate() {
+        let mut cells = Vec::new();
+        for ((c, _), result) in pairs.iter().zip(&results) {
+            if *c != index {
+                continue;
+            }
+            println!(
+                "char: {:<14} {:<13} {:>4} transients {:>7.1} s CPU{}",
+                result.cell.name,
+                corner.name,
+                result.transients,
+                result.cpu_seconds,
+                if result.transients > COMBINATIONAL_BUDGET { "  over the budget of 250" } else { "" }
+            );
+            cells.push(result.cell.clone());
+        }
+        let path = options.out.join("lib").join(&corner.name).join(format!("{}.lib", LIBRARY_NAME));
+        crate::error::write_file(&path, liberty::write(&library(corner, cells, &options.command))?.as_bytes())?;
+        println!("char: wrote {}", path.display());
+        written.push((corner, path));
+    }
+
+    // Verilog from the typical corner's file
+    match written.iter().find(|(corner, _)| corner.process == "tt") {
+        Some((corner, path)) => {
+            for job in &jobs {
+                let text = super::verilog::write(&job.cell, path, &corner.name)?;
+                let verilog = options.out.join("verilog").join(format!("{}.v", job.cell.name));
+                crate::error::write_file(&verilog, text.as_bytes())?;
+            }
+            println!("char: wrote {} Verilog models from {}", jobs.len(), path.display());
+        }
+        None => println!("char: no tt corner in this run, so no Verilog is written"),
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str, text: &str) -> PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/test-library");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(name);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    const LIMITS: &str = "kind = \"cells\"\n[[corner]]\nname = \"tt_027C_1v80\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\n\
+        [[corner]]\nname = \"ss_125C_1v80\"\nprocess = \"ss\"\nvdd = 1.8\ntemp = 125\n";
+
+    #[test]
+    fn reads_and_picks_the_locked_corners() {
+        let corners = read_corners(&case("limits.toml", LIMITS)).unwrap();
+        assert_eq!(corners.len(), 2);
+        assert_eq!(corners[1], Corner { name: "ss_125C_1v80".to_string(), process: "ss".to_string(), vdd: 1.8, temp: 125.0 });
+        let picked = pick_corners(&corners, &["ss_125C_1v80".to_string()]).unwrap();
+        assert_eq!(picked[0].name, "ss_125C_1v80");
+        let error = pick_corners(&corners, &["nokit_corner".to_string()]).unwrap_err();
+        assert!(error.message.contains("no corner nokit_corner"), "{}", error);
+
+        assert!(read_corners(&case("none.toml", "kind = \"cells\"\n")).unwrap_err().message.contains("no [[corner]]"));
+        assert!(read_corners(&case("process.toml", &LIMITS.replace("\"ss\"", "\"nokit\""))).unwrap_err().message.contains("process 'nokit'"));
+        assert!(read_corners(&case("supply.toml", &LIMITS.replace("vdd = 1.8\ntemp = 27", "vdd = 0\ntemp = 27"))).is_err());
+        assert!(read_corners(&case("garbled.toml", "[[corner]\nname = 1")).is_err());
+        assert!(read_corners(Path::new("target/test-library/missing.toml")).is_err());
+    }
+
+    #[test]
+    fn reads_area_and_drive() {
+        let lef = case("cell.lef", "MACRO other\n  SIZE 9 BY 9 ;\nEND other\nMACRO yolt__inv_1\n  SIZE 1.380 BY 4.080 ;\nEND yolt__inv_1\n");
+        assert!((lef_area(&lef, "yolt__inv_1").unwrap() - 5.6304).abs() < 1e-9);
+        assert!(lef_area(&lef, "yolt__buf_2").unwrap_err().message.contains("no SIZE"));
+        let garbled = case("garbled.lef", "MACRO yolt__inv_1\n  SIZE 1.38O BY 4.080 ;\n");
+        assert!(lef_area(&garbled, "yolt__inv_1").unwrap_err().message.contains("cannot read"));
+        assert_eq!(drive("yolt__inv_1"), 1.0);
+        assert_eq!(drive("yolt__inv_4"), 4.0);
+        assert_eq!(drive("yolt__tspcff"), 1.0);
+        assert!((grid("yolt__buf_2").1[6] - 2.0 * 0.1813e-12).abs() < 1e-20);
+    }
+}

@@ -93,6 +93,7 @@ DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 
 datasheets: cells
 	signoff extract signoff/yolt.toml $(foreach pair,$(DATASHEETS),$(lastword $(subst :, ,$(pair)))) \
 	    --to $(BUILD)/extracted/kit --out $(BUILD)/extract/kit
+	mkdir -p doc/datasheets
 	for pair in $(DATASHEETS); do \
 	    cell=$${pair%%:*}; kit=$${pair#*:}; \
 	    $(PYTHON) scripts/layout-picture $(BUILD)/gds/yolt__$$cell.gds doc/datasheets/$$cell.png || exit 1; \

@@ -291,7 +291,7 @@ pub fn write_page(page: &Page) -> Result<String> {
     // Layout
     let _ = writeln!(text, "## 2. Layout");
     let _ = writeln!(text);
-    let _ = writeln!(text, "The size of each cell is read from its LEF. The wiring capacitance is the sum of the capacitors in the netlist that `signoff extract` writes, with R and C for Yolt's cells and C only for the kit's.");
+    let _ = writeln!(text, "The size of each cell is read from its LEF. The wiring capacitance is the sum of the capacitors in the netlist that `signoff extract` writes. Yolt's cells with transistors are extracted with R and C, and the others and the kit's cells with C only.");
     let _ = writeln!(text);
     table(
         &mut text,

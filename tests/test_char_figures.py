@@ -1,0 +1,562 @@
+# ---------------------------------------------------------------------------
+# test_char_figures.py: inv_1 Liberty and datasheet figures against ngspice
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT          = Path(__file__).resolve().parent.parent
+CASES         = ROOT / "tests/cases/char_figures"
+CELL          = "yolt__inv_1"
+KIT_CELL      = "sky130_fd_sc_hd__inv_1"
+EXTRACTED     = ROOT / "build/extracted" / f"{CELL}.spice"
+KIT_EXTRACTED = ROOT / "build/extracted/kit" / f"{KIT_CELL}.spice"
+LIBERTY       = ROOT / "build/views/lib/tt_027C_1v80/yolt12t.lib"
+DATASHEET     = Path(os.environ.get("YOLT_INV_1_DATASHEET", ROOT / "doc/datasheets/inv_1.md"))
+MODELS        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+RUN           = Path(tempfile.gettempdir()) / "yolt-test-char-figures"
+
+CORNER        = "tt_027C_1v80"
+PROCESS       = "tt"
+TEMPERATURE   = 27
+VDD           = 1.8
+LEAKAGE_GMIN  = 1e-15
+DEFAULT_GMIN  = 1e-12
+RAMP_SHARE    = 0.6
+EDGE_START    = 100e-12
+WINDOW        = 3e-9
+SETTLED_V     = 1e-3
+SPICE_TIMEOUT = 300
+
+SUPPLY_LEVELS = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
+PFET          = "sky130_fd_pr__pfet_01v8_hvt"
+NFET          = "sky130_fd_pr__nfet_01v8"
+DEVICE_KEYS   = ("w", "l", "ad", "as", "pd", "ps")
+
+# (slew, load) in s and F
+DATASHEET_POINT = (100e-12, 6e-15)
+GRID_POINT      = (0.122e-9, 0.0095e-12)
+DATASHEET_ROW   = "A to Y, 100.0 ps, 6.00 fF"
+
+# Relative tolerances, and the absolute allowance on energy in J
+TIMING_TOLERANCE       = 0.02
+ENERGY_TOLERANCE       = 0.03
+ENERGY_ALLOWANCE       = 0.2e-15
+LONE_DEVICE_TOLERANCE  = 0.25
+KIT_LEAKAGE_TOLERANCE  = 0.02
+NFET_GMIN_MARGIN       = 3.0
+PFET_GMIN_MARGIN       = 1.5
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+# ---------------------------------------------------------------------------
+# Readers
+# ---------------------------------------------------------------------------
+
+class FigureError(Exception):
+    pass
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FigureError(f"{path} cannot be read ({error.strerror}): build it first") from error
+
+
+def number(word, where):
+    word = word.strip()
+    if not NUMBER.fullmatch(word):
+        raise FigureError(f"{where}: '{word}' is not a number")
+    return float(word)
+
+
+def liberty_text(path):
+    text = re.sub(r"/\*.*?\*/", " ", read_text(path), flags=re.S)
+    return text.replace("\\\n", " ")
+
+
+def group_bodies(text, header, where):
+    bodies = []
+    for match in re.finditer(r"(?<![\w.])" + header + r"\s*\{", text):
+        depth, index = 1, match.end()
+        while depth:
+            if index == len(text):
+                raise FigureError(f"{where}: group '{match.group(0)}' is not closed")
+            depth += {"{": 1, "}": -1}.get(text[index], 0)
+            index += 1
+        bodies.append(text[match.end():index - 1])
+    return bodies
+
+
+def liberty_cell(path, cell):
+    bodies = group_bodies(liberty_text(path), r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)', path)
+    if len(bodies) != 1:
+        raise FigureError(f"{path}: {len(bodies)} groups for cell {cell} where one is expected")
+    return bodies[0]
+
+
+def liberty_list(body, attribute, where):
+    match = re.search(r"(?<![\w.])" + attribute + r'\s*\(((?:\s*"[^"]*"\s*,?)+)\s*\)', body)
+    if not match:
+        raise FigureError(f"{where}: no {attribute}")
+    rows = re.findall(r'"([^"]*)"', match.group(1))
+    return [[number(word, f"{where} {attribute}") for word in row.split(",")] for row in rows]
+
+
+def grid_position(index, wanted, where):
+    found = [position for position, value in enumerate(index) if math.isclose(value, wanted, rel_tol=1e-6)]
+    if len(found) != 1:
+        raise FigureError(f"{where}: {wanted} is not on the index {index}")
+    return found[0]
+
+
+# Value of TABLE of CELL at index_1 = slew (ns) and index_2 = load (pF)
+def liberty_table(path, cell, table, slew, load):
+    where = f"{path} {cell} {table}"
+    bodies = group_bodies(liberty_cell(path, cell), table + r"\s*\([^)]*\)", where)
+    if len(bodies) != 1:
+        raise FigureError(f"{where}: {len(bodies)} tables where one is expected")
+    index_1 = liberty_list(bodies[0], "index_1", where)
+    index_2 = liberty_list(bodies[0], "index_2", where)
+    values = liberty_list(bodies[0], "values", where)
+    if len(index_1) != 1 or len(index_2) != 1:
+        raise FigureError(f"{where}: an index holds more than one list")
+    if len(values) != len(index_1[0]) or any(len(row) != len(index_2[0]) for row in values):
+        raise FigureError(f"{where}: values do not span {len(index_1[0])} by {len(index_2[0])}")
+    return values[grid_position(index_1[0], slew, where)][grid_position(index_2[0], load, where)]
+
+
+# Leakage of CELL in the state WHEN, in the library's leakage unit
+def liberty_leakage(path, cell, when):
+    where = f"{path} {cell} leakage_power"
+    found = []
+    for body in group_bodies(liberty_cell(path, cell), r"leakage_power\s*\(\s*\)", where):
+        state = re.search(r'\bwhen\s*:\s*"([^"]*)"\s*;', body)
+        if state and state.group(1) == when:
+            value = re.search(r"\bvalue\s*:\s*([^;]*);", body)
+            if not value:
+                raise FigureError(f'{where} when "{when}": no value')
+            found.append(number(value.group(1), f'{where} when "{when}"'))
+    if len(found) != 1:
+        raise FigureError(f'{where}: {len(found)} groups for when "{when}" where one is expected')
+    return found[0]
+
+
+def liberty_attribute(path, name):
+    match = re.search(r"(?<![\w.])" + name + r"\s*(?::\s*([^;]*)|\(([^)]*)\))\s*;", liberty_text(path))
+    if not match:
+        raise FigureError(f"{path}: no {name}")
+    return re.sub(r"[\s\"]", "", match.group(1) or match.group(2))
+
+
+def table_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+# Figure in COLUMN and ROW of the table in the CORNER section whose introduction holds TOPIC
+def datasheet_figure(path, corner, topic, unit, row, column):
+    lines = read_text(path).splitlines()
+    heading = re.compile(r"###\s+[\d.]+\s+Corner\s+" + re.escape(corner))
+    starts = [number for number, line in enumerate(lines) if heading.fullmatch(line.strip())]
+    if len(starts) != 1:
+        raise FigureError(f"{path}: {len(starts)} sections for corner {corner} where one is expected")
+    section = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("## ") or line.startswith("### "):
+            break
+        section.append(line)
+
+    introductions = [number for number, line in enumerate(section) if line.startswith("Table ") and topic in line]
+    where = f"{path} corner {corner}, table of {topic}"
+    if len(introductions) != 1:
+        raise FigureError(f"{where}: {len(introductions)} tables where one is expected")
+    stated = re.search(r"\bin ([a-zA-Z]+)\b", section[introductions[0]])
+    if not stated or stated.group(1) != unit:
+        raise FigureError(f"{where}: figures are not given in {unit}")
+
+    table = []
+    for line in section[introductions[0] + 1:]:
+        if line.startswith("|"):
+            table.append(table_cells(line))
+        elif table or line.strip():
+            break
+    if len(table) < 3:
+        raise FigureError(f"{where}: no table follows the introduction")
+    header, rows = table[0], table[2:]
+    if header.count(column) != 1:
+        raise FigureError(f"{where}: no single column {column}")
+    found = [cells for cells in rows if cells[0].replace("`", "") == row]
+    if len(found) != 1:
+        raise FigureError(f"{where}: {len(found)} rows '{row}' where one is expected")
+    if len(found[0]) != len(header):
+        raise FigureError(f"{where}: row '{row}' has {len(found[0])} cells for {len(header)} columns")
+    return number(found[0][header.index(column)], f"{where}, row '{row}', column {column}")
+
+
+# ---------------------------------------------------------------------------
+# Second simulation
+# ---------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise FigureError(f"{path}: no subcircuit {name}")
+
+
+# Size and junctions of the one transistor of MODEL in an extracted netlist
+def extracted_device(path, model):
+    found = []
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5] == model:
+            found.append(dict(word.split("=", 1) for word in words[6:] if "=" in word))
+    if len(found) != 1:
+        raise FigureError(f"{path}: {len(found)} devices {model} where one is expected")
+    missing = [key for key in DEVICE_KEYS if key not in found[0]]
+    if missing:
+        raise FigureError(f"{path}: device {model} lacks {', '.join(missing)}")
+    return " ".join(f"{key}={found[0][key]}" for key in DEVICE_KEYS)
+
+
+def ramp(slew):
+    rise = slew / RAMP_SHARE
+    fall_start = EDGE_START + WINDOW
+    return (f"pwl(0 0 {EDGE_START:.6e} 0 {EDGE_START + rise:.6e} {VDD} "
+            f"{fall_start:.6e} {VDD} {fall_start + rise:.6e} 0)")
+
+
+# One cell with a source on each supply and on A, and Y loaded
+def cell_lines(tag, name, ports, drive, load):
+    lines = [f"x{tag} {' '.join(f'{tag}_{port.lower()}' for port in ports)} {name}"]
+    levels = {}
+    for port in ports:
+        net = f"{tag}_{port.lower()}"
+        if port in SUPPLY_LEVELS:
+            lines.append(f"v{tag}_{port.lower()} {net} 0 {SUPPLY_LEVELS[port]}")
+            levels[port] = SUPPLY_LEVELS[port]
+        elif port == "A":
+            lines.append(f"v{tag}_a {net} 0 {drive}")
+        elif port == "Y":
+            if load:
+                lines.append(f"c{tag}_y {net} 0 {load:.6e}")
+        else:
+            raise FigureError(f"{name}: port {port} is not one of A, Y and the supplies")
+    return lines
+
+
+def power(tag, levels):
+    return "-(" + " + ".join(f"{level}*i(v{tag}_{port.lower()})" for port, level in levels.items()) + ")"
+
+
+def edge_measures(tag):
+    half, low, high = 0.5 * VDD, 0.2 * VDD, 0.8 * VDD
+    lines = [
+        f"meas tran {tag}_delay_fall trig v({tag}_a) val={half} rise=1 targ v({tag}_y) val={half} fall=1",
+        f"meas tran {tag}_delay_rise trig v({tag}_a) val={half} fall=1 targ v({tag}_y) val={half} rise=1",
+        f"meas tran {tag}_slew_fall trig v({tag}_y) val={high} fall=1 targ v({tag}_y) val={low} fall=1",
+        f"meas tran {tag}_slew_rise trig v({tag}_y) val={low} rise=1 targ v({tag}_y) val={high} rise=1",
+    ]
+    for edge, start in (("fall", EDGE_START), ("rise", EDGE_START + WINDOW)):
+        end = start + WINDOW
+        lines.append(f"meas tran {tag}_{edge}_level find v({tag}_y) at={end:.6e}")
+        for supply in ("vpwr", "vpb"):
+            lines.append(f"meas tran {tag}_{edge}_charge_{supply} integ i(v{tag}_{supply}) from={start:.6e} to={end:.6e}")
+            lines.append(f"meas tran {tag}_{edge}_current_{supply} find i(v{tag}_{supply}) at={end:.6e}")
+    return lines
+
+
+def deck():
+    for path in (EXTRACTED, KIT_EXTRACTED, MODELS):
+        if not path.is_file():
+            raise FigureError(f"{path} is missing: build it (or set PDK_ROOT) first")
+    ports = subckt_ports(EXTRACTED, CELL)
+    kit_ports = subckt_ports(KIT_EXTRACTED, KIT_CELL)
+    pfet = extracted_device(EXTRACTED, PFET)
+    nfet = extracted_device(EXTRACTED, NFET)
+
+    lines = [
+        f"* {CELL} figures at corner {CORNER}, second simulation",
+        f".lib {MODELS} {PROCESS}",
+        f".include {EXTRACTED}",
+        f".include {KIT_EXTRACTED}",
+        f".temp {TEMPERATURE}",
+        ".option method=gear reltol=1e-5",
+        "",
+        "* edges at the datasheet point and at the grid point",
+    ]
+    lines += cell_lines("d", CELL, ports, ramp(DATASHEET_POINT[0]), DATASHEET_POINT[1])
+    lines += cell_lines("g", CELL, ports, ramp(GRID_POINT[0]), GRID_POINT[1])
+
+    lines += ["", "* kit cell held at A = 0 and A = 1"]
+    lines += cell_lines("k0", KIT_CELL, kit_ports, "0", 0)
+    lines += cell_lines("k1", KIT_CELL, kit_ports, f"{VDD}", 0)
+    kit_levels = {port: level for port, level in SUPPLY_LEVELS.items() if port in kit_ports}
+
+    lines += [
+        "",
+        "* lone off devices: pull-up at A = 1, pull-down at A = 0",
+        f"xp p_d p_g p_s p_b {PFET} {pfet}",
+        "vp_d p_d 0 0",
+        f"vp_g p_g 0 {VDD}",
+        f"vp_s p_s 0 {VDD}",
+        f"vp_b p_b 0 {VDD}",
+        f"xn n_d n_g n_s n_b {NFET} {nfet}",
+        f"vn_d n_d 0 {VDD}",
+        "vn_g n_g 0 0",
+        "vn_s n_s 0 0",
+        "vn_b n_b 0 0",
+    ]
+
+    pfet_power = power("p", {"d": 0.0, "g": VDD, "s": VDD, "b": VDD})
+    nfet_power = power("n", {"d": VDD, "g": 0.0, "s": 0.0, "b": 0.0})
+    statics = {
+        "pfet":     pfet_power,
+        "nfet":     nfet_power,
+        "kit_low":  power("k0", {**kit_levels, "A": 0.0}),
+        "kit_high": power("k1", {**kit_levels, "A": VDD}),
+    }
+    lines += ["", ".control"]
+    for label, gmin in (("low", LEAKAGE_GMIN), ("default", DEFAULT_GMIN)):
+        lines += [f"option gmin={gmin:e}", "op"]
+        for name, expression in statics.items():
+            lines += [f"let {label}_{name} = {expression}", f"print {label}_{name}"]
+    lines.append(f"tran 1p {EDGE_START + 2 * WINDOW:.6e} 0 2p")
+    lines += edge_measures("d") + edge_measures("g")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_simulation():
+    folder = RUN / "spice"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "figures.spice").write_text(deck())
+    try:
+        result = subprocess.run(["ngspice", "-b", "figures.spice"], cwd=folder, capture_output=True, text=True,
+                                timeout=SPICE_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise FigureError(f"ngspice did not run in {folder}: {error}") from error
+    (folder / "figures.log").write_text(result.stdout + result.stderr)
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(" + NUMBER.pattern + r")\b", line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    expected = [f"{label}_{name}" for label in ("low", "default") for name in ("pfet", "nfet", "kit_low", "kit_high")]
+    expected += [f"{tag}_{name}" for tag in "dg" for name in
+                 ("delay_fall", "delay_rise", "slew_fall", "slew_rise", "fall_level", "rise_level")]
+    missing = [name for name in expected if name not in figures]
+    if result.returncode or missing:
+        raise FigureError(f"ngspice in {folder} exited with {result.returncode}, lacking {', '.join(missing)}:\n"
+                          + "\n".join((result.stdout + result.stderr).splitlines()[-20:]))
+    for tag in "dg":
+        for edge, target in (("fall", 0.0), ("rise", VDD)):
+            level = figures[f"{tag}_{edge}_level"]
+            if abs(level - target) > SETTLED_V:
+                raise FigureError(f"output of {tag} is at {level} V, not settled, at the end of the {edge} window")
+    return figures
+
+
+# Energy from VPWR and VPB over one window, less leakage, in J
+def edge_energy(figures, tag, edge):
+    energy = 0.0
+    for supply in ("vpwr", "vpb"):
+        energy -= VDD * figures[f"{tag}_{edge}_charge_{supply}"]
+        energy += VDD * figures[f"{tag}_{edge}_current_{supply}"] * WINDOW
+    return energy
+
+
+SIMULATION = {}
+
+
+def simulation():
+    if "figures" not in SIMULATION:
+        try:
+            SIMULATION["figures"] = run_simulation()
+        except FigureError as error:
+            SIMULATION["figures"] = error
+    if isinstance(SIMULATION["figures"], FigureError):
+        raise SIMULATION["figures"]
+    return SIMULATION["figures"]
+
+
+# ---------------------------------------------------------------------------
+# Figures against the second simulation
+# ---------------------------------------------------------------------------
+
+class CharFigures(unittest.TestCase):
+
+    def read(self, reader, *arguments):
+        try:
+            return reader(*arguments)
+        except FigureError as error:
+            self.fail(str(error))
+
+    def figures(self):
+        return self.read(simulation)
+
+    def assert_near(self, found, expected, relative, absolute, what):
+        allowed = relative * abs(expected) + absolute
+        self.assertLessEqual(abs(found - expected), allowed,
+                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+
+    def assert_units(self):
+        for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1nW"),
+                           ("capacitive_load_unit", "1.0,pf")):
+            self.assertEqual(self.read(liberty_attribute, LIBERTY, name), unit, f"{LIBERTY}: {name}")
+
+    # Within 2 %: the datasheet rounds to 0.1 ps and both benches use the same models and ramp.
+    # Rise and fall differ by 1.7 times, far outside, so a swapped edge fails.
+    def test_datasheet_delay_and_slew_off_grid(self):
+        figures = self.figures()
+        for kind in ("delay", "slew"):
+            for edge, word in (("rise", "rising"), ("fall", "falling")):
+                row = f"{DATASHEET_ROW}: {kind}, output {word}"
+                found = self.read(datasheet_figure, DATASHEET, CORNER, "delay and output slew", "ps", row, "inv_1")
+                self.assert_near(found * 1e-12, figures[f"d_{kind}_{edge}"], TIMING_TOLERANCE, 0.0, row)
+
+    # 3 % plus 0.2 fJ: the edges differ in time step and window, and 0.2 fJ is about 1 % of one edge's
+    # supply energy and covers the 0.01 fJ rounding of the datasheet. Half the load's C V^2 is 15 fJ here.
+    def test_liberty_energy_per_edge_on_grid(self):
+        self.assert_units()
+        figures = self.figures()
+        slew, load = GRID_POINT
+        half_load = 0.5 * load * VDD ** 2
+        for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            found = self.read(liberty_table, LIBERTY, CELL, table, slew * 1e9, load * 1e12)
+            expected = edge_energy(figures, "g", edge) - half_load
+            self.assert_near(found * 1e-12, expected, ENERGY_TOLERANCE, ENERGY_ALLOWANCE, f"{table} at {slew} s, {load} F")
+
+    def test_datasheet_cycle_energy_off_grid(self):
+        figures = self.figures()
+        load = DATASHEET_POINT[1]
+        expected = edge_energy(figures, "d", "rise") + edge_energy(figures, "d", "fall") - load * VDD ** 2
+        found = self.read(datasheet_figure, DATASHEET, CORNER, "internal energy", "fJ", DATASHEET_ROW, "inv_1")
+        self.assert_near(found * 1e-15, expected, ENERGY_TOLERANCE, ENERGY_ALLOWANCE, f"energy at {DATASHEET_ROW}")
+
+    # Within 25 %: the lone device lacks the junctions of the conducting one. The default gmin adds about
+    # 1.8 pA across each reverse-biased junction, which would swamp the pull-down figure.
+    def test_liberty_leakage_against_lone_off_device(self):
+        self.assert_units()
+        figures = self.figures()
+        for when, device, margin in (("A", "pfet", PFET_GMIN_MARGIN), ("!A", "nfet", NFET_GMIN_MARGIN)):
+            found = self.read(liberty_leakage, LIBERTY, CELL, when) * 1e-9
+            lone, default = figures[f"low_{device}"], figures[f"default_{device}"]
+            print(f"\n{CELL} when {when}: Liberty {found * 1e12:.4g} pW, lone {device} off {lone * 1e12:.4g} pW "
+                  f"at gmin {LEAKAGE_GMIN:g} (ratio {found / lone:.3f}), {default * 1e12:.4g} pW at gmin {DEFAULT_GMIN:g}")
+            self.assert_near(found, lone, LONE_DEVICE_TOLERANCE, 0.0, f'leakage when "{when}"')
+            self.assertLess(found * margin, default, f'leakage when "{when}" is not well below the default gmin figure')
+
+    # Within 2 %: the datasheet gives three digits and simulates the same netlist at the same gmin.
+    def test_datasheet_kit_leakage(self):
+        figures = self.figures()
+        for state, name in (("!A", "low_kit_low"), ("A", "low_kit_high")):
+            found = self.read(datasheet_figure, DATASHEET, CORNER, "leakage", "pW", state, KIT_CELL)
+            self.assert_near(found * 1e-12, figures[name], KIT_LEAKAGE_TOLERANCE, 0.0, f"{KIT_CELL} leakage {state}")
+
+
+# ---------------------------------------------------------------------------
+# Readers on bad input
+# ---------------------------------------------------------------------------
+
+class Readers(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = RUN / "readers" / self.id().split(".")[-1]
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
+
+    def variant(self, sample, old, new):
+        text = (CASES / sample).read_text()
+        self.assertIn(old, text, f"{sample} has no '{old}' to change")
+        path = self.folder / sample
+        path.write_text(text.replace(old, new))
+        return path
+
+    def liberty(self, path, table="rise_power"):
+        return liberty_table(path, CELL, table, 0.122, 0.0095)
+
+    def datasheet(self, path, row=f"{DATASHEET_ROW}: delay, output falling", column="inv_1"):
+        return datasheet_figure(path, CORNER, "delay and output slew", "ps", row, column)
+
+    def test_samples_read(self):
+        self.assertEqual(self.liberty(CASES / "inv_1.lib"), 0.02263859)
+        self.assertEqual(self.liberty(CASES / "inv_1.lib", "fall_power"), -0.01628280)
+        self.assertEqual(liberty_leakage(CASES / "inv_1.lib", CELL, "!A"), 0.0002399018)
+        self.assertEqual(liberty_attribute(CASES / "inv_1.lib", "capacitive_load_unit"), "1.0,pf")
+        self.assertEqual(self.datasheet(CASES / "inv_1.md"), 68.3)
+        self.assertEqual(datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "leakage", "pW", "A", "inv_1"), 30.29)
+
+    def test_liberty_missing_file(self):
+        with self.assertRaisesRegex(FigureError, "cannot be read"):
+            self.liberty(self.folder / "none.lib")
+        with self.assertRaisesRegex(FigureError, "cannot be read"):
+            liberty_leakage(self.folder / "none.lib", CELL, "A")
+
+    def test_liberty_missing_table_cell_or_point(self):
+        path = self.variant("inv_1.lib", "rise_power (", "rise_current (")
+        with self.assertRaisesRegex(FigureError, "0 tables"):
+            self.liberty(path)
+        path = self.variant("inv_1.lib", 'cell ("yolt__inv_1")', 'cell ("yolt__inv_2")')
+        with self.assertRaisesRegex(FigureError, "0 groups for cell"):
+            self.liberty(path)
+        with self.assertRaisesRegex(FigureError, "not on the index"):
+            liberty_table(CASES / "inv_1.lib", CELL, "rise_power", 0.1, 0.0095)
+        path = self.variant("inv_1.lib", 'when : "A";', 'when : "B";')
+        with self.assertRaisesRegex(FigureError, '0 groups for when "A"'):
+            liberty_leakage(path, CELL, "A")
+
+    def test_liberty_garbled_number(self):
+        path = self.variant("inv_1.lib", "0.02263859", "0.0226x859")
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            self.liberty(path)
+        path = self.variant("inv_1.lib", "0.002713639", "nan")
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            liberty_leakage(path, CELL, "A")
+        path = self.variant("inv_1.lib", '"0.01277549, 0.02263859, 0.04759156"', '"0.01277549, 0.02263859"')
+        with self.assertRaisesRegex(FigureError, "do not span"):
+            self.liberty(path)
+
+    def test_datasheet_missing_file(self):
+        with self.assertRaisesRegex(FigureError, "cannot be read"):
+            self.datasheet(self.folder / "none.md")
+
+    def test_datasheet_missing_table_row_or_column(self):
+        path = self.variant("inv_1.md", "### 3.1 Corner tt_027C_1v80", "### 3.1 Corner tt_025C_1v80")
+        with self.assertRaisesRegex(FigureError, "0 sections"):
+            self.datasheet(path)
+        path = self.variant("inv_1.md", "gives delay and output slew", "gives timing")
+        with self.assertRaisesRegex(FigureError, "0 tables"):
+            self.datasheet(path)
+        path = self.variant("inv_1.md", "output slew at three points off both libraries' grids, in ps",
+                            "output slew at three points off both libraries' grids, in ns")
+        with self.assertRaisesRegex(FigureError, "not given in ps"):
+            self.datasheet(path)
+        with self.assertRaisesRegex(FigureError, "0 rows"):
+            self.datasheet(CASES / "inv_1.md", row=f"{DATASHEET_ROW}: slew, output falling")
+        with self.assertRaisesRegex(FigureError, "no single column"):
+            self.datasheet(CASES / "inv_1.md", column="inv_2")
+
+    def test_datasheet_garbled_or_empty_number(self):
+        path = self.variant("inv_1.md", "| 68.3 |", "| 68,3 |")
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            self.datasheet(path)
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "leakage", "pW", "A",
+                             "sky130_fd_sc_hd__inv_1 Liberty")
+
+
+if __name__ == "__main__":
+    unittest.main()

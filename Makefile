@@ -20,6 +20,10 @@ SCH  := $(CELLS:%=$(BUILD)/views/sch/yolt__%.sch)
 REF  := $(CELLS:%=$(BUILD)/xschem/yolt__%.spice)
 CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
 EXT  := $(CELLS:%=$(BUILD)/extracted/yolt__%.spice)
+
+# Each datasheet sets the cell beside the nearest sky130_fd_sc_hd cell.
+DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
+KIT_EXT    := $(foreach pair,$(DATASHEETS),$(BUILD)/extracted/kit/$(lastword $(subst :, ,$(pair))).spice)
 LIBS := $(CORNERS:%=$(BUILD)/views/lib/%/yolt12t.lib)
 VLOG := $(CELLS:%=$(BUILD)/views/verilog/yolt__%.v)
 SITE := $(BUILD)/views/lef/yolt12t_site.lef
@@ -30,7 +34,7 @@ CALIBRATION := $(BUILD)/xschem/calibration_inverter.spice
 
 all: cells
 
-cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG)
+cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(KIT_EXT)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -70,6 +74,9 @@ $(BUILD)/views/cdl/yolt__%.cdl: $(BUILD)/xschem/yolt__%.spice $(YOLT)
 $(BUILD)/extracted/yolt__%.spice: $(BUILD)/gds/yolt__%.gds $(BUILD)/xschem/yolt__%.spice
 	signoff extract signoff/yolt.toml yolt__$* --out $(BUILD)/extract/yolt__$*
 
+$(BUILD)/extracted/kit/%.spice:
+	signoff extract signoff/yolt.toml $* --to $(BUILD)/extracted/kit --out $(BUILD)/extract/kit-$*
+
 $(LIBS) $(VLOG) &: $(EXT) $(CELLS:%=cells/%.sp) signoff/yolt.limits.toml $(YOLT)
 	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/char
 
@@ -87,12 +94,7 @@ bench: $(YOLT) $(CALIBRATION) $(EXT)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/bench/calibration --bench
 	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/bench/char --out $(BUILD)/bench/views
 
-# Each page sets the cell beside the nearest sky130_fd_sc_hd cell.
-DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
-
 datasheets: cells
-	signoff extract signoff/yolt.toml $(foreach pair,$(DATASHEETS),$(lastword $(subst :, ,$(pair)))) \
-	    --to $(BUILD)/extracted/kit --out $(BUILD)/extract/kit
 	mkdir -p doc/datasheets
 	for pair in $(DATASHEETS); do \
 	    cell=$${pair%%:*}; kit=$${pair#*:}; \

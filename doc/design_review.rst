@@ -50,8 +50,8 @@ missing. The findings are listed below.
      - Generators write to ``build/views/``, ``make views`` copies into ``views/``, and each ``[[rebuilt]]``
        entry pairs the two.
      - signoff ``rebuilt`` passes with one entry for each kind of committed view.
-     - open: ``rebuilt`` passes on the LEF, .mag, schematic and CDL views, and the Liberty and Verilog views are
-       not built
+     - closed: ``rebuilt`` passes with one entry for each kind of committed view (LEF, .mag, schematic, CDL, the
+       Liberty of each corner, and Verilog)
    * - DR-04
      - high
      - Routed block misses row cells
@@ -155,7 +155,8 @@ missing. The findings are listed below.
        times high.
      - Leakage is measured with gmin at 1e-15.
      - One leakage state of inv_1 compared with a separate operating-point simulation of a lone off device.
-     - open: the ngspice driver is built in ``src/char/``, and leakage is not measured yet
+     - closed: ``yolt char`` measures leakage at gmin 1e-15, and ``test_leakage_against_lone_off_devices`` in
+       ``tests/test_char_figures.py`` compares both states of inv_1 with a lone off device
    * - DR-15
      - medium
      - A ``.mag`` run with ``--only`` cannot fail CI (corrected)
@@ -345,6 +346,55 @@ missing. The findings are listed below.
        refused.
      - ``calibrate_options`` in ``tests/cli_errors.rs``.
      - closed
+   * - DR-34
+     - medium
+     - Output slew limit above the tables
+     - The first Liberty gave Y of inv_1 a max_transition of 2.11 ns, the largest slew in its tables at 181 fF,
+       while every input table stops at 1.5 ns. A timer would accept a net whose slew the next cell's tables only
+       extrapolate.
+     - An output's max_transition is the largest slew of the grid, 1.5 ns, as for the inputs.
+     - signoff ``rebuilt`` holds the committed Liberty, where Y has max_transition 1.5 ns at both corners.
+     - closed
+   * - DR-35
+     - low
+     - A wrong function line is reported as slow settling
+     - With ``* function: Y = A`` on the inverter's devices, the settling loop would run six transients with
+       doubled windows and then report that Y does not settle, which names neither the function nor the input.
+     - An output that ends a window at the rail opposite to the function fails at once, naming the output, the
+       input, the side state and the level.
+     - ``char_refuses_a_function_the_devices_do_not_compute`` in ``tests/cli_errors.rs``.
+     - closed
+   * - DR-36
+     - medium
+     - Kit cells are extracted with C only
+     - ``signoff extract`` writes sky130_fd_sc_hd cells with C only, also from a configuration whose
+       ``[library]`` sets ``parasitics = "rc"``, while Yolt's cells are extracted with R and C. The datasheet
+       columns therefore compare unlike extractions, which signoff's help puts 9 to 14 % apart on a sky130 gate.
+     - None in the project, because the extraction of kit cells is signoff's. Each datasheet states the extraction
+       of both cells.
+     - ``make datasheets``: the pages state it. ``doc/datasheets/inv_1.md`` shows the kit cell 6 to 10 % faster
+       in simulation, a difference that holds both the extraction and the layout.
+     - open: tool
+   * - DR-37
+     - low
+     - The kit's Liberty column is not at the corner
+     - The kit ships Liberty at tt 25 C and at ss 100 C 1.60 V, not at tt 27 C or ss 125 C 1.80 V. A third column
+       read from the nearest file would compare different conditions without saying so.
+     - The column reads the tt file at 25 C and names its temperature, and at ss_125C_1v80 it is left empty.
+     - ``make datasheets``: ``doc/datasheets/inv_1.md``.
+     - closed
+   * - DR-38
+     - high
+     - Internal energy is low at slow, loaded points
+     - The leakage taken off each edge was the supply current at the window's end times the window. With the
+       output settled to 0.5 % the load is still charging, so at 0.651 ns and 67.9 fF rise_power read 109.85 fJ
+       against 117.46 fJ from a second simulation with 20 ns windows, and the datasheet gave 4.21 fJ for
+       inv_1's cycle at 400 ps and 40 fF against 6.61 fJ.
+     - Each window is charged with the static supply power of the state it ends in, from an operating point at the
+       transient's own gmin. The load's missing charge is still added.
+     - ``test_liberty_energy_per_edge_on_grid`` in ``tests/test_char_figures.py``, at 0.282 ns and 67.9 fF,
+       failed on the Liberty written before the fix (110.23 fJ against 117.62 fJ) and passes after it.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -354,4 +404,6 @@ cells, which ran a seeded draw of 30 one-line mutants of the generator and read 
 of DR-26 was measured again on the LEF that ``yolt cell tests/cases/sch/test_buf.sp`` wrote before the fix. DR-29
 was found by the first run of ``yolt invariants`` on the built library. DR-30 to DR-33 come from a review of the
 ngspice driver and the calibration command, which fed them wrong inputs written after the code. The figures of DR-31
-and DR-32 were measured by ``yolt calibrate`` on the altered netlists before the fix.
+and DR-32 were measured by ``yolt calibrate`` on the altered netlists before the fix. DR-34 to DR-38 come from the
+characterisation and datasheet work, DR-38 from the second simulations of ``tests/test_char_figures.py``. The 2.11 ns of DR-34 is from the first Liberty that ``yolt char`` wrote. DR-35 was found by
+reading the settling loop, and its failing case was not run before the fix.

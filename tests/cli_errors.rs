@@ -199,9 +199,13 @@ fn calibrate_options() {
 // ---------------------------------------------------------------------------
 
 fn char_refused(name: &str, arguments: &[&str], expected: &str) {
+    char_source_refused(name, "cells/inv_1.sp", arguments, expected);
+}
+
+fn char_source_refused(name: &str, source: &str, arguments: &[&str], expected: &str) {
     let out = scratch(name);
     let runs = scratch(&format!("{}-runs", name));
-    let mut words: Vec<String> = ["char", "cells/inv_1.sp", "--lef", "tests/cases/char/lef"].iter().map(|word| word.to_string()).collect();
+    let mut words: Vec<String> = ["char", source, "--lef", "tests/cases/char/lef"].iter().map(|word| word.to_string()).collect();
     words.extend(arguments.iter().map(|word| word.to_string()));
     words.extend(["--out".to_string(), out.display().to_string(), "--runs".to_string(), runs.display().to_string()]);
     refused_in(&out, name, &words, &[], expected);
@@ -219,6 +223,12 @@ fn char_refuses_bad_netlists_and_corners() {
     char_refused("char_no_limits", &["--limits", "tests/cases/char/nokit.toml"], "nokit.toml");
     char_refused("char_zero_workers", &["-j", "0"], "-j needs a positive count");
     char_refused("char_no_lef", &["--lef", "tests/cases/char/nokit"], "tests/cases/char/nokit/yolt__inv_1.lef");
+}
+
+#[test]
+fn char_refuses_a_function_the_devices_do_not_compute() {
+    let arguments = ["--extracted", "tests/cases/char/good", "--corners", "tt_027C_1v80"];
+    char_source_refused("char_follower", "tests/cases/char/follower.sp", &arguments, "output Y stays at 0.000 V after A rises with no other input, where the function gives 1");
 }
 
 #[test]

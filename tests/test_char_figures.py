@@ -30,7 +30,7 @@ LEAKAGE_GMIN  = 1e-15
 DEFAULT_GMIN  = 1e-12
 RAMP_SHARE    = 0.6
 EDGE_START    = 100e-12
-WINDOW        = 3e-9
+WINDOW        = 8e-9
 SETTLED_V     = 1e-3
 SPICE_TIMEOUT = 300
 
@@ -41,7 +41,7 @@ DEVICE_KEYS   = ("w", "l", "ad", "as", "pd", "ps")
 
 # (slew, load) in s and F
 DATASHEET_POINT = (100e-12, 6e-15)
-GRID_POINT      = (0.122e-9, 0.0095e-12)
+GRID_POINT      = (0.282e-9, 0.0679e-12)
 DATASHEET_ROW   = "A to Y, 100.0 ps, 6.00 fF"
 
 # Relative tolerances, and the absolute allowance on energy in J
@@ -276,9 +276,11 @@ def edge_measures(tag):
 
 
 def deck():
-    for path in (EXTRACTED, KIT_EXTRACTED, MODELS):
+    for path in (EXTRACTED, KIT_EXTRACTED):
         if not path.is_file():
-            raise FigureError(f"{path} is missing: build it (or set PDK_ROOT) first")
+            raise FigureError(f"{path} is missing: run signoff extract first")
+    if not MODELS.is_file():
+        raise FigureError(f"{MODELS} is missing: set PDK_ROOT")
     ports = subckt_ports(EXTRACTED, CELL)
     kit_ports = subckt_ports(KIT_EXTRACTED, KIT_CELL)
     pfet = extracted_device(EXTRACTED, PFET)
@@ -402,7 +404,7 @@ class CharFigures(unittest.TestCase):
         try:
             return reader(*arguments)
         except FigureError as error:
-            self.fail(str(error))
+            raise self.failureException(str(error)) from None
 
     def figures(self):
         return self.read(simulation)
@@ -424,11 +426,11 @@ class CharFigures(unittest.TestCase):
         for kind in ("delay", "slew"):
             for edge, word in (("rise", "rising"), ("fall", "falling")):
                 row = f"{DATASHEET_ROW}: {kind}, output {word}"
-                found = self.read(datasheet_figure, DATASHEET, CORNER, "delay and output slew", "ps", row, "inv_1")
+                found = self.read(datasheet_figure, DATASHEET, CORNER, "gives delay and output slew", "ps", row, "inv_1")
                 self.assert_near(found * 1e-12, figures[f"d_{kind}_{edge}"], TIMING_TOLERANCE, 0.0, row)
 
     # 3 % plus 0.2 fJ: the edges differ in time step and window, and 0.2 fJ is about 1 % of one edge's
-    # supply energy and covers the 0.01 fJ rounding of the datasheet. Half the load's C V^2 is 15 fJ here.
+    # supply energy and covers the 0.01 fJ rounding of the datasheet. Half the load's C V^2 is 110 fJ here.
     def test_liberty_energy_per_edge_on_grid(self):
         self.assert_units()
         figures = self.figures()
@@ -443,7 +445,7 @@ class CharFigures(unittest.TestCase):
         figures = self.figures()
         load = DATASHEET_POINT[1]
         expected = edge_energy(figures, "d", "rise") + edge_energy(figures, "d", "fall") - load * VDD ** 2
-        found = self.read(datasheet_figure, DATASHEET, CORNER, "internal energy", "fJ", DATASHEET_ROW, "inv_1")
+        found = self.read(datasheet_figure, DATASHEET, CORNER, "gives the internal energy", "fJ", DATASHEET_ROW, "inv_1")
         self.assert_near(found * 1e-15, expected, ENERGY_TOLERANCE, ENERGY_ALLOWANCE, f"energy at {DATASHEET_ROW}")
 
     # Within 25 %: the lone device lacks the junctions of the conducting one. The default gmin adds about
@@ -463,7 +465,7 @@ class CharFigures(unittest.TestCase):
     def test_datasheet_kit_leakage(self):
         figures = self.figures()
         for state, name in (("!A", "low_kit_low"), ("A", "low_kit_high")):
-            found = self.read(datasheet_figure, DATASHEET, CORNER, "leakage", "pW", state, KIT_CELL)
+            found = self.read(datasheet_figure, DATASHEET, CORNER, "gives the leakage", "pW", state, KIT_CELL)
             self.assert_near(found * 1e-12, figures[name], KIT_LEAKAGE_TOLERANCE, 0.0, f"{KIT_CELL} leakage {state}")
 
 
@@ -489,7 +491,7 @@ class Readers(unittest.TestCase):
         return liberty_table(path, CELL, table, 0.122, 0.0095)
 
     def datasheet(self, path, row=f"{DATASHEET_ROW}: delay, output falling", column="inv_1"):
-        return datasheet_figure(path, CORNER, "delay and output slew", "ps", row, column)
+        return datasheet_figure(path, CORNER, "gives delay and output slew", "ps", row, column)
 
     def test_samples_read(self):
         self.assertEqual(self.liberty(CASES / "inv_1.lib"), 0.02263859)
@@ -497,7 +499,7 @@ class Readers(unittest.TestCase):
         self.assertEqual(liberty_leakage(CASES / "inv_1.lib", CELL, "!A"), 0.0002399018)
         self.assertEqual(liberty_attribute(CASES / "inv_1.lib", "capacitive_load_unit"), "1.0,pf")
         self.assertEqual(self.datasheet(CASES / "inv_1.md"), 68.3)
-        self.assertEqual(datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "leakage", "pW", "A", "inv_1"), 30.29)
+        self.assertEqual(datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "gives the leakage", "pW", "A", "inv_1"), 30.29)
 
     def test_liberty_missing_file(self):
         with self.assertRaisesRegex(FigureError, "cannot be read"):
@@ -554,7 +556,7 @@ class Readers(unittest.TestCase):
         with self.assertRaisesRegex(FigureError, "not a number"):
             self.datasheet(path)
         with self.assertRaisesRegex(FigureError, "not a number"):
-            datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "leakage", "pW", "A",
+            datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "gives the leakage", "pW", "A",
                              "sky130_fd_sc_hd__inv_1 Liberty")
 
 

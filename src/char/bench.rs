@@ -2,6 +2,7 @@
 // bench.rs: testbench decks and edge measurements of cells
 // ---------------------------------------------------------------------------
 
+use super::function;
 use super::ngspice::{measured_value, Session};
 use crate::error::{Error, Result};
 use crate::netlist::{self, PortRole};
@@ -254,6 +255,18 @@ pub fn edges(session: &mut Session, duts: &[Dut], stimulus: &Stimulus, vdd: f64)
         session.run(&format!("alter {} = {:e}", dut.load(&stimulus.output), stimulus.load))?;
     }
 
+    // Static supply power with the pin low and high, at the transient's own gmin, to take off each window
+    let mut statics = vec![[0.0; 2]; duts.len()];
+    for (slot, high) in [(0, false), (1, true)] {
+        for dut in duts {
+            set_level(session, dut, &stimulus.pin, high, vdd)?;
+        }
+        session.run("op")?;
+        for (index, dut) in duts.iter().enumerate() {
+            statics[index][slot] = value(session, &format!("static_{}", dut.tag), &supply_power(dut, vdd))?;
+        }
+    }
+
     let mut window = first_window(stimulus);
     let mut transients = 0;
     for _ in 0..WINDOW_TRIES {
@@ -282,6 +295,18 @@ pub fn edges(session: &mut Session, duts: &[Dut], stimulus: &Stimulus, vdd: f64)
             let out = dut.net(&stimulus.output);
             for (at, rises) in [(second, stimulus.positive), (stop, !stimulus.positive)] {
                 let level = session.measure(&format!("meas tran settle find v({}) at={:e}", out, at))?;
+                if settled(level, !rises, vdd) {
+                    return Err(Error::new(format!(
+                        "{}: output {} stays at {:.3} V after {} {} with {}, where the function gives {}",
+                        dut.name,
+                        stimulus.output,
+                        level,
+                        stimulus.pin,
+                        if at == second { "rises" } else { "falls" },
+                        if stimulus.side.is_empty() { "no other input".to_string() } else { function::minterm(&stimulus.side) },
+                        if rises { 1 } else { 0 }
+                    )));
+                }
                 all_settled &= settled(level, rises, vdd);
             }
         }
@@ -291,9 +316,9 @@ pub fn edges(session: &mut Session, duts: &[Dut], stimulus: &Stimulus, vdd: f64)
         }
 
         let mut per_dut = Vec::new();
-        for dut in duts {
-            let rising = edge(session, dut, stimulus, vdd, first, second, true)?;
-            let falling = edge(session, dut, stimulus, vdd, second, stop, false)?;
+        for (dut, [low, high]) in duts.iter().zip(&statics) {
+            let rising = edge(session, dut, stimulus, vdd, (first, second), true, *high)?;
+            let falling = edge(session, dut, stimulus, vdd, (second, stop), false, *low)?;
             per_dut.push([rising, falling]);
         }
         return Ok(Edges { per_dut, transients });
@@ -327,7 +352,17 @@ pub fn slowest(edges: &[Edge]) -> [Option<Edge>; 2] {
     worst
 }
 
-fn edge(session: &mut Session, dut: &Dut, stimulus: &Stimulus, vdd: f64, start: f64, end: f64, input_rises: bool) -> Result<Edge> {
+fn supply_power(dut: &Dut, vdd: f64) -> String {
+    let levels: Vec<(String, f64)> = SUPPLIES
+        .iter()
+        .filter(|(port, high)| *high && dut.ports.iter().any(|known| known == port))
+        .map(|(port, _)| (port.to_string(), vdd))
+        .collect();
+    source_power(dut, &levels)
+}
+
+fn edge(session: &mut Session, dut: &Dut, stimulus: &Stimulus, vdd: f64, window: (f64, f64), input_rises: bool, leakage: f64) -> Result<Edge> {
+    let (start, end) = window;
     let input = dut.net(&stimulus.pin);
     let output = dut.net(&stimulus.output);
     let output_rises = input_rises == stimulus.positive;
@@ -361,16 +396,15 @@ fn edge(session: &mut Session, dut: &Dut, stimulus: &Stimulus, vdd: f64, start: 
         return Err(Error::new(format!("{}: output {} has a transition of {:e} s", dut.name, stimulus.output, transition)));
     }
 
-    // Supply energy over the window, less the leakage at its end, plus the charge the load still lacks
-    let mut energy = 0.0;
+    // Supply energy over the window, less the static power of the state it ends in, plus the charge the load
+    // still lacks. The current at the window's end is no measure of leakage, because the load is still charging.
+    let mut energy = -leakage * (end - start);
     for (port, high) in SUPPLIES {
         if !high || !dut.ports.iter().any(|known| known == port) {
             continue;
         }
-        let source = dut.source(port);
-        let charge = session.measure(&format!("meas tran charge integ i({}) from={:e} to={:e}", source, start, end))?;
-        let current = session.measure(&format!("meas tran current find i({}) at={:e}", source, end))?;
-        energy += -vdd * charge + vdd * current * (end - start);
+        let charge = session.measure(&format!("meas tran charge integ i({}) from={:e} to={:e}", dut.source(port), start, end))?;
+        energy += -vdd * charge;
     }
     if output_rises {
         let level = session.measure(&format!("meas tran level find v({}) at={:e}", output, end))?;

@@ -224,10 +224,8 @@ pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) ->
             let [cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power] = tables;
             arcs.push(Arc { related: pin.clone(), sense: sense.liberty().to_string(), cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power });
         }
-        let max_transition = arcs
-            .iter()
-            .flat_map(|arc| arc.rise_transition.values.iter().chain(&arc.fall_transition.values).flatten())
-            .fold(0.0_f64, |most, value| most.max(*value));
+        // An output may not drive a net slower than the slews that the tables of the next cell cover.
+        let max_transition = *slews.last().expect("seven slews");
         cell.outputs.push(OutputPin {
             name: function.output.clone(),
             function: function.expression.liberty(),

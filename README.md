@@ -10,12 +10,13 @@ The library is built by one command and tested by another, both from the project
 
 | command     | result                                                                               |
 |-------------|--------------------------------------------------------------------------------------|
-| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/` |
+| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/`, extracts each cell with `signoff extract`, and characterises it into Liberty and Verilog |
 | `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and both sign-off runs of section 2 |
 
-Two more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 6 and
-writes `doc/calibration.md`. `make bench` prints the benchmark of the ngspice driver. Both use `JOBS` workers
-(default: the number of cores).
+Three more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 7 and
+writes `doc/calibration.md`. `make datasheets` writes the pages of section 6 into `doc/datasheets/`. `make bench`
+prints the benchmark of the ngspice driver and the transients and CPU time of each cell and corner. All three use
+`JOBS` workers (default: the number of cores).
 
 `make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
 because the `rebuilt` check of sign-off compares the two.
@@ -36,6 +37,11 @@ signoff run signoff/yolt.toml
 signoff run signoff/yolt.toml -D view=mag -D 'layout=build/views/mag/{cell}.mag' --only drc,abutment,lvs,lef,pex,original
 ```
 
+The whole run also judges the timing and power views. `logic`, `liberty` and `arcs` read the Liberty file of each
+locked corner, named by the `[[corner]]` entries of `signoff/yolt.toml`, and the Verilog models of
+`build/views/verilog/`. `rebuilt` holds each committed view under `views/` to its built copy under `build/views/`,
+with one entry for each kind (LEF, `.mag`, schematic, CDL, the Liberty of each corner, and Verilog).
+
 The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL with exit 1 when one fails.
 `scripts/mag-xor` also holds each `.mag` to its GDS. Magic reads the `.mag` and writes GDS, and a KLayout XOR with
 `build/gds/` must be empty on every layer and datatype, with the pin and label texts equal in string and position.
@@ -43,7 +49,7 @@ The port numbers of each `.mag` must also follow the port order of its reference
 each `MASKHINTS_` property has a number of values not divisible by four, also for the files that Magic saves
 itself. The hints are read in full, as the empty XOR on the implant layers shows.
 
-The bench `benches/calibration.sp` prints the switching threshold of the reference inverter of section 6 as
+The bench `benches/calibration.sp` prints the switching threshold of the reference inverter of section 7 as
 `vsp_v`, which the locked row `calibration_vsp` reads at both corners and at -40, 27 and 125 C. The row is printed
 and gates nothing. signoff requires each bench to use a library cell, so the deck also sweeps yolt__inv_1 and prints
 its threshold as `inv_1_vsp_v`.
@@ -67,11 +73,15 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
 
+Each cell has a datasheet in `doc/datasheets/` beside the nearest cell of sky130_fd_sc_hd (section 6).
+
 ## 4. Flow
 
-A cell source holds one subcircuit with its ports, four-terminal devices with W and L in um, and an optional
-`* probe:` line naming inner nets that benches measure. `* class: tap` or `* class: fill` marks a cell without
-devices. Two paths start from the source, and LVS judges between them.
+A cell source holds one subcircuit with its ports, four-terminal devices with W and L in um, an optional
+`* probe:` line naming inner nets that benches measure, and one `* function: OUTPUT = EXPRESSION` line for each
+output, in Liberty's operators (`!`, `&`, `|`, `^`, parentheses, 0 and 1). `* class: tap` or `* class: fill` marks
+a cell without devices. Two paths start from the source, and LVS judges between them. The characterisation of
+section 6 starts from the layout path's extracted netlist.
 
 | step                  | command                                         | output                                   |
 |-----------------------|-------------------------------------------------|------------------------------------------|
@@ -81,6 +91,8 @@ devices. Two paths start from the source, and LVS judges between them.
 | schematic             | `yolt sch cells/NAME.sp`                         | `build/views/sch/yolt__NAME.sch`         |
 | reference netlist     | `scripts/xschem-netlist SCH build/xschem`        | `build/xschem/yolt__NAME.spice`          |
 | CDL                   | `yolt cdl build/xschem/yolt__NAME.spice`         | `build/views/cdl/yolt__NAME.cdl`         |
+| extraction            | `signoff extract signoff/yolt.toml yolt__NAME`   | `build/extracted/yolt__NAME.spice`       |
+| characterisation      | `yolt char cells/NAME.sp ...`                    | `build/views/lib/CORNER/yolt12t.lib`, `build/views/verilog/yolt__NAME.v` |
 
 The row template derives the diffusion rows, the n-well edge, the implant edges and the tap distance from the
 rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each value with the rule it came from.
@@ -106,13 +118,12 @@ file name only, so the folder it was read from does not change the bytes.
 
 ## 5. Build invariants
 
-`make test` checks the invariants below on every build. The extracted netlists are written first by
-`signoff extract signoff/yolt.toml`.
+`make test` checks the invariants below on every build.
 
 | invariant                      | command                   | what is read |
 |--------------------------------|---------------------------|--------------|
 | byte-identical builds          | `yolt same-files A B`     | two runs of `yolt cell` on every cell into `build/repeat/first` and `build/repeat/second`, GDS, `.mag` and LEF compared byte for byte |
-| pin names keep their case      | `yolt invariants`         | the ports of the source against the schematic, reference netlist, CDL, LEF and the pin labels of the GDS |
+| pin names keep their case      | `yolt invariants`         | the ports of the source against the schematic, reference netlist, CDL, LEF, Verilog (both branches of `USE_POWER_PINS`), the pins and pg_pins of each corner's Liberty, and the pin labels of the GDS |
 | no automatic net names         | `yolt invariants`         | every node of `build/xschem/*.spice` and `build/extracted/*.spice` is a source net, or in an extracted netlist a `NET__` piece of one |
 | folding keeps W                | `yolt invariants`         | the extracted fingers summed per group of source devices with the same terminals, model and L, in nm |
 | width floors                   | `yolt invariants`         | nfets at 0.36 um or more and pfets at 0.42 um or more in the reference and extracted netlists, with areaid.standardc over the cell |
@@ -126,7 +137,49 @@ net, so in the build the probe check reads that deck and finds nothing to check.
 `tests/cases/benches/`. The sixth invariant of the plan, no more diffusion
 breaks than the computed minimum, waits for the ordering step.
 
-## 6. Calibration and the ngspice driver
+## 6. Characterisation and datasheets
+
+`yolt char` characterises each cell on the netlist that `signoff extract` writes into `build/extracted/`, which is
+the netlist that signoff's `arcs` check simulates. Cells with transistors are extracted with R and C, and tap_1 and
+fill_1 with C only. One ngspice session of section 7 is started for each cell and corner, and every point is set by
+`alter` on the input source and the load. The corners are the `[[corner]]` entries of `signoff/yolt.limits.toml`
+(tt_027C_1v80 and ss_125C_1v80), and `--corners` picks some of them. The method is summarised below.
+
+| item               | method                                                                          |
+|--------------------|---------------------------------------------------------------------------------|
+| thresholds         | delay at 50 % of the supply, slew from 20 to 80 %, both stated in the Liberty header |
+| input waveform     | a straight ramp whose 20 to 80 % time is the slew, so the whole ramp lasts slew / 0.6 |
+| grid               | 7 slews from 0.01 to 1.5 ns by 7 loads from 0.5 to 181.3 fF, geometric as in sky130_fd_sc_hd, with the loads scaled by the drive in the cell's name (`_2`, `_4`) |
+| transient          | the input rises and then falls, and the window between the edges doubles (at most six times) until the output is within 0.5 % of its rail |
+| side states        | every state of the other inputs under which the pin reaches the output; each entry comes from the slowest |
+| internal energy    | energy from VPWR and VPB over the edge, less the leakage at the window's end, plus the charge the load still lacks, less half the load's C V^2 on each edge, as the kit splits it |
+| pin capacitance    | input charge over swing, the mean over the 49 points, for each direction        |
+| leakage            | every input state at its operating point with gmin 1e-15, as power from every source, with `when` naming each input; `cell_leakage_power` is the mean |
+| tap_1, fill_1      | area and pg_pins only, with `dont_use` and `dont_touch`                          |
+
+The Verilog model of each cell assigns the function of its source. The supplies are ports inside
+`` `ifdef USE_POWER_PINS `` and `supply1` or `supply0` nets otherwise. Its `specify` delays are read back from the
+typical Liberty file at the third slew and the third load of the grid (0.053 ns, 3.5 fF).
+
+`make bench` runs `yolt char` once more into `build/bench/` and prints the transients and CPU seconds of each cell
+and corner, against the budget of 250 transients for a combinational cell and corner. inv_1 takes 49 transients
+at each corner and one more for each window that had to grow.
+
+`make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
+sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. The kit's
+cells are extracted by `signoff extract` into `build/extracted/kit/`, which writes them with C only. For a cell with
+transistors, `yolt datasheet` simulates both cells in one ngspice session per corner, at three points that lie on
+neither library's grid, and sets the value interpolated from the kit's Liberty in a third column. The kit ships no
+Liberty at 27 C, so that column reads `sky130_fd_sc_hd__tt_025C_1v80.lib` at 25 C, and it is empty at
+ss_125C_1v80, where the kit has no file. Each table names the command, corner and commit that made it. The picture
+of each layout is drawn from its GDS by `scripts/layout-picture` with KLayout and the kit's `sky130A.lyp`.
+
+The figures that signoff does not simulate again are compared with a second simulation in
+`tests/test_char_figures.py`, which writes its own ngspice decks: a datasheet delay and slew off the grid, the
+rise and fall internal energy of one table point, and the leakage of inv_1 in both states against a lone off device
+at its operating point.
+
+## 7. Calibration and the ngspice driver
 
 `yolt` drives ngspice itself, through `src/char/`. A session is one `ngspice -p -n` process fed over a pipe. It
 loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at one process corner once, and every later point
@@ -158,7 +211,7 @@ beside the published figures, and names the command and commit that made it.
 with one ngspice per pair, and prints the number of ngspice starts and the wall time of each, their ratios, and
 the largest difference between the two sweeps' figures.
 
-## 7. Tools
+## 8. Tools
 
 The tools below must be on the path. CI installs `make` and a C compiler from Debian where they are
 missing and fails with a named message when another tool is absent.
@@ -169,8 +222,8 @@ missing and fails with a named message when another tool is absent.
 | Rust (cargo)               | builds `yolt`; `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on the path |
 | xschem                     | exports the reference netlist                         |
 | Magic, Netgen, KLayout     | used by `signoff`                                     |
-| ngspice                    | the calibration study, its tests, and `signoff`       |
-| Python with KLayout        | `scripts/mag-xor` and its tests, run by `$PYTHON_EXE` (or `python3`) |
+| ngspice                    | characterisation, datasheets, the calibration study, their tests, and `signoff` |
+| Python with KLayout        | `scripts/mag-xor`, `scripts/layout-picture` and their tests, run by `$PYTHON_EXE` (or `python3`) |
 | SKY130 kit in `$PDK_ROOT`  | rules, symbols, models and the kit's cells            |
 
 The crates `gds21` and `lef21` are used at version 3.0.0-pre.2, the one that crates.io serves. Its LEF writer ends

@@ -270,6 +270,23 @@ fn command_char(words: &[String]) -> Result<()> {
     char::library::run(cells, &options)
 }
 
+// A report names its command without the commit, which it states on its own.
+fn shown_command(command: &str, words: &[String]) -> String {
+    let mut shown = vec!["yolt".to_string(), command.to_string()];
+    let mut skip = false;
+    for word in words {
+        if std::mem::take(&mut skip) {
+            continue;
+        }
+        if word == "--commit" {
+            skip = true;
+            continue;
+        }
+        shown.push(word.clone());
+    }
+    shown.join(" ")
+}
+
 fn corner_names(arguments: &Arguments) -> Result<Vec<String>> {
     match arguments.value("--corners") {
         Some(list) => {
@@ -309,26 +326,13 @@ fn command_datasheet(words: &[String]) -> Result<()> {
         None => kit_root()?.join("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
     };
 
-    // The page names its command without the commit, which it states on its own.
-    let mut shown = vec!["yolt".to_string(), "datasheet".to_string()];
-    let mut skip = false;
-    for word in words {
-        if std::mem::take(&mut skip) {
-            continue;
-        }
-        if word == "--commit" {
-            skip = true;
-            continue;
-        }
-        shown.push(word.clone());
-    }
     let options = char::datasheet::Options {
         source,
         kit: required("--kit")?,
         out: PathBuf::from(required("--out")?),
         picture: arguments.value("--picture"),
         commit,
-        command: shown.join(" "),
+        command: shown_command("datasheet", words),
         limits: path("--limits", "signoff/yolt.limits.toml"),
         corners: corner_names(&arguments)?,
         extracted: path("--extracted", "build/extracted"),
@@ -356,28 +360,13 @@ fn command_calibrate(words: &[String]) -> Result<()> {
         return Err(Error::new("--bench writes no report; leave out --out"));
     }
 
-    // The report names its command without the commit, which it states on its own.
     let report = match (arguments.value("--out"), arguments.value("--commit")) {
         (Some(_), None) => return Err(Error::new("--out needs --commit, so that the report names the commit that made it")),
         (None, Some(_)) => return Err(Error::new("--commit names the commit in the report, so it needs --out")),
         (_, Some(commit)) if commit.trim().is_empty() || commit.contains(char::is_whitespace) => {
             return Err(Error::new(format!("--commit needs a commit name, not '{}'", commit)))
         }
-        (Some(path), Some(commit)) => {
-            let mut shown = vec!["yolt".to_string(), "calibrate".to_string()];
-            let mut skip = false;
-            for word in words {
-                if std::mem::take(&mut skip) {
-                    continue;
-                }
-                if word == "--commit" {
-                    skip = true;
-                    continue;
-                }
-                shown.push(word.clone());
-            }
-            Some(char::calibrate::Report { path: PathBuf::from(path), command: shown.join(" "), commit })
-        }
+        (Some(path), Some(commit)) => Some(char::calibrate::Report { path: PathBuf::from(path), command: shown_command("calibrate", words), commit }),
         (None, None) => None,
     };
     char::calibrate::run(&netlist, workers, &runs, report, bench)

@@ -425,23 +425,6 @@ pub fn write_page(page: &Page) -> Result<String> {
 // Command
 // ---------------------------------------------------------------------------
 
-fn lef_size(path: &Path, name: &str) -> Result<(f64, f64)> {
-    let text = crate::error::read_text(path)?;
-    let mut inside = false;
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            ["MACRO", macro_name, ..] => inside = *macro_name == name,
-            ["SIZE", width, "BY", height, ..] if inside => {
-                let read = |word: &str| word.parse::<f64>().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())));
-                return Ok((read(width)?, read(height)?));
-            }
-            _ => {}
-        }
-    }
-    Err(Error::new(format!("{}: no SIZE for MACRO {}", path.display(), name)))
-}
-
 // Sum of the capacitors of one extracted subcircuit
 pub fn wiring(path: &Path, name: &str) -> Result<f64> {
     let text = crate::error::read_text(path)?;
@@ -472,8 +455,8 @@ pub fn run(options: &Options) -> Result<()> {
     let cell = netlist::read_cell(&options.source)?;
     let corners = library::pick_corners(&library::read_corners(&options.limits)?, &options.corners)?;
     let setup = Setup::kit()?;
-    let area = lef_size(&options.lef.join(format!("{}.lef", cell.name)), &cell.name)?;
-    let kit_area = lef_size(&options.kit_lef, &options.kit)?;
+    let area = library::lef_size(&options.lef.join(format!("{}.lef", cell.name)), &cell.name)?;
+    let kit_area = library::lef_size(&options.kit_lef, &options.kit)?;
     let ours_path = options.extracted.join(format!("{}.spice", cell.name));
     let kit_path = options.kit_extracted.join(format!("{}.spice", options.kit));
     let wiring = (wiring(&ours_path, &cell.name)?, wiring(&kit_path, &options.kit)?);

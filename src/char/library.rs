@@ -86,7 +86,7 @@ pub fn drive(name: &str) -> f64 {
     name.rsplit_once('_').and_then(|(_, suffix)| suffix.parse::<f64>().ok()).filter(|value| *value > 0.0).unwrap_or(1.0)
 }
 
-pub fn lef_area(path: &Path, name: &str) -> Result<f64> {
+pub fn lef_size(path: &Path, name: &str) -> Result<(f64, f64)> {
     let text = crate::error::read_text(path)?;
     let mut inside = false;
     for line in text.lines() {
@@ -94,14 +94,17 @@ pub fn lef_area(path: &Path, name: &str) -> Result<f64> {
         match words.as_slice() {
             ["MACRO", macro_name, ..] => inside = *macro_name == name,
             ["SIZE", width, "BY", height, ..] if inside => {
-                let width: f64 = width.parse().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())))?;
-                let height: f64 = height.parse().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())))?;
-                return Ok(width * height);
+                let read = |word: &str| word.parse::<f64>().map_err(|_| Error::new(format!("{}: cannot read SIZE '{}'", path.display(), line.trim())));
+                return Ok((read(width)?, read(height)?));
             }
             _ => {}
         }
     }
     Err(Error::new(format!("{}: no SIZE for MACRO {}", path.display(), name)))
+}
+
+pub fn lef_area(path: &Path, name: &str) -> Result<f64> {
+    lef_size(path, name).map(|(width, height)| width * height)
 }
 
 pub fn job(cell: netlist::Cell, extracted: &Path, lef: &Path) -> Result<Job> {

@@ -291,7 +291,13 @@ pub fn write_page(page: &Page) -> Result<String> {
     // Layout
     let _ = writeln!(text, "## 2. Layout");
     let _ = writeln!(text);
-    let _ = writeln!(text, "The size of each cell is read from its LEF. The wiring capacitance is the sum of the capacitors in the netlist that `signoff extract` writes. Yolt's cells with transistors are extracted with R and C, and the others and the kit's cells with C only.");
+    let _ = writeln!(
+        text,
+        "The size of each cell is read from its LEF. The wiring capacitance is the sum of the capacitors in the netlist that `signoff extract` writes. \
+         Yolt's cells with transistors are extracted with R and C, and the others and the kit's cells with C only. \
+         The figures below were made by `{}` at commit {}, and they hold at every corner.",
+        page.command, page.commit
+    );
     let _ = writeln!(text);
     table(
         &mut text,

@@ -163,7 +163,9 @@ typical Liberty file at the third slew and the third load of the grid (0.053 ns,
 
 `make bench` runs `yolt char` once more into `build/bench/` and prints the transients and CPU seconds of each cell
 and corner, against the budget of 250 transients for a combinational cell and corner. inv_1 takes 49 transients
-at each corner and one more for each window that had to grow.
+at each corner and one more for each window that had to grow. In `make bench JOBS=2` on two cores at commit
+5f8c4a0, inv_1 took 58 transients and 9.4 s of ngspice CPU time at tt_027C_1v80, and 62 transients and 9.9 s at
+ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
 sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. The kit's

@@ -155,7 +155,7 @@ missing. The findings are listed below.
        times high.
      - Leakage is measured with gmin at 1e-15.
      - One leakage state of inv_1 compared with a separate operating-point simulation of a lone off device.
-     - closed: ``yolt char`` measures leakage at gmin 1e-15, and ``test_leakage_against_lone_off_devices`` in
+     - closed: ``yolt char`` measures leakage at gmin 1e-15, and ``test_liberty_leakage_against_lone_off_device`` in
        ``tests/test_char_figures.py`` compares both states of inv_1 with a lone off device
    * - DR-15
      - medium

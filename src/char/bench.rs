@@ -2,7 +2,7 @@
 // bench.rs: testbench decks and edge measurements of cells
 // ---------------------------------------------------------------------------
 
-use super::function;
+use super::function::{self, Sensitising};
 use super::ngspice::{measured_value, Session};
 use crate::error::{Error, Result};
 use crate::netlist::{self, PortRole};
@@ -352,6 +352,53 @@ pub fn slowest(edges: &[Edge]) -> [Option<Edge>; 2] {
     worst
 }
 
+// One point of one arc: the slowest rising and falling output over the side states, for each cell, with the
+// input charge of each direction as the mean over the states
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ArcPoint {
+    pub rise:        Edge,
+    pub fall:        Edge,
+    pub rise_charge: f64,
+    pub fall_charge: f64,
+}
+
+pub struct ArcPoints {
+    pub per_dut:    Vec<ArcPoint>,
+    pub transients: usize,
+}
+
+// Mean input charge of the rising and of the falling input, from edges that come in pairs, the rising input first
+pub fn input_charges(edges: &[Edge]) -> Result<(f64, f64)> {
+    if edges.is_empty() || edges.len() % 2 != 0 {
+        return Err(Error::new(format!("{} edges do not make pairs of a rising and a falling input", edges.len())));
+    }
+    let pairs = (edges.len() / 2) as f64;
+    let mean = |first: usize| edges.iter().skip(first).step_by(2).map(|edge| edge.input_charge).sum::<f64>() / pairs;
+    Ok((mean(0), mean(1)))
+}
+
+pub fn arc_point(session: &mut Session, duts: &[Dut], states: &[Sensitising], pin: &str, output: &str, slew: f64, load: f64, vdd: f64) -> Result<ArcPoints> {
+    let mut edges: Vec<Vec<Edge>> = vec![Vec::new(); duts.len()];
+    let mut transients = 0;
+    for state in states {
+        let stimulus = Stimulus { pin: pin.to_string(), side: state.side.clone(), output: output.to_string(), positive: state.positive, slew, load };
+        let found = self::edges(session, duts, &stimulus, vdd)?;
+        transients += found.transients;
+        for (collected, pair) in edges.iter_mut().zip(found.per_dut) {
+            collected.extend(pair);
+        }
+    }
+    let mut per_dut = Vec::new();
+    for (dut, collected) in duts.iter().zip(&edges) {
+        let [Some(rise), Some(fall)] = slowest(collected) else {
+            return Err(Error::new(format!("{}: no rising and falling output from {} to {}", dut.name, pin, output)));
+        };
+        let (rise_charge, fall_charge) = input_charges(collected)?;
+        per_dut.push(ArcPoint { rise, fall, rise_charge, fall_charge });
+    }
+    Ok(ArcPoints { per_dut, transients })
+}
+
 fn supply_power(dut: &Dut, vdd: f64) -> String {
     let levels: Vec<(String, f64)> = SUPPLIES
         .iter()
@@ -479,6 +526,18 @@ mod tests {
         }
         assert_eq!(slowest(&[fast]), [Some(fast), None]);
         assert_eq!(slowest(&[]), [None, None]);
+    }
+
+    #[test]
+    fn input_charge_of_each_direction() {
+        let with_charge = |charge: f64| Edge { input_charge: charge, ..edge(true, 40e-12) };
+        let edges = [with_charge(2.0e-15), with_charge(3.0e-15), with_charge(4.0e-15), with_charge(5.0e-15)];
+        let close = |found: (f64, f64), expected: (f64, f64)| (found.0 - expected.0).abs() < 1e-21 && (found.1 - expected.1).abs() < 1e-21;
+        assert!(close(input_charges(&edges).unwrap(), (3.0e-15, 4.0e-15)));
+        let swapped = [with_charge(3.0e-15), with_charge(2.0e-15), with_charge(5.0e-15), with_charge(4.0e-15)];
+        assert!(close(input_charges(&swapped).unwrap(), (4.0e-15, 3.0e-15)));
+        assert!(input_charges(&edges[..3]).is_err());
+        assert!(input_charges(&[]).is_err());
     }
 
     #[test]

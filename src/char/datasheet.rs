@@ -2,7 +2,7 @@
 // datasheet.rs: cell pages beside the nearest sky130_fd_sc_hd cell
 // ---------------------------------------------------------------------------
 
-use super::bench::{self, Dut, Stimulus};
+use super::bench::{self, Dut};
 use super::function;
 use super::liberty::{self, Group, Units};
 use super::library::{self, Corner};
@@ -90,28 +90,18 @@ fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], 
             }
             for (slew, load) in POINTS {
                 let load = load * scale;
-                let mut edges: [Vec<bench::Edge>; 2] = [Vec::new(), Vec::new()];
+                let found = bench::arc_point(&mut session, duts, &states, pin, &function.output, slew, load, vdd)?;
                 let mut figures = [Figures::default(); 2];
-                for state in &states {
-                    let stimulus = Stimulus { pin: pin.clone(), side: state.side.clone(), output: function.output.clone(), positive: state.positive, slew, load };
-                    let found = bench::edges(&mut session, duts, &stimulus, vdd)?;
-                    for (index, pair) in found.per_dut.iter().enumerate() {
-                        let target = &mut figures[index];
-                        let energy = pair[0].energy + pair[1].energy - load * vdd * vdd;
-                        target.energy = if edges[index].is_empty() { energy } else { target.energy.max(energy) };
-                        target.rise_charge = target.rise_charge.max(pair[0].input_charge);
-                        target.fall_charge = target.fall_charge.max(pair[1].input_charge);
-                        edges[index].extend(pair.iter().copied());
-                    }
-                }
-                for (index, target) in figures.iter_mut().enumerate() {
-                    let [Some(rise), Some(fall)] = bench::slowest(&edges[index]) else {
-                        return Err(Error::new(format!("{}: no rising and falling output from {} to {}", duts[index].name, pin, function.output)));
+                for (target, point) in figures.iter_mut().zip(&found.per_dut) {
+                    *target = Figures {
+                        rise_delay: point.rise.delay,
+                        fall_delay: point.fall.delay,
+                        rise_transition: point.rise.transition,
+                        fall_transition: point.fall.transition,
+                        energy: point.rise.energy + point.fall.energy - load * vdd * vdd,
+                        rise_charge: point.rise_charge,
+                        fall_charge: point.fall_charge,
                     };
-                    target.rise_delay = rise.delay;
-                    target.rise_transition = rise.transition;
-                    target.fall_delay = fall.delay;
-                    target.fall_transition = fall.transition;
                 }
                 points.push(ArcPoint { pin: pin.clone(), output: function.output.clone(), slew, load, cells: figures });
             }

@@ -2,7 +2,7 @@
 // library.rs: characterisation of the cells into Liberty
 // ---------------------------------------------------------------------------
 
-use super::bench::{self, Dut, Edge, Stimulus};
+use super::bench::{self, Dut};
 use super::function::{self, Sensitising};
 use super::liberty::{self, Arc, InputPin, OutputPin, PgType, Table};
 use super::ngspice::{Session, Setup};
@@ -193,28 +193,13 @@ pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) ->
             let mut tables: [Table; 6] = std::array::from_fn(|_| empty(&slews, &loads));
             for (i, slew) in slews.iter().enumerate() {
                 for (j, load) in loads.iter().enumerate() {
-                    let mut found_edges: Vec<Edge> = Vec::new();
-                    for state in &states {
-                        let stimulus = Stimulus {
-                            pin: pin.clone(),
-                            side: state.side.clone(),
-                            output: function.output.clone(),
-                            positive: state.positive,
-                            slew: *slew,
-                            load: *load,
-                        };
-                        let found = bench::edges(&mut session, std::slice::from_ref(dut), &stimulus, vdd)?;
-                        transients += found.transients;
-                        let [rising_input, falling_input] = found.per_dut[0];
-                        let entry = charges.iter_mut().find(|(name, _, _)| name == pin).expect("every input has an entry");
-                        entry.1.push(rising_input.input_charge);
-                        entry.2.push(falling_input.input_charge);
-                        found_edges.extend([rising_input, falling_input]);
-                    }
-                    let worst = bench::slowest(&found_edges);
-                    let [Some(rise), Some(fall)] = worst else {
-                        return Err(Error::new(format!("{}: no rising and falling output from {} to {}", job.cell.name, pin, function.output)));
-                    };
+                    let found = bench::arc_point(&mut session, std::slice::from_ref(dut), &states, pin, &function.output, *slew, *load, vdd)?;
+                    transients += found.transients;
+                    let point = found.per_dut[0];
+                    let entry = charges.iter_mut().find(|(name, _, _)| name == pin).expect("every input has an entry");
+                    entry.1.push(point.rise_charge);
+                    entry.2.push(point.fall_charge);
+                    let (rise, fall) = (point.rise, point.fall);
                     let half_load_energy = 0.5 * load * vdd * vdd;
                     tables[0].values[i][j] = rise.delay;
                     tables[1].values[i][j] = fall.delay;

@@ -153,7 +153,7 @@ fill_1 with C only. One ngspice session of section 7 is started for each cell an
 | transient          | the input rises and then falls, and the window between the edges doubles (at most six times) until the output is within 0.5 % of its rail |
 | side states        | every state of the other inputs under which the pin reaches the output; each entry comes from the slowest |
 | internal energy    | energy from VPWR and VPB over the edge, less the leakage at the window's end, plus the charge the load still lacks, less half the load's C V^2 on each edge, as the kit splits it |
-| pin capacitance    | input charge over swing, the mean over the 49 points, for each direction        |
+| pin capacitance    | input charge over swing, the mean over the points and side states, for each direction |
 | leakage            | every input state at its operating point with gmin 1e-15, as power from every source, with `when` naming each input; `cell_leakage_power` is the mean |
 | tap_1, fill_1      | area and pg_pins only, with `dont_use` and `dont_touch`                          |
 

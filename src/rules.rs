@@ -62,6 +62,14 @@ pub struct Rules {
     pub rules: BTreeMap<String, Rule>,
 }
 
+// Every rule that the template derives from, by name.
+pub fn names() -> Vec<&'static str> {
+    let mut names: Vec<&'static str> = DRC_RULES.iter().map(|(name, _, _)| *name).collect();
+    names.extend(CIF_RULES.iter().map(|(name, _, _)| *name));
+    names.push("tap_distance");
+    names
+}
+
 impl Rules {
     pub fn value(&self, name: &str) -> i64 {
         self.rules.get(name).map(|rule| rule.value).unwrap_or_else(|| panic!("rule {} was not read", name))

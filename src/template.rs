@@ -129,27 +129,43 @@ pub fn derive(rules: &Rules) -> Result<Template> {
     derived.push(("gate_contact_n", gate_n, "licon.8a + poly.2".into()));
     derived.push(("gate_contact_p", gate_p, "licon.8a + poly.2".into()));
 
+    // contact rows: a stack's li1 runs one node past its last contact and keeps li.3 from the gate pad's li1
+    let li_half = r("li_width") / 2;
+    let pad_li_low = y(gate_n - 1) - li_half;
+    let pad_li_high = y(gate_p + 1) + li_half;
     let mut high = low;
-    while y(high + 1) + licon_half + end + r("poly_licon_diff_spacing") <= y(gate_n) - licon_half {
+    while y(high + 2) + li_half + r("li_spacing") <= pad_li_low {
         high += 1;
     }
-    derived.push(("n_contact_high", high, "licon.14".into()));
-    let nrow_top = y(high) + licon_half + end;
-    derived.push(("nrow_top", nrow_top, "licon.5c".into()));
+    derived.push(("n_contact_high", high, "li.3".into()));
+
+    // diffusion rows reach the gate pads' licon.14 and poly.4 (n) or licon.9 + psdm.5a (p) limits
+    let pad_licon_low = y(gate_n) - licon_half;
+    let pad_poly_low = pad_licon_low - r("licon_poly_enclosure_end");
+    let nrow_top = (pad_licon_low - r("poly_licon_diff_spacing")).min(pad_poly_low - r("poly_diff_spacing"));
+    if y(high) + licon_half + end > nrow_top {
+        return Err(Error::new("the top n contact row does not fit under licon.14 from the gate pad"));
+    }
+    derived.push(("nrow_top", nrow_top, "licon.14".into()));
 
     let mut p_low = gate_p + 1;
-    while y(p_low) - licon_half - end - r("poly_licon_pdiff_spacing") < y(gate_p) + licon_half {
+    while y(p_low - 1) - li_half - r("li_spacing") < pad_li_high {
         p_low += 1;
     }
-    derived.push(("p_contact_low", p_low, "licon.9 + psdm.5a".into()));
-    let prow_bottom = y(p_low) - licon_half - end;
+    derived.push(("p_contact_low", p_low, "li.3".into()));
+    let pad_licon_high = y(gate_p) + licon_half;
+    let pad_poly_high = pad_licon_high + r("licon_poly_enclosure_end");
+    let prow_bottom = (pad_licon_high + r("poly_licon_pdiff_spacing")).max(pad_poly_high + r("poly_diff_spacing"));
+    if y(p_low) - licon_half - end < prow_bottom {
+        return Err(Error::new("the bottom p contact row does not fit over licon.9 + psdm.5a from the gate pad"));
+    }
     let prow_top = height - nrow_bottom;
     let mut p_high = p_low;
     while y(p_high + 1) + licon_half + end <= prow_top {
         p_high += 1;
     }
     derived.push(("p_contact_high", p_high, "licon.5c".into()));
-    derived.push(("prow_bottom", prow_bottom, "licon.5c".into()));
+    derived.push(("prow_bottom", prow_bottom, "licon.9 + psdm.5a".into()));
     derived.push(("prow_top", prow_top, "poly.8 + poly.2 / 2".into()));
 
     // wells and implants
@@ -302,7 +318,27 @@ pub fn parse(path: &Path, text: &str) -> Result<Template> {
             return Err(Error::new(format!("{}: fixed value {} is missing", path.display(), name)));
         }
     }
+    check_derivation(path, &template)?;
     Ok(template)
+}
+
+// The derived values on file must follow from the rules on file, so that a wrong or missing key fails by name.
+fn check_derivation(path: &Path, template: &Template) -> Result<()> {
+    let mut rules = Rules::default();
+    for name in crate::rules::names() {
+        let entry = template
+            .rules
+            .get(name)
+            .ok_or_else(|| Error::new(format!("{}: rules.{} is missing", path.display(), name)))?;
+        rules.rules.insert(name.to_string(), crate::rules::Rule { value: entry.value, source: entry.rule.clone() });
+    }
+    let derived = derive(&rules).map_err(|error| Error::new(format!("{}: {}", path.display(), error)))?;
+    let differences = compare(template, &derived);
+    if differences.is_empty() {
+        Ok(())
+    } else {
+        Err(Error::new(format!("{}: the template does not follow from its rules:\n  {}", path.display(), differences.join("\n  "))))
+    }
 }
 
 pub fn load(path: &Path) -> Result<Template> {

@@ -136,7 +136,9 @@ fn template_check_names_the_moved_rule() {
     let folder = scratch("template");
     for (line, moved, name, rule) in [
         ("poly_diff_spacing         = { value = 0.075 ", ["0.070", "0.080"], "rules.poly_diff_spacing", "poly.4"),
-        ("nwell_bottom              = { value = 1.675 ", ["1.670", "1.680"], "derived.nwell_bottom", "diff/tap.9"),
+        ("nwell_bottom              = { value = 1.765 ", ["1.760", "1.770"], "derived.nwell_bottom", "diff/tap.9"),
+        ("n_contact_high            = { value = 6     ", ["5", "7"], "derived.n_contact_high", "li.3"),
+        ("p_contact_low             = { value = 18    ", ["17", "19"], "derived.p_contact_low", "li.3"),
         ("gate_contact_n            = { value = 10    ", ["9", "11"], "derived.gate_contact_n", "licon.8a + poly.2"),
     ] {
         assert!(text.contains(line), "template has no line '{}'", line);
@@ -149,6 +151,32 @@ fn template_check_names_the_moved_rule() {
             assert!(!passed, "{} = {} was accepted", name, value);
             assert!(stderr.contains(name) && stderr.contains(rule), "{} = {}: {}", name, value, stderr);
         }
+    }
+}
+
+// A template on file that is wrong, incomplete or garbled is refused by name when a cell is built from it.
+#[test]
+fn cell_refuses_a_wrong_template() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("template/yolt12t.toml")).unwrap();
+    let folder = scratch("cell_template");
+    let cases = [
+        ("no_nrow_top", text.replace("nrow_top                  = { value = 1.425  , rule = \"licon.14\" }\n", ""), "derived.nrow_top: missing from the file (rule licon.14)"),
+        ("no_li_spacing", text.replace("li_spacing                = { value = 0.170  , rule = \"li.3\" }\n", ""), "rules.li_spacing is missing"),
+        ("contact_row_up", text.replace("n_contact_high            = { value = 6 ", "n_contact_high            = { value = 7 "), "derived.n_contact_high: file has 7 (li.3), rule li.3 gives 6"),
+        ("contact_row_down", text.replace("p_contact_low             = { value = 18 ", "p_contact_low             = { value = 17 "), "derived.p_contact_low: file has 17 (li.3), rule li.3 gives 18"),
+        ("garbled_value", text.replace("value = 1.425 ", "value = \"1.425\" "), "value of nrow_top has the wrong type"),
+    ];
+    for (name, changed, expected) in cases {
+        assert_ne!(changed, text, "{}: the case changes nothing", name);
+        let path = folder.join(format!("{}.toml", name));
+        std::fs::write(&path, changed).unwrap();
+        let out = scratch(&format!("cell_template_{}", name));
+        let words: Vec<String> = ["cell", "cells/inv_1.sp", "--template", path.to_str().unwrap(), "--out", out.to_str().unwrap()]
+            .iter()
+            .map(|word| word.to_string())
+            .collect();
+        refused_in(&out, name, &words, &[], expected);
     }
 }
 

@@ -14,6 +14,8 @@ pub const PFET_MODEL: &str = "sky130_fd_pr__pfet_01v8_hvt";
 pub const NFET_FLOOR_NM: i64 = 420;
 pub const PFET_FLOOR_NM: i64 = 420;
 pub const LENGTH_FLOOR_NM: i64 = 150;
+// the longest channel the stress cells sign off
+pub const LENGTH_CEILING_NM: i64 = 1000;
 pub const GRID_NM: i64 = 5;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -298,6 +300,13 @@ fn parse_device(path: &Path, line: usize, words: &[&str]) -> Result<Device> {
             format!("length under floor: '{}' has L = {} um, under {} um", words[0], micrometres(length_nm), micrometres(LENGTH_FLOOR_NM)),
         ));
     }
+    if length_nm > LENGTH_CEILING_NM {
+        return Err(Error::at(
+            path,
+            line,
+            format!("length over ceiling: '{}' has L = {} um, over the {} um that the generator draws", words[0], micrometres(length_nm), micrometres(LENGTH_CEILING_NM)),
+        ));
+    }
     Ok(Device {
         name: words[0].to_string(),
         drain: words[1].to_string(),
@@ -459,6 +468,9 @@ mod tests {
         assert!(parse(&text).unwrap_err().message.contains("off the 5 nm grid"));
         let text = INVERTER.replace("W=0.65 L=0.15", "W=0.65 L=0.145");
         assert!(parse(&text).unwrap_err().message.contains("length under floor"));
+        let text = INVERTER.replace("W=0.65 L=0.15", "W=0.65 L=1.005");
+        assert!(parse(&text).unwrap_err().message.contains("length over ceiling"));
+        assert!(parse(&INVERTER.replace("W=0.65 L=0.15", "W=0.65 L=1.0")).is_ok());
     }
 
     #[test]

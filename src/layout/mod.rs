@@ -206,17 +206,61 @@ fn build_tap(cell: &Cell, template: &Template) -> Result<Drawn> {
 #[derive(Debug, Clone)]
 struct PlacedFinger {
     finger: Finger,
-    gate_column: i64,
     left: String,
     right: String,
+    bottom: i64,
+    top: i64,
+}
+
+impl PlacedFinger {
+    fn left_half(&self) -> i64 {
+        self.finger.length_nm / 2
+    }
+
+    fn right_half(&self) -> i64 {
+        self.finger.length_nm - self.finger.length_nm / 2
+    }
 }
 
 #[derive(Debug, Clone)]
 struct PlacedColumn {
     gate_column: i64,
+    reach: i64,
+    widened: i64,
+    shift: i64,
     p: Option<PlacedFinger>,
     n: Option<PlacedFinger>,
     contact_row: i64,
+}
+
+impl PlacedColumn {
+    fn left_contact(&self) -> i64 {
+        self.gate_column - self.reach - self.widened
+    }
+
+    fn right_contact(&self) -> i64 {
+        self.gate_column + self.reach
+    }
+
+    fn finger(&self, row: usize) -> Option<&PlacedFinger> {
+        if row == 0 {
+            self.p.as_ref()
+        } else {
+            self.n.as_ref()
+        }
+    }
+
+    fn finger_mut(&mut self, row: usize) -> Option<&mut PlacedFinger> {
+        if row == 0 {
+            self.p.as_mut()
+        } else {
+            self.n.as_mut()
+        }
+    }
+
+    fn gate_net(&self) -> String {
+        self.p.as_ref().or(self.n.as_ref()).unwrap().finger.gate.clone()
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -224,7 +268,7 @@ struct Contact {
     polarity: Polarity,
     column: i64,
     net: String,
-    width_nm: i64,
+    widths: Vec<i64>,
 }
 
 fn row_index(polarity: Polarity) -> usize {
@@ -234,16 +278,41 @@ fn row_index(polarity: Polarity) -> usize {
     }
 }
 
-// Gates sit on site centres (odd node columns), contacts between them.
-fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, usize)> {
-    let side = template.get("licon_diff_enclosure") + template.get("licon_width") / 2;
+fn round_up(value: i64, grid: i64) -> i64 {
+    (value + grid - 1).div_euclid(grid) * grid
+}
+
+fn round_down(value: i64, grid: i64) -> i64 {
+    value.div_euclid(grid) * grid
+}
+
+// Half the side of a diffusion contact with its licon.5a enclosure
+fn contact_side(template: &Template) -> i64 {
+    template.get("licon_diff_enclosure") + template.get("licon_width") / 2
+}
+
+// Node columns from a gate to its contacts: licon.11 to the licon and poly.7 to the diffusion's end.
+fn reach(length_nm: i64, template: &Template) -> i64 {
+    let half = (length_nm + 1) / 2;
+    let licon = template.get("licon_width") / 2 + template.get("licon_gate_spacing") + half;
+    let overhang = template.get("diff_overhang") + half - contact_side(template);
+    let node = template.node_x();
+    (licon.max(overhang) + node - 1) / node
+}
+
+// Contacts sit on node columns a reach either side of each gate; columns share a contact where the nets allow.
+// A widened column keeps one more node on its left.
+fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>) -> Result<(Vec<PlacedColumn>, usize)> {
+    let side = contact_side(template);
     let spacing = template.get("diff_spacing");
+    let pad_clearance = template.get("licon_width") + 2 * template.get("licon_poly_enclosure") + template.get("poly_spacing");
     let mut last: [Option<(i64, String)>; 2] = [None, None];
     let mut placed: Vec<PlacedColumn> = Vec::new();
     let mut breaks = 0;
-    let mut previous_gate: Option<i64> = None;
 
-    for column in columns {
+    for (index, column) in columns.iter().enumerate() {
+        let length = [&column.p, &column.n].into_iter().flatten().map(|finger| finger.length_nm).max().unwrap();
+        let reach = reach(length, template);
         let mut fingers: [Option<(Finger, String, String)>; 2] = [None, None];
         for finger in [&column.p, &column.n].into_iter().flatten() {
             let row = row_index(finger.polarity);
@@ -256,36 +325,37 @@ fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, 
             fingers[row] = Some((finger.clone(), left, right));
         }
 
-        let mut gate = match previous_gate {
-            None => 3,
-            Some(column) => column + 2,
+        let widened = if widen.contains(&index) { 1 } else { 0 };
+        let mut gate = match placed.last() {
+            None => 2 + reach,
+            Some(previous) => previous.right_contact() + reach + widened,
         };
         loop {
             let fits = (0..2).all(|row| match (&fingers[row], &last[row]) {
                 (Some((_, left, _)), Some((contact, net))) => {
-                    (*contact == gate - 1 && net == left)
-                        || template.x_of(gate - 1) - side >= template.x_of(*contact) + side + spacing
+                    (*contact == gate - reach - widened && net == left)
+                        || template.x_of(gate - reach) - side >= template.x_of(*contact) + side + spacing
                 }
                 _ => true,
             });
             if fits {
                 break;
             }
-            gate += 2;
+            gate += 1;
         }
         for row in 0..2 {
             if let (Some((_, left, _)), Some((contact, net))) = (&fingers[row], &last[row]) {
-                if !(*contact == gate - 1 && net == left) {
+                if !(*contact == gate - reach - widened && net == left) {
                     breaks += 1;
                 }
             }
         }
 
-        let mut result = PlacedColumn { gate_column: gate, p: None, n: None, contact_row: 0 };
+        let mut result = PlacedColumn { gate_column: gate, reach, widened, shift: 0, p: None, n: None, contact_row: 0 };
         for row in 0..2 {
             if let Some((finger, left, right)) = fingers[row].take() {
-                last[row] = Some((gate + 1, right.clone()));
-                let placed_finger = PlacedFinger { finger, gate_column: gate, left, right };
+                last[row] = Some((gate + reach, right.clone()));
+                let placed_finger = PlacedFinger { finger, left, right, bottom: 0, top: 0 };
                 if row == 0 {
                     result.p = Some(placed_finger);
                 } else {
@@ -294,16 +364,250 @@ fn place(columns: &[Column], template: &Template) -> Result<(Vec<PlacedColumn>, 
             }
         }
 
-        // neighbouring gate pads alternate rows to keep poly.2 between them
+        // gate pads closer than poly.2 alternate rows
         let (low_row, high_row) = (template.get("gate_contact_n"), template.get("gate_contact_p"));
         result.contact_row = match placed.last() {
-            Some(previous) if previous.gate_column + 2 == gate && previous.contact_row == low_row => high_row,
+            Some(previous)
+                if template.x_of(gate - previous.gate_column) < pad_clearance && previous.contact_row == low_row =>
+            {
+                high_row
+            }
             _ => low_row,
         };
-        previous_gate = Some(gate);
         placed.push(result);
     }
     Ok((placed, breaks))
+}
+
+// Licon rows of a contact whose diffusion spans bottom to top, every other row from the chosen end.
+fn licon_rows(template: &Template, polarity: Polarity, bottom: i64, top: i64, from_inner: bool) -> Vec<i64> {
+    let half = template.get("licon_width") / 2;
+    let end = template.get("licon_diff_enclosure_end");
+    let (low, high) = match polarity {
+        Polarity::N => (template.get("n_contact_low"), template.get("n_contact_high")),
+        Polarity::P => (template.get("p_contact_low"), template.get("p_contact_high")),
+    };
+    let mut rows: Vec<i64> = (low..=high)
+        .filter(|k| {
+            let y = template.y_of(*k);
+            y - half >= bottom + end && y + half <= top - end
+        })
+        .collect();
+    let inner_first = (polarity == Polarity::N) == from_inner;
+    if inner_first {
+        rows.reverse();
+    }
+    let mut chosen: Vec<i64> = rows.iter().copied().step_by(2).collect();
+    chosen.sort_unstable();
+    chosen
+}
+
+// Every finger of a row shares the edge nearer the gate pads; the edge keeps the most contacts, then the
+// shortest gates.
+fn row_edge(template: &Template, polarity: Polarity, contacts: &[&Contact]) -> Option<i64> {
+    let widest = contacts.iter().flat_map(|contact| contact.widths.iter().copied()).max()?;
+    let (bottom, top) = match polarity {
+        Polarity::N => (template.get("nrow_bottom"), template.get("nrow_top")),
+        Polarity::P => (template.get("prow_bottom"), template.get("prow_top")),
+    };
+    let grid = netlist::GRID_NM;
+    let edges: Vec<i64> = match polarity {
+        Polarity::N => (0..).map(|step| top - step * grid).take_while(|edge| edge - widest >= bottom).collect(),
+        Polarity::P => (0..).map(|step| bottom + step * grid).take_while(|edge| edge + widest <= top).collect(),
+    };
+    let mut best: Option<(usize, i64)> = None;
+    for edge in edges {
+        let count: usize = contacts
+            .iter()
+            .map(|contact| {
+                let narrowest = *contact.widths.iter().min().unwrap();
+                let (low, high) = match polarity {
+                    Polarity::N => (edge - narrowest, edge),
+                    Polarity::P => (edge, edge + narrowest),
+                };
+                licon_rows(template, polarity, low, high, true).len()
+            })
+            .sum();
+        if best.map_or(true, |(most, _)| count > most) {
+            best = Some((count, edge));
+        }
+    }
+    best.map(|(_, edge)| edge)
+}
+
+// Gate shifts in nm: neighbours of unequal height that share a contact need poly.7 on the taller one's diffusion
+// and poly.4 from its notch to the shorter one's gate; licon.11 and poly.7 bound each shift.
+// An unreachable notch names the column to widen.
+fn shifts(placed: &[PlacedColumn], template: &Template) -> std::result::Result<Vec<i64>, usize> {
+    let side = contact_side(template);
+    let licon_reach = template.get("licon_width") / 2 + template.get("licon_gate_spacing");
+    let overhang = template.get("diff_overhang");
+    let notch = overhang + template.get("poly_diff_spacing");
+    let grid = netlist::GRID_NM;
+    let mut lower = Vec::new();
+    let mut upper = Vec::new();
+    for column in placed {
+        let to_left = template.x_of(column.gate_column - column.left_contact());
+        let to_right = template.x_of(column.right_contact() - column.gate_column);
+        let mut low = i64::MIN;
+        let mut high = i64::MAX;
+        for finger in [&column.p, &column.n].into_iter().flatten() {
+            low = low.max(finger.left_half() + licon_reach - to_left).max(finger.left_half() + overhang - side - to_left);
+            high = high.min(to_right - licon_reach - finger.right_half()).min(to_right + side - overhang - finger.right_half());
+        }
+        lower.push(round_up(low, grid));
+        upper.push(round_down(high, grid));
+    }
+    let mut gaps: Vec<Option<i64>> = Vec::new();
+    for pair in placed.windows(2) {
+        let (left, right) = (&pair[0], &pair[1]);
+        let mut gap: Option<i64> = None;
+        if left.right_contact() == right.left_contact() {
+            for row in 0..2 {
+                if let (Some(a), Some(b)) = (left.finger(row), right.finger(row)) {
+                    if (a.bottom, a.top) != (b.bottom, b.top) {
+                        let between = template.x_of(right.gate_column) - b.left_half() - template.x_of(left.gate_column) - a.right_half();
+                        let need = round_up(notch - between, grid);
+                        gap = Some(gap.map_or(need, |known| known.max(need)));
+                    }
+                }
+            }
+        }
+        gaps.push(gap);
+    }
+
+    // least shifts from the left, then each pulled towards zero from the right
+    let count = placed.len();
+    let mut least = vec![0; count];
+    for index in 0..count {
+        least[index] = lower[index];
+        if index > 0 {
+            if let Some(gap) = gaps[index - 1] {
+                least[index] = least[index].max(least[index - 1] + gap);
+            }
+        }
+        if least[index] > upper[index] {
+            return Err(index);
+        }
+    }
+    let mut shift = vec![0; count];
+    for index in (0..count).rev() {
+        let mut value = least[index].max(0.min(upper[index]));
+        if index + 1 < count {
+            if let Some(gap) = gaps[index] {
+                value = value.min(shift[index + 1] - gap);
+            }
+        }
+        shift[index] = value;
+    }
+    Ok(shift)
+}
+
+// ---------------------------------------------------------------------------
+// Wiring
+// ---------------------------------------------------------------------------
+
+enum Wiring {
+    Fixed(Error),
+    Route(Error),
+}
+
+type Stack = (Contact, Vec<i64>, bool);
+
+// Contact stacks and gate pads on the grid, then routes and pins.
+#[allow(clippy::too_many_arguments)]
+fn wire(
+    cell: &Cell,
+    template: &Template,
+    placed: &[PlacedColumn],
+    contacts: &BTreeMap<(usize, i64), Contact>,
+    extents: &dyn Fn(usize, i64) -> (i64, i64),
+    names: &[String],
+    ports: &[Port],
+    grid: &mut Grid,
+    strap_limit: usize,
+) -> std::result::Result<(Vec<Stack>, Vec<(String, Node)>), Wiring> {
+    let id = |name: &str| names.iter().position(|known| known == name).unwrap();
+    let rows = grid.rows;
+    let columns_on_grid = grid.columns;
+    let mut groups: BTreeMap<usize, Vec<Vec<Node>>> = BTreeMap::new();
+    let mut stacks: Vec<Stack> = Vec::new();
+    for contact in contacts.values() {
+        let rail = match contact.polarity {
+            Polarity::N => "VGND",
+            Polarity::P => "VPWR",
+        };
+        let strapped = contact.net == rail;
+        let (bottom, top) = extents(row_index(contact.polarity), contact.column);
+        let mut rows_of_licons = licon_rows(template, contact.polarity, bottom, top, !strapped);
+        if rows_of_licons.is_empty() {
+            return Err(Wiring::Fixed(Error::new(format!("{}: no room for a contact on net {}", cell.name, contact.net))));
+        }
+        if strapped && rows_of_licons.len() > strap_limit {
+            match contact.polarity {
+                Polarity::N => rows_of_licons.truncate(strap_limit),
+                Polarity::P => {
+                    rows_of_licons.drain(..rows_of_licons.len() - strap_limit);
+                }
+            }
+        }
+        let first = rows_of_licons[0];
+        let last = *rows_of_licons.last().unwrap();
+        let (from, to) = if strapped {
+            match contact.polarity {
+                Polarity::N => (0, last + 1),
+                Polarity::P => (first - 1, rows),
+            }
+        } else {
+            (first - 1, last + 1)
+        };
+        let net = id(&contact.net);
+        let nodes: Vec<Node> = (from..=to).map(|k| (LI1, contact.column, k)).collect();
+        for node in &nodes {
+            grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+        }
+        if !strapped {
+            groups.entry(net).or_default().push(nodes);
+        }
+        stacks.push((contact.clone(), rows_of_licons, strapped));
+    }
+    for column in placed {
+        let net = id(&column.gate_net());
+        let nodes: Vec<Node> = (column.contact_row - 1..=column.contact_row + 1).map(|k| (LI1, column.gate_column, k)).collect();
+        for node in &nodes {
+            grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+        }
+        groups.entry(net).or_default().push(nodes);
+    }
+    for (supply, k) in [("VGND", 0), ("VPWR", rows)] {
+        let net = id(supply);
+        if let Some(list) = groups.get_mut(&net) {
+            list.insert(0, (1..=columns_on_grid).map(|m| (LI1, m, k)).collect());
+        }
+    }
+
+    // route, most terminals first
+    let mut order: Vec<(usize, Vec<Vec<Node>>)> = groups.into_iter().collect();
+    order.sort_by_key(|(net, list)| (std::cmp::Reverse(list.len()), names[*net].clone()));
+    for (net, list) in &order {
+        grid.route(*net, &names[*net], list).map_err(Wiring::Route)?;
+    }
+
+    // pins on track crossings
+    let mut pins: Vec<(String, Node)> = Vec::new();
+    for port in ports {
+        if port.usage != Usage::Signal {
+            continue;
+        }
+        let net = id(&port.name);
+        if grid.nodes_of(net).is_empty() {
+            return Err(Wiring::Fixed(Error::new(format!("{}: port {} reaches no metal", cell.name, port.name))));
+        }
+        let covered: BTreeSet<Node> = grid.nodes_of(net).into_iter().collect();
+        let node = grid.pin(net, &port.name, &|m, k| m % 2 == 1 && k % 2 == 1, &covered).map_err(Wiring::Route)?;
+        pins.push((port.name.clone(), node));
+    }
+    Ok((stacks, pins))
 }
 
 // ---------------------------------------------------------------------------
@@ -315,10 +619,8 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
         return Err(Error::new(format!("{}: a core cell needs devices", cell.path.display())));
     }
     let t = |name: &str| template.get(name);
-    let n_bottom = t("nrow_bottom");
-    let p_top = t("prow_top");
-    let n_row = t("nrow_top") - n_bottom;
-    let p_row = p_top - t("prow_bottom");
+    let n_row = t("nrow_top") - t("nrow_bottom");
+    let p_row = t("prow_top") - t("prow_bottom");
 
     // fold and pair
     let mut p_fingers = Vec::new();
@@ -338,11 +640,67 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
             return Err(Error::new(format!("{}: split columns are not supported yet", cell.name)));
         }
     }
-    let (placed, breaks) = place(&columns, template)?;
+    // placement, widening a junction where no gate shift reaches its notch
+    let mut widen: BTreeSet<usize> = BTreeSet::new();
+    let (placed, breaks, contacts) = loop {
+        let (mut placed, breaks) = place(&columns, template, &widen)?;
+
+        // contacts on diffusion
+        let mut contacts: BTreeMap<(usize, i64), Contact> = BTreeMap::new();
+        for column in &placed {
+            for finger in [&column.p, &column.n].into_iter().flatten() {
+                let row = row_index(finger.finger.polarity);
+                for (node, net) in [(column.left_contact(), &finger.left), (column.right_contact(), &finger.right)] {
+                    let entry = contacts.entry((row, node)).or_insert(Contact {
+                        polarity: finger.finger.polarity,
+                        column: node,
+                        net: net.clone(),
+                        widths: Vec::new(),
+                    });
+                    if &entry.net != net {
+                        return Err(Error::new(format!("{}: contact column {} joins {} and {}", cell.name, node, entry.net, net)));
+                    }
+                    entry.widths.push(finger.finger.width_nm);
+                }
+            }
+        }
+
+        // vertical: a common edge for each row, fingers hanging from it
+        for polarity in [Polarity::P, Polarity::N] {
+            let row = row_index(polarity);
+            let in_row: Vec<&Contact> = contacts.values().filter(|contact| contact.polarity == polarity).collect();
+            let Some(edge) = row_edge(template, polarity, &in_row) else { continue };
+            for column in placed.iter_mut() {
+                if let Some(finger) = column.finger_mut(row) {
+                    let width = finger.finger.width_nm;
+                    (finger.bottom, finger.top) = match polarity {
+                        Polarity::N => (edge - width, edge),
+                        Polarity::P => (edge, edge + width),
+                    };
+                }
+            }
+        }
+        match shifts(&placed, template) {
+            Ok(shift) => {
+                for (column, value) in placed.iter_mut().zip(&shift) {
+                    column.shift = *value;
+                }
+                break (placed, breaks, contacts);
+            }
+            Err(index) if widen.insert(index) => {}
+            Err(index) => {
+                return Err(Error::new(format!(
+                    "{}: fingers of unequal width share the contact at node column {}, and no gate shift within licon.11 gives poly.7 and poly.4 at its notch",
+                    cell.name,
+                    placed[index].left_contact()
+                )))
+            }
+        }
+    };
 
     // size
-    let side = t("licon_diff_enclosure") + t("licon_width") / 2;
-    let last_contact = placed.iter().map(|column| column.gate_column + 1).max().unwrap();
+    let side = contact_side(template);
+    let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap();
     let needed = template.x_of(last_contact) + side + t("diff_side_margin");
     let sites = (needed + template.site_width() - 1) / template.site_width();
     let mut drawn = frame(cell, template, sites)?;
@@ -350,26 +708,17 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let width = drawn.width;
     let height = drawn.height;
 
-    // contacts on diffusion, widest neighbour wins
-    let mut contacts: BTreeMap<(usize, i64), Contact> = BTreeMap::new();
-    for column in &placed {
-        for finger in [&column.p, &column.n].into_iter().flatten() {
-            let row = row_index(finger.finger.polarity);
-            for (offset, net) in [(-1, &finger.left), (1, &finger.right)] {
-                let key = (row, finger.gate_column + offset);
-                let entry = contacts.entry(key).or_insert(Contact {
-                    polarity: finger.finger.polarity,
-                    column: key.1,
-                    net: net.clone(),
-                    width_nm: 0,
-                });
-                if &entry.net != net {
-                    return Err(Error::new(format!("{}: contact column {} joins {} and {}", cell.name, key.1, entry.net, net)));
+    let extents = |row: usize, node: i64| -> (i64, i64) {
+        let mut span = (i64::MIN, i64::MAX);
+        for column in &placed {
+            if let Some(finger) = column.finger(row) {
+                if column.left_contact() == node || column.right_contact() == node {
+                    span = (span.0.max(finger.bottom), span.1.min(finger.top));
                 }
-                entry.width_nm = entry.width_nm.max(finger.finger.width_nm);
             }
         }
-    }
+        span
+    };
 
     // nets
     let mut names: Vec<String> = cell.ports.clone();
@@ -379,146 +728,129 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let id = |name: &str| names.iter().position(|known| known == name).unwrap();
     let rows = height / template.node_y();
     let columns_on_grid = 2 * sites - 1;
-    let li_low = 2;
-    let mut grid = Grid::new(columns_on_grid, rows, [(li_low, rows - li_low), (li_low + 1, rows - li_low - 1)]);
+    // a rail's own net may step onto the node beside it; the clearance keeps every other net a node further
+    let mut grid = Grid::new(columns_on_grid, rows, [(1, rows - 1), (3, rows - 3)]);
+    grid.names = names.clone();
     for m in 1..=columns_on_grid {
-        for layer in [LI1, MET1] {
-            for k in [0, 1] {
-                grid.occupy((layer, m, k), id("VGND"))?;
-                grid.occupy((layer, m, rows - k), id("VPWR"))?;
-            }
+        grid.occupy((LI1, m, 0), id("VGND"))?;
+        grid.occupy((LI1, m, rows), id("VPWR"))?;
+        for k in [0, 1] {
+            grid.occupy((MET1, m, k), id("VGND"))?;
+            grid.occupy((MET1, m, rows - k), id("VPWR"))?;
         }
     }
 
-    // fixed li1: contact stacks and gate pads
+    // fixed li1 and routes; where the wiring fails, straps to the rails give up contacts to free the grid
     let licon = t("licon_width");
     let half = licon / 2;
-    let end = t("licon_diff_enclosure_end");
-    let mut groups: BTreeMap<usize, Vec<Vec<Node>>> = BTreeMap::new();
-    let mut stacks: Vec<(Contact, Vec<i64>, bool)> = Vec::new();
-    for contact in contacts.values() {
-        let (bottom, top) = match contact.polarity {
-            Polarity::N => (n_bottom, n_bottom + contact.width_nm),
-            Polarity::P => (p_top - contact.width_nm, p_top),
-        };
-        let (low, high) = match contact.polarity {
-            Polarity::N => (t("n_contact_low"), t("n_contact_high")),
-            Polarity::P => (t("p_contact_low"), t("p_contact_high")),
-        };
-        let licon_rows: Vec<i64> = (low..=high)
-            .filter(|k| {
-                let y = template.y_of(*k);
-                y - half >= bottom + end && y + half <= top - end
-            })
-            .collect();
-        let licon_rows: Vec<i64> = match contact.polarity {
-            Polarity::N => licon_rows.iter().copied().filter(|k| (k - licon_rows[0]) % 2 == 0).collect(),
-            Polarity::P => {
-                let last = *licon_rows.last().unwrap_or(&0);
-                licon_rows.iter().copied().filter(|k| (last - k) % 2 == 0).collect()
+    let most = contacts.values().map(|contact| {
+        let (bottom, top) = extents(row_index(contact.polarity), contact.column);
+        licon_rows(template, contact.polarity, bottom, top, true).len()
+    });
+    let most = most.max().unwrap_or(1);
+    let mut wired = None;
+    let mut failure = None;
+    for strap_limit in (1..=most).rev() {
+        let mut attempt = grid.clone();
+        match wire(cell, template, &placed, &contacts, &extents, &names, &drawn.ports, &mut attempt, strap_limit) {
+            Ok((stacks, pins)) => {
+                wired = Some((attempt, stacks, pins));
+                break;
             }
-        };
-        if licon_rows.is_empty() {
-            return Err(Error::new(format!("{}: no room for a contact on net {}", cell.name, contact.net)));
-        }
-        let rail = match contact.polarity {
-            Polarity::N => "VGND",
-            Polarity::P => "VPWR",
-        };
-        let strapped = contact.net == rail;
-        let first = licon_rows[0];
-        let last = *licon_rows.last().unwrap();
-        let (from, to) = if strapped {
-            match contact.polarity {
-                Polarity::N => (0, last + 1),
-                Polarity::P => (first - 1, rows),
-            }
-        } else {
-            (first - 1, last + 1)
-        };
-        let net = id(&contact.net);
-        let nodes: Vec<Node> = (from..=to).map(|k| (LI1, contact.column, k)).collect();
-        for node in &nodes {
-            grid.occupy(*node, net)?;
-        }
-        if !strapped {
-            groups.entry(net).or_default().push(nodes);
-        }
-        stacks.push((contact.clone(), licon_rows, strapped));
-    }
-    for column in &placed {
-        let gate = column.p.as_ref().or(column.n.as_ref()).unwrap().finger.gate.clone();
-        let net = id(&gate);
-        let nodes: Vec<Node> = (column.contact_row - 1..=column.contact_row + 1).map(|k| (LI1, column.gate_column, k)).collect();
-        for node in &nodes {
-            grid.occupy(*node, net)?;
-        }
-        groups.entry(net).or_default().push(nodes);
-    }
-    for (supply, k) in [("VGND", 1), ("VPWR", rows - 1)] {
-        let net = id(supply);
-        if let Some(list) = groups.get_mut(&net) {
-            list.insert(0, (1..=columns_on_grid).map(|m| (LI1, m, k)).collect());
+            Err(Wiring::Route(error)) => failure = Some(error),
+            Err(Wiring::Fixed(error)) => return Err(error),
         }
     }
+    let Some((grid, stacks, pins)) = wired else {
+        return Err(Error::new(format!("{}: {}", cell.name, failure.unwrap())));
+    };
 
-    // route, most terminals first
-    let mut order: Vec<(usize, Vec<Vec<Node>>)> = groups.into_iter().collect();
-    order.sort_by_key(|(net, list)| (std::cmp::Reverse(list.len()), names[*net].clone()));
-    for (net, list) in &order {
-        grid.route(*net, &names[*net], list)?;
-    }
-
-    // pins on track crossings
-    let mut pins: Vec<(String, Node)> = Vec::new();
-    for port in &drawn.ports.clone() {
-        if port.usage != Usage::Signal {
-            continue;
-        }
-        let net = id(&port.name);
-        if grid.nodes_of(net).is_empty() {
-            return Err(Error::new(format!("{}: port {} reaches no metal", cell.name, port.name)));
-        }
-        let covered: BTreeSet<Node> = grid.nodes_of(net).into_iter().collect();
-        let node = grid.pin(net, &port.name, &|m, k| m % 2 == 1 && k % 2 == 1, &covered)?;
-        pins.push((port.name.clone(), node));
-    }
-
-    // diffusion, poly and contacts
-    let length_half = |finger: &Finger| finger.length_nm / 2;
+    // diffusion: a finger taller than its neighbour across a shared contact is notched poly.4 short of that
+    // neighbour's gate
     let endcap = t("poly_endcap");
+    let notch_spacing = t("poly_diff_spacing");
     let mut diffusion: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-    for column in &placed {
-        let x = template.x_of(column.gate_column);
-        let contact_y = template.y_of(column.contact_row);
-        let gate_net = column.p.as_ref().or(column.n.as_ref()).unwrap().finger.gate.clone();
-        let mut poly_low = contact_y - half - t("licon_poly_enclosure_end");
-        let mut poly_high = contact_y + half + t("licon_poly_enclosure_end");
+    for (index, column) in placed.iter().enumerate() {
+        let x = template.x_of(column.gate_column) + column.shift;
         for finger in [&column.p, &column.n].into_iter().flatten() {
-            let (bottom, top) = match finger.finger.polarity {
-                Polarity::N => (n_bottom, n_bottom + finger.finger.width_nm),
-                Polarity::P => (p_top - finger.finger.width_nm, p_top),
-            };
-            let left = template.x_of(finger.gate_column - 1) - side;
-            let right = template.x_of(finger.gate_column + 1) + side;
-            drawn.add(Layer::Diff, Rect::new(left, bottom, right, top), None);
-            let lh = length_half(&finger.finger);
-            drawn.add(Layer::Poly, Rect::new(x - lh, bottom - endcap, x + finger.finger.length_nm - lh, top + endcap), Some(&gate_net));
-            poly_low = poly_low.min(top + endcap);
-            poly_high = poly_high.max(bottom - endcap);
-            diffusion.entry(finger.left.clone()).or_default().push(Rect::new(left, bottom, x - lh, top));
-            diffusion.entry(finger.right.clone()).or_default().push(Rect::new(x - lh + finger.finger.length_nm, bottom, right, top));
+            let row = row_index(finger.finger.polarity);
+            let (bottom, top) = (finger.bottom, finger.top);
+            let gate_left = x - finger.left_half();
+            let gate_right = x + finger.right_half();
+            let mut left = template.x_of(column.left_contact()) - side;
+            let mut right = template.x_of(column.right_contact()) + side;
+            let mut pieces: Vec<Rect> = Vec::new();
+            let neighbours = [
+                (index.checked_sub(1).map(|before| &placed[before]), true),
+                (placed.get(index + 1), false),
+            ];
+            for (neighbour, on_left) in neighbours {
+                let Some(other) = neighbour else { continue };
+                let shared = if on_left {
+                    other.right_contact() == column.left_contact()
+                } else {
+                    other.left_contact() == column.right_contact()
+                };
+                let Some(partner) = other.finger(row).filter(|_| shared) else { continue };
+                if partner.bottom <= bottom && partner.top >= top {
+                    continue;
+                }
+                let other_x = template.x_of(other.gate_column) + other.shift;
+                let (low, high) = (bottom.max(partner.bottom), top.min(partner.top));
+                if on_left {
+                    let notch = other_x + partner.right_half() + notch_spacing;
+                    if gate_left - notch < t("diff_overhang") {
+                        return Err(Error::new(format!("{}: the notch beside gate {} leaves less than poly.7", cell.name, finger.finger.device)));
+                    }
+                    pieces.push(Rect::new(left, low, notch, high));
+                    left = left.max(notch);
+                } else {
+                    let notch = other_x - partner.left_half() - notch_spacing;
+                    if notch - gate_right < t("diff_overhang") {
+                        return Err(Error::new(format!("{}: the notch beside gate {} leaves less than poly.7", cell.name, finger.finger.device)));
+                    }
+                    pieces.push(Rect::new(notch, low, right, high));
+                    right = right.min(notch);
+                }
+            }
+            pieces.push(Rect::new(left, bottom, right, top));
+            for piece in &pieces {
+                drawn.add(Layer::Diff, *piece, None);
+                if piece.x0 < gate_left {
+                    diffusion.entry(finger.left.clone()).or_default().push(Rect::new(piece.x0, piece.y0, piece.x1.min(gate_left), piece.y1));
+                }
+                if piece.x1 > gate_right {
+                    diffusion.entry(finger.right.clone()).or_default().push(Rect::new(piece.x0.max(gate_right), piece.y0, piece.x1, piece.y1));
+                }
+            }
         }
-        let poly_width = t("poly_width");
-        drawn.add(Layer::Poly, Rect::new(x - poly_width / 2, poly_low, x + poly_width - poly_width / 2, poly_high), Some(&gate_net));
+    }
+
+    // poly: gates, the stripe to the pad, the pad and its contact
+    for column in &placed {
+        let node_x = template.x_of(column.gate_column);
+        let x = node_x + column.shift;
+        let contact_y = template.y_of(column.contact_row);
+        let gate_net = column.gate_net();
+        // each stripe keeps its gate's length up to the pad, so that no notch opens under poly.2
+        for finger in [&column.p, &column.n].into_iter().flatten() {
+            let (bottom, top) = (finger.bottom, finger.top);
+            drawn.add(Layer::Poly, Rect::new(x - finger.left_half(), bottom - endcap, x + finger.right_half(), top + endcap), Some(&gate_net));
+            let stripe = finger.finger.length_nm.max(t("poly_width"));
+            let inner = match finger.finger.polarity {
+                Polarity::N => top + endcap,
+                Polarity::P => bottom - endcap,
+            };
+            drawn.add(Layer::Poly, Rect::new(x - stripe / 2, inner, x + stripe - stripe / 2, contact_y), Some(&gate_net));
+        }
         drawn.add(
             Layer::Poly,
-            Rect::centred(x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
+            Rect::centred(node_x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
             Some(&gate_net),
         );
-        drawn.add(Layer::Licon, Rect::centred(x, contact_y, licon, licon), Some(&gate_net));
+        drawn.add(Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(&gate_net));
         let node_y = template.node_y();
-        drawn.add(Layer::Li1, Rect::new(x - half, contact_y - node_y - half, x + half, contact_y + node_y + half), Some(&gate_net));
+        drawn.add(Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(&gate_net));
     }
     for port in drawn.ports.iter_mut() {
         port.diff_area_nm2 = diffusion.get(&port.name).map(|rects| geom::union_area(rects)).unwrap_or(0);
@@ -646,6 +978,87 @@ mod tests {
         assert_eq!(port(&drawn, "X").diff_area_nm2, 840 * 280 + 630 * 310);
         assert_eq!(port(&drawn, "A").diff_area_nm2, 0);
         assert_eq!(port(&drawn, "A").gate_area_nm2, (640 + 420) * 150);
+    }
+
+    fn kit_template() -> Template {
+        template::load(&root().join("template/yolt12t.toml")).unwrap()
+    }
+
+    // licon.11 gives one node up to L = 0.19 um (85 + 50 + 95 = 230 nm); poly.7 never binds first.
+    #[test]
+    fn reach_follows_the_gate_length() {
+        let template = kit_template();
+        for (length, expected) in [(150, 1), (190, 1), (195, 2), (250, 2), (500, 2), (650, 2), (655, 3), (1000, 3)] {
+            assert_eq!(reach(length, &template), expected, "L = {} nm", length);
+        }
+    }
+
+    // With the contact rows one node closer to a gate pad than li.3 allows, a stack meets the pad by name.
+    #[test]
+    fn a_contact_row_past_li3_fails_by_name() {
+        let mut template = kit_template();
+        template.derived.get_mut("n_contact_high").unwrap().value += 1;
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_full_finger.sp")).unwrap();
+        let error = build(&cell, &template).unwrap_err();
+        assert!(error.message.contains("li1 spacing (li.3)") && error.message.contains("net A"), "{}", error);
+        assert!(build(&cell, &kit_template()).is_ok());
+
+        // the p pad serves the second of two neighbouring gates
+        let mut template = kit_template();
+        template.derived.get_mut("p_contact_low").unwrap().value -= 1;
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_two_fingers.sp")).unwrap();
+        let error = build(&cell, &template).unwrap_err();
+        assert!(error.message.contains("li1 spacing (li.3)") && error.message.contains("net A"), "{}", error);
+        assert!(build(&cell, &kit_template()).is_ok());
+    }
+
+    fn gates(drawn: &Drawn, diffusion: &[Rect]) -> Vec<Rect> {
+        drawn
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Poly)
+            .map(|shape| shape.rect)
+            .filter(|poly| diffusion.iter().any(|diff| diff.x0 < poly.x1 && poly.x0 < diff.x1 && diff.y0 < poly.y1 && poly.y0 < diff.y1))
+            .collect()
+    }
+
+    // Fingers of 0.65 and 0.42 um share the contact between gates A and B: the taller diffusion stops poly.4 short
+    // of gate B's poly wherever it reaches past B's diffusion, and still runs poly.7 past gate A.
+    #[test]
+    fn unequal_fingers_share_a_notched_contact() {
+        let drawn = build_source("tests/cases/layout/yolt__stress_shared_unequal.sp");
+        let n_top = kit_template().get("nrow_top");
+        let diffusion: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff && shape.rect.y1 <= n_top).map(|shape| shape.rect).collect();
+        let mut gate_rects = gates(&drawn, &diffusion);
+        gate_rects.sort_by_key(|rect| rect.x0);
+        let (gate_a, gate_b) = (gate_rects[0], gate_rects[1]);
+        let narrow_bottom = gate_b.y0 + 130;
+        let notched: Vec<&Rect> = diffusion.iter().filter(|rect| rect.y0 < narrow_bottom).collect();
+        assert!(!notched.is_empty());
+        for rect in notched {
+            assert!(gate_b.x0 - rect.x1 >= 75, "{:?} is within poly.4 of gate B at {}", rect, gate_b.x0);
+            if rect.x0 < gate_a.x0 {
+                assert!(rect.x1 - gate_a.x1 >= 250, "{:?} leaves less than poly.7 past gate A at {}", rect, gate_a.x1);
+            }
+        }
+        assert!(gate_b.x0 - gate_a.x1 >= 325, "gates {:?} and {:?}", gate_a, gate_b);
+    }
+
+    // Three unequal contacts in a row leave no shift for the third notch within licon.11, so its junction is
+    // widened by one node; the others keep the two-node pitch.
+    #[test]
+    fn a_tapered_stack_widens_one_junction() {
+        let drawn = build_source("tests/cases/layout/yolt__stress_tapered_stack.sp");
+        let n_top = kit_template().get("nrow_top");
+        let diffusion: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff && shape.rect.y1 <= n_top).map(|shape| shape.rect).collect();
+        let mut centres: Vec<i64> = gates(&drawn, &diffusion).iter().map(|rect| (rect.x0 + rect.x1) / 2).collect();
+        centres.sort_unstable();
+        let pitches: Vec<i64> = centres.windows(2).map(|pair| pair[1] - pair[0]).collect();
+        assert_eq!(pitches.len(), 3);
+        assert_eq!(pitches.iter().filter(|pitch| **pitch > 600).count(), 1, "{:?}", pitches);
+        for pitch in pitches {
+            assert!(pitch - 150 >= 325, "{} nm between gate centres", pitch);
+        }
     }
 
     #[test]

@@ -8,6 +8,7 @@ use std::collections::{BTreeSet, BinaryHeap};
 
 pub const LI1: usize = 0;
 pub const MET1: usize = 1;
+const LAYER_NAMES: [&str; 2] = ["li1", "met1"];
 
 const STEP_COST: i64 = 10;
 const VIA_COST: i64 = 60;
@@ -22,13 +23,14 @@ pub struct Grid {
     occupant: Vec<Option<usize>>,
     pub edges: Vec<(Node, Node, usize)>,
     pub vias: Vec<(i64, i64, usize)>,
+    pub names: Vec<String>,
 }
 
 impl Grid {
     // Columns run 1..=columns, rows 0..=rows; ranges bound the rows a signal may use on each layer.
     pub fn new(columns: i64, rows: i64, ranges: [(i64, i64); 2]) -> Grid {
         let size = 2 * (columns as usize + 2) * (rows as usize + 1);
-        Grid { columns, rows, ranges, occupant: vec![None; size], edges: Vec::new(), vias: Vec::new() }
+        Grid { columns, rows, ranges, occupant: vec![None; size], edges: Vec::new(), vias: Vec::new(), names: Vec::new() }
     }
 
     fn index(&self, node: Node) -> Option<usize> {
@@ -43,15 +45,38 @@ impl Grid {
         self.index(node).and_then(|index| self.occupant[index])
     }
 
+    fn net_name(&self, net: usize) -> String {
+        self.names.get(net).cloned().unwrap_or_else(|| format!("#{}", net))
+    }
+
+    // A fixed shape keeps the clearance of a routed wire: no other net on the eight nodes around it.
     pub fn occupy(&mut self, node: Node, net: usize) -> Result<()> {
         let index = self.index(node).ok_or_else(|| Error::new(format!("node {:?} lies off the grid", node)))?;
-        match self.occupant[index] {
-            Some(other) if other != net => Err(Error::new(format!("node {:?} is claimed by two nets", node))),
-            _ => {
-                self.occupant[index] = Some(net);
-                Ok(())
+        let (layer, m, k) = node;
+        for dm in -1..=1 {
+            for dk in -1..=1 {
+                let near = (layer, m + dm, k + dk);
+                match self.occupant(near) {
+                    Some(other) if other != net => {
+                        let rule = if layer == LI1 { "li1 spacing (li.3)" } else { "met1 spacing (met1.2)" };
+                        return Err(Error::new(format!(
+                            "{} of net {} at node ({}, {}) comes within {} of net {} at node ({}, {})",
+                            LAYER_NAMES[layer],
+                            self.net_name(net),
+                            m,
+                            k,
+                            rule,
+                            self.net_name(other),
+                            near.1,
+                            near.2
+                        )));
+                    }
+                    _ => {}
+                }
             }
         }
+        self.occupant[index] = Some(net);
+        Ok(())
     }
 
     pub fn free_for(&self, node: Node, net: usize) -> bool {
@@ -267,6 +292,24 @@ mod tests {
         assert!(grid.via_fits(5, 10));
         assert!(grid.via_fits(3, 13));
         assert!(grid.via_fits(3, 7));
+    }
+
+    #[test]
+    fn fixed_shapes_keep_clearance() {
+        let mut grid = grid();
+        grid.names = vec!["A".into(), "Y".into()];
+        grid.occupy((LI1, 3, 10), 1).unwrap();
+        for (m, k) in [(4, 11), (3, 11), (2, 9), (4, 10)] {
+            let error = grid.occupy((LI1, m, k), 0).unwrap_err();
+            assert!(error.message.contains("li1 of net A") && error.message.contains("li.3") && error.message.contains("net Y at node (3, 10)"), "{}", error);
+        }
+        grid.occupy((LI1, 5, 11), 0).unwrap();
+        grid.occupy((LI1, 3, 12), 0).unwrap();
+        grid.occupy((LI1, 2, 10), 1).unwrap();
+        grid.occupy((MET1, 4, 11), 0).unwrap();
+        grid.occupy((MET1, 4, 12), 0).unwrap();
+        let error = grid.occupy((MET1, 5, 13), 1).unwrap_err();
+        assert!(error.message.contains("met1.2"), "{}", error);
     }
 
     #[test]

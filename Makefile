@@ -29,12 +29,16 @@ VLOG := $(CELLS:%=$(BUILD)/views/verilog/yolt__%.v)
 SITE := $(BUILD)/views/lef/yolt12t_site.lef
 CALIBRATION := $(BUILD)/xschem/calibration_inverter.spice
 
+# Generator stress cells: layout cases signed off by signoff/stress.toml, not library cells
+STRESS     := $(basename $(notdir $(wildcard tests/cases/layout/yolt__*.sp)))
+STRESS_GDS := $(STRESS:%=$(BUILD)/stress/gds/%.gds)
+
 .PHONY: all cells views test calibrate bench datasheets clean
 .SECONDARY:
 
 all: cells
 
-cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(KIT_EXT)
+cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(KIT_EXT) $(STRESS_GDS)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -50,6 +54,9 @@ $(YOLT): $(SOURCES)
 
 $(BUILD)/gds/yolt__%.gds: cells/%.sp template/yolt12t.toml $(YOLT)
 	$(YOLT) cell $< --out $(BUILD)
+
+$(BUILD)/stress/gds/%.gds: tests/cases/layout/%.sp template/yolt12t.toml $(YOLT)
+	$(YOLT) cell $< --out $(BUILD)/stress
 
 $(SITE): template/yolt12t.toml $(YOLT)
 	$(YOLT) site --out $(BUILD)/views/lef
@@ -132,6 +139,7 @@ test: cells
 	signoff run signoff/yolt.toml
 	signoff run signoff/yolt.toml -D view=mag -D 'layout=$(BUILD)/views/mag/{cell}.mag' \
 	    --only drc,abutment,lvs,lef,pex,original
+	signoff run signoff/stress.toml --only drc,abutment,lvs,lef,pex
 
 clean:
 	rm -rf $(BUILD)

@@ -23,7 +23,7 @@ MACRO yolt__fill_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.000 0.460 1.675 ; 
+                RECT 0.000 0.000 0.460 1.765 ; 
         END 
     END VNB 
     PIN VPB 
@@ -31,7 +31,7 @@ MACRO yolt__fill_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.675 0.650 4.270 ; 
+                RECT -0.190 1.765 0.650 4.270 ; 
         END 
     END VPB 
     PIN VPWR 

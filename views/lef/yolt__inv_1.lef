@@ -32,7 +32,7 @@ MACRO yolt__inv_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.000 1.380 1.675 ; 
+                RECT 0.000 0.000 1.380 1.765 ; 
         END 
     END VNB 
     PIN VPB 
@@ -40,7 +40,7 @@ MACRO yolt__inv_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.675 1.570 4.270 ; 
+                RECT -0.190 1.765 1.570 4.270 ; 
         END 
     END VPB 
     PIN VPWR 
@@ -58,10 +58,10 @@ MACRO yolt__inv_1
         ANTENNADIFFAREA 0.462  ;
         PORT 
             LAYER li1 ;
-                RECT 0.835 0.255 1.005 1.105 ; 
+                RECT 0.835 0.425 1.005 1.105 ; 
                 RECT 0.835 1.105 1.235 1.275 ; 
                 RECT 0.835 2.125 1.235 2.295 ; 
-                RECT 0.835 2.295 1.005 3.825 ; 
+                RECT 0.835 2.295 1.005 3.655 ; 
                 RECT 1.065 1.275 1.235 2.125 ; 
         END 
     END Y 
@@ -69,8 +69,8 @@ MACRO yolt__inv_1
         LAYER li1 ;
             RECT 0.000 -0.085 1.380 0.085 ; 
             RECT 0.000 3.995 1.380 4.165 ; 
-            RECT 0.375 0.085 0.545 0.765 ; 
-            RECT 0.375 2.975 0.545 3.995 ; 
+            RECT 0.375 0.085 0.545 1.275 ; 
+            RECT 0.375 2.805 0.545 3.995 ; 
     END 
 END yolt__inv_1 
 END LIBRARY 

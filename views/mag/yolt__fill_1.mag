@@ -4,7 +4,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 335 130 854
+rect -38 353 130 854
 << locali >>
 rect 0 -17 92 17
 rect 0 799 92 833
@@ -25,8 +25,8 @@ flabel metal1 s 0 768 92 864 0 FreeSans 200 0 0 0 VPWR
 port 4 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 92 816
-string MASKHINTS_NSDM 0 -38 92 292
-string MASKHINTS_PSDM 0 524 92 854
-string MASKHINTS_HVTP 0 513 92 816
+string MASKHINTS_NSDM 0 -38 92 310
+string MASKHINTS_PSDM 0 515 92 854
+string MASKHINTS_HVTP 0 504 92 816
 string MASKHINTS_STDCELL 0 0 92 816
 << end >>

@@ -4,42 +4,44 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 335 314 854
+rect -38 353 314 854
 << pdiff >>
-rect 67 569 209 769
+rect 67 540 209 740
 << ndiff >>
-rect 67 47 209 177
+rect 67 107 209 237
 << poly >>
-rect 123 543 153 795
-rect 123 21 153 203
-rect 123 203 153 543
+rect 123 514 153 766
+rect 123 340 153 514
+rect 123 81 153 263
+rect 123 263 153 340
 rect 111 307 165 373
 << scpmoshvt >>
-rect 123 569 153 769
+rect 123 540 153 740
 << scnmos >>
-rect 123 47 153 177
+rect 123 107 153 237
 << polycont >>
 rect 121 323 155 357
 << pdiffc >>
-rect 75 629 109 663
-rect 75 697 109 731
-rect 167 629 201 663
-rect 167 697 201 731
+rect 75 595 109 629
+rect 75 663 109 697
+rect 167 595 201 629
+rect 167 663 201 697
 << ndiffc >>
-rect 75 85 109 119
-rect 167 85 201 119
+rect 75 119 109 153
+rect 75 187 109 221
+rect 167 119 201 153
+rect 167 187 201 221
 << locali >>
 rect 0 -17 276 17
 rect 0 799 276 833
 rect 121 289 155 391
-rect 75 595 109 816
-rect 167 595 201 765
-rect 75 0 109 153
-rect 167 51 201 153
+rect 75 561 109 816
+rect 167 561 201 731
+rect 75 0 109 255
+rect 167 85 201 255
 rect 167 221 247 255
 rect 167 425 247 459
-rect 167 119 201 255
-rect 167 425 201 629
+rect 167 425 201 595
 rect 213 221 247 459
 << viali >>
 rect 29 -17 63 17
@@ -66,9 +68,9 @@ flabel metal1 s 0 768 276 864 0 FreeSans 200 0 0 0 VPWR
 port 5 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 276 816
-string MASKHINTS_NSDM 0 -38 276 292
-string MASKHINTS_PSDM 0 524 276 854
-string MASKHINTS_HVTP 0 513 276 816
+string MASKHINTS_NSDM 0 -38 276 310
+string MASKHINTS_PSDM 0 515 276 854
+string MASKHINTS_HVTP 0 504 276 816
 string MASKHINTS_NPC 0 303 276 513
 string MASKHINTS_STDCELL 0 0 276 816
 << end >>

@@ -4,7 +4,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 335 130 854
+rect -38 353 130 854
 << psubdiff >>
 rect 29 95 63 245
 << nsubdiff >>
@@ -35,6 +35,6 @@ port 2 nsew power bidirectional
 string FIXED_BBOX 0 0 92 816
 string MASKHINTS_NSDM 0 -38 92 38 0 546 92 778
 string MASKHINTS_PSDM 0 38 92 270 0 778 92 854
-string MASKHINTS_HVTP 0 513 92 816
+string MASKHINTS_HVTP 0 504 92 816
 string MASKHINTS_STDCELL 0 0 92 816
 << end >>

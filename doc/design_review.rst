@@ -395,6 +395,71 @@ missing. The findings are listed below.
      - ``test_liberty_energy_per_edge_on_grid`` in ``tests/test_char_figures.py``, at 0.282 ns and 67.9 fF,
        failed on the Liberty written before the fix (110.23 fJ against 117.62 fJ) and passes after it.
      - closed
+   * - DR-39
+     - high
+     - Contact stacks meet the gate pads
+     - An inverter with 1.1 um fingers fails li.3 (four markers from Magic, two from KLayout). A stack's li1 runs one node past its top contact
+       (rows 3, 5 and 7 reach row 8, top 1.445 um) and meets the n gate pad's li1 (bottom 1.445 um) half a site
+       away, 60 nm apart at the corner, and the p side fails the same way against the pad on row 14. The template
+       took ``n_contact_high`` from licon.14 alone, and ``Grid::occupy`` kept no clearance, so nothing named the fault.
+     - ``n_contact_high`` (6) and ``p_contact_low`` (18) are derived with li.3 against the pad's li1, and the
+       diffusion rows end at licon.14, or licon.9 and psdm.5a, from the pad licon. A fixed shape on the grid keeps
+       the clearance of a routed wire from other nets, and a violation names both nets and li.3 or met1.2.
+     - ``a_contact_row_past_li3_fails_by_name`` and ``fixed_shapes_keep_clearance`` (unit tests), the n_contact_high
+       and p_contact_low rows of ``template_check_names_the_moved_rule``, and ``yolt__stress_full_finger`` and
+       ``yolt__stress_row_width`` in the stress run.
+     - closed
+   * - DR-40
+     - high
+     - Unequal fingers on a shared contact
+     - An inverter whose fold gives 0.555 and 0.550 um fails poly.4 once, and so does a nand2 whose series nfets of
+       0.65 and 0.42 um share a contact: the wider diffusion runs 0.125 um past the contact, 30 nm from the narrower finger's
+       field poly. With gates 0.46 um apart no notch serves both poly.4 (75 nm) and poly.7 (250 nm), which need
+       0.325 um between the two gates' edges.
+     - The fingers of a row hang from one edge, licons go only within the shorter finger, and the taller diffusion
+       is notched poly.4 short of the shorter gate. The gates of the junction are shifted apart within the licon.11
+       margin (up to 20 nm each at L = 0.15 um), and a junction that no shift serves is widened by one node.
+     - ``unequal_fingers_share_a_notched_contact`` and ``a_tapered_stack_widens_one_junction`` (unit tests), and
+       ``yolt__stress_shared_unequal``, ``yolt__stress_uneven_wide`` and ``yolt__stress_tapered_stack`` in the
+       stress run.
+     - closed
+   * - DR-41
+     - high
+     - The gate pitch ignores L
+     - An inverter with L = 0.25 um fails poly.7 (eight markers from Magic) and licon.11 (six). With L = 0.5 or
+       1.0 um the gate covers the contacts, and LVS reads L = 0.29 um and other widths. Only a floor on L was checked.
+     - The node distance from each gate to its contacts follows its L by licon.11 and poly.7, and each stripe to the
+       gate pad keeps the gate's length, so that no notch opens under poly.2. An L over 1.0 um is refused by name.
+     - ``reach_follows_the_gate_length`` and ``refuses_off_grid_and_short_devices`` (unit tests), and
+       ``yolt__stress_long_channel``, ``yolt__stress_half_micron`` and ``yolt__stress_one_micron`` in the stress run.
+     - closed
+   * - DR-42
+     - medium
+     - A missing template value panics
+     - ``yolt cell`` with a ``template/yolt12t.toml`` that lacks ``nrow_top`` exits 101 with a backtrace.
+     - Loading the template derives every value again from the rules on file and refuses a missing rule, a missing
+       or extra derived value, a value of the wrong type or one that does not follow from its rule, by name.
+     - ``cell_refuses_a_wrong_template`` in ``tests/cli_errors.rs``.
+     - closed
+   * - DR-43
+     - medium
+     - Long gates on narrow devices
+     - inv_1's gate poly ran 3.87 um, from the n finger at the rail to the p finger at the other rail. Its extracted
+       gate resistance was 164.8 Ohm to the pad and 505.0 Ohm (pfet) and 342.8 Ohm (nfet) beyond, and signoff's
+       ``yolt__inv_1.wiring_fF`` was 1.974 fF (build of 9e4b31b).
+     - A row's fingers hang from the edge nearer the gate pads, at the place that keeps the most contacts.
+     - The pex figure and the extracted netlist of inv_1: 3.425 um of poly, 458.4 Ohm and 246.4 Ohm beyond the pad,
+       and the wiring figure given in the stress-cell closing note.
+     - closed
+   * - DR-44
+     - medium
+     - The output of a two-finger inverter has no pin
+     - With two contacts on each strap, an inverter of two fingers per row (pfet 2.0 um, nfet 1.3 um) has its output
+       contact between the two gate pads and the straps, and ``yolt cell`` fails with "no pin crossing reachable
+       for net Y".
+     - Where the wiring fails, the straps give up their innermost contacts one at a time and the cell is wired again.
+     - ``yolt__stress_two_fingers`` in the stress run, and ``a_contact_row_past_li3_fails_by_name``, which builds it.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -406,4 +471,8 @@ was found by the first run of ``yolt invariants`` on the built library. DR-30 to
 ngspice driver and the calibration command, which fed them wrong inputs written after the code. The figures of DR-31
 and DR-32 were measured by ``yolt calibrate`` on the altered netlists before the fix. DR-34 to DR-38 come from the
 characterisation and datasheet work, DR-38 from the second simulations of ``tests/test_char_figures.py``. The 2.11 ns of DR-34 is from the first Liberty that ``yolt char`` wrote. DR-35 was found by
-reading the settling loop, and its failing case was not run before the fix.
+reading the settling loop, and its failing case was not run before the fix. DR-39 to DR-43 come from the review of
+the first cells, which built small cells and ran Magic's full DRC on them. The counts of DR-39 to DR-41 are those of
+``signoff run signoff/stress.toml`` on the generator of 9e4b31b, except the nand2 of DR-40, whose sources then
+shared no contact. The exit code of DR-42 was seen with the same build, and DR-44 was found by the first build of the
+stress cells after the fix.

@@ -10,8 +10,8 @@ The library is built by one command and tested by another, both from the project
 
 | command     | result                                                                               |
 |-------------|--------------------------------------------------------------------------------------|
-| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/`, extracts each cell with `signoff extract`, and characterises it into Liberty and Verilog |
-| `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and both sign-off runs of section 2 |
+| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/`, extracts each cell with `signoff extract`, characterises it into Liberty and Verilog, and draws the stress cells of section 2 |
+| `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and the three sign-off runs of section 2 |
 
 Three more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 7 and
 writes `doc/calibration.md`. `make datasheets` writes the pages of section 6 into `doc/datasheets/`. `make bench`
@@ -48,6 +48,16 @@ The second run ends in SIGNOFF PARTIAL when its checks pass, and in SIGNOFF FAIL
 The port numbers of each `.mag` must also follow the port order of its reference netlist. Magic 8.3.629 warns that
 each `MASKHINTS_` property has a number of values not divisible by four, also for the files that Magic saves
 itself. The hints are read in full, as the empty XOR on the implant layers shows.
+
+A third run signs off the layout generator on stress cells, which are not library cells. Their sources in
+`tests/cases/layout/` draw what the library cells do not yet need: fingers as wide as the rows, fingers of unequal
+width on a shared contact, uneven folds, a tapered series stack, folds of up to five fingers, channels of 0.25, 0.5
+and 1.0 um, and a gate tied to VPWR. `make` builds them into `build/stress/`, and `signoff/stress.toml`, which
+takes each source as its schematic, runs the drawn checks on them. A failing check makes the run SIGNOFF FAIL.
+
+```
+signoff run signoff/stress.toml --only drc,abutment,lvs,lef,pex
+```
 
 The bench `benches/calibration.sp` prints the switching threshold of the reference inverter of section 7 as
 `vsp_v`, which the locked row `calibration_vsp` reads at both corners and at -40, 27 and 125 C. The row is printed
@@ -98,6 +108,27 @@ The row template derives the diffusion rows, the n-well edge, the implant edges 
 rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each value with the rule it came from.
 `yolt template --check` also compares each GDS layer and purpose that `yolt` writes with the kit's Magic
 `cifoutput` style, and each LEF pin layer with the `LEFPIN` lines of `sky130A.map`.
+
+The layout generator folds each device into fingers no taller than its row, pairs p and n fingers on one gate
+into columns, and places the columns from left to right, sharing a diffusion contact between neighbours wherever
+the nets allow. The values below are those of `template/yolt12t.toml` and come from the rules named beside them.
+
+| value | n row | p row | rule |
+|---|---|---|---|
+| diffusion (um) | 0.235 to 1.425 | 2.700 to 3.845 | poly.8 and poly.2 at the rails; licon.14, or licon.9 and psdm.5a, from the gate pads |
+| contact rows (half tracks) | 3 to 6 | 18 to 21 | li.3 between a contact's li1 and the gate pad's li1 |
+| gate pads (half tracks) | 10 | 14 | licon.8a and poly.2 between neighbouring pads |
+
+Every finger of a row hangs from one edge nearer the gate pads, which the generator chooses so that the fingers
+keep the most contacts and then the shortest gates. A contact between fingers of unequal width holds licons only
+within the shorter finger, and the taller finger's diffusion is notched poly.4 short of the shorter finger's gate.
+The gates of such a junction are shifted apart by up to the licon.11 margin, so that the taller finger keeps
+poly.7 past its own gate, and a junction that no shift can serve is widened by one node. The distance from a gate to
+its contacts follows its L (licon.11 and poly.7), so channels from 0.15 to 1.0 um are drawn, and a longer L is
+refused. Each fixed shape on the routing grid keeps the clearance of a routed wire from other nets, so a template
+that brings a contact's li1 within li.3 of a gate pad fails by name. `yolt cell` also derives the template's values
+again from the rules on file, and a missing, garbled or inconsistent value is refused by its name and rule. Where the
+wiring fails, the straps to the rails give up their innermost contacts, one at a time, to free the grid.
 
 Port names are those of the kit's cells, and a port outside the table below is refused. The direction of each
 port in the schematic, CDL and LEF is taken from this table, not from the devices the port touches, so an input

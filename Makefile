@@ -132,8 +132,8 @@ test: cells
 	done
 	$(PYTHON) scripts/mag-xor $(CELLS:%=yolt__%)
 	rm -rf $(BUILD)/repeat
-	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/first
-	$(YOLT) cell $(CELLS:%=cells/%.sp) --out $(BUILD)/repeat/second
+	$(YOLT) cell $(CELLS:%=cells/%.sp) $(STRESS:%=tests/cases/layout/%.sp) --out $(BUILD)/repeat/first
+	$(YOLT) cell $(CELLS:%=cells/%.sp) $(STRESS:%=tests/cases/layout/%.sp) --out $(BUILD)/repeat/second
 	$(YOLT) same-files $(BUILD)/repeat/first $(BUILD)/repeat/second
 	$(YOLT) invariants $(CELLS:%=cells/%.sp) $(BENCHES:%=--bench %) --pending signoff/pending
 	signoff run signoff/yolt.toml

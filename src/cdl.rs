@@ -3,14 +3,14 @@
 // ---------------------------------------------------------------------------
 
 use crate::error::{Error, Result};
-use crate::netlist::{NFET_MODEL, PFET_MODEL};
+use crate::netlist::{self, NFET_MODEL, PFET_MODEL};
 use std::path::Path;
 
 // Parameters carried into the CDL; the kit symbols' geometry expressions are dropped.
 const KEPT_PARAMETERS: [&str; 2] = ["W", "L"];
 
 pub fn from_xschem(path: &Path, text: &str) -> Result<(String, String)> {
-    let lines = logical_lines(text);
+    let lines = netlist::logical_lines(text);
     if !lines.iter().any(|(_, content)| content.trim_start().to_ascii_lowercase().starts_with(".subckt")) {
         let hint = if text.to_ascii_lowercase().contains("**.subckt") { " (only a **.subckt comment; set top_is_subckt 1)" } else { "" };
         return Err(Error::new(format!("{}: no .subckt in the netlist{}", path.display(), hint)));
@@ -19,14 +19,21 @@ pub fn from_xschem(path: &Path, text: &str) -> Result<(String, String)> {
     let mut name: Option<String> = None;
     let mut ended = false;
     let mut body: Vec<String> = Vec::new();
+    let mut pin_info: Option<usize> = None;
     for (line, content) in lines {
         let words = split_words(&content);
         let Some(first) = words.first() else { continue };
         let keyword = first.to_ascii_lowercase();
 
         if keyword.starts_with('*') {
-            if keyword == "*.pininfo" && name.is_some() && !ended {
-                body.push(content.trim().to_string());
+            if keyword == "*.pininfo" {
+                if let Some(first_line) = pin_info {
+                    return Err(Error::at(path, line, format!("a second *.PININFO line (the first is line {})", first_line)));
+                }
+                pin_info = Some(line);
+                if name.is_some() && !ended {
+                    body.push(content.trim().to_string());
+                }
             }
             continue;
         }
@@ -81,34 +88,31 @@ fn device_line(path: &Path, line: usize, words: &[String]) -> Result<String> {
     if model != NFET_MODEL && model != PFET_MODEL {
         return Err(Error::at(path, line, format!("device '{}' uses model '{}', expected {} or {}", words[0], model, NFET_MODEL, PFET_MODEL)));
     }
+    let mut parameters: Vec<(String, &str)> = Vec::new();
+    for word in &words[6..] {
+        let (key, value) = word
+            .split_once('=')
+            .ok_or_else(|| Error::at(path, line, format!("device '{}': expected KEY=VALUE, found '{}'", words[0], word)))?;
+        if parameters.iter().any(|(known, _)| known.eq_ignore_ascii_case(key)) {
+            return Err(Error::at(path, line, format!("device '{}' gives {} twice", words[0], key)));
+        }
+        parameters.push((key.to_string(), value));
+    }
+    let parameter = |key: &str| parameters.iter().find(|(known, _)| known.eq_ignore_ascii_case(key)).map(|(_, value)| *value);
     let mut kept: Vec<String> = Vec::new();
     for key in KEPT_PARAMETERS {
-        let value = words[6..]
-            .iter()
-            .find_map(|word| word.split_once('=').filter(|(found, _)| found.eq_ignore_ascii_case(key)).map(|(_, value)| value))
-            .ok_or_else(|| Error::at(path, line, format!("device '{}' has no {}", words[0], key)))?;
+        let value = parameter(key).ok_or_else(|| Error::at(path, line, format!("device '{}' has no {}", words[0], key)))?;
+        netlist::length_nm(value).map_err(|message| Error::at(path, line, format!("device '{}': {} {}", words[0], key, message)))?;
         kept.push(format!("{}={}", key, value));
     }
-    let multiplier = words[6..].iter().find_map(|word| word.strip_prefix("m=")).unwrap_or("1");
-    if multiplier != "1" {
-        kept.push(format!("m={}", multiplier));
-    }
-    Ok(format!("{} {}", words[..6].join(" "), kept.join(" ")))
-}
-
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
-    let mut lines: Vec<(usize, String)> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        if let Some(rest) = raw.trim_start().strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.1.push(' ');
-                last.1.push_str(rest);
-                continue;
+    for key in ["nf", "mult", "m"] {
+        if let Some(value) = parameter(key) {
+            if netlist::count(value) != Ok(1) {
+                return Err(Error::at(path, line, format!("device '{}' has {}={}; a Yolt device is one finger, once", words[0], key, value)));
             }
         }
-        lines.push((index + 1, raw.to_string()));
     }
-    lines
+    Ok(format!("{} {}", words[..6].join(" "), kept.join(" ")))
 }
 
 // Whitespace splits words except inside single quotes, as in ad='int((nf+1)/2) * W/nf * 0.29'.

@@ -225,6 +225,20 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     Ok(cell)
 }
 
+// Names that xschem gives unnamed wires (net1, #net2) and Magic gives unlabelled nodes (a#0). A source net
+// named so would hide an automatic name from the net-name invariant.
+pub fn automatic_name(name: &str) -> Option<&'static str> {
+    let lower = name.to_ascii_lowercase();
+    let numbered = |rest: &str| !rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit());
+    if lower.starts_with('#') || lower.strip_prefix("net").map(numbered) == Some(true) {
+        Some("an automatic name of xschem")
+    } else if lower.contains('#') {
+        Some("an automatic name of Magic")
+    } else {
+        None
+    }
+}
+
 // A + line continues the last line that is not a comment, as in ngspice.
 pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
@@ -266,12 +280,16 @@ fn parse_device(path: &Path, line: usize, words: &[&str]) -> Result<Device> {
         let (key, value) = word
             .split_once('=')
             .ok_or_else(|| Error::at(path, line, format!("expected KEY=VALUE, found '{}'", word)))?;
-        let nanometres = parse_length(value).ok_or_else(|| Error::at(path, line, format!("cannot read '{}' as a length", value)))?;
-        match key.to_ascii_lowercase().as_str() {
-            "w" => width_nm = Some(nanometres),
-            "l" => length_nm = Some(nanometres),
+        let slot = match key.to_ascii_lowercase().as_str() {
+            "w" => &mut width_nm,
+            "l" => &mut length_nm,
             other => return Err(Error::at(path, line, format!("unsupported device parameter '{}'", other))),
+        };
+        if slot.is_some() {
+            return Err(Error::at(path, line, format!("{} of '{}' is given twice", key, words[0])));
         }
+        let nanometres = self::length_nm(value).map_err(|message| Error::at(path, line, format!("{} of '{}': {}", key, words[0], message)))?;
+        *slot = Some(nanometres);
     }
     let width_nm = width_nm.ok_or_else(|| Error::at(path, line, format!("device '{}' has no W", words[0])))?;
     let length_nm = length_nm.ok_or_else(|| Error::at(path, line, format!("device '{}' has no L", words[0])))?;
@@ -320,26 +338,102 @@ fn parse_device(path: &Path, line: usize, words: &[&str]) -> Result<Device> {
     })
 }
 
-// Plain numbers are micrometres; u and n suffixes are accepted.
-pub fn parse_length(text: &str) -> Option<i64> {
-    let lower = text.to_ascii_lowercase();
-    let (number, scale) = if let Some(stripped) = lower.strip_suffix('u') {
-        (stripped, 1000.0)
-    } else if let Some(stripped) = lower.strip_suffix('n') {
-        (stripped, 1.0)
+// ---------------------------------------------------------------------------
+// SPICE values
+// ---------------------------------------------------------------------------
+
+// Scale suffixes that ngspice reads after a number, longest first, case-insensitive
+const SUFFIXES: &[(&str, f64)] = &[
+    ("meg", 1e6),
+    ("mil", 25.4e-6),
+    ("t",   1e12),
+    ("g",   1e9),
+    ("k",   1e3),
+    ("m",   1e-3),
+    ("u",   1e-6),
+    ("n",   1e-9),
+    ("p",   1e-12),
+    ("f",   1e-15),
+    ("a",   1e-18),
+];
+
+// A number as ngspice reads it: a mantissa, an optional exponent and an optional scale suffix. Other trailing
+// letters, which ngspice would drop, are refused.
+pub fn spice_number(text: &str) -> std::result::Result<f64, String> {
+    let lower = text.trim().to_ascii_lowercase();
+    let bytes = lower.as_bytes();
+    let mut end = 0;
+    if end < bytes.len() && (bytes[end] == b'+' || bytes[end] == b'-') {
+        end += 1;
+    }
+    let digits_from = end;
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+        end += 1;
+    }
+    if end == digits_from {
+        return Err(format!("'{}' is not a number", text));
+    }
+    if end < bytes.len() && bytes[end] == b'e' {
+        let mut exponent = end + 1;
+        if exponent < bytes.len() && (bytes[exponent] == b'+' || bytes[exponent] == b'-') {
+            exponent += 1;
+        }
+        if exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
+            while exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
+                exponent += 1;
+            }
+            end = exponent;
+        }
+    }
+    let mantissa: f64 = lower[..end].parse().map_err(|_| format!("'{}' is not a number", text))?;
+    let rest = &lower[end..];
+    let scale = if rest.is_empty() {
+        1.0
     } else {
-        (lower.as_str(), 1000.0)
+        SUFFIXES
+            .iter()
+            .find(|(suffix, _)| *suffix == rest)
+            .map(|(_, scale)| *scale)
+            .ok_or_else(|| format!("'{}' has the suffix '{}', which is no scale factor of ngspice", text, &text.trim()[end..]))?
     };
-    let value: f64 = number.parse().ok()?;
-    if !value.is_finite() || value <= 0.0 {
-        return None;
+    let value = mantissa * scale;
+    if !value.is_finite() {
+        return Err(format!("'{}' is not a finite number", text));
     }
-    let nanometres = value * scale;
+    Ok(value)
+}
+
+// A W or L in nm. The kit's models set `.option scale=1.0u`, so ngspice reads every length in micrometres and a
+// scale suffix shrinks it: W=1u is a picometre, not a micrometre.
+pub fn length_nm(text: &str) -> std::result::Result<i64, String> {
+    let micrometres = spice_number(text)?;
+    let nanometres = micrometres * 1000.0;
     let rounded = nanometres.round();
-    if (nanometres - rounded).abs() > 1e-6 {
-        return None;
+    if nanometres <= 0.0 || rounded < 1.0 || (nanometres - rounded).abs() > 1e-6 {
+        return Err(format!(
+            "'{}' reads as {} um under the kit's .option scale=1.0u, no whole number of nanometres (lengths are plain micrometres)",
+            text,
+            short_number(micrometres)
+        ));
     }
-    Some(rounded as i64)
+    Ok(rounded as i64)
+}
+
+// Six significant digits in exponent form, trailing zeros dropped
+fn short_number(value: f64) -> String {
+    let text = format!("{:.5e}", value);
+    let (mantissa, exponent) = text.split_once('e').unwrap_or((&text, "0"));
+    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
+    format!("{}e{}", mantissa, exponent)
+}
+
+// nf and m: a whole number of at least one, written as ngspice reads it (1, 1.0 or 1e0)
+pub fn count(text: &str) -> std::result::Result<i64, String> {
+    let value = spice_number(text)?;
+    if value < 1.0 || value.fract() != 0.0 || value > 1e6 {
+        return Err(format!("'{}' is not a whole count of one or more", text));
+    }
+    Ok(value as i64)
 }
 
 pub fn micrometres(nanometres: i64) -> String {
@@ -382,6 +476,20 @@ fn check_cell(cell: &Cell) -> Result<()> {
         }
     }
     let inner = cell.inner_nets();
+    for net in &inner {
+        if let Some(kind) = automatic_name(net) {
+            let device = cell
+                .devices
+                .iter()
+                .find(|device| [&device.drain, &device.gate, &device.source].contains(&net))
+                .expect("an inner net belongs to a device");
+            return Err(Error::at(
+                path,
+                device.line,
+                format!("inner net '{}' of '{}' looks like {}; name the net after its role", net, device.name, kind),
+            ));
+        }
+    }
     for probe in &cell.probes {
         if !inner.contains(probe) {
             return Err(Error::new(format!("{}: probe '{}' is not an inner net of {}", path.display(), probe, cell.name)));
@@ -455,7 +563,7 @@ mod tests {
         let text = INVERTER.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet");
         assert!(parse(&text).unwrap_err().message.contains("unknown device model"));
         let text = INVERTER.replace("W=1.0", "W=wide");
-        assert!(parse(&text).unwrap_err().message.contains("cannot read"));
+        assert!(parse(&text).unwrap_err().message.contains("'wide' is not a number"));
         let text = INVERTER.replace(".ends\n", "");
         assert!(parse(&text).unwrap_err().message.contains("no .ends"));
         assert!(parse("garbage here\n").is_err());
@@ -512,10 +620,25 @@ mod tests {
 
     #[test]
     fn lengths_in_units() {
-        assert_eq!(parse_length("0.42"), Some(420));
-        assert_eq!(parse_length("420n"), Some(420));
-        assert_eq!(parse_length("0.42u"), Some(420));
-        assert_eq!(parse_length("-1"), None);
-        assert_eq!(parse_length("x"), None);
+        assert_eq!(length_nm("0.42"), Ok(420));
+        assert_eq!(length_nm("4.2e-1"), Ok(420));
+        assert_eq!(length_nm("0.00042k"), Ok(420));
+        assert_eq!(length_nm("1.0"), Ok(1000));
+        for wrong in ["1u", "1000n", "1e-6", "420n", "0.42u", "-1", "0", "x", "1.0um", "0.4205"] {
+            assert!(length_nm(wrong).is_err(), "{} was read", wrong);
+        }
+        assert!(length_nm("1u").unwrap_err().contains("scale=1.0u"));
+        assert!(length_nm("1.0um").unwrap_err().contains("no scale factor of ngspice"));
+        assert_eq!(spice_number("2meg"), Ok(2e6));
+        assert_eq!(spice_number("3MEG"), Ok(3e6));
+        assert_eq!(spice_number("1m"), Ok(1e-3));
+        assert!((spice_number("5f").unwrap() - 5e-15).abs() < 1e-27);
+        assert_eq!(spice_number("1.5e3"), Ok(1500.0));
+        assert_eq!(count("1"), Ok(1));
+        assert_eq!(count("1.0"), Ok(1));
+        assert_eq!(count("2"), Ok(2));
+        for wrong in ["0", "1.5", "-1", "one", "1x"] {
+            assert!(count(wrong).is_err(), "{} was read", wrong);
+        }
     }
 }

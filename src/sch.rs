@@ -282,10 +282,14 @@ pub fn check_reference(cell: &Cell, path: &Path, text: &str) -> Result<()> {
 
     // Pin directions, devices and the closing .ends
     let mut found: Vec<String> = Vec::new();
-    let pin_info = text.lines().position(|raw| raw.trim_start().to_ascii_uppercase().starts_with("*.PININFO"));
-    let index = pin_info.ok_or_else(|| Error::new(format!("{}: no *.PININFO line gives the pin directions", path.display())))?;
+    let pin_infos: Vec<usize> =
+        text.lines().enumerate().filter(|(_, raw)| raw.trim_start().to_ascii_uppercase().starts_with("*.PININFO")).map(|(index, _)| index).collect();
+    if pin_infos.len() > 1 {
+        return fail(pin_infos[1] + 1, format!("a second *.PININFO line (the first is line {})", pin_infos[0] + 1));
+    }
+    let index = *pin_infos.first().ok_or_else(|| Error::new(format!("{}: no *.PININFO line gives the pin directions", path.display())))?;
     check_pin_info(cell, path, index + 1, text.lines().nth(index).unwrap())?;
-    for (line, content) in &lines[1..] {
+    for (position, (line, content)) in lines.iter().enumerate().skip(1) {
         let words = cdl::split_words(content);
         let keyword = words[0].to_ascii_lowercase();
         if keyword == ".subckt" {
@@ -301,6 +305,12 @@ pub fn check_reference(cell: &Cell, path: &Path, text: &str) -> Result<()> {
                 cell.devices.iter().map(netlist_name).filter(|wanted| !found.contains(wanted)).collect();
             if !missing.is_empty() {
                 return fail(*line, format!("{} has no device {} of {}", name, missing.join(" "), cell.path.display()));
+            }
+            // only .end may follow: a second definition of the cell would make the netlist ambiguous
+            for (after, rest) in &lines[position + 1..] {
+                if !rest.eq_ignore_ascii_case(".end") {
+                    return fail(*after, format!("'{}' after .ends {}; one subcircuit per netlist", cdl::split_words(rest)[0], name));
+                }
             }
             return Ok(());
         }
@@ -345,19 +355,26 @@ fn check_device(device: &Device, words: &[String]) -> std::result::Result<(), St
     if words[5] != model {
         return Err(format!("model {}, expected {}", words[5], model));
     }
-    let parameter = |key: &str| {
-        words[6..].iter().find_map(|word| word.split_once('=').filter(|(found, _)| found.eq_ignore_ascii_case(key)).map(|(_, value)| value))
-    };
-    for (key, wanted) in [("W", device.width_nm), ("L", device.length_nm)] {
-        let value = parameter(key).ok_or_else(|| format!("no {}", key))?;
-        match netlist::parse_length(value) {
-            Some(found) if found == wanted => {}
-            _ => return Err(format!("{} = {}, expected {}", key, value, netlist::micrometres(wanted))),
+    let mut parameters: Vec<(String, &str)> = Vec::new();
+    for word in &words[6..] {
+        let (key, value) = word.split_once('=').ok_or_else(|| format!("expected KEY=VALUE, found '{}'", word))?;
+        let key = key.to_ascii_lowercase();
+        if parameters.iter().any(|(known, _)| *known == key) {
+            return Err(format!("{} is given twice", key));
+        }
+        parameters.push((key, value));
+    }
+    let parameter = |key: &str| parameters.iter().find(|(known, _)| known == key).map(|(_, value)| *value);
+    for (key, wanted) in [("w", device.width_nm), ("l", device.length_nm)] {
+        let value = parameter(key).ok_or_else(|| format!("no {}", key.to_ascii_uppercase()))?;
+        let found = netlist::length_nm(value).map_err(|message| format!("{}: {}", key.to_ascii_uppercase(), message))?;
+        if found != wanted {
+            return Err(format!("{} = {}, expected {}", key.to_ascii_uppercase(), value, netlist::micrometres(wanted)));
         }
     }
     for key in ["nf", "mult", "m"] {
         if let Some(value) = parameter(key) {
-            if value != "1" {
+            if netlist::count(value) != Ok(1) {
                 return Err(format!("{} = {}, expected 1", key, value));
             }
         }

@@ -90,8 +90,12 @@ fn check_device(path: &Path, line: usize, words: &[String]) -> Result<(&'static 
     for (key, expected, required) in SIZES {
         match values.iter().find(|(seen, _)| *seen == key) {
             Some((_, value)) => {
-                let number: Option<f64> = value.parse().ok();
-                if number.is_none_or(|number| (number - expected).abs() > 1e-9) {
+                let matches = if key == "W" || key == "L" {
+                    crate::netlist::length_nm(value) == Ok((expected * 1000.0).round() as i64)
+                } else {
+                    crate::netlist::count(value) == Ok(expected as i64)
+                };
+                if !matches {
                     return Err(Error::at(path, line, format!("device {}: {} = {} where the reference inverter has {}", name, key, value, expected)));
                 }
             }

@@ -1,0 +1,7 @@
+* yolt__auto_buf: buffer whose inner net is named as xschem names a hidden wire
+.subckt yolt__auto_buf A VGND VNB VPB VPWR X
+XMP0 #net2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN0 #net2 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP1 X #net2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+XMN1 X #net2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ends

@@ -136,6 +136,9 @@ fn kit_layers(path: &Path, text: &str) -> Result<BTreeMap<String, KitLayer>> {
                     break;
                 }
             }
+            Some("layer") | Some("templayer") if styles == 0 => {
+                return Err(Error::at(path, *line, format!("cifoutput {} comes before any style line", words[0])));
+            }
             Some("layer") => {
                 let name = words.get(1).ok_or_else(|| Error::at(path, *line, "cifoutput layer without a name"))?;
                 current = Some((*line, name.to_string(), None));
@@ -286,6 +289,20 @@ mod tests {
         assert!(!layers.contains_key("MET1"));
         let error = check(tech, "").unwrap_err();
         assert!(error.message.contains("no cifoutput layer NWELL"), "{}", error);
+    }
+
+    // Without its first style line the kit's layers would be read under no style, and then the next style's too.
+    #[test]
+    fn layers_before_any_style_fail() {
+        let (tech, map) = kit();
+        let without = tech.replacen("\nstyle gdsii\n", "\n#style gdsii\n", 1);
+        assert_ne!(without, tech);
+        let error = check(&without, &map).unwrap_err();
+        assert!(error.message.contains("comes before any style line"), "{}", error);
+        let error = kit_layers(Path::new("x.tech"), "cifoutput\n layer LI allli\n calma 67 20\nstyle gdsii\nend\n").unwrap_err();
+        assert!(error.message.starts_with("x.tech:2: cifoutput layer comes before any style line"), "{}", error);
+        let error = kit_layers(Path::new("x.tech"), "cifoutput\n templayer t allli\nstyle gdsii\n layer LI allli\n calma 67 20\nend\n").unwrap_err();
+        assert!(error.message.contains("templayer comes before any style line"), "{}", error);
     }
 
     #[test]

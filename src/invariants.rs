@@ -8,6 +8,7 @@ use crate::char::liberty::Group;
 use crate::error::{self, Error, Result};
 use crate::netlist::{self, Cell, Polarity};
 use crate::tech::Layer;
+use crate::template::Template;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -240,14 +241,7 @@ fn source_names(cell: &Cell) -> Vec<String> {
 // ---------------------------------------------------------------------------
 
 fn automatic_kind(node: &str) -> &'static str {
-    let numbered = |rest: &str| !rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit());
-    if node.starts_with('#') || node.strip_prefix("net").map(numbered) == Some(true) {
-        "an automatic name of xschem"
-    } else if node.contains('#') {
-        "an automatic name of Magic"
-    } else {
-        "not a net of the source"
-    }
+    netlist::automatic_name(node).unwrap_or("not a net of the source")
 }
 
 // signoff ties floating metal and an untapped substrate to node 0 through these resistors
@@ -283,14 +277,22 @@ pub struct Transistor {
     pub model: String,
     pub terminals: [String; 4],
     pub width_nm: i64,
+    pub fingers: i64,
     pub length_nm: i64,
+}
+
+impl Transistor {
+    // The kit's models read w as the total over all nf fingers.
+    pub fn total_width_nm(&self) -> i64 {
+        self.width_nm * self.fingers
+    }
 }
 
 fn parameter<'a>(element: &'a Element, key: &str) -> Option<&'a str> {
     element.parameters.iter().find(|(name, _)| name == key).map(|(_, value)| value.as_str())
 }
 
-// Transistors of a netlist, each finger at W / nf.
+// Transistors of a netlist, each at its width per finger, W / nf.
 pub fn transistors(path: &Path, elements: &[Element]) -> Result<Vec<Transistor>> {
     let mut found = Vec::new();
     for element in elements.iter().filter(|element| element.name != ".subckt") {
@@ -305,20 +307,36 @@ pub fn transistors(path: &Path, elements: &[Element]) -> Result<Vec<Transistor>>
         if element.nodes.len() != 4 {
             return Err(Error::at(path, element.line, format!("{} needs four terminals", element.name)));
         }
+        let refuse = |message: String| Error::at(path, element.line, message);
+        for (index, (key, _)) in element.parameters.iter().enumerate() {
+            if element.parameters[..index].iter().any(|(earlier, _)| earlier == key) {
+                return Err(refuse(format!("{} gives {} twice", element.name, key)));
+            }
+        }
+
+        // lengths in um under the kit's scale, counts as whole numbers
         let length = |key: &str| {
-            parameter(element, key)
-                .and_then(netlist::parse_length)
-                .ok_or_else(|| Error::at(path, element.line, format!("{} has no readable {}", element.name, key)))
+            let text = parameter(element, key).ok_or_else(|| refuse(format!("{} has no readable {}", element.name, key)))?;
+            netlist::length_nm(text).map_err(|reason| refuse(format!("{} has no readable {} ({})", element.name, key, reason)))
+        };
+        let count = |key: &str| match parameter(element, key) {
+            None => Ok(1),
+            Some(text) => netlist::count(text).map_err(|reason| refuse(format!("{} has {}={} ({})", element.name, key, text, reason))),
         };
         let width = length("w")?;
-        let fingers = match parameter(element, "nf") {
-            None => 1,
-            Some(text) => text
-                .parse::<i64>()
-                .ok()
-                .filter(|count| *count >= 1 && width % count == 0)
-                .ok_or_else(|| Error::at(path, element.line, format!("{} has nf={}, which does not divide W", element.name, text)))?,
-        };
+        let fingers = count("nf")?;
+        if width % fingers != 0 {
+            return Err(refuse(format!("{} has nf={}, which does not divide W {} nm", element.name, fingers, width)));
+        }
+
+        // A multiplier would hide devices that the layout does not draw.
+        for key in ["m", "mult"] {
+            if count(key)? != 1 {
+                let text = parameter(element, key).unwrap_or("");
+                return Err(refuse(format!("{} has {}={}; only {}=1 is read, one device per element", element.name, key, text, key)));
+            }
+        }
+
         let nodes = &element.nodes;
         found.push(Transistor {
             line: element.line,
@@ -326,6 +344,7 @@ pub fn transistors(path: &Path, elements: &[Element]) -> Result<Vec<Transistor>>
             model,
             terminals: [nodes[0].clone(), nodes[1].clone(), nodes[2].clone(), nodes[3].clone()],
             width_nm: width / fingers,
+            fingers,
             length_nm: length("l")?,
         });
     }
@@ -347,7 +366,7 @@ fn describe(key: &DeviceKey) -> String {
     format!("{} with gate {} between {} and {}, body {}, L {} nm", key.0, key.1, key.2, key.3, key.4, key.5)
 }
 
-// Extracted fingers summed per group of source devices with the same terminals, in database units (nm).
+// Extracted devices at their total W, summed per group of source devices with the same terminals, in nm.
 pub fn fold_widths(cell: &Cell, path: &Path, extracted: &[Transistor]) -> (usize, Vec<String>) {
     let names = source_names(cell);
     let mut findings = Vec::new();
@@ -363,17 +382,17 @@ pub fn fold_widths(cell: &Cell, path: &Path, extracted: &[Transistor]) -> (usize
         entry.1.push(device.name.clone());
     }
     let mut drawn: BTreeMap<DeviceKey, i64> = BTreeMap::new();
-    for finger in extracted {
+    for device in extracted {
         let mut nets = Vec::new();
-        for node in &finger.terminals {
+        for node in &device.terminals {
             match source_net(&names, node, true) {
                 Some(net) => nets.push(net.clone()),
-                None => findings.push(format!("{}:{}: {} terminal {} is not a net of the source", path.display(), finger.line, finger.name, node)),
+                None => findings.push(format!("{}:{}: {} terminal {} is not a net of the source", path.display(), device.line, device.name, node)),
             }
         }
         if nets.len() == 4 {
-            let key = device_key(&finger.model, &nets[0], &nets[1], &nets[2], &nets[3], finger.length_nm);
-            *drawn.entry(key).or_default() += finger.width_nm;
+            let key = device_key(&device.model, &nets[0], &nets[1], &nets[2], &nets[3], device.length_nm);
+            *drawn.entry(key).or_default() += device.total_width_nm();
         }
     }
     for (key, (width, devices)) in &wanted {
@@ -432,12 +451,19 @@ pub fn width_floors(path: &Path, devices: &[Transistor]) -> Vec<String> {
 // GDS labels and marker
 // ---------------------------------------------------------------------------
 
+type Extent = (i32, i32, i32, i32);
+
 #[derive(Debug, Clone, Default)]
 pub struct GdsFacts {
-    pub li1_texts: Vec<String>,
-    pub pins: Vec<String>,
-    pub boundary: Option<(i32, i32, i32, i32)>,
-    pub standardc: Vec<(i32, i32, i32, i32)>,
+    pub li1_texts:  Vec<String>,
+    pub pins:       Vec<String>,
+    pub boundary:   Option<Extent>,
+    pub boundaries: Vec<Extent>,
+    pub standardc:  Vec<Extent>,
+    pub shapes:     Vec<((i16, i16), Extent)>,
+    pub texts:      Vec<((i16, i16), String, (i32, i32))>,
+    pub unplaced:   Vec<String>,
+    pub units:      (f64, f64),
 }
 
 pub fn gds_facts(path: &Path, bytes: &[u8], cell: &str) -> Result<GdsFacts> {
@@ -451,9 +477,8 @@ pub fn gds_facts(path: &Path, bytes: &[u8], cell: &str) -> Result<GdsFacts> {
     let standardc = Layer::Standardc.gds().expect("areaid.standardc is drawn");
     let boundary = Layer::Boundary.gds().expect("the boundary is drawn");
     let pin_layers: Vec<((i16, i16), (i16, i16))> = crate::tech::LAYERS.iter().filter_map(|layer| layer.gds_pin()).collect();
-    let mut facts = GdsFacts::default();
-    let mut pin_boxes: Vec<((i16, i16), (i32, i32, i32, i32))> = Vec::new();
-    let mut texts: Vec<((i16, i16), String, (i32, i32))> = Vec::new();
+    let mut facts = GdsFacts { units: (library.units.0, library.units.1), ..Default::default() };
+    let mut pin_boxes: Vec<((i16, i16), Extent)> = Vec::new();
     for element in &structure.elems {
         match element {
             gds21::GdsElement::GdsTextElem(text) => {
@@ -461,31 +486,47 @@ pub fn gds_facts(path: &Path, bytes: &[u8], cell: &str) -> Result<GdsFacts> {
                 if [li1_pin, li1_label].contains(&pair) {
                     facts.li1_texts.push(text.string.clone());
                 }
-                texts.push((pair, text.string.clone(), (text.xy.x, text.xy.y)));
+                facts.texts.push((pair, text.string.clone(), (text.xy.x, text.xy.y)));
             }
             gds21::GdsElement::GdsBoundary(shape) => {
+                let pair = (shape.layer, shape.datatype);
                 let xs = shape.xy.iter().map(|point| point.x);
                 let ys = shape.xy.iter().map(|point| point.y);
-                let extent = (xs.clone().min().unwrap_or(0), ys.clone().min().unwrap_or(0), xs.max().unwrap_or(0), ys.max().unwrap_or(0));
-                let pair = (shape.layer, shape.datatype);
+                let (Some(x0), Some(y0), Some(x1), Some(y1)) = (xs.clone().min(), ys.clone().min(), xs.max(), ys.max()) else {
+                    facts.unplaced.push(format!("a boundary on {}/{} with no points", pair.0, pair.1));
+                    continue;
+                };
+                let extent = (x0, y0, x1, y1);
                 if pair == standardc {
                     facts.standardc.push(extent);
                 } else if pair == boundary {
+                    let corner = |point: &gds21::GdsPoint| (point.x == x0 || point.x == x1) && (point.y == y0 || point.y == y1);
+                    if !shape.xy.iter().all(corner) {
+                        facts.unplaced.push(format!("a cell boundary on {}/{} that is not a rectangle", pair.0, pair.1));
+                        continue;
+                    }
                     facts.boundary = Some(extent);
+                    facts.boundaries.push(extent);
+                    continue;
                 } else if pin_layers.iter().any(|(pin, _)| *pin == pair) {
                     pin_boxes.push((pair, extent));
                 }
+                facts.shapes.push((pair, extent));
             }
-            _ => {}
+            gds21::GdsElement::GdsPath(line) => facts.unplaced.push(format!("a path on {}/{}", line.layer, line.datatype)),
+            gds21::GdsElement::GdsBox(shape) => facts.unplaced.push(format!("a box on {}/{}", shape.layer, shape.boxtype)),
+            gds21::GdsElement::GdsNode(node) => facts.unplaced.push(format!("a node on {}/{}", node.layer, node.nodetype)),
+            gds21::GdsElement::GdsStructRef(reference) => facts.unplaced.push(format!("a reference to {}", reference.name)),
+            gds21::GdsElement::GdsArrayRef(array) => facts.unplaced.push(format!("an array of {}", array.name)),
         }
     }
 
     // a pin is a label text that stands on a pin shape of its own layer
-    for (pair, string, (x, y)) in texts {
-        let Some((pin, _)) = pin_layers.iter().find(|(_, label)| *label == pair) else { continue };
-        let on_pin = pin_boxes.iter().any(|(layer, (x0, y0, x1, y1))| layer == pin && *x0 <= x && x <= *x1 && *y0 <= y && y <= *y1);
-        if on_pin && !facts.pins.contains(&string) {
-            facts.pins.push(string);
+    for (pair, string, (x, y)) in &facts.texts {
+        let Some((pin, _)) = pin_layers.iter().find(|(_, label)| label == pair) else { continue };
+        let on_pin = pin_boxes.iter().any(|(layer, (x0, y0, x1, y1))| layer == pin && x0 <= x && x <= x1 && y0 <= y && y <= y1);
+        if on_pin && !facts.pins.contains(string) {
+            facts.pins.push(string.clone());
         }
     }
     Ok(facts)
@@ -504,6 +545,161 @@ pub fn standardc_covers(path: &Path, facts: &GdsFacts) -> Vec<String> {
 }
 
 // ---------------------------------------------------------------------------
+// Cell edges and units
+// ---------------------------------------------------------------------------
+
+const SIDES: [&str; 4] = ["left", "right", "bottom", "top"];
+
+struct Overhang {
+    layer: (i16, i16),
+    sides: [bool; 4],
+    key:   &'static str,
+    half:  bool,
+}
+
+// What the row template lets cross the cell boundary: the rails and their pins, their mcons, the n-well and the
+// implant bands that abutting cells share.
+fn overhangs() -> Vec<Overhang> {
+    let drawing = |layer: Layer| layer.gds().expect("drawn layer");
+    let pin = |layer: Layer| layer.gds_pin().expect("pin layer").0;
+    let (well, ends) = ([true, true, false, true], [false, false, true, true]);
+    vec![
+        Overhang { layer: drawing(Layer::Nwell), sides: well,                        key: "nwell_overhang",   half: false },
+        Overhang { layer: drawing(Layer::Met1),  sides: ends,                        key: "rail_width",       half: true  },
+        Overhang { layer: pin(Layer::Met1),      sides: ends,                        key: "rail_width",       half: true  },
+        Overhang { layer: drawing(Layer::Li1),   sides: ends,                        key: "li_width",         half: true  },
+        Overhang { layer: pin(Layer::Li1),       sides: ends,                        key: "li_width",         half: true  },
+        Overhang { layer: drawing(Layer::Mcon),  sides: ends,                        key: "mcon_width",       half: true  },
+        Overhang { layer: drawing(Layer::Nsdm),  sides: [false, false, true, false], key: "implant_overhang", half: false },
+        Overhang { layer: drawing(Layer::Psdm),  sides: [false, false, false, true], key: "implant_overhang", half: false },
+        Overhang { layer: pin(Layer::Nwell),     sides: ends,                        key: "li_width",         half: true  },
+        Overhang { layer: pin(Layer::Pwell),     sides: ends,                        key: "li_width",         half: true  },
+    ]
+}
+
+fn template_value(template: &Template, key: &str) -> Option<i64> {
+    template
+        .fixed
+        .get(key)
+        .copied()
+        .or_else(|| template.derived.get(key).map(|entry| entry.value))
+        .or_else(|| template.rules.get(key).map(|entry| entry.value))
+}
+
+fn layer_name(pair: (i16, i16)) -> String {
+    for layer in crate::tech::LAYERS {
+        let name = format!("{:?}", layer).to_ascii_lowercase();
+        if layer.gds() == Some(pair) {
+            return format!("{} {}/{}", name, pair.0, pair.1);
+        }
+        match layer.gds_pin() {
+            Some((pin, _)) if pin == pair => return format!("{} pin {}/{}", name, pair.0, pair.1),
+            Some((_, label)) if label == pair => return format!("{} label {}/{}", name, pair.0, pair.1),
+            _ => {}
+        }
+    }
+    format!("layer {}/{}", pair.0, pair.1)
+}
+
+// Every shape and text inside the prBoundary, but for the overhang that the row template allows.
+pub fn cell_edges(path: &Path, facts: &GdsFacts, template: &Template) -> (usize, Vec<String>) {
+    let at = |message: String| format!("{}: {}", path.display(), message);
+    let mut findings: Vec<String> = facts.unplaced.iter().map(|element| at(format!("{}, which the edge check cannot place", element))).collect();
+    let (bx0, by0, bx1, by1) = match facts.boundaries.as_slice() {
+        [one] => *one,
+        [] => {
+            findings.push(at("no cell boundary (prBoundary 235/4)".to_string()));
+            return (0, findings);
+        }
+        many => {
+            findings.push(at(format!("{} cell boundaries on 235/4, one expected", many.len())));
+            return (0, findings);
+        }
+    };
+    if bx0 >= bx1 || by0 >= by1 {
+        findings.push(at(format!("cell boundary from ({}, {}) to ({}, {}) is empty", bx0, by0, bx1, by1)));
+        return (0, findings);
+    }
+
+    let mut allowed: Vec<((i16, i16), [i64; 4], String)> = Vec::new();
+    for overhang in overhangs() {
+        let Some(value) = template_value(template, overhang.key) else {
+            findings.push(at(format!("the template has no {}", overhang.key)));
+            return (0, findings);
+        };
+        let (reach, named) = match overhang.half {
+            true => (value / 2, format!("half of {}", overhang.key)),
+            false => (value, overhang.key.to_string()),
+        };
+        let sides = overhang.sides.map(|open| if open { reach } else { 0 });
+        allowed.push((overhang.layer, sides, named));
+    }
+
+    for (pair, (x0, y0, x1, y1)) in &facts.shapes {
+        let past = [bx0 - x0, x1 - bx1, by0 - y0, y1 - by1].map(i64::from);
+        let allowance = allowed.iter().find(|(layer, _, _)| layer == pair);
+        for (side, reach) in past.iter().enumerate() {
+            let limit = allowance.map_or(0, |(_, sides, _)| sides[side]);
+            if *reach <= limit {
+                continue;
+            }
+            let allows = match allowance {
+                Some((_, _, named)) if limit > 0 => format!("{} nm ({})", limit, named),
+                _ => "none".to_string(),
+            };
+            findings.push(at(format!(
+                "{} from ({}, {}) to ({}, {}) reaches {} nm past the {} edge; the template allows {}",
+                layer_name(*pair),
+                x0,
+                y0,
+                x1,
+                y1,
+                reach,
+                SIDES[side],
+                allows
+            )));
+        }
+    }
+    for (pair, string, (x, y)) in &facts.texts {
+        if *x < bx0 || *x > bx1 || *y < by0 || *y > by1 {
+            findings.push(at(format!("text {} on {} at ({}, {}) lies outside the cell boundary", string, layer_name(*pair), x, y)));
+        }
+    }
+    (facts.shapes.len() + facts.texts.len(), findings)
+}
+
+// 1 nm database units under 1 um user units
+const USER_UNITS_PER_DATABASE_UNIT: f64 = 1e-3;
+const METRES_PER_DATABASE_UNIT:     f64 = 1e-9;
+const UNITS_TOLERANCE:              f64 = 1e-9;
+
+fn plain_number(value: f64) -> String {
+    if (1e-4..1e4).contains(&value.abs()) {
+        format!("{}", value)
+    } else {
+        format!("{:e}", value)
+    }
+}
+
+pub fn gds_units(path: &Path, facts: &GdsFacts) -> Vec<String> {
+    let near = |found: f64, wanted: f64| ((found - wanted) / wanted).abs() <= UNITS_TOLERANCE;
+    let (user, metres) = facts.units;
+    let mut findings = Vec::new();
+    if !near(user, USER_UNITS_PER_DATABASE_UNIT) {
+        findings.push(format!(
+            "{}: the UNITS record gives {} user units per database unit, not {}",
+            path.display(),
+            plain_number(user),
+            plain_number(USER_UNITS_PER_DATABASE_UNIT)
+        ));
+    }
+    if !near(metres, METRES_PER_DATABASE_UNIT) {
+        findings.push(format!("{}: the UNITS record gives {:e} m per database unit, not {:e}", path.display(), metres, METRES_PER_DATABASE_UNIT));
+    }
+    findings
+}
+
+// ---------------------------------------------------------------------------
 // Probe labels
 // ---------------------------------------------------------------------------
 
@@ -514,44 +710,149 @@ pub struct Probed {
     pub gds: PathBuf,
 }
 
-// Every inner net of a Yolt instance that the deck names as INSTANCE.NET must be labelled on li1.
-pub fn probe_labels(path: &Path, text: &str, library: &[Probed]) -> (usize, Vec<String>) {
-    let mut findings = Vec::new();
-    let mut instances: BTreeMap<String, &Probed> = BTreeMap::new();
-    let mut depth = 0;
+struct Instance {
+    name: String,
+    model: String,
+}
+
+struct DeckInstances {
+    top: Vec<Instance>,
+    subcircuits: BTreeMap<String, Vec<Instance>>,
+}
+
+// Model of an X line: the last word before any parameter, past an ngspice params: keyword.
+fn instance_model(words: &[String]) -> Option<&String> {
+    let mut heads: Vec<&String> = words[1..].iter().take_while(|word| !word.contains('=')).collect();
+    if heads.last().is_some_and(|word| word.eq_ignore_ascii_case("params:")) {
+        heads.pop();
+    }
+    heads.last().copied()
+}
+
+fn is_yolt(model: &str) -> bool {
+    model.to_ascii_lowercase().starts_with(netlist::CELL_PREFIX)
+}
+
+// X instances of the deck, at the top level and in each subcircuit that the deck defines
+fn deck_instances(path: &Path, text: &str, library: &[Probed], findings: &mut Vec<String>) -> DeckInstances {
+    let mut deck = DeckInstances { top: Vec::new(), subcircuits: BTreeMap::new() };
+    let mut open: Vec<(usize, Option<String>)> = Vec::new();
+    let mut control = false;
     for (line, logical) in netlist::logical_lines(text) {
         let words = cdl::split_words(&logical);
         let Some(first) = words.first().map(|word| word.to_ascii_lowercase()) else { continue };
+        let at = |message: String| format!("{}:{}: {}", path.display(), line, message);
         match first.as_str() {
-            ".subckt" => depth += 1,
-            ".ends" => depth -= 1,
+            ".control" => control = true,
+            ".endc" => control = false,
+            _ if control || first.starts_with('*') => {}
+            ".subckt" => {
+                let name = words.get(1).map(|name| name.to_ascii_lowercase());
+                match &name {
+                    None => findings.push(at(".subckt without a name".to_string())),
+                    Some(name) if deck.subcircuits.contains_key(name) => findings.push(at(format!("subcircuit {} is defined twice", words[1]))),
+                    Some(name) => {
+                        deck.subcircuits.insert(name.clone(), Vec::new());
+                    }
+                }
+                open.push((line, name));
+            }
+            ".ends" => {
+                if open.pop().is_none() {
+                    findings.push(at(".ends without .subckt".to_string()));
+                }
+            }
+            _ if first.starts_with('x') => {
+                let Some(model) = instance_model(&words) else {
+                    findings.push(at(format!("instance {} names no subcircuit", words[0])));
+                    continue;
+                };
+                if is_yolt(model) && !library.iter().any(|probed| probed.cell.eq_ignore_ascii_case(model)) {
+                    findings.push(at(format!("{} is not a cell of this build", model)));
+                }
+                let instance = Instance { name: words[0].clone(), model: model.clone() };
+                match open.last() {
+                    None => deck.top.push(instance),
+                    Some((_, Some(name))) => deck.subcircuits.get_mut(name).expect("open subcircuits are defined").push(instance),
+                    Some((_, None)) => {}
+                }
+            }
             _ => {}
         }
-        if depth != 0 || !first.starts_with('x') {
-            continue;
-        }
-        let Some(model) = words.iter().rev().find(|word| !word.contains('=')) else { continue };
-        if !model.starts_with(netlist::CELL_PREFIX) {
-            continue;
-        }
-        match library.iter().find(|probed| &probed.cell == model) {
-            Some(probed) => {
-                instances.insert(first.clone(), probed);
+    }
+    for (line, name) in open {
+        let subcircuit = name.map_or(".subckt without a name".to_string(), |name| format!("subcircuit {}", name));
+        findings.push(format!("{}:{}: {} has no .ends", path.display(), line, subcircuit));
+    }
+    deck
+}
+
+enum Probe<'a> {
+    Cell { model: &'a str, instance: String, net: &'a str },
+    Wrapper,
+    Broken(String),
+}
+
+// A path X1.X2...NET followed down the deck's own subcircuits to a Yolt cell.
+fn resolve<'a>(token: &str, segments: &[&'a str], deck: &'a DeckInstances) -> Probe<'a> {
+    let mut scope = (&deck.top, "the top level".to_string());
+    let last = segments.len() - 1;
+    for (index, segment) in segments[..last].iter().enumerate() {
+        let Some(instance) = scope.0.iter().find(|instance| instance.name.eq_ignore_ascii_case(segment)) else {
+            return Probe::Broken(format!("{} goes through {}, which is not an instance of {}", token, segment, scope.1));
+        };
+        if is_yolt(&instance.model) {
+            let instance_path = segments[..=index].join(".");
+            if index + 1 != last {
+                return Probe::Broken(format!("{} goes on below {} ({}), where the extracted netlist has no such names", token, instance.model, instance_path));
             }
-            None => findings.push(format!("{}:{}: {} is not a cell of this build", path.display(), line, model)),
+            return Probe::Cell { model: &instance.model, instance: instance_path, net: segments[last] };
+        }
+        match deck.subcircuits.get(&instance.model.to_ascii_lowercase()) {
+            Some(instances) => scope = (instances, format!("subcircuit {}", instance.model)),
+            None => return Probe::Broken(format!("{} goes through {}, whose subcircuit {} the deck does not define", token, segment, instance.model)),
         }
     }
+    Probe::Wrapper
+}
+
+// Lines of free text, and commands whose first argument is a file name, which may hold a dot after an x
+const TEXT_COMMANDS: [&str; 6] = [".include", ".inc", ".lib", "echo", "shell", "cd"];
+const FILE_COMMANDS: [&str; 6] = ["write", "wrdata", "wrs2p", "hardcopy", "gnuplot", "load"];
+
+// Every inner net of a Yolt instance that the deck names, as INSTANCE.NET or through the deck's own
+// subcircuits as X1.X2.INSTANCE.NET, must be labelled on li1.
+pub fn probe_labels(path: &Path, text: &str, library: &[Probed]) -> (usize, Vec<String>) {
+    let mut findings = Vec::new();
+    let deck = deck_instances(path, text, library, &mut findings);
 
     let mut count = 0;
     for (line, logical) in netlist::logical_lines(text) {
-        if logical.trim_start().starts_with('*') {
+        let mut words = logical.split_whitespace();
+        let first = words.next().unwrap_or("").to_ascii_lowercase();
+        if first.starts_with('*') || TEXT_COMMANDS.contains(&first.as_str()) {
             continue;
         }
-        let tokens = logical.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_' || c == '.' || c == '#'));
+        let scanned = match FILE_COMMANDS.contains(&first.as_str()) {
+            true => words.skip(1).collect::<Vec<_>>().join(" "),
+            false => logical.clone(),
+        };
+        let tokens = scanned.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_' || c == '.' || c == '#'));
         for token in tokens {
-            let Some((instance, net)) = token.split_once('.') else { continue };
-            let Some(probed) = instances.get(&instance.to_ascii_lowercase()) else { continue };
-            if net.is_empty() || probed.ports.iter().any(|port| port.eq_ignore_ascii_case(net)) {
+            let segments: Vec<&str> = token.split('.').collect();
+            if segments.len() < 2 || segments.iter().any(|segment| segment.is_empty()) || !segments[0].to_ascii_lowercase().starts_with('x') {
+                continue;
+            }
+            let (model, instance, net) = match resolve(token, &segments, &deck) {
+                Probe::Cell { model, instance, net } => (model, instance, net),
+                Probe::Wrapper => continue,
+                Probe::Broken(message) => {
+                    findings.push(format!("{}:{}: {}", path.display(), line, message));
+                    continue;
+                }
+            };
+            let Some(probed) = library.iter().find(|probed| probed.cell.eq_ignore_ascii_case(model)) else { continue };
+            if probed.ports.iter().any(|port| port.eq_ignore_ascii_case(net)) {
                 continue;
             }
             count += 1;
@@ -675,6 +976,8 @@ struct Tally {
     groups:     usize,
     devices:    usize,
     probes:     usize,
+    shapes:     usize,
+    units:      usize,
     findings:   Vec<(String, String)>,
 }
 
@@ -686,7 +989,7 @@ impl Tally {
     }
 }
 
-fn check_cell(cell: &Cell, views: &CellViews, libraries: &Result<Vec<(PathBuf, Group)>>, tally: &mut Tally) -> Result<Probed> {
+fn check_cell(cell: &Cell, views: &CellViews, libraries: &Result<Vec<(PathBuf, Group)>>, template: &Result<Template>, tally: &mut Tally) -> Result<Probed> {
     let read = |path: &Path| error::read_text(path);
     let name = &cell.name;
 
@@ -698,6 +1001,7 @@ fn check_cell(cell: &Cell, views: &CellViews, libraries: &Result<Vec<(PathBuf, G
     let extracted = read(&views.extracted)?;
     let gds = std::fs::read(&views.gds).map_err(|error| Error::io(&views.gds, error))?;
     let libraries = libraries.as_ref().map_err(Clone::clone)?;
+    let template = template.as_ref().map_err(Clone::clone)?;
 
     let facts = gds_facts(&views.gds, &gds, name)?;
     let mut port_views = vec![
@@ -733,6 +1037,12 @@ fn check_cell(cell: &Cell, views: &CellViews, libraries: &Result<Vec<(PathBuf, G
     tally.add("floors", name, width_floors(&views.xschem, &reference_devices));
     tally.add("floors", name, width_floors(&views.extracted, &layout_devices));
     tally.add("floors", name, standardc_covers(&views.gds, &facts));
+
+    let (shapes, findings) = cell_edges(&views.gds, &facts, template);
+    tally.shapes += shapes;
+    tally.add("edges", name, findings);
+    tally.units += 1;
+    tally.add("units", name, gds_units(&views.gds, &facts));
 
     Ok(Probed { cell: name.clone(), ports: cell.ports.clone(), li1_texts: facts.li1_texts, gds: views.gds.clone() })
 }
@@ -794,20 +1104,22 @@ pub fn judge(findings: &[(String, String)], rows: &[(String, String)]) -> (Vec<S
 // ---------------------------------------------------------------------------
 
 pub fn command_invariants(words: &[String]) -> Result<()> {
-    let usage = "usage: yolt invariants CELL.sp ... [--build DIR] [--bench DECK ...] [--pending FILE]";
+    let usage = "usage: yolt invariants CELL.sp ... [--build DIR] [--bench DECK ...] [--pending FILE] [--template FILE]";
     let mut cells = Vec::new();
     let mut benches = Vec::new();
     let mut build = PathBuf::from("build");
     let mut pending: Option<PathBuf> = None;
+    let mut template_path = PathBuf::from(crate::DEFAULT_TEMPLATE);
     let mut index = 0;
     while index < words.len() {
         let word = &words[index];
         match word.as_str() {
-            "--build" | "--bench" | "--pending" => {
+            "--build" | "--bench" | "--pending" | "--template" => {
                 let value = words.get(index + 1).ok_or_else(|| Error::new(format!("{} needs a value\n{}", word, usage)))?;
                 match word.as_str() {
                     "--build" => build = PathBuf::from(value),
                     "--bench" => benches.push(PathBuf::from(value)),
+                    "--template" => template_path = PathBuf::from(value),
                     _ => pending = Some(PathBuf::from(value)),
                 }
                 index += 1;
@@ -821,13 +1133,14 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
         return Err(Error::new(format!("no cell source given\n{}", usage)));
     }
 
-    // An unreadable Liberty is raised after the cell's own views, so that an empty build names its schematic first.
+    // An unreadable Liberty or template is raised after the cell's own views, so that an empty build names its schematic first.
     let libraries: Result<Vec<(PathBuf, Group)>> = liberty_files(&build)
         .and_then(|paths| paths.into_iter().map(|path| crate::char::liberty::read(&path).map(|library| (path, library))).collect());
+    let template = crate::template::load(&template_path);
     let mut tally = Tally::default();
     let mut library = Vec::new();
     for cell in &cells {
-        library.push(check_cell(cell, &CellViews::under(&build, &cell.name), &libraries, &mut tally)?);
+        library.push(check_cell(cell, &CellViews::under(&build, &cell.name), &libraries, &template, &mut tally)?);
     }
     for bench in &benches {
         let text = error::read_text(bench)?;
@@ -838,8 +1151,10 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
 
     println!("invariants: pin case      {} views of {} cells against their sources, Liberty at {} corners", tally.views, cells.len(), tally.corners);
     println!("invariants: net names     {} nodes of the reference and extracted netlists", tally.nodes);
-    println!("invariants: folding       {} source device groups against the extracted fingers, in nm", tally.groups);
+    println!("invariants: folding       {} source device groups against the extracted devices at their total W, in nm", tally.groups);
     println!("invariants: width floors  {} reference and extracted devices, areaid.standardc over {} cells", tally.devices, cells.len());
+    println!("invariants: cell edges    {} shapes and texts of {} cells inside the boundary or the template's overhang", tally.shapes, cells.len());
+    println!("invariants: GDS units     {} files at 1 nm database units and 1 um user units", tally.units);
     if benches.is_empty() {
         println!("invariants: probe labels  no bench deck given, nothing probed");
     } else {
@@ -875,6 +1190,7 @@ pub fn command_same_files(words: &[String]) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::geom::{Rect, Shape};
     use crate::{gds, layout, template};
 
     fn root() -> &'static Path {
@@ -1146,6 +1462,96 @@ mod tests {
         assert!(findings[0].contains("neither nfet nor pfet"), "{:?}", findings);
     }
 
+    // One run of tests/cases/invariants/fingers.sp (tt, |Vgs| = |Vds| = 1.8 V, L 0.15 um) shows the kit's models
+    // reading w as the total over all fingers. Drain current of sky130_fd_pr__pfet_01v8_hvt: 148.68 uA at w=1 nf=1,
+    // 152.50 uA at w=1 nf=2 and 297.36 uA at w=2 nf=2; of sky130_fd_pr__nfet_01v8: 501.05, 496.99 and 1002.09 uA.
+    // Run from the repository root with PDK_ROOT set:
+    //   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nsource tests/cases/invariants/fingers.sp\nquit\n' | ngspice -n -p
+    #[test]
+    fn fingers_share_the_total_w() {
+        let cell = inverter();
+        let pfet = "ad=0.28 w=1 l=0.15";
+        assert!(EXTRACTED.contains(pfet));
+        let mut wrong = Vec::new();
+
+        // inv_1's 1.0 um pfet as the models read it: None folds to 1000 nm, Some(found) does not
+        for (parameters, found, wide_enough) in [
+            ("w=1 l=0.15 nf=2", None, true),
+            ("w=1 l=0.15 nf=1.0", None, true),
+            ("w=1 l=0.15 nf=1e0 m=1", None, true),
+            ("W=1.0 L=0.15 NF=2 M=1.0", None, true),
+            ("w=2 l=0.15 nf=2", Some(2000), true),
+            ("w=0.84 l=0.15 nf=2", Some(840), true),
+            ("w=0.8 l=0.15 nf=2", Some(800), false),
+            ("w=2.52 l=0.15 nf=6", Some(2520), true),
+        ] {
+            let text = EXTRACTED.replace(pfet, parameters);
+            let devices = match transistors(path(), &elements(path(), &text).unwrap()) {
+                Ok(devices) => devices,
+                Err(error) => {
+                    wrong.push(format!("{}: {}", parameters, error));
+                    continue;
+                }
+            };
+            let findings = fold_widths(&cell, path(), &devices).1;
+            let expected = found.map(|found| format!("XMP (sky130_fd_pr__pfet_01v8_hvt with gate A between VPWR and Y, body VPB, L 150 nm) has W 1000 nm in the source and {} nm in the layout", found));
+            match (&expected, findings.as_slice()) {
+                (None, []) => {}
+                (Some(text), [finding]) if finding.contains(text.as_str()) => {}
+                _ => wrong.push(format!("{}: folding expected {:?}, found {:?}", parameters, expected, findings)),
+            }
+            let floors = width_floors(path(), &devices);
+            if floors.is_empty() != wide_enough {
+                wrong.push(format!("{}: floors found {:?}", parameters, floors));
+            }
+        }
+
+        // the pfet split into two elements, 0.5 um and two fingers of 0.5 um
+        let split = EXTRACTED.replace(
+            &format!("{}\n", pfet),
+            "w=0.5 l=0.15\nX2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=2\n",
+        );
+        let findings = fold_widths(&cell, path(), &extracted(&split)).1;
+        if findings.len() != 1 || !findings[0].contains("has W 1000 nm in the source and 1500 nm in the layout") {
+            wrong.push(format!("0.5 um and w=1 nf=2: {:?}", findings));
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+    }
+
+    #[test]
+    fn unreadable_device_parameters_fail_by_name() {
+        let mut wrong = Vec::new();
+        for (parameters, expected) in [
+            ("w=1 l=0.15 w=2", "X0 gives w twice"),
+            ("W=1 l=0.15 w=1", "X0 gives w twice"),
+            ("w=1 l=0.15 L=0.15", "X0 gives l twice"),
+            ("w=1 l=0.15 nf=2 nf=2", "X0 gives nf twice"),
+            ("w=1 l=0.15 m=1 m=1", "X0 gives m twice"),
+            ("w=1 l=0.15 m=2", "X0 has m=2"),
+            ("w=1 l=0.15 m=0.5", "X0 has m=0.5"),
+            ("w=1 l=0.15 M=4", "X0 has m=4"),
+            ("w=1 l=0.15 mult=2", "X0 has mult=2"),
+            ("w=1 l=0.15 nf=0", "X0 has nf=0"),
+            ("w=1 l=0.15 nf=1.5", "X0 has nf=1.5"),
+            ("w=1 l=0.15 nf=two", "X0 has nf=two"),
+            ("w=1 l=0.15 nf=3", "X0 has nf=3, which does not divide W 1000 nm"),
+            ("w=0.655 l=0.15 nf=2", "X0 has nf=2, which does not divide W 655 nm"),
+            ("w=1 l=0.15 nf=1e7", "X0 has nf=1e7"),
+            ("w=1 l=0.15 nf=", "X0 has nf="),
+            ("w=-1 l=0.15", "X0 has no readable w"),
+            ("w=1u l=0.15", "X0 has no readable w"),
+            ("w=1 l=0", "X0 has no readable l"),
+        ] {
+            let text = EXTRACTED.replace("ad=0.28 w=1 l=0.15", parameters);
+            match transistors(path(), &elements(path(), &text).unwrap()) {
+                Err(error) if error.message.contains(expected) && error.message.contains("t.spice:3") => {}
+                Err(error) => wrong.push(format!("{}: {}", parameters, error)),
+                Ok(devices) => wrong.push(format!("{}: accepted as {:?}", parameters, devices[0])),
+            }
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+    }
+
     // ---------------------------------------------------------------------
     // GDS facts and probe labels
     // ---------------------------------------------------------------------
@@ -1211,6 +1617,219 @@ mod tests {
         assert!(gds_facts(path(), b"garbled", "yolt__inv_1").is_err());
     }
 
+    // ---------------------------------------------------------------------
+    // Cell edges and units
+    // ---------------------------------------------------------------------
+
+    fn row_template() -> Template {
+        template::load(&root().join("template/yolt12t.toml")).unwrap()
+    }
+
+    fn edges_of(drawn: &layout::Drawn, template: &Template) -> (usize, Vec<String>) {
+        let facts = gds_facts(path(), &gds::write(drawn).unwrap(), &drawn.name).unwrap();
+        cell_edges(path(), &facts, template)
+    }
+
+    fn tap() -> Cell {
+        netlist::read_cell(&root().join("cells/tap_1.sp")).unwrap()
+    }
+
+    #[test]
+    fn shapes_stay_inside_the_cell() {
+        let template = row_template();
+
+        // tap_1's n-tap nsdm band drawn to the top edge plus implant_overhang
+        let mut drawn = layout::build(&tap(), &template).unwrap();
+        let bottom = template.get("ntap_bottom") - template.get("implant_enclosure");
+        let top = drawn.height + template.get("implant_overhang");
+        drawn.shapes.push(Shape { layer: Layer::Nsdm, rect: Rect::new(0, bottom, drawn.width, top), net: None });
+        let (_, findings) = edges_of(&drawn, &template);
+        assert_eq!(findings.len(), 1, "{:?}", findings);
+        assert!(findings[0].contains("t.spice: nsdm 93/44 from (0, 2730) to (460, 4270) reaches 190 nm past the top edge; the template allows none"), "{}", findings[0]);
+
+        let mut sources: Vec<PathBuf> = ["cells/inv_1.sp", "cells/tap_1.sp", "cells/fill_1.sp"].iter().map(|source| root().join(source)).collect();
+        sources.extend(std::fs::read_dir(root().join("tests/cases/layout")).unwrap().map(|entry| entry.unwrap().path()));
+        for source in &sources {
+            let drawn = layout::build(&netlist::read_cell(source).unwrap(), &template).unwrap();
+            let (count, findings) = edges_of(&drawn, &template);
+            assert!(count > 10, "{}: {} shapes", source.display(), count);
+            assert!(findings.is_empty(), "{}: {:?}", source.display(), findings);
+        }
+    }
+
+    #[test]
+    fn overhang_stops_at_its_allowance() {
+        let template = row_template();
+        let base = layout::build(&tap(), &template).unwrap();
+        let (width, height) = (base.width, base.height);
+        let inside = Rect::new(100, 1000, 360, 3000);
+        let mut wrong = Vec::new();
+        for (layer, pin, side, allowance, named) in [
+            (Layer::Nwell, false, "left", 190, "190 nm (nwell_overhang)"),
+            (Layer::Nwell, false, "right", 190, "190 nm (nwell_overhang)"),
+            (Layer::Nwell, false, "top", 190, "190 nm (nwell_overhang)"),
+            (Layer::Nwell, false, "bottom", 0, "none"),
+            (Layer::Met1, false, "top", 240, "240 nm (half of rail_width)"),
+            (Layer::Met1, false, "bottom", 240, "240 nm (half of rail_width)"),
+            (Layer::Met1, false, "left", 0, "none"),
+            (Layer::Li1, false, "top", 85, "85 nm (half of li_width)"),
+            (Layer::Li1, false, "bottom", 85, "85 nm (half of li_width)"),
+            (Layer::Li1, false, "right", 0, "none"),
+            (Layer::Mcon, false, "top", 85, "85 nm (half of mcon_width)"),
+            (Layer::Mcon, false, "bottom", 85, "85 nm (half of mcon_width)"),
+            (Layer::Mcon, false, "left", 0, "none"),
+            (Layer::Nsdm, false, "bottom", 190, "190 nm (implant_overhang)"),
+            (Layer::Nsdm, false, "top", 0, "none"),
+            (Layer::Psdm, false, "top", 190, "190 nm (implant_overhang)"),
+            (Layer::Psdm, false, "bottom", 0, "none"),
+            (Layer::Psdm, false, "right", 0, "none"),
+            (Layer::Hvtp, false, "top", 0, "none"),
+            (Layer::Diff, false, "left", 0, "none"),
+            (Layer::Tap, false, "bottom", 0, "none"),
+            (Layer::Poly, false, "top", 0, "none"),
+            (Layer::Licon, false, "right", 0, "none"),
+            (Layer::Npc, false, "bottom", 0, "none"),
+            (Layer::Standardc, false, "top", 0, "none"),
+            (Layer::Met1, true, "top", 240, "240 nm (half of rail_width)"),
+            (Layer::Met1, true, "bottom", 240, "240 nm (half of rail_width)"),
+            (Layer::Met1, true, "right", 0, "none"),
+            (Layer::Li1, true, "top", 85, "85 nm (half of li_width)"),
+            (Layer::Li1, true, "bottom", 85, "85 nm (half of li_width)"),
+            (Layer::Li1, true, "left", 0, "none"),
+            (Layer::Nwell, true, "top", 85, "85 nm (half of li_width)"),
+            (Layer::Nwell, true, "bottom", 85, "85 nm (half of li_width)"),
+            (Layer::Nwell, true, "left", 0, "none"),
+            (Layer::Pwell, true, "top", 85, "85 nm (half of li_width)"),
+            (Layer::Pwell, true, "bottom", 85, "85 nm (half of li_width)"),
+            (Layer::Pwell, true, "right", 0, "none"),
+        ] {
+            for past in [0, 5] {
+                let reach = allowance + past;
+                let mut rect = inside;
+                match side {
+                    "left" => rect.x0 = -reach,
+                    "right" => rect.x1 = width + reach,
+                    "bottom" => rect.y0 = -reach,
+                    _ => rect.y1 = height + reach,
+                }
+                let mut drawn = base.clone();
+                if pin {
+                    drawn.labels.push(crate::geom::Label { layer, text: "Z".into(), rect, pin: true });
+                } else {
+                    drawn.shapes.push(Shape { layer, rect, net: None });
+                }
+                let findings = edges_of(&drawn, &template).1;
+                let expected = format!("reaches {} nm past the {} edge; the template allows {}", reach, side, named);
+                let good = match past {
+                    0 => findings.is_empty(),
+                    _ => findings.len() == 1 && findings[0].contains(&expected),
+                };
+                if !good {
+                    wrong.push(format!("{:?} pin {} {} {} nm past: {:?}", layer, pin, side, reach, findings));
+                }
+            }
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+    }
+
+    fn library_of(elements: Vec<gds21::GdsElement>) -> Vec<u8> {
+        let mut structure = gds21::GdsStruct::new("yolt__tap_1");
+        structure.elems = elements;
+        let mut library = gds21::GdsLibrary::new("yolt");
+        library.structs.push(structure);
+        let mut bytes = Vec::new();
+        library.write(&mut bytes).unwrap();
+        bytes
+    }
+
+    fn rectangle(layer: i16, datatype: i16, (x0, y0, x1, y1): (i32, i32, i32, i32)) -> gds21::GdsElement {
+        let xy = gds21::GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]);
+        gds21::GdsElement::GdsBoundary(gds21::GdsBoundary { layer, datatype, xy, ..Default::default() })
+    }
+
+    fn polygon(layer: i16, points: &[(i32, i32)]) -> gds21::GdsElement {
+        gds21::GdsElement::GdsBoundary(gds21::GdsBoundary { layer, datatype: 20, xy: gds21::GdsPoint::vec(points), ..Default::default() })
+    }
+
+    #[test]
+    fn edges_fail_without_a_clear_boundary() {
+        let template = row_template();
+        let cell = (0, 0, 460, 4080);
+        let li1 = rectangle(67, 20, (100, 100, 200, 200));
+        let text = |x, y| gds21::GdsElement::GdsTextElem(gds21::GdsTextElem { string: "Y".into(), layer: 67, texttype: 5, xy: gds21::GdsPoint::new(x, y), ..Default::default() });
+        let path_element = gds21::GdsElement::GdsPath(gds21::GdsPath { layer: 67, datatype: 20, xy: gds21::GdsPoint::vec(&[(0, 0), (100, 0)]), width: Some(170), ..Default::default() });
+        let reference = gds21::GdsElement::GdsStructRef(gds21::GdsStructRef { name: "yolt__inv_1".into(), xy: gds21::GdsPoint::new(0, 0), ..Default::default() });
+        let mut wrong = Vec::new();
+        for (elements, expected) in [
+            (vec![rectangle(235, 4, cell), li1.clone(), text(460, 4080)], None),
+            (vec![li1.clone()], Some("no cell boundary (prBoundary 235/4)")),
+            (vec![rectangle(235, 4, cell), rectangle(235, 4, cell), li1.clone()], Some("2 cell boundaries on 235/4, one expected")),
+            (vec![rectangle(235, 4, (0, 0, 0, 4080)), li1.clone()], Some("cell boundary from (0, 0) to (0, 4080) is empty")),
+            (vec![rectangle(235, 4, cell), text(461, 4080)], Some("text Y on li1 label 67/5 at (461, 4080) lies outside the cell boundary")),
+            (vec![rectangle(235, 4, cell), text(200, -1)], Some("text Y on li1 label 67/5 at (200, -1) lies outside the cell boundary")),
+            (vec![rectangle(235, 4, cell), rectangle(70, 20, (0, 0, 460, 4081))], Some("layer 70/20 from (0, 0) to (460, 4081) reaches 1 nm past the top edge; the template allows none")),
+            (vec![rectangle(235, 4, cell), polygon(66, &[(0, 4085), (460, 4000), (0, 4000), (0, 4085)])], Some("poly 66/20 from (0, 4000) to (460, 4085) reaches 5 nm past the top edge; the template allows none")),
+            (vec![rectangle(235, 4, cell), polygon(66, &[(0, 4000), (460, 4000), (0, 4086), (0, 4000)])], Some("poly 66/20 from (0, 4000) to (460, 4086) reaches 6 nm past the top edge; the template allows none")),
+            (vec![rectangle(235, 4, cell), polygon(67, &[(0, 4000), (460, 4000), (0, 4165), (0, 4000)])], None),
+            (vec![rectangle(235, 4, cell), polygon(67, &[(-1, 4000), (460, 4000), (0, 4165), (-1, 4000)])], Some("li1 67/20 from (-1, 4000) to (460, 4165) reaches 1 nm past the left edge; the template allows none")),
+            (vec![gds21::GdsElement::GdsBoundary(gds21::GdsBoundary { layer: 235, datatype: 4, xy: gds21::GdsPoint::vec(&[(0, 0), (460, 0), (460, 2000), (230, 4080), (0, 4080), (0, 0)]), ..Default::default() }), li1.clone()], Some("a cell boundary on 235/4 that is not a rectangle")),
+            (vec![rectangle(235, 4, cell), rectangle(94, 20, (-5, 4000, 465, 4270))], Some("psdm 94/20 from (-5, 4000) to (465, 4270) reaches 5 nm past the left edge")),
+            (vec![rectangle(235, 4, cell), rectangle(94, 20, (-5, 4000, 465, 4270))], Some("psdm 94/20 from (-5, 4000) to (465, 4270) reaches 5 nm past the right edge")),
+            (vec![rectangle(235, 4, cell), rectangle(93, 44, (0, -4000, 460, -3900))], Some("nsdm 93/44 from (0, -4000) to (460, -3900) reaches 4000 nm past the bottom edge; the template allows 190 nm (implant_overhang)")),
+            (vec![rectangle(235, 4, cell), path_element], Some("a path on 67/20, which the edge check cannot place")),
+            (vec![rectangle(235, 4, cell), reference], Some("a reference to yolt__inv_1, which the edge check cannot place")),
+        ] {
+            let facts = gds_facts(path(), &library_of(elements), "yolt__tap_1").unwrap();
+            let (_, findings) = cell_edges(path(), &facts, &template);
+            let good = match expected {
+                None => findings.is_empty(),
+                Some(text) => findings.iter().any(|finding| finding.contains(text)),
+            };
+            if !good {
+                wrong.push(format!("{:?}: {:?}", expected, findings));
+            }
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+
+        let facts = gds_facts(path(), &library_of(vec![rectangle(235, 4, cell), li1]), "yolt__tap_1").unwrap();
+        let (count, findings) = cell_edges(path(), &facts, &Template::default());
+        assert_eq!(count, 0);
+        assert_eq!(findings, ["t.spice: the template has no nwell_overhang"]);
+    }
+
+    fn with_units(bytes: &[u8], units: (f64, f64)) -> Vec<u8> {
+        let mut library = gds21::GdsLibrary::from_bytes(bytes).unwrap();
+        library.units = gds21::GdsUnits::new(units.0, units.1);
+        let mut written = Vec::new();
+        library.write(&mut written).unwrap();
+        written
+    }
+
+    #[test]
+    fn gds_units_are_nanometres_under_micrometres() {
+        let cell = inverter();
+        let bytes = gds::write(&layout::build(&cell, &row_template()).unwrap()).unwrap();
+        let mut wrong = Vec::new();
+        for (units, expected) in [
+            ((1e-3, 1e-9), &[][..]),
+            ((1e-3 * (1.0 + 1e-12), 1e-9 * (1.0 - 1e-12)), &[]),
+            ((0.0011, 1e-9), &["the UNITS record gives 0.0011 user units per database unit, not 0.001"][..]),
+            ((0.001, 1.1e-9), &["the UNITS record gives 1.1e-9 m per database unit, not 1e-9"]),
+            ((1e-3 * (1.0 + 2e-9), 1e-9), &["user units per database unit, not 0.001"]),
+            ((1e-3, 1e-9 * (1.0 - 2e-9)), &["m per database unit, not 1e-9"]),
+            ((1e-6, 1e-12), &["1e-6 user units per database unit", "1e-12 m per database unit"]),
+            ((1.0, 1e-6), &["1 user units per database unit", "1e-6 m per database unit"]),
+        ] {
+            let facts = gds_facts(path(), &with_units(&bytes, units), &cell.name).unwrap();
+            let findings = gds_units(path(), &facts);
+            let good = findings.len() == expected.len() && findings.iter().zip(expected).all(|(finding, text)| finding.contains(text));
+            if !good {
+                wrong.push(format!("{:?}: {:?}", units, findings));
+            }
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+    }
+
     fn probed(cell: &Cell) -> Probed {
         Probed { cell: cell.name.clone(), ports: cell.ports.clone(), li1_texts: built(cell).li1_texts, gds: PathBuf::from("test.gds") }
     }
@@ -1243,6 +1862,80 @@ mod tests {
         let (_, findings) = probe_labels(&path, &text, &[probed(&buffer(true))]);
         assert_eq!(findings.len(), 1);
         assert!(findings[0].contains("yolt__nokit_buf is not a cell of this build"), "{}", findings[0]);
+    }
+
+    #[test]
+    fn probes_through_the_deck_hierarchy() {
+        let mut wrong = Vec::new();
+        let (path, text) = bench("probe_nested.sp");
+        let labelled = probe_labels(&path, &text, &[probed(&buffer(true))]);
+        if labelled != (1, Vec::new()) {
+            wrong.push(format!("probe_nested.sp with a label on mid: {:?}", labelled));
+        }
+        let unlabelled = probe_labels(&path, &text, &[probed(&buffer(false))]);
+        let expected = ":17: probes net mid of yolt__test_buf (Xtop.Xwrap.Xcell), which has no li1 label";
+        if unlabelled.0 != 1 || unlabelled.1.len() != 1 || !unlabelled.1[0].contains(expected) {
+            wrong.push(format!("probe_nested.sp without a label on mid: {:?}", unlabelled));
+        }
+
+        let (path, text) = bench("probe_undefined.sp");
+        let (count, findings) = probe_labels(&path, &text, &[probed(&buffer(true))]);
+        let expected = [
+            ":14: xtop.xother.mid goes through xother, which is not an instance of subcircuit wrap",
+            ":15: xside.xcell.mid goes through xside, whose subcircuit outside_wrap the deck does not define",
+            ":16: xnone.mid goes through xnone, which is not an instance of the top level",
+            ":17: xtop.xcell.xmn0.mid goes on below yolt__test_buf (xtop.xcell)",
+        ];
+        let good = count == 0 && findings.len() == expected.len() && findings.iter().zip(expected).all(|(finding, text)| finding.contains(text));
+        if !good {
+            wrong.push(format!("probe_undefined.sp: {} probes, {:?}", count, findings));
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+    }
+
+    #[test]
+    fn garbled_hierarchy_fails() {
+        let library = [probed(&buffer(false))];
+        let mut wrong = Vec::new();
+        let wrap = ".subckt wrap in out vdd vss\nXcell in vss vss vdd vdd out yolt__test_buf\n.ends\n";
+        for (deck, expected) in [
+            (format!("* open\n{}.subckt extra a\nXtop a x vdd vss wrap\n.print tran v(xtop.xcell.mid)\n", wrap), "subcircuit extra has no .ends"),
+            (format!("* stray\n{}.ends\nXtop a x vdd vss wrap\n", wrap), ":5: .ends without .subckt"),
+            (format!("* twice\n{}{}Xtop a x vdd vss wrap\n", wrap, wrap), ":5: subcircuit wrap is defined twice"),
+            (format!("* nameless\n{}.subckt\n.ends\n", wrap), ":5: .subckt without a name"),
+            (format!("* modelless\n{}Xtop\n.print tran v(xtop.mid)\n", wrap), ":5: instance Xtop names no subcircuit"),
+            (format!("* through a port\n{}Xtop a x vdd vss wrap\n.print tran v(xtop.xcell.a.mid)\n", wrap), ":6: xtop.xcell.a.mid goes on below yolt__test_buf (xtop.xcell)"),
+            (format!("* params\n{}Xtop a x vdd vss wrap params: gain=2\n.print tran v(xtop.xcell.mid)\n", wrap), ":6: probes net mid of yolt__test_buf (xtop.xcell)"),
+            (format!("* nested instance\n.subckt wrap in out vdd vss\nXcell in vss vss vdd vdd out yolt__nokit_buf\n.ends\n"), ":3: yolt__nokit_buf is not a cell of this build"),
+        ] {
+            let (_, findings) = probe_labels(path(), &deck, &library);
+            if !findings.iter().any(|finding| finding.contains(expected)) {
+                wrong.push(format!("{}: {:?}", deck.lines().next().unwrap(), findings));
+            }
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+
+        // file names and free text are not probes; the vectors after a file name are
+        let deck = format!(
+            "* files\n.include \"xschem/xor.spice\"\n{}Xtop a x vdd vss wrap\n.control\nwrite xor_tran.raw v(xtop.xcell.mid)\necho x.1 done\nwrdata x.txt v(x)\n.endc\n",
+            wrap
+        );
+        let (count, findings) = probe_labels(path(), &deck, &library);
+        if count != 1 || findings.len() != 1 || !findings[0].contains(":8: probes net mid of yolt__test_buf (xtop.xcell)") {
+            wrong.push(format!("files: {} probes, {:?}", count, findings));
+        }
+
+        // a continued line, upper case and a wrapper defined after its use
+        let deck = format!("* continued\nXTOP a x vdd vss\n+ WRAP\n.meas tran t1 when\n+ V(XTOP.XCELL.MID)=0.9\n{}", wrap);
+        let (count, findings) = probe_labels(path(), &deck, &library);
+        if count != 1 || findings.len() != 1 || !findings[0].contains(":4: probes net MID of yolt__test_buf (XTOP.XCELL)") {
+            wrong.push(format!("continued: {} probes, {:?}", count, findings));
+        }
+        assert!(wrong.is_empty(), "{:#?}", wrong);
+
+        // ports and the wrapper's own nets are not inner nets of the cell
+        let deck = format!("* ports\n{}Xtop a x vdd vss wrap\n.print tran v(xtop.xcell.X) v(XTOP.XCELL.vgnd) v(xtop.out) v(x)\n", wrap);
+        assert_eq!(probe_labels(path(), &deck, &library), (0, Vec::new()));
     }
 
     // ---------------------------------------------------------------------

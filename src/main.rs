@@ -29,10 +29,10 @@ const USAGE: &str = "usage:
   yolt cdl  NETLIST.spice ... [--out DIR]    CDL from xschem netlists
   yolt check-netlist CELL.sp NETLIST.spice   the reference netlist holds the cell's ports, pin directions
                                              and devices
-  yolt invariants CELL.sp ... [--build DIR] [--bench DECK ...] [--pending FILE]
-                                             pin case, net names, folding, width floors and probe labels
-                                             of the views built under DIR; findings under a pending row
-                                             are printed as open
+  yolt invariants CELL.sp ... [--build DIR] [--bench DECK ...] [--pending FILE] [--template FILE]
+                                             pin case, net names, folding, width floors, cell edges, GDS
+                                             units and probe labels of the views built under DIR; findings
+                                             under a pending row are printed as open
   yolt same-files DIR DIR                    two builds are byte-identical
   yolt calibrate NETLIST.spice [-j N] [--runs DIR] [--out FILE --commit TEXT] [--bench]
                                              the reference inverter over five process corners and three

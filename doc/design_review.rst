@@ -460,6 +460,73 @@ missing. The findings are listed below.
      - Where the wiring fails, the straps give up their innermost contacts one at a time and the cell is wired again.
      - ``yolt__stress_two_fingers`` in the stress run, and ``a_contact_row_past_li3_fails_by_name``, which builds it.
      - closed
+   * - DR-45
+     - medium
+     - Netlist readers miss what ngspice reads
+     - ``yolt check-netlist`` matched a netlist with a second ``.subckt yolt__inv_1`` after the first ``.ends``
+       (its nfet at W = 5.0), a ``+ W=2.0`` or ``+ m=2`` continuation after the first value, ``W=1u`` and
+       ``W=1000n`` (picometres under the kit's ``.option scale=1.0u``), and a second ``*.PININFO`` line, and it
+       refused ``nf=1.0``. ``yolt cdl`` copied both ``*.PININFO`` lines and lost a ``+`` line after a comment.
+     - One SPICE value reader in ``netlist.rs`` (mantissa, exponent, the scale suffixes of ngspice) reads W, L, nf
+       and m wherever the project reads them, with lengths in micrometres under ``scale=1.0u``. A key given twice,
+       a second ``*.PININFO`` and anything but ``.end`` after ``.ends`` are refused, and ``yolt cdl`` reads the
+       logical lines of ``netlist.rs``.
+     - ``check_netlist_refuses_each_fault``, ``check_netlist_passes_the_inverter`` and
+       ``cdl_reads_like_check_netlist`` in ``tests/cli_errors.rs`` on the cases in ``tests/cases/netlist/``, and
+       ``lengths_in_units`` in ``netlist.rs``.
+     - closed
+   * - DR-46
+     - high
+     - The folding invariant reads nf as fingers of W each
+     - An extracted pfet ``w=2 nf=2`` for inv_1's 1.0 um device passed, and ``w=1 nf=2`` failed. The kit's models
+       read W as the total: ``tests/cases/invariants/fingers.sp`` gives 297.36 uA for ``w=2 nf=2`` against
+       148.68 uA for ``w=1 nf=1`` and 152.50 uA for ``w=1 nf=2`` (pfet at 1.8 V, tt).
+     - The invariant sums the total W of each extracted device, and the width floors use W / nf.
+     - ``fingers_share_the_total_w`` and ``unreadable_device_parameters_fail_by_name`` in ``invariants.rs``.
+     - closed
+   * - DR-47
+     - medium
+     - Probes through a wrapper subcircuit are not read
+     - A bench probing ``Xtop.Xcell.mid`` through its own subcircuit, with no li1 label on ``mid``, passed with
+       "0 inner-net probes".
+     - The path is followed through the deck's subcircuits to the Yolt cell and its last net is held to the label
+       rule. A path through an instance or subcircuit that the deck does not define fails.
+     - ``probes_through_the_deck_hierarchy`` and ``garbled_hierarchy_fails`` on
+       ``tests/cases/benches/probe_nested.sp`` and ``probe_undefined.sp``.
+     - closed
+   * - DR-48
+     - medium
+     - A source net can look automatic
+     - A source whose inner net is ``net1``, ``#net2`` or ``mid#0`` went through every step, and the net-name
+       invariant could not tell it from an automatic name.
+     - The source reader refuses such a net with the pattern of the net-name invariant, which now calls the same
+       function.
+     - ``automatic_looking_names`` in ``tests/cli_errors.rs`` on ``tests/cases/bad/automatic_*.sp``.
+     - closed
+   * - DR-49
+     - medium
+     - Shapes past the cell edge pass
+     - tap_1's nsdm drawn 0.19 um past the top edge (``height + overhang`` for ``height - overhang``) passed drc,
+       abutment, lvs, the ``.mag`` XOR and the ``.mag`` run.
+     - An invariant holds every shape and text inside the prBoundary, except the overhang that the template
+       allows by layer and side, and names the allowance.
+     - ``shapes_stay_inside_the_cell``, ``overhang_stops_at_its_allowance`` and
+       ``edges_fail_without_a_clear_boundary`` in ``invariants.rs``.
+     - closed
+   * - DR-50
+     - low
+     - GDS units are not read
+     - A GDS whose UNITS record gives 0.0011 user units per database unit passed every check.
+     - The invariants read the record and hold it to 0.001 user units and 1e-9 m per database unit.
+     - ``gds_units_are_nanometres_under_micrometres`` in ``invariants.rs``.
+     - closed
+   * - DR-51
+     - low
+     - Layers before any cifoutput style are read
+     - A Magic tech file whose cifoutput section lost its first ``style`` line passed ``yolt template --check``.
+     - A ``layer`` or ``templayer`` before the first style line is refused by name and line.
+     - ``layers_before_any_style_fail`` in ``tech.rs``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -475,4 +542,6 @@ reading the settling loop, and its failing case was not run before the fix. DR-3
 the first cells, which built small cells and ran Magic's full DRC on them. The counts of DR-39 to DR-41 are those of
 ``signoff run signoff/stress.toml`` on the generator of 9e4b31b, except the nand2 of DR-40, whose sources then
 shared no contact. The exit code of DR-42 was seen with the same build, and DR-44 was found by the first build of the
-stress cells after the fix.
+stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inputs, written after the code, to
+``yolt check-netlist``, ``yolt invariants``, ``yolt cell`` and ``yolt template``. Each case was run on the build of
+9e4b31b or against the unfixed functions before the fix.

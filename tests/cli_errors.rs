@@ -51,6 +51,47 @@ fn garbled_netlist() {
     refused("garbled", &["cell", "tests/cases/bad/garbled.sp"], "tests/cases/bad/garbled.sp:3: device 'XMN' needs four terminals");
 }
 
+// A source net that looks automatic would hide an automatic name from the net-name invariant.
+#[test]
+fn automatic_looking_names() {
+    for (case, net, kind) in [
+        ("automatic_net", "net1", "an automatic name of xschem"),
+        ("automatic_hash", "#net2", "an automatic name of xschem"),
+        ("automatic_magic", "mid#0", "an automatic name of Magic"),
+    ] {
+        let source = format!("tests/cases/bad/{}.sp", case);
+        let expected = format!("{}:3: inner net '{}' of 'XMP0' looks like {}", source, net, kind);
+        for command in ["cell", "sch"] {
+            refused(&format!("{}_{}", case, command), &[command, &source], &expected);
+        }
+        let (passed, _, stderr) = yolt(&["check-netlist", &source, "tests/cases/netlist/inv_1.spice"]);
+        assert!(!passed && stderr.contains(&expected), "{}", stderr);
+    }
+}
+
+// yolt cdl reads logical lines as check-netlist does, and refuses what check-netlist refuses.
+#[test]
+fn cdl_reads_like_check_netlist() {
+    let out = scratch("cdl_continuation");
+    let written = |case: &str| {
+        let (passed, _, stderr) = yolt(&["cdl", &format!("tests/cases/netlist/{}", case), "--out", out.to_str().unwrap()]);
+        assert!(passed, "{}: {}", case, stderr);
+        std::fs::read_to_string(out.join("yolt__inv_1.cdl")).unwrap().lines().skip(1).collect::<Vec<_>>().join("\n")
+    };
+    assert_eq!(written("comment_in_continuation.spice"), written("inv_1.spice"));
+    let (passed, _, stderr) = check_netlist("comment_in_continuation.spice");
+    assert!(passed, "{}", stderr);
+    for (case, expected) in [
+        ("second_pininfo.spice", "second_pininfo.spice:4: a second *.PININFO line (the first is line 3)"),
+        ("continued_width.spice", "continued_width.spice:5: device 'XMN' gives W twice"),
+        ("continued_multiplier.spice", "continued_multiplier.spice:5: device 'XMN' gives m twice"),
+        ("width_in_u.spice", "width_in_u.spice:4: device 'XMP': W '1u' reads as 1e-6 um"),
+        ("second_subckt.spice", "second_subckt.spice:7: '.subckt' after .ends"),
+    ] {
+        refused(&format!("cdl_{}", case), &["cdl", &format!("tests/cases/netlist/{}", case)], expected);
+    }
+}
+
 #[test]
 fn unknown_device() {
     refused("unknown", &["cell", "tests/cases/bad/unknown_device.sp"], "tests/cases/bad/unknown_device.sp:4: unknown device model 'nokit_nfet'");
@@ -98,9 +139,11 @@ fn check_netlist(case: &str) -> (bool, String, String) {
 
 #[test]
 fn check_netlist_passes_the_inverter() {
-    let (passed, stdout, stderr) = check_netlist("inv_1.spice");
-    assert!(passed, "{}", stderr);
-    assert!(stdout.contains(".subckt yolt__inv_1 matches cells/inv_1.sp"), "{}", stdout);
+    for case in ["inv_1.spice", "fingers_as_real.spice"] {
+        let (passed, stdout, stderr) = check_netlist(case);
+        assert!(passed, "{}: {}", case, stderr);
+        assert!(stdout.contains(".subckt yolt__inv_1 matches cells/inv_1.sp"), "{}", stdout);
+    }
 }
 
 #[test]
@@ -114,6 +157,12 @@ fn check_netlist_refuses_each_fault() {
         ("missing_device.spice", "has no device XMN"),
         ("wrong_direction.spice", "pin Y is I, expected O"),
         ("absent.spice", "cannot read the reference netlist"),
+        ("second_subckt.spice", "second_subckt.spice:7: '.subckt' after .ends yolt__inv_1"),
+        ("continued_width.spice", "continued_width.spice:5: XMN: w is given twice"),
+        ("continued_multiplier.spice", "continued_multiplier.spice:5: XMN: m is given twice"),
+        ("width_in_u.spice", "width_in_u.spice:4: XMP: W: '1u' reads as 1e-6 um under the kit's .option scale=1.0u"),
+        ("width_in_n.spice", "width_in_n.spice:4: XMP: W: '1000n' reads as 1e-6 um"),
+        ("second_pininfo.spice", "second_pininfo.spice:4: a second *.PININFO line (the first is line 3)"),
     ] {
         let (passed, stdout, stderr) = check_netlist(case);
         assert!(!passed, "{} was accepted: {}", case, stdout);

@@ -141,8 +141,16 @@ into a transmission gate stays an input.
 | A, B, D, CLK, GATE       | input     | signal |
 | Y, X, Q, P, HI, LO       | output    | signal |
 
+W, L, nf and m are read as ngspice reads them in every netlist that `yolt` reads: a number with an optional
+exponent and scale suffix (`meg`, `k`, `m`, `u`, `n`, `p`, `f` and the others of ngspice). The kit's models set
+`.option scale=1.0u`, so a length is a plain number of micrometres, and `W=1u` (a picometre to ngspice) is refused
+with the value it reads as. A parameter given twice, also on a `+` continuation line, is refused. An inner net whose
+name looks like one that xschem or Magic gives an unnamed net (`net1`, `#net2`, `a#0`) is refused by the source
+reader, because the net-name invariant of section 5 could not tell it from an automatic one.
+
 `yolt check-netlist` holds each reference netlist to its source: the subcircuit name, the ports in order, the
-directions of `*.PININFO`, and each device with its terminals, model, W and L. In the LEF each pin is written as
+directions of one `*.PININFO` line, each device with its terminals, model, W and L, and nothing but `.end` after
+`.ends`. `yolt cdl` reads the same logical lines and refuses the same faults. In the LEF each pin is written as
 the union of its shapes in disjoint rectangles. ANTENNADIFFAREA is the drawn source and drain area of the pin's
 net, with a contact shared by two fingers counted once. The first line of a LEF or CDL file names its source by
 file name only, so the folder it was read from does not change the bytes.
@@ -156,11 +164,15 @@ file name only, so the folder it was read from does not change the bytes.
 | byte-identical builds          | `yolt same-files A B`     | two runs of `yolt cell` on every cell into `build/repeat/first` and `build/repeat/second`, GDS, `.mag` and LEF compared byte for byte |
 | pin names keep their case      | `yolt invariants`         | the ports of the source against the schematic, reference netlist, CDL, LEF, Verilog (both branches of `USE_POWER_PINS`), the pins and pg_pins of each corner's Liberty, and the pin labels of the GDS |
 | no automatic net names         | `yolt invariants`         | every node of `build/xschem/*.spice` and `build/extracted/*.spice` is a source net, or in an extracted netlist a `NET__` piece of one |
-| folding keeps W                | `yolt invariants`         | the extracted fingers summed per group of source devices with the same terminals, model and L, in nm |
-| width floors                   | `yolt invariants`         | nfets at 0.36 um or more and pfets at 0.42 um or more in the reference and extracted netlists, with areaid.standardc over the cell |
-| probed nets are labelled       | `yolt invariants --bench` | each `INSTANCE.NET` of a Yolt cell that a deck in `benches/` names, other than a port, has a li1 text in the cell's GDS |
+| folding keeps W                | `yolt invariants`         | each extracted device at its total W, which the kit's models read as the sum over `nf` fingers, summed per group of source devices with the same terminals, model and L, in nm (a parameter given twice, or an `m` other than 1, is refused by name) |
+| width floors                   | `yolt invariants`         | nfets at 0.36 um or more and pfets at 0.42 um or more per finger (W / nf) in the reference and extracted netlists, with areaid.standardc over the cell |
+| shapes stay inside the cell    | `yolt invariants`         | every shape and text of the GDS inside the prBoundary, except the overhang that the row template allows: the n-well by `nwell_overhang` at the left, right and top, met1 and its pin by half of `rail_width` at the top and bottom, li1, its pin and the well pins by half of `li_width` at the top and bottom, mcon by half of `mcon_width` at the top and bottom, nsdm by `implant_overhang` at the bottom and psdm by `implant_overhang` at the top |
+| GDS units                      | `yolt invariants`         | the UNITS record of each GDS at 0.001 user units and 1e-9 m per database unit, within a relative 1e-9 |
+| probed nets are labelled       | `yolt invariants --bench` | each `INSTANCE.NET` of a Yolt cell that a deck in `benches/` names, directly or through the deck's own subcircuits (`XTOP.XCELL.NET`), other than a port, has a li1 text in the cell's GDS, and a path through an instance that the deck does not define is a failure |
 
-Node 0 is accepted only on signoff's `Rfloat` and `Rsubstrate` ties. A finding whose key
+The finger rule was settled with `tests/cases/invariants/fingers.sp`, in which `w=2 nf=2` carries twice the
+drain current of `w=1 nf=1` and `w=1 nf=2` about the same (pfet 297.36, 148.68 and 152.50 uA at tt). Node 0 is
+accepted only on signoff's `Rfloat` and `Rsubstrate` ties. A finding whose key
 (`brief:invariants:CHECK:CELL`) is a row of `signoff/pending` is printed as open and does not fail, and a row under
 which nothing fails is itself a failure. The extracted netlist of fill_1 is open in this way, because signoff
 names its wells `vpb_` and `vnb_`. The only deck in `benches/`, the calibration bench, probes no inner

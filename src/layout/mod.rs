@@ -504,6 +504,121 @@ fn shifts(placed: &[PlacedColumn], template: &Template) -> std::result::Result<V
 }
 
 // ---------------------------------------------------------------------------
+// Arrangement
+// ---------------------------------------------------------------------------
+
+// Bounds on the arrangement search; past them the stages keep the source's order and then the devices its
+// orientation.
+const MOST_CANDIDATES: usize = 16384;
+
+// Stages: devices joined through drain and source nets other than the rails, in order of their first device.
+pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
+    let count = cell.devices.len();
+    let mut group: Vec<usize> = (0..count).collect();
+    fn root(group: &mut Vec<usize>, index: usize) -> usize {
+        let mut index = index;
+        while group[index] != index {
+            group[index] = group[group[index]];
+            index = group[index];
+        }
+        index
+    }
+    for a in 0..count {
+        for b in a + 1..count {
+            let (first, second) = (&cell.devices[a], &cell.devices[b]);
+            let shared = [&first.drain, &first.source]
+                .iter()
+                .any(|net| *net != "VPWR" && *net != "VGND" && (**net == second.drain || **net == second.source));
+            if shared {
+                let (x, y) = (root(&mut group, a), root(&mut group, b));
+                group[x.max(y)] = x.min(y);
+            }
+        }
+    }
+    let mut stages: Vec<Vec<usize>> = Vec::new();
+    let mut roots: Vec<usize> = Vec::new();
+    for index in 0..count {
+        let top = root(&mut group, index);
+        match roots.iter().position(|known| *known == top) {
+            Some(position) => stages[position].push(index),
+            None => {
+                roots.push(top);
+                stages.push(vec![index]);
+            }
+        }
+    }
+    stages
+}
+
+fn permutations(count: usize) -> Vec<Vec<usize>> {
+    if count == 0 {
+        return vec![Vec::new()];
+    }
+    let mut all = Vec::new();
+    for rest in permutations(count - 1) {
+        for position in 0..=rest.len() {
+            let mut order = rest.clone();
+            order.insert(position, count - 1);
+            all.push(order);
+        }
+    }
+    all.sort();
+    all
+}
+
+// Columns of the narrowest arrangement: every order of the stages and both orientations of every device are
+// placed, and the fewest node columns win, then the fewest diffusion breaks, then the first candidate.
+fn arrange(cell: &Cell, template: &Template, n_row: i64, p_row: i64) -> Result<Vec<Column>> {
+    let mut folded: Vec<Vec<Finger>> = Vec::new();
+    for device in &cell.devices {
+        let row = if device.polarity == Polarity::N { n_row } else { p_row };
+        let mut fingers = fold::fold(device, row)?;
+        fold::alternate(&mut fingers);
+        folded.push(fingers);
+    }
+    let stages = stages(cell);
+    let mut orders = permutations(stages.len());
+    let devices = cell.devices.len();
+    let flips = if devices < 31 { 1usize << devices } else { usize::MAX };
+    if orders.len().saturating_mul(flips) > MOST_CANDIDATES {
+        orders = vec![(0..stages.len()).collect()];
+    }
+    let masks: Vec<usize> = if flips <= MOST_CANDIDATES { (0..flips).collect() } else { vec![0] };
+
+    let mut best: Option<((i64, usize), Vec<Column>)> = None;
+    for order in &orders {
+        for mask in &masks {
+            let mut p_fingers = Vec::new();
+            let mut n_fingers = Vec::new();
+            for stage in order {
+                for &device in &stages[*stage] {
+                    for finger in &folded[device] {
+                        let mut finger = finger.clone();
+                        if mask & (1 << device) != 0 {
+                            std::mem::swap(&mut finger.drain, &mut finger.source);
+                        }
+                        match finger.polarity {
+                            Polarity::N => n_fingers.push(finger),
+                            Polarity::P => p_fingers.push(finger),
+                        }
+                    }
+                }
+            }
+            let columns = order::pair(&p_fingers, &n_fingers);
+            if columns.iter().any(|column| column.shared_gate().is_none()) {
+                return Err(Error::new(format!("{}: split columns are not supported yet", cell.name)));
+            }
+            let (placed, breaks) = place(&columns, template, &BTreeSet::new())?;
+            let span = placed.iter().map(|column| column.right_contact()).max().unwrap_or(0);
+            if best.as_ref().map_or(true, |(score, _)| (span, breaks) < *score) {
+                best = Some(((span, breaks), columns));
+            }
+        }
+    }
+    Ok(best.expect("at least one arrangement").1)
+}
+
+// ---------------------------------------------------------------------------
 // Wiring
 // ---------------------------------------------------------------------------
 
@@ -622,24 +737,9 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let n_row = t("nrow_top") - t("nrow_bottom");
     let p_row = t("prow_top") - t("prow_bottom");
 
-    // fold and pair
-    let mut p_fingers = Vec::new();
-    let mut n_fingers = Vec::new();
-    for device in &cell.devices {
-        let row = if device.polarity == Polarity::N { n_row } else { p_row };
-        let mut fingers = fold::fold(device, row)?;
-        fold::alternate(&mut fingers);
-        match device.polarity {
-            Polarity::N => n_fingers.extend(fingers),
-            Polarity::P => p_fingers.extend(fingers),
-        }
-    }
-    let columns = order::pair(&p_fingers, &n_fingers);
-    for column in &columns {
-        if column.shared_gate().is_none() {
-            return Err(Error::new(format!("{}: split columns are not supported yet", cell.name)));
-        }
-    }
+    // fold, order the stages, orient the devices and pair
+    let columns = arrange(cell, template, n_row, p_row)?;
+
     // placement, widening a junction where no gate shift reaches its notch
     let mut widen: BTreeSet<usize> = BTreeSet::new();
     let (placed, breaks, contacts) = loop {
@@ -1059,6 +1159,35 @@ mod tests {
         for pitch in pitches {
             assert!(pitch - 150 >= 325, "{} nm between gate centres", pitch);
         }
+    }
+
+    // The two-stage buffer built 7 sites wide as written and 5 with its first stage's drain and source swapped.
+    #[test]
+    fn both_spellings_build_alike() {
+        let template = kit_template();
+        let text = std::fs::read_to_string(root().join("tests/cases/sch/test_buf.sp")).unwrap();
+        let swapped = text
+            .replace("XMP0 mid A VPWR VPB", "XMP0 VPWR A mid VPB")
+            .replace("XMN0 mid A VGND VNB", "XMN0 VGND A mid VNB");
+        assert_ne!(swapped, text);
+        let built: Vec<Drawn> = [text, swapped]
+            .iter()
+            .map(|text| build(&netlist::parse_cell(Path::new("tests/test_buf.sp"), text).unwrap(), &template).unwrap())
+            .collect();
+        assert_eq!(built[0].width, built[1].width);
+        assert_eq!(built[0].breaks, built[1].breaks);
+        assert_eq!(built[0].width, 5 * 460);
+        assert_eq!(built[0].breaks, 0);
+    }
+
+    #[test]
+    fn stages_join_through_inner_nets() {
+        let cell = netlist::read_cell(&root().join("tests/cases/sch/test_buf.sp")).unwrap();
+        assert_eq!(stages(&cell), vec![vec![0, 1], vec![2, 3]]);
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_tapered_stack.sp")).unwrap();
+        assert_eq!(stages(&cell), vec![(0..8).collect::<Vec<usize>>()]);
+        assert_eq!(permutations(3).len(), 6);
+        assert_eq!(permutations(0), vec![Vec::<usize>::new()]);
     }
 
     #[test]

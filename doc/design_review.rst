@@ -40,8 +40,8 @@ missing. The findings are listed below.
        benches without a stable probe name.
      - The emitter places a ``lab_pin.sym`` instance on each inner net.
      - The automatic-name invariant over buf_2 and all later cells.
-     - open: the emitter places ``lab_pin.sym`` on each inner net and ``yolt invariants`` reads every node of the
-       reference and extracted netlists in ``make test``, and buf_2 is not built
+     - closed: the emitter places ``lab_pin.sym`` on each inner net, and ``yolt invariants`` reads every node of
+       the reference and extracted netlists of every cell in ``make test``, buf_2's ``mid`` among them
    * - DR-03
      - high
      - Rebuilt check compares a view with itself
@@ -527,6 +527,17 @@ missing. The findings are listed below.
      - A ``layer`` or ``templayer`` before the first style line is refused by name and line.
      - ``layers_before_any_style_fail`` in ``tech.rs``.
      - closed
+   * - DR-52
+     - medium
+     - The width follows the source's spelling
+     - The two-stage test buffer of ``tests/cases/sch/test_buf.sp`` was built 7 sites wide as written and 5 sites
+       wide with its first stage's drain and source swapped, because each stage's first finger took the source on
+       its left.
+     - The generator places every order of the stages and both orientations of every device, within 16,384
+       candidates, and keeps the narrowest, then the one with the fewest diffusion breaks.
+     - ``both_spellings_build_alike`` and ``stages_join_through_inner_nets`` in ``src/layout/mod.rs``; buf_2 is
+       built 5 sites wide.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -544,4 +555,5 @@ the first cells, which built small cells and ran Magic's full DRC on them. The c
 shared no contact. The exit code of DR-42 was seen with the same build, and DR-44 was found by the first build of the
 stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inputs, written after the code, to
 ``yolt check-netlist``, ``yolt invariants``, ``yolt cell`` and ``yolt template``. Each case was run on the build of
-9e4b31b or against the unfixed functions before the fix.
+9e4b31b or against the unfixed functions before the fix. DR-52 comes from the second review of the first cells, and
+its widths were measured again with ``yolt cell`` before the fix.

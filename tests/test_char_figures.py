@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_char_figures.py: inv_1 Liberty and datasheet figures against ngspice
+# test_char_figures.py: Liberty and datasheet figures against ngspice
 # ---------------------------------------------------------------------------
 
 import math
@@ -17,8 +17,13 @@ CELL          = "yolt__inv_1"
 KIT_CELL      = "sky130_fd_sc_hd__inv_1"
 EXTRACTED     = ROOT / "build/extracted" / f"{CELL}.spice"
 KIT_EXTRACTED = ROOT / "build/extracted/kit" / f"{KIT_CELL}.spice"
-LIBERTY       = ROOT / "build/views/lib/tt_027C_1v80/yolt12t.lib"
+LIBERTY       = Path(os.environ.get("YOLT_TT_LIBERTY", ROOT / "build/views/lib/tt_027C_1v80/yolt12t.lib"))
 DATASHEET     = Path(os.environ.get("YOLT_INV_1_DATASHEET", ROOT / "doc/datasheets/inv_1.md"))
+BUFFER        = "yolt__buf_2"
+TIE           = "yolt__conb_1"
+KIT_TIE       = "sky130_fd_sc_hd__conb_1"
+BUFFER_DATASHEET = Path(os.environ.get("YOLT_BUF_2_DATASHEET", ROOT / "doc/datasheets/buf_2.md"))
+TIE_DATASHEET    = Path(os.environ.get("YOLT_CONB_1_DATASHEET", ROOT / "doc/datasheets/conb_1.md"))
 MODELS        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 RUN           = Path(tempfile.gettempdir()) / "yolt-test-char-figures"
 
@@ -44,8 +49,23 @@ DATASHEET_POINT = (100e-12, 6e-15)
 GRID_POINT      = (0.282e-9, 0.0679e-12)
 DATASHEET_ROW   = "A to Y, 100.0 ps, 6.00 fF"
 
+# buf_2's loads are twice inv_1's, by the drive in its name
+BUFFER_DATASHEET_POINT = (100e-12, 12e-15)
+BUFFER_GRID_POINT      = (0.122e-9, 2 * 0.0254e-12)
+BUFFER_DATASHEET_ROW   = "A to X, 100.0 ps, 12.00 fF"
+
+# Power-up of conb_1: VPWR and VPB ramp from 0 V, every node starts at 0 V (uic), each output loaded
+POWER_RAMP     = 1e-9
+POWER_STOP     = 10e-9
+POWER_LOAD     = 5e-15
+POWER_SHARE    = 0.9
+
 # Relative tolerances, and the absolute allowance on energy in J
 TIMING_TOLERANCE       = 0.02
+POWER_UP_TOLERANCE     = 0.02
+POWER_UP_ALLOWANCE     = 2e-12
+LEVEL_TOLERANCE        = 0.05
+LEVEL_ALLOWANCE        = 2e-3
 ENERGY_TOLERANCE       = 0.03
 ENERGY_ALLOWANCE       = 0.2e-15
 LONE_DEVICE_TOLERANCE  = 0.25
@@ -338,12 +358,13 @@ def deck():
     return "\n".join(lines)
 
 
-def run_simulation():
-    folder = RUN / "spice"
+# Figures that ngspice prints as NAME = VALUE, each of the expected names present
+def run_deck(name, text, expected):
+    folder = RUN / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "figures.spice").write_text(deck())
+    (folder / "figures.spice").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", "figures.spice"], cwd=folder, capture_output=True, text=True,
                                 timeout=SPICE_TIMEOUT)
@@ -356,13 +377,18 @@ def run_simulation():
         match = re.match(r"\s*(\w+)\s*=\s*(" + NUMBER.pattern + r")\b", line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
-    expected = [f"{label}_{name}" for label in ("low", "default") for name in ("pfet", "nfet", "kit_low", "kit_high")]
-    expected += [f"{tag}_{name}" for tag in "dg" for name in
-                 ("delay_fall", "delay_rise", "slew_fall", "slew_rise", "fall_level", "rise_level")]
     missing = [name for name in expected if name not in figures]
     if result.returncode or missing:
         raise FigureError(f"ngspice in {folder} exited with {result.returncode}, lacking {', '.join(missing)}:\n"
                           + "\n".join((result.stdout + result.stderr).splitlines()[-20:]))
+    return figures
+
+
+def run_simulation():
+    expected = [f"{label}_{name}" for label in ("low", "default") for name in ("pfet", "nfet", "kit_low", "kit_high")]
+    expected += [f"{tag}_{name}" for tag in "dg" for name in
+                 ("delay_fall", "delay_rise", "slew_fall", "slew_rise", "fall_level", "rise_level")]
+    figures = run_deck("spice", deck(), expected)
     for tag in "dg":
         for edge, target in (("fall", 0.0), ("rise", VDD)):
             level = figures[f"{tag}_{edge}_level"]
@@ -380,18 +406,138 @@ def edge_energy(figures, tag, edge):
     return energy
 
 
+# ---------------------------------------------------------------------------
+# Second simulation of buf_2 and conb_1
+# ---------------------------------------------------------------------------
+
+def extracted(cell, folder="build/extracted"):
+    path = ROOT / folder / f"{cell}.spice"
+    if not path.is_file():
+        raise FigureError(f"{path} is missing: run signoff extract first")
+    return path
+
+
+# buf_2 with A ramped up at EDGE_START and down a window later, and X loaded
+def buffer_lines(tag, ports, slew, load):
+    lines = [f"x{tag} {' '.join(f'{tag}_{port.lower()}' for port in ports)} {BUFFER}"]
+    for port in ports:
+        net = f"{tag}_{port.lower()}"
+        if port in SUPPLY_LEVELS:
+            lines.append(f"v{tag}_{port.lower()} {net} 0 {SUPPLY_LEVELS[port]}")
+        elif port == "A":
+            lines.append(f"v{tag}_a {net} 0 {ramp(slew)}")
+        elif port == "X":
+            lines.append(f"c{tag}_x {net} 0 {load:.6e}")
+        else:
+            raise FigureError(f"{BUFFER}: port {port} is not one of A, X and the supplies")
+    half = 0.5 * VDD
+    lines += [
+        f".meas tran {tag}_delay_rise trig v({tag}_a) val={half} rise=1 targ v({tag}_x) val={half} rise=1",
+        f".meas tran {tag}_delay_fall trig v({tag}_a) val={half} fall=1 targ v({tag}_x) val={half} fall=1",
+        f".meas tran {tag}_high find v({tag}_x) at={EDGE_START + WINDOW:.6e}",
+        f".meas tran {tag}_low find v({tag}_x) at={EDGE_START + 2 * WINDOW:.6e}",
+    ]
+    return lines
+
+
+# A tie cell whose VPWR and VPB ramp from 0 V, with its outputs loaded
+def tie_lines(tag, name, ports):
+    lines = [f"x{tag} {' '.join(f'{tag}_{port.lower()}' for port in ports)} {name}"]
+    for port in ports:
+        net = f"{tag}_{port.lower()}"
+        if port in ("VPWR", "VPB"):
+            lines.append(f"v{tag}_{port.lower()} {net} 0 pwl(0 0 {POWER_RAMP:.6e} {VDD})")
+        elif port in SUPPLY_LEVELS:
+            lines.append(f"v{tag}_{port.lower()} {net} 0 {SUPPLY_LEVELS[port]}")
+        elif port in ("HI", "LO"):
+            lines.append(f"c{tag}_{port.lower()} {net} 0 {POWER_LOAD:.6e}")
+        else:
+            raise FigureError(f"{name}: port {port} is not one of HI, LO and the supplies")
+    lines += [
+        f".meas tran {tag}_hi_reach when v({tag}_hi)={POWER_SHARE * VDD} rise=1",
+        f".meas tran {tag}_lo_highest max v({tag}_lo) from=0 to={POWER_STOP:.6e}",
+        f".meas tran {tag}_hi_start max v({tag}_hi) from=0 to=1e-13",
+        f".meas tran {tag}_lo_start max v({tag}_lo) from=0 to=1e-13",
+        f".meas tran {tag}_hi_end find v({tag}_hi) at={POWER_STOP:.6e}",
+        f".meas tran {tag}_lo_end find v({tag}_lo) at={POWER_STOP:.6e}",
+    ]
+    return lines
+
+
+def header(title, includes):
+    if not MODELS.is_file():
+        raise FigureError(f"{MODELS} is missing: set PDK_ROOT")
+    lines = [f"* {title} at corner {CORNER}, second simulation", f".lib {MODELS} {PROCESS}"]
+    lines += [f".include {path}" for path in includes]
+    return lines + [f".temp {TEMPERATURE}", ".option method=gear reltol=1e-5", ""]
+
+
+def buffer_deck():
+    buffer = extracted(BUFFER)
+    ports = subckt_ports(buffer, BUFFER)
+    lines = header(f"{BUFFER} delays", [buffer])
+    lines += ["* at the datasheet point and at a point of its own load axis"]
+    lines += buffer_lines("bd", ports, *BUFFER_DATASHEET_POINT)
+    lines += buffer_lines("bg", ports, *BUFFER_GRID_POINT)
+    lines += [f".tran 1p {EDGE_START + 2 * WINDOW:.6e} 0 2p", ".end", ""]
+    return "\n".join(lines)
+
+
+def tie_deck():
+    tie, kit_tie = extracted(TIE), extracted(KIT_TIE, "build/extracted/kit")
+    lines = header(f"{TIE} and {KIT_TIE} power-up", [tie, kit_tie])
+    lines += ["* every node at 0 V when the supplies start to rise"]
+    lines += tie_lines("t", TIE, subckt_ports(tie, TIE))
+    lines += tie_lines("k", KIT_TIE, subckt_ports(kit_tie, KIT_TIE))
+    lines += [f".tran 1p {POWER_STOP:.6e} 0 2p uic", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_buffer_simulation():
+    expected = [f"{tag}_{name}" for tag in ("bd", "bg") for name in ("delay_rise", "delay_fall", "high", "low")]
+    figures = run_deck("buffer", buffer_deck(), expected)
+    for tag in ("bd", "bg"):
+        for name, target in (("high", VDD), ("low", 0.0)):
+            if abs(figures[f"{tag}_{name}"] - target) > SETTLED_V:
+                raise FigureError(f"X of {tag} is at {figures[f'{tag}_{name}']} V, not settled, at the end of a window")
+    return figures
+
+
+def run_tie_simulation():
+    expected = [f"{tag}_{name}" for tag in "tk" for name in
+                ("hi_reach", "lo_highest", "hi_start", "lo_start", "hi_end", "lo_end")]
+    figures = run_deck("tie", tie_deck(), expected)
+    for tag in "tk":
+        for name, target in (("hi_start", 0.0), ("lo_start", 0.0), ("hi_end", VDD), ("lo_end", 0.0)):
+            if abs(figures[f"{tag}_{name}"] - target) > SETTLED_V:
+                raise FigureError(f"{tag}_{name} is {figures[f'{tag}_{name}']} V where {target} V is expected")
+    return figures
+
+
 SIMULATION = {}
 
 
-def simulation():
-    if "figures" not in SIMULATION:
+def cached(name, runner):
+    if name not in SIMULATION:
         try:
-            SIMULATION["figures"] = run_simulation()
+            SIMULATION[name] = runner()
         except FigureError as error:
-            SIMULATION["figures"] = error
-    if isinstance(SIMULATION["figures"], FigureError):
-        raise SIMULATION["figures"]
-    return SIMULATION["figures"]
+            SIMULATION[name] = error
+    if isinstance(SIMULATION[name], FigureError):
+        raise SIMULATION[name]
+    return SIMULATION[name]
+
+
+def simulation():
+    return cached("figures", run_simulation)
+
+
+def buffer_simulation():
+    return cached("buffer", run_buffer_simulation)
+
+
+def tie_simulation():
+    return cached("tie", run_tie_simulation)
 
 
 # ---------------------------------------------------------------------------
@@ -469,6 +615,49 @@ class CharFigures(unittest.TestCase):
             self.assert_near(found * 1e-12, figures[name], KIT_LEAKAGE_TOLERANCE, 0.0, f"{KIT_CELL} leakage {state}")
 
 
+class SecondFigures(unittest.TestCase):
+
+    def read(self, reader, *arguments):
+        try:
+            return reader(*arguments)
+        except FigureError as error:
+            raise self.failureException(str(error)) from None
+
+    def assert_near(self, found, expected, relative, absolute, what):
+        allowed = relative * abs(expected) + absolute
+        self.assertLessEqual(abs(found - expected), allowed,
+                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+
+    # Within 2 %, as for inv_1. At this point rise and fall differ by a sixth, so a swapped edge fails, and a load
+    # axis not scaled by the drive has no 50.8 fF on it.
+    def test_buffer_delay_on_its_own_load_axis(self):
+        figures = self.read(buffer_simulation)
+        slew, load = BUFFER_GRID_POINT
+        for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            found = self.read(liberty_table, LIBERTY, BUFFER, table, slew * 1e9, load * 1e12)
+            self.assert_near(found * 1e-9, figures[f"bg_delay_{edge}"], TIMING_TOLERANCE, 0.0,
+                             f"{BUFFER} {table} at {slew} s, {load} F")
+
+    def test_buffer_datasheet_delay_off_grid(self):
+        figures = self.read(buffer_simulation)
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            row = f"{BUFFER_DATASHEET_ROW}: delay, output {word}"
+            found = self.read(datasheet_figure, BUFFER_DATASHEET, CORNER, "gives delay and output slew", "ps", row, "buf_2")
+            self.assert_near(found * 1e-12, figures[f"bd_delay_{edge}"], TIMING_TOLERANCE, 0.0, row)
+
+    # Within 2 % plus 2 ps: the datasheet starts from the operating point with every source at 0 V and this bench
+    # from uic. HI after the wrong start is at least 30 % sooner, and the supply alone reaches 90 % at 900 ps.
+    def test_tie_power_up(self):
+        figures = self.read(tie_simulation)
+        for cell, tag in (("conb_1", "t"), (KIT_TIE, "k")):
+            found = self.read(datasheet_figure, TIE_DATASHEET, CORNER, "after power-up", "ps", "HI", cell)
+            self.assert_near(found * 1e-12, figures[f"{tag}_hi_reach"], POWER_UP_TOLERANCE, POWER_UP_ALLOWANCE,
+                             f"{cell} HI reaching {POWER_SHARE:.0%} of the supply")
+            found = self.read(datasheet_figure, TIE_DATASHEET, CORNER, "during power-up", "mV", "LO", cell)
+            self.assert_near(found * 1e-3, figures[f"{tag}_lo_highest"], LEVEL_TOLERANCE, LEVEL_ALLOWANCE,
+                             f"{cell} highest LO")
+
+
 # ---------------------------------------------------------------------------
 # Readers on bad input
 # ---------------------------------------------------------------------------
@@ -500,6 +689,50 @@ class Readers(unittest.TestCase):
         self.assertEqual(liberty_attribute(CASES / "inv_1.lib", "capacitive_load_unit"), "1.0,pf")
         self.assertEqual(self.datasheet(CASES / "inv_1.md"), 68.3)
         self.assertEqual(datasheet_figure(CASES / "inv_1.md", "ss_125C_1v80", "gives the leakage", "pW", "A", "inv_1"), 30.29)
+
+    def tie(self, path, topic="after power-up", unit="ps", row="HI", column="conb_1"):
+        return datasheet_figure(path, CORNER, topic, unit, row, column)
+
+    def test_new_samples_read(self):
+        self.assertEqual(liberty_table(CASES / "buf_2.lib", BUFFER, "cell_rise", 0.122, 0.0508), 0.3457641)
+        self.assertEqual(self.tie(CASES / "conb_1.md"), 1100.7)
+        self.assertEqual(self.tie(CASES / "conb_1.md", column=KIT_TIE), 900.0)
+        self.assertEqual(self.tie(CASES / "conb_1.md", "during power-up", "mV", "LO"), 135.6)
+        self.assertEqual(datasheet_figure(CASES / "conb_1.md", "ss_125C_1v80", "after power-up", "ps", "HI", "conb_1"), 1153.8)
+
+    # The template's loads are not buf_2's, so a point of the template's axis is not on the table's.
+    def test_liberty_point_of_the_template_axis(self):
+        with self.assertRaisesRegex(FigureError, "0.0254 is not on the index"):
+            liberty_table(CASES / "buf_2.lib", BUFFER, "cell_rise", 0.122, 0.0254)
+        path = self.variant("buf_2.lib", 'index_2 ("0.01900000, 0.05080000, 0.1358000");', "")
+        with self.assertRaisesRegex(FigureError, "no index_2"):
+            liberty_table(path, BUFFER, "cell_rise", 0.122, 0.0508)
+        path = self.variant("buf_2.lib", "0.05080000, 0.1358000", "0.0508x000, 0.1358000")
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            liberty_table(path, BUFFER, "cell_rise", 0.122, 0.0508)
+
+    def test_tie_datasheet_missing_or_garbled(self):
+        with self.assertRaisesRegex(FigureError, "cannot be read"):
+            self.tie(self.folder / "none.md")
+        path = self.variant("conb_1.md", "after power-up, in ps", "after power-up, in ns")
+        with self.assertRaisesRegex(FigureError, "not given in ps"):
+            self.tie(path)
+        path = self.variant("conb_1.md", "| HI | 1100.7 |", "| HI_1 | 1100.7 |")
+        with self.assertRaisesRegex(FigureError, "0 rows 'HI'"):
+            self.tie(path)
+        path = self.variant("conb_1.md", "| LO | 135.6 |", "| LO | 135,6 |")
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            self.tie(path, "during power-up", "mV", "LO")
+        with self.assertRaisesRegex(FigureError, "no single column"):
+            self.tie(CASES / "conb_1.md", column="sky130_fd_sc_hd__conb_1 Liberty")
+
+    def test_second_decks_refuse_missing_or_unknown_input(self):
+        with self.assertRaisesRegex(FigureError, "is missing: run signoff extract first"):
+            extracted("yolt__none_1")
+        with self.assertRaisesRegex(FigureError, "port A is not one of HI, LO"):
+            tie_lines("t", TIE, ["A", "HI", "VPWR"])
+        with self.assertRaisesRegex(FigureError, "port Y is not one of A, X"):
+            buffer_lines("b", ["A", "Y", "VPWR"], 100e-12, 12e-15)
 
     def test_liberty_missing_file(self):
         with self.assertRaisesRegex(FigureError, "cannot be read"):

@@ -14,6 +14,7 @@ pub const SLEW_LOW:      f64 = 0.2;
 pub const SLEW_HIGH:     f64 = 0.8;
 pub const DELAY_SHARE:   f64 = 0.5;
 pub const LEAKAGE_GMIN:  f64 = 1e-15;
+pub const LEAKAGE_FLOOR: f64 = 1e-15;
 const DEFAULT_GMIN:      f64 = 1e-12;
 const FIRST_EDGE_S:      f64 = 50e-12;
 const TAIL_S:            f64 = 10e-12;
@@ -40,15 +41,15 @@ pub struct Dut {
 }
 
 impl Dut {
-    fn net(&self, port: &str) -> String {
+    pub fn net(&self, port: &str) -> String {
         format!("{}_{}", self.tag, port).to_ascii_lowercase()
     }
 
-    fn source(&self, port: &str) -> String {
+    pub fn source(&self, port: &str) -> String {
         format!("v{}_{}", self.tag, port).to_ascii_lowercase()
     }
 
-    fn load(&self, port: &str) -> String {
+    pub fn load(&self, port: &str) -> String {
         format!("cload_{}_{}", self.tag, port).to_ascii_lowercase()
     }
 
@@ -135,25 +136,33 @@ pub fn deck(duts: &[Dut], vdd: f64) -> Result<String> {
             return Err(Error::new(format!("two cells in one deck share the tag {} or the name {}", dut.tag, dut.name)));
         }
         let _ = writeln!(text, "{}", dut.text);
-        let nets: Vec<String> = dut.ports.iter().map(|port| dut.net(port)).collect();
-        let _ = writeln!(text, "x{} {} {}", dut.tag, nets.join(" "), dut.name);
-        for port in &dut.ports {
-            match dut.role(port)? {
-                PortRole::Power | PortRole::Ground => {
-                    let high = SUPPLIES.iter().find(|(name, _)| name == port).map(|(_, high)| *high);
-                    let high = high.ok_or_else(|| Error::new(format!("{}: supply {} has no level", dut.name, port)))?;
-                    let _ = writeln!(text, "{} {} 0 {}", dut.source(port), dut.net(port), if high { vdd } else { 0.0 });
-                }
-                PortRole::Input => {
-                    let _ = writeln!(text, "{} {} 0 pwl(0 0 1 0)", dut.source(port), dut.net(port));
-                }
-                PortRole::Output => {
-                    let _ = writeln!(text, "{} {} 0 1f", dut.load(port), dut.net(port));
-                }
+        text.push_str(&instance(dut, vdd)?);
+    }
+    let _ = writeln!(text, "{}", OPTIONS);
+    Ok(text)
+}
+
+// One instance of a cell whose subcircuit the deck defines, with a source on each supply and input and a load on
+// each output
+pub fn instance(dut: &Dut, vdd: f64) -> Result<String> {
+    let mut text = String::new();
+    let nets: Vec<String> = dut.ports.iter().map(|port| dut.net(port)).collect();
+    let _ = writeln!(text, "x{} {} {}", dut.tag, nets.join(" "), dut.name);
+    for port in &dut.ports {
+        match dut.role(port)? {
+            PortRole::Power | PortRole::Ground => {
+                let high = SUPPLIES.iter().find(|(name, _)| name == port).map(|(_, high)| *high);
+                let high = high.ok_or_else(|| Error::new(format!("{}: supply {} has no level", dut.name, port)))?;
+                let _ = writeln!(text, "{} {} 0 {}", dut.source(port), dut.net(port), if high { vdd } else { 0.0 });
+            }
+            PortRole::Input => {
+                let _ = writeln!(text, "{} {} 0 pwl(0 0 1 0)", dut.source(port), dut.net(port));
+            }
+            PortRole::Output => {
+                let _ = writeln!(text, "{} {} 0 1f", dut.load(port), dut.net(port));
             }
         }
     }
-    let _ = writeln!(text, "{}", OPTIONS);
     Ok(text)
 }
 
@@ -178,8 +187,23 @@ fn source_power(dut: &Dut, levels: &[(String, f64)]) -> String {
 // Leakage
 // ---------------------------------------------------------------------------
 
-// Static power of each cell at one input state, from every source, at gmin 1e-15.
-pub fn leakage(session: &mut Session, duts: &[Dut], state: &[(String, bool)], vdd: f64) -> Result<Vec<f64>> {
+// The level of each output that its function gives in one input state
+pub fn output_levels(functions: &[netlist::Function], state: &[(String, bool)]) -> Result<Vec<(String, bool)>> {
+    functions.iter().map(|function| Ok((function.output.clone(), function.expression.eval(state)?))).collect()
+}
+
+// The supply currents of an extracted cell are rounded to about 1e-16 A, so a leakage within 1 fW of zero is
+// taken as zero, and one below -1 fW is no steady state.
+pub fn resolved(power: f64) -> Result<f64> {
+    if !power.is_finite() || power < -LEAKAGE_FLOOR {
+        return Err(Error::new(format!("a leakage of {:e} W is no static power", power)));
+    }
+    Ok(if power.abs() < LEAKAGE_FLOOR { 0.0 } else { power })
+}
+
+// Static power of each cell at one input state, from every source, at gmin 1e-15. Each output must sit at its
+// rail as given, or the power is that of another state.
+pub fn leakage(session: &mut Session, duts: &[Dut], state: &[(String, bool)], outputs: &[(String, bool)], vdd: f64) -> Result<Vec<f64>> {
     for dut in duts {
         for (port, high) in state {
             set_level(session, dut, port, *high, vdd)?;
@@ -190,6 +214,19 @@ pub fn leakage(session: &mut Session, duts: &[Dut], state: &[(String, bool)], vd
         session.run("op")?;
         let mut powers = Vec::new();
         for dut in duts {
+            for (output, high) in outputs {
+                let level = value(session, &format!("level_{}", dut.tag), &format!("v({})", dut.net(output)))?;
+                if !settled(level, *high, vdd) {
+                    return Err(Error::new(format!(
+                        "{}: output {} sits at {:.3} V with {}, where the function gives {}",
+                        dut.name,
+                        output,
+                        level,
+                        if state.is_empty() { "no input".to_string() } else { function::minterm(state) },
+                        if *high { 1 } else { 0 }
+                    )));
+                }
+            }
             let mut levels: Vec<(String, f64)> = Vec::new();
             for (port, high) in SUPPLIES {
                 if dut.ports.iter().any(|known| known == port) {
@@ -199,7 +236,8 @@ pub fn leakage(session: &mut Session, duts: &[Dut], state: &[(String, bool)], vd
             for (port, high) in state {
                 levels.push((port.clone(), if *high { vdd } else { 0.0 }));
             }
-            powers.push(value(session, &format!("leak_{}", dut.tag), &source_power(dut, &levels))?);
+            let power = value(session, &format!("leak_{}", dut.tag), &source_power(dut, &levels))?;
+            powers.push(resolved(power).map_err(|error| Error::new(format!("{}: {}", dut.name, error.message)))?);
         }
         Ok(powers)
     })();
@@ -538,6 +576,29 @@ mod tests {
         assert!(close(input_charges(&swapped).unwrap(), (4.0e-15, 3.0e-15)));
         assert!(input_charges(&edges[..3]).is_err());
         assert!(input_charges(&[]).is_err());
+    }
+
+    #[test]
+    fn leakage_within_a_femtowatt_is_zero() {
+        assert_eq!(resolved(0.99e-15).unwrap(), 0.0);
+        assert_eq!(resolved(-0.99e-15).unwrap(), 0.0);
+        assert_eq!(resolved(1.01e-15).unwrap(), 1.01e-15);
+        assert_eq!(resolved(2.7e-12).unwrap(), 2.7e-12);
+        assert!(resolved(-1.01e-15).unwrap_err().message.contains("no static power"));
+        assert!(resolved(f64::NAN).is_err());
+        assert!(resolved(f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn output_levels_follow_the_functions() {
+        let function = |output: &str, text: &str| netlist::Function { output: output.to_string(), expression: function::parse(text).unwrap(), line: 1 };
+        let inverter = [function("Y", "!A")];
+        let state = |high: bool| vec![("A".to_string(), high)];
+        assert_eq!(output_levels(&inverter, &state(true)).unwrap(), vec![("Y".to_string(), false)]);
+        assert_eq!(output_levels(&inverter, &state(false)).unwrap(), vec![("Y".to_string(), true)]);
+        let constants = [function("HI", "1"), function("LO", "0")];
+        assert_eq!(output_levels(&constants, &[]).unwrap(), vec![("HI".to_string(), true), ("LO".to_string(), false)]);
+        assert!(output_levels(&inverter, &[]).unwrap_err().message.contains("pin A has no value"));
     }
 
     #[test]

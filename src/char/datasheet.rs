@@ -8,8 +8,9 @@ use super::liberty::{self, Group, Units};
 use super::library::{self, Corner};
 use super::ngspice::{Session, Setup};
 use super::pool;
+use super::power_up::{self, PowerUp};
 use crate::error::{Error, Result};
-use crate::netlist::{self, CellClass};
+use crate::netlist::{self, CellClass, Polarity};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -62,12 +63,25 @@ pub struct ArcPoint {
 pub struct Measured {
     pub corner:  Corner,
     pub version: String,
-    pub points:  Vec<ArcPoint>,
-    pub leakage: Vec<(Vec<(String, bool)>, [f64; 2])>,
+    pub points:   Vec<ArcPoint>,
+    pub leakage:  Vec<(Vec<(String, bool)>, [f64; 2])>,
+    pub power_up: Option<PowerUp>,
 }
 
 fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], corner: &Corner) -> Result<Measured> {
-    let circuit = bench::deck(duts, corner.vdd)?;
+    let mut circuit = bench::deck(duts, corner.vdd)?;
+
+    // A cell without inputs is powered up instead, with a second instance of it for the wrong start
+    let constants = if duts[0].inputs().is_empty() { Some(power_up::constants(cell)?) } else { None };
+    let wrong = match &constants {
+        Some(constants) => {
+            let (wrong, lines) = power_up::wrong_start(&duts[0], duts, constants, corner.vdd)?;
+            circuit.push_str(&lines);
+            Some(wrong)
+        }
+        None => None,
+    };
+
     let mut session = Session::start(setup, folder, &format!("datasheet_{}_{}", cell.name, corner.name), &corner.process, &circuit)?;
     let version = session.version()?;
     session.set_temperature(corner.temp)?;
@@ -76,7 +90,8 @@ fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], 
 
     let mut leakage = Vec::new();
     for state in function::assignments(&inputs) {
-        let powers = bench::leakage(&mut session, duts, &state, vdd)?;
+        let outputs = bench::output_levels(&cell.functions, &state)?;
+        let powers = bench::leakage(&mut session, duts, &state, &outputs, vdd)?;
         leakage.push((state, [powers[0], powers[1]]));
     }
 
@@ -107,8 +122,12 @@ fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], 
             }
         }
     }
+    let power_up = match (&constants, &wrong) {
+        (Some(constants), Some(wrong)) => Some(power_up::measure(&mut session, duts, wrong, constants, vdd)?),
+        _ => None,
+    };
     session.finish()?;
-    Ok(Measured { corner: corner.clone(), version, points, leakage })
+    Ok(Measured { corner: corner.clone(), version, points, leakage, power_up })
 }
 
 // ---------------------------------------------------------------------------
@@ -157,7 +176,7 @@ impl KitLiberty {
             .find(|group| group.attribute("related_pin") == Some(related))
             .ok_or_else(|| Error::new(format!("{}: {} pin {} has no {} from {}", self.path.display(), cell, output, group_kind, related)))?;
         let table = holder.children(kind).next().ok_or_else(|| Error::at(&self.path, holder.line, format!("no {}", kind)))?;
-        liberty::table(table, &self.path, self.units.time, self.units.cap, unit)
+        liberty::table(&self.library, table, &self.path, self.units.time, self.units.cap, unit)
     }
 
     pub fn timing(&self, cell: &str, output: &str, related: &str, kind: &str, slew: f64, load: f64) -> Result<f64> {
@@ -170,10 +189,15 @@ impl KitLiberty {
         Ok(rise + fall)
     }
 
-    // The leakage group whose when-condition holds in the state, which must be one group only
+    // The leakage group whose when-condition holds in the state, which must be one group only. A cell without
+    // inputs and without leakage groups gives its cell_leakage_power.
     pub fn leakage(&self, cell: &str, state: &[(String, bool)]) -> Result<f64> {
+        let group = self.cell(cell)?;
+        if state.is_empty() && group.children("leakage_power").next().is_none() {
+            return Ok(self.number(group, "cell_leakage_power")? * self.units.leakage);
+        }
         let mut found = Vec::new();
-        for group in self.cell(cell)?.children("leakage_power") {
+        for group in group.children("leakage_power") {
             let holds = match group.attribute("when") {
                 Some(when) => function::parse(when).and_then(|condition| condition.eval(state)).map_err(|error| Error::at(&self.path, group.line, error))?,
                 None => state.is_empty(),
@@ -205,11 +229,20 @@ fn fj(joules: f64) -> String {
     format!("{:.2}", joules * 1e15)
 }
 
+// Three significant digits below 1 pW, down to 1e-6 pW; a figure that rounds to zero has no sign.
 fn pw(watts: f64) -> String {
-    if watts.abs() < 1e-12 {
-        format!("{:.3}", watts * 1e12)
+    let picowatts = watts * 1e12;
+    let text = if picowatts == 0.0 {
+        "0".to_string()
+    } else if picowatts.abs() >= 1.0 {
+        format!("{:.2}", picowatts)
     } else {
-        format!("{:.2}", watts * 1e12)
+        let places = (2 - picowatts.abs().log10().floor() as i32).clamp(3, 6) as usize;
+        format!("{:.*}", places, picowatts)
+    };
+    match text.strip_prefix('-') {
+        Some(magnitude) if magnitude.chars().all(|c| c == '0' || c == '.') => magnitude.to_string(),
+        _ => text,
     }
 }
 
@@ -235,6 +268,7 @@ pub struct Page<'a> {
     pub command:    &'a str,
     pub commit:     &'a str,
     pub models:     String,
+    pub kit_models: Vec<(String, usize)>,
 }
 
 fn provenance(page: &Page, corner: &str) -> String {
@@ -309,6 +343,11 @@ pub fn write_page(page: &Page) -> Result<String> {
         let _ = writeln!(text, "## 3. Provenance");
         let _ = writeln!(text);
         let _ = writeln!(text, "The page was written by `{}` at commit {}. The cell has no transistor, so nothing is simulated.", page.command, page.commit);
+        return Ok(text);
+    }
+
+    if page.measured.iter().any(|measured| measured.power_up.is_some()) {
+        constant_figures(page, &mut text)?;
         return Ok(text);
     }
 
@@ -418,8 +457,216 @@ pub fn write_page(page: &Page) -> Result<String> {
 }
 
 // ---------------------------------------------------------------------------
+// Page of a cell without inputs
+// ---------------------------------------------------------------------------
+
+fn mv(volts: f64) -> String {
+    format!("{:.1}", volts * 1e3)
+}
+
+fn series(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} and {}", rest.join(", "), last),
+    }
+}
+
+// The devices whose channel joins an output to a rail
+fn pulls(cell: &netlist::Cell, output: &str, rail: &str) -> Vec<String> {
+    cell.devices
+        .iter()
+        .filter(|device| (device.drain == output && device.source == rail) || (device.source == output && device.drain == rail))
+        .map(|device| {
+            let kind = match device.polarity {
+                Polarity::P => "pfet",
+                Polarity::N => "nfet",
+            };
+            if device.gate == output {
+                format!("the {} {}, which is connected as a diode", kind, device.name)
+            } else {
+                format!("the {} {}, whose gate is {}", kind, device.name, device.gate)
+            }
+        })
+        .collect()
+}
+
+fn constant_figures(page: &Page, text: &mut String) -> Result<()> {
+    let cell = page.cell;
+    let short = cell.name.trim_start_matches(netlist::CELL_PREFIX);
+    let constants = power_up::constants(cell)?;
+    let named = |high: bool| constants.iter().filter(|(_, value)| *value == high).map(|(output, _)| output.clone()).collect::<Vec<_>>();
+    let (highs, lows) = (named(true), named(false));
+
+    // How the outputs reach their rails
+    let _ = writeln!(text, "## 3. Power-up");
+    let _ = writeln!(text);
+    let mut joins = Vec::new();
+    for (output, high) in &constants {
+        let rail = if *high { "VPWR" } else { "VGND" };
+        let devices = pulls(cell, output, rail);
+        if devices.is_empty() {
+            joins.push(format!("No device joins {} to {} directly.", output, rail));
+        } else {
+            joins.push(format!("{} is joined to {} by {}.", output, rail, devices.join(", and by ")));
+        }
+    }
+    let diodes = cell.devices.iter().any(|device| device.gate == device.drain || device.gate == device.source);
+    let _ = write!(
+        text,
+        "{} Every node starts at 0 V while the supply is off. As VPWR rises, {} follows it, and the devices whose gate is {} hold {} at VGND.",
+        joins.join(" "),
+        series(&highs),
+        series(&highs),
+        series(&lows)
+    );
+    if diodes {
+        let _ = write!(
+            text,
+            " A device connected as a diode conducts while its output is more than a threshold from the rail, so the cell also leaves the wrong state ({} at 0 V and {} at the supply), in which the other devices are off.",
+            series(&highs),
+            series(&lows)
+        );
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(text);
+    let models: Vec<String> = page
+        .kit_models
+        .iter()
+        .map(|(model, count)| format!("{} {} of model `{}`", count, if *count == 1 { "device" } else { "devices" }, model))
+        .collect();
+    let transistors = page.kit_models.iter().any(|(model, _)| model.contains("fet"));
+    let _ = writeln!(
+        text,
+        "The extracted netlist of `{}` holds {}.{} Its area, wiring capacitance, leakage and power-up are compared below.",
+        page.kit,
+        if models.is_empty() { "no device".to_string() } else { series(&models) },
+        if transistors { "" } else { " Because it has no transistor, its outputs follow the rails and it holds no state." }
+    );
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "Both cells are simulated in one ngspice session per corner with {}, on the netlists that `signoff extract` writes. \
+         In the power-up transient, VPWR and VPB rise from 0 V to the supply in {} ns while VGND and VNB stay at 0 V, and each output is loaded with {} fF. \
+         Every node starts at 0 V, because the first operating point has every source at 0 V and `.ic` holds each output there. \
+         Times are counted from the start of the ramp, so the supply itself reaches {} % at {} ps. \
+         The wrong start is simulated in the same transient on a second instance of {}, whose VPWR and VPB are at the supply from the start, with `.ic` holding {} at 0 V and {} at the supply for the first operating point.",
+        page.models,
+        power_up::RAMP_S / 1e-9,
+        ff(power_up::LOAD_F),
+        power_up::REACH_SHARE * 100.0,
+        ps(power_up::REACH_SHARE * power_up::RAMP_S),
+        cell.name,
+        series(&highs),
+        series(&lows)
+    );
+    let _ = writeln!(text);
+
+    // Figures, corner by corner
+    let _ = writeln!(text, "## 4. Simulated figures");
+    let _ = writeln!(text);
+    for (index, measured) in page.measured.iter().enumerate() {
+        let section = index + 1;
+        let corner = &measured.corner;
+        let power_up = measured.power_up.as_ref().ok_or_else(|| Error::new(format!("{}: corner {} has no power-up", cell.name, corner.name)))?;
+        let kit_lib = page.kit_lib.filter(|_| corner.process == "tt");
+        let kit_heading = match kit_lib {
+            Some(lib) => format!("{} Liberty ({} C)", page.kit, lib.temperature),
+            None => format!("{} Liberty", page.kit),
+        };
+        let _ = writeln!(text, "### 4.{} Corner {}", section, corner.name);
+        let _ = writeln!(text);
+        let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
+        match kit_lib {
+            Some(lib) => {
+                let _ = writeln!(text, "The kit's Liberty column is read from `{}`.", lib.name);
+            }
+            None => {
+                let _ = writeln!(text, "The kit ships no Liberty file at this corner, so its column is empty.");
+            }
+        }
+        let _ = writeln!(text);
+
+        let _ = writeln!(
+            text,
+            "Table 4.{}.1 gives the leakage of the one state, in pW, from every source at gmin 1e-15. A figure within 1 fW of zero, where the supply currents are rounded, is given as 0.",
+            section
+        );
+        let _ = writeln!(text);
+        let mut rows = Vec::new();
+        for (state, powers) in &measured.leakage {
+            let kit = match kit_lib {
+                Some(lib) => pw(lib.leakage(page.kit, state)?),
+                None => String::new(),
+            };
+            let label = if state.is_empty() { "no input".to_string() } else { format!("`{}`", function::minterm(state)) };
+            rows.push(vec![label, pw(powers[0]), pw(powers[1]), kit]);
+        }
+        table(text, &["state", short, page.kit, &kit_heading], &rows);
+
+        let [ours, kit] = match power_up.cold.as_slice() {
+            [ours, kit] => [ours, kit],
+            _ => return Err(Error::new(format!("{}: corner {} has {} power-up figures for two cells", cell.name, corner.name, power_up.cold.len()))),
+        };
+        let pick = |start: &power_up::Start, output: &str, highest: bool| -> Result<f64> {
+            let list = if highest { &start.highest } else { &start.reach };
+            list.iter().find(|(name, _)| name == output).map(|(_, value)| *value).ok_or_else(|| Error::new(format!("{}: no power-up figure of {}", cell.name, output)))
+        };
+
+        let _ = writeln!(text, "Table 4.{}.2 gives the time at which each output of value 1 reaches {} % of the supply after power-up, in ps.", section, power_up::REACH_SHARE * 100.0);
+        let _ = writeln!(text);
+        let mut rows = Vec::new();
+        for output in &highs {
+            rows.push(vec![output.clone(), ps(pick(ours, output, false)?), ps(pick(kit, output, false)?)]);
+        }
+        table(text, &["output", short, page.kit], &rows);
+
+        let _ = writeln!(text, "Table 4.{}.3 gives the highest level of each output of value 0 during power-up, in mV.", section);
+        let _ = writeln!(text);
+        let mut rows = Vec::new();
+        for output in &lows {
+            rows.push(vec![output.clone(), mv(pick(ours, output, true)?), mv(pick(kit, output, true)?)]);
+        }
+        table(text, &["output", short, page.kit], &rows);
+
+        let _ = writeln!(
+            text,
+            "Table 4.{}.4 gives the time at which each output comes within {} % of the supply from its rail after the wrong start, in ps. The kit cell holds no state and is not started so.",
+            section,
+            ((1.0 - power_up::REACH_SHARE) * 100.0).round()
+        );
+        let _ = writeln!(text);
+        let mut rows = Vec::new();
+        for (output, high) in &constants {
+            let level = if *high { power_up::REACH_SHARE * corner.vdd } else { (1.0 - power_up::REACH_SHARE) * corner.vdd };
+            let label = format!("{} from {} V to {:.2} V", output, if *high { 0.0 } else { corner.vdd }, level);
+            rows.push(vec![label, ps(pick(&power_up.wrong, output, false)?)]);
+        }
+        table(text, &["output", short], &rows);
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
 // Command
 // ---------------------------------------------------------------------------
+
+// Devices of an extracted subcircuit by model: the first word after the name that names a kit primitive
+pub fn device_models(text: &str) -> Vec<(String, usize)> {
+    let mut found: Vec<(String, usize)> = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !words.first().is_some_and(|word| word.starts_with(['x', 'X', 'm', 'M'])) {
+            continue;
+        }
+        let model = words.iter().skip(1).find(|word| word.starts_with("sky130_fd_pr__")).map_or("an unknown model", |word| word);
+        match found.iter_mut().find(|(known, _)| known == model) {
+            Some((_, count)) => *count += 1,
+            None => found.push((model.to_string(), 1)),
+        }
+    }
+    found
+}
 
 // Sum of the capacitors of one extracted subcircuit
 pub fn wiring(path: &Path, name: &str) -> Result<f64> {
@@ -457,13 +704,14 @@ pub fn run(options: &Options) -> Result<()> {
     let kit_path = options.kit_extracted.join(format!("{}.spice", options.kit));
     let wiring = (wiring(&ours_path, &cell.name)?, wiring(&kit_path, &options.kit)?);
 
-    let measured = if cell.class == CellClass::Core {
+    let (measured, kit_models) = if cell.class == CellClass::Core {
         let ours = bench::read_extracted(&ours_path, &cell.name, &cell.ports, "yolt")?;
         let kit = bench::read_extracted(&kit_path, &options.kit, &cell.ports, "kit")?;
+        let kit_models = device_models(&kit.text);
         let duts = [ours, kit];
-        pool::run(&corners, options.workers, &options.runs, |corner, folder| measure(&setup, folder, &cell, &duts, corner))?
+        (pool::run(&corners, options.workers, &options.runs, |corner, folder| measure(&setup, folder, &cell, &duts, corner))?, kit_models)
     } else {
-        Vec::new()
+        (Vec::new(), Vec::new())
     };
     let kit_lib = if cell.class == CellClass::Core { Some(KitLiberty::read(&options.kit_lib)?) } else { None };
 
@@ -479,8 +727,142 @@ pub fn run(options: &Options) -> Result<()> {
         command: &options.command,
         commit: &options.commit,
         models: format!("the models of `{}`", crate::tech_label(&setup.models)),
+        kit_models,
     };
     crate::error::write_file(&options.out, write_page(&page)?.as_bytes())?;
     println!("datasheet: wrote {}", options.out.display());
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::char::power_up::Start;
+
+    fn root() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
+    }
+
+    #[test]
+    fn picowatts_keep_three_digits() {
+        assert_eq!(pw(2.713e-12), "2.71");
+        assert_eq!(pw(0.2399e-12), "0.240");
+        assert_eq!(pw(0.01234e-12), "0.0123");
+        assert_eq!(pw(0.000262e-12), "0.000262");
+        assert_eq!(pw(1.2e-21), "0.000000");
+        assert_eq!(pw(-1.2e-21), "0.000000");
+        assert_eq!(pw(-0.5e-12), "-0.500");
+        assert_eq!(pw(0.0), "0");
+    }
+
+    #[test]
+    fn kit_devices_by_model() {
+        let text = ".subckt kit HI LO VGND VNB VPB VPWR\nX0 VPWR HI sky130_fd_pr__res_generic_po w=0.48 l=0.045\n\
+            X1 LO VGND sky130_fd_pr__res_generic_po w=0.48 l=0.045\nM2 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nCw0 HI LO 1e-17\n.ends kit";
+        assert_eq!(device_models(text), vec![("sky130_fd_pr__res_generic_po".to_string(), 2), ("sky130_fd_pr__nfet_01v8".to_string(), 1)]);
+        assert_eq!(device_models("X9 a b other_model"), vec![("an unknown model".to_string(), 1)]);
+        assert!(device_models("Cw0 a b 1e-17").is_empty());
+    }
+
+    const KIT: &str = "library (kit) {\n time_unit : \"1ns\";\n voltage_unit : \"1V\";\n leakage_power_unit : \"1nW\";\n\
+        capacitive_load_unit (1.0, \"pf\");\n nom_temperature : 25.0;\n\
+        cell (\"tie\") {\n  cell_leakage_power : 0.0032400370;\n  pin (\"HI\") { direction : \"output\"; function : \"1\"; }\n }\n\
+        cell (\"inv\") {\n  cell_leakage_power : 0.005;\n  leakage_power () { when : \"A\"; value : 0.002; }\n  leakage_power () { when : \"!A\"; value : 0.008; }\n }\n}\n";
+
+    fn kit(text: &str, name: &str) -> KitLiberty {
+        let path = root().join("target/test-datasheet").join(name);
+        crate::error::write_file(&path, text.as_bytes()).unwrap();
+        KitLiberty::read(&path).unwrap()
+    }
+
+    #[test]
+    fn kit_leakage_of_a_cell_without_states() {
+        let lib = kit(KIT, "kit.lib");
+        assert!((lib.leakage("tie", &[]).unwrap() - 3.2400370e-12).abs() < 1e-20);
+        let state = |high: bool| vec![("A".to_string(), high)];
+        assert!((lib.leakage("inv", &state(true)).unwrap() - 2e-12).abs() < 1e-20);
+        assert!((lib.leakage("inv", &state(false)).unwrap() - 8e-12).abs() < 1e-20);
+
+        // a cell with inputs and no group for the state is not given its mean
+        assert!(lib.leakage("tie", &state(true)).unwrap_err().message.contains("0 leakage groups for state A"));
+        assert!(lib.leakage("inv", &[]).is_err());
+        let garbled = kit(&KIT.replace("0.0032400370", "0.00324OO"), "garbled.lib");
+        assert!(garbled.leakage("tie", &[]).unwrap_err().message.contains("cell_leakage_power '0.00324OO' is not a number"));
+        let missing = kit(&KIT.replace("cell_leakage_power : 0.0032400370;", ""), "missing.lib");
+        assert!(missing.leakage("tie", &[]).unwrap_err().message.contains("no cell_leakage_power"));
+    }
+
+    fn corner(name: &str, process: &str) -> Corner {
+        Corner { name: name.to_string(), process: process.to_string(), vdd: 1.8, temp: 27.0 }
+    }
+
+    fn start(reach: &[(&str, f64)], highest: &[(&str, f64)]) -> Start {
+        let list = |items: &[(&str, f64)]| items.iter().map(|(name, value)| (name.to_string(), *value)).collect();
+        Start { reach: list(reach), highest: list(highest) }
+    }
+
+    fn measured(corner: Corner, hi: f64) -> Measured {
+        Measured {
+            corner,
+            version: "ngspice-45".to_string(),
+            points: Vec::new(),
+            leakage: vec![(Vec::new(), [0.0, 0.5e-12])],
+            power_up: Some(PowerUp {
+                cold: vec![start(&[("HI", hi)], &[("LO", 0.1356)]), start(&[("HI", 0.9e-9)], &[("LO", 0.0)])],
+                wrong: start(&[("HI", 651.6e-12), ("LO", 528.7e-12)], &[]),
+            }),
+        }
+    }
+
+    fn page<'a>(cell: &'a netlist::Cell, lib: &'a KitLiberty, measured: &'a [Measured]) -> Page<'a> {
+        Page {
+            cell,
+            kit: "sky130_fd_sc_hd__conb_1",
+            area: (1.84, 4.08),
+            kit_area: (1.38, 2.72),
+            wiring: (2.41e-15, 2.33e-15),
+            picture: None,
+            measured,
+            kit_lib: Some(lib),
+            command: "yolt datasheet cells/conb_1.sp",
+            commit: "abc1234",
+            models: "the kit's models".to_string(),
+            kit_models: vec![("sky130_fd_pr__res_generic_po".to_string(), 2)],
+        }
+    }
+
+    #[test]
+    fn page_of_a_cell_without_inputs() {
+        let cell = netlist::read_cell(&root().join("tests/cases/char/conb_1.sp")).unwrap();
+        let lib = kit(&KIT.replace("\"tie\"", "\"sky130_fd_sc_hd__conb_1\""), "conb.lib");
+        let all = [measured(corner("tt_027C_1v80", "tt"), 1100.7e-12), measured(corner("ss_125C_1v80", "ss"), 1153.8e-12)];
+        let text = write_page(&page(&cell, &lib, &all)).unwrap();
+        for line in [
+            "HI is joined to VPWR by the pfet XMP, whose gate is LO, and by the pfet XMPD, which is connected as a diode. \
+             LO is joined to VGND by the nfet XMN, whose gate is HI, and by the nfet XMND, which is connected as a diode.",
+            "holds 2 devices of model `sky130_fd_pr__res_generic_po`. Because it has no transistor",
+            "| no input | 0 | 0.500 | 3.24 |",
+            "| no input | 0 | 0.500 |  |",
+            "| HI | 1100.7 | 900.0 |",
+            "| HI | 1153.8 | 900.0 |",
+            "| LO | 135.6 | 0.0 |",
+            "| HI from 0 V to 1.62 V | 651.6 |",
+            "| LO from 1.8 V to 0.18 V | 528.7 |",
+            "made by `yolt datasheet cells/conb_1.sp` at commit abc1234, corner ss_125C_1v80 (ngspice-45)",
+        ] {
+            assert!(text.contains(line), "no '{}' in\n{}", line, text);
+        }
+        assert!(!text.contains("Table 3.1.2 gives delay"), "{}", text);
+
+        let mut lacking = all.clone();
+        lacking[1].power_up.as_mut().unwrap().cold.pop();
+        assert!(write_page(&page(&cell, &lib, &lacking)).unwrap_err().message.contains("1 power-up figures for two cells"));
+        let mut no_figure = all.clone();
+        no_figure[0].power_up.as_mut().unwrap().wrong.reach.pop();
+        assert!(write_page(&page(&cell, &lib, &no_figure)).unwrap_err().message.contains("no power-up figure of LO"));
+    }
 }

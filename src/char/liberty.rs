@@ -173,6 +173,8 @@ fn write_table(text: &mut String, indent: &str, group: &str, template: &str, tab
 }
 
 pub fn write(library: &Library) -> Result<String> {
+    let template = Table { slews: library.slews.clone(), loads: library.loads.clone(), values: vec![vec![0.0; library.loads.len()]; library.slews.len()] };
+    template.check(&format!("{}: the template", library.name))?;
     for cell in &library.cells {
         for pin in &cell.outputs {
             for arc in &pin.arcs {
@@ -184,9 +186,17 @@ pub fn write(library: &Library) -> Result<String> {
                     ("rise_power", &arc.rise_power),
                     ("fall_power", &arc.fall_power),
                 ] {
-                    table.check(&format!("{} {} from {}: {}", cell.name, pin.name, arc.related, what))?;
-                    if table.slews != library.slews || table.loads != library.loads {
-                        return Err(Error::new(format!("{} {} from {}: {} is not on the library's grid", cell.name, pin.name, arc.related, what)));
+                    let at = format!("{} {} from {}: {}", cell.name, pin.name, arc.related, what);
+                    table.check(&at)?;
+                    if table.slews.len() != library.slews.len() || table.loads.len() != library.loads.len() {
+                        return Err(Error::new(format!(
+                            "{}: {} slews by {} loads, where its template has {} by {}",
+                            at,
+                            table.slews.len(),
+                            table.loads.len(),
+                            library.slews.len(),
+                            library.loads.len()
+                        )));
                     }
                 }
             }
@@ -587,23 +597,45 @@ pub fn numbers(text: &str) -> Result<Vec<f64>> {
         .collect()
 }
 
-// A 2-D table group (index_1 slew, index_2 load) in SI units
-pub fn table(group: &Group, path: &Path, slew_unit: f64, load_unit: f64, value_unit: f64) -> Result<Table> {
+// Template variables that a table by slew and load may name
+const SLEW_VARIABLES: [&str; 2] = ["input_net_transition", "input_transition_time"];
+const LOAD_VARIABLES: [&str; 1] = ["total_output_net_capacitance"];
+
+// The lu_table_template or power_lut_template that a table group names
+pub fn template<'a>(library: &'a Group, group: &Group, path: &Path) -> Result<&'a Group> {
+    let name = group.name();
+    library
+        .groups
+        .iter()
+        .find(|known| matches!(known.kind.as_str(), "lu_table_template" | "power_lut_template") && known.name() == name)
+        .ok_or_else(|| Error::at(path, group.line, format!("{} table: no template '{}' in the library", group.kind, name)))
+}
+
+// A 2-D table group (index_1 slew, index_2 load) in SI units. An index that the group does not carry is its
+// template's, as Liberty reads it.
+pub fn table(library: &Group, group: &Group, path: &Path, slew_unit: f64, load_unit: f64, value_unit: f64) -> Result<Table> {
     let at = |what: &str| Error::at(path, group.line, format!("{} table: {}", group.kind, what));
+    let template = template(library, group, path)?;
+    for (key, allowed) in [("variable_1", &SLEW_VARIABLES[..]), ("variable_2", &LOAD_VARIABLES[..])] {
+        let variable = template.attribute(key).unwrap_or("");
+        if !allowed.contains(&variable) {
+            return Err(at(&format!("template '{}' has {} '{}' where {} is expected", template.name(), key, variable, allowed.join(" or "))));
+        }
+    }
     let index = |key: &str, unit: f64| -> Result<Vec<f64>> {
-        let values = group.values(key).ok_or_else(|| at(&format!("no {}", key)))?;
+        let values = group.values(key).or_else(|| template.values(key)).ok_or_else(|| at(&format!("no {} in the table or its template '{}'", key, template.name())))?;
         let joined = values.join(",");
-        Ok(numbers(&joined).map_err(|error| at(&error.message))?.into_iter().map(|value| value * unit).collect())
+        Ok(numbers(&joined).map_err(|error| at(&format!("{}: {}", key, error.message)))?.into_iter().map(|value| value * unit).collect())
     };
     let slews = index("index_1", slew_unit)?;
     let loads = index("index_2", load_unit)?;
     let rows = group.values("values").ok_or_else(|| at("no values"))?;
     let values: Vec<Vec<f64>> = rows
         .iter()
-        .map(|row| numbers(row).map(|row| row.into_iter().map(|value| value * value_unit).collect()).map_err(|error| at(&error.message)))
+        .map(|row| numbers(row).map(|row| row.into_iter().map(|value| value * value_unit).collect()).map_err(|error| at(&format!("values: {}", error.message))))
         .collect::<Result<_>>()?;
     let table = Table { slews, loads, values };
-    table.check(&format!("{}:{}", path.display(), group.line))?;
+    table.check(&format!("{}:{}: {} table", path.display(), group.line, group.kind))?;
     Ok(table)
 }
 
@@ -686,7 +718,7 @@ mod tests {
         let pin = cell.child("pin", "A").unwrap();
         assert_eq!(pin.attribute("capacitance"), Some("0.002500000"));
         let timing = cell.child("pin", "Y").unwrap().children("timing").next().unwrap();
-        let rise = super::table(timing.children("cell_rise").next().unwrap(), path, units.time, units.cap, units.time).unwrap();
+        let rise = super::table(&group, timing.children("cell_rise").next().unwrap(), path, units.time, units.cap, units.time).unwrap();
         assert!((rise.values[1][0] - 20e-12).abs() < 1e-18);
         let leakage: Vec<(&str, &str)> = cell.children("leakage_power").map(|group| (group.attribute("when").unwrap(), group.attribute("value").unwrap())).collect();
         assert_eq!(leakage, vec![("!A", "0.0002400000"), ("A", "0.002700000")]);
@@ -711,9 +743,15 @@ mod tests {
         let mut broken = library();
         broken.cells[0].outputs[0].arcs[0].cell_fall.values.pop();
         assert!(write(&broken).unwrap_err().message.contains("does not fit"));
-        let mut moved = library();
-        moved.cells[0].outputs[0].arcs[0].fall_power.loads[1] = 20e-15;
-        assert!(write(&moved).unwrap_err().message.contains("not on the library's grid"));
+        let mut falling = library();
+        falling.cells[0].outputs[0].arcs[0].fall_power.loads[1] = 0.5e-15;
+        assert!(write(&falling).unwrap_err().message.contains("yolt__inv_1 Y from A: fall_power: an index does not rise"));
+        let mut short = library();
+        short.cells[0].outputs[0].arcs[0].rise_transition = Table { slews: vec![0.01e-9, 0.1e-9], loads: vec![1e-15], values: vec![vec![1e-12], vec![2e-12]] };
+        assert!(write(&short).unwrap_err().message.contains("rise_transition: 2 slews by 1 loads, where its template has 2 by 2"));
+        let mut template = library();
+        template.loads.reverse();
+        assert!(write(&template).unwrap_err().message.contains("the template: an index does not rise"));
 
         let path = Path::new("bad.lib");
         let text = write(&library()).unwrap();
@@ -728,6 +766,137 @@ mod tests {
         let group = parse(path, &bad_table).unwrap();
         let units = units(&group, path).unwrap();
         let timing = group.child("cell", "yolt__inv_1").unwrap().child("pin", "Y").unwrap().children("timing").next().unwrap();
-        assert!(super::table(timing.children("cell_rise").next().unwrap(), path, units.time, units.cap, units.time).is_err());
+        assert!(super::table(&group, timing.children("cell_rise").next().unwrap(), path, units.time, units.cap, units.time).is_err());
+    }
+
+    // buf_2's tables on loads twice the template's, as grid() scales them by the drive
+    fn with_buf_2() -> Library {
+        let mut library = library();
+        let mut cell = library.cells[0].clone();
+        cell.name = "yolt__buf_2".to_string();
+        cell.outputs[0].name = "X".to_string();
+        cell.outputs[0].function = "A".to_string();
+        let arc = &mut cell.outputs[0].arcs[0];
+        arc.sense = "positive_unate".to_string();
+        for (scale, table) in [&mut arc.cell_rise, &mut arc.cell_fall, &mut arc.rise_transition, &mut arc.fall_transition, &mut arc.rise_power, &mut arc.fall_power].into_iter().enumerate() {
+            table.loads = table.loads.iter().map(|load| load * 2.0).collect();
+            table.values = table.values.iter().map(|row| row.iter().map(|value| value * (1.5 + scale as f64)).collect()).collect();
+        }
+        library.cells.push(cell);
+        library
+    }
+
+    fn read_back(text: &str, cell: &str, output: &str, holder: &str, kind: &str) -> Result<Table> {
+        let path = Path::new("own.lib");
+        let group = parse(path, text)?;
+        let units = units(&group, path)?;
+        let pin = group.child("cell", cell).unwrap().child("pin", output).unwrap();
+        let unit = if holder == "timing" { units.time } else { units.energy };
+        let table = pin.children(holder).next().unwrap().children(kind).next().unwrap();
+        super::table(&group, table, path, units.time, units.cap, unit)
+    }
+
+    fn close(found: &Table, expected: &Table) -> bool {
+        let near = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-6 * y.abs());
+        near(&found.slews, &expected.slews) && near(&found.loads, &expected.loads) && found.values.len() == expected.values.len() && found.values.iter().zip(&expected.values).all(|(a, b)| near(a, b))
+    }
+
+    #[test]
+    fn table_on_its_own_load_axis_reads_back_equal() {
+        let library = with_buf_2();
+        let text = write(&library).unwrap();
+        let arc = &library.cells[1].outputs[0].arcs[0];
+        for (holder, kind, expected) in [
+            ("timing", "cell_rise", &arc.cell_rise),
+            ("timing", "cell_fall", &arc.cell_fall),
+            ("timing", "rise_transition", &arc.rise_transition),
+            ("timing", "fall_transition", &arc.fall_transition),
+            ("internal_power", "rise_power", &arc.rise_power),
+            ("internal_power", "fall_power", &arc.fall_power),
+        ] {
+            let found = read_back(&text, "yolt__buf_2", "X", holder, kind).unwrap();
+            assert!(close(&found, expected), "{}: {:?} against {:?}", kind, found, expected);
+        }
+        let inverter = read_back(&text, "yolt__inv_1", "Y", "timing", "cell_rise").unwrap();
+        assert!(close(&inverter, &library.cells[0].outputs[0].arcs[0].cell_rise));
+
+        // the last load of buf_2 is twice the template's, and its column is found there
+        let rise = read_back(&text, "yolt__buf_2", "X", "timing", "cell_rise").unwrap();
+        assert!((rise.lookup(0.01e-9, 20e-15).unwrap() - 1.5 * 30e-12).abs() < 1e-18);
+        assert!((rise.lookup(0.01e-9, 11e-15).unwrap() - 1.5 * 20e-12).abs() < 1e-18);
+    }
+
+    // Text of the first table KIND of buf_2 with one line changed
+    fn changed(text: &str, kind: &str, old: &str, new: &str) -> String {
+        let cell = text.find("cell (\"yolt__buf_2\")").unwrap();
+        let at = cell + text[cell..].find(&format!("{} (", kind)).unwrap();
+        let end = at + text[at..].find('}').unwrap();
+        assert!(text[at..end].contains(old), "no '{}' in {}", old, &text[at..end]);
+        format!("{}{}{}", &text[..at], text[at..end].replacen(old, new, 1), &text[end..])
+    }
+
+    #[test]
+    fn table_takes_a_missing_index_from_its_template_and_refuses_a_garbled_one() {
+        let text = write(&with_buf_2()).unwrap();
+        let own_loads = "index_2 (\"0.002000000, 0.02000000\");";
+
+        // without its own index_2, the table is on the template's loads
+        let inherited = read_back(&changed(&text, "cell_fall", own_loads, ""), "yolt__buf_2", "X", "timing", "cell_fall").unwrap();
+        assert_eq!(inherited.loads.len(), 2);
+        assert!((inherited.loads[1] - 10e-15).abs() < 1e-24);
+        let inherited = read_back(&changed(&text, "rise_power", "index_1 (\"0.01000000, 0.1000000\");", ""), "yolt__buf_2", "X", "internal_power", "rise_power").unwrap();
+        assert!((inherited.slews[1] - 0.1e-9).abs() < 1e-21 && (inherited.loads[1] - 20e-15).abs() < 1e-24);
+
+        for (kind, old, new, expected) in [
+            ("cell_fall", own_loads, "index_2 (\"0.002000000, 0.02x000000\");", "cell_fall table: index_2: '0.02x000000' is not a number"),
+            ("cell_fall", own_loads, "index_2 (\"\");", "cell_fall table: index_2: '' is not a number"),
+            ("cell_fall", own_loads, "index_2 (\"0.02000000, 0.002000000\");", "cell_fall table: an index does not rise"),
+            ("cell_fall", own_loads, "index_2 (\"0.002000000\");", "does not fit its 2 by 1 index"),
+            ("cell_fall", "(\"delay_2x2\")", "(\"delay_3x3\")", "cell_fall table: no template 'delay_3x3' in the library"),
+            ("cell_fall", "values", "value", "cell_fall table: no values"),
+        ] {
+            let error = read_back(&changed(&text, kind, old, new), "yolt__buf_2", "X", "timing", kind).unwrap_err();
+            assert!(error.message.contains(expected), "{}: {}", expected, error);
+        }
+
+        // neither the table nor its template holds index_2
+        let template = text.find("lu_table_template").unwrap();
+        let bare = format!("{}{}", &text[..template], text[template..].replacen("index_2 (\"0.001000000, 0.01000000\");", "", 1));
+        let error = read_back(&changed(&bare, "cell_fall", own_loads, ""), "yolt__buf_2", "X", "timing", "cell_fall").unwrap_err();
+        assert!(error.message.contains("cell_fall table: no index_2 in the table or its template 'delay_2x2'"), "{}", error);
+
+        // a template by load and then slew is refused, not read transposed
+        let swapped = text
+            .replacen("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;", 1)
+            .replacen("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;", 1);
+        let error = read_back(&swapped, "yolt__buf_2", "X", "timing", "cell_rise").unwrap_err();
+        assert!(error.message.contains("has variable_1 'total_output_net_capacitance'"), "{}", error);
+    }
+
+    #[test]
+    fn constant_outputs_have_a_function_and_no_arc() {
+        let mut library = library();
+        let mut cell = library.cells[0].clone();
+        cell.name = "yolt__conb_1".to_string();
+        cell.inputs.clear();
+        cell.leakage = vec![(String::new(), 0.26e-12)];
+        cell.outputs = ["HI", "LO"]
+            .iter()
+            .zip(["1", "0"])
+            .map(|(name, function)| OutputPin { name: name.to_string(), function: function.to_string(), max_capacitance: 10e-15, max_transition: 1.5e-9, arcs: Vec::new() })
+            .collect();
+        library.cells = vec![cell];
+        let text = write(&library).unwrap();
+        let group = parse(Path::new("conb.lib"), &text).unwrap();
+        let cell = group.child("cell", "yolt__conb_1").unwrap();
+        assert_eq!(cell.child("pin", "HI").unwrap().attribute("function"), Some("1"));
+        assert_eq!(cell.child("pin", "LO").unwrap().attribute("function"), Some("0"));
+        assert_eq!(cell.children("pin").map(|pin| pin.groups.len()).sum::<usize>(), 0);
+        let leakage: Vec<&Group> = cell.children("leakage_power").collect();
+        assert_eq!(leakage.len(), 1);
+        assert_eq!(leakage[0].attribute("when"), None);
+        assert_eq!(leakage[0].attribute("value"), Some("0.0002600000"));
+        assert_eq!(cell.attribute("cell_leakage_power"), Some("0.0002600000"));
+        assert_eq!(cell.children("pg_pin").count(), 4);
     }
 }

@@ -10,4 +10,5 @@ pub mod liberty;
 pub mod library;
 pub mod ngspice;
 pub mod pool;
+pub mod power_up;
 pub mod verilog;

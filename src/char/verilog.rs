@@ -40,7 +40,7 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
             let mut delays = Vec::new();
             for kind in ["cell_rise", "cell_fall"] {
                 let group = timing.children(kind).next().ok_or_else(|| Error::at(lib_path, timing.line, format!("timing without {}", kind)))?;
-                let table = liberty::table(group, lib_path, units.time, units.cap, units.time)?;
+                let table = liberty::table(&library, group, lib_path, units.time, units.cap, units.time)?;
                 let slew = *table.slews.get(SPECIFY_SLEW_INDEX).ok_or_else(|| Error::at(lib_path, group.line, "the table has too few slews"))?;
                 let load = *table.loads.get(SPECIFY_LOAD_INDEX).ok_or_else(|| Error::at(lib_path, group.line, "the table has too few loads"))?;
                 point = Some((slew, load));
@@ -102,4 +102,96 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
     let _ = writeln!(text, "endmodule");
     let _ = writeln!(text, "`endcelldefine");
     Ok(text)
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::char::liberty::{Arc, Cell, InputPin, Library, OutputPin, PgType, Table};
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
+    }
+
+    // A 3 by 3 table whose entry at (i, j) is base + i + 10 j picoseconds
+    fn table(loads: &[f64], base: f64) -> Table {
+        let values = (0..3).map(|i| (0..3).map(|j| (base + i as f64 + 10.0 * j as f64) * 1e-12).collect()).collect();
+        Table { slews: vec![0.01e-9, 0.05e-9, 0.2e-9], loads: loads.to_vec(), values }
+    }
+
+    fn liberty_cell(name: &str, outputs: Vec<OutputPin>, inputs: Vec<InputPin>) -> Cell {
+        let pg_pins = vec![
+            ("VGND".to_string(), PgType::PrimaryGround),
+            ("VNB".to_string(), PgType::Pwell),
+            ("VPB".to_string(), PgType::Nwell),
+            ("VPWR".to_string(), PgType::PrimaryPower),
+        ];
+        Cell { name: name.to_string(), area: 5.0, comment: String::new(), physical: false, pg_pins, inputs, outputs, leakage: vec![(String::new(), 1e-12)] }
+    }
+
+    fn written(folder: &str) -> PathBuf {
+        let unit = [1e-15, 4e-15, 16e-15];
+        let double: Vec<f64> = unit.iter().map(|load| load * 2.0).collect();
+        let arc = Arc {
+            related: "A".to_string(),
+            sense: "positive_unate".to_string(),
+            cell_rise: table(&double, 100.0),
+            cell_fall: table(&double, 200.0),
+            rise_transition: table(&double, 50.0),
+            fall_transition: table(&double, 60.0),
+            rise_power: table(&double, 1.0),
+            fall_power: table(&double, 2.0),
+        };
+        let buffer = liberty_cell(
+            "yolt__buf_2",
+            vec![OutputPin { name: "X".to_string(), function: "A".to_string(), max_capacitance: 32e-15, max_transition: 0.2e-9, arcs: vec![arc] }],
+            vec![InputPin { name: "A".to_string(), rise_capacitance: 2e-15, fall_capacitance: 2e-15, max_transition: 0.2e-9 }],
+        );
+        let constant = |name: &str, function: &str| OutputPin { name: name.to_string(), function: function.to_string(), max_capacitance: 16e-15, max_transition: 0.2e-9, arcs: Vec::new() };
+        let tie = liberty_cell("yolt__conb_1", vec![constant("HI", "1"), constant("LO", "0")], Vec::new());
+        let library = Library {
+            name: "test".to_string(),
+            header: Vec::new(),
+            corner: "tt_027C_1v80".to_string(),
+            process: "tt".to_string(),
+            vdd: 1.8,
+            temperature: 27.0,
+            slews: vec![0.01e-9, 0.05e-9, 0.2e-9],
+            loads: unit.to_vec(),
+            cells: vec![buffer, tie],
+        };
+        let path = root().join("target/test-verilog").join(folder).join("test.lib");
+        crate::error::write_file(&path, liberty::write(&library).unwrap().as_bytes()).unwrap();
+        path
+    }
+
+    #[test]
+    fn constants_are_assigned_without_specify() {
+        let cell = netlist::read_cell(&root().join("tests/cases/char/conb_1.sp")).unwrap();
+        let text = write(&cell, &written("constants"), "tt_027C_1v80").unwrap();
+        assert!(text.contains("    assign HI = 1'b1;\n    assign LO = 1'b0;\n"), "{}", text);
+        assert!(text.contains("    output HI;\n    output LO;\n"), "{}", text);
+        assert!(!text.contains("specify") && !text.contains("input "), "{}", text);
+    }
+
+    // The delays come from the third slew and third load of the table's own axis, twice the template's.
+    #[test]
+    fn delays_of_a_table_on_its_own_load_axis() {
+        let cell = netlist::read_cell(&root().join("cells/buf_2.sp")).unwrap();
+        let text = write(&cell, &written("own_axis"), "tt_027C_1v80").unwrap();
+        assert!(text.contains("// Delays at input slew 0.2000 ns and load 0.0320 pF"), "{}", text);
+        assert!(text.contains("(A +=> X) = (0.1220, 0.2220);"), "{}", text);
+    }
+
+    #[test]
+    fn missing_cell_or_library_fails() {
+        let cell = netlist::read_cell(&root().join("cells/inv_1.sp")).unwrap();
+        assert!(write(&cell, &written("missing"), "tt_027C_1v80").unwrap_err().message.contains("no cell yolt__inv_1"));
+        assert!(write(&cell, &root().join("target/test-verilog/none.lib"), "tt_027C_1v80").is_err());
+    }
 }

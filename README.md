@@ -80,10 +80,20 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | cell           | function                                  | sites |
 |----------------|-------------------------------------------|-------|
 | `yolt__inv_1`  | Y = !A                                    | 3     |
+| `yolt__buf_2`  | X = A, in two stages (inner net `mid`)    | 5     |
+| `yolt__conb_1` | HI = 1 and LO = 0                         | 4     |
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
 
 Each cell has a datasheet in `doc/datasheets/` beside the nearest cell of sky130_fd_sc_hd (section 6).
+
+buf_2 is sized as sky130_fd_sc_hd__buf_2 and is one site wider than it. Its three gates are 0.46 um apart, because
+the diffusion contacts stand on the 0.23 um columns of the routing grid. Four contacts with their licon.5a enclosure
+and the diff/tap.3 margin at both edges then need 1.90 um, more than the kit's four sites (1.84 um), while the kit
+draws the pitch between the two output gates at 0.42 um. conb_1 is one site wider than sky130_fd_sc_hd__conb_1
+(three sites) for the same reason, because its two gates need 1.44 um. conb_1 holds HI and LO through transistors only. A pfet
+pulls HI up with its gate on LO, an nfet pulls LO down with its gate on HI, and a diode-connected pfet on HI and
+nfet on LO leave the circuit one stable state from any power-up state. No gate of conb_1 is tied to a rail.
 
 ## 4. Flow
 
@@ -192,17 +202,19 @@ fill_1 with C only. One ngspice session of section 7 is started for each cell an
 |--------------------|---------------------------------------------------------------------------------|
 | thresholds         | delay at 50 % of the supply, slew from 20 to 80 %, both stated in the Liberty header |
 | input waveform     | a straight ramp whose 20 to 80 % time is the slew, so the whole ramp lasts slew / 0.6 |
-| grid               | 7 slews from 0.01 to 1.5 ns by 7 loads from 0.5 to 181.3 fF, geometric as in sky130_fd_sc_hd, with the loads scaled by the drive in the cell's name (`_2`, `_4`) |
+| grid               | 7 slews from 0.01 to 1.5 ns by 7 loads from 0.5 to 181.3 fF, geometric as in sky130_fd_sc_hd, with the loads scaled by the drive in the cell's name (`_2`, `_4`). The tables of such a cell carry their own `index_1` and `index_2`, which override those of the library's template as in sky130_fd_sc_hd |
 | transient          | the input rises and then falls, and the window between the edges doubles (at most six times) until the output is within 0.5 % of its rail |
 | side states        | every state of the other inputs under which the pin reaches the output; each entry comes from the slowest |
 | internal energy    | energy from VPWR and VPB over the edge, less the leakage at the window's end, plus the charge the load still lacks, less half the load's C V^2 on each edge, as the kit splits it |
 | pin capacitance    | input charge over swing, the mean over the points and side states, for each direction |
-| leakage            | every input state at its operating point with gmin 1e-15, as power from every source, with `when` naming each input; `cell_leakage_power` is the mean |
+| leakage            | every input state at its operating point with gmin 1e-15, as power from every source, with `when` naming each input. Each output must be within 0.5 % of the rail that its function gives. A figure within 1 fW of zero, where the supply currents are rounded, is written as 0. `cell_leakage_power` is the mean |
+| cells without inputs | output pins with `function : "1"` or `"0"`, no timing arc, and the leakage of the one state (conb_1) |
 | tap_1, fill_1      | area and pg_pins only, with `dont_use` and `dont_touch`                          |
 
 The Verilog model of each cell assigns the function of its source. The supplies are ports inside
 `` `ifdef USE_POWER_PINS `` and `supply1` or `supply0` nets otherwise. Its `specify` delays are read back from the
-typical Liberty file at the third slew and the third load of the grid (0.053 ns, 3.5 fF).
+typical Liberty file at the third slew and the third load of the grid (0.053 ns, 3.5 fF). A cell without inputs
+assigns its constants and has no `specify` block.
 
 `make bench` runs `yolt char` once more into `build/bench/` and prints the transients and CPU seconds of each cell
 and corner, against the budget of 250 transients for a combinational cell and corner. inv_1 takes 49 transients
@@ -211,7 +223,8 @@ at each corner and one more for each window that had to grow. In `make bench JOB
 ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
-sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. The kit's
+sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__conb_1`,
+`sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. The kit's
 cells are extracted by `signoff extract` into `build/extracted/kit/`, which writes them with C only. For a cell with
 transistors, `yolt datasheet` simulates both cells in one ngspice session per corner, at three points that lie on
 neither library's grid, and sets the value interpolated from the kit's Liberty in a third column. The kit ships no
@@ -219,10 +232,20 @@ Liberty at 27 C, so that column reads `sky130_fd_sc_hd__tt_025C_1v80.lib` at 25 
 ss_125C_1v80, where the kit has no file. Each table names the command, corner and commit that made it. The picture
 of each layout is drawn from its GDS by `scripts/layout-picture` with KLayout and the kit's `sky130A.lyp`.
 
+The page of a cell without inputs gives its area, wiring capacitance, leakage and power-up in place of arcs. Its kit
+cell, sky130_fd_sc_hd__conb_1, ties its outputs to the rails through poly resistors. Both cells are powered up in
+one transient per corner: VPWR and VPB rise from 0 V to the supply in 1 ns, every node starts at 0 V, and each
+output is loaded with 5 fF. The page gives the time at which HI reaches 90 % of the supply, counted from the start
+of the ramp, and the highest level of LO. A second instance of yolt__conb_1 in the same transient starts with its
+supplies up, HI at 0 V and LO at the supply, and the page gives the time at which each output comes within 10 % of
+the supply from its rail. An output that is not within 10 % of the supply from its rail after 10 ns fails the run.
+
 The figures that signoff does not simulate again are compared with a second simulation in
 `tests/test_char_figures.py`, which writes its own ngspice decks: a datasheet delay and slew off the grid, the
 rise and fall internal energy of one table point, and the leakage of inv_1 in both states against a lone off device
-at its operating point.
+at its operating point. They also compare the buf_2 delays at one table point on its own load axis (122 ps,
+50.8 fF) and at one datasheet point, and the power-up time of HI and the highest LO of both tie cells against a
+transient started with `uic`.
 
 ## 7. Calibration and the ngspice driver
 

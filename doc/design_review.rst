@@ -538,6 +538,27 @@ missing. The findings are listed below.
      - ``both_spellings_build_alike`` and ``stages_join_through_inner_nets`` in ``src/layout/mod.rs``; buf_2 is
        built 5 sites wide.
      - closed
+   * - DR-53
+     - high
+     - A cross-coupled tie cell can keep the wrong state
+     - conb_1 drawn as a pfet pulling HI up under LO and an nfet pulling LO down under HI alone has a second stable
+       state, HI at 0 V and LO at the supply, in which both devices are off. Started there with the supply up, the
+       copy without diodes in ``tests/cases/char/no_diodes/`` still holds HI at 0 V after 10 ns.
+     - A diode-connected pfet on HI and nfet on LO conduct while their output is a threshold from its rail. No gate
+       is tied to a rail, and at rest no device has a drain-to-source voltage.
+     - ``conb_without_diodes_keeps_the_wrong_state`` and ``conb_reaches_its_rails_from_both_starts`` in
+       ``src/char/power_up.rs``, and the wrong start on every datasheet page of conb_1 (528.7 ps for LO and
+       651.6 ps for HI at tt).
+     - closed
+   * - DR-54
+     - medium
+     - A constant output is taken on trust
+     - A conb_1 source with its functions swapped (HI = 0, LO = 1) was written to Liberty without complaint, because
+       a cell without inputs has no arc whose edges could disagree with the function.
+     - At every leakage operating point each output must be within 0.5 % of the rail that its function gives.
+     - ``constants_that_the_devices_do_not_give_are_refused`` in ``src/char/library.rs`` on
+       ``tests/cases/char/swapped_constants.sp``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -556,4 +577,5 @@ shared no contact. The exit code of DR-42 was seen with the same build, and DR-4
 stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inputs, written after the code, to
 ``yolt check-netlist``, ``yolt invariants``, ``yolt cell`` and ``yolt template``. Each case was run on the build of
 9e4b31b or against the unfixed functions before the fix. DR-52 comes from the second review of the first cells, and
-its widths were measured again with ``yolt cell`` before the fix.
+its widths were measured again with ``yolt cell`` before the fix. DR-53 and DR-54 were found while conb_1 was
+designed and characterised, and their failing cases were run before each fix.

@@ -42,8 +42,11 @@ pub fn write(drawn: &Drawn) -> Result<Vec<u8>> {
             .layer
             .gds_pin()
             .ok_or_else(|| Error::new(format!("{}: layer {:?} carries no labels", drawn.name, label.layer)))?;
+        // Magic writes a label that is no port as a box on the text purpose as well, so the GDS does too.
         if label.pin {
             structure.elems.push(boundary(pin, &label.rect)?);
+        } else if label.rect.area() > 0 {
+            structure.elems.push(boundary(text, &label.rect)?);
         }
         let (x, y) = label.rect.centre();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {

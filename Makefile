@@ -13,7 +13,9 @@ PYTHON     ?= $(or $(PYTHON_EXE),python3)
 JOBS       ?= $(shell nproc)
 COMMIT     := $(shell git describe --always --dirty 2> /dev/null || echo none)
 
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT  ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES       ?= $(JOBS)
 
 GDS  := $(CELLS:%=$(BUILD)/gds/yolt__%.gds)
 SCH  := $(CELLS:%=$(BUILD)/views/sch/yolt__%.sch)
@@ -33,10 +35,19 @@ CALIBRATION := $(BUILD)/xschem/calibration_inverter.spice
 STRESS     := $(basename $(notdir $(wildcard tests/cases/layout/yolt__*.sp)))
 STRESS_GDS := $(STRESS:%=$(BUILD)/stress/gds/%.gds)
 
-.PHONY: all cells views test calibrate bench datasheets clean
+# Library block: every row cell placed and routed by ORFS on the Yolt platform
+PLATFORM_DIR  := flow/platform/yolt12t
+BLOCK         := $(BUILD)/block/library
+BLOCK_RUN     := $(BUILD)/block/run
+BLOCK_NETLIST := $(BLOCK)/yolt_library.v
+BLOCK_FINAL   := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+BLOCK_INPUTS  := $(BLOCK_NETLIST) $(GDS) $(SITE) $(LIBS) flow/route-violations \
+                 $(wildcard block/library/*.mk block/library/*.sdc block/library/*.tcl $(PLATFORM_DIR)/*)
+
+.PHONY: all cells block views test calibrate bench datasheets clean
 .SECONDARY:
 
-all: cells
+all: cells block
 
 cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(KIT_EXT) $(STRESS_GDS)
 
@@ -91,15 +102,50 @@ $(CALIBRATION): xschem/calibration_inverter.sch xschem/xschemrc scripts/xschem-n
 	scripts/xschem-netlist $< $(BUILD)/xschem
 
 # ---------------------------------------------------------------------------
+# Library block through OpenROAD-flow-scripts
+# ---------------------------------------------------------------------------
+
+# run-block FOLDER: the flow from the netlist to the routed GDS in FOLDER, with the wall time in FOLDER/wall_s
+# and a summary of the result in FOLDER/summary.txt. The flow runs as a make of its own, so that neither this
+# make's jobs nor its variables reach it.
+define run-block
+	test -f $(FLOW_HOME)/Makefile || { echo "make: FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf $(1)
+	start=$$(date +%s) && \
+	env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/library/config.mk \
+	    PLATFORM_DIR=$(CURDIR)/$(PLATFORM_DIR) WORK_HOME=$(1) NUM_CORES=$(FLOW_CORES) finish && \
+	echo $$(( $$(date +%s) - start )) > $(1)/wall_s
+	flow/route-violations --metrics $(1)/logs/yolt12t/library/base/5_2_route.json \
+	    --report $(1)/reports/yolt12t/library/base/5_route_drc.rpt
+	openroad -python -exit -no_init block/library/summary.py $(1)/results/yolt12t/library/base/6_final.odb \
+	    > $(1)/summary.txt
+endef
+
+block: $(BLOCK_FINAL)
+
+$(BLOCK_NETLIST): block/library/netlist.py signoff/yolt.toml $(CELLS:%=cells/%.sp) $(GDS)
+	python3 block/library/netlist.py --config signoff/yolt.toml --out $@
+
+$(BLOCK_FINAL) &: $(BLOCK_INPUTS)
+	$(call run-block,$(BLOCK_RUN))
+	cp $(BLOCK_RUN)/results/yolt12t/library/base/6_final.odb $(BLOCK)/6_final.odb
+	cp $(BLOCK_RUN)/results/yolt12t/library/base/6_final.gds $(BLOCK)/6_final.gds
+	@echo "block: the flow took $$(cat $(BLOCK_RUN)/wall_s) s on $(FLOW_CORES) cores"
+	@grep '^yolt_library:' $(BLOCK_RUN)/summary.txt
+
+# ---------------------------------------------------------------------------
 # Calibration study and benchmarks
 # ---------------------------------------------------------------------------
 
 calibrate: $(YOLT) $(CALIBRATION)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/calibration --out doc/calibration.md --commit $(COMMIT)
 
-bench: $(YOLT) $(CALIBRATION) $(EXT)
+bench: $(YOLT) $(CALIBRATION) $(EXT) $(BLOCK_INPUTS)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/bench/calibration --bench
 	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/bench/char --out $(BUILD)/bench/views
+	$(call run-block,$(BUILD)/bench/block)
+	@echo "bench: library block flow $$(cat $(BUILD)/bench/block/wall_s) s wall on $(FLOW_CORES) cores"
+	@grep '^yolt_library:' $(BUILD)/bench/block/summary.txt | sed 's/^/bench: /'
 
 datasheets: cells
 	mkdir -p doc/datasheets

@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# constraint.sdc: chain timing
+# ---------------------------------------------------------------------------
+
+# The chain has no sequential cell, so its ports are timed against a
+# virtual clock of 10 ns.
+create_clock -name vclk -period 10.0
+
+set_input_delay  2.0 -clock vclk [all_inputs]
+set_output_delay 2.0 -clock vclk [all_outputs]

@@ -1,0 +1,295 @@
+# ---------------------------------------------------------------------------
+# test_flow_recipe.py: a user's design through ORFS on the Yolt platform
+# ---------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PLATFORM = ROOT / "flow/platform/yolt12t"
+CHECK = ROOT / "flow/route-violations"
+RECIPE = ROOT / "tests/cases/flow/config.mk"
+TEMPLATE = ROOT / "template/yolt12t.toml"
+VIEWS = ROOT / "build/views"
+SCRATCH = ROOT / "build/test-flow-recipe"
+METRIC = "detailedroute__route__drc_errors"
+FLOW_CORES = 2
+FLOW_TIMEOUT_S = 600
+
+# A report of three violations, as the detailed router writes it
+REPORT = """violation type: Short
+\tsrcs: inst:buf_2_0 net:n_0_0
+\tbbox = (24.5250, 30.0050) - (24.6950, 30.1750) on Layer li1
+violation type: Metal Spacing
+\tsrcs: inst:buf_2_0 net:y_0
+\tbbox = (25.3850, 31.3650) - (25.4450, 31.5350) on Layer li1
+violation type: Min Area
+\tsrcs: net:n_0_0
+\tbbox = (24.5250, 30.0050) - (24.6950, 30.1750) on Layer li1
+"""
+
+
+def quiet_environment():
+    """The caller's make variables stay out of a flow started here."""
+    return {name: value for name, value in os.environ.items() if name not in {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"}}
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise AssertionError(f"FLOW_HOME ({home}) holds no OpenROAD-flow-scripts")
+    return Path(home)
+
+
+def count_violations(metrics, report):
+    return subprocess.run([sys.executable, str(CHECK), "--metrics", str(metrics), "--report", str(report)],
+                          capture_output=True, text=True, timeout=60)
+
+
+# ---------------------------------------------------------------------------
+# The violation count
+# ---------------------------------------------------------------------------
+
+class RouteViolations(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = SCRATCH / "count" / self.id().split(".")[-1]
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
+        self.metrics = self.folder / "5_2_route.json"
+        self.report = self.folder / "5_route_drc.rpt"
+
+    def write(self, metrics, report):
+        self.metrics.write_text(metrics if isinstance(metrics, str) else json.dumps(metrics))
+        self.report.write_text(report)
+
+    def assert_fails(self, expected):
+        result = count_violations(self.metrics, self.report)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn("FAIL route-violations", result.stdout)
+        self.assertRegex(result.stdout, expected)
+
+    def test_clean_run_passes(self):
+        self.write({METRIC: 0, "detailedroute__route__wirelength": 172}, "")
+        result = count_violations(self.metrics, self.report)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("PASS route-violations: 0 detailed-route violations", result.stdout)
+
+    def test_violations_fail(self):
+        self.write({METRIC: 3}, REPORT)
+        self.assert_fails("3 detailed-route violations")
+
+    def test_missing_metrics_fail(self):
+        self.report.write_text("")
+        self.assert_fails("5_2_route.json: .*No such file")
+
+    def test_garbled_metrics_fail(self):
+        self.write('{"detailedroute__route__drc_errors": 0', "")
+        self.assert_fails("5_2_route.json: ")
+
+    def test_absent_count_fails(self):
+        self.write({"detailedroute__route__wirelength": 172}, "")
+        self.assert_fails(f"no {METRIC}")
+
+    def test_count_that_is_no_count_fails(self):
+        for value in ("0", -1, 0.0, True, None):
+            with self.subTest(value=value):
+                self.write({METRIC: value}, "")
+                self.assert_fails("not a count")
+
+    def test_missing_report_fails(self):
+        self.metrics.write_text(json.dumps({METRIC: 0}))
+        self.assert_fails("5_route_drc.rpt: .*No such file")
+
+    def test_report_without_entries_fails(self):
+        self.write({METRIC: 0}, "Short at (24.5, 30.0)\n")
+        self.assert_fails("no 'violation type:' entry")
+
+    def test_report_that_disagrees_fails(self):
+        self.write({METRIC: 0}, REPORT)
+        self.assert_fails("counts 0 violations but .* lists 3")
+
+
+# ---------------------------------------------------------------------------
+# The library block's netlist
+# ---------------------------------------------------------------------------
+
+class LibraryNetlist(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = SCRATCH / "netlist" / self.id().split(".")[-1]
+        shutil.rmtree(self.folder, ignore_errors=True)
+        (self.folder / "cells").mkdir(parents=True)
+        (self.folder / "lef").mkdir()
+        self.out = self.folder / "yolt_library.v"
+
+    def cell(self, name, ports, devices, pins):
+        (self.folder / "cells" / f"{name}.sp").write_text(
+            f".subckt yolt__{name} {ports} VGND VNB VPB VPWR\n{devices}.ends\n")
+        body = "".join(f"    PIN {pin}\n        DIRECTION {direction} ;\n        USE SIGNAL ;\n    END {pin}\n"
+                       for pin, direction in pins)
+        (self.folder / "lef" / f"yolt__{name}.lef").write_text(f"MACRO yolt__{name}\n{body}END yolt__{name}\n")
+
+    def generate(self, cells):
+        config = self.folder / "yolt.toml"
+        config.write_text(f"[library]\ncells = {json.dumps(cells)}\n")
+        return subprocess.run([sys.executable, str(ROOT / "block/library/netlist.py"), "--config", str(config),
+                               "--cells", str(self.folder / "cells"), "--lef", str(self.folder / "lef"),
+                               "--lanes", "2", "--out", str(self.out)], capture_output=True, text=True, timeout=60)
+
+    def assert_refused(self, result, expected):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertRegex(result.stderr, expected)
+        self.assertFalse(self.out.exists())
+
+    def test_every_cell_with_devices_is_placed_and_switches(self):
+        device = "XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+        self.cell("nand2_1", "A B Y", device, [("A", "INPUT"), ("B", "INPUT"), ("Y", "OUTPUT")])
+        self.cell("conb_1", "HI LO", device, [("HI", "OUTPUT"), ("LO", "OUTPUT")])
+        self.cell("tap_1", "", "", [])
+        result = self.generate(["yolt__nand2_1", "yolt__conb_1", "yolt__tap_1"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.out.read_text()
+        self.assertTrue(text.startswith("// Generated by block/library/netlist.py"), text)
+        self.assertIn("yolt__nand2_1 nand2_1_1 (.A(a_1), .B(nand2_1_1_b), .Y(y_1));", text)
+        self.assertIn("yolt__conb_1 conb_1_0 (.HI(conb_1_0_hi), .LO(conb_1_0_lo));", text)
+        self.assertIn("input  nand2_1_0_b;", text)
+        self.assertNotIn("tap_1", text)
+
+    def test_missing_config_fails(self):
+        result = subprocess.run([sys.executable, str(ROOT / "block/library/netlist.py"), "--config",
+                                 str(self.folder / "none.toml"), "--out", str(self.out)],
+                                capture_output=True, text=True, timeout=60)
+        self.assert_refused(result, "none.toml: .*No such file")
+
+    def test_cell_without_source_fails(self):
+        self.assert_refused(self.generate(["yolt__inv_1"]), r"inv_1\.sp: .*No such file")
+
+    def test_garbled_lef_fails(self):
+        self.cell("inv_1", "A Y", "XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n", [])
+        (self.folder / "lef/yolt__inv_1.lef").write_text("MACRO yolt__inv_1\n    PIN A\n    END A\nEND yolt__inv_1\n")
+        self.assert_refused(self.generate(["yolt__inv_1"]), "pin A of yolt__inv_1 has no USE or DIRECTION")
+
+    def test_clocked_cell_is_refused(self):
+        device = "XM1 Q D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+        self.cell("dfxtp_1", "CLK D Q", device, [("CLK", "INPUT"), ("D", "INPUT"), ("Q", "OUTPUT")])
+        self.assert_refused(self.generate(["yolt__dfxtp_1"]), "clock or gate input")
+
+    def test_library_without_a_chain_fails(self):
+        self.cell("conb_1", "HI LO", "XM1 HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15\n",
+                  [("HI", "OUTPUT"), ("LO", "OUTPUT")])
+        self.assert_refused(self.generate(["yolt__conb_1"]), "nothing to chain")
+
+
+# ---------------------------------------------------------------------------
+# The platform's tap check
+# ---------------------------------------------------------------------------
+
+class TapDistance(unittest.TestCase):
+    """Taps from the platform's tapcell.tcl on an inverter's floorplan, with the check that follows them."""
+
+    def setUp(self):
+        self.lef = VIEWS / "lef"
+        self.lib = VIEWS / "lib/tt_027C_1v80/yolt12t.lib"
+        for path in (self.lef / "yolt12t_site.lef", self.lef / "yolt__tap_1.lef", self.lef / "yolt__inv_1.lef", self.lib):
+            self.assertTrue(path.is_file(), f"{path} is not built: run make first")
+        self.folder = SCRATCH / "taps" / self.id().split(".")[-1]
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
+        (self.folder / "template").mkdir()
+        shutil.copy(TEMPLATE, self.folder / "template/yolt12t.toml")
+        (self.folder / "one.v").write_text("module one (a, y);\n  input a;\n  output y;\n"
+                                           "  yolt__inv_1 inverter (.A(a), .Y(y));\nendmodule\n")
+
+    def place_taps(self, core_width_um, after=""):
+        tech = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+        self.assertTrue(tech.is_file(), f"{tech}: no technology LEF (is PDK_ROOT set?)")
+        script = self.folder / "taps.tcl"
+        script.write_text("\n".join([
+            f"read_lef {tech}",
+            f"read_lef {self.lef / 'yolt12t_site.lef'}",
+            f"read_lef {self.lef / 'yolt__tap_1.lef'}",
+            f"read_lef {self.lef / 'yolt__inv_1.lef'}",
+            f"read_liberty {self.lib}",
+            f"read_verilog {self.folder / 'one.v'}",
+            "link_design one",
+            f"initialize_floorplan -die_area {{0 0 {core_width_um + 9.2:.2f} 48.96}} "
+            f"-core_area {{4.60 4.08 {core_width_um + 4.6:.2f} 44.88}} -site yolt12t",
+            f"source {PLATFORM / 'tapcell.tcl'}",
+            after,
+            "puts TAPS-DONE",
+        ]) + "\n")
+        environment = quiet_environment() | {"YOLT_HOME": str(self.folder), "TAP_CELL_NAME": "yolt__tap_1"}
+        return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
+                              text=True, env=environment, timeout=120, cwd=self.folder)
+
+    def assert_refused(self, result, expected):
+        self.assertNotIn("TAPS-DONE", result.stdout, result.stdout + result.stderr)
+        self.assertRegex(result.stdout + result.stderr, expected)
+
+    def test_taps_cover_every_site(self):
+        result = self.place_taps(50.6)
+        self.assertIn("TAPS-DONE", result.stdout, result.stdout + result.stderr)
+        self.assertRegex(result.stdout, r"every site lies within 1[0-4]\.\d\d um of a tap of its well \(LU.2 allows 15 um\)")
+
+    def test_missing_tap_fails(self):
+        after = ("foreach inst [[ord::get_db_block] getInsts] {\n"
+                 "  if {[[$inst getMaster] getName] eq {yolt__tap_1}} { odb::dbInst_destroy $inst; break }\n"
+                 "}\n"
+                 "yolt_check_tap_distance yolt__tap_1 15 1.765")
+        self.assert_refused(self.place_taps(50.6, after), r"row sites lie over 15 um \(LU.2\) from a tap")
+
+    def test_core_too_narrow_for_a_tap_fails(self):
+        self.assert_refused(self.place_taps(9.2), r"row sites lie over 15 um \(LU.2\) from a tap")
+
+    def test_template_without_the_rule_fails(self):
+        template = self.folder / "template/yolt12t.toml"
+        template.write_text("".join(line for line in template.read_text().splitlines(keepends=True)
+                                    if not line.startswith("max_tap_distance")))
+        self.assert_refused(self.place_taps(50.6), "gives no value of max_tap_distance")
+
+    def test_missing_template_fails(self):
+        (self.folder / "template/yolt12t.toml").unlink()
+        self.assert_refused(self.place_taps(50.6), "cannot read the row template")
+
+
+# ---------------------------------------------------------------------------
+# The recipe: stock ORFS Makefile, Yolt platform, detailed routing
+# ---------------------------------------------------------------------------
+
+class FlowRecipe(unittest.TestCase):
+
+    def test_chain_routes_without_violations(self):
+        work = SCRATCH / "chain"
+        shutil.rmtree(work, ignore_errors=True)
+        command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={RECIPE}", f"PLATFORM_DIR={PLATFORM}",
+                   f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", "route"]
+        result = subprocess.run(command, capture_output=True, text=True, env=quiet_environment(), cwd=ROOT,
+                                timeout=FLOW_TIMEOUT_S)
+        self.assertEqual(result.returncode, 0, (result.stdout + result.stderr)[-4000:])
+        self.assertIn("every site lies within", result.stdout)
+
+        logs, reports = work / "logs/yolt12t/yolt_chain/base", work / "reports/yolt12t/yolt_chain/base"
+        counted = count_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
+        self.assertEqual(counted.returncode, 0, counted.stdout + counted.stderr)
+        self.assertIn("PASS route-violations: 0 detailed-route violations", counted.stdout)
+
+        stages = work / "stages.tcl"
+        stages.write_text(f"read_db {work / 'results/yolt12t/yolt_chain/base/5_route.odb'}\n"
+                          "foreach inst [[ord::get_db_block] getInsts] {\n"
+                          "  if {[string match stage_* [$inst getName]]} { puts \"STAGE [[$inst getMaster] getName]\" }\n"
+                          "}\n")
+        listed = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(stages)], capture_output=True,
+                                text=True, env=quiet_environment(), timeout=120)
+        self.assertEqual(listed.returncode, 0, listed.stdout + listed.stderr)
+        self.assertEqual(listed.stdout.count("STAGE yolt__buf_2"), 10, listed.stdout)
+        self.assertEqual(listed.stdout.count("STAGE yolt__inv_1"), 10, listed.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -559,6 +559,14 @@ missing. The findings are listed below.
      - ``constants_that_the_devices_do_not_give_are_refused`` in ``src/char/library.rs`` on
        ``tests/cases/char/swapped_constants.sp``.
      - closed
+   * - DR-55
+     - low
+     - A probe label differs from the one Magic writes
+     - ``scripts/mag-xor`` on buf_2 found 67/5 only in the GDS that Magic wrote from the ``.mag``: Magic writes a
+       label that is no port as a text and a box on the text purpose, and ``yolt cell`` wrote the text alone.
+     - ``gds.rs`` writes the box as well.
+     - ``scripts/mag-xor`` on every library cell in ``make test``, buf_2's ``mid`` among them.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -578,4 +586,5 @@ stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inp
 ``yolt check-netlist``, ``yolt invariants``, ``yolt cell`` and ``yolt template``. Each case was run on the build of
 9e4b31b or against the unfixed functions before the fix. DR-52 comes from the second review of the first cells, and
 its widths were measured again with ``yolt cell`` before the fix. DR-53 and DR-54 were found while conb_1 was
-designed and characterised, and their failing cases were run before each fix.
+designed and characterised, and their failing cases were run before each fix. DR-55 was found by the first
+``make test`` with buf_2.

@@ -10,7 +10,7 @@ The library is built by one command and tested by another, both from the project
 
 | command     | result                                                                               |
 |-------------|--------------------------------------------------------------------------------------|
-| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/`, extracts each cell with `signoff extract`, characterises it into Liberty and Verilog, and draws the stress cells of section 2 |
+| `make`      | builds `yolt`, then the GDS, `.mag`, LEF, schematic, reference netlist and CDL of each cell under `build/`, extracts each cell with `signoff extract`, characterises it into Liberty and Verilog, draws the stress cells of section 2, and places and routes the library block of section 9 |
 | `make test` | runs the unit and integration tests, the template, reference-netlist and `.mag` XOR checks, the build invariants of section 5, and the three sign-off runs of section 2 |
 
 Three more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 7 and
@@ -297,3 +297,71 @@ missing and fails with a named message when another tool is absent.
 The crates `gds21` and `lef21` are used at version 3.0.0-pre.2, the one that crates.io serves. Its LEF writer ends
 the `MACRO` and `SITE` lines with a semicolon, which OpenROAD refuses, so `yolt` mends the `MACRO` line after
 writing and writes the site file itself.
+
+## 9. Place and route
+
+The cells are placed and routed by OpenROAD-flow-scripts (ORFS) on the platform `flow/platform/yolt12t/`, which
+takes the place of the kit's sky130hd. The platform reads the kit's technology LEF
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`) and the views that `make` writes
+under `build/`: the site LEF, the cell LEFs and GDS files, and the Liberty of `YOLT_CORNER` (default
+`tt_027C_1v80`). The flow stops at once when one of them is missing. A user's design needs a `config.mk` with
+`PLATFORM = yolt12t`, its Verilog and an SDC file, and is run with the stock ORFS Makefile from its folder:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk PLATFORM_DIR=/path/to/yolt/flow/platform/yolt12t
+```
+
+`PLATFORM_DIR` must name the platform inside a Yolt tree that `make` has built, because the platform finds the
+views from its place in that tree (`YOLT_BUILD` names another build folder). The results are written under
+`results/yolt12t/` of the current folder, or under `WORK_HOME` when it is given. `tests/cases/flow/` holds a worked
+example, a chain of ten buf_2 and ten inv_1 by turns, which `make test` takes to detailed routing and holds to zero
+violations.
+
+The settings of the platform are listed below.
+
+| item | setting |
+|---|---|
+| site and rows | `yolt12t`, 0.46 by 4.08 um, alternate rows flipped |
+| li1, met1 and met2 tracks | 0.46 um pitch from x = 0.23 um and 0.34 um pitch from y = 0.17 um, on the pin grid of the cells |
+| met3, met4 and met5 tracks | 0.68, 0.92 and 3.40 um pitch, offset by half a pitch |
+| routing layers | met1 to met5 for signals, met3 to met5 for clocks |
+| power grid | met1 rails on the cell rails (0.48 um), met4 and met5 straps of 1.6 um in VDD and VSS pairs every 27.6 and 24.48 um, pins on met5 |
+| well taps | `yolt__tap_1`, every 25.76 um in each row, offset by half that pitch in the neighbouring rows |
+| filler | `yolt__fill_1` |
+| tie cell and buffer | `yolt__conb_1` (HI and LO) and `yolt__buf_2` |
+| parasitics | layer R and C of the technology LEF |
+
+LU.2 allows 15 um from any point of a well to a tap (`max_tap_distance` of `template/yolt12t.toml`). The tapcell
+step measures the distance from the centre of each site to the nearest tap of the same well, in its row or in the
+row that shares the well. A tap in the neighbouring row is counted at a vertical distance of 4.63 um, twice the
+taller well half. A site beyond the limit stops the flow. In the library block the worst site lies 13.47 um from a
+tap. A core narrower than 13 um receives no tap and is refused, and the power grid needs a core of at least 12 um by
+11 um.
+
+Timing-driven global placement, the ORFS default, first removes the buffers that timing does not need. A design
+that must keep its buffers sets `GPL_TIMING_DRIVEN = 0`, as the example does, or marks its instances with
+`set_dont_touch` in a `PRE_FLOORPLAN_TCL` script, as the library block does.
+
+`make` places and routes the library block after the cells, with `FLOW_CORES` cores (default `JOBS`).
+`block/library/netlist.py` writes its netlist from `[library] cells` of `signoff/yolt.toml`. The netlist has eight
+lanes, and each lane chains the cells with inputs from an input port to an output port and holds one conb_1 with
+both outputs on ports. Tap and fill cells are placed by the flow. No instance is resized and no port is buffered.
+The ports are timed against a virtual clock of 10 ns, because the block has no sequential cell. The routed database
+and GDS are copied to `build/block/library/6_final.odb` and `6_final.gds`, which the `routed` check of sign-off
+judges with DRC in KLayout and Magic, with LVS against the cell schematics, and cell by cell against the drawn
+layouts. `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
+`make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
+
+The figures of the library block are listed below, from `taskset -c 0,1 make JOBS=2 FLOW_CORES=2` on the tree of
+this section's commit.
+
+| figure | value |
+|---|---|
+| die | 59.80 by 48.96 um |
+| core | 2064.5 um2 (110 sites by 10 rows) |
+| instances | 1028 (8 each of inv_1, buf_2 and conb_1, 18 tap_1, 986 fill_1) |
+| utilisation | 10.4 % (214.0 um2 of cells, fill excluded) |
+| signal wire | 356 um |
+| detailed-route violations | 0 |
+| worst slack | 5.78 ns |
+| flow wall time | 37 s |

@@ -60,7 +60,8 @@ missing. The findings are listed below.
      - The library block netlist is generated from the cell list with one instance of each row cell that has
        transistors. The LFSR proof block has a separate configuration.
      - signoff ``routed`` passes in the issue that first routes the block and in each later cell issue.
-     - open: library block and flow platform not built
+     - open: the library block is written by ``block/library/netlist.py`` from the cell list and passes
+       ``routed``, and the proof block's own configuration is not built
    * - DR-05
      - high
      - plat_1 Liberty constrains the wrong edge
@@ -176,7 +177,7 @@ missing. The findings are listed below.
      - Detailed placement in the flow sources ``setRC.tcl`` unconditionally and stops when it is missing.
      - The project platform includes a ``setRC.tcl``.
      - The flow of the library block completes.
-     - open: flow platform not built
+     - closed: ``flow/platform/yolt12t/setRC.tcl`` is sourced, and the flow completes in ``make``
    * - DR-17
      - high
      - Pulsed-latch LFSR can race through
@@ -567,6 +568,35 @@ missing. The findings are listed below.
      - ``gds.rs`` writes the box as well.
      - ``scripts/mag-xor`` on every library cell in ``make test``, buf_2's ``mid`` among them.
      - closed
+   * - DR-56
+     - high
+     - Kept instances are left unpowered
+     - With every instance of the library block marked ``dont_touch``, ``global_connect`` printed
+       ``[WARNING ODB-0383] inv_1_3 is marked do not touch and will be skipped in global connections``, and the
+       supply pins of the kept cells stayed unconnected.
+     - ``block/library/dont_touch.tcl`` connects the supply pins before it marks the instances.
+     - signoff ``routed`` (LVS of the routed block against the cell schematics) passes 8 of 8.
+     - closed
+   * - DR-57
+     - medium
+     - No deck checks LU.2 in the block
+     - signoff's sky130 decks do not check the distance from a well to its tap, and the flow's ``tapcell`` places
+       taps by a pitch alone.
+     - ``flow/platform/yolt12t/tap_distance.tcl`` measures the distance from every site to the nearest tap of its
+       well, in its row or the row that shares the well, against ``max_tap_distance`` of the template, and stops
+       the flow past it.
+     - ``test_taps_cover_every_site``, ``test_missing_tap_fails``, ``test_core_too_narrow_for_a_tap_fails``,
+       ``test_template_without_the_rule_fails`` and ``test_missing_template_fails`` in
+       ``tests/test_flow_recipe.py``.
+     - closed
+   * - DR-58
+     - medium
+     - Timing-driven placement removes a user's buffers
+     - The recipe's chain of ten buf_2 and ten inv_1 lost its buffers in global placement
+       (``RSZ-0026 Removed 10 buffers``).
+     - The recipe sets ``GPL_TIMING_DRIVEN = 0``, and section 9 of the README names both ways to keep a buffer.
+     - ``test_chain_routes_without_violations`` counts all 20 stages in the routed netlist.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -587,4 +617,5 @@ stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inp
 9e4b31b or against the unfixed functions before the fix. DR-52 comes from the second review of the first cells, and
 its widths were measured again with ``yolt cell`` before the fix. DR-53 and DR-54 were found while conb_1 was
 designed and characterised, and their failing cases were run before each fix. DR-55 was found by the first
-``make test`` with buf_2.
+``make test`` with buf_2. DR-56 to DR-58 were found while the flow platform and the library block were built, each
+from the message quoted.

@@ -352,8 +352,8 @@ judges with DRC in KLayout and Magic, with LVS against the cell schematics, and 
 layouts. `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
-The figures of the library block are listed below, from `taskset -c 0,1 make JOBS=2 FLOW_CORES=2` on the tree of
-this section's commit.
+The figures of the library block are listed below, from the clean-clone run of `.ci/run` at commit 75028b9 on two
+cores (`taskset -c 0,1`); the worst slack is from an earlier run of `make JOBS=2 FLOW_CORES=2` on the same flow.
 
 | figure | value |
 |---|---|
@@ -364,4 +364,4 @@ this section's commit.
 | signal wire | 356 um |
 | detailed-route violations | 0 |
 | worst slack | 5.78 ns |
-| flow wall time | 37 s |
+| flow wall time | 35 s |

@@ -1142,6 +1142,14 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
     for cell in &cells {
         library.push(check_cell(cell, &CellViews::under(&build, &cell.name), &libraries, &template, &mut tally)?);
     }
+    let mut breaks = Vec::new();
+    for cell in cells.iter().filter(|cell| cell.class == netlist::CellClass::Core) {
+        let template = template.as_ref().map_err(Clone::clone)?;
+        match crate::layout::build(cell, template) {
+            Ok(drawn) => breaks.push(format!("{} {} of at most {}", cell.name, drawn.breaks, drawn.minimum_breaks)),
+            Err(error) => tally.add("breaks", &cell.name, vec![error.message]),
+        }
+    }
     for bench in &benches {
         let text = error::read_text(bench)?;
         let (count, findings) = probe_labels(bench, &text, &library);
@@ -1155,6 +1163,7 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
     println!("invariants: width floors  {} reference and extracted devices, areaid.standardc over {} cells", tally.devices, cells.len());
     println!("invariants: cell edges    {} shapes and texts of {} cells inside the boundary or the template's overhang", tally.shapes, cells.len());
     println!("invariants: GDS units     {} files at 1 nm database units and 1 um user units", tally.units);
+    println!("invariants: breaks        diffusion breaks drawn of at most the ordering's minimum: {}", breaks.join(", "));
     if benches.is_empty() {
         println!("invariants: probe labels  no bench deck given, nothing probed");
     } else {

@@ -49,15 +49,6 @@ pub fn fold(device: &Device, row_width_nm: i64) -> Result<Vec<Finger>> {
     Ok(fingers)
 }
 
-// Alternate fingers swap drain and source, so that neighbours share diffusion.
-pub fn alternate(fingers: &mut [Finger]) {
-    for (index, finger) in fingers.iter_mut().enumerate() {
-        if index % 2 == 1 {
-            std::mem::swap(&mut finger.drain, &mut finger.source);
-        }
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -50,6 +50,7 @@ pub struct Drawn {
     pub labels: Vec<Label>,
     pub ports: Vec<Port>,
     pub breaks: usize,
+    pub minimum_breaks: usize,
 }
 
 impl Drawn {
@@ -110,6 +111,7 @@ fn frame(cell: &Cell, template: &Template, sites: i64) -> Result<Drawn> {
         labels: Vec::new(),
         ports: classify_ports(cell)?,
         breaks: 0,
+        minimum_breaks: 0,
     };
     let rail = template.get("rail_width") / 2;
     let li_half = template.get("li_width") / 2;
@@ -224,6 +226,7 @@ impl PlacedFinger {
 
 #[derive(Debug, Clone)]
 struct PlacedColumn {
+    gate: String,
     gate_column: i64,
     reach: i64,
     widened: i64,
@@ -259,7 +262,7 @@ impl PlacedColumn {
     }
 
     fn gate_net(&self) -> String {
-        self.p.as_ref().or(self.n.as_ref()).unwrap().finger.gate.clone()
+        self.gate.clone()
     }
 }
 
@@ -314,15 +317,10 @@ fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>) -> Re
         let length = [&column.p, &column.n].into_iter().flatten().map(|finger| finger.length_nm).max().unwrap();
         let reach = reach(length, template);
         let mut fingers: [Option<(Finger, String, String)>; 2] = [None, None];
-        for finger in [&column.p, &column.n].into_iter().flatten() {
-            let row = row_index(finger.polarity);
-            let shares_source = matches!(&last[row], Some((_, net)) if *net == finger.source);
-            let (left, right) = if shares_source || !matches!(&last[row], Some((_, net)) if *net == finger.drain) {
-                (finger.source.clone(), finger.drain.clone())
-            } else {
-                (finger.drain.clone(), finger.source.clone())
-            };
-            fingers[row] = Some((finger.clone(), left, right));
+        for (row, finger) in [&column.p, &column.n].into_iter().enumerate() {
+            if let Some(finger) = finger {
+                fingers[row] = Some((finger.clone(), finger.source.clone(), finger.drain.clone()));
+            }
         }
 
         let widened = if widen.contains(&index) { 1 } else { 0 };
@@ -343,15 +341,16 @@ fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>) -> Re
             }
             gate += 1;
         }
-        for row in 0..2 {
-            if let (Some((_, left, _)), Some((contact, net))) = (&fingers[row], &last[row]) {
-                if !(*contact == gate - reach - widened && net == left) {
-                    breaks += 1;
-                }
-            }
+        // a column where any row starts a new island of diffusion is one break
+        let starts_island = (0..2).any(|row| match (&fingers[row], &last[row]) {
+            (Some((_, left, _)), Some((contact, net))) => !(*contact == gate - reach - widened && net == left),
+            _ => false,
+        });
+        if starts_island {
+            breaks += 1;
         }
 
-        let mut result = PlacedColumn { gate_column: gate, reach, widened, shift: 0, p: None, n: None, contact_row: 0 };
+        let mut result = PlacedColumn { gate: column.gate.clone(), gate_column: gate, reach, widened, shift: 0, p: None, n: None, contact_row: 0 };
         for row in 0..2 {
             if let Some((finger, left, right)) = fingers[row].take() {
                 last[row] = Some((gate + reach, right.clone()));
@@ -504,14 +503,11 @@ fn shifts(placed: &[PlacedColumn], template: &Template) -> std::result::Result<V
 }
 
 // ---------------------------------------------------------------------------
-// Arrangement
+// Ordering
 // ---------------------------------------------------------------------------
 
-// Bounds on the arrangement search; past them the stages keep the source's order and then the devices its
-// orientation.
-const MOST_CANDIDATES: usize = 16384;
-
-// Stages: devices joined through drain and source nets other than the rails, in order of their first device.
+// Stages: devices joined through drain and source nets other than the rails, or p and n devices on one gate net,
+// in order of their first device.
 pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
     let count = cell.devices.len();
     let mut group: Vec<usize> = (0..count).collect();
@@ -529,7 +525,8 @@ pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
             let shared = [&first.drain, &first.source]
                 .iter()
                 .any(|net| *net != "VPWR" && *net != "VGND" && (**net == second.drain || **net == second.source));
-            if shared {
+            let paired = first.polarity != second.polarity && first.gate == second.gate;
+            if shared || paired {
                 let (x, y) = (root(&mut group, a), root(&mut group, b));
                 group[x.max(y)] = x.min(y);
             }
@@ -550,72 +547,32 @@ pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
     stages
 }
 
-fn permutations(count: usize) -> Vec<Vec<usize>> {
-    if count == 0 {
-        return vec![Vec::new()];
-    }
-    let mut all = Vec::new();
-    for rest in permutations(count - 1) {
-        for position in 0..=rest.len() {
-            let mut order = rest.clone();
-            order.insert(position, count - 1);
-            all.push(order);
+// Folded fingers of each stage in rows, ordered so that both networks share one gate order with the fewest
+// diffusion breaks; ties go to the narrowest placement.
+fn arrange(cell: &Cell, template: &Template, n_row: i64, p_row: i64) -> Result<order::Ordering> {
+    let mut grouped = Vec::new();
+    for stage in stages(cell) {
+        let mut fingers = Vec::new();
+        for index in stage {
+            let device = &cell.devices[index];
+            let row = if device.polarity == Polarity::N { n_row } else { p_row };
+            fingers.extend(fold::fold(device, row)?);
         }
+        grouped.push(order::rows(fingers));
     }
-    all.sort();
-    all
+    let drawn = |columns: &[Column]| -> Result<(usize, i64)> {
+        let (placed, breaks) = place(columns, template, &BTreeSet::new())?;
+        Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0)))
+    };
+    order::order(&grouped, &drawn).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
 }
 
-// Columns of the narrowest arrangement: every order of the stages and both orientations of every device are
-// placed, and the fewest node columns win, then the fewest diffusion breaks, then the first candidate.
-fn arrange(cell: &Cell, template: &Template, n_row: i64, p_row: i64) -> Result<Vec<Column>> {
-    let mut folded: Vec<Vec<Finger>> = Vec::new();
-    for device in &cell.devices {
-        let row = if device.polarity == Polarity::N { n_row } else { p_row };
-        let mut fingers = fold::fold(device, row)?;
-        fold::alternate(&mut fingers);
-        folded.push(fingers);
+// A cell drawn with more diffusion breaks than its ordering found is refused.
+pub fn check_breaks(cell: &str, drawn: usize, minimum: usize) -> Result<()> {
+    if drawn > minimum {
+        return Err(Error::new(format!("{}: {} diffusion breaks drawn where the ordering step found {}", cell, drawn, minimum)));
     }
-    let stages = stages(cell);
-    let mut orders = permutations(stages.len());
-    let devices = cell.devices.len();
-    let flips = if devices < 31 { 1usize << devices } else { usize::MAX };
-    if orders.len().saturating_mul(flips) > MOST_CANDIDATES {
-        orders = vec![(0..stages.len()).collect()];
-    }
-    let masks: Vec<usize> = if flips <= MOST_CANDIDATES { (0..flips).collect() } else { vec![0] };
-
-    let mut best: Option<((i64, usize), Vec<Column>)> = None;
-    for order in &orders {
-        for mask in &masks {
-            let mut p_fingers = Vec::new();
-            let mut n_fingers = Vec::new();
-            for stage in order {
-                for &device in &stages[*stage] {
-                    for finger in &folded[device] {
-                        let mut finger = finger.clone();
-                        if mask & (1 << device) != 0 {
-                            std::mem::swap(&mut finger.drain, &mut finger.source);
-                        }
-                        match finger.polarity {
-                            Polarity::N => n_fingers.push(finger),
-                            Polarity::P => p_fingers.push(finger),
-                        }
-                    }
-                }
-            }
-            let columns = order::pair(&p_fingers, &n_fingers);
-            if columns.iter().any(|column| column.shared_gate().is_none()) {
-                return Err(Error::new(format!("{}: split columns are not supported yet", cell.name)));
-            }
-            let (placed, breaks) = place(&columns, template, &BTreeSet::new())?;
-            let span = placed.iter().map(|column| column.right_contact()).max().unwrap_or(0);
-            if best.as_ref().map_or(true, |(score, _)| (span, breaks) < *score) {
-                best = Some(((span, breaks), columns));
-            }
-        }
-    }
-    Ok(best.expect("at least one arrangement").1)
+    Ok(())
 }
 
 // ---------------------------------------------------------------------------
@@ -737,8 +694,9 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let n_row = t("nrow_top") - t("nrow_bottom");
     let p_row = t("prow_top") - t("prow_bottom");
 
-    // fold, order the stages, orient the devices and pair
-    let columns = arrange(cell, template, n_row, p_row)?;
+    // fold and order
+    let ordering = arrange(cell, template, n_row, p_row)?;
+    let columns = ordering.columns.clone();
 
     // placement, widening a junction where no gate shift reaches its notch
     let mut widen: BTreeSet<usize> = BTreeSet::new();
@@ -803,8 +761,10 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap();
     let needed = template.x_of(last_contact) + side + t("diff_side_margin");
     let sites = (needed + template.site_width() - 1) / template.site_width();
+    check_breaks(&cell.name, breaks, ordering.minimum)?;
     let mut drawn = frame(cell, template, sites)?;
     drawn.breaks = breaks;
+    drawn.minimum_breaks = ordering.minimum;
     let width = drawn.width;
     let height = drawn.height;
 
@@ -985,7 +945,22 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
         drawn.add(Layer::Li1, Rect::centred(x, y, t("li_width"), t("li_width")), Some(&names[net]));
         let enclosure = t("met1_mcon_enclosure");
         let end_enclosure = t("met1_mcon_enclosure_end");
-        drawn.add(Layer::Met1, Rect::centred(x, y, mcon + 2 * end_enclosure, mcon + 2 * enclosure), Some(&names[net]));
+        let (pad_x, pad_y) = ((mcon + 2 * end_enclosure) / 2, (mcon + 2 * enclosure) / 2);
+        drawn.add(Layer::Met1, Rect::new(x - pad_x, y - pad_y, x + pad_x, y + pad_y), Some(&names[net]));
+
+        // a wire of the net on the next node leaves a notch beside the wider pad, so the pad reaches over to it
+        for (dm, dk) in [(-1, 0), (1, 0), (0, -1), (0, 1)] {
+            if grid.occupant((MET1, m + dm, k + dk)) != Some(net) {
+                continue;
+            }
+            let (to_x, to_y) = (template.x_of(m + dm), template.y_of(k + dk));
+            let rect = if dk == 0 {
+                Rect::new(x, y - pad_y, to_x, y + pad_y)
+            } else {
+                Rect::new(x - pad_x, y, x + pad_x, to_y)
+            };
+            drawn.add(Layer::Met1, rect, Some(&names[net]));
+        }
     }
 
     drawn.add(Layer::Npc, Rect::new(0, t("npc_bottom"), width, t("npc_top")), None);
@@ -1180,14 +1155,51 @@ mod tests {
         assert_eq!(built[0].breaks, 0);
     }
 
+    // Each network of tests/cases/order/ states its minimum, counted by hand, on a '* minimum:' line.
+    #[test]
+    fn orderings_meet_the_hand_counts() {
+        let template = kit_template();
+        let folder = root().join("tests/cases/order");
+        let mut checked = 0;
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            let Some(line) = text.lines().find(|line| line.starts_with("* minimum:")) else { continue };
+            let expected: usize = line["* minimum:".len()..].split_whitespace().next().unwrap().parse().unwrap();
+            let cell = netlist::read_cell(&path).unwrap();
+            let drawn = build(&cell, &template).unwrap_or_else(|error| panic!("{}: {}", path.display(), error));
+            assert_eq!(drawn.minimum_breaks, expected, "{}", path.display());
+            assert_eq!(drawn.breaks, expected, "{}", path.display());
+            checked += 1;
+        }
+        assert_eq!(checked, 8);
+    }
+
+    #[test]
+    fn one_break_over_the_minimum_fails() {
+        let error = check_breaks("yolt__nor2_1", 1, 0).unwrap_err();
+        assert!(error.message.contains("yolt__nor2_1: 1 diffusion breaks drawn where the ordering step found 0"), "{}", error);
+        assert!(check_breaks("yolt__nor2_1", 2, 1).is_err());
+        assert!(check_breaks("yolt__nor2_1", 1, 1).is_ok());
+        assert!(check_breaks("yolt__nor2_1", 0, 1).is_ok());
+    }
+
+    #[test]
+    fn a_stage_past_the_search_bound_fails_by_name() {
+        let cell = netlist::read_cell(&root().join("tests/cases/order/too_many_columns.sp")).unwrap();
+        let error = build(&cell, &kit_template()).unwrap_err();
+        assert!(error.message.contains("a stage of 9 columns") && error.message.contains("more than the 8"), "{}", error);
+        let garbled = "* function: Y = !A\n.subckt yolt__order_bad A VGND VNB VPB VPWR Y\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0\n.ends\n";
+        let error = netlist::parse_cell(Path::new("tests/cases/order/garbled.sp"), garbled).unwrap_err();
+        assert!(error.message.contains("garbled.sp:3"), "{}", error);
+    }
+
     #[test]
     fn stages_join_through_inner_nets() {
         let cell = netlist::read_cell(&root().join("tests/cases/sch/test_buf.sp")).unwrap();
         assert_eq!(stages(&cell), vec![vec![0, 1], vec![2, 3]]);
         let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_tapered_stack.sp")).unwrap();
         assert_eq!(stages(&cell), vec![(0..8).collect::<Vec<usize>>()]);
-        assert_eq!(permutations(3).len(), 6);
-        assert_eq!(permutations(0), vec![Vec::<usize>::new()]);
     }
 
     #[test]

@@ -1,46 +1,408 @@
 // ---------------------------------------------------------------------------
-// order.rs: fingers into columns
+// order.rs: one gate order for both networks
 // ---------------------------------------------------------------------------
 
 use super::fold::Finger;
+use crate::error::{Error, Result};
+use crate::netlist::Polarity;
+use std::collections::BTreeMap;
 
+// Columns a stage may hold before its orders are too many to try
+pub const MOST_COLUMNS: usize = 8;
+
+// Optimal orders kept for each stage when the stages are joined
+const KEPT_PER_STAGE: usize = 8;
+
+// Stage joins tried before the kept orders are cut down
+const MOST_JOINS: usize = 4096;
+
+// A column carries one gate net; its fingers have the source on the left and the drain on the right.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Column {
+    pub gate: String,
     pub p: Option<Finger>,
     pub n: Option<Finger>,
 }
 
-impl Column {
-    pub fn gates(&self) -> (Option<&str>, Option<&str>) {
-        (self.p.as_ref().map(|finger| finger.gate.as_str()), self.n.as_ref().map(|finger| finger.gate.as_str()))
-    }
+#[derive(Debug, Clone)]
+pub struct Ordering {
+    pub columns: Vec<Column>,
+    pub minimum: usize,
+    pub largest_stage: usize,
+    pub orders_tried: usize,
+}
 
-    // A shared column carries one gate net on one poly stripe.
-    pub fn shared_gate(&self) -> Option<&str> {
-        match self.gates() {
-            (Some(p), Some(n)) if p == n => Some(p),
-            (Some(gate), None) | (None, Some(gate)) => Some(gate),
-            _ => None,
-        }
+// One row of a stage in gate order: the finger index at each column, if any
+type Row = Vec<Option<usize>>;
+
+#[derive(Debug, Clone)]
+struct Candidate {
+    gates: Vec<String>,
+    rows: [Row; 2],
+}
+
+fn row_of(polarity: Polarity) -> usize {
+    match polarity {
+        Polarity::P => 0,
+        Polarity::N => 1,
     }
 }
 
-// Each p finger is paired with the first free n finger on the same gate, in source order.
-pub fn pair(p_fingers: &[Finger], n_fingers: &[Finger]) -> Vec<Column> {
-    let mut used = vec![false; n_fingers.len()];
-    let mut columns = Vec::new();
-    for p in p_fingers {
-        let partner = n_fingers.iter().enumerate().position(|(index, n)| !used[index] && n.gate == p.gate);
-        let n = partner.map(|index| {
-            used[index] = true;
-            n_fingers[index].clone()
-        });
-        columns.push(Column { p: Some(p.clone()), n });
-    }
-    for (index, n) in n_fingers.iter().enumerate() {
-        if !used[index] {
-            columns.push(Column { p: None, n: Some(n.clone()) });
+// ---------------------------------------------------------------------------
+// Breaks
+// ---------------------------------------------------------------------------
+
+// Breaks as the placement draws them, each finger turned as given: a column is a break where a finger does not
+// share its left contact with the previous finger of its row, which then starts a new island of diffusion. Such a
+// row pushes the whole column right when its previous finger lies in the column before, or one further, so that no
+// row shares there; either way the column counts once.
+fn step(index: usize, left: [Option<&str>; 2], previous: [Option<(usize, &str)>; 2]) -> usize {
+    for row in 0..2 {
+        let (Some(left), Some((position, right))) = (left[row], previous[row]) else { continue };
+        if !(position + 1 == index && right == left) {
+            return 1;
         }
     }
-    columns
+    0
+}
+
+fn ends(finger: &Finger, turn: usize) -> (&str, &str) {
+    if turn == 1 {
+        (&finger.drain, &finger.source)
+    } else {
+        (&finger.source, &finger.drain)
+    }
+}
+
+// Fewest breaks over both rows in one column order, each finger turned either way. Returns the breaks and, for
+// each row, which fingers are turned (drain on the left). Ties keep the source on the left.
+pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
+    const NONE: usize = usize::MAX;
+    let count = rows[0].len();
+    // state: the turn of the last finger of each row, as p + 2 n
+    let mut cost = vec![[NONE; 4]; count + 1];
+    let mut back = vec![[0usize; 4]; count + 1];
+    cost[0][0] = 0;
+    let mut last: [Option<usize>; 2] = [None, None];
+    for index in 0..count {
+        for state in 0..4 {
+            if cost[index][state] == NONE {
+                continue;
+            }
+            let turns_before = [state & 1, state >> 1];
+            let previous = [0, 1].map(|row| last[row].map(|position: usize| (position, ends(rows[row][position].unwrap(), turns_before[row]).1)));
+            for turn_p in 0..if rows[0][index].is_some() { 2 } else { 1 } {
+                for turn_n in 0..if rows[1][index].is_some() { 2 } else { 1 } {
+                    let turns = [turn_p, turn_n];
+                    let left = [0, 1].map(|row| rows[row][index].map(|finger| ends(finger, turns[row]).0));
+                    let spent = cost[index][state] + step(index, left, previous);
+                    let next = [0, 1].map(|row| if rows[row][index].is_some() { turns[row] } else { turns_before[row] });
+                    let next_state = next[0] + 2 * next[1];
+                    if spent < cost[index + 1][next_state] {
+                        cost[index + 1][next_state] = spent;
+                        back[index + 1][next_state] = state;
+                    }
+                }
+            }
+        }
+        for row in 0..2 {
+            if rows[row][index].is_some() {
+                last[row] = Some(index);
+            }
+        }
+    }
+    let mut state = (0..4).min_by_key(|&state| (cost[count][state], state)).unwrap();
+    let breaks = cost[count][state];
+    let mut turned = [vec![false; count], vec![false; count]];
+    for index in (0..count).rev() {
+        for row in 0..2 {
+            if rows[row][index].is_some() {
+                turned[row][index] = (state >> row) & 1 == 1;
+            }
+        }
+        state = back[index + 1][state];
+    }
+    (breaks, turned)
+}
+
+// ---------------------------------------------------------------------------
+// Search within a stage
+// ---------------------------------------------------------------------------
+
+// Every distinct order of a multiset, in lexicographic order
+fn orders_of(labels: &[String]) -> Vec<Vec<String>> {
+    let mut current = labels.to_vec();
+    current.sort();
+    let mut all = vec![current.clone()];
+    loop {
+        let Some(pivot) = (0..current.len().saturating_sub(1)).rev().find(|&i| current[i] < current[i + 1]) else { break };
+        let successor = (pivot + 1..current.len()).rev().find(|&j| current[j] > current[pivot]).unwrap();
+        current.swap(pivot, successor);
+        current[pivot + 1..].reverse();
+        all.push(current.clone());
+    }
+    all
+}
+
+// Every placing of a row's fingers into the columns of their gate, at most one finger to a column
+fn placings(gates: &[String], fingers: &[Finger]) -> Vec<Row> {
+    let mut placings = vec![vec![None; gates.len()]];
+    for (index, finger) in fingers.iter().enumerate() {
+        let mut next = Vec::new();
+        for placing in &placings {
+            for column in 0..gates.len() {
+                if gates[column] == finger.gate && placing[column].is_none() {
+                    // fingers alike in every net and size go in column order only
+                    let twin_after = placing[column + 1..]
+                        .iter()
+                        .flatten()
+                        .any(|&other: &usize| other < index && same_shape(&fingers[other], finger));
+                    if twin_after {
+                        continue;
+                    }
+                    let mut extended = placing.clone();
+                    extended[column] = Some(index);
+                    next.push(extended);
+                }
+            }
+        }
+        placings = next;
+    }
+    placings
+}
+
+fn same_shape(a: &Finger, b: &Finger) -> bool {
+    a.drain == b.drain && a.source == b.source && a.gate == b.gate && a.width_nm == b.width_nm && a.length_nm == b.length_nm
+}
+
+fn row_fingers<'a>(row: &Row, fingers: &'a [Finger]) -> Vec<Option<&'a Finger>> {
+    row.iter().map(|slot| slot.map(|index| &fingers[index])).collect()
+}
+
+// The orders of one stage with the fewest breaks, and that number
+fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Vec<Candidate>, usize)> {
+    let rows = &fingers[stage];
+    let mut counts: BTreeMap<&str, [usize; 2]> = BTreeMap::new();
+    for (row, list) in rows.iter().enumerate() {
+        for finger in list {
+            counts.entry(finger.gate.as_str()).or_default()[row] += 1;
+        }
+    }
+    let mut labels: Vec<String> = Vec::new();
+    for (gate, [p, n]) in &counts {
+        for _ in 0..(*p).max(*n) {
+            labels.push(gate.to_string());
+        }
+    }
+    if labels.len() > MOST_COLUMNS {
+        let names: Vec<&str> = rows.iter().flatten().map(|finger| finger.device.as_str()).collect();
+        return Err(Error::new(format!(
+            "a stage of {} columns ({}) is more than the {} that the ordering step searches",
+            labels.len(),
+            names.join(" "),
+            MOST_COLUMNS
+        )));
+    }
+
+    let mut best = usize::MAX;
+    let mut kept: Vec<Candidate> = Vec::new();
+    let mut tried = 0;
+    for gates in orders_of(&labels) {
+        let mut total = usize::MAX;
+        let mut chosen: [Row; 2] = [Vec::new(), Vec::new()];
+        let p_placings = placings(&gates, &rows[0]);
+        let n_placings = placings(&gates, &rows[1]);
+        for p_placing in &p_placings {
+            for n_placing in &n_placings {
+                tried += 1;
+                let (breaks, _) = orient([&row_fingers(p_placing, &rows[0]), &row_fingers(n_placing, &rows[1])]);
+                if breaks < total {
+                    total = breaks;
+                    chosen = [p_placing.clone(), n_placing.clone()];
+                }
+            }
+        }
+        if total < best {
+            best = total;
+            kept.clear();
+        }
+        if total == best && kept.len() < KEPT_PER_STAGE {
+            kept.push(Candidate { gates, rows: chosen });
+        }
+    }
+    Ok((best, kept, tried))
+}
+
+// ---------------------------------------------------------------------------
+// Stages joined
+// ---------------------------------------------------------------------------
+
+fn permutations(count: usize) -> Vec<Vec<usize>> {
+    let labels: Vec<String> = (0..count).map(|index| format!("{:04}", index)).collect();
+    orders_of(&labels).into_iter().map(|order| order.iter().map(|label| label.parse().unwrap()).collect()).collect()
+}
+
+// Fingers of each stage, p row first; the column order with the fewest breaks over the whole cell, the stage
+// orders and each stage's best orders all tried. Ties go to the fewest breaks and then the narrowest cell that
+// `place` draws, and then to the first candidate.
+pub fn order(stages: &[[Vec<Finger>; 2]], place: &dyn Fn(&[Column]) -> Result<(usize, i64)>) -> Result<Ordering> {
+    let mut found = Vec::new();
+    let mut largest = 0;
+    let mut tried = 0;
+    for stage in 0..stages.len() {
+        let (_, mut kept, count) = search_stage(stages, stage)?;
+        tried += count;
+        largest = largest.max(kept.first().map_or(0, |candidate| candidate.gates.len()));
+        kept.truncate(KEPT_PER_STAGE);
+        found.push(kept);
+    }
+    let stage_orders = permutations(stages.len());
+    while stage_orders.len() * found.iter().map(Vec::len).product::<usize>() > MOST_JOINS {
+        let widest = (0..found.len()).max_by_key(|&stage| found[stage].len()).unwrap();
+        let keep = found[widest].len() - 1;
+        found[widest].truncate(keep);
+    }
+
+    let mut best: Option<((usize, usize, i64), Vec<Column>)> = None;
+    for stage_order in &stage_orders {
+        let mut choice = vec![0usize; stages.len()];
+        loop {
+            let columns = join(stages, &found, stage_order, &choice);
+            let breaks = columns_breaks(&columns);
+            if best.as_ref().map_or(true, |((least, _, _), _)| breaks <= *least) {
+                let (drawn, width) = place(&columns)?;
+                let key = (breaks, drawn, width);
+                if best.as_ref().map_or(true, |(known, _)| key < *known) {
+                    best = Some((key, columns));
+                }
+            }
+            if !advance(&mut choice, &found) {
+                break;
+            }
+        }
+    }
+    let ((minimum, _, _), columns) = best.ok_or_else(|| Error::new("no stage to order"))?;
+    Ok(Ordering { columns, minimum, largest_stage: largest, orders_tried: tried })
+}
+
+fn advance(choice: &mut [usize], found: &[Vec<Candidate>]) -> bool {
+    for stage in (0..choice.len()).rev() {
+        if choice[stage] + 1 < found[stage].len() {
+            choice[stage] += 1;
+            return true;
+        }
+        choice[stage] = 0;
+    }
+    false
+}
+
+// The stages' chosen orders one after the other, every finger turned as the whole row is best served
+fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[usize], choice: &[usize]) -> Vec<Column> {
+    let mut gates: Vec<String> = Vec::new();
+    let mut rows: [Vec<Option<&Finger>>; 2] = [Vec::new(), Vec::new()];
+    for &stage in stage_order {
+        let candidate = &found[stage][choice[stage]];
+        gates.extend(candidate.gates.iter().cloned());
+        for row in 0..2 {
+            rows[row].extend(row_fingers(&candidate.rows[row], &stages[stage][row]));
+        }
+    }
+    let (_, turned) = orient([&rows[0], &rows[1]]);
+    let oriented = |row: usize, index: usize| {
+        rows[row][index].map(|finger| {
+            let mut finger = finger.clone();
+            if turned[row][index] {
+                std::mem::swap(&mut finger.drain, &mut finger.source);
+            }
+            finger
+        })
+    };
+    (0..gates.len()).map(|index| Column { gate: gates[index].clone(), p: oriented(0, index), n: oriented(1, index) }).collect()
+}
+
+// Breaks of oriented columns, counted as the placement counts them
+pub fn columns_breaks(columns: &[Column]) -> usize {
+    let mut breaks = 0;
+    let mut last: [Option<(usize, &str)>; 2] = [None, None];
+    for (index, column) in columns.iter().enumerate() {
+        let fingers = [&column.p, &column.n];
+        let left = fingers.map(|finger| finger.as_ref().map(|finger| finger.source.as_str()));
+        breaks += step(index, left, last);
+        for row in 0..2 {
+            if let Some(finger) = fingers[row] {
+                last[row] = Some((index, finger.drain.as_str()));
+            }
+        }
+    }
+    breaks
+}
+
+// Fingers of a stage grouped into rows, each list in the order given
+pub fn rows(fingers: Vec<Finger>) -> [Vec<Finger>; 2] {
+    let mut rows: [Vec<Finger>; 2] = [Vec::new(), Vec::new()];
+    for finger in fingers {
+        rows[row_of(finger.polarity)].push(finger);
+    }
+    rows
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn finger(polarity: Polarity, device: &str, drain: &str, gate: &str, source: &str) -> Finger {
+        Finger {
+            device: device.into(),
+            polarity,
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            width_nm: 650,
+            length_nm: 150,
+        }
+    }
+
+    #[test]
+    fn orient_finds_the_shared_contacts() {
+        let a = finger(Polarity::N, "XA", "Y", "A", "mid");
+        let b = finger(Polarity::N, "XB", "VGND", "B", "mid");
+        let (breaks, turned) = orient([&[None, None], &[Some(&a), Some(&b)]]);
+        assert_eq!(breaks, 0);
+        assert_eq!(turned[1], vec![true, false]);
+        assert_eq!(orient([&[None, None, None], &[Some(&b), None, Some(&a)]]).0, 1);
+        let c = finger(Polarity::N, "XC", "Z", "C", "W");
+        assert_eq!(orient([&[None, None], &[Some(&a), Some(&c)]]).0, 1);
+        assert_eq!(orient([&[None, None], &[Some(&c), Some(&a)]]).0, 1);
+        assert_eq!(orient([&[None, None], &[None, None]]).0, 0);
+    }
+
+    // A break in one row pushes the column, and the other row breaks there too; the column counts once.
+    #[test]
+    fn a_break_in_one_row_breaks_both() {
+        let pa = finger(Polarity::P, "XPA", "Y", "A", "VPWR");
+        let pb = finger(Polarity::P, "XPB", "Z", "B", "VPWR");
+        let na = finger(Polarity::N, "XNA", "Y", "A", "VGND");
+        let nb = finger(Polarity::N, "XNB", "Z", "B", "VGND");
+        let (breaks, _) = orient([&[Some(&pa), Some(&pb)], &[Some(&na), Some(&nb)]]);
+        assert_eq!(breaks, 0);
+        let pc = finger(Polarity::P, "XPC", "Z", "B", "W");
+        let (breaks, _) = orient([&[Some(&pa), Some(&pc)], &[Some(&na), Some(&nb)]]);
+        assert_eq!(breaks, 1);
+        let (breaks, _) = orient([&[Some(&pc), Some(&pa)], &[Some(&nb), Some(&na)]]);
+        assert_eq!(breaks, 1);
+    }
+
+    #[test]
+    fn multiset_orders_are_distinct() {
+        let labels: Vec<String> = ["B", "A", "A"].iter().map(|s| s.to_string()).collect();
+        let orders = orders_of(&labels);
+        assert_eq!(orders.len(), 3);
+        assert_eq!(orders[0], vec!["A", "A", "B"]);
+        assert_eq!(permutations(3).len(), 6);
+        assert_eq!(permutations(0), vec![Vec::<usize>::new()]);
+    }
 }

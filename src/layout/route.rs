@@ -160,11 +160,28 @@ impl Grid {
         if let Some(node) = candidates.first() {
             return Ok(*node);
         }
+        if let Some(path) = self.search_layer(net, &tree, LI1, &|(layer, m, k)| layer == LI1 && crossing(m, k)) {
+            self.commit(net, &path)?;
+            return Ok(*path.last().unwrap());
+        }
+
+        // boxed in on li1: reach a crossing through met1 and leave two nodes of li1 there for li.6
+        let everything: BTreeSet<Node> = self.nodes_of(net).into_iter().collect();
+        let room = |node: Node| -> Option<Node> {
+            let (layer, m, k) = node;
+            if layer != LI1 || !crossing(m, k) {
+                return None;
+            }
+            [(LI1, m, k + 1), (LI1, m, k - 1)].into_iter().find(|beside| self.free_for(*beside, net))
+        };
         let path = self
-            .search_layer(net, &tree, LI1, &|(layer, m, k)| layer == LI1 && crossing(m, k))
+            .search(net, &everything, &|node| room(node).is_some())
             .ok_or_else(|| Error::new(format!("no pin crossing reachable for net {}", name)))?;
+        let end = *path.last().unwrap();
+        let beside = room(end).expect("the search ends where li1 has room");
         self.commit(net, &path)?;
-        Ok(*path.last().unwrap())
+        self.commit(net, &[end, beside])?;
+        Ok(end)
     }
 
     fn commit(&mut self, net: usize, path: &[Node]) -> Result<()> {

@@ -406,7 +406,7 @@ missing. The findings are listed below.
      - ``n_contact_high`` (6) and ``p_contact_low`` (18) are derived with li.3 against the pad's li1, and the
        diffusion rows end at licon.14, or licon.9 and psdm.5a, from the pad licon. A fixed shape on the grid keeps
        the clearance of a routed wire from other nets, and a violation names both nets and li.3 or met1.2.
-     - ``a_contact_row_past_li3_fails_by_name`` and ``fixed_shapes_keep_clearance`` (unit tests), the n_contact_high
+     - ``a_contact_row_past_li3_fails_by_name`` (``contact.rs``) and ``fixed_shapes_keep_clearance`` (``route.rs``), the n_contact_high
        and p_contact_low rows of ``template_check_names_the_moved_rule``, and ``yolt__stress_full_finger`` and
        ``yolt__stress_row_width`` in the stress run.
      - closed
@@ -420,7 +420,7 @@ missing. The findings are listed below.
      - The fingers of a row hang from one edge, licons go only within the shorter finger, and the taller diffusion
        is notched poly.4 short of the shorter gate. The gates of the junction are shifted apart within the licon.11
        margin (up to 20 nm each at L = 0.15 um), and a junction that no shift serves is widened by one node.
-     - ``unequal_fingers_share_a_notched_contact`` and ``a_tapered_stack_widens_one_junction`` (unit tests), and
+     - ``unequal_fingers_share_a_notched_contact`` and ``a_tapered_stack_widens_one_junction`` (``place.rs``), and
        ``yolt__stress_shared_unequal``, ``yolt__stress_uneven_wide`` and ``yolt__stress_tapered_stack`` in the
        stress run.
      - closed
@@ -431,7 +431,7 @@ missing. The findings are listed below.
        1.0 um the gate covers the contacts, and LVS reads L = 0.29 um and other widths. Only a floor on L was checked.
      - The node distance from each gate to its contacts follows its L by licon.11 and poly.7, and each stripe to the
        gate pad keeps the gate's length, so that no notch opens under poly.2. An L over 1.0 um is refused by name.
-     - ``reach_follows_the_gate_length`` and ``refuses_off_grid_and_short_devices`` (unit tests), and
+     - ``reach_follows_the_gate_length`` (``place.rs``) and ``refuses_off_grid_and_short_devices`` (``netlist.rs``), and
        ``yolt__stress_long_channel``, ``yolt__stress_half_micron`` and ``yolt__stress_one_micron`` in the stress run.
      - closed
    * - DR-42
@@ -536,7 +536,7 @@ missing. The findings are listed below.
        its left.
      - The generator places every order of the stages and both orientations of every device, within 16,384
        candidates, and keeps the narrowest, then the one with the fewest diffusion breaks.
-     - ``both_spellings_build_alike`` and ``stages_join_through_inner_nets`` in ``src/layout/mod.rs``; buf_2 is
+     - ``both_spellings_build_alike`` and ``stages_join_through_inner_nets`` in ``src/layout/order.rs``; buf_2 is
        built 5 sites wide.
      - closed
    * - DR-53
@@ -597,6 +597,42 @@ missing. The findings are listed below.
      - The recipe sets ``GPL_TIMING_DRIVEN = 0``, and section 9 of the README names both ways to keep a buffer.
      - ``test_chain_routes_without_violations`` counts all 20 stages in the routed netlist.
      - closed
+   * - DR-59
+     - high
+     - The ordering counted each row's breaks alone
+     - For ``tests/cases/order/no_common_trail.sp`` the first ordering step found its minimum row by row, while the
+       placement moves a whole column where either row breaks. The build stopped with "2 diffusion breaks drawn
+       where the ordering step found 1".
+     - The ordering step counts breaks as the placement draws them: a column where any row starts a new island is
+       one break, whatever the other row would share, and both rows are turned together.
+     - ``a_break_in_one_row_breaks_both`` and ``orderings_meet_the_hand_counts`` in ``src/layout/order.rs``.
+     - closed
+   * - DR-60
+     - medium
+     - Stages split a pull-up from its pull-down
+     - conb_1's pfets share no drain or source net with its nfets, so the first ordering step put them in two stages
+       with no column in common and drew the cell 6 sites wide instead of 4.
+     - A p and an n device on one gate net join one stage.
+     - ``stages_join_through_inner_nets`` in ``src/layout/order.rs``; conb_1 is built 4 sites wide.
+     - closed
+   * - DR-61
+     - medium
+     - An output boxed in on li1 has no pin
+     - The oai22 of ``tests/cases/order/`` failed with "no pin crossing reachable for net Y": its output contacts lie
+       between gate pads and straps of other nets, and the pin search walked li1 only.
+     - Where li1 offers no crossing, the search goes through met1 and leaves two nodes of li1 at the crossing, which
+       meet li.6.
+     - ``orderings_meet_the_hand_counts`` builds the oai22, and ``yolt__stress_oai22`` passes drc and lvs in the
+       stress run.
+     - closed
+   * - DR-62
+     - medium
+     - A via pad notches a wire of its own net
+     - On ``yolt__stress_oai22`` the met1 pad of a via (0.29 um wide) stood beside a wire of the same net on the next
+       node, and the 15 nm gap between them failed met1.2 (twelve markers from Magic, two from KLayout).
+     - The pad reaches over to each neighbouring node of its net on met1.
+     - ``yolt__stress_oai22`` in the stress run.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -618,4 +654,5 @@ stress cells after the fix. DR-45 to DR-51 come from a review that fed wrong inp
 its widths were measured again with ``yolt cell`` before the fix. DR-53 and DR-54 were found while conb_1 was
 designed and characterised, and their failing cases were run before each fix. DR-55 was found by the first
 ``make test`` with buf_2. DR-56 to DR-58 were found while the flow platform and the library block were built, each
-from the message quoted.
+from the message quoted. DR-59 to DR-62 were found while the ordering step was built, by its own invariant, by the
+width of conb_1, and by the first builds and the stress run of the order cases.

@@ -2,10 +2,12 @@
 // order.rs: one gate order for both networks
 // ---------------------------------------------------------------------------
 
-use super::fold::Finger;
+use super::fold::{self, Finger};
+use super::place;
 use crate::error::{Error, Result};
-use crate::netlist::Polarity;
-use std::collections::BTreeMap;
+use crate::netlist::{Cell, Polarity};
+use crate::template::Template;
+use std::collections::{BTreeMap, BTreeSet};
 
 // Columns a stage may hold before its orders are too many to try
 pub const MOST_COLUMNS: usize = 8;
@@ -347,12 +349,89 @@ pub fn rows(fingers: Vec<Finger>) -> [Vec<Finger>; 2] {
 }
 
 // ---------------------------------------------------------------------------
+// Stages of a cell
+// ---------------------------------------------------------------------------
+
+// Stages: devices joined through drain and source nets other than the rails, or p and n devices on one gate net,
+// in order of their first device.
+pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
+    let count = cell.devices.len();
+    let mut group: Vec<usize> = (0..count).collect();
+    fn root(group: &mut Vec<usize>, index: usize) -> usize {
+        let mut index = index;
+        while group[index] != index {
+            group[index] = group[group[index]];
+            index = group[index];
+        }
+        index
+    }
+    for a in 0..count {
+        for b in a + 1..count {
+            let (first, second) = (&cell.devices[a], &cell.devices[b]);
+            let shared = [&first.drain, &first.source]
+                .iter()
+                .any(|net| *net != "VPWR" && *net != "VGND" && (**net == second.drain || **net == second.source));
+            let paired = first.polarity != second.polarity && first.gate == second.gate;
+            if shared || paired {
+                let (x, y) = (root(&mut group, a), root(&mut group, b));
+                group[x.max(y)] = x.min(y);
+            }
+        }
+    }
+    let mut stages: Vec<Vec<usize>> = Vec::new();
+    let mut roots: Vec<usize> = Vec::new();
+    for index in 0..count {
+        let top = root(&mut group, index);
+        match roots.iter().position(|known| *known == top) {
+            Some(position) => stages[position].push(index),
+            None => {
+                roots.push(top);
+                stages.push(vec![index]);
+            }
+        }
+    }
+    stages
+}
+
+// Folded fingers of each stage in rows, ordered so that both networks share one gate order with the fewest
+// diffusion breaks; ties go to the narrowest placement.
+pub(super) fn arrange(cell: &Cell, template: &Template, n_row: i64, p_row: i64) -> Result<Ordering> {
+    let mut grouped = Vec::new();
+    for stage in stages(cell) {
+        let mut fingers = Vec::new();
+        for index in stage {
+            let device = &cell.devices[index];
+            let row = if device.polarity == Polarity::N { n_row } else { p_row };
+            fingers.extend(fold::fold(device, row)?);
+        }
+        grouped.push(rows(fingers));
+    }
+    let drawn = |columns: &[Column]| -> Result<(usize, i64)> {
+        let (placed, breaks) = place::place(columns, template, &BTreeSet::new())?;
+        Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0)))
+    };
+    order(&grouped, &drawn).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
+}
+
+// A cell drawn with more diffusion breaks than its ordering found is refused.
+pub fn check_breaks(cell: &str, drawn: usize, minimum: usize) -> Result<()> {
+    if drawn > minimum {
+        return Err(Error::new(format!("{}: {} diffusion breaks drawn where the ordering step found {}", cell, drawn, minimum)));
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::layout::tests::{kit_template, root};
+    use crate::layout::{build, Drawn};
+    use crate::netlist;
+    use std::path::Path;
 
     fn finger(polarity: Polarity, device: &str, drain: &str, gate: &str, source: &str) -> Finger {
         Finger {
@@ -404,5 +483,71 @@ mod tests {
         assert_eq!(orders[0], vec!["A", "A", "B"]);
         assert_eq!(permutations(3).len(), 6);
         assert_eq!(permutations(0), vec![Vec::<usize>::new()]);
+    }
+
+    // The two-stage buffer built 7 sites wide as written and 5 with its first stage's drain and source swapped.
+    #[test]
+    fn both_spellings_build_alike() {
+        let template = kit_template();
+        let text = std::fs::read_to_string(root().join("tests/cases/sch/test_buf.sp")).unwrap();
+        let swapped = text
+            .replace("XMP0 mid A VPWR VPB", "XMP0 VPWR A mid VPB")
+            .replace("XMN0 mid A VGND VNB", "XMN0 VGND A mid VNB");
+        assert_ne!(swapped, text);
+        let built: Vec<Drawn> = [text, swapped]
+            .iter()
+            .map(|text| build(&netlist::parse_cell(Path::new("tests/test_buf.sp"), text).unwrap(), &template).unwrap())
+            .collect();
+        assert_eq!(built[0].width, built[1].width);
+        assert_eq!(built[0].breaks, built[1].breaks);
+        assert_eq!(built[0].width, 5 * 460);
+        assert_eq!(built[0].breaks, 0);
+    }
+
+    // Each network of tests/cases/order/ states its minimum, counted by hand, on a '* minimum:' line.
+    #[test]
+    fn orderings_meet_the_hand_counts() {
+        let template = kit_template();
+        let folder = root().join("tests/cases/order");
+        let mut checked = 0;
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            let Some(line) = text.lines().find(|line| line.starts_with("* minimum:")) else { continue };
+            let expected: usize = line["* minimum:".len()..].split_whitespace().next().unwrap().parse().unwrap();
+            let cell = netlist::read_cell(&path).unwrap();
+            let drawn = build(&cell, &template).unwrap_or_else(|error| panic!("{}: {}", path.display(), error));
+            assert_eq!(drawn.minimum_breaks, expected, "{}", path.display());
+            assert_eq!(drawn.breaks, expected, "{}", path.display());
+            checked += 1;
+        }
+        assert_eq!(checked, 8);
+    }
+
+    #[test]
+    fn one_break_over_the_minimum_fails() {
+        let error = check_breaks("yolt__nor2_1", 1, 0).unwrap_err();
+        assert!(error.message.contains("yolt__nor2_1: 1 diffusion breaks drawn where the ordering step found 0"), "{}", error);
+        assert!(check_breaks("yolt__nor2_1", 2, 1).is_err());
+        assert!(check_breaks("yolt__nor2_1", 1, 1).is_ok());
+        assert!(check_breaks("yolt__nor2_1", 0, 1).is_ok());
+    }
+
+    #[test]
+    fn a_stage_past_the_search_bound_fails_by_name() {
+        let cell = netlist::read_cell(&root().join("tests/cases/order/too_many_columns.sp")).unwrap();
+        let error = build(&cell, &kit_template()).unwrap_err();
+        assert!(error.message.contains("a stage of 9 columns") && error.message.contains("more than the 8"), "{}", error);
+        let garbled = "* function: Y = !A\n.subckt yolt__order_bad A VGND VNB VPB VPWR Y\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0\n.ends\n";
+        let error = netlist::parse_cell(Path::new("tests/cases/order/garbled.sp"), garbled).unwrap_err();
+        assert!(error.message.contains("garbled.sp:3"), "{}", error);
+    }
+
+    #[test]
+    fn stages_join_through_inner_nets() {
+        let cell = netlist::read_cell(&root().join("tests/cases/sch/test_buf.sp")).unwrap();
+        assert_eq!(stages(&cell), vec![vec![0, 1], vec![2, 3]]);
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_tapered_stack.sp")).unwrap();
+        assert_eq!(stages(&cell), vec![(0..8).collect::<Vec<usize>>()]);
     }
 }

@@ -1,8 +1,15 @@
 // ---------------------------------------------------------------------------
-// route.rs: grid maze router on li1 and met1
+// route.rs: grid maze router on li1 and met1, wires and vias
 // ---------------------------------------------------------------------------
 
+use super::contact::{self, licon_rows, ContactMap, Stack};
+use super::place::{row_index, PlacedColumn};
+use super::{label, Drawn, Port};
 use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::netlist::Cell;
+use crate::tech::Layer;
+use crate::template::Template;
 use std::cmp::Reverse;
 use std::collections::{BTreeSet, BinaryHeap};
 
@@ -261,6 +268,158 @@ impl Grid {
         }
         None
     }
+}
+
+// ---------------------------------------------------------------------------
+// Wiring
+// ---------------------------------------------------------------------------
+
+pub(super) enum Wiring {
+    Fixed(Error),
+    Route(Error),
+}
+
+// The routed grid, the contact stacks and the pin nodes
+type Wired = (Grid, Vec<Stack>, Vec<(String, Node)>);
+
+// Contact stacks and gate pads on the grid, then routes and pins.
+#[allow(clippy::too_many_arguments)]
+fn wire(
+    cell: &Cell,
+    template: &Template,
+    placed: &[PlacedColumn],
+    contacts: &ContactMap,
+    names: &[String],
+    ports: &[Port],
+    grid: &mut Grid,
+    strap_limit: usize,
+) -> std::result::Result<(Vec<Stack>, Vec<(String, Node)>), Wiring> {
+    let id = |name: &str| names.iter().position(|known| known == name).unwrap();
+    let rows = grid.rows;
+    let columns_on_grid = grid.columns;
+    let (mut groups, stacks) = contact::fix(cell, template, placed, contacts, names, grid, strap_limit)?;
+    for (supply, k) in [("VGND", 0), ("VPWR", rows)] {
+        let net = id(supply);
+        if let Some(list) = groups.get_mut(&net) {
+            list.insert(0, (1..=columns_on_grid).map(|m| (LI1, m, k)).collect());
+        }
+    }
+
+    // route, most terminals first
+    let mut order: Vec<(usize, Vec<Vec<Node>>)> = groups.into_iter().collect();
+    order.sort_by_key(|(net, list)| (Reverse(list.len()), names[*net].clone()));
+    for (net, list) in &order {
+        grid.route(*net, &names[*net], list).map_err(Wiring::Route)?;
+    }
+
+    let pins = label::pins(cell, ports, grid, names)?;
+    Ok((stacks, pins))
+}
+
+// Fixed li1 and routes; where the wiring fails, straps to the rails give up contacts to free the grid.
+pub(super) fn connect(
+    cell: &Cell,
+    template: &Template,
+    placed: &[PlacedColumn],
+    contacts: &ContactMap,
+    names: &[String],
+    ports: &[Port],
+    grid: &Grid,
+) -> Result<Wired> {
+    let most = contacts.values().map(|contact| {
+        let (bottom, top) = contact::extents(placed, row_index(contact.polarity), contact.column);
+        licon_rows(template, contact.polarity, bottom, top, true).len()
+    });
+    let most = most.max().unwrap_or(1);
+    let mut wired = None;
+    let mut failure = None;
+    for strap_limit in (1..=most).rev() {
+        let mut attempt = grid.clone();
+        match wire(cell, template, placed, contacts, names, ports, &mut attempt, strap_limit) {
+            Ok((stacks, pins)) => {
+                wired = Some((attempt, stacks, pins));
+                break;
+            }
+            Err(Wiring::Route(error)) => failure = Some(error),
+            Err(Wiring::Fixed(error)) => return Err(error),
+        }
+    }
+    let Some((grid, stacks, pins)) = wired else {
+        return Err(Error::new(format!("{}: {}", cell.name, failure.unwrap())));
+    };
+    Ok((grid, stacks, pins))
+}
+
+// ---------------------------------------------------------------------------
+// Drawing
+// ---------------------------------------------------------------------------
+
+// Routed wires and vias
+pub(super) fn draw(drawn: &mut Drawn, template: &Template, grid: &Grid, names: &[String]) {
+    let t = |name: &str| template.get(name);
+    let li_half = t("li_width") / 2;
+    let met_half = t("met1_width") / 2;
+    for (layer, net, (m0, k0), (m1, k1)) in merged_runs(&grid.edges) {
+        let (x0, y0, x1, y1) = (template.x_of(m0), template.y_of(k0), template.x_of(m1), template.y_of(k1));
+        let (layer, grow) = if layer == LI1 { (Layer::Li1, li_half) } else { (Layer::Met1, met_half) };
+        drawn.add(layer, Rect::new(x0 - grow, y0 - grow, x1 + grow, y1 + grow), Some(&names[net]));
+    }
+    let mcon = t("mcon_width");
+    for &(m, k, net) in &grid.vias {
+        let (x, y) = (template.x_of(m), template.y_of(k));
+        drawn.add(Layer::Mcon, Rect::centred(x, y, mcon, mcon), Some(&names[net]));
+        drawn.add(Layer::Li1, Rect::centred(x, y, t("li_width"), t("li_width")), Some(&names[net]));
+        let enclosure = t("met1_mcon_enclosure");
+        let end_enclosure = t("met1_mcon_enclosure_end");
+        let (pad_x, pad_y) = ((mcon + 2 * end_enclosure) / 2, (mcon + 2 * enclosure) / 2);
+        drawn.add(Layer::Met1, Rect::new(x - pad_x, y - pad_y, x + pad_x, y + pad_y), Some(&names[net]));
+
+        // a wire of the net on the next node leaves a notch beside the wider pad, so the pad reaches over to it
+        for (dm, dk) in [(-1, 0), (1, 0), (0, -1), (0, 1)] {
+            if grid.occupant((MET1, m + dm, k + dk)) != Some(net) {
+                continue;
+            }
+            let (to_x, to_y) = (template.x_of(m + dm), template.y_of(k + dk));
+            let rect = if dk == 0 {
+                Rect::new(x, y - pad_y, to_x, y + pad_y)
+            } else {
+                Rect::new(x - pad_x, y, x + pad_x, to_y)
+            };
+            drawn.add(Layer::Met1, rect, Some(&names[net]));
+        }
+    }
+}
+
+// Unit edges joined into straight runs, one rectangle each.
+fn merged_runs(edges: &[(Node, Node, usize)]) -> Vec<(usize, usize, (i64, i64), (i64, i64))> {
+    let mut horizontal: BTreeSet<(usize, usize, i64, i64)> = BTreeSet::new();
+    let mut vertical: BTreeSet<(usize, usize, i64, i64)> = BTreeSet::new();
+    for &((layer, m0, k0), (_, m1, k1), net) in edges {
+        if k0 == k1 {
+            horizontal.insert((layer, net, k0, m0.min(m1)));
+        } else {
+            vertical.insert((layer, net, m0, k0.min(k1)));
+        }
+    }
+    let mut runs = Vec::new();
+    for (layer, net, k, from, to) in join_runs(&horizontal) {
+        runs.push((layer, net, (from, k), (to, k)));
+    }
+    for (layer, net, m, from, to) in join_runs(&vertical) {
+        runs.push((layer, net, (m, from), (m, to)));
+    }
+    runs
+}
+
+fn join_runs(steps: &BTreeSet<(usize, usize, i64, i64)>) -> Vec<(usize, usize, i64, i64, i64)> {
+    let mut runs: Vec<(usize, usize, i64, i64, i64)> = Vec::new();
+    for &(layer, net, line, start) in steps {
+        match runs.last_mut() {
+            Some(run) if run.0 == layer && run.1 == net && run.2 == line && run.4 == start => run.4 = start + 1,
+            _ => runs.push((layer, net, line, start, start + 1)),
+        }
+    }
+    runs
 }
 
 // ---------------------------------------------------------------------------

@@ -82,6 +82,8 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | `yolt__inv_1`  | Y = !A                                    | 3     |
 | `yolt__buf_2`  | X = A, in two stages (inner net `mid`)    | 5     |
 | `yolt__conb_1` | HI = 1 and LO = 0                         | 4     |
+| `yolt__nor2_1` | Y = !(A \| B)                              | 4     |
+| `yolt__nand2_1` | Y = !(A & B)                             | 4     |
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
 
@@ -90,8 +92,8 @@ Each cell has a datasheet in `doc/datasheets/` beside the nearest cell of sky130
 buf_2 is sized as sky130_fd_sc_hd__buf_2 and is one site wider than it. Its three gates are 0.46 um apart, because
 the diffusion contacts stand on the 0.23 um columns of the routing grid. Four contacts with their licon.5a enclosure
 and the diff/tap.3 margin at both edges then need 1.90 um, more than the kit's four sites (1.84 um), while the kit
-draws the pitch between the two output gates at 0.42 um. conb_1 is one site wider than sky130_fd_sc_hd__conb_1
-(three sites) for the same reason, because its two gates need 1.44 um. conb_1 holds HI and LO through transistors only. A pfet
+draws the pitch between the two output gates at 0.42 um. conb_1, nor2_1 and nand2_1 are each one site wider
+than their kit cells (three sites) for the same reason, because two gates need 1.44 um. conb_1 holds HI and LO through transistors only. A pfet
 pulls HI up with its gate on LO, an nfet pulls LO down with its gate on HI, and a diode-connected pfet on HI and
 nfet on LO leave the circuit one stable state from any power-up state. No gate of conb_1 is tied to a rail.
 
@@ -119,9 +121,18 @@ rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each valu
 `yolt template --check` also compares each GDS layer and purpose that `yolt` writes with the kit's Magic
 `cifoutput` style, and each LEF pin layer with the `LEFPIN` lines of `sky130A.map`.
 
-The layout generator folds each device into fingers no taller than its row, pairs p and n fingers on one gate
-into columns, and places the columns from left to right, sharing a diffusion contact between neighbours wherever
-the nets allow. The values below are those of `template/yolt12t.toml` and come from the rules named beside them.
+The layout generator works in steps, each a module of `src/layout/`: fold, order, place, contact, route and label.
+Each device is folded into fingers no taller than its row. The ordering step then chooses one gate order for both
+networks of each stage, so that neighbouring columns share diffusion (the method of Uehara and van Cleemput,
+*Optimal Layout of CMOS Functional Arrays*, IEEE Transactions on Computers, 1981). A stage is a group of devices
+joined through drain and source nets other than the rails, or a p and an n device on one gate net. Every distinct
+order of a stage's gates is tried, up to 8 columns, with each finger turned both ways, and a larger stage is refused
+by name. The stages are then joined in every order, with up to 8 best orders of each. The fewest diffusion breaks
+win, then the narrowest placement, then the first order tried, so builds stay byte-identical. A break is a column
+where some row starts a new island of diffusion. A break in one row moves the whole column, so the other row breaks
+there too. The placement takes the columns, their gate nets and the orientation of each finger as the ordering step
+gives them, and a drawn cell with more breaks than the ordering's minimum fails the build. The values below are
+those of `template/yolt12t.toml` and come from the rules named beside them.
 
 | value | n row | p row | rule |
 |---|---|---|---|
@@ -178,6 +189,7 @@ file name only, so the folder it was read from does not change the bytes.
 | width floors                   | `yolt invariants`         | nfets at 0.36 um or more and pfets at 0.42 um or more per finger (W / nf) in the reference and extracted netlists, with areaid.standardc over the cell |
 | shapes stay inside the cell    | `yolt invariants`         | every shape and text of the GDS inside the prBoundary, except the overhang that the row template allows: the n-well by `nwell_overhang` at the left, right and top, met1 and its pin by half of `rail_width` at the top and bottom, li1, its pin and the well pins by half of `li_width` at the top and bottom, mcon by half of `mcon_width` at the top and bottom, nsdm by `implant_overhang` at the bottom and psdm by `implant_overhang` at the top |
 | GDS units                      | `yolt invariants`         | the UNITS record of each GDS at 0.001 user units and 1e-9 m per database unit, within a relative 1e-9 |
+| no more breaks than the minimum | `yolt invariants`        | each cell with transistors built again in memory, its drawn diffusion breaks against the minimum of its ordering step |
 | probed nets are labelled       | `yolt invariants --bench` | each `INSTANCE.NET` of a Yolt cell that a deck in `benches/` names, directly or through the deck's own subcircuits (`XTOP.XCELL.NET`), other than a port, has a li1 text in the cell's GDS, and a path through an instance that the deck does not define is a failure |
 
 The finger rule was settled with `tests/cases/invariants/fingers.sp`, in which `w=2 nf=2` carries twice the
@@ -187,8 +199,8 @@ accepted only on signoff's `Rfloat` and `Rsubstrate` ties. A finding whose key
 which nothing fails is itself a failure. The extracted netlist of fill_1 is open in this way, because signoff
 names its wells `vpb_` and `vnb_`. The only deck in `benches/`, the calibration bench, probes no inner
 net, so in the build the probe check reads that deck and finds nothing to check. Its cases are the decks of
-`tests/cases/benches/`. The sixth invariant of the plan, no more diffusion
-breaks than the computed minimum, waits for the ordering step.
+`tests/cases/benches/`. The networks of `tests/cases/order/` carry their minimum, counted by hand, on a
+`* minimum:` line, and a unit test holds the ordering step to each of them.
 
 ## 6. Characterisation and datasheets
 

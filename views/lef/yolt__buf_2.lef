@@ -58,13 +58,15 @@ MACRO yolt__buf_2
         ANTENNADIFFAREA 0.5115  ;
         PORT 
             LAYER li1 ;
-                RECT 1.295 0.425 1.465 1.105 ; 
-                RECT 1.295 1.105 2.155 1.275 ; 
-                RECT 1.295 2.805 1.695 2.975 ; 
-                RECT 1.295 2.975 1.465 3.655 ; 
-                RECT 1.525 2.125 2.155 2.295 ; 
-                RECT 1.525 2.295 1.695 2.805 ; 
-                RECT 1.985 1.275 2.155 2.125 ; 
+                RECT 1.295 0.425 1.465 1.275 ; 
+                RECT 1.295 2.805 1.465 3.655 ; 
+                RECT 1.525 2.125 1.695 2.465 ; 
+            LAYER met1 ;
+                RECT 1.235 1.075 1.525 1.360 ; 
+                RECT 1.235 2.720 1.525 3.005 ; 
+                RECT 1.310 1.360 1.450 2.095 ; 
+                RECT 1.310 2.095 1.755 2.325 ; 
+                RECT 1.310 2.325 1.450 2.720 ; 
         END 
     END X 
     OBS 
@@ -81,8 +83,8 @@ MACRO yolt__buf_2
             RECT 1.065 1.785 1.695 1.955 ; 
             RECT 1.065 1.955 1.235 2.465 ; 
             RECT 1.525 1.445 1.695 1.785 ; 
-            RECT 1.755 0.085 1.925 0.935 ; 
-            RECT 1.755 3.145 1.925 3.995 ; 
+            RECT 1.755 0.085 1.925 1.275 ; 
+            RECT 1.755 2.805 1.925 3.995 ; 
     END 
 END yolt__buf_2 
 END LIBRARY 

@@ -13,24 +13,35 @@ MACRO yolt__conb_1
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         ANTENNAGATEAREA 0.126  ;
-        ANTENNADIFFAREA 0.1302  ;
+        ANTENNADIFFAREA 0.2352  ;
         PORT 
             LAYER li1 ;
-                RECT 0.835 2.465 1.235 2.635 ; 
-                RECT 0.835 2.635 1.005 3.315 ; 
-                RECT 1.065 2.125 1.235 2.465 ; 
+                RECT 0.375 1.785 1.695 1.955 ; 
+                RECT 0.375 1.955 0.545 3.315 ; 
+                RECT 0.605 1.445 0.775 1.785 ; 
+                RECT 1.295 2.805 1.695 2.975 ; 
+                RECT 1.295 2.975 1.465 3.315 ; 
+                RECT 1.525 1.955 1.695 2.805 ; 
         END 
     END HI 
     PIN LO 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         ANTENNAGATEAREA 0.126  ;
-        ANTENNADIFFAREA 0.1302  ;
+        ANTENNADIFFAREA 0.2352  ;
         PORT 
             LAYER li1 ;
-                RECT 0.605 1.445 1.005 1.615 ; 
-                RECT 0.605 1.615 0.775 1.955 ; 
-                RECT 0.835 0.765 1.005 1.445 ; 
+                RECT 0.375 0.765 0.545 1.275 ; 
+                RECT 1.065 2.125 1.235 2.635 ; 
+                RECT 1.295 0.765 1.465 1.275 ; 
+            LAYER met1 ;
+                RECT 0.315 0.735 0.690 0.780 ; 
+                RECT 0.315 0.780 1.525 0.920 ; 
+                RECT 0.315 0.920 0.690 0.965 ; 
+                RECT 1.005 2.040 1.295 2.325 ; 
+                RECT 1.080 0.920 1.525 0.965 ; 
+                RECT 1.080 0.965 1.220 2.040 ; 
+                RECT 1.150 0.735 1.525 0.780 ; 
         END 
     END LO 
     PIN VGND 
@@ -71,10 +82,8 @@ MACRO yolt__conb_1
         LAYER li1 ;
             RECT 0.000 -0.085 1.840 0.085 ; 
             RECT 0.000 3.995 1.840 4.165 ; 
-            RECT 0.375 0.085 0.545 1.275 ; 
-            RECT 0.375 2.805 0.545 3.995 ; 
-            RECT 1.295 0.085 1.465 1.275 ; 
-            RECT 1.295 2.805 1.465 3.995 ; 
+            RECT 0.835 0.085 1.005 1.275 ; 
+            RECT 0.835 2.805 1.005 3.995 ; 
     END 
 END yolt__conb_1 
 END LIBRARY 

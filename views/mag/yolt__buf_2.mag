@@ -48,6 +48,7 @@ rect 75 595 109 629
 rect 167 595 201 629
 rect 259 595 293 629
 rect 259 663 293 697
+rect 351 595 385 629
 rect 351 663 385 697
 << ndiffc >>
 rect 75 187 109 221
@@ -55,6 +56,7 @@ rect 167 187 201 221
 rect 259 119 293 153
 rect 259 187 293 221
 rect 351 119 385 153
+rect 351 187 385 221
 << locali >>
 rect 0 -17 460 17
 rect 0 799 460 833
@@ -64,22 +66,21 @@ rect 305 289 339 391
 rect 75 561 109 663
 rect 167 561 201 816
 rect 259 561 293 731
-rect 351 629 385 816
+rect 351 561 385 816
 rect 75 153 109 255
 rect 167 0 201 255
 rect 259 85 293 255
-rect 351 0 385 187
-rect 259 221 431 255
-rect 305 425 431 459
-rect 259 561 339 595
+rect 351 0 385 255
 rect 29 221 109 255
 rect 213 357 339 391
 rect 29 493 247 527
-rect 305 425 339 595
-rect 397 221 431 459
+rect 305 425 339 493
 rect 29 221 63 527
 rect 75 493 109 595
 rect 213 357 247 459
+rect 259 561 293 595
+rect 259 221 293 255
+rect 305 425 339 459
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -91,13 +92,24 @@ rect 121 799 155 833
 rect 213 799 247 833
 rect 305 799 339 833
 rect 397 799 431 833
+rect 259 561 293 595
+rect 259 221 293 255
+rect 305 425 339 459
 << metal1 >>
 rect 0 -48 460 48
 rect 0 768 460 864
+rect 262 428 336 456
+rect 262 224 290 592
+rect 247 555 305 601
+rect 247 544 305 578
+rect 247 215 305 261
+rect 247 238 305 272
+rect 293 419 351 465
+rect 276 419 322 465
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 X
+flabel locali s 305 425 339 459 0 FreeSans 200 0 0 0 X
 port 6 nsew signal output
 flabel locali s 29 221 63 255 0 FreeSans 200 0 0 0 mid
 flabel metal1 s 0 -48 460 48 0 FreeSans 200 0 0 0 VGND

@@ -44,16 +44,19 @@ rect 0 -17 368 17
 rect 0 799 368 833
 rect 121 289 155 391
 rect 213 425 247 527
-rect 75 561 109 816
-rect 167 561 201 663
-rect 259 561 293 816
-rect 75 0 109 255
-rect 167 153 201 255
-rect 259 0 293 255
-rect 167 493 247 527
-rect 121 289 201 323
-rect 167 493 201 595
-rect 167 221 201 323
+rect 75 561 109 663
+rect 167 561 201 816
+rect 259 561 293 663
+rect 75 153 109 255
+rect 167 0 201 255
+rect 259 153 293 255
+rect 75 357 339 391
+rect 259 561 339 595
+rect 75 357 109 595
+rect 305 357 339 595
+rect 75 153 109 187
+rect 259 153 293 187
+rect 213 425 247 459
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -63,13 +66,24 @@ rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
 rect 305 799 339 833
+rect 75 153 109 187
+rect 259 153 293 187
+rect 213 425 247 459
 << metal1 >>
 rect 0 -48 368 48
 rect 0 768 368 864
+rect 78 156 290 184
+rect 216 156 244 456
+rect 63 147 121 193
+rect 92 147 138 193
+rect 247 147 305 193
+rect 230 147 276 193
+rect 201 419 259 465
+rect 201 408 259 442
 << labels >>
-flabel locali s 213 425 247 459 0 FreeSans 200 0 0 0 HI
+flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 HI
 port 1 nsew signal output
-flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 LO
+flabel locali s 213 425 247 459 0 FreeSans 200 0 0 0 LO
 port 2 nsew signal output
 flabel metal1 s 0 -48 368 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional

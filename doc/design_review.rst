@@ -633,6 +633,16 @@ missing. The findings are listed below.
      - The pad reaches over to each neighbouring node of its net on met1.
      - ``yolt__stress_oai22`` in the stress run.
      - closed
+   * - DR-63
+     - medium
+     - The driver's message depends on when ngspice ends
+     - ``missing_model_file_corner_or_program_fails`` failed once in ``make test`` with "session lost: ngspice is no
+       longer running (Broken pipe)" where it expects "ngspice ended before the command finished" and ngspice's own
+       words: an ngspice that stops on a missing corner can close its input before the next command is written.
+     - A failed write reads what ngspice printed until its output closes and reports the same early end with it.
+     - ``a_program_that_ends_at_once_fails_alike`` in ``src/char/ngspice.rs`` starts ``/bin/true`` five times; on
+       the code before the fix it failed at the first start with the broken-pipe message.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -655,4 +665,5 @@ its widths were measured again with ``yolt cell`` before the fix. DR-53 and DR-5
 designed and characterised, and their failing cases were run before each fix. DR-55 was found by the first
 ``make test`` with buf_2. DR-56 to DR-58 were found while the flow platform and the library block were built, each
 from the message quoted. DR-59 to DR-62 were found while the ordering step was built, by its own invariant, by the
-width of conb_1, and by the first builds and the stress run of the order cases.
+width of conb_1, and by the first builds and the stress run of the order cases. DR-63 was found by a failing
+``make test``.

@@ -1145,8 +1145,17 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
     let mut breaks = Vec::new();
     for cell in cells.iter().filter(|cell| cell.class == netlist::CellClass::Core) {
         let template = template.as_ref().map_err(Clone::clone)?;
+        let clock = std::time::Instant::now();
         match crate::layout::build(cell, template) {
-            Ok(drawn) => breaks.push(format!("{} {} of at most {}", cell.name, drawn.breaks, drawn.minimum_breaks)),
+            Ok(drawn) => breaks.push(format!(
+                "{} {} of at most {} (largest stage {} columns, {} orders tried, {:.1} ms to build)",
+                cell.name,
+                drawn.breaks,
+                drawn.minimum_breaks,
+                drawn.largest_stage,
+                drawn.orders_tried,
+                clock.elapsed().as_secs_f64() * 1e3
+            )),
             Err(error) => tally.add("breaks", &cell.name, vec![error.message]),
         }
     }
@@ -1163,7 +1172,9 @@ pub fn command_invariants(words: &[String]) -> Result<()> {
     println!("invariants: width floors  {} reference and extracted devices, areaid.standardc over {} cells", tally.devices, cells.len());
     println!("invariants: cell edges    {} shapes and texts of {} cells inside the boundary or the template's overhang", tally.shapes, cells.len());
     println!("invariants: GDS units     {} files at 1 nm database units and 1 um user units", tally.units);
-    println!("invariants: breaks        diffusion breaks drawn of at most the ordering's minimum: {}", breaks.join(", "));
+    for line in &breaks {
+        println!("invariants: breaks        {}", line);
+    }
     if benches.is_empty() {
         println!("invariants: probe labels  no bench deck given, nothing probed");
     } else {

@@ -235,7 +235,18 @@ impl Session {
         let echo = format!("echo {}", marker);
         let sent = writeln!(self.input, "{}\n{}", command, echo).and_then(|_| self.input.flush());
         if let Err(error) = sent {
-            return Err(self.failure(command, &[], &format!("{}: ngspice is no longer running ({})", LOST, error)));
+            // ngspice may end while the command is written; what it printed last says why
+            let deadline = Instant::now() + self.answer_limit;
+            while let Ok(chunk) = self.output.recv_timeout(deadline.saturating_duration_since(Instant::now())) {
+                self.pending.extend(chunk);
+            }
+            let lines: Vec<String> = String::from_utf8_lossy(&self.pending)
+                .lines()
+                .map(|line| line.trim_end().to_string())
+                .filter(|line| !line.trim().is_empty())
+                .collect();
+            let what = format!("{}: ngspice ended before the command finished (writing it: {})", LOST, error);
+            return Err(self.failure(command, &lines, &what));
         }
 
         let deadline = Instant::now() + self.answer_limit;
@@ -552,6 +563,17 @@ mod tests {
         let no_program = Setup { program: folder.join("no-ngspice"), ..setup.clone() };
         let error = Session::start(&no_program, &folder, "divider", "tt", DIVIDER).err().unwrap();
         assert!(error.message.contains("cannot start"), "{}", error.message);
+    }
+
+    // A program that ends at once may close its input before the command is written; either way the same message.
+    #[test]
+    fn a_program_that_ends_at_once_fails_alike() {
+        let (setup, folder) = setup("ends");
+        let at_once = Setup { program: PathBuf::from("/bin/true"), ..setup.clone() };
+        for _ in 0..5 {
+            let error = Session::start(&at_once, &folder, "divider", "tt", DIVIDER).err().unwrap();
+            assert!(error.message.contains("ngspice ended before the command finished"), "{}", error.message);
+        }
     }
 
     #[test]

@@ -51,6 +51,8 @@ pub struct Drawn {
     pub ports: Vec<Port>,
     pub breaks: usize,
     pub minimum_breaks: usize,
+    pub largest_stage: usize,
+    pub orders_tried: usize,
 }
 
 impl Drawn {
@@ -112,6 +114,8 @@ fn frame(cell: &Cell, template: &Template, sites: i64) -> Result<Drawn> {
         ports: classify_ports(cell)?,
         breaks: 0,
         minimum_breaks: 0,
+        largest_stage: 0,
+        orders_tried: 0,
     };
     let rail = template.get("rail_width") / 2;
     let li_half = template.get("li_width") / 2;
@@ -205,6 +209,8 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let mut drawn = frame(cell, template, sites)?;
     drawn.breaks = breaks;
     drawn.minimum_breaks = ordering.minimum;
+    drawn.largest_stage = ordering.largest_stage;
+    drawn.orders_tried = ordering.orders_tried;
 
     // nets
     let mut names: Vec<String> = cell.ports.clone();

@@ -100,7 +100,7 @@ missing. The findings are listed below.
      - The fault is judged on nor2_1, whose series pull-up changes with the order. The ordering step fixes the
        gate nets of each column.
      - ``faults`` reports ``euler_pullup_reversed`` caught by ``lvs:yolt__nor2_1``.
-     - open: nor2_1, the ordering step and the fault not built
+     - closed: ``faults`` passes 3 of 3, and the Euler fault is caught by ``lvs:yolt__nor2_1``
    * - DR-09
      - high
      - Feedback fault cannot probe the plat_1 storage node

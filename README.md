@@ -64,9 +64,21 @@ The bench `benches/calibration.sp` prints the switching threshold of the referen
 and gates nothing. signoff requires each bench to use a library cell, so the deck also sweeps yolt__inv_1 and prints
 its threshold as `inv_1_vsp_v`.
 
-Two faults are planted in the schematic emitter to show that LVS sees its bugs. Each is a patch in `tests/faults/`
-that signoff applies to a copy of the project, and a `[[fault]]` entry of `signoff/yolt.toml` whose build remakes
-only inv_1's reference netlist. Both must fail `lvs:yolt__inv_1`.
+Three faults are planted to show that LVS sees the bugs of the schematic emitter and of the ordering step. Each is a
+patch in `tests/faults/` that signoff applies to a copy of the project, and a `[[fault]]` entry of
+`signoff/yolt.toml` whose build remakes one view of one cell. They are listed below.
+
+| patch | change | build | must fail |
+|---|---|---|---|
+| `pfet_body_to_vss.patch` | the emitter wires the first pfet's body to VGND | inv_1's reference netlist | `lvs:yolt__inv_1` |
+| `pullup_not_hvt.patch` | the emitter writes the first pull-up as `pfet_01v8` | inv_1's reference netlist | `lvs:yolt__inv_1` |
+| `euler_pullup_reversed.patch` | the p fingers are mirrored across the columns after ordering, each column keeping its gate net | nor2_1's layout | `lvs:yolt__nor2_1` |
+
+The mirrored fingers are each turned end for end, so the diffusion still shares its contacts, the build
+completes with no extra break, and the fault shows in LVS alone. It is judged on nor2_1, whose pull-up is A over B
+in series: mirrored, B stands next to VPWR and A next to Y. The same mirror on nand2_1's pull-up, two devices in
+parallel between Y and VPWR, leaves each gate between the same two nets, so the circuit is unchanged and LVS
+cannot see it.
 
 | patch                    | change                                                    |
 |--------------------------|-----------------------------------------------------------|

@@ -2,7 +2,7 @@
 # Makefile: build and test the Yolt cell library
 # ---------------------------------------------------------------------------
 
-CELLS      := inv_1 buf_2 conb_1 nor2_1 nand2_1 tap_1 fill_1
+CELLS      := inv_1 inv_4 buf_2 conb_1 nor2_1 nand2_1 tap_1 fill_1 fill_2
 BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
@@ -24,7 +24,7 @@ CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
 EXT  := $(CELLS:%=$(BUILD)/extracted/yolt__%.spice)
 
 # Each datasheet sets the cell beside the nearest sky130_fd_sc_hd cell.
-DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 buf_2:sky130_fd_sc_hd__buf_2 conb_1:sky130_fd_sc_hd__conb_1 nor2_1:sky130_fd_sc_hd__nor2_1 nand2_1:sky130_fd_sc_hd__nand2_1 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
+DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 buf_2:sky130_fd_sc_hd__buf_2 conb_1:sky130_fd_sc_hd__conb_1 nor2_1:sky130_fd_sc_hd__nor2_1 nand2_1:sky130_fd_sc_hd__nand2_1 inv_4:sky130_fd_sc_hd__inv_4 fill_2:sky130_fd_sc_hd__fill_2 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
 KIT_EXT    := $(foreach pair,$(DATASHEETS),$(BUILD)/extracted/kit/$(lastword $(subst :, ,$(pair))).spice)
 LIBS := $(CORNERS:%=$(BUILD)/views/lib/%/yolt12t.lib)
 VLOG := $(CELLS:%=$(BUILD)/views/verilog/yolt__%.v)

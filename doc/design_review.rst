@@ -643,6 +643,25 @@ missing. The findings are listed below.
      - ``a_program_that_ends_at_once_fails_alike`` in ``src/char/ngspice.rs`` starts ``/bin/true`` five times; on
        the code before the fix it failed at the first start with the broken-pipe message.
      - closed
+   * - DR-64
+     - high
+     - A widened column's spacing is measured from the wrong edge
+     - The first split columns stood one node further from their left neighbour also where they shared no contact,
+       and the placement measured diff/tap.3 from the unwidened edge. The transmission gate of the stress cells
+       failed diff/tap.3 58 times in KLayout and 232 times in Magic in the abutment array.
+     - A column is widened only where it shares its left contact, and the spacing is measured from its widened
+       edge.
+     - ``yolt__stress_transmission_gate`` and ``yolt__stress_clocked_inverter`` in the stress run.
+     - closed
+   * - DR-65
+     - medium
+     - A split column's pads could come within poly.2
+     - A split column holds both gate pads in one column, so pad rows one half-track closer than the template's would
+       put them 180 nm apart, and a neighbour two nodes away would meet one of them.
+     - The placement checks the two pads against poly.2 before wiring, and a split column and the column after it
+       stand one node further from their neighbour.
+     - ``split_pads_one_step_closer_fail_by_name`` in ``src/layout/place.rs``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -666,4 +685,4 @@ designed and characterised, and their failing cases were run before each fix. DR
 ``make test`` with buf_2. DR-56 to DR-58 were found while the flow platform and the library block were built, each
 from the message quoted. DR-59 to DR-62 were found while the ordering step was built, by its own invariant, by the
 width of conb_1, and by the first builds and the stress run of the order cases. DR-63 was found by a failing
-``make test``.
+``make test``. DR-64 was found by the first stress run of the split columns, and DR-65 by reading the pad rows.

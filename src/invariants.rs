@@ -1504,6 +1504,8 @@ mod tests {
             ("w=0.84 l=0.15 nf=2", Some(840), true),
             ("w=0.8 l=0.15 nf=2", Some(800), false),
             ("w=2.52 l=0.15 nf=6", Some(2520), true),
+            ("w=0.995 l=0.15", Some(995), true),
+            ("w=1.005 l=0.15", Some(1005), true),
         ] {
             let text = EXTRACTED.replace(pfet, parameters);
             let devices = match transistors(path(), &elements(path(), &text).unwrap()) {

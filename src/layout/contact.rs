@@ -168,12 +168,14 @@ pub(super) fn fix(
         stacks.push((contact.clone(), rows_of_licons, strapped));
     }
     for column in placed {
-        let net = id(&column.gate_net());
-        let nodes: Vec<Node> = (column.contact_row - 1..=column.contact_row + 1).map(|k| (LI1, column.gate_column, k)).collect();
-        for node in &nodes {
-            grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+        for (gate_net, pad_row) in &column.pads {
+            let net = id(gate_net);
+            let nodes: Vec<Node> = (pad_row - 1..=pad_row + 1).map(|k| (LI1, column.gate_column, k)).collect();
+            for node in &nodes {
+                grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+            }
+            groups.entry(net).or_default().push(nodes);
         }
-        groups.entry(net).or_default().push(nodes);
     }
     Ok((groups, stacks))
 }

@@ -140,8 +140,17 @@ fn frame(cell: &Cell, template: &Template, sites: i64) -> Result<Drawn> {
     Ok(drawn)
 }
 
+// A filler is as many sites wide as the number its name ends in (fill_1, fill_2).
+fn fill_sites(cell: &Cell) -> Result<i64> {
+    cell.name
+        .rsplit_once('_')
+        .and_then(|(_, suffix)| suffix.parse::<i64>().ok())
+        .filter(|sites| (1..=64).contains(sites))
+        .ok_or_else(|| Error::new(format!("{}: a fill cell's name ends in its width in sites, such as _1 or _2", cell.name)))
+}
+
 fn build_fill(cell: &Cell, template: &Template) -> Result<Drawn> {
-    let mut drawn = frame(cell, template, 1)?;
+    let mut drawn = frame(cell, template, fill_sites(cell)?)?;
     supply_labels(&mut drawn, cell, template);
     Ok(drawn)
 }
@@ -206,6 +215,7 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let (placed, breaks, contacts) = place::fit(cell, template, &ordering.columns)?;
     let sites = place::sites(template, &placed);
     order::check_breaks(&cell.name, breaks, ordering.minimum)?;
+    place::check_split_pads(&cell.name, template, &placed)?;
     let mut drawn = frame(cell, template, sites)?;
     drawn.breaks = breaks;
     drawn.minimum_breaks = ordering.minimum;
@@ -267,6 +277,22 @@ mod tests {
 
     pub(super) fn kit_template() -> Template {
         template::load(&root().join("template/yolt12t.toml")).unwrap()
+    }
+
+    #[test]
+    fn fill_width_follows_the_name() {
+        let template = kit_template();
+        for (name, sites) in [("yolt__fill_1", 1), ("yolt__fill_2", 2)] {
+            let text = format!("* class: fill\n.subckt {} VGND VNB VPB VPWR\n.ends\n", name);
+            let cell = netlist::parse_cell(Path::new("fill.sp"), &text).unwrap();
+            assert_eq!(build(&cell, &template).unwrap().width, sites * 460);
+        }
+        for name in ["yolt__fill", "yolt__fill_0", "yolt__fill_x"] {
+            let text = format!("* class: fill\n.subckt {} VGND VNB VPB VPWR\n.ends\n", name);
+            let cell = netlist::parse_cell(Path::new("fill.sp"), &text).unwrap();
+            let error = build(&cell, &template).unwrap_err();
+            assert!(error.message.contains("ends in its width in sites"), "{}", error);
+        }
     }
 
     #[test]

@@ -18,12 +18,30 @@ const KEPT_PER_STAGE: usize = 8;
 // Stage joins tried before the kept orders are cut down
 const MOST_JOINS: usize = 4096;
 
-// A column carries one gate net; its fingers have the source on the left and the drain on the right.
+// A column's gate nets, p half first; a half without a finger has none. A split column's halves differ.
+pub type Gates = [Option<String>; 2];
+
+// A column's fingers have the source on the left and the drain on the right.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Column {
-    pub gate: String,
+    pub gates: Gates,
     pub p: Option<Finger>,
     pub n: Option<Finger>,
+}
+
+impl Column {
+    pub fn is_split(&self) -> bool {
+        split(&self.gates)
+    }
+
+    // The gate net of one half, or of the other half where this one has no finger
+    pub fn gate(&self, row: usize) -> &str {
+        self.gates[row].as_deref().or(self.gates[1 - row].as_deref()).unwrap_or("")
+    }
+}
+
+pub fn split(gates: &Gates) -> bool {
+    matches!(gates, [Some(p), Some(n)] if p != n)
 }
 
 #[derive(Debug, Clone)]
@@ -39,7 +57,7 @@ type Row = Vec<Option<usize>>;
 
 #[derive(Debug, Clone)]
 struct Candidate {
-    gates: Vec<String>,
+    gates: Vec<Gates>,
     rows: [Row; 2],
 }
 
@@ -57,7 +75,7 @@ fn row_of(polarity: Polarity) -> usize {
 // Breaks as the placement draws them, each finger turned as given: a column is a break where a finger does not
 // share its left contact with the previous finger of its row, which then starts a new island of diffusion. Such a
 // row pushes the whole column right when its previous finger lies in the column before, or one further, so that no
-// row shares there; either way the column counts once.
+// row shares there; either way the column counts once. A split column costs width, not breaks.
 fn step(index: usize, left: [Option<&str>; 2], previous: [Option<(usize, &str)>; 2]) -> usize {
     for row in 0..2 {
         let (Some(left), Some((position, right))) = (left[row], previous[row]) else { continue };
@@ -132,7 +150,7 @@ pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
 // ---------------------------------------------------------------------------
 
 // Every distinct order of a multiset, in lexicographic order
-fn orders_of(labels: &[String]) -> Vec<Vec<String>> {
+fn orders_of<T: Ord + Clone>(labels: &[T]) -> Vec<Vec<T>> {
     let mut current = labels.to_vec();
     current.sort();
     let mut all = vec![current.clone()];
@@ -147,13 +165,13 @@ fn orders_of(labels: &[String]) -> Vec<Vec<String>> {
 }
 
 // Every placing of a row's fingers into the columns of their gate, at most one finger to a column
-fn placings(gates: &[String], fingers: &[Finger]) -> Vec<Row> {
+fn placings(gates: &[Gates], row: usize, fingers: &[Finger]) -> Vec<Row> {
     let mut placings = vec![vec![None; gates.len()]];
     for (index, finger) in fingers.iter().enumerate() {
         let mut next = Vec::new();
         for placing in &placings {
             for column in 0..gates.len() {
-                if gates[column] == finger.gate && placing[column].is_none() {
+                if gates[column][row].as_deref() == Some(finger.gate.as_str()) && placing[column].is_none() {
                     // fingers alike in every net and size go in column order only
                     let twin_after = placing[column + 1..]
                         .iter()
@@ -181,6 +199,49 @@ fn row_fingers<'a>(row: &Row, fingers: &'a [Finger]) -> Vec<Option<&'a Finger>> 
     row.iter().map(|slot| slot.map(|index| &fingers[index])).collect()
 }
 
+// Most pairings of lone p and n fingers into split columns that a stage tries
+const MOST_PAIRINGS: usize = 64;
+
+// The column sets of a stage: its shared columns, and its lone p and n fingers either alone or paired into split
+// columns, every pairing of every size up to a bound.
+fn column_sets(shared: &[Gates], lone: &[Vec<String>; 2]) -> Vec<Vec<Gates>> {
+    let mut sets: Vec<Vec<Gates>> = Vec::new();
+    fn pair(p: &[String], n: &[String], taken: &mut Vec<bool>, index: usize, chosen: &mut Vec<Gates>, out: &mut Vec<Vec<Gates>>) {
+        if out.len() >= MOST_PAIRINGS {
+            return;
+        }
+        if index == p.len() {
+            let mut set = chosen.clone();
+            for (position, gate) in n.iter().enumerate() {
+                if !taken[position] {
+                    set.push([None, Some(gate.clone())]);
+                }
+            }
+            set.sort();
+            if !out.contains(&set) {
+                out.push(set);
+            }
+            return;
+        }
+        chosen.push([Some(p[index].clone()), None]);
+        pair(p, n, taken, index + 1, chosen, out);
+        chosen.pop();
+        for position in 0..n.len() {
+            if taken[position] || p[index] == n[position] {
+                continue;
+            }
+            taken[position] = true;
+            chosen.push([Some(p[index].clone()), Some(n[position].clone())]);
+            pair(p, n, taken, index + 1, chosen, out);
+            chosen.pop();
+            taken[position] = false;
+        }
+    }
+    let mut taken = vec![false; lone[1].len()];
+    pair(&lone[0], &lone[1], &mut taken, 0, &mut shared.to_vec(), &mut sets);
+    sets
+}
+
 // The orders of one stage with the fewest breaks, and that number
 fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Vec<Candidate>, usize)> {
     let rows = &fingers[stage];
@@ -190,49 +251,62 @@ fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Ve
             counts.entry(finger.gate.as_str()).or_default()[row] += 1;
         }
     }
-    let mut labels: Vec<String> = Vec::new();
+    let mut shared: Vec<Gates> = Vec::new();
+    let mut lone: [Vec<String>; 2] = [Vec::new(), Vec::new()];
     for (gate, [p, n]) in &counts {
-        for _ in 0..(*p).max(*n) {
-            labels.push(gate.to_string());
+        for _ in 0..(*p).min(*n) {
+            shared.push([Some(gate.to_string()), Some(gate.to_string())]);
+        }
+        for _ in *n..*p {
+            lone[0].push(gate.to_string());
+        }
+        for _ in *p..*n {
+            lone[1].push(gate.to_string());
         }
     }
-    if labels.len() > MOST_COLUMNS {
+    let choices = column_sets(&shared, &lone);
+    let least_columns = choices.iter().map(Vec::len).min().unwrap_or(0);
+    if least_columns > MOST_COLUMNS {
         let names: Vec<&str> = rows.iter().flatten().map(|finger| finger.device.as_str()).collect();
         return Err(Error::new(format!(
             "a stage of {} columns ({}) is more than the {} that the ordering step searches",
-            labels.len(),
+            least_columns,
             names.join(" "),
             MOST_COLUMNS
         )));
     }
 
-    let mut best = usize::MAX;
+    let mut best = (usize::MAX, usize::MAX);
     let mut kept: Vec<Candidate> = Vec::new();
     let mut tried = 0;
-    for gates in orders_of(&labels) {
-        let mut total = usize::MAX;
-        let mut chosen: [Row; 2] = [Vec::new(), Vec::new()];
-        let p_placings = placings(&gates, &rows[0]);
-        let n_placings = placings(&gates, &rows[1]);
-        for p_placing in &p_placings {
-            for n_placing in &n_placings {
-                tried += 1;
-                let (breaks, _) = orient([&row_fingers(p_placing, &rows[0]), &row_fingers(n_placing, &rows[1])]);
-                if breaks < total {
-                    total = breaks;
-                    chosen = [p_placing.clone(), n_placing.clone()];
+    for labels in choices.iter().filter(|labels| labels.len() <= MOST_COLUMNS) {
+        for gates in orders_of(labels) {
+            let mut total = usize::MAX;
+            let mut chosen: [Row; 2] = [Vec::new(), Vec::new()];
+            let p_placings = placings(&gates, 0, &rows[0]);
+            let n_placings = placings(&gates, 1, &rows[1]);
+            for p_placing in &p_placings {
+                for n_placing in &n_placings {
+                    tried += 1;
+                    let (breaks, _) = orient([&row_fingers(p_placing, &rows[0]), &row_fingers(n_placing, &rows[1])]);
+                    if breaks < total {
+                        total = breaks;
+                        chosen = [p_placing.clone(), n_placing.clone()];
+                    }
                 }
             }
-        }
-        if total < best {
-            best = total;
-            kept.clear();
-        }
-        if total == best && kept.len() < KEPT_PER_STAGE {
-            kept.push(Candidate { gates, rows: chosen });
+            // fewer columns draw a narrower stage at equal breaks, as a split column does
+            let score = (total, gates.len());
+            if score < best {
+                best = score;
+                kept.clear();
+            }
+            if score == best && kept.len() < KEPT_PER_STAGE {
+                kept.push(Candidate { gates, rows: chosen });
+            }
         }
     }
-    Ok((best, kept, tried))
+    Ok((best.0, kept, tried))
 }
 
 // ---------------------------------------------------------------------------
@@ -300,7 +374,7 @@ fn advance(choice: &mut [usize], found: &[Vec<Candidate>]) -> bool {
 
 // The stages' chosen orders one after the other, every finger turned as the whole row is best served
 fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[usize], choice: &[usize]) -> Vec<Column> {
-    let mut gates: Vec<String> = Vec::new();
+    let mut gates: Vec<Gates> = Vec::new();
     let mut rows: [Vec<Option<&Finger>>; 2] = [Vec::new(), Vec::new()];
     for &stage in stage_order {
         let candidate = &found[stage][choice[stage]];
@@ -319,7 +393,7 @@ fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[us
             finger
         })
     };
-    (0..gates.len()).map(|index| Column { gate: gates[index].clone(), p: oriented(0, index), n: oriented(1, index) }).collect()
+    (0..gates.len()).map(|index| Column { gates: gates[index].clone(), p: oriented(0, index), n: oriented(1, index) }).collect()
 }
 
 // Breaks of oriented columns, counted as the placement counts them

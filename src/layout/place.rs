@@ -38,14 +38,14 @@ impl PlacedFinger {
 
 #[derive(Debug, Clone)]
 pub(super) struct PlacedColumn {
-    gate: String,
     pub(super) gate_column: i64,
     reach: i64,
     widened: i64,
     shift: i64,
     pub(super) p: Option<PlacedFinger>,
     pub(super) n: Option<PlacedFinger>,
-    pub(super) contact_row: i64,
+    // gate net and half-track row of each gate pad; a split column has one for each half, p first
+    pub(super) pads: Vec<(String, i64)>,
 }
 
 impl PlacedColumn {
@@ -73,8 +73,9 @@ impl PlacedColumn {
         }
     }
 
-    pub(super) fn gate_net(&self) -> String {
-        self.gate.clone()
+    // The pad that a finger's stripe runs to: its own half's in a split column
+    pub(super) fn pad(&self, row: usize) -> &(String, i64) {
+        &self.pads[row.min(self.pads.len() - 1)]
     }
 }
 
@@ -127,7 +128,14 @@ pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<us
             }
         }
 
-        let widened = if widen.contains(&index) { 1 } else { 0 };
+        // a split column's two pads take both pad rows, so it and its right neighbour stand one node further
+        // from the column before, still sharing its contact
+        let split = column.is_split();
+        let beside_split = placed.last().is_some_and(|previous| split || previous.pads.len() > 1);
+        let can_share = placed.last().is_some_and(|previous| {
+            (0..2).any(|row| matches!((&fingers[row], &last[row]), (Some((_, left, _)), Some((contact, net))) if *contact == previous.right_contact() && net == left))
+        });
+        let widened = if widen.contains(&index) || (beside_split && can_share) { 1 } else { 0 };
         let mut gate = match placed.last() {
             None => 2 + reach,
             Some(previous) => previous.right_contact() + reach + widened,
@@ -136,11 +144,16 @@ pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<us
             let fits = (0..2).all(|row| match (&fingers[row], &last[row]) {
                 (Some((_, left, _)), Some((contact, net))) => {
                     (*contact == gate - reach - widened && net == left)
-                        || template.x_of(gate - reach) - side >= template.x_of(*contact) + side + spacing
+                        || template.x_of(gate - reach - widened) - side >= template.x_of(*contact) + side + spacing
                 }
                 _ => true,
             });
-            if fits {
+            // neither neighbour's pad may stand within poly.2 of a split column's
+            let pads_clear = match placed.last() {
+                Some(previous) if split || previous.pads.len() > 1 => template.x_of(gate - previous.gate_column) >= pad_clearance,
+                _ => true,
+            };
+            if fits && pads_clear {
                 break;
             }
             gate += 1;
@@ -154,7 +167,7 @@ pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<us
             breaks += 1;
         }
 
-        let mut result = PlacedColumn { gate: column.gate.clone(), gate_column: gate, reach, widened, shift: 0, p: None, n: None, contact_row: 0 };
+        let mut result = PlacedColumn { gate_column: gate, reach, widened, shift: 0, p: None, n: None, pads: Vec::new() };
         for row in 0..2 {
             if let Some((finger, left, right)) = fingers[row].take() {
                 last[row] = Some((gate + reach, right.clone()));
@@ -169,13 +182,18 @@ pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<us
 
         // gate pads closer than poly.2 alternate rows
         let (low_row, high_row) = (template.get("gate_contact_n"), template.get("gate_contact_p"));
-        result.contact_row = match placed.last() {
-            Some(previous)
-                if template.x_of(gate - previous.gate_column) < pad_clearance && previous.contact_row == low_row =>
-            {
-                high_row
-            }
-            _ => low_row,
+        result.pads = if split {
+            vec![(column.gate(0).to_string(), high_row), (column.gate(1).to_string(), low_row)]
+        } else {
+            let row = match placed.last() {
+                Some(previous)
+                    if template.x_of(gate - previous.gate_column) < pad_clearance && previous.pads.iter().any(|(_, k)| *k == low_row) =>
+                {
+                    high_row
+                }
+                _ => low_row,
+            };
+            vec![(column.gate(0).to_string(), row)]
         };
         placed.push(result);
     }
@@ -420,6 +438,25 @@ fn draw_diffusion(drawn: &mut Drawn, cell: &Cell, template: &Template, placed: &
     Ok(diffusion)
 }
 
+// The two gate pads of a split column keep poly.2 between them, across the cut.
+pub(super) fn check_split_pads(cell: &str, template: &Template, placed: &[PlacedColumn]) -> Result<()> {
+    let pad_height = template.get("licon_width") + 2 * template.get("licon_poly_enclosure_end");
+    for column in placed.iter().filter(|column| column.pads.len() > 1) {
+        let rows: Vec<i64> = column.pads.iter().map(|(_, row)| *row).collect();
+        let gap = (template.y_of(rows[0]) - template.y_of(rows[1])).abs() - pad_height;
+        if gap < template.get("poly_spacing") {
+            return Err(Error::new(format!(
+                "{}: the gate pads of the split column at node column {} are {} nm apart, under poly.2 ({} nm)",
+                cell,
+                column.gate_column,
+                gap,
+                template.get("poly_spacing")
+            )));
+        }
+    }
+    Ok(())
+}
+
 // Gates, the stripe to the pad, the pad and its contact
 fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
     let t = |name: &str| template.get(name);
@@ -429,27 +466,31 @@ fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
     for column in placed {
         let node_x = template.x_of(column.gate_column);
         let x = node_x + column.shift;
-        let contact_y = template.y_of(column.contact_row);
-        let gate_net = column.gate_net();
         // each stripe keeps its gate's length up to the pad, so that no notch opens under poly.2
-        for finger in [&column.p, &column.n].into_iter().flatten() {
+        for (row, finger) in [&column.p, &column.n].into_iter().enumerate() {
+            let Some(finger) = finger else { continue };
+            let (gate_net, pad_row) = column.pad(row);
+            let contact_y = template.y_of(*pad_row);
             let (bottom, top) = (finger.bottom, finger.top);
-            drawn.add(Layer::Poly, Rect::new(x - finger.left_half(), bottom - endcap, x + finger.right_half(), top + endcap), Some(&gate_net));
+            drawn.add(Layer::Poly, Rect::new(x - finger.left_half(), bottom - endcap, x + finger.right_half(), top + endcap), Some(gate_net));
             let stripe = finger.finger.length_nm.max(t("poly_width"));
             let inner = match finger.finger.polarity {
                 Polarity::N => top + endcap,
                 Polarity::P => bottom - endcap,
             };
-            drawn.add(Layer::Poly, Rect::new(x - stripe / 2, inner, x + stripe - stripe / 2, contact_y), Some(&gate_net));
+            drawn.add(Layer::Poly, Rect::new(x - stripe / 2, inner, x + stripe - stripe / 2, contact_y), Some(gate_net));
         }
-        drawn.add(
-            Layer::Poly,
-            Rect::centred(node_x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
-            Some(&gate_net),
-        );
-        drawn.add(Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(&gate_net));
-        let node_y = template.node_y();
-        drawn.add(Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(&gate_net));
+        for (gate_net, pad_row) in &column.pads {
+            let contact_y = template.y_of(*pad_row);
+            drawn.add(
+                Layer::Poly,
+                Rect::centred(node_x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
+                Some(gate_net),
+            );
+            drawn.add(Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(gate_net));
+            let node_y = template.node_y();
+            drawn.add(Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(gate_net));
+        }
     }
 }
 
@@ -460,7 +501,54 @@ fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::tests::{build_source, kit_template};
+    use crate::layout::build;
+    use crate::layout::tests::{build_source, kit_template, root};
+    use std::path::Path;
+
+    // The transmission gate's split column holds both pads; one half-track closer they break poly.2.
+    #[test]
+    fn split_pads_one_step_closer_fail_by_name() {
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_transmission_gate.sp")).unwrap();
+        let drawn = build(&cell, &kit_template()).unwrap();
+        let pads: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Licon && shape.rect.y0 > 1500 && shape.rect.y1 < 2600).map(|shape| shape.rect).collect();
+        assert!(pads.iter().any(|a| pads.iter().any(|b| a.x0 == b.x0 && a.y0 != b.y0)), "no split column in {:?}", pads);
+        let mut template = kit_template();
+        template.derived.get_mut("gate_contact_p").unwrap().value -= 1;
+        let error = build(&cell, &template).unwrap_err();
+        assert!(error.message.contains("under poly.2 (210 nm)") && error.message.contains("180 nm apart"), "{}", error);
+    }
+
+    // Devices folded into one to six fingers keep their W in the drawn channels of each row.
+    #[test]
+    fn every_finger_count_keeps_its_width() {
+        let template = kit_template();
+        for fingers in 1..=6 {
+            let (p, n) = (fingers * 1100, fingers * 900);
+            let text = format!(
+                "* function: Y = !A\n.subckt yolt__fold_test A VGND VNB VPB VPWR Y\n\
+                 XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W={} L=0.15\n\
+                 XN Y A VGND VNB sky130_fd_pr__nfet_01v8 W={} L=0.15\n.ends\n",
+                p as f64 / 1000.0,
+                n as f64 / 1000.0
+            );
+            let cell = netlist::parse_cell(Path::new("fold_test.sp"), &text).unwrap();
+            let drawn = build(&cell, &template).unwrap();
+            let diffusion: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff).map(|shape| shape.rect).collect();
+            let mut widths = [0i64; 2];
+            for gate in drawn.shapes.iter().filter(|shape| shape.layer == Layer::Poly && shape.rect.x1 - shape.rect.x0 == 150) {
+                let overlaps: Vec<Rect> = diffusion
+                    .iter()
+                    .filter(|diff| diff.x0 <= gate.rect.x0 && diff.x1 >= gate.rect.x1 && diff.y0 < gate.rect.y1 && gate.rect.y0 < diff.y1)
+                    .map(|diff| Rect::new(gate.rect.x0, diff.y0.max(gate.rect.y0), gate.rect.x1, diff.y1.min(gate.rect.y1)))
+                    .collect();
+                let channel = geom::union_area(&overlaps) / 150;
+                let row = if gate.rect.y0 > 2000 { 0 } else { 1 };
+                widths[row] += channel;
+            }
+            assert_eq!(widths, [p, n], "{} fingers", fingers);
+        }
+    }
+
 
     // licon.11 gives one node up to L = 0.19 um (85 + 50 + 95 = 230 nm); poly.7 never binds first.
     #[test]

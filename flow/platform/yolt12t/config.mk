@@ -47,8 +47,8 @@ export ADDITIONAL_LEFS += $(YOLT_LEFS)
 export LIB_FILES        = $(YOLT_LIB) $(ADDITIONAL_LIBS)
 export GDS_FILES        = $(YOLT_GDS) $(ADDITIONAL_GDS)
 
-export DONT_USE_CELLS += yolt__tap_1 yolt__fill_1
-export FILL_CELLS     ?= yolt__fill_1
+export DONT_USE_CELLS += yolt__tap_1 yolt__fill_1 yolt__fill_2
+export FILL_CELLS     ?= yolt__fill_2 yolt__fill_1
 
 # ---------------------------------------------------------------------------
 # Synthesis

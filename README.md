@@ -51,8 +51,9 @@ itself. The hints are read in full, as the empty XOR on the implant layers shows
 
 A third run signs off the layout generator on stress cells, which are not library cells. Their sources in
 `tests/cases/layout/` draw what the library cells do not yet need: fingers as wide as the rows, fingers of unequal
-width on a shared contact, uneven folds, a tapered series stack, folds of up to five fingers, channels of 0.25, 0.5
-and 1.0 um, and a gate tied to VPWR. `make` builds them into `build/stress/`, and `signoff/stress.toml`, which
+width on a shared contact, uneven folds, a tapered series stack, folds of up to five fingers beside a single finger,
+channels of 0.25, 0.5 and 1.0 um, a gate tied to VPWR, an aoi21 and an oai22, and split columns in a clocked
+inverter and a transmission gate. `make` builds them into `build/stress/`, and `signoff/stress.toml`, which
 takes each source as its schematic, runs the drawn checks on them. A failing check makes the run SIGNOFF FAIL.
 
 ```
@@ -92,12 +93,14 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | cell           | function                                  | sites |
 |----------------|-------------------------------------------|-------|
 | `yolt__inv_1`  | Y = !A                                    | 3     |
+| `yolt__inv_4`  | Y = !A, drive 4 (pfet 4.0 um in four fingers, nfet 2.6 um in three) | 6 |
 | `yolt__buf_2`  | X = A, in two stages (inner net `mid`)    | 5     |
 | `yolt__conb_1` | HI = 1 and LO = 0                         | 4     |
 | `yolt__nor2_1` | Y = !(A \| B)                              | 4     |
 | `yolt__nand2_1` | Y = !(A & B)                             | 4     |
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
+| `yolt__fill_2` | filler                                    | 2     |
 
 Each cell has a datasheet in `doc/datasheets/` beside the nearest cell of sky130_fd_sc_hd (section 6).
 
@@ -105,7 +108,9 @@ buf_2 is sized as sky130_fd_sc_hd__buf_2 and is one site wider than it. Its thre
 the diffusion contacts stand on the 0.23 um columns of the routing grid. Four contacts with their licon.5a enclosure
 and the diff/tap.3 margin at both edges then need 1.90 um, more than the kit's four sites (1.84 um), while the kit
 draws the pitch between the two output gates at 0.42 um. conb_1, nor2_1 and nand2_1 are each one site wider
-than their kit cells (three sites) for the same reason, because two gates need 1.44 um. conb_1 holds HI and LO through transistors only. A pfet
+than their kit cells (three sites) for the same reason, because two gates need 1.44 um. inv_4 is one site wider
+than sky130_fd_sc_hd__inv_4 (five sites): its pfet needs four fingers in a p row of 1.145 um, and four gates need
+2.36 um. A filler is as many sites wide as the number that its name ends in. conb_1 holds HI and LO through transistors only. A pfet
 pulls HI up with its gate on LO, an nfet pulls LO down with its gate on HI, and a diode-connected pfet on HI and
 nfet on LO leave the circuit one stable state from any power-up state. No gate of conb_1 is tied to a rail.
 
@@ -143,7 +148,13 @@ by name. The stages are then joined in every order, with up to 8 best orders of 
 win, then the narrowest placement, then the first order tried, so builds stay byte-identical. A break is a column
 where some row starts a new island of diffusion. A break in one row moves the whole column, so the other row breaks
 there too. The placement takes the columns, their gate nets and the orientation of each finger as the ordering step
-gives them, and a drawn cell with more breaks than the ordering's minimum fails the build. The values below are
+gives them, and a drawn cell with more breaks than the ordering's minimum fails the build. Fingers of a gate that
+has more p than n fingers, or the reverse, stand alone in their row, and the ordering step also tries each pairing
+of a lone p finger with a lone n finger of another gate into a split column. A split column's poly is cut between
+the rows, and each half runs to its own gate pad, the p half to the pad row near the p row and the n half to the one
+near the n row, 0.35 um apart across the cut (poly.2 asks 0.21 um). Because a split column fills both pad rows, it
+and the column after it stand one node further from their left neighbour, still sharing its contact. At equal
+breaks the ordering step takes the set with fewer columns. The values below are
 those of `template/yolt12t.toml` and come from the rules named beside them.
 
 | value | n row | p row | rule |

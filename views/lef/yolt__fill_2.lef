@@ -1,0 +1,53 @@
+# Written by yolt from fill_2.sp (yolt cell)
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO yolt__fill_2 
+    CLASS CORE SPACER ;
+    FOREIGN yolt__fill_2 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 0.920 BY 4.080 ;
+    SYMMETRY X Y ;
+    SITE yolt12t ;
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 -0.240 0.920 0.240 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.000 0.000 0.920 1.765 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.190 1.765 1.110 4.270 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.000 3.840 0.920 4.320 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0.000 -0.085 0.920 0.085 ; 
+            RECT 0.000 3.995 0.920 4.165 ; 
+    END 
+END yolt__fill_2 
+END LIBRARY 
+

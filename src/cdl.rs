@@ -88,17 +88,8 @@ fn device_line(path: &Path, line: usize, words: &[String]) -> Result<String> {
     if model != NFET_MODEL && model != PFET_MODEL {
         return Err(Error::at(path, line, format!("device '{}' uses model '{}', expected {} or {}", words[0], model, NFET_MODEL, PFET_MODEL)));
     }
-    let mut parameters: Vec<(String, &str)> = Vec::new();
-    for word in &words[6..] {
-        let (key, value) = word
-            .split_once('=')
-            .ok_or_else(|| Error::at(path, line, format!("device '{}': expected KEY=VALUE, found '{}'", words[0], word)))?;
-        if parameters.iter().any(|(known, _)| known.eq_ignore_ascii_case(key)) {
-            return Err(Error::at(path, line, format!("device '{}' gives {} twice", words[0], key)));
-        }
-        parameters.push((key.to_string(), value));
-    }
-    let parameter = |key: &str| parameters.iter().find(|(known, _)| known.eq_ignore_ascii_case(key)).map(|(_, value)| *value);
+    let parameters = netlist::parameters(&words[6..]).map_err(|message| Error::at(path, line, format!("device '{}': {}", words[0], message)))?;
+    let parameter = |key: &str| parameters.iter().find(|(known, _)| known.eq_ignore_ascii_case(key)).map(|(_, value)| value.as_str());
     let mut kept: Vec<String> = Vec::new();
     for key in KEPT_PARAMETERS {
         let value = parameter(key).ok_or_else(|| Error::at(path, line, format!("device '{}' has no {}", words[0], key)))?;

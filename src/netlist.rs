@@ -276,19 +276,14 @@ fn parse_device(path: &Path, line: usize, words: &[&str]) -> Result<Device> {
     };
     let mut width_nm: Option<i64> = None;
     let mut length_nm: Option<i64> = None;
-    for word in &words[6..] {
-        let (key, value) = word
-            .split_once('=')
-            .ok_or_else(|| Error::at(path, line, format!("expected KEY=VALUE, found '{}'", word)))?;
-        let slot = match key.to_ascii_lowercase().as_str() {
+    let given = parameters(&words[6..]).map_err(|message| Error::at(path, line, format!("device '{}': {}", words[0], message)))?;
+    for (key, value) in &given {
+        let slot = match key.as_str() {
             "w" => &mut width_nm,
             "l" => &mut length_nm,
             other => return Err(Error::at(path, line, format!("unsupported device parameter '{}'", other))),
         };
-        if slot.is_some() {
-            return Err(Error::at(path, line, format!("{} of '{}' is given twice", key, words[0])));
-        }
-        let nanometres = self::length_nm(value).map_err(|message| Error::at(path, line, format!("{} of '{}': {}", key, words[0], message)))?;
+        let nanometres = self::length_nm(value).map_err(|message| Error::at(path, line, format!("{} of '{}': {}", key.to_ascii_uppercase(), words[0], message)))?;
         *slot = Some(nanometres);
     }
     let width_nm = width_nm.ok_or_else(|| Error::at(path, line, format!("device '{}' has no W", words[0])))?;
@@ -401,6 +396,21 @@ pub fn spice_number(text: &str) -> std::result::Result<f64, String> {
         return Err(format!("'{}' is not a finite number", text));
     }
     Ok(value)
+}
+
+// KEY=VALUE words of a device line, each key in lower case and given once
+pub fn parameters<S: AsRef<str>>(words: &[S]) -> std::result::Result<Vec<(String, String)>, String> {
+    let mut parameters: Vec<(String, String)> = Vec::new();
+    for word in words {
+        let word = word.as_ref();
+        let (key, value) = word.split_once('=').ok_or_else(|| format!("expected KEY=VALUE, found '{}'", word))?;
+        let key = key.to_ascii_lowercase();
+        if parameters.iter().any(|(known, _)| *known == key) {
+            return Err(format!("{} is given twice", key));
+        }
+        parameters.push((key, value.to_string()));
+    }
+    Ok(parameters)
 }
 
 // A W or L in nm. The kit's models set `.option scale=1.0u`, so ngspice reads every length in micrometres and a
@@ -616,6 +626,15 @@ mod tests {
         // a blank line does not end a statement either
         let lines = logical_lines("XM1 Y A VGND VNB\n\n+ sky130_fd_pr__nfet_01v8 W=0.42\n");
         assert_eq!(lines[0], (1, "XM1 Y A VGND VNB  sky130_fd_pr__nfet_01v8 W=0.42".to_string()));
+    }
+
+    #[test]
+    fn parameters_are_read_once_each() {
+        assert_eq!(parameters(&["W=1", "l=0.15"]), Ok(vec![("w".to_string(), "1".to_string()), ("l".to_string(), "0.15".to_string())]));
+        assert_eq!(parameters(&["w=1", "W=2"]).unwrap_err(), "w is given twice");
+        assert_eq!(parameters(&["W=2", "w=1"]).unwrap_err(), "w is given twice");
+        assert_eq!(parameters(&["w=1", "0.15"]).unwrap_err(), "expected KEY=VALUE, found '0.15'");
+        assert_eq!(parameters::<&str>(&[]), Ok(Vec::new()));
     }
 
     #[test]

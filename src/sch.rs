@@ -355,16 +355,8 @@ fn check_device(device: &Device, words: &[String]) -> std::result::Result<(), St
     if words[5] != model {
         return Err(format!("model {}, expected {}", words[5], model));
     }
-    let mut parameters: Vec<(String, &str)> = Vec::new();
-    for word in &words[6..] {
-        let (key, value) = word.split_once('=').ok_or_else(|| format!("expected KEY=VALUE, found '{}'", word))?;
-        let key = key.to_ascii_lowercase();
-        if parameters.iter().any(|(known, _)| *known == key) {
-            return Err(format!("{} is given twice", key));
-        }
-        parameters.push((key, value));
-    }
-    let parameter = |key: &str| parameters.iter().find(|(known, _)| known == key).map(|(_, value)| *value);
+    let parameters = netlist::parameters(&words[6..])?;
+    let parameter = |key: &str| parameters.iter().find(|(known, _)| known == key).map(|(_, value)| value.as_str());
     for (key, wanted) in [("w", device.width_nm), ("l", device.length_nm)] {
         let value = parameter(key).ok_or_else(|| format!("no {}", key.to_ascii_uppercase()))?;
         let found = netlist::length_nm(value).map_err(|message| format!("{}: {}", key.to_ascii_uppercase(), message))?;

@@ -83,8 +83,8 @@ fn cdl_reads_like_check_netlist() {
     assert!(passed, "{}", stderr);
     for (case, expected) in [
         ("second_pininfo.spice", "second_pininfo.spice:4: a second *.PININFO line (the first is line 3)"),
-        ("continued_width.spice", "continued_width.spice:5: device 'XMN' gives W twice"),
-        ("continued_multiplier.spice", "continued_multiplier.spice:5: device 'XMN' gives m twice"),
+        ("continued_width.spice", "continued_width.spice:5: device 'XMN': w is given twice"),
+        ("continued_multiplier.spice", "continued_multiplier.spice:5: device 'XMN': m is given twice"),
         ("width_in_u.spice", "width_in_u.spice:4: device 'XMP': W '1u' reads as 1e-6 um"),
         ("second_subckt.spice", "second_subckt.spice:7: '.subckt' after .ends"),
     ] {

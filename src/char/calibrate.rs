@@ -68,18 +68,13 @@ fn check_device(path: &Path, line: usize, words: &[String]) -> Result<(&'static 
         return Err(Error::at(path, line, format!("device {} must connect {} as drain, gate, source and body", name, terminals.join(" "))));
     }
 
+    let given = crate::netlist::parameters(&words[6..]).map_err(|message| Error::at(path, line, format!("device {}: {}", name, message)))?;
     let mut values: Vec<(&str, &str)> = Vec::new();
-    for word in &words[6..] {
-        let (key, value) = word
-            .split_once('=')
-            .ok_or_else(|| Error::at(path, line, format!("device {}: '{}' is not a key=value parameter", name, word)))?;
+    for (key, value) in &given {
         let known = XSCHEM_KEYS
             .iter()
             .find(|known| key.eq_ignore_ascii_case(known))
             .ok_or_else(|| Error::at(path, line, format!("device {}: xschem writes no parameter '{}'", name, key)))?;
-        if values.iter().any(|(seen, _)| seen == known) {
-            return Err(Error::at(path, line, format!("device {}: parameter {} is given twice", name, known)));
-        }
         values.push((known, value));
     }
     for key in JUNCTION_KEYS {
@@ -625,8 +620,8 @@ mod tests {
     fn refuses_netlists_it_cannot_strip() {
         let cases = [
             (EXPORTED.replacen("+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' ", "+ ", 1), "XM2 has no ps"),
-            (EXPORTED.replacen(" sa=0", " ad=0 sa=0", 1), "XM2: parameter ad is given twice"),
-            (EXPORTED.replacen(" as='int((nf+2)/2) * W/nf * 0.29'", " ad=1", 1), "XM2: parameter ad is given twice"),
+            (EXPORTED.replacen(" sa=0", " ad=0 sa=0", 1), "XM2: ad is given twice"),
+            (EXPORTED.replacen(" as='int((nf+2)/2) * W/nf * 0.29'", " ad=1", 1), "XM2: ad is given twice"),
             (EXPORTED.replace("IN OUT VDD VSS\n", "OUT IN VDD VSS\n"), "must have the ports IN OUT VDD VSS"),
             (EXPORTED.replace("IN OUT VDD VSS\n", "IN OUT VDD VSS VNB\n"), "must have the ports IN OUT VDD VSS"),
             (EXPORTED.replace("calibration_inverter IN", "nokit_inverter IN"), "no subcircuit calibration_inverter"),
@@ -655,7 +650,7 @@ mod tests {
             (EXPORTED.replacen("mult=1 m=1", "mult=1 m=2", 1), "XM2: m = 2"),
             (EXPORTED.replace("XM1 OUT IN VSS VSS", "XM1 OUT IN VSS VDD"), "XM1 must connect OUT IN VSS VSS"),
             (EXPORTED.replacen(" sa=0", " foo=1 sa=0", 1), "xschem writes no parameter 'foo'"),
-            (EXPORTED.replacen(" sa=0", " 0.29 sa=0", 1), "'0.29' is not a key=value parameter"),
+            (EXPORTED.replacen(" sa=0", " 0.29 sa=0", 1), "expected KEY=VALUE, found '0.29'"),
         ];
         for (text, expected) in cases {
             let error = read_inverter(path(), &text).unwrap_err();

@@ -577,15 +577,6 @@ fn overhangs() -> Vec<Overhang> {
     ]
 }
 
-fn template_value(template: &Template, key: &str) -> Option<i64> {
-    template
-        .fixed
-        .get(key)
-        .copied()
-        .or_else(|| template.derived.get(key).map(|entry| entry.value))
-        .or_else(|| template.rules.get(key).map(|entry| entry.value))
-}
-
 fn layer_name(pair: (i16, i16)) -> String {
     for layer in crate::tech::LAYERS {
         let name = format!("{:?}", layer).to_ascii_lowercase();
@@ -623,7 +614,7 @@ pub fn cell_edges(path: &Path, facts: &GdsFacts, template: &Template) -> (usize,
 
     let mut allowed: Vec<((i16, i16), [i64; 4], String)> = Vec::new();
     for overhang in overhangs() {
-        let Some(value) = template_value(template, overhang.key) else {
+        let Some(value) = template.value(overhang.key) else {
             findings.push(at(format!("the template has no {}", overhang.key)));
             return (0, findings);
         };

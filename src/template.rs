@@ -35,17 +35,18 @@ pub struct Template {
 }
 
 impl Template {
+    // A fixed, derived or rule value by name
+    pub fn value(&self, name: &str) -> Option<i64> {
+        self.fixed
+            .get(name)
+            .copied()
+            .or_else(|| self.derived.get(name).map(|entry| entry.value))
+            .or_else(|| self.rules.get(name).map(|entry| entry.value))
+    }
+
+    // Loading checks every key, so a missing one here is a bug of the caller.
     pub fn get(&self, name: &str) -> i64 {
-        if let Some(value) = self.fixed.get(name) {
-            return *value;
-        }
-        if let Some(entry) = self.derived.get(name) {
-            return entry.value;
-        }
-        if let Some(entry) = self.rules.get(name) {
-            return entry.value;
-        }
-        panic!("template has no value {}", name)
+        self.value(name).unwrap_or_else(|| panic!("template has no value {}", name))
     }
 
     // Routing nodes: half a site across, half a track up.

@@ -23,8 +23,9 @@ use std::path::{Path, PathBuf};
 const USAGE: &str = "usage:
   yolt template --write | --check  [--tech FILE] [--template FILE] [--map FILE]
   yolt sch  CELL.sp ... [--out DIR]          xschem schematic into DIR/yolt__NAME.sch
-  yolt cell CELL.sp ... [--out DIR] [--template FILE]
-                                             GDS into DIR/gds, .mag and LEF into DIR/views
+  yolt cell CELL.sp ... [--out DIR] [--template FILE] [--report]
+                                             GDS into DIR/gds, .mag and LEF into DIR/views; --report
+                                             prints each cell's sites, routing passes and build time
   yolt site [--out DIR] [--template FILE]    the yolt12t SITE LEF
   yolt cdl  NETLIST.spice ... [--out DIR]    CDL from xschem netlists
   yolt check-netlist CELL.sp NETLIST.spice   the reference netlist holds the cell's ports, pin directions
@@ -201,13 +202,25 @@ fn command_sch(words: &[String]) -> Result<()> {
 }
 
 fn command_cell(words: &[String]) -> Result<()> {
-    let arguments = Arguments::parse(words, &[], &["--out", "--template"])?;
+    let arguments = Arguments::parse(words, &["--report"], &["--out", "--template"])?;
     let out = PathBuf::from(arguments.value("--out").unwrap_or_else(|| "build".to_string()));
     let template = template::load(Path::new(&arguments.value("--template").unwrap_or_else(|| DEFAULT_TEMPLATE.to_string())))?;
     let cells = read_cells(&arguments.positional)?;
     let mut built = Vec::new();
     for cell in &cells {
-        built.push(layout::build(cell, &template)?);
+        let clock = std::time::Instant::now();
+        let drawn = layout::build(cell, &template)?;
+        if arguments.flag("--report") {
+            println!(
+                "cell {:<36} {:>3} sites {:>3} routing passes {:>3} routings {:>8.1} ms",
+                cell.name,
+                drawn.width / template.site_width(),
+                drawn.routing_passes,
+                drawn.routings,
+                clock.elapsed().as_secs_f64() * 1e3
+            );
+        }
+        built.push(drawn);
     }
     let mut files = Vec::new();
     for (cell, drawn) in cells.iter().zip(&built) {

@@ -1,143 +1,119 @@
 // ---------------------------------------------------------------------------
-// contact.rs: diffusion contacts and gate pads fixed on the grid
+// contact.rs: routing tracks, diffusion contacts and gate pads on the grid
 // ---------------------------------------------------------------------------
 
-use super::place::{row_index, PlacedColumn};
-use super::route::{Grid, Node, Wiring, LI1, MET1};
-use super::Drawn;
+use super::grid::{Grid, Rules};
+use super::place::{extents, licon_rows, Placement};
+use super::types::{row_index, Node, Stack, LI1, MET1};
 use crate::error::{Error, Result};
-use crate::geom::Rect;
-use crate::netlist::{Cell, Polarity};
+use crate::geom::{Rect, Shape};
+use crate::netlist::{port_role, Cell, Polarity, PortRole, GRID_NM};
 use crate::tech::Layer;
 use crate::template::Template;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
+// The terminals of one net: groups of fixed nodes to join, and whether the net needs a pin
 #[derive(Debug, Clone)]
-pub(super) struct Contact {
-    pub(super) polarity: Polarity,
-    pub(super) column: i64,
-    pub(super) net: String,
-    pub(super) widths: Vec<i64>,
+pub struct Terminals {
+    pub net: usize,
+    pub groups: Vec<Vec<Node>>,
+    pub pin: bool,
 }
-
-// Contacts on diffusion by row and node column
-pub(super) type ContactMap = BTreeMap<(usize, i64), Contact>;
-
-// A contact with its licon rows and whether it is strapped to its rail
-pub(super) type Stack = (Contact, Vec<i64>, bool);
-
-// Terminal groups of each net for the router
-pub(super) type Groups = BTreeMap<usize, Vec<Vec<Node>>>;
 
 // ---------------------------------------------------------------------------
-// Contacts on diffusion
+// Tracks
 // ---------------------------------------------------------------------------
 
-pub(super) fn contacts(cell: &Cell, placed: &[PlacedColumn]) -> Result<ContactMap> {
-    let mut contacts: ContactMap = BTreeMap::new();
-    for column in placed {
-        for finger in [&column.p, &column.n].into_iter().flatten() {
-            let row = row_index(finger.finger.polarity);
-            for (node, net) in [(column.left_contact(), &finger.left), (column.right_contact(), &finger.right)] {
-                let entry = contacts.entry((row, node)).or_insert(Contact {
-                    polarity: finger.finger.polarity,
-                    column: node,
-                    net: net.clone(),
-                    widths: Vec::new(),
-                });
-                if &entry.net != net {
-                    return Err(Error::new(format!("{}: contact column {} joins {} and {}", cell.name, node, entry.net, net)));
-                }
-                entry.widths.push(finger.finger.width_nm);
-            }
+// Vertical tracks: every contact and gate column of the placement and every pin track, with tracks added
+// evenly in any gap wider than a routing node.
+pub fn tracks(template: &Template, placement: &Placement) -> Vec<i64> {
+    let mut xs: BTreeSet<i64> = BTreeSet::new();
+    for column in &placement.columns {
+        xs.insert(template.x_of(column.gate_column));
+    }
+    for contact in placement.contacts.values() {
+        xs.insert(template.x_of(contact.column));
+    }
+    for site in 0..placement.sites {
+        xs.insert(template.get("pin_x0") + site * template.get("pin_x_pitch"));
+    }
+    let width = placement.sites * template.site_width();
+    let xs: Vec<i64> = xs.into_iter().filter(|x| *x > 0 && *x < width).collect();
+    let step = template.node_x();
+    let mut tracks = Vec::new();
+    for pair in xs.windows(2) {
+        let (from, to) = (pair[0], pair[1]);
+        tracks.push(from);
+        let added = (to - from + step - 1) / step - 1;
+        for index in 1..=added {
+            let x = from + (to - from) * index / (added + 1);
+            tracks.push(x - x.rem_euclid(GRID_NM));
         }
     }
-    Ok(contacts)
+    tracks.extend(xs.last());
+    tracks.dedup();
+    tracks
 }
 
-// Diffusion every finger on a contact covers, from the highest bottom to the lowest top
-pub(super) fn extents(placed: &[PlacedColumn], row: usize, node: i64) -> (i64, i64) {
-    let mut span = (i64::MIN, i64::MAX);
-    for column in placed {
-        if let Some(finger) = column.finger(row) {
-            if column.left_contact() == node || column.right_contact() == node {
-                span = (span.0.max(finger.bottom), span.1.min(finger.top));
-            }
+// Routing grid of the placement with both rails in place on li1 and met1
+pub fn grid(template: &Template, placement: &Placement, names: &[String]) -> Result<Grid> {
+    let id = |name: &str| names.iter().position(|known| known == name).unwrap();
+    let height = template.height();
+    let rows = height / template.node_y();
+    let t = |name: &str| template.get(name);
+    let pins = (t("pin_x0"), t("pin_x_pitch"), t("pin_y0"), t("pin_y_pitch"));
+    // a rail's own net may step onto the node beside it; the clearance keeps every other net a node further
+    let ranges = [(1, rows - 1), (3, rows - 3)];
+    let width = placement.sites * template.site_width();
+    let mut grid = Grid::new(tracks(template, placement), rows, template.node_y(), width, ranges, Rules::from_template(template), pins)?;
+    grid.names = names.to_vec();
+    for i in 0..grid.columns() {
+        grid.occupy((LI1, i, 0), id("VGND"))?;
+        grid.occupy((LI1, i, rows), id("VPWR"))?;
+        for k in [0, 1] {
+            grid.occupy((MET1, i, k), id("VGND"))?;
+            grid.occupy((MET1, i, rows - k), id("VPWR"))?;
         }
     }
-    span
+    Ok(grid)
 }
 
-// Licon rows of a contact whose diffusion spans bottom to top, every other row from the chosen end.
-pub(super) fn licon_rows(template: &Template, polarity: Polarity, bottom: i64, top: i64, from_inner: bool) -> Vec<i64> {
-    let half = template.get("licon_width") / 2;
-    let end = template.get("licon_diff_enclosure_end");
-    let (low, high) = match polarity {
-        Polarity::N => (template.get("n_contact_low"), template.get("n_contact_high")),
-        Polarity::P => (template.get("p_contact_low"), template.get("p_contact_high")),
-    };
-    let mut rows: Vec<i64> = (low..=high)
-        .filter(|k| {
-            let y = template.y_of(*k);
-            y - half >= bottom + end && y + half <= top - end
-        })
-        .collect();
-    let inner_first = (polarity == Polarity::N) == from_inner;
-    if inner_first {
-        rows.reverse();
-    }
-    let mut chosen: Vec<i64> = rows.iter().copied().step_by(2).collect();
-    chosen.sort_unstable();
-    chosen
+fn track(grid: &Grid, template: &Template, column: i64) -> Result<i64> {
+    let x = template.x_of(column);
+    grid.track_of(x).ok_or_else(|| Error::new(format!("no routing track at x = {} nm", x)))
 }
 
 // ---------------------------------------------------------------------------
 // Fixed shapes on the grid
 // ---------------------------------------------------------------------------
 
-// Routing grid of the cell with both rails in place on li1 and met1
-pub(super) fn grid(template: &Template, names: &[String], sites: i64, height: i64) -> Result<Grid> {
-    let id = |name: &str| names.iter().position(|known| known == name).unwrap();
-    let rows = height / template.node_y();
-    let columns_on_grid = 2 * sites - 1;
-    // a rail's own net may step onto the node beside it; the clearance keeps every other net a node further
-    let mut grid = Grid::new(columns_on_grid, rows, [(1, rows - 1), (3, rows - 3)]);
-    grid.names = names.to_vec();
-    for m in 1..=columns_on_grid {
-        grid.occupy((LI1, m, 0), id("VGND"))?;
-        grid.occupy((LI1, m, rows), id("VPWR"))?;
-        for k in [0, 1] {
-            grid.occupy((MET1, m, k), id("VGND"))?;
-            grid.occupy((MET1, m, rows - k), id("VPWR"))?;
-        }
-    }
-    Ok(grid)
+// Most licons that any contact of the placement can hold, the first strap limit to try
+pub fn most_licons(template: &Template, placement: &Placement) -> usize {
+    let most = placement.contacts.values().map(|contact| {
+        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.column);
+        licon_rows(template, contact.polarity, bottom, top, true).len()
+    });
+    most.max().unwrap_or(1).max(1)
 }
 
-// Contact stacks and gate pads on the grid; a stack strapped to its rail keeps at most strap_limit licons.
-pub(super) fn fix(
-    cell: &Cell,
-    template: &Template,
-    placed: &[PlacedColumn],
-    contacts: &ContactMap,
-    names: &[String],
-    grid: &mut Grid,
-    strap_limit: usize,
-) -> std::result::Result<(Groups, Vec<Stack>), Wiring> {
+// Contact stacks and gate pads on the grid, and the terminals of each net; a stack strapped to its rail keeps at
+// most strap_limit licons.
+pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut Grid, strap_limit: usize) -> Result<(Vec<Terminals>, Vec<Stack>)> {
+    let names = grid.names.clone();
     let id = |name: &str| names.iter().position(|known| known == name).unwrap();
     let rows = grid.rows;
-    let mut groups: Groups = BTreeMap::new();
+    let mut groups: BTreeMap<usize, Vec<Vec<Node>>> = BTreeMap::new();
     let mut stacks: Vec<Stack> = Vec::new();
-    for contact in contacts.values() {
+    for contact in placement.contacts.values() {
         let rail = match contact.polarity {
             Polarity::N => "VGND",
             Polarity::P => "VPWR",
         };
         let strapped = contact.net == rail;
-        let (bottom, top) = extents(placed, row_index(contact.polarity), contact.column);
+        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.column);
         let mut rows_of_licons = licon_rows(template, contact.polarity, bottom, top, !strapped);
         if rows_of_licons.is_empty() {
-            return Err(Wiring::Fixed(Error::new(format!("{}: no room for a contact on net {}", cell.name, contact.net))));
+            return Err(Error::new(format!("{}: no room for a contact on net {}", cell.name, contact.net)));
         }
         if strapped && rows_of_licons.len() > strap_limit {
             match contact.polarity {
@@ -149,35 +125,51 @@ pub(super) fn fix(
         }
         let first = rows_of_licons[0];
         let last = *rows_of_licons.last().unwrap();
-        let (from, to) = if strapped {
-            match contact.polarity {
-                Polarity::N => (0, last + 1),
-                Polarity::P => (first - 1, rows),
-            }
-        } else {
-            (first - 1, last + 1)
+        let (from, to) = match (strapped, contact.polarity) {
+            (true, Polarity::N) => (0, last + 1),
+            (true, Polarity::P) => (first - 1, rows),
+            _ => (first - 1, last + 1),
         };
         let net = id(&contact.net);
-        let nodes: Vec<Node> = (from..=to).map(|k| (LI1, contact.column, k)).collect();
+        let i = track(grid, template, contact.column)?;
+        let nodes: Vec<Node> = (from..=to).map(|k| (LI1, i, k)).collect();
         for node in &nodes {
-            grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+            grid.occupy(*node, net)?;
         }
         if !strapped {
             groups.entry(net).or_default().push(nodes);
         }
         stacks.push((contact.clone(), rows_of_licons, strapped));
     }
-    for column in placed {
+    for column in &placement.columns {
         for (gate_net, pad_row) in &column.pads {
             let net = id(gate_net);
-            let nodes: Vec<Node> = (pad_row - 1..=pad_row + 1).map(|k| (LI1, column.gate_column, k)).collect();
+            let i = track(grid, template, column.gate_column)?;
+            let nodes: Vec<Node> = (pad_row - 1..=pad_row + 1).map(|k| (LI1, i, k)).collect();
             for node in &nodes {
-                grid.occupy(*node, net).map_err(Wiring::Fixed)?;
+                grid.occupy(*node, net)?;
             }
             groups.entry(net).or_default().push(nodes);
         }
     }
-    Ok((groups, stacks))
+
+    // the rails are the first group of their nets; signal ports need a pin
+    for (supply, k) in [("VGND", 0), ("VPWR", rows)] {
+        if let Some(list) = groups.get_mut(&id(supply)) {
+            list.insert(0, (0..grid.columns()).map(|i| (LI1, i, k)).collect());
+        }
+    }
+    let mut terminals: Vec<Terminals> = groups.into_iter().map(|(net, groups)| Terminals { net, groups, pin: false }).collect();
+    for port in &cell.ports {
+        if matches!(port_role(port), Some(PortRole::Input | PortRole::Output)) {
+            let net = id(port);
+            match terminals.iter_mut().find(|terminal| terminal.net == net) {
+                Some(terminal) => terminal.pin = true,
+                None => return Err(Error::new(format!("{}: port {} reaches no metal", cell.name, port))),
+            }
+        }
+    }
+    Ok((terminals, stacks))
 }
 
 // ---------------------------------------------------------------------------
@@ -185,14 +177,16 @@ pub(super) fn fix(
 // ---------------------------------------------------------------------------
 
 // Licons of each stack and its li1, run to the rail where strapped
-pub(super) fn draw(drawn: &mut Drawn, template: &Template, stacks: &[Stack]) {
+pub fn draw(template: &Template, stacks: &[Stack]) -> Vec<Shape> {
     let licon = template.get("licon_width");
     let half = licon / 2;
-    let height = drawn.height;
+    let height = template.height();
+    let mut shapes = Vec::new();
     for (contact, licon_rows, strapped) in stacks {
         let x = template.x_of(contact.column);
+        let net = Some(contact.net.clone());
         for k in licon_rows {
-            drawn.add(Layer::Licon, Rect::centred(x, template.y_of(*k), licon, licon), Some(&contact.net));
+            shapes.push(Shape { layer: Layer::Licon, rect: Rect::centred(x, template.y_of(*k), licon, licon), net: net.clone() });
         }
         let first = template.y_of(licon_rows[0]) - template.node_y() - half;
         let last = template.y_of(*licon_rows.last().unwrap()) + template.node_y() + half;
@@ -201,8 +195,9 @@ pub(super) fn draw(drawn: &mut Drawn, template: &Template, stacks: &[Stack]) {
             (true, Polarity::P) => (first, height),
             _ => (first, last),
         };
-        drawn.add(Layer::Li1, Rect::new(x - half, low, x + half, high), Some(&contact.net));
+        shapes.push(Shape { layer: Layer::Li1, rect: Rect::new(x - half, low, x + half, high), net });
     }
+    shapes
 }
 
 // ---------------------------------------------------------------------------

@@ -2,19 +2,9 @@
 // fold.rs: split wide devices into fingers
 // ---------------------------------------------------------------------------
 
+use super::types::Finger;
 use crate::error::{Error, Result};
-use crate::netlist::{micrometres, Device, Polarity, GRID_NM};
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Finger {
-    pub device: String,
-    pub polarity: Polarity,
-    pub drain: String,
-    pub gate: String,
-    pub source: String,
-    pub width_nm: i64,
-    pub length_nm: i64,
-}
+use crate::netlist::{micrometres, Device, GRID_NM};
 
 // Fingers share W as evenly as the 5 nm grid allows; the first fingers take the remainder.
 pub fn fold(device: &Device, row_width_nm: i64) -> Result<Vec<Finger>> {
@@ -52,6 +42,7 @@ pub fn fold(device: &Device, row_width_nm: i64) -> Result<Vec<Finger>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::netlist::Polarity;
 
     fn device(polarity: Polarity, width_nm: i64) -> Device {
         Device {

@@ -2,19 +2,24 @@
 // mod.rs: cell layout from fold to drawn shapes
 // ---------------------------------------------------------------------------
 
+pub mod check;
 pub mod contact;
 pub mod fold;
+pub mod grid;
 pub mod label;
 pub mod order;
 pub mod place;
 pub mod route;
+pub mod types;
 
 use crate::error::{Error, Result};
 use crate::geom::{Label, Rect, Shape};
-use crate::netlist::{self, Cell, CellClass, PortRole};
+use crate::netlist::{self, Cell, CellClass, PortRole, Polarity};
 use crate::tech::Layer;
 use crate::template::Template;
-use label::supply_labels;
+use place::{Placement, Room};
+use route::{Routed, Unrouted};
+use types::{Column, Finger, Stack};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -53,6 +58,9 @@ pub struct Drawn {
     pub minimum_breaks: usize,
     pub largest_stage: usize,
     pub orders_tried: usize,
+    // passes of the routing that was drawn, and routings tried to reach it
+    pub routing_passes: usize,
+    pub routings: usize,
 }
 
 impl Drawn {
@@ -116,6 +124,8 @@ fn frame(cell: &Cell, template: &Template, sites: i64) -> Result<Drawn> {
         minimum_breaks: 0,
         largest_stage: 0,
         orders_tried: 0,
+        routing_passes: 0,
+        routings: 0,
     };
     let rail = template.get("rail_width") / 2;
     let li_half = template.get("li_width") / 2;
@@ -151,7 +161,7 @@ fn fill_sites(cell: &Cell) -> Result<i64> {
 
 fn build_fill(cell: &Cell, template: &Template) -> Result<Drawn> {
     let mut drawn = frame(cell, template, fill_sites(cell)?)?;
-    supply_labels(&mut drawn, cell, template);
+    drawn.labels = label::supply_labels(cell, template, drawn.width);
     Ok(drawn)
 }
 
@@ -192,7 +202,7 @@ fn build_tap(cell: &Cell, template: &Template) -> Result<Drawn> {
     }
     drawn.add(Layer::Li1, Rect::new(x - half, template.y_of(high - 2) - half - li_end, x + half, height), Some("VPWR"));
 
-    supply_labels(&mut drawn, cell, template);
+    drawn.labels = label::supply_labels(cell, template, width);
     Ok(drawn)
 }
 
@@ -200,44 +210,104 @@ fn build_tap(cell: &Cell, template: &Template) -> Result<Drawn> {
 // Core cells
 // ---------------------------------------------------------------------------
 
+// The steps in order: fold, order, then placement, contacts and routing for each candidate order and room until
+// one routes, then labels and the spacing check of the drawn metal.
 fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     if cell.devices.is_empty() {
         return Err(Error::new(format!("{}: a core cell needs devices", cell.path.display())));
     }
+    let fingers = fold_devices(cell, template)?;
+    let measure = |columns: &[Column]| place::measure(template, columns);
+    let ordering = order::arrange(cell, &fingers, &measure)?;
+    let mut names: Vec<String> = cell.ports.clone();
+    names.extend(cell.inner_nets());
+    let wired = wire(cell, template, &ordering, &names)?;
+    assemble(cell, template, &ordering, wired)
+}
+
+// Fingers of each device, folded to the height of its row
+fn fold_devices(cell: &Cell, template: &Template) -> Result<Vec<Vec<Finger>>> {
     let t = |name: &str| template.get(name);
     let n_row = t("nrow_top") - t("nrow_bottom");
     let p_row = t("prow_top") - t("prow_bottom");
+    cell.devices
+        .iter()
+        .map(|device| fold::fold(device, if device.polarity == Polarity::N { n_row } else { p_row }))
+        .collect()
+}
 
-    // fold and order
-    let ordering = order::arrange(cell, template, n_row, p_row)?;
+// ---------------------------------------------------------------------------
+// Placement and routing
+// ---------------------------------------------------------------------------
 
-    // placement and size
-    let (placed, breaks, contacts) = place::fit(cell, template, &ordering.columns)?;
-    let sites = place::sites(template, &placed);
-    order::check_breaks(&cell.name, breaks, ordering.minimum)?;
-    place::check_split_pads(&cell.name, template, &placed)?;
-    let mut drawn = frame(cell, template, sites)?;
-    drawn.breaks = breaks;
+// Room tried after the candidate orders fail at their own width: one site more, at the right edge, then with
+// one node of it at the left edge
+const ROOMS: [Room; 3] = [Room::NONE, Room { sites: 1, left_nodes: 0 }, Room { sites: 1, left_nodes: 1 }];
+
+struct Wired {
+    placement: Placement,
+    stacks: Vec<Stack>,
+    routed: Routed,
+    routings: usize,
+}
+
+// Placement, fixed contacts and routing of each candidate order at each room, and at each strap limit from the
+// most licons down, until one routes; the first that routes is drawn.
+fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[String]) -> Result<Wired> {
+    let mut routings = 0;
+    let mut last: Option<Unrouted> = None;
+    for room in ROOMS {
+        for columns in &ordering.candidates {
+            let placement = place::fit(cell, template, columns, room)?;
+            order::check_breaks(&cell.name, placement.breaks, ordering.minimum)?;
+            for strap_limit in (1..=contact::most_licons(template, &placement)).rev() {
+                routings += 1;
+                let mut grid = contact::grid(template, &placement, names)?;
+                let (terminals, stacks) = contact::fix(cell, template, &placement, &mut grid, strap_limit)?;
+                match route::route(grid, &terminals) {
+                    Ok(routed) => return Ok(Wired { placement, stacks, routed, routings }),
+                    Err(unrouted) => last = Some(unrouted),
+                }
+            }
+        }
+    }
+    let last = last.ok_or_else(|| Error::new(format!("{}: no order to place", cell.name)))?;
+    Err(Error::new(format!(
+        "{}: unrouted nets {} after {} passes of the last routing; {} routings tried over {} orders, {} widths and every strap limit",
+        cell.name,
+        last.nets.join(", "),
+        last.passes,
+        routings,
+        ordering.candidates.len(),
+        ROOMS.len()
+    )))
+}
+
+// ---------------------------------------------------------------------------
+// Drawing
+// ---------------------------------------------------------------------------
+
+fn assemble(cell: &Cell, template: &Template, ordering: &order::Ordering, wired: Wired) -> Result<Drawn> {
+    let Wired { placement, stacks, mut routed, routings } = wired;
+    let mut drawn = frame(cell, template, placement.sites)?;
+    drawn.breaks = placement.breaks;
     drawn.minimum_breaks = ordering.minimum;
     drawn.largest_stage = ordering.largest_stage;
     drawn.orders_tried = ordering.orders_tried;
+    drawn.routing_passes = routed.passes;
+    drawn.routings = routings;
 
-    // nets
-    let mut names: Vec<String> = cell.ports.clone();
-    for net in cell.inner_nets() {
-        names.push(net);
+    route::close_gaps(&mut routed).map_err(|message| Error::new(format!("{}: {}", cell.name, message)))?;
+    let (shapes, areas) = place::draw(cell, template, &placement.columns)?;
+    drawn.shapes.extend(shapes);
+    drawn.shapes.extend(contact::draw(template, &stacks));
+    drawn.shapes.extend(route::draw(&routed));
+    drawn.add(Layer::Npc, Rect::new(0, template.get("npc_bottom"), drawn.width, template.get("npc_top")), None);
+    drawn.labels = label::draw(cell, template, &routed, drawn.width)?;
+    for port in drawn.ports.iter_mut() {
+        port.diff_area_nm2 = areas.get(&port.name).copied().unwrap_or(0);
     }
-    let grid = contact::grid(template, &names, sites, drawn.height)?;
-
-    // fixed li1 and routes
-    let (grid, stacks, pins) = route::connect(cell, template, &placed, &contacts, &names, &drawn.ports, &grid)?;
-
-    // shapes and labels
-    place::draw(&mut drawn, cell, template, &placed)?;
-    contact::draw(&mut drawn, template, &stacks);
-    route::draw(&mut drawn, template, &grid, &names);
-    drawn.add(Layer::Npc, Rect::new(0, t("npc_bottom"), drawn.width, t("npc_top")), None);
-    label::draw(&mut drawn, cell, template, &grid, &names, &pins)?;
+    check::spacing(&drawn.shapes, template).map_err(|error| Error::new(format!("{}: {}", cell.name, error.message)))?;
     Ok(drawn)
 }
 

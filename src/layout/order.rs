@@ -2,12 +2,10 @@
 // order.rs: one gate order for both networks
 // ---------------------------------------------------------------------------
 
-use super::fold::{self, Finger};
-use super::place;
+use super::types::{Column, Finger, Gates};
 use crate::error::{Error, Result};
 use crate::netlist::{Cell, Polarity};
-use crate::template::Template;
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 // Columns a stage may hold before its orders are too many to try
 pub const MOST_COLUMNS: usize = 8;
@@ -16,37 +14,14 @@ pub const MOST_COLUMNS: usize = 8;
 const KEPT_PER_STAGE: usize = 8;
 
 // Stage joins tried before the kept orders are cut down
-const MOST_JOINS: usize = 4096;
+const MOST_JOINS: usize = 8192;
 
-// A column's gate nets, p half first; a half without a finger has none. A split column's halves differ.
-pub type Gates = [Option<String>; 2];
-
-// A column's fingers have the source on the left and the drain on the right.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Column {
-    pub gates: Gates,
-    pub p: Option<Finger>,
-    pub n: Option<Finger>,
-}
-
-impl Column {
-    pub fn is_split(&self) -> bool {
-        split(&self.gates)
-    }
-
-    // The gate net of one half, or of the other half where this one has no finger
-    pub fn gate(&self, row: usize) -> &str {
-        self.gates[row].as_deref().or(self.gates[1 - row].as_deref()).unwrap_or("")
-    }
-}
-
-pub fn split(gates: &Gates) -> bool {
-    matches!(gates, [Some(p), Some(n)] if p != n)
-}
+// Orders of the fewest breaks handed on for placement and routing, best first
+pub const MOST_CANDIDATES: usize = 8;
 
 #[derive(Debug, Clone)]
 pub struct Ordering {
-    pub columns: Vec<Column>,
+    pub candidates: Vec<Vec<Column>>,
     pub minimum: usize,
     pub largest_stage: usize,
     pub orders_tried: usize,
@@ -318,10 +293,11 @@ fn permutations(count: usize) -> Vec<Vec<usize>> {
     orders_of(&labels).into_iter().map(|order| order.iter().map(|label| label.parse().unwrap()).collect()).collect()
 }
 
-// Fingers of each stage, p row first; the column order with the fewest breaks over the whole cell, the stage
-// orders and each stage's best orders all tried. Ties go to the fewest breaks and then the narrowest cell that
-// `place` draws, and then to the first candidate.
-pub fn order(stages: &[[Vec<Finger>; 2]], place: &dyn Fn(&[Column]) -> Result<(usize, i64)>) -> Result<Ordering> {
+// Fingers of each stage, p row first; the column orders with the fewest breaks over the whole cell, the stage
+// orders and each stage's best orders all tried. They are ranked by the fewest breaks, then the narrowest cell that
+// `measure` draws, then the shortest summed span of the nets, and then by the order in which they were tried; the
+// best MOST_CANDIDATES are kept.
+pub fn order(stages: &[[Vec<Finger>; 2]], measure: &dyn Fn(&[Column]) -> Result<(usize, i64, i64)>) -> Result<Ordering> {
     let mut found = Vec::new();
     let mut largest = 0;
     let mut tried = 0;
@@ -332,33 +308,58 @@ pub fn order(stages: &[[Vec<Finger>; 2]], place: &dyn Fn(&[Column]) -> Result<(u
         kept.truncate(KEPT_PER_STAGE);
         found.push(kept);
     }
-    let stage_orders = permutations(stages.len());
+    let stage_orders = stage_orders(stages.len())?;
     while stage_orders.len() * found.iter().map(Vec::len).product::<usize>() > MOST_JOINS {
         let widest = (0..found.len()).max_by_key(|&stage| found[stage].len()).unwrap();
         let keep = found[widest].len() - 1;
         found[widest].truncate(keep);
     }
 
-    let mut best: Option<((usize, usize, i64), Vec<Column>)> = None;
+    // ranked by (breaks, drawn breaks, width, span, order tried)
+    let mut best: Vec<(Rank, Vec<Column>)> = Vec::new();
+    let mut sequence = 0;
     for stage_order in &stage_orders {
         let mut choice = vec![0usize; stages.len()];
         loop {
             let columns = join(stages, &found, stage_order, &choice);
             let breaks = columns_breaks(&columns);
-            if best.as_ref().map_or(true, |((least, _, _), _)| breaks <= *least) {
-                let (drawn, width) = place(&columns)?;
-                let key = (breaks, drawn, width);
-                if best.as_ref().map_or(true, |(known, _)| key < *known) {
-                    best = Some((key, columns));
-                }
+            if best.first().map_or(true, |((least, ..), _)| breaks <= *least) {
+                let (drawn, width, span) = measure(&columns)?;
+                keep_best(&mut best, ((breaks, drawn, width, span, sequence), columns));
             }
+            sequence += 1;
             if !advance(&mut choice, &found) {
                 break;
             }
         }
     }
-    let ((minimum, _, _), columns) = best.ok_or_else(|| Error::new("no stage to order"))?;
-    Ok(Ordering { columns, minimum, largest_stage: largest, orders_tried: tried })
+    let minimum = best.first().map(|((least, ..), _)| *least).ok_or_else(|| Error::new("no stage to order"))?;
+    let candidates = best.into_iter().filter(|((breaks, ..), _)| *breaks == minimum).map(|(_, columns)| columns).collect();
+    Ok(Ordering { candidates, minimum, largest_stage: largest, orders_tried: tried })
+}
+
+// Every order of the stages, refused where there are more than the joins allow
+fn stage_orders(count: usize) -> Result<Vec<Vec<usize>>> {
+    let orders: usize = (1..=count).product();
+    if orders > MOST_JOINS {
+        return Err(Error::new(format!("{} stages have {} orders, more than the {} joins that the ordering step tries", count, orders, MOST_JOINS)));
+    }
+    Ok(permutations(count))
+}
+
+// Breaks, drawn breaks, width, summed net span and the order in which a join was tried
+type Rank = (usize, usize, i64, i64, usize);
+
+// The ranked list keeps its best MOST_CANDIDATES distinct column lists.
+fn keep_best(best: &mut Vec<(Rank, Vec<Column>)>, entry: (Rank, Vec<Column>)) {
+    if best.iter().any(|(_, columns)| *columns == entry.1) {
+        return;
+    }
+    let position = best.iter().position(|(key, _)| entry.0 < *key).unwrap_or(best.len());
+    if position < MOST_CANDIDATES {
+        best.insert(position, entry);
+        best.truncate(MOST_CANDIDATES);
+    }
 }
 
 fn advance(choice: &mut [usize], found: &[Vec<Candidate>]) -> bool {
@@ -426,29 +427,31 @@ pub fn rows(fingers: Vec<Finger>) -> [Vec<Finger>; 2] {
 // Stages of a cell
 // ---------------------------------------------------------------------------
 
-// Stages: devices joined through drain and source nets other than the rails, or p and n devices on one gate net,
-// in order of their first device.
-pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
+// Stages: devices joined through drain and source nets other than the rails, then p and n devices on one gate
+// net where the joined stage still needs no more than MOST_COLUMNS columns; in order of their first device.
+pub fn stages(cell: &Cell, fingers: &[Vec<Finger>]) -> Vec<Vec<usize>> {
     let count = cell.devices.len();
     let mut group: Vec<usize> = (0..count).collect();
-    fn root(group: &mut Vec<usize>, index: usize) -> usize {
-        let mut index = index;
-        while group[index] != index {
-            group[index] = group[group[index]];
-            index = group[index];
+    let rail = |net: &str| net == "VPWR" || net == "VGND";
+    for a in 0..count {
+        for b in a + 1..count {
+            let (first, second) = (&cell.devices[a], &cell.devices[b]);
+            let shared = [&first.drain, &first.source].iter().any(|net| !rail(net) && (**net == second.drain || **net == second.source));
+            if shared {
+                unite(&mut group, a, b);
+            }
         }
-        index
     }
     for a in 0..count {
         for b in a + 1..count {
             let (first, second) = (&cell.devices[a], &cell.devices[b]);
-            let shared = [&first.drain, &first.source]
-                .iter()
-                .any(|net| *net != "VPWR" && *net != "VGND" && (**net == second.drain || **net == second.source));
-            let paired = first.polarity != second.polarity && first.gate == second.gate;
-            if shared || paired {
-                let (x, y) = (root(&mut group, a), root(&mut group, b));
-                group[x.max(y)] = x.min(y);
+            if first.polarity == second.polarity || first.gate != second.gate || root(&mut group, a) == root(&mut group, b) {
+                continue;
+            }
+            let (x, y) = (root(&mut group, a), root(&mut group, b));
+            let members: Vec<usize> = (0..count).filter(|&index| [x, y].contains(&root(&mut group, index))).collect();
+            if least_columns(members.iter().flat_map(|&index| fingers[index].iter())) <= MOST_COLUMNS {
+                unite(&mut group, a, b);
             }
         }
     }
@@ -467,24 +470,39 @@ pub fn stages(cell: &Cell) -> Vec<Vec<usize>> {
     stages
 }
 
-// Folded fingers of each stage in rows, ordered so that both networks share one gate order with the fewest
-// diffusion breaks; ties go to the narrowest placement.
-pub(super) fn arrange(cell: &Cell, template: &Template, n_row: i64, p_row: i64) -> Result<Ordering> {
-    let mut grouped = Vec::new();
-    for stage in stages(cell) {
-        let mut fingers = Vec::new();
-        for index in stage {
-            let device = &cell.devices[index];
-            let row = if device.polarity == Polarity::N { n_row } else { p_row };
-            fingers.extend(fold::fold(device, row)?);
-        }
-        grouped.push(rows(fingers));
+fn root(group: &mut [usize], index: usize) -> usize {
+    let mut index = index;
+    while group[index] != index {
+        group[index] = group[group[index]];
+        index = group[index];
     }
-    let drawn = |columns: &[Column]| -> Result<(usize, i64)> {
-        let (placed, breaks) = place::place(columns, template, &BTreeSet::new())?;
-        Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0)))
-    };
-    order(&grouped, &drawn).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
+    index
+}
+
+fn unite(group: &mut [usize], a: usize, b: usize) {
+    let (x, y) = (root(group, a), root(group, b));
+    group[x.max(y)] = x.min(y);
+}
+
+// Columns that a set of fingers needs at least: one for each p and n finger on one gate, one for each finger
+// left over, less the split columns that pair a lone p finger with a lone n finger of another gate
+fn least_columns<'a>(fingers: impl Iterator<Item = &'a Finger>) -> usize {
+    let mut counts: BTreeMap<&str, [usize; 2]> = BTreeMap::new();
+    for finger in fingers {
+        counts.entry(finger.gate.as_str()).or_default()[row_of(finger.polarity)] += 1;
+    }
+    let shared: usize = counts.values().map(|[p, n]| (*p).min(*n)).sum();
+    let lone_p: usize = counts.values().map(|[p, n]| p.saturating_sub(*n)).sum();
+    let lone_n: usize = counts.values().map(|[p, n]| n.saturating_sub(*p)).sum();
+    shared + lone_p.max(lone_n)
+}
+
+// Fingers of each device in stages and rows, ordered so that both networks share one gate order with the fewest
+// diffusion breaks; ties go to the narrowest placement that `measure` reports.
+pub fn arrange(cell: &Cell, fingers: &[Vec<Finger>], measure: &dyn Fn(&[Column]) -> Result<(usize, i64, i64)>) -> Result<Ordering> {
+    let grouped: Vec<[Vec<Finger>; 2]> =
+        stages(cell, fingers).into_iter().map(|stage| rows(stage.iter().flat_map(|&index| fingers[index].iter().cloned()).collect())).collect();
+    order(&grouped, measure).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
 }
 
 // A cell drawn with more diffusion breaks than its ordering found is refused.
@@ -620,8 +638,10 @@ mod tests {
     #[test]
     fn stages_join_through_inner_nets() {
         let cell = netlist::read_cell(&root().join("tests/cases/sch/test_buf.sp")).unwrap();
-        assert_eq!(stages(&cell), vec![vec![0, 1], vec![2, 3]]);
+        let fingers = crate::layout::fold_devices(&cell, &kit_template()).unwrap();
+        assert_eq!(stages(&cell, &fingers), vec![vec![0, 1], vec![2, 3]]);
         let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_tapered_stack.sp")).unwrap();
-        assert_eq!(stages(&cell), vec![(0..8).collect::<Vec<usize>>()]);
+        let fingers = crate::layout::fold_devices(&cell, &kit_template()).unwrap();
+        assert_eq!(stages(&cell, &fingers), vec![(0..8).collect::<Vec<usize>>()]);
     }
 }

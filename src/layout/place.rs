@@ -2,89 +2,37 @@
 // place.rs: gate columns, diffusion and poly
 // ---------------------------------------------------------------------------
 
-use super::contact::{self, licon_rows, Contact, ContactMap};
-use super::fold::Finger;
-use super::order::Column;
-use super::Drawn;
+use super::types::{row_index, Column, Contact, ContactMap, Finger, PlacedColumn, PlacedFinger};
 use crate::error::{Error, Result};
-use crate::geom::{self, Rect};
+use crate::geom::{self, Rect, Shape};
 use crate::netlist::{self, Cell, Polarity};
 use crate::tech::Layer;
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
+// A placement: columns on node columns, the breaks drawn, the contacts on diffusion and the width in sites
+#[derive(Debug, Clone)]
+pub struct Placement {
+    pub columns: Vec<PlacedColumn>,
+    pub breaks: usize,
+    pub contacts: ContactMap,
+    pub sites: i64,
+}
+
+// Room added to a placement: whole sites, with the given number of nodes of it on the left
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Room {
+    pub sites: i64,
+    pub left_nodes: i64,
+}
+
+impl Room {
+    pub const NONE: Room = Room { sites: 0, left_nodes: 0 };
+}
+
 // ---------------------------------------------------------------------------
 // Columns
 // ---------------------------------------------------------------------------
-
-#[derive(Debug, Clone)]
-pub(super) struct PlacedFinger {
-    pub(super) finger: Finger,
-    pub(super) left: String,
-    pub(super) right: String,
-    pub(super) bottom: i64,
-    pub(super) top: i64,
-}
-
-impl PlacedFinger {
-    fn left_half(&self) -> i64 {
-        self.finger.length_nm / 2
-    }
-
-    fn right_half(&self) -> i64 {
-        self.finger.length_nm - self.finger.length_nm / 2
-    }
-}
-
-#[derive(Debug, Clone)]
-pub(super) struct PlacedColumn {
-    pub(super) gate_column: i64,
-    reach: i64,
-    widened: i64,
-    shift: i64,
-    pub(super) p: Option<PlacedFinger>,
-    pub(super) n: Option<PlacedFinger>,
-    // gate net and half-track row of each gate pad; a split column has one for each half, p first
-    pub(super) pads: Vec<(String, i64)>,
-}
-
-impl PlacedColumn {
-    pub(super) fn left_contact(&self) -> i64 {
-        self.gate_column - self.reach - self.widened
-    }
-
-    pub(super) fn right_contact(&self) -> i64 {
-        self.gate_column + self.reach
-    }
-
-    pub(super) fn finger(&self, row: usize) -> Option<&PlacedFinger> {
-        if row == 0 {
-            self.p.as_ref()
-        } else {
-            self.n.as_ref()
-        }
-    }
-
-    fn finger_mut(&mut self, row: usize) -> Option<&mut PlacedFinger> {
-        if row == 0 {
-            self.p.as_mut()
-        } else {
-            self.n.as_mut()
-        }
-    }
-
-    // The pad that a finger's stripe runs to: its own half's in a split column
-    pub(super) fn pad(&self, row: usize) -> &(String, i64) {
-        &self.pads[row.min(self.pads.len() - 1)]
-    }
-}
-
-pub(super) fn row_index(polarity: Polarity) -> usize {
-    match polarity {
-        Polarity::P => 0,
-        Polarity::N => 1,
-    }
-}
 
 fn round_up(value: i64, grid: i64) -> i64 {
     (value + grid - 1).div_euclid(grid) * grid
@@ -110,7 +58,7 @@ fn reach(length_nm: i64, template: &Template) -> i64 {
 
 // Contacts sit on node columns a reach either side of each gate; columns share a contact where the nets allow.
 // A widened column keeps one more node on its left.
-pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>) -> Result<(Vec<PlacedColumn>, usize)> {
+fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>, left_nodes: i64) -> Result<(Vec<PlacedColumn>, usize)> {
     let side = contact_side(template);
     let spacing = template.get("diff_spacing");
     let pad_clearance = template.get("licon_width") + 2 * template.get("licon_poly_enclosure") + template.get("poly_spacing");
@@ -137,7 +85,7 @@ pub(super) fn place(columns: &[Column], template: &Template, widen: &BTreeSet<us
         });
         let widened = if widen.contains(&index) || (beside_split && can_share) { 1 } else { 0 };
         let mut gate = match placed.last() {
-            None => 2 + reach,
+            None => 2 + left_nodes + reach,
             Some(previous) => previous.right_contact() + reach + widened,
         };
         loop {
@@ -310,33 +258,20 @@ fn shifts(placed: &[PlacedColumn], template: &Template) -> std::result::Result<V
 // ---------------------------------------------------------------------------
 
 // Placement of the ordered columns, widening a junction where no gate shift reaches its notch
-pub(super) fn fit(cell: &Cell, template: &Template, columns: &[Column]) -> Result<(Vec<PlacedColumn>, usize, ContactMap)> {
+pub fn fit(cell: &Cell, template: &Template, columns: &[Column], room: Room) -> Result<Placement> {
     let mut widen: BTreeSet<usize> = BTreeSet::new();
-    let (placed, breaks, contacts) = loop {
-        let (mut placed, breaks) = place(columns, template, &widen)?;
-        let contacts = contact::contacts(cell, &placed)?;
-
-        // vertical: a common edge for each row, fingers hanging from it
-        for polarity in [Polarity::P, Polarity::N] {
-            let row = row_index(polarity);
-            let in_row: Vec<&Contact> = contacts.values().filter(|contact| contact.polarity == polarity).collect();
-            let Some(edge) = row_edge(template, polarity, &in_row) else { continue };
-            for column in placed.iter_mut() {
-                if let Some(finger) = column.finger_mut(row) {
-                    let width = finger.finger.width_nm;
-                    (finger.bottom, finger.top) = match polarity {
-                        Polarity::N => (edge - width, edge),
-                        Polarity::P => (edge, edge + width),
-                    };
-                }
-            }
-        }
+    loop {
+        let (mut placed, breaks) = place(columns, template, &widen, room.left_nodes)?;
+        let contacts = contacts(cell, &placed)?;
+        hang_fingers(template, &contacts, &mut placed);
         match shifts(&placed, template) {
             Ok(shift) => {
                 for (column, value) in placed.iter_mut().zip(&shift) {
                     column.shift = *value;
                 }
-                break (placed, breaks, contacts);
+                check_split_pads(&cell.name, template, &placed)?;
+                let sites = sites(template, &placed) + room.sites;
+                return Ok(Placement { columns: placed, breaks, contacts, sites });
             }
             Err(index) if widen.insert(index) => {}
             Err(index) => {
@@ -347,12 +282,49 @@ pub(super) fn fit(cell: &Cell, template: &Template, columns: &[Column]) -> Resul
                 )))
             }
         }
-    };
-    Ok((placed, breaks, contacts))
+    }
+}
+
+// Vertical: a common edge for each row, fingers hanging from it
+fn hang_fingers(template: &Template, contacts: &ContactMap, placed: &mut [PlacedColumn]) {
+    for polarity in [Polarity::P, Polarity::N] {
+        let row = row_index(polarity);
+        let in_row: Vec<&Contact> = contacts.values().filter(|contact| contact.polarity == polarity).collect();
+        let Some(edge) = row_edge(template, polarity, &in_row) else { continue };
+        for column in placed.iter_mut() {
+            if let Some(finger) = column.finger_mut(row) {
+                let width = finger.finger.width_nm;
+                (finger.bottom, finger.top) = match polarity {
+                    Polarity::N => (edge - width, edge),
+                    Polarity::P => (edge, edge + width),
+                };
+            }
+        }
+    }
+}
+
+// Breaks, the rightmost contact and the summed span of the nets of an order placed without room, for the ordering
+// step's ranking. A net's span runs from its leftmost to its rightmost contact or gate, in nodes; rails have none.
+pub fn measure(template: &Template, columns: &[Column]) -> Result<(usize, i64, i64)> {
+    let (placed, breaks) = place(columns, template, &BTreeSet::new(), 0)?;
+    let mut ends: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for (column, ordered) in placed.iter().zip(columns) {
+        for row in 0..2 {
+            let Some(finger) = column.finger(row) else { continue };
+            for (net, at) in [(&finger.left, column.left_contact()), (&finger.right, column.right_contact())] {
+                let entry = ends.entry(net.clone()).or_insert((at, at));
+                *entry = (entry.0.min(at), entry.1.max(at));
+            }
+            let entry = ends.entry(ordered.gate(row).to_string()).or_insert((column.gate_column, column.gate_column));
+            *entry = (entry.0.min(column.gate_column), entry.1.max(column.gate_column));
+        }
+    }
+    let span = ends.iter().filter(|(net, _)| !["VPWR", "VGND"].contains(&net.as_str())).map(|(_, (low, high))| high - low).sum();
+    Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0), span))
 }
 
 // Sites the placed columns need, with the side margin past the last contact
-pub(super) fn sites(template: &Template, placed: &[PlacedColumn]) -> i64 {
+pub fn sites(template: &Template, placed: &[PlacedColumn]) -> i64 {
     let side = contact_side(template);
     let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap();
     let needed = template.x_of(last_contact) + side + template.get("diff_side_margin");
@@ -360,22 +332,87 @@ pub(super) fn sites(template: &Template, placed: &[PlacedColumn]) -> i64 {
 }
 
 // ---------------------------------------------------------------------------
+// Contacts
+// ---------------------------------------------------------------------------
+
+pub fn contacts(cell: &Cell, placed: &[PlacedColumn]) -> Result<ContactMap> {
+    let mut contacts: ContactMap = BTreeMap::new();
+    for column in placed {
+        for finger in [&column.p, &column.n].into_iter().flatten() {
+            let row = row_index(finger.finger.polarity);
+            for (node, net) in [(column.left_contact(), &finger.left), (column.right_contact(), &finger.right)] {
+                let entry = contacts.entry((row, node)).or_insert(Contact {
+                    polarity: finger.finger.polarity,
+                    column: node,
+                    net: net.clone(),
+                    widths: Vec::new(),
+                });
+                if &entry.net != net {
+                    return Err(Error::new(format!("{}: contact column {} joins {} and {}", cell.name, node, entry.net, net)));
+                }
+                entry.widths.push(finger.finger.width_nm);
+            }
+        }
+    }
+    Ok(contacts)
+}
+
+// Diffusion every finger on a contact covers, from the highest bottom to the lowest top
+pub fn extents(placed: &[PlacedColumn], row: usize, node: i64) -> (i64, i64) {
+    let mut span = (i64::MIN, i64::MAX);
+    for column in placed {
+        if let Some(finger) = column.finger(row) {
+            if column.left_contact() == node || column.right_contact() == node {
+                span = (span.0.max(finger.bottom), span.1.min(finger.top));
+            }
+        }
+    }
+    span
+}
+
+// Licon rows of a contact whose diffusion spans bottom to top, every other row from the chosen end.
+pub fn licon_rows(template: &Template, polarity: Polarity, bottom: i64, top: i64, from_inner: bool) -> Vec<i64> {
+    let half = template.get("licon_width") / 2;
+    let end = template.get("licon_diff_enclosure_end");
+    let (low, high) = match polarity {
+        Polarity::N => (template.get("n_contact_low"), template.get("n_contact_high")),
+        Polarity::P => (template.get("p_contact_low"), template.get("p_contact_high")),
+    };
+    let mut rows: Vec<i64> = (low..=high)
+        .filter(|k| {
+            let y = template.y_of(*k);
+            y - half >= bottom + end && y + half <= top - end
+        })
+        .collect();
+    let inner_first = (polarity == Polarity::N) == from_inner;
+    if inner_first {
+        rows.reverse();
+    }
+    let mut chosen: Vec<i64> = rows.iter().copied().step_by(2).collect();
+    chosen.sort_unstable();
+    chosen
+}
+
+// ---------------------------------------------------------------------------
 // Drawing
 // ---------------------------------------------------------------------------
 
-// Diffusion and poly of every column; the diffusion gives each port its area
-pub(super) fn draw(drawn: &mut Drawn, cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<()> {
-    let diffusion = draw_diffusion(drawn, cell, template, placed)?;
-    draw_poly(drawn, template, placed);
-    for port in drawn.ports.iter_mut() {
-        port.diff_area_nm2 = diffusion.get(&port.name).map(|rects| geom::union_area(rects)).unwrap_or(0);
-    }
-    Ok(())
+// Diffusion and poly of every column, and the diffusion area of each net
+pub fn draw(cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<(Vec<Shape>, BTreeMap<String, i64>)> {
+    let mut shapes = Vec::new();
+    let diffusion = draw_diffusion(&mut shapes, cell, template, placed)?;
+    draw_poly(&mut shapes, template, placed);
+    let areas = diffusion.iter().map(|(net, rects)| (net.clone(), geom::union_area(rects))).collect();
+    Ok((shapes, areas))
+}
+
+fn add(shapes: &mut Vec<Shape>, layer: Layer, rect: Rect, net: Option<&str>) {
+    shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
 }
 
 // A finger taller than its neighbour across a shared contact is notched poly.4 short of that neighbour's gate.
 // Returns the source and drain rectangles of each net.
-fn draw_diffusion(drawn: &mut Drawn, cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<BTreeMap<String, Vec<Rect>>> {
+fn draw_diffusion(shapes: &mut Vec<Shape>, cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<BTreeMap<String, Vec<Rect>>> {
     let t = |name: &str| template.get(name);
     let side = contact_side(template);
     let notch_spacing = t("poly_diff_spacing");
@@ -425,7 +462,7 @@ fn draw_diffusion(drawn: &mut Drawn, cell: &Cell, template: &Template, placed: &
             }
             pieces.push(Rect::new(left, bottom, right, top));
             for piece in &pieces {
-                drawn.add(Layer::Diff, *piece, None);
+                add(shapes, Layer::Diff, *piece, None);
                 if piece.x0 < gate_left {
                     diffusion.entry(finger.left.clone()).or_default().push(Rect::new(piece.x0, piece.y0, piece.x1.min(gate_left), piece.y1));
                 }
@@ -439,7 +476,7 @@ fn draw_diffusion(drawn: &mut Drawn, cell: &Cell, template: &Template, placed: &
 }
 
 // The two gate pads of a split column keep poly.2 between them, across the cut.
-pub(super) fn check_split_pads(cell: &str, template: &Template, placed: &[PlacedColumn]) -> Result<()> {
+pub fn check_split_pads(cell: &str, template: &Template, placed: &[PlacedColumn]) -> Result<()> {
     let pad_height = template.get("licon_width") + 2 * template.get("licon_poly_enclosure_end");
     for column in placed.iter().filter(|column| column.pads.len() > 1) {
         let rows: Vec<i64> = column.pads.iter().map(|(_, row)| *row).collect();
@@ -458,7 +495,7 @@ pub(super) fn check_split_pads(cell: &str, template: &Template, placed: &[Placed
 }
 
 // Gates, the stripe to the pad, the pad and its contact
-fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
+fn draw_poly(shapes: &mut Vec<Shape>, template: &Template, placed: &[PlacedColumn]) {
     let t = |name: &str| template.get(name);
     let endcap = t("poly_endcap");
     let licon = t("licon_width");
@@ -472,24 +509,23 @@ fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
             let (gate_net, pad_row) = column.pad(row);
             let contact_y = template.y_of(*pad_row);
             let (bottom, top) = (finger.bottom, finger.top);
-            drawn.add(Layer::Poly, Rect::new(x - finger.left_half(), bottom - endcap, x + finger.right_half(), top + endcap), Some(gate_net));
+            add(shapes, Layer::Poly, Rect::new(x - finger.left_half(), bottom - endcap, x + finger.right_half(), top + endcap), Some(gate_net));
             let stripe = finger.finger.length_nm.max(t("poly_width"));
             let inner = match finger.finger.polarity {
                 Polarity::N => top + endcap,
                 Polarity::P => bottom - endcap,
             };
-            drawn.add(Layer::Poly, Rect::new(x - stripe / 2, inner, x + stripe - stripe / 2, contact_y), Some(gate_net));
+            add(shapes, Layer::Poly, Rect::new(x - stripe / 2, inner, x + stripe - stripe / 2, contact_y), Some(gate_net));
         }
         for (gate_net, pad_row) in &column.pads {
             let contact_y = template.y_of(*pad_row);
-            drawn.add(
-                Layer::Poly,
+            add(shapes, Layer::Poly,
                 Rect::centred(node_x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
                 Some(gate_net),
             );
-            drawn.add(Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(gate_net));
+            add(shapes, Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(gate_net));
             let node_y = template.node_y();
-            drawn.add(Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(gate_net));
+            add(shapes, Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(gate_net));
         }
     }
 }
@@ -501,7 +537,7 @@ fn draw_poly(drawn: &mut Drawn, template: &Template, placed: &[PlacedColumn]) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::build;
+    use crate::layout::{build, Drawn};
     use crate::layout::tests::{build_source, kit_template, root};
     use std::path::Path;
 

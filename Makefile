@@ -141,6 +141,7 @@ calibrate: $(YOLT) $(CALIBRATION)
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/calibration --out doc/calibration.md --commit $(COMMIT)
 
 bench: $(YOLT) $(CALIBRATION) $(EXT) $(BLOCK_INPUTS)
+	$(YOLT) cell $(CELLS:%=cells/%.sp) $(STRESS:%=tests/cases/layout/%.sp) --out $(BUILD)/bench/cells --report
 	$(YOLT) calibrate $(CALIBRATION) -j $(JOBS) --runs $(BUILD)/bench/calibration --bench
 	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/bench/char --out $(BUILD)/bench/views
 	$(call run-block,$(BUILD)/bench/block)

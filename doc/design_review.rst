@@ -663,6 +663,117 @@ missing. The findings are listed below.
      - ``split_pads_one_step_closer_fail_by_name`` in ``src/layout/place.rs``.
      - closed
 
+   * - DR-66
+     - high
+     - The least pitch leaves no room for gate pads
+     - A pad is at least 0.27 um wide and needs poly.2 to any other poly, so the two pitches around a padded
+       column must add to 0.84 um. A latch storage node at 0.36, 0.42 and 0.36 um gives 0.78 um, and a
+       transmission gate's pad li1 comes 0.04 um from its neighbours' contact li1.
+     - Pitches are set per column pair from the rules, pads included.
+     - Stress cells with a latch storage node and a transmission gate at the least pitch, drawn checks clean.
+     - open: gate columns still stand on the 0.46 um routing grid, and the least-pitch placement is not built
+   * - DR-67
+     - high
+     - Contacts at the least pitch cannot reach the 0.46 um li1 tracks
+     - At 0.42 um a column the contacts drift 0.04 um against the tracks, and a jog from a contact 0.23 um off its
+       nearest track ends 0.02 um from the next contact's li1, so a net crossing both is reported unrouted.
+     - The router's vertical tracks are taken from the placed contact and gate columns, with the pin tracks of
+       the site grid, and clearance is measured between the drawn shapes of two nodes on any spacing of the
+       tracks.
+     - Every library and stress cell routes and passes the drawn checks at the least pitch.
+     - open: the router takes its tracks from the placement (``contact::tracks``) and its clearance from the
+       shapes (``uniform_tracks_give_the_eight_neighbours`` and ``vias_keep_two_tracks_or_three_rows`` in
+       ``src/layout/grid.rs``), and the library and stress cells route on it, but the least-pitch placement that
+       the covering run needs is not built
+   * - DR-68
+     - high
+     - The constraint definition and the interpolation rule cannot both be met
+     - On the kit's dfxtp_1 at tt the 10 % clock-to-Q push comes at a setup of 37.2 ps while the cell still
+       captures at 31 ps, and a hold table with corners of opposite sign has a centre near 1 ps, where 2 % is
+       0.02 ps.
+     - Bisection to 0.1 ps, the 2 % rule for delay and slew tables as 2 % or 1 ps, and near-zero constraints
+       taken to signoff as they are.
+     - The first flip-flop's constraints through signoff ``arcs`` at both corners.
+     - open: no flip-flop is characterised yet
+   * - DR-69
+     - high
+     - The characterisation budget does not hold
+     - 1,500 transients for each of three sequential cells at two corners take 15 minutes on two cores before any
+       combinational cell.
+     - At most 400 transients per sequential cell and corner, index values placed outside CI and fixed, and CI
+       checking the centres of one cell only.
+     - ``make bench`` prints transients and time per cell and corner, and CI stays within its budget.
+     - open: no sequential cell is characterised yet
+   * - DR-70
+     - medium
+     - R and C extraction for every datasheet fails on cells without transistors
+     - The kit's conb_1 is two poly resistors and its tap and fill cells have no device, so a page of conb_1 on R
+       and C would compare unlike extractions again.
+     - Each pair is extracted with R and C where both cells have transistors and with C only where either has
+       none, stated on the page.
+     - The datasheets of conb_1, tap_1 and fill_1 name their extraction.
+     - open: the datasheets still set Yolt's cells on R and C beside the kit's on C only
+   * - DR-71
+     - high
+     - A latch is left unrouted
+     - ``yolt__stress_latch`` (input transmission gate, clocked feedback inverter, forward and output
+       inverters, clock inverter) stopped with "unrouted net Q" on the generator of a1db209. The router laid one
+       net at a time, most terminals first, with no rip-up, and its only fallback took strap contacts away.
+     - Negotiated rip-up and reroute, bounded at 40 passes, then the strap fallback, up to 8 best orders of the
+       ordering step and one more site of width, each bounded by count. A cell that fails after all of them is
+       refused with the nets left and the routings tried.
+     - ``yolt__stress_latch`` and the other sequential stress cells in the stress run; ``rip_up_frees_a_walled_net``
+       and ``unroutable_net_fails_by_name`` in ``src/layout/route.rs`` and
+       ``a_cell_that_cannot_route_names_its_nets_and_counts`` in ``src/layout/mod.rs``.
+     - closed
+   * - DR-72
+     - high
+     - Via pads break met1.2
+     - On the generator of a1db209, ``yolt__stress_tspc``, ``yolt__stress_tspc_long``, ``yolt__stress_xnor2`` and
+       ``yolt__stress_pulse`` each failed met1.2 once in KLayout and three times in Magic. A pad drawn out to the
+       centre of a node of its net on the next track or row leaves a 0.10 um notch where that wire turns back
+       over it, and comes 0.139 um corner to corner from another net's pad two tracks and two rows away, which
+       the via rule allowed without counting the stretch.
+     - A pad reaches only the near edge of a wire of its net on the next track (15 nm), nodes of one net on
+       neighbouring tracks or rows are joined and diagonal pairs get a corner node, and clearance is measured
+       between the drawn pad and square of each node. The check step measures the drawn li1, met1 and mcon of
+       different nets before the cell is written.
+     - ``a_pad_reaches_the_edge_of_its_neighbour_not_its_centre``, ``gaps_of_one_net_are_closed`` and
+       ``a_diagonal_gap_with_no_free_corner_fails`` in ``src/layout/route.rs``, the tests of
+       ``src/layout/check.rs``, and the four cells in the stress run.
+     - closed
+   * - DR-73
+     - medium
+     - The layout steps call each other in a circle
+     - In ``src/layout/`` the ordering step called the placement, the placement called the contacts and the
+       ordering, the router called the contacts, labels and placement, and the contacts called the router, and
+       ``layout::build`` returned 15 times to a module that it had left.
+     - ``mod.rs`` runs fold, order, place, contact, route, label and check in turn, and shared types live in
+       ``types.rs`` and ``grid.rs``. The ordering step ranks its orders through a function that ``mod.rs`` hands
+       it.
+     - ``the_layout_steps_call_no_later_step`` and ``no_layout_function_runs_over_100_lines`` in
+       ``tests/layout_modules.rs``, with their own cases of a circle and of a 101-line function.
+     - closed
+   * - DR-74
+     - high
+     - A flip-flop's clock joins it into one stage
+     - ``yolt__stress_master_slave`` (22 devices) was refused with "a stage of 9 columns (...) is more than the 8
+       that the ordering step searches", because every p and n device on CLK or its complement joined one stage.
+     - p and n devices on one gate join a stage only while the stage still needs no more than 8 columns, and the
+       joins of the stages are bounded at 8192 with a named error.
+     - ``yolt__stress_master_slave`` in the stress run, and ``stages_join_through_inner_nets`` in
+       ``src/layout/order.rs``.
+     - closed
+   * - DR-75
+     - high
+     - The ordering step ignores the length of the nets
+     - With its stages split, ``yolt__stress_master_slave`` routed only at the last of 45 routings, after 20 s. In
+       its first order the keeper node master_down ran from a contact at x = 0.46 um to one at 4.60 um, across the
+       master node's met1, and both were left sharing clearance after 40 passes.
+     - At equal breaks and width the ordering step takes the order with the shortest summed span of the nets.
+     - ``yolt cell --report`` in ``make bench`` prints the routings and passes of each cell, and the master-slave
+       flip-flop routes at its first routing.
+     - closed
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
 from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of the changed plan. The figures of
@@ -686,3 +797,10 @@ designed and characterised, and their failing cases were run before each fix. DR
 from the message quoted. DR-59 to DR-62 were found while the ordering step was built, by its own invariant, by the
 width of conb_1, and by the first builds and the stress run of the order cases. DR-63 was found by a failing
 ``make test``. DR-64 was found by the first stress run of the split columns, and DR-65 by reading the pad rows.
+DR-66 to DR-70 come from the review of the least-pitch change and the flip-flop characterisation (Yolt
+architecture, sections 2.3, 2.5, 2.6 and 6), whose figures were measured by that review. DR-71 and DR-72 were
+found by building the sequential stress cells with the generator of a1db209 and running ``signoff run`` on them
+with ``--only drc,lvs``. The notch and the corner distance of DR-72 were worked out from the rectangles that
+the old drawing code writes. DR-73 was found by reading the imports of ``src/layout/``, DR-74 by the first build of the
+master-slave flip-flop, and DR-75 by its first routings, counted by ``yolt cell`` in a build with printouts that
+were removed afterwards.

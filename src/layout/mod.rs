@@ -385,4 +385,59 @@ mod tests {
         let error = classify_ports(&renamed).unwrap_err();
         assert!(error.message.contains("port DATA is not in the port table"), "{}", error);
     }
+
+    // Diffusion contacts of a net in the p row (0) or the n row (1), by x
+    fn contact_xs(drawn: &Drawn, net: &str, row: usize) -> Vec<i64> {
+        let middle = drawn.height / 2;
+        let mut xs: Vec<i64> = drawn
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Licon && shape.net.as_deref() == Some(net))
+            .filter(|shape| (shape.rect.y0 > middle + 500) == (row == 0) && (shape.rect.y1 < middle - 500) == (row == 1))
+            .map(|shape| shape.rect.centre().0)
+            .collect();
+        xs.sort_unstable();
+        xs.dedup();
+        xs
+    }
+
+    // The loop of yolt__stress_both_ends puts ring at both ends of its three devices in each row.
+    #[test]
+    fn ring_has_contacts_at_both_ends_of_both_rows() {
+        let drawn = build_source("tests/cases/layout/yolt__stress_both_ends.sp");
+        for row in 0..2 {
+            let ring = contact_xs(&drawn, "ring", row);
+            let inner: Vec<i64> = ["p_first", "p_second", "n_first", "n_second"].iter().flat_map(|net| contact_xs(&drawn, net, row)).collect();
+            assert_eq!(ring.len(), 2, "row {}: {:?}", row, ring);
+            assert_eq!(inner.len(), 2, "row {}: {:?}", row, inner);
+            assert!(inner.iter().all(|x| ring[0] < *x && *x < ring[1]), "row {}: ring {:?}, inner {:?}", row, ring, inner);
+        }
+    }
+
+    // In yolt__stress_crossing some column lies within the span of all four nets that both gates share.
+    #[test]
+    fn four_nets_cross_one_column() {
+        let drawn = build_source("tests/cases/layout/yolt__stress_crossing.sp");
+        let spans: Vec<(i64, i64)> = ["A", "B", "D", "GATE"]
+            .iter()
+            .map(|net| {
+                let xs: Vec<i64> = drawn.shapes.iter().filter(|shape| shape.net.as_deref() == Some(*net)).flat_map(|shape| [shape.rect.x0, shape.rect.x1]).collect();
+                (*xs.iter().min().unwrap(), *xs.iter().max().unwrap())
+            })
+            .collect();
+        let crossed = (0..drawn.width).step_by(10).any(|x| spans.iter().all(|(low, high)| *low < x && x < *high));
+        assert!(crossed, "{:?}", spans);
+    }
+
+    // With one mcon allowed in the whole cell, no net can leave li1, and the crossing cannot route; the error
+    // names the nets left and the routings tried.
+    #[test]
+    fn a_cell_that_cannot_route_names_its_nets_and_counts() {
+        let mut template = kit_template();
+        template.rules.get_mut("mcon_spacing").unwrap().value = 20_000;
+        let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_crossing.sp")).unwrap();
+        let error = build(&cell, &template).unwrap_err();
+        assert!(error.message.starts_with("yolt__stress_crossing: unrouted nets "), "{}", error);
+        assert!(error.message.contains("routings tried over") && error.message.contains("3 widths"), "{}", error);
+    }
 }

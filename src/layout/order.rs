@@ -635,6 +635,23 @@ mod tests {
         assert!(error.message.contains("garbled.sp:3"), "{}", error);
     }
 
+    // Eight inverters are eight stages with 40320 join orders, past the bound; seven are taken.
+    #[test]
+    fn eight_stages_are_refused_by_name() {
+        let inverters = |count: usize| {
+            let mut text = String::from(".subckt yolt__order_stages A VGND VNB VPB VPWR Y\n");
+            for index in 0..count {
+                let (input, output) = (if index == 0 { "A".to_string() } else { format!("inner_{}", index) }, if index + 1 == count { "Y".to_string() } else { format!("inner_{}", index + 1) });
+                text += &format!("XP{0} {2} {1} VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15\n", index, input, output);
+                text += &format!("XN{0} {2} {1} VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n", index, input, output);
+            }
+            netlist::parse_cell(Path::new("tests/order_stages.sp"), &(text + ".ends\n")).unwrap()
+        };
+        let error = build(&inverters(8), &kit_template()).unwrap_err();
+        assert!(error.message.contains("8 stages have 40320 orders, more than the 8192 joins"), "{}", error);
+        assert!(build(&inverters(7), &kit_template()).is_ok());
+    }
+
     #[test]
     fn stages_join_through_inner_nets() {
         let cell = netlist::read_cell(&root().join("tests/cases/sch/test_buf.sp")).unwrap();

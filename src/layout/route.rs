@@ -604,23 +604,98 @@ mod tests {
         assert_eq!(error, Unrouted { nets: vec!["A".into()], passes: 2 });
     }
 
-    // Two nets that must cross in a channel one track wide: the first net's straight route walls off the second,
-    // and rip-up moves the first onto met1 where the second needs li1.
+    // Nodes of two routes within clearance of each other
+    fn shared(routed: &Routed) -> usize {
+        let grid = &routed.grid;
+        let mut count = 0;
+        for a in &routed.routes {
+            for b in routed.routes.iter().filter(|b| b.net != a.net) {
+                for &index in &a.nodes {
+                    count += grid.near(index).iter().chain([index].iter()).filter(|near| b.nodes.contains(near)).count();
+                }
+            }
+        }
+        count
+    }
+
+    // A runs the full height of a one-layer channel and walls B off in the first pass; rip-up and reroute moves A
+    // round B's terminals.
     #[test]
-    fn rip_up_frees_a_blocked_net() {
-        let mut grid = named(uniform(5, 16), &["A", "B", "W"]);
-        for k in 0..=16 {
-            for i in [0, 4] {
-                grid.occupy((LI1, i, k), 2).unwrap();
+    fn rip_up_frees_a_walled_net() {
+        let mut grid = named(uniform(9, 24), &["A", "B", "W"]);
+        for i in 0..9 {
+            for k in 0..=24 {
                 grid.occupy((MET1, i, k), 2).unwrap();
             }
         }
-        let nets = [
-            terminals(0, vec![vec![(LI1, 2, 3)], vec![(LI1, 2, 13)]]),
-            terminals(1, vec![vec![(LI1, 2, 6)], vec![(LI1, 2, 9)]]),
-        ];
-        let routed = route(grid, &nets).unwrap();
-        assert!(routed.passes > 1, "{}", routed.passes);
+        for (net, node) in [(0, (LI1, 4, 2)), (0, (LI1, 4, 22)), (1, (LI1, 2, 12)), (1, (LI1, 6, 12))] {
+            grid.occupy(node, net).unwrap();
+        }
+        let nets = [terminals(0, vec![vec![(LI1, 4, 2)], vec![(LI1, 4, 22)]]), terminals(1, vec![vec![(LI1, 2, 12)], vec![(LI1, 6, 12)]])];
+        let routed = route(grid.clone(), &nets).unwrap();
+        assert!(routed.passes > 1, "{} passes", routed.passes);
+        assert_eq!(shared(&routed), 0);
+        assert!(routed.routes.iter().all(|route| route.vias.is_empty()));
+
+        // with A's first route as a wall, B has no path
+        let mut router = Router::new(&grid);
+        assert!(router.route_net(&nets[0], Mode::Walls).is_some());
+        assert!(router.route_net(&nets[1], Mode::Walls).is_none());
+    }
+
+    // A pad 0.29 um wide beside a node of its net on the next track reaches that node's wire edge, 15 nm further,
+    // and no further: a pad drawn out to the node's centre came 0.139 um from another net's pad two tracks and two
+    // rows away.
+    #[test]
+    fn a_pad_reaches_the_edge_of_its_neighbour_not_its_centre() {
+        let grid = named(uniform(9, 24), &["A"]);
+        let node = |layer, i, k| grid.index((layer, i, k)).unwrap();
+        let route = NetRoute {
+            net: 0,
+            edges: vec![((MET1, 2, 10), (MET1, 3, 10)), ((MET1, 3, 10), (MET1, 3, 11))],
+            vias: vec![(2, 10)],
+            nodes: [node(LI1, 2, 10), node(MET1, 2, 10), node(MET1, 3, 10), node(MET1, 3, 11)].into_iter().collect(),
+            pin: None,
+        };
+        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1 };
+        let shapes = draw(&routed);
+        let met1: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == Layer::Met1).map(|shape| shape.rect).collect();
+        let (x, y) = (690, 1700);
+        assert!(met1.contains(&Rect::new(x - 145, y - 115, x + 145, y + 115)), "{:?}", met1);
+        assert!(met1.contains(&Rect::new(x + 145, y - 115, 920 - 70, y + 115)), "{:?}", met1);
+        assert!(met1.iter().all(|rect| rect.y1 <= y + 115 || rect.x0 >= 920 - 70), "{:?}", met1);
+        assert_eq!(shapes.iter().filter(|shape| shape.layer == Layer::Mcon).count(), 1);
+    }
+
+    fn lone_route(grid: &Grid, net: usize, nodes: &[Node]) -> NetRoute {
+        NetRoute { net, nodes: nodes.iter().map(|node| grid.index(*node).unwrap()).collect(), ..NetRoute::default() }
+    }
+
+    // Two nodes of one net on a diagonal get a corner node; next to each other they get a step.
+    #[test]
+    fn gaps_of_one_net_are_closed() {
+        let mut grid = named(uniform(9, 24), &["A", "Y"]);
+        grid.occupy((LI1, 2, 10), 0).unwrap();
+        let route = lone_route(&grid, 0, &[(LI1, 3, 11), (LI1, 3, 12), (LI1, 2, 12)]);
+        let mut routed = Routed { grid, routes: vec![route], passes: 1 };
+        close_gaps(&mut routed).unwrap();
+        let edges = &routed.routes[0].edges;
+        let corner = [(LI1, 3, 10), (LI1, 2, 11)].into_iter().find(|corner| edges.iter().any(|(a, b)| a == corner || b == corner));
+        assert!(corner.is_some(), "{:?}", edges);
+        assert!(edges.contains(&((LI1, 2, 12), (LI1, 3, 12))) || edges.contains(&((LI1, 3, 12), (LI1, 2, 12))), "{:?}", edges);
+    }
+
+    // With another net's shape beside both corners, a diagonal gap fails by name.
+    #[test]
+    fn a_diagonal_gap_with_no_free_corner_fails() {
+        let mut grid = named(uniform(9, 24), &["A", "Y"]);
+        grid.occupy((LI1, 2, 10), 0).unwrap();
+        grid.occupy((LI1, 4, 9), 1).unwrap();
+        grid.occupy((LI1, 1, 12), 1).unwrap();
+        let route = lone_route(&grid, 0, &[(LI1, 3, 11)]);
+        let mut routed = Routed { grid, routes: vec![route], passes: 1 };
+        let error = close_gaps(&mut routed).unwrap_err();
+        assert!(error.contains("A at track 2 row 10 meets itself diagonally at track 3 row 11"), "{}", error);
     }
 
     #[test]

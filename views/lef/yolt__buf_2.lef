@@ -60,13 +60,13 @@ MACRO yolt__buf_2
             LAYER li1 ;
                 RECT 1.295 0.425 1.465 1.275 ; 
                 RECT 1.295 2.805 1.465 3.655 ; 
-                RECT 1.525 2.125 1.695 2.465 ; 
+                RECT 1.525 2.295 1.695 2.635 ; 
             LAYER met1 ;
-                RECT 1.235 1.075 1.525 1.360 ; 
-                RECT 1.235 2.720 1.525 3.005 ; 
-                RECT 1.310 1.360 1.450 2.095 ; 
-                RECT 1.310 2.095 1.755 2.325 ; 
-                RECT 1.310 2.325 1.450 2.720 ; 
+                RECT 1.235 1.075 1.525 1.305 ; 
+                RECT 1.235 2.775 1.525 3.005 ; 
+                RECT 1.310 1.305 1.450 2.265 ; 
+                RECT 1.310 2.265 1.755 2.495 ; 
+                RECT 1.310 2.495 1.450 2.775 ; 
         END 
     END X 
     OBS 

@@ -35,13 +35,13 @@ MACRO yolt__conb_1
                 RECT 1.065 2.125 1.235 2.635 ; 
                 RECT 1.295 0.765 1.465 1.275 ; 
             LAYER met1 ;
-                RECT 0.315 0.735 0.690 0.780 ; 
+                RECT 0.315 0.735 0.620 0.780 ; 
                 RECT 0.315 0.780 1.525 0.920 ; 
-                RECT 0.315 0.920 0.690 0.965 ; 
-                RECT 1.005 2.040 1.295 2.325 ; 
+                RECT 0.315 0.920 0.620 0.965 ; 
+                RECT 1.005 2.095 1.295 2.325 ; 
                 RECT 1.080 0.920 1.525 0.965 ; 
-                RECT 1.080 0.965 1.220 2.040 ; 
-                RECT 1.150 0.735 1.525 0.780 ; 
+                RECT 1.080 0.965 1.220 2.095 ; 
+                RECT 1.220 0.735 1.525 0.780 ; 
         END 
     END LO 
     PIN VGND 

@@ -72,18 +72,18 @@ MACRO yolt__inv_4
                 RECT 2.215 2.975 2.385 3.655 ; 
                 RECT 2.445 1.955 2.615 2.805 ; 
             LAYER met1 ;
-                RECT 0.315 2.775 0.690 2.820 ; 
+                RECT 0.315 2.775 0.620 2.820 ; 
                 RECT 0.315 2.820 2.445 2.960 ; 
-                RECT 0.315 2.960 0.690 3.005 ; 
-                RECT 1.150 2.775 1.610 2.820 ; 
-                RECT 1.150 2.960 1.610 3.005 ; 
-                RECT 1.235 0.395 1.610 0.440 ; 
+                RECT 0.315 2.960 0.620 3.005 ; 
+                RECT 1.220 2.775 1.540 2.820 ; 
+                RECT 1.220 2.960 1.540 3.005 ; 
+                RECT 1.235 0.395 1.540 0.440 ; 
                 RECT 1.235 0.440 2.445 0.580 ; 
-                RECT 1.235 0.580 1.610 0.625 ; 
-                RECT 2.070 0.395 2.445 0.440 ; 
-                RECT 2.070 0.580 2.445 0.625 ; 
-                RECT 2.070 2.775 2.445 2.820 ; 
-                RECT 2.070 2.960 2.445 3.005 ; 
+                RECT 1.235 0.580 1.540 0.625 ; 
+                RECT 2.140 0.395 2.445 0.440 ; 
+                RECT 2.140 0.580 2.445 0.625 ; 
+                RECT 2.140 2.775 2.445 2.820 ; 
+                RECT 2.140 2.960 2.445 3.005 ; 
         END 
     END Y 
     OBS 

@@ -74,11 +74,11 @@ MACRO yolt__nand2_1
                 RECT 0.375 2.975 0.545 3.655 ; 
                 RECT 1.295 2.805 1.465 3.655 ; 
             LAYER met1 ;
-                RECT 0.315 2.775 0.690 2.820 ; 
+                RECT 0.315 2.775 0.620 2.820 ; 
                 RECT 0.315 2.820 1.525 2.960 ; 
-                RECT 0.315 2.960 0.690 3.005 ; 
-                RECT 1.150 2.775 1.525 2.820 ; 
-                RECT 1.150 2.960 1.525 3.005 ; 
+                RECT 0.315 2.960 0.620 3.005 ; 
+                RECT 1.220 2.775 1.525 2.820 ; 
+                RECT 1.220 2.960 1.525 3.005 ; 
         END 
     END Y 
     OBS 

@@ -74,11 +74,11 @@ MACRO yolt__nor2_1
                 RECT 1.295 2.975 1.465 3.655 ; 
                 RECT 1.525 1.955 1.695 2.805 ; 
             LAYER met1 ;
-                RECT 0.315 0.395 0.690 0.440 ; 
+                RECT 0.315 0.395 0.620 0.440 ; 
                 RECT 0.315 0.440 1.525 0.580 ; 
-                RECT 0.315 0.580 0.690 0.625 ; 
-                RECT 1.150 0.395 1.525 0.440 ; 
-                RECT 1.150 0.580 1.525 0.625 ; 
+                RECT 0.315 0.580 0.620 0.625 ; 
+                RECT 1.220 0.395 1.525 0.440 ; 
+                RECT 1.220 0.580 1.525 0.625 ; 
         END 
     END Y 
     OBS 

@@ -74,13 +74,13 @@ rect 351 0 385 255
 rect 29 221 109 255
 rect 213 357 339 391
 rect 29 493 247 527
-rect 305 425 339 493
+rect 305 459 339 527
 rect 29 221 63 527
 rect 75 493 109 595
 rect 213 357 247 459
 rect 259 561 293 595
 rect 259 221 293 255
-rect 305 425 339 459
+rect 305 459 339 493
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -94,22 +94,20 @@ rect 305 799 339 833
 rect 397 799 431 833
 rect 259 561 293 595
 rect 259 221 293 255
-rect 305 425 339 459
+rect 305 459 339 493
 << metal1 >>
 rect 0 -48 460 48
 rect 0 768 460 864
-rect 262 428 336 456
+rect 262 462 336 490
 rect 262 224 290 592
 rect 247 555 305 601
-rect 247 544 305 578
 rect 247 215 305 261
-rect 247 238 305 272
-rect 293 419 351 465
-rect 276 419 322 465
+rect 293 453 351 499
+rect 290 453 293 499
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 305 425 339 459 0 FreeSans 200 0 0 0 X
+flabel locali s 305 493 339 527 0 FreeSans 200 0 0 0 X
 port 6 nsew signal output
 flabel locali s 29 221 63 255 0 FreeSans 200 0 0 0 mid
 flabel metal1 s 0 -48 460 48 0 FreeSans 200 0 0 0 VGND

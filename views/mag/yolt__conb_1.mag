@@ -75,11 +75,10 @@ rect 0 768 368 864
 rect 78 156 290 184
 rect 216 156 244 456
 rect 63 147 121 193
-rect 92 147 138 193
+rect 121 147 124 193
 rect 247 147 305 193
-rect 230 147 276 193
+rect 244 147 247 193
 rect 201 419 259 465
-rect 201 408 259 442
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 HI
 port 1 nsew signal output

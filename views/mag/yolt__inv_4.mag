@@ -120,16 +120,16 @@ rect 0 768 552 864
 rect 262 88 474 116
 rect 78 564 474 592
 rect 63 555 121 601
-rect 92 555 138 601
+rect 121 555 124 601
 rect 247 555 305 601
-rect 230 555 276 601
-rect 276 555 322 601
+rect 244 555 247 601
+rect 305 555 308 601
 rect 431 555 489 601
-rect 414 555 460 601
+rect 428 555 431 601
 rect 431 79 489 125
-rect 414 79 460 125
+rect 428 79 431 125
 rect 247 79 305 125
-rect 276 79 322 125
+rect 305 79 308 125
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input

@@ -77,9 +77,9 @@ rect 0 -48 368 48
 rect 0 768 368 864
 rect 78 564 290 592
 rect 63 555 121 601
-rect 92 555 138 601
+rect 121 555 124 601
 rect 247 555 305 601
-rect 230 555 276 601
+rect 244 555 247 601
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input

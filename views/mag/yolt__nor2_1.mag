@@ -78,9 +78,9 @@ rect 0 -48 368 48
 rect 0 768 368 864
 rect 78 88 290 116
 rect 247 79 305 125
-rect 230 79 276 125
+rect 244 79 247 125
 rect 63 79 121 125
-rect 92 79 138 125
+rect 121 79 124 125
 << labels >>
 flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input

@@ -15,7 +15,8 @@ The library is built by one command and tested by another, both from the project
 
 Three more targets are run by hand and never in CI. `make calibrate` runs the calibration study of section 7 and
 writes `doc/calibration.md`. `make datasheets` writes the pages of section 6 into `doc/datasheets/`. `make bench`
-prints the benchmark of the ngspice driver and the transients and CPU time of each cell and corner. All three use
+prints the benchmark of the ngspice driver, the transients and CPU time of each cell and corner, and the width,
+routing passes and build time of each library and stress cell (section 4). All three use
 `JOBS` workers (default: the number of cores).
 
 `make views` copies the generated views from `build/views/` into the committed tree `views/`. CI does not run it,
@@ -53,8 +54,26 @@ A third run signs off the layout generator on stress cells, which are not librar
 `tests/cases/layout/` draw what the library cells do not yet need: fingers as wide as the rows, fingers of unequal
 width on a shared contact, uneven folds, a tapered series stack, folds of up to five fingers beside a single finger,
 channels of 0.25, 0.5 and 1.0 um, a gate tied to VPWR, an aoi21 and an oai22, and split columns in a clocked
-inverter and a transmission gate. `make` builds them into `build/stress/`, and `signoff/stress.toml`, which
-takes each source as its schematic, runs the drawn checks on them. A failing check makes the run SIGNOFF FAIL.
+inverter and a transmission gate. The sequential shapes are drawn as well: a positive-edge TSPC flip-flop, a static
+latch with an input transmission gate and a clocked feedback inverter, a static master-slave flip-flop of two such
+latches, an xnor2 as an OAI21 of A, B and their NAND, a pulse generator, and long-channel variants of the latch
+keeper (L = 0.5 um) and of the TSPC (L = 0.18 um). Two more load the router: four nets that cross the columns
+between a five-input NAND and a four-input NOR, and a net that closes a loop of three series devices in each row and
+so has contacts at both ends of both rows. `make` builds them into `build/stress/`, and `signoff/stress.toml`,
+which takes each source as its schematic, runs the drawn checks on them. A failing check makes the run SIGNOFF
+FAIL. Their widths are listed below, as `yolt cell --report` printed them.
+
+| stress cell | devices | sites |
+|---|---|---|
+| `yolt__stress_tspc` | 11 | 11 |
+| `yolt__stress_tspc_long` | 11 | 12 |
+| `yolt__stress_latch` | 12 | 11 |
+| `yolt__stress_latch_long_keeper` | 12 | 14 |
+| `yolt__stress_master_slave` | 22 | 21 |
+| `yolt__stress_xnor2` | 10 | 9 |
+| `yolt__stress_pulse` | 12 | 11 |
+| `yolt__stress_crossing` | 18 | 11 |
+| `yolt__stress_both_ends` | 8 | 8 |
 
 ```
 signoff run signoff/stress.toml --only drc,abutment,lvs,lef,pex
@@ -138,14 +157,21 @@ rules of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, and records each valu
 `yolt template --check` also compares each GDS layer and purpose that `yolt` writes with the kit's Magic
 `cifoutput` style, and each LEF pin layer with the `LEFPIN` lines of `sky130A.map`.
 
-The layout generator works in steps, each a module of `src/layout/`: fold, order, place, contact, route and label.
-Each device is folded into fingers no taller than its row. The ordering step then chooses one gate order for both
+The layout generator is a pipeline of steps, each a module of `src/layout/`: fold, order, place, contact, route,
+label and check. `src/layout/mod.rs` runs them in that order, the columns, contacts and routing nodes that they
+pass on are types of `types.rs` and `grid.rs`, and no step calls a later one. The ordering step ranks its orders by
+a width that `mod.rs` hands it from the placement. Each device is folded into fingers no taller than its row. The
+ordering step then chooses one gate order for both
 networks of each stage, so that neighbouring columns share diffusion (the method of Uehara and van Cleemput,
 *Optimal Layout of CMOS Functional Arrays*, IEEE Transactions on Computers, 1981). A stage is a group of devices
-joined through drain and source nets other than the rails, or a p and an n device on one gate net. Every distinct
-order of a stage's gates is tried, up to 8 columns, with each finger turned both ways, and a larger stage is refused
-by name. The stages are then joined in every order, with up to 8 best orders of each. The fewest diffusion breaks
-win, then the narrowest placement, then the first order tried, so builds stay byte-identical. A break is a column
+joined through drain and source nets other than the rails, to which p and n devices on one gate net are joined as
+long as the stage still needs no more than 8 columns. A latch or flip-flop, whose clock reaches p and n devices all
+over the cell, is thus split into stages that the search can take. Every distinct order of a stage's gates is
+tried, with each finger turned both ways, and a stage joined through diffusion into more than 8 columns is refused
+by name. The stages are then joined in every order (at most 8192 joins, so at most 7 stages), with up to 8 best
+orders of each. The fewest diffusion breaks win, then the narrowest placement, then the shortest summed span of the
+nets from their leftmost to their rightmost contact or gate, then the first order tried, so builds stay
+byte-identical. The span keeps the nets of a flip-flop short enough to route. A break is a column
 where some row starts a new island of diffusion. A break in one row moves the whole column, so the other row breaks
 there too. The placement takes the columns, their gate nets and the orientation of each finger as the ordering step
 gives them, and a drawn cell with more breaks than the ordering's minimum fails the build. Fingers of a gate that
@@ -169,10 +195,37 @@ within the shorter finger, and the taller finger's diffusion is notched poly.4 s
 The gates of such a junction are shifted apart by up to the licon.11 margin, so that the taller finger keeps
 poly.7 past its own gate, and a junction that no shift can serve is widened by one node. The distance from a gate to
 its contacts follows its L (licon.11 and poly.7), so channels from 0.15 to 1.0 um are drawn, and a longer L is
-refused. Each fixed shape on the routing grid keeps the clearance of a routed wire from other nets, so a template
-that brings a contact's li1 within li.3 of a gate pad fails by name. `yolt cell` also derives the template's values
-again from the rules on file, and a missing, garbled or inconsistent value is refused by its name and rule. Where the
-wiring fails, the straps to the rails give up their innermost contacts, one at a time, to free the grid.
+refused. `yolt cell` also derives the template's values again from the rules on file, and a missing, garbled or
+inconsistent value is refused by its name and rule.
+
+The router connects every net on li1 and met1. Its vertical tracks are taken from the placement: every contact
+and gate column, every pin track of the site grid (x = 0.23 + 0.46 i um), and tracks spread evenly in any gap wider
+than a routing node (0.23 um). Its rows lie 0.17 um apart. Clearance is measured between the shapes that two nodes
+would draw, corner to corner by Euclidean distance, on any spacing of the tracks: li.3 between li1 squares, met1.2
+between met1 squares and the met1 pads of vias, and mcon.2 between vias, also of one net. Each fixed shape (rails,
+contact stacks and gate pads) keeps that clearance from other nets, so a template that brings a contact's li1
+within li.3 of a gate pad fails by name. The first pass routes one net at a time, most terminal groups first, with
+the routes already laid as walls. Where a net is left unrouted or two nets share clearance, every net is ripped up
+and routed again at a growing cost for each node that it shares with another net and a cost that accumulates on
+nodes shared in earlier passes (negotiated congestion, as in PathFinder), with the nets left over moved to the front
+of the next pass. The passes are bounded by count (40). Each signal port gets a pin on a li1 node of its net at a
+track crossing of the site grid, nearest the middle row, or at the end of a path to the nearest free crossing whose
+last step runs on li1, so that the pin's li1 meets li.6.
+
+Where routing fails, the next placements are tried in a fixed order, each bounded by count: the straps to the
+rails give up their innermost contacts one at a time, then the next of the ordering step's best orders (up to 8,
+all with the fewest breaks) is placed, and then each of these is placed one site wider, with the extra room at
+the right edge and then split between both edges. A cell that fails after all of them is refused with the nets
+left and the number of routings tried.
+
+Before the shapes are drawn, nodes of one net on neighbouring tracks or rows are joined by a step, and a diagonal
+pair of one net gets a corner node where no other net's clearance forbids it, so that no gap under li.3 or met1.2
+opens within a net. A via's met1 pad (0.29 by 0.23 um, met1.4 and met1.5 around the mcon) reaches out to the near
+edge of a wire of its net on the next track, 15 nm on tracks 0.23 um apart, and no further: a pad drawn out to the
+wire's centre comes 0.139 um from another net's pad two tracks and two rows away. Last, the check step measures the
+drawn li1, met1 and mcon shapes of different nets against li.3 and met1.2, and every two mcons against mcon.2, and
+a shape closer than these fails the build by name. `yolt cell --report` prints each cell's width, the routing
+passes and routings used and the build time.
 
 Port names are those of the kit's cells, and a port outside the table below is refused. The direction of each
 port in the schematic, CDL and LEF is taken from this table, not from the devices the port touches, so an input

@@ -774,6 +774,58 @@ missing. The findings are listed below.
      - ``yolt cell --report`` in ``make bench`` prints the routings and passes of each cell, and the master-slave
        flip-flop routes at its first routing.
      - closed
+   * - DR-76
+     - medium
+     - Gaps within a net are closed only between neighbouring tracks
+     - A route that ended on a diagonal of its own group, with both corners beside other nets, was accepted by
+       the router and then stopped the build when its gaps were closed. On tracks at 170, 380, 420, 650 and
+       880 nm, li1 of one net on the second and fourth tracks stood 100 nm apart, and a via pad stood 55 nm from
+       a wire of its net two tracks away.
+     - A diagonal that no corner path can close counts as shared, so the net is routed again, and gaps are closed
+       before the router returns. Two nodes of a net within the layer's spacing along a row or track are joined
+       through the tracks between them, and a pad reaches every node of its net in its row that comes within
+       met1.2.
+     - ``a_diagonal_that_cannot_close_is_routed_again``, ``nodes_two_tracks_apart_are_joined_on_uneven_tracks``
+       and ``a_pad_reaches_a_wire_two_tracks_away`` in ``src/layout/route.rs``.
+     - closed
+   * - DR-77
+     - medium
+     - The pipeline checks let wrong input through
+     - The module check passed ``use super::{fold, place}``, ``use super::place`` followed by
+       ``place::measure()``, spaces around ``::``, globs and aliases, cut a file at the first ``#[cfg(test)]``
+       even in a string, and refused ``super::super::geom``. The length check missed ``const fn``,
+       ``pub(in crate::layout) fn``, ``unsafe fn``, ``async fn`` and ``extern "C" fn``, closed a function at a
+       brace inside a string, and counted a one-line function before a 99-line one as 101 lines.
+     - Both checks read the code with comments, strings and character literals blanked. The module check reads
+       each item of a use group, cuts the file at its test module and refuses globs and aliases. The length check
+       matches the braces of each body from its signature.
+     - ``a_circle_or_a_later_step_fails``, ``named_modules_in_comments_strings_and_tests_pass``,
+       ``a_function_of_101_lines_fails_and_100_pass`` and ``short_and_bodiless_functions_pass`` in
+       ``tests/layout_modules.rs``.
+     - closed
+   * - DR-78
+     - low
+     - Odd rules and empty names slip through the grid and the spacing check
+     - With a width and spacing of 145 nm the grid took a track 144 nm from the edge, a pin pitch of 0 panicked,
+       zero or negative rows were taken, a row above the grid counted as a pin crossing, a net named "" counted
+       as a net, and two shapes about 2.1e9 nm apart failed li.3 because the square of their distance wrapped.
+     - Margins are compared at twice their size, a grid without rows or pitches is refused by name, crossings
+       lie on the grid, an empty net name is refused as none, and distances are squared in 128 bits.
+     - ``odd_margins_are_not_rounded_down``, ``a_grid_without_rows_or_pitches_is_refused``,
+       ``far_boxes_are_not_close`` and ``crossings_lie_on_the_pin_grid`` in ``src/layout/grid.rs``, and
+       ``cuts_of_one_net_keep_apart_and_shapes_need_nets`` in ``src/layout/check.rs``.
+     - closed
+   * - DR-79
+     - low
+     - Fixed shapes of one net are not joined to each other
+     - Two single-node groups of one net on a diagonal, both corners beside other nets, stay 60 nm apart corner to
+       corner, because gaps between two fixed nodes are left as their shapes draw them.
+     - None yet. With the yolt12t template no two fixed shapes of one net stand on neighbouring tracks or rows:
+       contact rows (3 to 6 and 18 to 21) lie two rows or more from the pad rows (9 to 15), and two contacts of
+       one net stand two tracks or more apart.
+     - None; the stress run would show such a gap as a DRC failure.
+     - open: to be judged again when the least-pitch placement moves the columns
+
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
 from a sign-off run of the ``.mag`` views, and DR-20 to DR-23 from a review of the changed plan. The figures of
@@ -803,4 +855,6 @@ found by building the sequential stress cells with the generator of a1db209 and 
 with ``--only drc,lvs``. The notch and the corner distance of DR-72 were worked out from the rectangles that
 the old drawing code writes. DR-73 was found by reading the imports of ``src/layout/``, DR-74 by the first build of the
 master-slave flip-flop, and DR-75 by its first routings, counted by ``yolt cell`` in a build with printouts that
-were removed afterwards.
+were removed afterwards. DR-76 to DR-79 come from a review that fed wrong inputs, written after the code, to the
+router, the grid, the spacing check and the pipeline checks on a copy of the working tree, and each case was run
+against the code before its fix.

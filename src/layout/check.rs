@@ -18,7 +18,7 @@ pub fn spacing(shapes: &[Shape], template: &Template) -> Result<()> {
     ];
     for (layer, spacing, rule, every_pair) in rules {
         let on_layer: Vec<&Shape> = shapes.iter().filter(|shape| shape.layer == layer).collect();
-        if let Some(shape) = on_layer.iter().find(|shape| shape.net.is_none()) {
+        if let Some(shape) = on_layer.iter().find(|shape| shape.net.as_deref().map_or(true, str::is_empty)) {
             return Err(Error::new(format!("a {:?} shape at {:?} has no net", layer, shape.rect)));
         }
         for (index, a) in on_layer.iter().enumerate() {
@@ -104,6 +104,8 @@ mod tests {
         let b = Rect::new(0, 170 + 190, 170, 340 + 190);
         assert!(spacing(&[shape(Layer::Mcon, a, "A"), shape(Layer::Mcon, b, "A")], &template).is_ok());
         let error = spacing(&[Shape { layer: Layer::Li1, rect: a, net: None }], &template).unwrap_err();
+        assert!(error.message.contains("has no net"), "{}", error);
+        let error = spacing(&[shape(Layer::Met1, a, "")], &template).unwrap_err();
         assert!(error.message.contains("has no net"), "{}", error);
         let overlap = Rect::new(100, 100, 300, 300);
         assert!(spacing(&[shape(Layer::Li1, a, "A"), shape(Layer::Li1, overlap, "Y")], &template).is_err());

@@ -38,9 +38,9 @@ impl Rules {
 // Whether two boxes whose centres lie dx and dy apart, with half sides adding to reach_x and reach_y, come
 // closer than spacing (corner to corner by Euclidean distance).
 pub fn too_close(dx: i64, dy: i64, reach_x: i64, reach_y: i64, spacing: i64) -> bool {
-    let gap_x = (dx.abs() - reach_x).max(0);
-    let gap_y = (dy.abs() - reach_y).max(0);
-    gap_x * gap_x + gap_y * gap_y < spacing * spacing
+    let gap_x = (i128::from(dx).abs() - i128::from(reach_x)).max(0);
+    let gap_y = (i128::from(dy).abs() - i128::from(reach_y)).max(0);
+    gap_x * gap_x + gap_y * gap_y < i128::from(spacing) * i128::from(spacing)
 }
 
 // ---------------------------------------------------------------------------
@@ -81,9 +81,17 @@ impl Grid {
         if xs.is_empty() || xs.windows(2).any(|pair| pair[0] >= pair[1]) {
             return Err(Error::new(format!("routing tracks must rise and be at least one: {:?}", xs)));
         }
+        let (pin_x0, pin_x_pitch, pin_y0, pin_y_pitch) = pins;
+        if rows < 1 || node_y < 1 || pin_x_pitch < 1 || pin_y_pitch < 1 {
+            return Err(Error::new(format!(
+                "a routing grid needs rows ({}), a row pitch ({} nm) and pin pitches ({} and {} nm) above zero",
+                rows, node_y, pin_x_pitch, pin_y_pitch
+            )));
+        }
         for layer in [LI1, MET1] {
-            let margin = rules.width[layer] / 2 + rules.spacing[layer] / 2;
-            if xs[0] < margin || width - xs[xs.len() - 1] < margin {
+            // twice the margin, so that odd widths and spacings are not rounded down
+            let margin = rules.width[layer] + rules.spacing[layer];
+            if 2 * xs[0] < margin || 2 * (width - xs[xs.len() - 1]) < margin {
                 return Err(Error::new(format!(
                     "a {} track at x = {} nm or {} nm lies within half of the layer's spacing of the cell edge",
                     LAYER_NAMES[layer],
@@ -92,7 +100,6 @@ impl Grid {
                 )));
             }
         }
-        let (pin_x0, pin_x_pitch, pin_y0, pin_y_pitch) = pins;
         let pins_x = xs.iter().map(|x| *x >= pin_x0 && (x - pin_x0) % pin_x_pitch == 0).collect();
         let count = 2 * xs.len() * (rows as usize + 1);
         let mut grid = Grid {
@@ -133,7 +140,7 @@ impl Grid {
         for index in self.layer_nodes(MET1) {
             self.pad_near[index] = self.within(index, &pad, true);
         }
-        let margin = rules.spacing[MET1] / 2;
+        let margin = rules.spacing[MET1];
         for index in self.layer_nodes(LI1) {
             let mut near = self.within(index, &pads, false);
             near.extend(self.within(index, &cuts, false));
@@ -143,7 +150,7 @@ impl Grid {
             self.cut_near[index] = self.within(index, &cuts, false);
             let (_, i, _) = self.node(index);
             let x = self.xs[i as usize];
-            self.via_room[index] = x - pad_x >= margin && self.width - x - pad_x >= margin;
+            self.via_room[index] = 2 * (x - pad_x) >= margin && 2 * (self.width - x - pad_x) >= margin;
         }
     }
 
@@ -215,7 +222,7 @@ impl Grid {
     pub fn is_crossing(&self, i: i64, k: i64) -> bool {
         let (y0, pitch) = self.pin_y;
         let y = self.y(k);
-        self.pins_x.get(i as usize).copied().unwrap_or(false) && y >= y0 && (y - y0) % pitch == 0
+        (0..=self.rows).contains(&k) && self.pins_x.get(i as usize).copied().unwrap_or(false) && y >= y0 && (y - y0) % pitch == 0
     }
 
     pub fn in_range(&self, node: Node) -> bool {
@@ -401,5 +408,33 @@ pub(crate) mod tests {
         let grid = uniform(9, 24);
         assert!(grid.is_crossing(0, 1) && grid.is_crossing(2, 3) && grid.is_crossing(8, 23));
         assert!(!grid.is_crossing(1, 1) && !grid.is_crossing(0, 2) && !grid.is_crossing(0, 0));
+        assert!(!grid.is_crossing(0, 25) && !grid.is_crossing(0, -1) && !grid.is_crossing(9, 1));
+    }
+
+    // Odd rules keep their half: a width and spacing of 145 nm need 145 nm to the edge, not 144.
+    #[test]
+    fn odd_margins_are_not_rounded_down() {
+        let odd = Rules { width: [145, 145], spacing: [145, 145], cut: 170, cut_spacing: 190, pad: (145, 115) };
+        let pins = (230, 460, 170, 340);
+        assert!(Grid::new(vec![144, 460], 24, 170, 920, [(2, 22), (3, 21)], odd, pins).is_err());
+        assert!(Grid::new(vec![145, 460], 24, 170, 920, [(2, 22), (3, 21)], odd, pins).is_ok());
+        assert!(Grid::new(vec![145, 776], 24, 170, 920, [(2, 22), (3, 21)], odd, pins).is_err());
+        assert!(Grid::new(vec![145, 775], 24, 170, 920, [(2, 22), (3, 21)], odd, pins).is_ok());
+    }
+
+    #[test]
+    fn a_grid_without_rows_or_pitches_is_refused() {
+        let xs = vec![230, 460];
+        for (rows, node_y, pins) in [(0, 170, (230, 460, 170, 340)), (-1, 170, (230, 460, 170, 340)), (24, 0, (230, 460, 170, 340)), (24, 170, (230, 0, 170, 340)), (24, 170, (230, 460, 170, 0))] {
+            let error = Grid::new(xs.clone(), rows, node_y, 920, [(2, 22), (3, 21)], rules(), pins).unwrap_err();
+            assert!(error.message.contains("above zero"), "{}", error);
+        }
+    }
+
+    // Centres two billion nanometres apart do not wrap round.
+    #[test]
+    fn far_boxes_are_not_close() {
+        assert!(!too_close(i64::MAX / 2, 0, 170, 170, 170));
+        assert!(!too_close(2_147_000_000, 2_147_000_000, 170, 170, 170));
     }
 }

@@ -288,7 +288,7 @@ fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[S
 // ---------------------------------------------------------------------------
 
 fn assemble(cell: &Cell, template: &Template, ordering: &order::Ordering, wired: Wired) -> Result<Drawn> {
-    let Wired { placement, stacks, mut routed, routings } = wired;
+    let Wired { placement, stacks, routed, routings } = wired;
     let mut drawn = frame(cell, template, placement.sites)?;
     drawn.breaks = placement.breaks;
     drawn.minimum_breaks = ordering.minimum;
@@ -297,7 +297,6 @@ fn assemble(cell: &Cell, template: &Template, ordering: &order::Ordering, wired:
     drawn.routing_passes = routed.passes;
     drawn.routings = routings;
 
-    route::close_gaps(&mut routed).map_err(|message| Error::new(format!("{}: {}", cell.name, message)))?;
     let (shapes, areas) = place::draw(cell, template, &placement.columns)?;
     drawn.shapes.extend(shapes);
     drawn.shapes.extend(contact::draw(template, &stacks));

@@ -298,7 +298,8 @@ impl<'a> Router<'a> {
     // Conflicts
     // ---------------------------------------------------------------------------
 
-    // Nodes shared with another net's clearance and the nets that share them
+    // Nodes shared with another net's clearance, or left on a diagonal of their own net that no corner can close,
+    // and the nets they belong to
     fn conflicts(&self, routes: &[NetRoute]) -> (BTreeSet<usize>, BTreeSet<usize>) {
         let mut nodes = BTreeSet::new();
         let mut nets = BTreeSet::new();
@@ -309,6 +310,11 @@ impl<'a> Router<'a> {
                     nodes.insert(index);
                     nets.insert(net);
                 }
+            }
+            let blocked = self.blocked_corners(route);
+            if !blocked.is_empty() {
+                nodes.extend(blocked);
+                nets.insert(net);
             }
             let own = self.own_vias(route);
             for (position_index, &position) in own.iter().enumerate() {
@@ -362,7 +368,11 @@ pub fn route(grid: Grid, terminals: &[Terminals]) -> Result<Routed, Unrouted> {
         sequence = first.into_iter().chain(rest).collect();
         if left.is_empty() {
             drop(router);
-            return Ok(Routed { grid, routes, passes: pass });
+            let mut routed = Routed { grid, routes, passes: pass };
+            return match close_all_gaps(&mut routed) {
+                Ok(()) => Ok(routed),
+                Err((net, _)) => Err(unrouted(&routed.grid, &BTreeSet::from([net]), pass)),
+            };
         }
         for index in shared {
             router.history[index] += HISTORY_STEP;
@@ -389,6 +399,13 @@ fn unrouted(grid: &Grid, nets: &BTreeSet<usize>, passes: usize) -> Unrouted {
 // Corner nodes added to one net before its diagonal gaps are given up
 const MOST_CORNERS: usize = 64;
 
+// The nodes from one node to another along a row or a track, both ends included
+fn line(from: Node, to: Node) -> Vec<Node> {
+    let (layer, i, k) = from;
+    let steps = (to.1 - i).abs().max((to.2 - k).abs());
+    (0..=steps).map(|step| (layer, i + step * (to.1 - i).signum(), k + step * (to.2 - k).signum())).collect()
+}
+
 impl<'a> Router<'a> {
     // The router's occupancy of finished routes
     fn holding(grid: &'a Grid, routes: &[NetRoute]) -> Router<'a> {
@@ -404,18 +421,18 @@ impl<'a> Router<'a> {
         router
     }
 
-    // Nodes of a net on neighbouring tracks or rows of one layer leave a gap under the layer's spacing, so each
-    // such pair is joined by a step. A diagonal pair with neither corner node in the net gets a corner node where
-    // no other net's clearance forbids it.
+    // Nodes of a net that come closer than the layer's spacing leave a gap within the net. A pair on different
+    // tracks and rows with neither corner of their rectangle in the net gets a corner path where no other net's
+    // clearance forbids it; then every pair along one row or track, and every two neighbouring nodes, is joined
+    // by steps. Pairs of fixed nodes are left as their shapes draw them.
     fn close_gaps(&mut self, route: &mut NetRoute) -> Result<(), String> {
         for _ in 0..MOST_CORNERS {
             let nodes = self.nodes_of(route);
-            let Some((from, to, corners)) = self.open_corner(route.net, &nodes) else {
-                self.join_neighbours(route, &nodes);
+            let Some((from, to)) = self.open_corners(route.net, &nodes).into_iter().next() else {
+                self.join_lines(route, &nodes);
                 return Ok(());
             };
-            let corner = corners.into_iter().find(|corner| self.enter(self.grid.index(*corner).unwrap(), route.net, Mode::Walls).is_some());
-            let Some(corner) = corner else {
+            let Some(path) = self.corner_path(route.net, from, to, &nodes) else {
                 return Err(format!(
                     "{} at track {} row {} meets itself diagonally at track {} row {}, and neither corner is free",
                     self.grid.net_name(route.net),
@@ -425,53 +442,111 @@ impl<'a> Router<'a> {
                     to.2
                 ));
             };
-            self.commit(route, &[from, corner, to]);
+            self.commit(route, &path);
         }
         Err(format!("{} needs more than {} corner nodes", self.grid.net_name(route.net), MOST_CORNERS))
     }
 
-    // A diagonal pair of the net's nodes with neither corner in the net, not both fixed
-    fn open_corner(&self, net: usize, nodes: &BTreeSet<Node>) -> Option<(Node, Node, [Node; 2])> {
-        for &(layer, i, k) in nodes {
-            for dk in [1, -1] {
-                let to = (layer, i + 1, k + dk);
-                let corners = [(layer, i + 1, k), (layer, i, k + dk)];
-                if !nodes.contains(&to) || corners.iter().any(|corner| nodes.contains(corner)) {
-                    continue;
-                }
-                if self.is_fixed(net, (layer, i, k)) && self.is_fixed(net, to) {
-                    continue;
-                }
-                return Some(((layer, i, k), to, corners));
-            }
-        }
-        None
+    fn touching(&self, a: Node, b: Node) -> bool {
+        let width = self.grid.rules.width[a.0];
+        (self.grid.x(a.1) - self.grid.x(b.1)).abs() <= width && (self.grid.y(a.2) - self.grid.y(b.2)).abs() <= width
     }
 
     fn is_fixed(&self, net: usize, node: Node) -> bool {
         self.grid.index(node).is_some_and(|index| self.grid.fixed(index) == Some(net))
     }
 
-    // A step between every two neighbouring nodes of the net that lack one, where either is routed
-    fn join_neighbours(&self, route: &mut NetRoute, nodes: &BTreeSet<Node>) {
-        let known: BTreeSet<(Node, Node)> = route.edges.iter().flat_map(|&(a, b)| [(a, b), (b, a)]).collect();
-        for &(layer, i, k) in nodes {
-            for next in [(layer, i + 1, k), (layer, i, k + 1)] {
-                let here = (layer, i, k);
-                if nodes.contains(&next) && !known.contains(&(here, next)) && !(self.is_fixed(route.net, here) && self.is_fixed(route.net, next)) {
-                    route.edges.push((here, next));
+    // Pairs of the net's nodes on different tracks and rows within the layer's spacing, neither corner of their
+    // rectangle in the net and not both fixed; the nearest track first, the row above before the row below
+    fn open_corners(&self, net: usize, nodes: &BTreeSet<Node>) -> Vec<(Node, Node)> {
+        let mut pairs = Vec::new();
+        for &from in nodes {
+            let index = self.grid.index(from).unwrap();
+            let mut near: Vec<Node> =
+                self.grid.near(index).iter().map(|&other| self.grid.node(other)).filter(|to| to.1 > from.1 && to.2 != from.2 && nodes.contains(to)).collect();
+            near.sort_by_key(|to| (to.1 - from.1, (to.2 - from.2).abs(), Reverse(to.2 - from.2)));
+            for to in near {
+                let corners = [(from.0, to.1, from.2), (from.0, from.1, to.2)];
+                if self.touching(from, to) || corners.iter().any(|corner| nodes.contains(corner)) {
+                    continue;
+                }
+                if !(self.is_fixed(net, from) && self.is_fixed(net, to)) {
+                    pairs.push((from, to));
+                }
+            }
+        }
+        pairs
+    }
+
+    // The path between the two nodes through the first corner whose legs the net may take, along the row first
+    fn corner_path(&self, net: usize, from: Node, to: Node, nodes: &BTreeSet<Node>) -> Option<Vec<Node>> {
+        for corner in [(from.0, to.1, from.2), (from.0, from.1, to.2)] {
+            let mut path = line(from, corner);
+            path.extend(line(corner, to).into_iter().skip(1));
+            let free = path[1..path.len() - 1]
+                .iter()
+                .all(|node| nodes.contains(node) || self.grid.index(*node).is_some_and(|index| self.enter(index, net, Mode::Walls).is_some()));
+            if free {
+                return Some(path);
+            }
+        }
+        None
+    }
+
+    // Steps between neighbouring nodes of the net, and along the row or track between two nodes of the net whose
+    // shapes come within the layer's spacing, where either is routed
+    fn join_lines(&mut self, route: &mut NetRoute, nodes: &BTreeSet<Node>) {
+        let mut known: BTreeSet<(Node, Node)> = route.edges.iter().flat_map(|&(a, b)| [(a, b), (b, a)]).collect();
+        for &from in nodes {
+            let index = self.grid.index(from).unwrap();
+            let mut partners: Vec<Node> = [(from.0, from.1 + 1, from.2), (from.0, from.1, from.2 + 1)].into_iter().filter(|to| nodes.contains(to)).collect();
+            for &other in self.grid.near(index) {
+                let to = self.grid.node(other);
+                let ahead = (to.2 == from.2 && to.1 > from.1) || (to.1 == from.1 && to.2 > from.2);
+                if ahead && nodes.contains(&to) && !self.touching(from, to) && !partners.contains(&to) {
+                    partners.push(to);
+                }
+            }
+            for to in partners {
+                if self.is_fixed(route.net, from) && self.is_fixed(route.net, to) {
+                    continue;
+                }
+                let path = line(from, to);
+                for pair in path.windows(2) {
+                    if known.insert((pair[0], pair[1])) {
+                        known.insert((pair[1], pair[0]));
+                        route.edges.push((pair[0], pair[1]));
+                    }
+                }
+                for node in &path[1..path.len() - 1] {
+                    let index = self.grid.index(*node).unwrap();
+                    if self.grid.fixed(index) != Some(route.net) && route.nodes.insert(index) {
+                        self.users[index].push(route.net);
+                    }
                 }
             }
         }
     }
+
+    // Routed nodes of a net that meet another node of the net on a diagonal that no corner path can close
+    fn blocked_corners(&self, route: &NetRoute) -> Vec<usize> {
+        let nodes = self.nodes_of(route);
+        let mut blocked = Vec::new();
+        for (from, to) in self.open_corners(route.net, &nodes) {
+            if self.corner_path(route.net, from, to, &nodes).is_none() {
+                blocked.extend([from, to].iter().filter(|node| !self.is_fixed(route.net, **node)).map(|node| self.grid.index(*node).unwrap()));
+            }
+        }
+        blocked
+    }
 }
 
-// Closes the gaps of every net of a finished routing.
-pub fn close_gaps(routed: &mut Routed) -> Result<(), String> {
+// Closes the gaps of every net of a finished routing, each net seeing the others as they stand.
+fn close_all_gaps(routed: &mut Routed) -> Result<(), (usize, String)> {
     let mut routes = routed.routes.clone();
     let mut router = Router::holding(&routed.grid, &routes);
     for route in routes.iter_mut() {
-        router.close_gaps(route)?;
+        router.close_gaps(route).map_err(|message| (route.net, message))?;
     }
     routed.routes = routes;
     Ok(())
@@ -491,8 +566,8 @@ pub fn net_nodes(routed: &Routed, net: usize) -> BTreeSet<Node> {
 // ---------------------------------------------------------------------------
 
 // Wires as straight runs, and each via with its li1 square, mcon and met1 pad. A pad stands wider than the wire,
-// so where a node of its net lies on the next track the pad reaches the edge of that node's wire, and no notch
-// opens between the pad and a wire that turns there.
+// so where a node of its net in the same row comes within met1.2 of the pad, the pad reaches the edge of that
+// node's wire, and no notch opens between the pad and a wire that turns there.
 pub fn draw(routed: &Routed) -> Vec<Shape> {
     let grid = &routed.grid;
     let rules = grid.rules;
@@ -512,11 +587,14 @@ pub fn draw(routed: &Routed) -> Vec<Shape> {
             add(Layer::Mcon, Rect::centred(x, y, rules.cut, rules.cut), route.net);
             add(Layer::Met1, Rect::new(x - pad_x, y - pad_y, x + pad_x, y + pad_y), route.net);
             let half = rules.width[MET1] / 2;
-            for step in [-1, 1] {
-                if !nodes.contains(&(MET1, i + step, k)) {
+            let met1 = grid.index((MET1, i, k)).unwrap();
+            for &other in grid.pad_near(met1) {
+                let (_, j, row) = grid.node(other);
+                if row != k || j == i || !nodes.contains(&(MET1, j, k)) {
                     continue;
                 }
-                let edge = grid.x(i + step) - step * half;
+                let step = (j - i).signum();
+                let edge = grid.x(j) - step * half;
                 if (edge - x) * step > pad_x {
                     add(Layer::Met1, Rect::new(x + step * pad_x, y - pad_y, edge, y + pad_y), route.net);
                 }
@@ -678,7 +756,7 @@ mod tests {
         grid.occupy((LI1, 2, 10), 0).unwrap();
         let route = lone_route(&grid, 0, &[(LI1, 3, 11), (LI1, 3, 12), (LI1, 2, 12)]);
         let mut routed = Routed { grid, routes: vec![route], passes: 1 };
-        close_gaps(&mut routed).unwrap();
+        close_all_gaps(&mut routed).unwrap();
         let edges = &routed.routes[0].edges;
         let corner = [(LI1, 3, 10), (LI1, 2, 11)].into_iter().find(|corner| edges.iter().any(|(a, b)| a == corner || b == corner));
         assert!(corner.is_some(), "{:?}", edges);
@@ -694,8 +772,83 @@ mod tests {
         grid.occupy((LI1, 1, 12), 1).unwrap();
         let route = lone_route(&grid, 0, &[(LI1, 3, 11)]);
         let mut routed = Routed { grid, routes: vec![route], passes: 1 };
-        let error = close_gaps(&mut routed).unwrap_err();
+        let (net, error) = close_all_gaps(&mut routed).unwrap_err();
+        assert_eq!(net, 0);
         assert!(error.contains("A at track 2 row 10 meets itself diagonally at track 3 row 11"), "{}", error);
+    }
+
+    fn walled(grid: &mut Grid, wall: usize) {
+        for i in 0..grid.columns() {
+            for k in 0..=grid.rows {
+                grid.occupy((MET1, i, k), wall).unwrap();
+            }
+        }
+    }
+
+    fn fixed_group(grid: &mut Grid, net: usize, i: i64, rows: std::ops::RangeInclusive<i64>) -> Vec<Node> {
+        let nodes: Vec<Node> = rows.map(|k| (LI1, i, k)).collect();
+        for node in &nodes {
+            grid.occupy(*node, net).unwrap();
+        }
+        nodes
+    }
+
+    // A first route that ends diagonal to its own group with both corners beside other nets is routed again,
+    // rather than given up when its gaps are closed.
+    #[test]
+    fn a_diagonal_that_cannot_close_is_routed_again() {
+        let mut grid = named(uniform(9, 24), &["A", "X", "Y", "Z", "W"]);
+        walled(&mut grid, 4);
+        let first = fixed_group(&mut grid, 0, 2, 6..=8);
+        let second = fixed_group(&mut grid, 0, 3, 12..=14);
+        for (net, node) in [(1, (LI1, 4, 7)), (2, (LI1, 1, 10)), (3, (LI1, 5, 11))] {
+            grid.occupy(node, net).unwrap();
+        }
+        let routed = route(grid, &[terminals(0, vec![first, second])]).unwrap();
+        let mut router = Router::holding(&routed.grid, &routed.routes);
+        assert!(router.blocked_corners(&routed.routes[0]).is_empty());
+        let mut route = routed.routes[0].clone();
+        assert!(router.close_gaps(&mut route).is_ok());
+    }
+
+    fn uneven(rows: i64) -> Grid {
+        Grid::new(vec![170, 380, 420, 650, 880], rows, 170, 1050, [(2, rows - 2), (3, rows - 3)], crate::layout::grid::tests::rules(), (230, 460, 170, 340)).unwrap()
+    }
+
+    // On tracks 170, 380, 420, 650 and 880 nm, li1 of one net on the second and fourth tracks stands 100 nm apart
+    // and is joined through the third.
+    #[test]
+    fn nodes_two_tracks_apart_are_joined_on_uneven_tracks() {
+        let mut grid = named(uneven(24), &["A", "C", "W"]);
+        grid.occupy((MET1, 2, 12), 2).unwrap();
+        let groups = vec![fixed_group(&mut grid, 0, 1, 19..=21), fixed_group(&mut grid, 0, 1, 5..=7), fixed_group(&mut grid, 0, 3, 11..=13)];
+        let other = vec![fixed_group(&mut grid, 1, 3, 15..=17)];
+        let routed = route(grid, &[terminals(0, groups), terminals(1, other)]).unwrap();
+        let nodes = net_nodes(&routed, 0);
+        let edges: BTreeSet<(Node, Node)> = routed.routes.iter().flat_map(|route| route.edges.iter().flat_map(|&(a, b)| [(a, b), (b, a)])).collect();
+        for k in 0..=24 {
+            if nodes.contains(&(LI1, 1, k)) && nodes.contains(&(LI1, 3, k)) {
+                assert!(edges.contains(&((LI1, 1, k), (LI1, 2, k))) && edges.contains(&((LI1, 2, k), (LI1, 3, k))), "row {}: {:?}", k, edges);
+            }
+        }
+    }
+
+    // A pad on the second of those tracks reaches the wire of its net on the fourth, 55 nm from the pad.
+    #[test]
+    fn a_pad_reaches_a_wire_two_tracks_away() {
+        let grid = named(uneven(24), &["A"]);
+        let node = |layer, i, k| grid.index((layer, i, k)).unwrap();
+        let route = NetRoute {
+            net: 0,
+            edges: vec![((MET1, 1, 7), (MET1, 2, 7)), ((MET1, 2, 7), (MET1, 3, 7)), ((MET1, 3, 7), (MET1, 3, 8))],
+            vias: vec![(1, 7)],
+            nodes: [node(LI1, 1, 7), node(MET1, 1, 7), node(MET1, 2, 7), node(MET1, 3, 7), node(MET1, 3, 8)].into_iter().collect(),
+            pin: None,
+        };
+        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1 };
+        let met1: Vec<Rect> = draw(&routed).iter().filter(|shape| shape.layer == Layer::Met1).map(|shape| shape.rect).collect();
+        let y = 7 * 170;
+        assert!(met1.contains(&Rect::new(380 + 145, y - 115, 650 - 70, y + 115)), "{:?}", met1);
     }
 
     #[test]

@@ -218,11 +218,15 @@ all with the fewest breaks) is placed, and then each of these is placed one site
 the right edge and then split between both edges. A cell that fails after all of them is refused with the nets
 left and the number of routings tried.
 
-Before the shapes are drawn, nodes of one net on neighbouring tracks or rows are joined by a step, and a diagonal
-pair of one net gets a corner node where no other net's clearance forbids it, so that no gap under li.3 or met1.2
-opens within a net. A via's met1 pad (0.29 by 0.23 um, met1.4 and met1.5 around the mcon) reaches out to the near
-edge of a wire of its net on the next track, 15 nm on tracks 0.23 um apart, and no further: a pad drawn out to the
-wire's centre comes 0.139 um from another net's pad two tracks and two rows away. Last, the check step measures the
+Before the router returns, the gaps within each net are closed, so that no gap under li.3 or met1.2 opens
+between two shapes of one net. Nodes of one net on neighbouring tracks or rows, or within the layer's spacing along
+a row or track, are joined by steps, and a pair on different tracks and rows with neither corner in the net gets
+a corner path where no other net's clearance forbids it. A diagonal that no corner path can close counts as shared
+in the negotiation, so the net is routed again. A via's met1 pad (0.29 by 0.23 um, met1.4 and met1.5 around the
+mcon) reaches out to the near edge of each wire of its net in its row that comes within met1.2, 15 nm on tracks
+0.23 um apart, and no further: a pad drawn out to the wire's centre comes 0.139 um from another net's pad two
+tracks and two rows away. Gaps between two fixed shapes of one net are left as the shapes draw them, because the
+template puts no two such shapes on neighbouring tracks or rows. Last, the check step measures the
 drawn li1, met1 and mcon shapes of different nets against li.3 and met1.2, and every two mcons against mcon.2, and
 a shape closer than these fails the build by name. `yolt cell --report` prints each cell's width, the routing
 passes and routings used and the build time.

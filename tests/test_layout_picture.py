@@ -108,7 +108,11 @@ class LayoutPicture(unittest.TestCase):
         for gds, out in ((nested, self.out), (flat, flat_out)):
             result = run_picture(gds, out, "--width", 300)
             self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(lay.PixelBuffer.read_png(str(self.out)).to_bytes(), lay.PixelBuffer.read_png(str(flat_out)).to_bytes())
+        # PixelBuffer.to_bytes is missing from KLayout 0.30.8, so the images are compared with ==
+        nested_image = lay.PixelBuffer.read_png(str(self.out))
+        flat_image = lay.PixelBuffer.read_png(str(flat_out))
+        self.assertEqual((nested_image.width(), nested_image.height()), (flat_image.width(), flat_image.height()))
+        self.assertTrue(nested_image == flat_image)
 
     def test_cell_option_picks_one_of_two_tops(self):
         gds = write_gds(self.folder / "two.gds", ["one", "two"])

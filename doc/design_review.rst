@@ -825,6 +825,48 @@ missing. The findings are listed below.
        one net stand two tracks or more apart.
      - None; the stress run would show such a gap as a DRC failure.
      - open: to be judged again when the least-pitch placement moves the columns
+   * - DR-80
+     - medium
+     - Uneven tracks leave pads and corners unguarded
+     - On tracks 370 nm apart two vias of one net kept mcon.2 while their met1 pads stood 80 nm apart, pads of one
+       net on different rows stood 110 nm apart, and li1 squares of one net on tracks 170 nm apart that met at one
+       corner were taken as touching. A pad reaching out to a wire of its net came 112.8 nm from another net's
+       pad, which the router's clearance did not see; the check step refused the cell and no other routing was
+       tried.
+     - Vias of one net keep the same distance as vias of two nets (mcon.2 between the cuts and met1.2 between the
+       pads), squares that meet only at a corner do not touch, and a routing whose drawing fails the check step
+       is set aside like an unrouted one, and the next routing is tried. The pad's reach is still not part of the
+       router's clearance.
+     - ``vias_of_one_net_keep_their_pads_apart`` and ``squares_meeting_at_a_corner_are_joined`` in
+       ``src/layout/route.rs``.
+     - closed
+   * - DR-81
+     - low
+     - The pipeline checks misread rarer Rust
+     - The module check passed ``self::super::place``, ``super::super::layout::place``,
+       ``use crate::{layout::place::..}``, code after the test module and code after ``'\''``, and refused
+       ``pub(in crate::layout)``, a second attribute before ``mod tests``, nested block comments and ``r#types``.
+       The length check missed a function behind ``#[inline]`` on its line or with braces in its parameters, read
+       ``1 << 2`` in a declaration as an opener, and drifted by a byte a line on CRLF text.
+     - The code reader nests block comments and reads escaped quotes, the module check follows paths through
+       ``super::super::layout`` and ``crate::{..}`` groups, blanks visibility and cuts only the test module, and
+       the length check skips attributes, opens the body at the first brace outside the parameters and counts
+       lines by their breaks.
+     - ``a_circle_or_a_later_step_fails``, ``named_modules_in_comments_strings_and_tests_pass`` and
+       ``functions_behind_attributes_patterns_and_crlf_are_measured`` in ``tests/layout_modules.rs``.
+     - closed
+   * - DR-82
+     - low
+     - Huge grids and coordinates overflow
+     - A grid of i64::MAX rows wrapped its node count and hung in its neighbourhood search, a row far above the
+       grid overflowed in the pin-crossing test of a debug build, and two shapes near i64::MAX failed li.3
+       because their coordinate sums wrapped.
+     - A grid of more than 1000 rows or 10000 tracks is refused by name, a row off the grid is no crossing, and
+       the spacing check measures the room between edges in 128 bits.
+     - ``a_grid_without_rows_or_pitches_is_refused`` and ``crossings_lie_on_the_pin_grid`` in
+       ``src/layout/grid.rs``, and ``cuts_of_one_net_keep_apart_and_shapes_need_nets`` in
+       ``src/layout/check.rs``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -857,4 +899,6 @@ the old drawing code writes. DR-73 was found by reading the imports of ``src/lay
 master-slave flip-flop, and DR-75 by its first routings, counted by ``yolt cell`` in a build with printouts that
 were removed afterwards. DR-76 to DR-79 come from a review that fed wrong inputs, written after the code, to the
 router, the grid, the spacing check and the pipeline checks on a copy of the working tree, and each case was run
-against the code before its fix.
+against the code before its fix. DR-80 to DR-82 come from a second such review of the fixed code, on tracks the
+reviewer chose and on made-up module texts; the 112.8 nm of DR-80 was measured on one of about 2,800 random
+uneven grids that it routed.

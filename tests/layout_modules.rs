@@ -28,7 +28,24 @@ fn code_only(text: &str) -> String {
                 index += 1;
             }
         } else if starts("/*") {
-            let end = (index + 2..chars.len().saturating_sub(1)).find(|&at| chars[at] == '*' && chars[at + 1] == '/').map_or(chars.len(), |at| at + 2);
+            // block comments nest
+            let mut depth = 0;
+            let mut end = index;
+            while end < chars.len() {
+                if chars[end] == '/' && chars.get(end + 1) == Some(&'*') {
+                    depth += 1;
+                    end += 2;
+                } else if chars[end] == '*' && chars.get(end + 1) == Some(&'/') {
+                    depth -= 1;
+                    end += 2;
+                    if depth == 0 {
+                        break;
+                    }
+                } else {
+                    end += 1;
+                }
+            }
+            let end = end.min(chars.len());
             out.extend(chars[index..end].iter().map(|&c| blank(c)));
             index = end;
         } else if let Some(hashes) = raw_string_start(rest) {
@@ -72,54 +89,102 @@ fn char_literal(rest: &[char]) -> Option<usize> {
         return None;
     }
     if rest.get(1) == Some(&'\\') {
-        return (2..rest.len().min(12)).find(|&at| rest[at] == '\'').map(|at| at + 1);
+        // the escaped character itself may be a quote, as in '\''
+        return (3..rest.len().min(14)).find(|&at| rest[at] == '\'').map(|at| at + 1);
     }
     (rest.get(2) == Some(&'\'')).then_some(3)
 }
 
-// The code of a module above its test module
-fn body(code: &str) -> &str {
+// The code of a module without its test module: the item after #[cfg(test)], and any further attributes, that
+// declares mod tests, from the attribute to the brace that closes the module
+fn body(code: &str) -> String {
     let mut search = 0;
     while let Some(found) = code[search..].find("#[cfg(test)]") {
         let at = search + found;
-        let after = code[at + "#[cfg(test)]".len()..].trim_start();
-        let after = after.strip_prefix("pub(crate)").or_else(|| after.strip_prefix("pub(super)")).or_else(|| after.strip_prefix("pub")).unwrap_or(after).trim_start();
-        if after.starts_with("mod tests") {
-            return &code[..at];
+        let mut after = at + "#[cfg(test)]".len();
+        loop {
+            let rest = &code[after..];
+            let skipped = rest.len() - rest.trim_start().len();
+            after += skipped;
+            match code[after..].starts_with("#[").then(|| closing(code, after + 1, b'[', b']')).flatten() {
+                Some(end) => after = end + 1,
+                None => break,
+            }
+        }
+        let rest = code[after..].trim_start_matches(|c: char| c.is_whitespace());
+        let rest = ["pub(crate)", "pub(super)", "pub"].iter().find_map(|visibility| rest.strip_prefix(visibility)).unwrap_or(rest).trim_start();
+        if let Some(module) = rest.strip_prefix("mod tests") {
+            let open = code.len() - module.len() + module.find('{').unwrap_or(module.len());
+            if let Some(close) = closing(code, open, b'{', b'}') {
+                return format!("{}{}", &code[..at], body(&code[close + 1..]));
+            }
+            return code[..at].to_string();
         }
         search = at + 1;
     }
-    code
+    code.to_string()
+}
+
+// The position of the bracket that closes the one at `open`
+fn closing(code: &str, open: usize, opener: u8, closer: u8) -> Option<usize> {
+    let bytes = code.as_bytes();
+    if bytes.get(open) != Some(&opener) {
+        return None;
+    }
+    let mut depth = 0;
+    for (at, &byte) in bytes.iter().enumerate().skip(open) {
+        if byte == opener {
+            depth += 1;
+        } else if byte == closer {
+            depth -= 1;
+            if depth == 0 {
+                return Some(at);
+            }
+        }
+    }
+    None
 }
 
 // ---------------------------------------------------------------------------
 // Module order
 // ---------------------------------------------------------------------------
 
-// Layout modules that a module's code names through super:: or crate::layout::, with any group of a use
-// declaration read item by item; a glob or an alias of the layout module is refused.
+// Layout modules that a module's code names through super::, crate::layout:: or super::super::layout::, with
+// any group of a use declaration read item by item, also in a group of crate::{..}. A glob, an alias or a bare
+// name of the layout module is refused; visibility such as pub(in crate::layout) names nothing.
 fn named_modules(text: &str) -> Result<Vec<String>, String> {
-    let code: String = body(&code_only(text)).split("::").map(str::trim).collect::<Vec<&str>>().join("::");
+    let code = without_visibility(&body(&code_only(text)));
+    let code: String = code.split("::").map(str::trim).collect::<Vec<&str>>().join("::").replace("r#", "");
     let mut names: Vec<String> = Vec::new();
-    for prefix in ["super", "crate::layout"] {
-        let mut search = 0;
-        while let Some(found) = code[search..].find(prefix) {
-            let at = search + found;
-            search = at + prefix.len();
-            let before = code[..at].chars().last().unwrap_or(' ');
-            if before.is_alphanumeric() || before == '_' || (prefix == "super" && code[..at].ends_with("::")) {
+    let mut add = |found: Vec<String>, names: &mut Vec<String>| {
+        for name in found {
+            if name != "super" && !names.contains(&name) {
+                names.push(name);
+            }
+        }
+    };
+    for prefix in ["super::super::layout", "crate::layout", "super"] {
+        for at in occurrences(&code, prefix) {
+            if prefix == "super" && code[..at].ends_with("super::") {
                 continue;
             }
-            let Some(rest) = code[search..].strip_prefix("::") else {
-                let next = code[search..].chars().next().unwrap_or(' ');
-                if next.is_alphanumeric() || next == '_' || (before == '(' && next == ')') {
-                    continue;
-                }
-                return Err(format!("{} is named without a module after it", prefix));
-            };
-            for name in first_names(rest)? {
-                if name != "super" && !names.contains(&name) {
-                    names.push(name);
+            let after = &code[at + prefix.len()..];
+            match after.strip_prefix("::") {
+                Some(rest) => add(first_names(rest)?, &mut names),
+                None if after.starts_with(|c: char| c.is_alphanumeric() || c == '_') => {}
+                None => return Err(format!("{} is named without a module after it", prefix)),
+            }
+        }
+    }
+    for at in occurrences(&code, "crate") {
+        if let Some(group) = code[at + "crate".len()..].strip_prefix("::{") {
+            for item in group_items(group) {
+                if let Some(rest) = item.strip_prefix("layout") {
+                    match rest.strip_prefix("::") {
+                        Some(rest) => add(first_names(rest)?, &mut names),
+                        None if rest.starts_with(|c: char| c.is_alphanumeric() || c == '_') => {}
+                        None => return Err("crate::{layout} is named without a module after it".to_string()),
+                    }
                 }
             }
         }
@@ -127,16 +192,28 @@ fn named_modules(text: &str) -> Result<Vec<String>, String> {
     Ok(names)
 }
 
-// The first name of a path, or of each item of a {group}
-fn first_names(rest: &str) -> Result<Vec<String>, String> {
-    let identifier = |text: &str| -> String { text.trim_start().chars().take_while(|c| c.is_alphanumeric() || *c == '_').collect() };
-    let rest = rest.trim_start();
-    let Some(group) = rest.strip_prefix('{') else {
-        if rest.starts_with('*') {
-            return Err("a glob import of the layout modules".to_string());
+// Starts of a word in the code, not inside a longer name
+fn occurrences(code: &str, word: &str) -> Vec<usize> {
+    code.match_indices(word)
+        .map(|(at, _)| at)
+        .filter(|&at| !code[..at].ends_with(|c: char| c.is_alphanumeric() || c == '_'))
+        .collect()
+}
+
+// The code with every pub(..) restriction blanked
+fn without_visibility(code: &str) -> String {
+    let mut out = code.to_string();
+    for at in occurrences(code, "pub") {
+        let open = at + 3 + (code[at + 3..].len() - code[at + 3..].trim_start().len());
+        if let Some(close) = closing(code, open, b'(', b')') {
+            out.replace_range(open..=close, &" ".repeat(close + 1 - open));
         }
-        return Ok(vec![identifier(rest)]);
-    };
+    }
+    out
+}
+
+// The items of a group that starts after its opening brace, split at its own commas and trimmed
+fn group_items(group: &str) -> Vec<String> {
     let mut items = Vec::new();
     let mut current = String::new();
     let mut depth = 0;
@@ -146,20 +223,31 @@ fn first_names(rest: &str) -> Result<Vec<String>, String> {
             '}' if depth == 0 => break,
             '}' => depth -= 1,
             ',' if depth == 0 => {
-                items.push(std::mem::take(&mut current));
+                items.push(std::mem::take(&mut current).trim().to_string());
                 continue;
             }
             _ => {}
         }
         current.push(c);
     }
-    items.push(current);
+    items.push(current.trim().to_string());
+    items.into_iter().filter(|item| !item.is_empty()).collect()
+}
+
+// The first name of a path, or of each item of a {group}
+fn first_names(rest: &str) -> Result<Vec<String>, String> {
+    let identifier = |text: &str| -> String { text.trim_start().chars().take_while(|c| c.is_alphanumeric() || *c == '_').collect() };
+    let rest = rest.trim_start();
+    let items = match rest.strip_prefix('{') {
+        Some(group) => group_items(group),
+        None => vec![rest.to_string()],
+    };
     let mut names = Vec::new();
-    for item in items.iter().map(|item| item.trim()).filter(|item| !item.is_empty()) {
+    for item in items {
         if item.starts_with('*') {
             return Err("a glob import of the layout modules".to_string());
         }
-        names.push(identifier(item));
+        names.push(identifier(&item));
     }
     Ok(names)
 }
@@ -184,17 +272,24 @@ fn check_order(sources: &[(&str, String)]) -> Result<(), String> {
 // Function length
 // ---------------------------------------------------------------------------
 
-// Whether a line of code opens a function: any visibility, const, async, unsafe and extern before fn
+// Whether a line of code opens a function: attributes, any visibility, const, async, unsafe and extern before fn
+// and its name
 fn opens_function(line: &str) -> bool {
-    let mut words = line.trim_start();
-    if let Some(rest) = words.strip_prefix("pub") {
-        let rest = rest.trim_start();
-        words = match rest.strip_prefix('(') {
+    let mut rest = line.trim_start();
+    while rest.starts_with("#[") {
+        match closing(rest, 1, b'[', b']') {
+            Some(end) => rest = rest[end + 1..].trim_start(),
+            None => return false,
+        }
+    }
+    if let Some(after) = rest.strip_prefix("pub") {
+        let after = after.trim_start();
+        rest = match after.strip_prefix('(') {
             Some(inner) => inner.split_once(')').map_or("", |(_, after)| after),
-            None => rest,
+            None => after,
         };
     }
-    let mut words = words.split_whitespace().peekable();
+    let mut words = rest.split_whitespace().peekable();
     while let Some(word) = words.peek() {
         match *word {
             "const" | "async" | "unsafe" | "default" | "extern" => {
@@ -206,62 +301,62 @@ fn opens_function(line: &str) -> bool {
             _ => break,
         }
     }
-    words.next() == Some("fn")
+    words.next() == Some("fn") && words.next().is_some_and(|name| name.starts_with(|c: char| c.is_alphabetic() || c == '_'))
 }
 
 // Lines of each function, from its signature to the brace that closes its body; a declaration without a body
-// is left out.
+// is left out. The body opens at the first brace outside the parameters' parentheses and brackets.
 fn long_functions(name: &str, text: &str) -> Result<Vec<String>, String> {
     let code = code_only(text);
-    let lines: Vec<&str> = code.lines().collect();
-    let offsets: Vec<usize> = code.lines().scan(0, |at, line| {
-        let start = *at;
-        *at += line.len() + 1;
-        Some(start)
-    }).collect();
+    let starts: Vec<usize> = std::iter::once(0).chain(code.match_indices('\n').map(|(at, _)| at + 1)).filter(|&at| at < code.len()).collect();
     let bytes = code.as_bytes();
     let mut found = Vec::new();
-    for (start, line) in lines.iter().enumerate() {
+    for (start, &offset) in starts.iter().enumerate() {
+        let line = code[offset..].split('\n').next().unwrap_or("");
         if !opens_function(line) {
             continue;
         }
-        let mut at = offsets[start];
-        let mut depth = 0i64;
-        let mut opened = false;
-        while at < bytes.len() {
-            match bytes[at] {
-                b'(' | b'[' | b'<' if !opened => depth += 1,
-                b')' | b']' | b'>' if !opened && at > 0 && bytes[at - 1] != b'-' && bytes[at - 1] != b'=' => depth -= 1,
-                b';' if !opened && depth <= 0 => break,
-                b'{' => {
-                    if !opened {
-                        depth = 0;
-                    }
-                    opened = true;
-                    depth += 1;
-                }
-                b'}' if opened => {
-                    depth -= 1;
-                    if depth == 0 {
-                        break;
-                    }
-                }
-                _ => {}
-            }
-            at += 1;
-        }
-        if !opened {
-            continue;
-        }
-        if at >= bytes.len() {
-            return Err(format!("{}:{}: no closing brace for the function", name, start + 1));
-        }
-        let end = code[..at].matches('\n').count();
+        let Some(close) = body_end(bytes, offset) else { continue };
+        let close = close.ok_or_else(|| format!("{}:{}: no closing brace for the function", name, start + 1))?;
+        let end = code[..close].matches('\n').count();
         if end - start + 1 > MOST_LINES {
             found.push(format!("{}:{} runs {} lines", name, start + 1, end - start + 1));
         }
     }
     Ok(found)
+}
+
+// The position of the brace that closes a function's body from its signature; None for a declaration, and
+// Some(None) for a body that does not close
+fn body_end(bytes: &[u8], from: usize) -> Option<Option<usize>> {
+    let mut nesting = 0i64;
+    let mut at = from;
+    while at < bytes.len() {
+        match bytes[at] {
+            b'(' | b'[' => nesting += 1,
+            b')' | b']' => nesting -= 1,
+            b'{' if nesting > 0 => nesting += 1,
+            b'}' if nesting > 0 => nesting -= 1,
+            b';' if nesting == 0 => return None,
+            b'{' => {
+                let mut depth = 0;
+                for (end, &byte) in bytes.iter().enumerate().skip(at) {
+                    if byte == b'{' {
+                        depth += 1;
+                    } else if byte == b'}' {
+                        depth -= 1;
+                        if depth == 0 {
+                            return Some(Some(end));
+                        }
+                    }
+                }
+                return Some(None);
+            }
+            _ => {}
+        }
+        at += 1;
+    }
+    Some(None)
 }
 
 fn read_sources(folder: &Path) -> Vec<(String, String)> {
@@ -328,7 +423,27 @@ fn a_circle_or_a_later_step_fails() {
         let error = order_of("order", text).unwrap_err();
         assert!(error.contains("order names place, which comes later"), "{}: {}", text, error);
     }
-    for text in ["use super::*;\n", "use super::{fold, *};\n", "use crate::layout as steps;\n", "use super as up;\n"] {
+    for text in [
+        "fn f() { self::super::place::measure(); }\n",
+        "fn f() { super::super::layout::place::measure(); }\n",
+        "use crate::{geom::Rect, layout::place::measure};\n",
+        "#[cfg(test)]\nmod tests {}\nuse super::place::measure;\n",
+        "const Q: [char; 2] = ['\\'', '\"'];\nuse super::place::measure;\nconst S: &str = \"x\";\n",
+        "use super::r#place::measure;\n",
+    ] {
+        let error = order_of("order", text).unwrap_err();
+        assert!(error.contains("order names place"), "{}: {}", text, error);
+    }
+    for text in [
+        "use super::*;\n",
+        "use super::{fold, *};\n",
+        "use crate::layout as steps;\n",
+        "use super as up;\n",
+        "use super::super::layout as steps;\n",
+        "use crate::{layout as steps};\n",
+        "use crate::{layout};\n",
+        "use super::{self};\n",
+    ] {
         assert!(order_of("order", text).is_err(), "{}", text);
     }
     assert!(order_of("route", "use crate::layout::draw::wires;\n").unwrap_err().contains("not a step"));
@@ -345,6 +460,10 @@ fn named_modules_in_comments_strings_and_tests_pass() {
         "fn f<'a>(x: &'a str) -> char { let c = '\"'; c }\n",
         "#[cfg(test)]\npub(crate) mod tests {\n    use super::label::draw;\n}\n",
         "pub(super) fn f() {}\n",
+        "#[cfg(test)]\n#[allow(dead_code)]\nmod tests {\n    use super::label::draw;\n}\n",
+        "pub(in crate::layout) fn f() {}\npub(in super) fn g() {}\n",
+        "/* outer /* inner */ super::label */\n",
+        "use super::r#types::Node;\n",
     ] {
         assert!(order_of("route", text).is_ok(), "{}: {:?}", text, order_of("route", text));
     }
@@ -363,6 +482,25 @@ fn a_function_of_101_lines_fails_and_100_pass() {
     let braces_in_strings = format!("fn long() {{\n    let s = \"\n}}\n\";\n{}}}\n", "    let a = 1;\n".repeat(98));
     assert_eq!(long_functions("made_up", &braces_in_strings).unwrap().len(), 1);
     assert!(long_functions("made_up", "fn open() {\n    let a = 1;\n").is_err());
+}
+
+#[test]
+fn functions_behind_attributes_patterns_and_crlf_are_measured() {
+    let body = |lines: usize| "    let a = 1;\n".repeat(lines - 2);
+    for head in ["#[inline] fn long() {", "fn long(Point { x, y }: Point) {", "fn long(a: [u8; { 1 + 1 }]) {"] {
+        let text = format!("{}\n{}}}\n", head, body(101));
+        assert_eq!(long_functions("made_up", &text).unwrap().len(), 1, "{}", head);
+    }
+    let nested_comment = format!("fn long() {{\n    /* a /* b */ }} */\n{}}}\n", body(100));
+    assert_eq!(long_functions("made_up", &nested_comment).unwrap().len(), 1);
+    let quote = format!("fn long() {{\n    let q = ['\\'', '\"'];\n{}}}\n", body(100));
+    assert_eq!(long_functions("made_up", &quote).unwrap().len(), 1);
+    let crlf = format!("{}fn long() {{\r\n{}}}\r\n", "// a\r\n".repeat(30), "    let a = 1;\r\n".repeat(99));
+    assert_eq!(long_functions("made_up", &crlf).unwrap(), vec!["made_up:31 runs 101 lines".to_string()]);
+    let shifted = format!("trait T {{\n    fn shape(&self, x: [u8; 1 << 2]);\n}}\nfn long() {{\n{}}}\n", body(100));
+    assert_eq!(long_functions("made_up", &shifted).unwrap(), Vec::<String>::new());
+    let field = format!("struct S {{\n    f: fn (u8) -> u8,\n{}}}\n", "    g: u8,\n".repeat(100));
+    assert_eq!(long_functions("made_up", &field).unwrap(), Vec::<String>::new());
 }
 
 #[test]

@@ -2,7 +2,6 @@
 // check.rs: spacing between nets on the drawn li1, mcon and met1
 // ---------------------------------------------------------------------------
 
-use super::grid::too_close;
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Shape};
 use crate::tech::Layer;
@@ -45,13 +44,11 @@ pub fn spacing(shapes: &[Shape], template: &Template) -> Result<()> {
     Ok(())
 }
 
-// Two rectangles closer than the spacing, or touching; measured at twice the scale so that odd sides stay exact
+// Two rectangles closer than the spacing, or touching, from the room between their edges in 128 bits
 fn closer_than(a: &Rect, b: &Rect, spacing: i64) -> bool {
-    let dx = (b.x0 + b.x1) - (a.x0 + a.x1);
-    let dy = (b.y0 + b.y1) - (a.y0 + a.y1);
-    let reach_x = (a.x1 - a.x0) + (b.x1 - b.x0);
-    let reach_y = (a.y1 - a.y0) + (b.y1 - b.y0);
-    too_close(dx, dy, reach_x, reach_y, 2 * spacing)
+    let gap = |low_a: i64, high_a: i64, low_b: i64, high_b: i64| (i128::from(low_a.max(low_b)) - i128::from(high_a.min(high_b))).max(0);
+    let (gap_x, gap_y) = (gap(a.x0, a.x1, b.x0, b.x1), gap(a.y0, a.y1, b.y0, b.y1));
+    gap_x * gap_x + gap_y * gap_y < i128::from(spacing) * i128::from(spacing)
 }
 
 // ---------------------------------------------------------------------------
@@ -107,6 +104,8 @@ mod tests {
         assert!(error.message.contains("has no net"), "{}", error);
         let error = spacing(&[shape(Layer::Met1, a, "")], &template).unwrap_err();
         assert!(error.message.contains("has no net"), "{}", error);
+        let far = Rect::new(i64::MAX - 10, 0, i64::MAX, 10);
+        assert!(spacing(&[shape(Layer::Li1, a, "A"), shape(Layer::Li1, far, "Y")], &template).is_ok());
         let overlap = Rect::new(100, 100, 300, 300);
         assert!(spacing(&[shape(Layer::Li1, a, "A"), shape(Layer::Li1, overlap, "Y")], &template).is_err());
     }

@@ -96,9 +96,9 @@ pub fn most_licons(template: &Template, placement: &Placement) -> usize {
     most.max().unwrap_or(1).max(1)
 }
 
-// Contact stacks and gate pads on the grid, and the terminals of each net; a stack strapped to its rail keeps at
-// most strap_limit licons.
-pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut Grid, strap_limit: usize) -> Result<(Vec<Terminals>, Vec<Stack>)> {
+// Contact stacks and gate pads on the grid, the terminals of each net and the stacks drawn; a stack strapped to
+// its rail keeps at most strap_limit licons.
+pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut Grid, strap_limit: usize) -> Result<(Vec<Terminals>, Vec<Shape>)> {
     let names = grid.names.clone();
     let id = |name: &str| names.iter().position(|known| known == name).unwrap();
     let rows = grid.rows;
@@ -169,7 +169,7 @@ pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut G
             }
         }
     }
-    Ok((terminals, stacks))
+    Ok((terminals, draw(template, &stacks)))
 }
 
 // ---------------------------------------------------------------------------
@@ -177,7 +177,7 @@ pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut G
 // ---------------------------------------------------------------------------
 
 // Licons of each stack and its li1, run to the rail where strapped
-pub fn draw(template: &Template, stacks: &[Stack]) -> Vec<Shape> {
+fn draw(template: &Template, stacks: &[Stack]) -> Vec<Shape> {
     let licon = template.get("licon_width");
     let half = licon / 2;
     let height = template.height();

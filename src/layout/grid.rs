@@ -47,6 +47,10 @@ pub fn too_close(dx: i64, dy: i64, reach_x: i64, reach_y: i64, spacing: i64) -> 
 // Grid
 // ---------------------------------------------------------------------------
 
+// Bounds of a cell's grid, far above any row of yolt12t (24 rows, a few hundred tracks at most)
+const MOST_ROWS: i64 = 1000;
+const MOST_TRACKS: usize = 10_000;
+
 #[derive(Debug, Clone)]
 pub struct Grid {
     // x of each vertical track, rising; rows 0..=rows lie node_y apart from the bottom edge
@@ -64,7 +68,6 @@ pub struct Grid {
     near: Vec<Vec<usize>>,
     pad_near: Vec<Vec<usize>>,
     via_near: Vec<Vec<usize>>,
-    cut_near: Vec<Vec<usize>>,
     via_room: Vec<bool>,
 }
 
@@ -100,6 +103,9 @@ impl Grid {
                 )));
             }
         }
+        if rows > MOST_ROWS || xs.len() > MOST_TRACKS {
+            return Err(Error::new(format!("a routing grid of {} tracks and {} rows is more than the {} by {} that a cell needs", xs.len(), rows, MOST_TRACKS, MOST_ROWS)));
+        }
         let pins_x = xs.iter().map(|x| *x >= pin_x0 && (x - pin_x0) % pin_x_pitch == 0).collect();
         let count = 2 * xs.len() * (rows as usize + 1);
         let mut grid = Grid {
@@ -116,7 +122,6 @@ impl Grid {
             near: vec![Vec::new(); count],
             pad_near: vec![Vec::new(); count],
             via_near: vec![Vec::new(); count],
-            cut_near: vec![Vec::new(); count],
             via_room: vec![false; count],
         };
         grid.build_reaches();
@@ -147,7 +152,6 @@ impl Grid {
             near.sort_unstable();
             near.dedup();
             self.via_near[index] = near;
-            self.cut_near[index] = self.within(index, &cuts, false);
             let (_, i, _) = self.node(index);
             let x = self.xs[i as usize];
             self.via_room[index] = 2 * (x - pad_x) >= margin && 2 * (self.width - x - pad_x) >= margin;
@@ -220,9 +224,12 @@ impl Grid {
     }
 
     pub fn is_crossing(&self, i: i64, k: i64) -> bool {
+        if !(0..=self.rows).contains(&k) || i < 0 {
+            return false;
+        }
         let (y0, pitch) = self.pin_y;
         let y = self.y(k);
-        (0..=self.rows).contains(&k) && self.pins_x.get(i as usize).copied().unwrap_or(false) && y >= y0 && (y - y0) % pitch == 0
+        self.pins_x.get(i as usize).copied().unwrap_or(false) && y >= y0 && (y - y0) % pitch == 0
     }
 
     pub fn in_range(&self, node: Node) -> bool {
@@ -248,14 +255,10 @@ impl Grid {
         &self.pad_near[index]
     }
 
-    // Positions, as li1 indices, where another net's via breaks mcon.2 or met1.2 beside a via here
+    // Positions, as li1 indices, where a second via, of this net or another, breaks mcon.2 or brings the two met1
+    // pads within met1.2
     pub fn via_near(&self, position: usize) -> &[usize] {
         &self.via_near[position]
-    }
-
-    // Positions where a second via of the same net breaks mcon.2
-    pub fn cut_near(&self, position: usize) -> &[usize] {
-        &self.cut_near[position]
     }
 
     pub fn via_room(&self, position: usize) -> bool {
@@ -362,7 +365,6 @@ pub(crate) mod tests {
         assert!(near.contains(&(1, 2)) && near.contains(&(-1, -2)) && near.contains(&(0, 2)));
         assert!(!near.contains(&(2, 0)) && !near.contains(&(1, 3)) && !near.contains(&(0, 3)));
         assert_eq!(near.len(), 14);
-        assert_eq!(offsets(&grid, (LI1, 4, 12), grid.cut_near(position)), near);
     }
 
     #[test]
@@ -429,6 +431,12 @@ pub(crate) mod tests {
             let error = Grid::new(xs.clone(), rows, node_y, 920, [(2, 22), (3, 21)], rules(), pins).unwrap_err();
             assert!(error.message.contains("above zero"), "{}", error);
         }
+        for rows in [1001, i64::MAX] {
+            let error = Grid::new(xs.clone(), rows, 170, 920, [(2, 22), (3, 21)], rules(), (230, 460, 170, 340)).unwrap_err();
+            assert!(error.message.contains("is more than the 10000 by 1000"), "{}", error);
+        }
+        assert!(Grid::new(xs.clone(), 1000, 170, 920, [(2, 22), (3, 21)], rules(), (230, 460, 170, 340)).is_ok());
+        assert!(!uniform(9, 24).is_crossing(0, i64::MAX / 2));
     }
 
     // Centres two billion nanometres apart do not wrap round.

@@ -19,7 +19,7 @@ use crate::tech::Layer;
 use crate::template::Template;
 use place::{Placement, Room};
 use route::{Routed, Unrouted};
-use types::{Column, Finger, Stack};
+use types::{Column, Finger};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -210,8 +210,8 @@ fn build_tap(cell: &Cell, template: &Template) -> Result<Drawn> {
 // Core cells
 // ---------------------------------------------------------------------------
 
-// The steps in order: fold, order, then placement, contacts and routing for each candidate order and room until
-// one routes, then labels and the spacing check of the drawn metal.
+// The steps in order: fold, order, then placement, contacts, routing, labels and the spacing check of the drawn
+// metal for each candidate order and room until one passes.
 fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     if cell.devices.is_empty() {
         return Err(Error::new(format!("{}: a core cell needs devices", cell.path.display())));
@@ -221,8 +221,7 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
     let ordering = order::arrange(cell, &fingers, &measure)?;
     let mut names: Vec<String> = cell.ports.clone();
     names.extend(cell.inner_nets());
-    let wired = wire(cell, template, &ordering, &names)?;
-    assemble(cell, template, &ordering, wired)
+    wire(cell, template, &ordering, &names)
 }
 
 // Fingers of each device, folded to the height of its row
@@ -246,16 +245,16 @@ const ROOMS: [Room; 3] = [Room::NONE, Room { sites: 1, left_nodes: 0 }, Room { s
 
 struct Wired {
     placement: Placement,
-    stacks: Vec<Stack>,
+    stacks: Vec<Shape>,
     routed: Routed,
     routings: usize,
 }
 
 // Placement, fixed contacts and routing of each candidate order at each room, and at each strap limit from the
-// most licons down, until one routes; the first that routes is drawn.
-fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[String]) -> Result<Wired> {
+// most licons down, until one routes and its drawing keeps its spacing; the first such is the cell.
+fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[String]) -> Result<Drawn> {
     let mut routings = 0;
-    let mut last: Option<Unrouted> = None;
+    let mut last = String::from("no order to place");
     for room in ROOMS {
         for columns in &ordering.candidates {
             let placement = place::fit(cell, template, columns, room)?;
@@ -264,19 +263,26 @@ fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[S
                 routings += 1;
                 let mut grid = contact::grid(template, &placement, names)?;
                 let (terminals, stacks) = contact::fix(cell, template, &placement, &mut grid, strap_limit)?;
-                match route::route(grid, &terminals) {
-                    Ok(routed) => return Ok(Wired { placement, stacks, routed, routings }),
-                    Err(unrouted) => last = Some(unrouted),
+                let routed = match route::route(grid, &terminals) {
+                    Ok(routed) => routed,
+                    Err(Unrouted { nets, passes }) => {
+                        last = format!("unrouted nets {} after {} passes of the last routing", nets.join(", "), passes);
+                        continue;
+                    }
+                };
+                let wired = Wired { placement: placement.clone(), stacks, routed, routings };
+                let drawn = assemble(cell, template, ordering, wired)?;
+                match check::spacing(&drawn.shapes, template) {
+                    Ok(()) => return Ok(drawn),
+                    Err(error) => last = format!("{} in the last routing", error.message),
                 }
             }
         }
     }
-    let last = last.ok_or_else(|| Error::new(format!("{}: no order to place", cell.name)))?;
     Err(Error::new(format!(
-        "{}: unrouted nets {} after {} passes of the last routing; {} routings tried over {} orders, {} widths and every strap limit",
+        "{}: {}; {} routings tried over {} orders, {} widths and every strap limit",
         cell.name,
-        last.nets.join(", "),
-        last.passes,
+        last,
         routings,
         ordering.candidates.len(),
         ROOMS.len()
@@ -287,6 +293,7 @@ fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[S
 // Drawing
 // ---------------------------------------------------------------------------
 
+// The cell's frame with the shapes and labels that the steps drew
 fn assemble(cell: &Cell, template: &Template, ordering: &order::Ordering, wired: Wired) -> Result<Drawn> {
     let Wired { placement, stacks, routed, routings } = wired;
     let mut drawn = frame(cell, template, placement.sites)?;
@@ -296,17 +303,14 @@ fn assemble(cell: &Cell, template: &Template, ordering: &order::Ordering, wired:
     drawn.orders_tried = ordering.orders_tried;
     drawn.routing_passes = routed.passes;
     drawn.routings = routings;
-
-    let (shapes, areas) = place::draw(cell, template, &placement.columns)?;
-    drawn.shapes.extend(shapes);
-    drawn.shapes.extend(contact::draw(template, &stacks));
-    drawn.shapes.extend(route::draw(&routed));
+    drawn.shapes.extend(placement.shapes);
+    drawn.shapes.extend(stacks);
+    drawn.shapes.extend(routed.shapes.iter().cloned());
     drawn.add(Layer::Npc, Rect::new(0, template.get("npc_bottom"), drawn.width, template.get("npc_top")), None);
     drawn.labels = label::draw(cell, template, &routed, drawn.width)?;
     for port in drawn.ports.iter_mut() {
-        port.diff_area_nm2 = areas.get(&port.name).copied().unwrap_or(0);
+        port.diff_area_nm2 = placement.areas.get(&port.name).copied().unwrap_or(0);
     }
-    check::spacing(&drawn.shapes, template).map_err(|error| Error::new(format!("{}: {}", cell.name, error.message)))?;
     Ok(drawn)
 }
 

@@ -10,13 +10,16 @@ use crate::tech::Layer;
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
-// A placement: columns on node columns, the breaks drawn, the contacts on diffusion and the width in sites
+// A placement: columns on node columns, the breaks drawn, the contacts on diffusion, the width in sites, and the
+// diffusion, poly and gate pads drawn with the diffusion area of each net
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub columns: Vec<PlacedColumn>,
     pub breaks: usize,
     pub contacts: ContactMap,
     pub sites: i64,
+    pub shapes: Vec<Shape>,
+    pub areas: BTreeMap<String, i64>,
 }
 
 // Room added to a placement: whole sites, with the given number of nodes of it on the left
@@ -271,7 +274,8 @@ pub fn fit(cell: &Cell, template: &Template, columns: &[Column], room: Room) -> 
                 }
                 check_split_pads(&cell.name, template, &placed)?;
                 let sites = sites(template, &placed) + room.sites;
-                return Ok(Placement { columns: placed, breaks, contacts, sites });
+                let (shapes, areas) = draw(cell, template, &placed)?;
+                return Ok(Placement { columns: placed, breaks, contacts, sites, shapes, areas });
             }
             Err(index) if widen.insert(index) => {}
             Err(index) => {
@@ -398,7 +402,7 @@ pub fn licon_rows(template: &Template, polarity: Polarity, bottom: i64, top: i64
 // ---------------------------------------------------------------------------
 
 // Diffusion and poly of every column, and the diffusion area of each net
-pub fn draw(cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<(Vec<Shape>, BTreeMap<String, i64>)> {
+fn draw(cell: &Cell, template: &Template, placed: &[PlacedColumn]) -> Result<(Vec<Shape>, BTreeMap<String, i64>)> {
     let mut shapes = Vec::new();
     let diffusion = draw_diffusion(&mut shapes, cell, template, placed)?;
     draw_poly(&mut shapes, template, placed);

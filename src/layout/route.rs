@@ -43,11 +43,13 @@ pub struct NetRoute {
     pub pin: Option<Node>,
 }
 
+// The routed grid, each net's route, the passes used, and the wires and vias drawn
 #[derive(Debug, Clone)]
 pub struct Routed {
     pub grid: Grid,
     pub routes: Vec<NetRoute>,
     pub passes: usize,
+    pub shapes: Vec<Shape>,
 }
 
 // Nets still unrouted or sharing clearance after the last pass
@@ -121,7 +123,7 @@ impl<'a> Router<'a> {
         if !self.grid.via_room(position) || self.grid.pad_blocked(met1, net) {
             return None;
         }
-        if self.grid.cut_near(position).iter().any(|near| own.contains(near)) {
+        if self.grid.via_near(position).iter().any(|near| own.contains(near)) {
             return None;
         }
         let mut others: Vec<usize> = Vec::new();
@@ -318,7 +320,7 @@ impl<'a> Router<'a> {
             }
             let own = self.own_vias(route);
             for (position_index, &position) in own.iter().enumerate() {
-                let crowded = own.iter().enumerate().any(|(other, near)| other != position_index && self.grid.cut_near(position).contains(near));
+                let crowded = own.iter().enumerate().any(|(other, near)| other != position_index && self.grid.via_near(position).contains(near));
                 let shared = self.grid.via_near(position).iter().any(|&near| self.via_users[near].iter().any(|&user| user != net));
                 let padded = self.grid.pad_near(self.met1_of(position)).iter().any(|&near| self.users[near].iter().any(|&user| user != net));
                 if crowded || shared || padded {
@@ -368,11 +370,12 @@ pub fn route(grid: Grid, terminals: &[Terminals]) -> Result<Routed, Unrouted> {
         sequence = first.into_iter().chain(rest).collect();
         if left.is_empty() {
             drop(router);
-            let mut routed = Routed { grid, routes, passes: pass };
-            return match close_all_gaps(&mut routed) {
-                Ok(()) => Ok(routed),
-                Err((net, _)) => Err(unrouted(&routed.grid, &BTreeSet::from([net]), pass)),
-            };
+            let mut routed = Routed { grid, routes, passes: pass, shapes: Vec::new() };
+            if let Err((net, _)) = close_all_gaps(&mut routed) {
+                return Err(unrouted(&routed.grid, &BTreeSet::from([net]), pass));
+            }
+            routed.shapes = draw(&routed);
+            return Ok(routed);
         }
         for index in shared {
             router.history[index] += HISTORY_STEP;
@@ -447,9 +450,11 @@ impl<'a> Router<'a> {
         Err(format!("{} needs more than {} corner nodes", self.grid.net_name(route.net), MOST_CORNERS))
     }
 
+    // Squares that overlap or share a side of some length; squares meeting at one corner only do not touch
     fn touching(&self, a: Node, b: Node) -> bool {
         let width = self.grid.rules.width[a.0];
-        (self.grid.x(a.1) - self.grid.x(b.1)).abs() <= width && (self.grid.y(a.2) - self.grid.y(b.2)).abs() <= width
+        let (dx, dy) = ((self.grid.x(a.1) - self.grid.x(b.1)).abs(), (self.grid.y(a.2) - self.grid.y(b.2)).abs());
+        dx <= width && dy <= width && (dx < width || dy < width)
     }
 
     fn is_fixed(&self, net: usize, node: Node) -> bool {
@@ -568,7 +573,7 @@ pub fn net_nodes(routed: &Routed, net: usize) -> BTreeSet<Node> {
 // Wires as straight runs, and each via with its li1 square, mcon and met1 pad. A pad stands wider than the wire,
 // so where a node of its net in the same row comes within met1.2 of the pad, the pad reaches the edge of that
 // node's wire, and no notch opens between the pad and a wire that turns there.
-pub fn draw(routed: &Routed) -> Vec<Shape> {
+fn draw(routed: &Routed) -> Vec<Shape> {
     let grid = &routed.grid;
     let rules = grid.rules;
     let mut shapes = Vec::new();
@@ -735,7 +740,7 @@ mod tests {
             nodes: [node(LI1, 2, 10), node(MET1, 2, 10), node(MET1, 3, 10), node(MET1, 3, 11)].into_iter().collect(),
             pin: None,
         };
-        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1 };
+        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1, shapes: Vec::new() };
         let shapes = draw(&routed);
         let met1: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == Layer::Met1).map(|shape| shape.rect).collect();
         let (x, y) = (690, 1700);
@@ -755,7 +760,7 @@ mod tests {
         let mut grid = named(uniform(9, 24), &["A", "Y"]);
         grid.occupy((LI1, 2, 10), 0).unwrap();
         let route = lone_route(&grid, 0, &[(LI1, 3, 11), (LI1, 3, 12), (LI1, 2, 12)]);
-        let mut routed = Routed { grid, routes: vec![route], passes: 1 };
+        let mut routed = Routed { grid, routes: vec![route], passes: 1, shapes: Vec::new() };
         close_all_gaps(&mut routed).unwrap();
         let edges = &routed.routes[0].edges;
         let corner = [(LI1, 3, 10), (LI1, 2, 11)].into_iter().find(|corner| edges.iter().any(|(a, b)| a == corner || b == corner));
@@ -771,7 +776,7 @@ mod tests {
         grid.occupy((LI1, 4, 9), 1).unwrap();
         grid.occupy((LI1, 1, 12), 1).unwrap();
         let route = lone_route(&grid, 0, &[(LI1, 3, 11)]);
-        let mut routed = Routed { grid, routes: vec![route], passes: 1 };
+        let mut routed = Routed { grid, routes: vec![route], passes: 1, shapes: Vec::new() };
         let (net, error) = close_all_gaps(&mut routed).unwrap_err();
         assert_eq!(net, 0);
         assert!(error.contains("A at track 2 row 10 meets itself diagonally at track 3 row 11"), "{}", error);
@@ -845,10 +850,38 @@ mod tests {
             nodes: [node(LI1, 1, 7), node(MET1, 1, 7), node(MET1, 2, 7), node(MET1, 3, 7), node(MET1, 3, 8)].into_iter().collect(),
             pin: None,
         };
-        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1 };
+        let routed = Routed { grid: grid.clone(), routes: vec![route], passes: 1, shapes: Vec::new() };
         let met1: Vec<Rect> = draw(&routed).iter().filter(|shape| shape.layer == Layer::Met1).map(|shape| shape.rect).collect();
         let y = 7 * 170;
         assert!(met1.contains(&Rect::new(380 + 145, y - 115, 650 - 70, y + 115)), "{:?}", met1);
+    }
+
+    // Two vias of one net on tracks 370 nm apart keep mcon.2 (200 nm between cuts) but bring their pads 80 nm
+    // together, under met1.2; the second is refused. On tracks 460 nm apart both stand.
+    #[test]
+    fn vias_of_one_net_keep_their_pads_apart() {
+        let grid = Grid::new(vec![300, 1185, 1285, 1325, 1555], 24, 170, 1800, [(2, 22), (3, 21)], crate::layout::grid::tests::rules(), (230, 460, 170, 340)).unwrap();
+        let router = Router::new(&grid);
+        let position = |i, k| grid.index((LI1, i, k)).unwrap();
+        assert!(router.via(position(4, 6), 0, &[position(1, 6)], Mode::Walls).is_none());
+        assert!(router.via(position(4, 6), 0, &[], Mode::Walls).is_some());
+        let uniform = uniform(9, 24);
+        let router = Router::new(&uniform);
+        let position = |i, k| uniform.index((LI1, i, k)).unwrap();
+        assert!(router.via(position(4, 6), 0, &[position(2, 6)], Mode::Walls).is_some());
+        assert!(router.via(position(4, 6), 0, &[position(3, 8)], Mode::Walls).is_none());
+    }
+
+    // li1 squares of one net on tracks 170 nm apart that meet at one corner only get a corner path.
+    #[test]
+    fn squares_meeting_at_a_corner_are_joined() {
+        let grid = named(Grid::new(vec![170, 340, 510, 680], 24, 170, 900, [(2, 22), (3, 21)], crate::layout::grid::tests::rules(), (230, 460, 170, 340)).unwrap(), &["A"]);
+        let mut route = lone_route(&grid, 0, &[(LI1, 0, 9), (LI1, 0, 10), (LI1, 1, 11), (LI1, 1, 12)]);
+        route.edges = vec![((LI1, 0, 9), (LI1, 0, 10)), ((LI1, 1, 11), (LI1, 1, 12))];
+        let mut routed = Routed { grid, routes: vec![route], passes: 1, shapes: Vec::new() };
+        close_all_gaps(&mut routed).unwrap();
+        let nodes = net_nodes(&routed, 0);
+        assert!(nodes.contains(&(LI1, 1, 10)) || nodes.contains(&(LI1, 0, 11)), "{:?}", nodes);
     }
 
     #[test]

@@ -202,7 +202,8 @@ The router connects every net on li1 and met1. Its vertical tracks are taken fro
 and gate column, every pin track of the site grid (x = 0.23 + 0.46 i um), and tracks spread evenly in any gap wider
 than a routing node (0.23 um). Its rows lie 0.17 um apart. Clearance is measured between the shapes that two nodes
 would draw, corner to corner by Euclidean distance, on any spacing of the tracks: li.3 between li1 squares, met1.2
-between met1 squares and the met1 pads of vias, and mcon.2 between vias, also of one net. Each fixed shape (rails,
+between met1 squares and the met1 pads of vias, and mcon.2 between the cuts and met1.2 between the pads of two
+vias, also of one net. Each fixed shape (rails,
 contact stacks and gate pads) keeps that clearance from other nets, so a template that brings a contact's li1
 within li.3 of a gate pad fails by name. The first pass routes one net at a time, most terminal groups first, with
 the routes already laid as walls. Where a net is left unrouted or two nets share clearance, every net is ripped up
@@ -216,7 +217,7 @@ Where routing fails, the next placements are tried in a fixed order, each bounde
 rails give up their innermost contacts one at a time, then the next of the ordering step's best orders (up to 8,
 all with the fewest breaks) is placed, and then each of these is placed one site wider, with the extra room at
 the right edge and then split between both edges. A cell that fails after all of them is refused with the nets
-left and the number of routings tried.
+left, or the spacing fault of its last routing, and the number of routings tried.
 
 Before the router returns, the gaps within each net are closed, so that no gap under li.3 or met1.2 opens
 between two shapes of one net. Nodes of one net on neighbouring tracks or rows, or within the layer's spacing along
@@ -227,8 +228,9 @@ mcon) reaches out to the near edge of each wire of its net in its row that comes
 0.23 um apart, and no further: a pad drawn out to the wire's centre comes 0.139 um from another net's pad two
 tracks and two rows away. Gaps between two fixed shapes of one net are left as the shapes draw them, because the
 template puts no two such shapes on neighbouring tracks or rows. Last, the check step measures the
-drawn li1, met1 and mcon shapes of different nets against li.3 and met1.2, and every two mcons against mcon.2, and
-a shape closer than these fails the build by name. `yolt cell --report` prints each cell's width, the routing
+drawn li1, met1 and mcon shapes of different nets against li.3 and met1.2, and every two mcons against mcon.2. A
+routing whose drawing fails is set aside like an unrouted one and the next is tried, and the last failure is
+named if none passes. `yolt cell --report` prints each cell's width, the routing
 passes and routings used and the build time.
 
 Port names are those of the kit's cells, and a port outside the table below is refused. The direction of each

@@ -867,6 +867,14 @@ missing. The findings are listed below.
        ``src/layout/grid.rs``, and ``cuts_of_one_net_keep_apart_and_shapes_need_nets`` in
        ``src/layout/check.rs``.
      - closed
+   * - DR-83
+     - low
+     - Room split between the edges can cost two sites
+     - With one node of the extra site at the left edge, the placement counted its width from the shifted last
+       contact and then added the site again, so a cell that crossed a site boundary came out two sites wider.
+     - The width is counted without the nodes added at the left, and the room's site is added once.
+     - ``room_adds_one_site`` in ``src/layout/place.rs``, which failed on the code before the fix.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -901,4 +909,4 @@ were removed afterwards. DR-76 to DR-79 come from a review that fed wrong inputs
 router, the grid, the spacing check and the pipeline checks on a copy of the working tree, and each case was run
 against the code before its fix. DR-80 to DR-82 come from a second such review of the fixed code, on tracks the
 reviewer chose and on made-up module texts; the 112.8 nm of DR-80 was measured on one of about 2,800 random
-uneven grids that it routed.
+uneven grids that it routed. DR-83 was found by reading the change again before it was closed.

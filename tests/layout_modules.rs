@@ -156,7 +156,7 @@ fn named_modules(text: &str) -> Result<Vec<String>, String> {
     let code = without_visibility(&body(&code_only(text)));
     let code: String = code.split("::").map(str::trim).collect::<Vec<&str>>().join("::").replace("r#", "");
     let mut names: Vec<String> = Vec::new();
-    let mut add = |found: Vec<String>, names: &mut Vec<String>| {
+    let add = |found: Vec<String>, names: &mut Vec<String>| {
         for name in found {
             if name != "super" && !names.contains(&name) {
                 names.push(name);
@@ -309,14 +309,13 @@ fn opens_function(line: &str) -> bool {
 fn long_functions(name: &str, text: &str) -> Result<Vec<String>, String> {
     let code = code_only(text);
     let starts: Vec<usize> = std::iter::once(0).chain(code.match_indices('\n').map(|(at, _)| at + 1)).filter(|&at| at < code.len()).collect();
-    let bytes = code.as_bytes();
     let mut found = Vec::new();
     for (start, &offset) in starts.iter().enumerate() {
         let line = code[offset..].split('\n').next().unwrap_or("");
         if !opens_function(line) {
             continue;
         }
-        let Some(close) = body_end(bytes, offset) else { continue };
+        let Some(close) = body_end(&code, offset) else { continue };
         let close = close.ok_or_else(|| format!("{}:{}: no closing brace for the function", name, start + 1))?;
         let end = code[..close].matches('\n').count();
         if end - start + 1 > MOST_LINES {
@@ -328,7 +327,8 @@ fn long_functions(name: &str, text: &str) -> Result<Vec<String>, String> {
 
 // The position of the brace that closes a function's body from its signature; None for a declaration, and
 // Some(None) for a body that does not close
-fn body_end(bytes: &[u8], from: usize) -> Option<Option<usize>> {
+fn body_end(code: &str, from: usize) -> Option<Option<usize>> {
+    let bytes = code.as_bytes();
     let mut nesting = 0i64;
     let mut at = from;
     while at < bytes.len() {
@@ -338,20 +338,7 @@ fn body_end(bytes: &[u8], from: usize) -> Option<Option<usize>> {
             b'{' if nesting > 0 => nesting += 1,
             b'}' if nesting > 0 => nesting -= 1,
             b';' if nesting == 0 => return None,
-            b'{' => {
-                let mut depth = 0;
-                for (end, &byte) in bytes.iter().enumerate().skip(at) {
-                    if byte == b'{' {
-                        depth += 1;
-                    } else if byte == b'}' {
-                        depth -= 1;
-                        if depth == 0 {
-                            return Some(Some(end));
-                        }
-                    }
-                }
-                return Some(None);
-            }
+            b'{' => return Some(closing(code, at, b'{', b'}')),
             _ => {}
         }
         at += 1;

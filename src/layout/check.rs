@@ -2,6 +2,7 @@
 // check.rs: spacing between nets on the drawn li1, mcon and met1
 // ---------------------------------------------------------------------------
 
+use super::grid::under_spacing;
 use crate::error::{Error, Result};
 use crate::geom::{Rect, Shape};
 use crate::tech::Layer;
@@ -44,11 +45,10 @@ pub fn spacing(shapes: &[Shape], template: &Template) -> Result<()> {
     Ok(())
 }
 
-// Two rectangles closer than the spacing, or touching, from the room between their edges in 128 bits
+// Two rectangles closer than the spacing, or touching, from the room between their edges
 fn closer_than(a: &Rect, b: &Rect, spacing: i64) -> bool {
-    let gap = |low_a: i64, high_a: i64, low_b: i64, high_b: i64| (i128::from(low_a.max(low_b)) - i128::from(high_a.min(high_b))).max(0);
-    let (gap_x, gap_y) = (gap(a.x0, a.x1, b.x0, b.x1), gap(a.y0, a.y1, b.y0, b.y1));
-    gap_x * gap_x + gap_y * gap_y < i128::from(spacing) * i128::from(spacing)
+    let gap = |low_a: i64, high_a: i64, low_b: i64, high_b: i64| i128::from(low_a.max(low_b)) - i128::from(high_a.min(high_b));
+    under_spacing(gap(a.x0, a.x1, b.x0, b.x1), gap(a.y0, a.y1, b.y0, b.y1), spacing)
 }
 
 // ---------------------------------------------------------------------------

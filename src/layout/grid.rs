@@ -38,8 +38,13 @@ impl Rules {
 // Whether two boxes whose centres lie dx and dy apart, with half sides adding to reach_x and reach_y, come
 // closer than spacing (corner to corner by Euclidean distance).
 pub fn too_close(dx: i64, dy: i64, reach_x: i64, reach_y: i64, spacing: i64) -> bool {
-    let gap_x = (i128::from(dx).abs() - i128::from(reach_x)).max(0);
-    let gap_y = (i128::from(dy).abs() - i128::from(reach_y)).max(0);
+    under_spacing(i128::from(dx).abs() - i128::from(reach_x), i128::from(dy).abs() - i128::from(reach_y), spacing)
+}
+
+// Whether room of gap_x and gap_y between two boxes (negative where they overlap) is under the spacing, corner to
+// corner by Euclidean distance, in 128 bits
+pub fn under_spacing(gap_x: i128, gap_y: i128, spacing: i64) -> bool {
+    let (gap_x, gap_y) = (gap_x.max(0), gap_y.max(0));
     gap_x * gap_x + gap_y * gap_y < i128::from(spacing) * i128::from(spacing)
 }
 

@@ -2,9 +2,9 @@
 // order.rs: one gate order for both networks
 // ---------------------------------------------------------------------------
 
-use super::types::{Column, Finger, Gates};
+use super::types::{row_index, Column, Finger, Gates};
 use crate::error::{Error, Result};
-use crate::netlist::{Cell, Polarity};
+use crate::netlist::Cell;
 use std::collections::BTreeMap;
 
 // Columns a stage may hold before its orders are too many to try
@@ -36,12 +36,6 @@ struct Candidate {
     rows: [Row; 2],
 }
 
-fn row_of(polarity: Polarity) -> usize {
-    match polarity {
-        Polarity::P => 0,
-        Polarity::N => 1,
-    }
-}
 
 // ---------------------------------------------------------------------------
 // Breaks
@@ -220,12 +214,7 @@ fn column_sets(shared: &[Gates], lone: &[Vec<String>; 2]) -> Vec<Vec<Gates>> {
 // The orders of one stage with the fewest breaks, and that number
 fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Vec<Candidate>, usize)> {
     let rows = &fingers[stage];
-    let mut counts: BTreeMap<&str, [usize; 2]> = BTreeMap::new();
-    for (row, list) in rows.iter().enumerate() {
-        for finger in list {
-            counts.entry(finger.gate.as_str()).or_default()[row] += 1;
-        }
-    }
+    let counts = gate_counts(rows.iter().flatten());
     let mut shared: Vec<Gates> = Vec::new();
     let mut lone: [Vec<String>; 2] = [Vec::new(), Vec::new()];
     for (gate, [p, n]) in &counts {
@@ -418,7 +407,7 @@ pub fn columns_breaks(columns: &[Column]) -> usize {
 pub fn rows(fingers: Vec<Finger>) -> [Vec<Finger>; 2] {
     let mut rows: [Vec<Finger>; 2] = [Vec::new(), Vec::new()];
     for finger in fingers {
-        rows[row_of(finger.polarity)].push(finger);
+        rows[row_index(finger.polarity)].push(finger);
     }
     rows
 }
@@ -484,13 +473,19 @@ fn unite(group: &mut [usize], a: usize, b: usize) {
     group[x.max(y)] = x.min(y);
 }
 
+// Fingers on each gate net, p and n
+fn gate_counts<'a>(fingers: impl Iterator<Item = &'a Finger>) -> BTreeMap<&'a str, [usize; 2]> {
+    let mut counts: BTreeMap<&str, [usize; 2]> = BTreeMap::new();
+    for finger in fingers {
+        counts.entry(finger.gate.as_str()).or_default()[row_index(finger.polarity)] += 1;
+    }
+    counts
+}
+
 // Columns that a set of fingers needs at least: one for each p and n finger on one gate, one for each finger
 // left over, less the split columns that pair a lone p finger with a lone n finger of another gate
 fn least_columns<'a>(fingers: impl Iterator<Item = &'a Finger>) -> usize {
-    let mut counts: BTreeMap<&str, [usize; 2]> = BTreeMap::new();
-    for finger in fingers {
-        counts.entry(finger.gate.as_str()).or_default()[row_of(finger.polarity)] += 1;
-    }
+    let counts = gate_counts(fingers);
     let shared: usize = counts.values().map(|[p, n]| (*p).min(*n)).sum();
     let lone_p: usize = counts.values().map(|[p, n]| p.saturating_sub(*n)).sum();
     let lone_n: usize = counts.values().map(|[p, n]| n.saturating_sub(*p)).sum();
@@ -522,7 +517,7 @@ mod tests {
     use super::*;
     use crate::layout::tests::{kit_template, root};
     use crate::layout::{build, Drawn};
-    use crate::netlist;
+    use crate::netlist::{self, Polarity};
     use std::path::Path;
 
     fn finger(polarity: Polarity, device: &str, drain: &str, gate: &str, source: &str) -> Finger {

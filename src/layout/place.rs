@@ -273,7 +273,7 @@ pub fn fit(cell: &Cell, template: &Template, columns: &[Column], room: Room) -> 
                     column.shift = *value;
                 }
                 check_split_pads(&cell.name, template, &placed)?;
-                let sites = sites(template, &placed) + room.sites;
+                let sites = sites(template, &placed, room.left_nodes) + room.sites;
                 let (shapes, areas) = draw(cell, template, &placed)?;
                 return Ok(Placement { columns: placed, breaks, contacts, sites, shapes, areas });
             }
@@ -327,10 +327,11 @@ pub fn measure(template: &Template, columns: &[Column]) -> Result<(usize, i64, i
     Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0), span))
 }
 
-// Sites the placed columns need, with the side margin past the last contact
-pub fn sites(template: &Template, placed: &[PlacedColumn]) -> i64 {
+// Sites the placed columns need, with the side margin past the last contact, not counting nodes of room added on
+// the left
+pub fn sites(template: &Template, placed: &[PlacedColumn], left_nodes: i64) -> i64 {
     let side = contact_side(template);
-    let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap();
+    let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap() - left_nodes;
     let needed = template.x_of(last_contact) + side + template.get("diff_side_margin");
     (needed + template.site_width() - 1) / template.site_width()
 }
@@ -589,6 +590,21 @@ mod tests {
         }
     }
 
+
+    // Room of one site makes a placement one site wider, whether it stands at the right edge or half at the left.
+    #[test]
+    fn room_adds_one_site() {
+        let template = kit_template();
+        for source in ["cells/inv_1.sp", "cells/nand2_1.sp", "tests/cases/layout/yolt__stress_tapered_stack.sp"] {
+            let cell = netlist::read_cell(&root().join(source)).unwrap();
+            let fingers = crate::layout::fold_devices(&cell, &template).unwrap();
+            let ordering = crate::layout::order::arrange(&cell, &fingers, &|columns: &[Column]| measure(&template, columns)).unwrap();
+            let width = |room: Room| fit(&cell, &template, &ordering.candidates[0], room).unwrap().sites;
+            let plain = width(Room::NONE);
+            assert_eq!(width(Room { sites: 1, left_nodes: 0 }), plain + 1, "{}", source);
+            assert_eq!(width(Room { sites: 1, left_nodes: 1 }), plain + 1, "{}", source);
+        }
+    }
 
     // licon.11 gives one node up to L = 0.19 um (85 + 50 + 95 = 230 nm); poly.7 never binds first.
     #[test]

@@ -212,13 +212,18 @@ impl<'a> Router<'a> {
     // Nets
     // ---------------------------------------------------------------------------
 
+    // A node joins the net's route unless a fixed shape of the net holds it already
+    fn claim(&mut self, route: &mut NetRoute, node: Node) {
+        let index = self.grid.index(node).unwrap();
+        if self.grid.fixed(index) != Some(route.net) && route.nodes.insert(index) {
+            self.users[index].push(route.net);
+        }
+    }
+
     fn commit(&mut self, route: &mut NetRoute, path: &[Node]) {
         let net = route.net;
         for node in path {
-            let index = self.grid.index(*node).unwrap();
-            if self.grid.fixed(index) != Some(net) && route.nodes.insert(index) {
-                self.users[index].push(net);
-            }
+            self.claim(route, *node);
         }
         for pair in path.windows(2) {
             let (a, b) = (pair[0], pair[1]);
@@ -271,11 +276,8 @@ impl<'a> Router<'a> {
         Some(route)
     }
 
-    // The net's nodes: its fixed shapes and its route
     fn nodes_of(&self, route: &NetRoute) -> BTreeSet<Node> {
-        let mut nodes: BTreeSet<Node> = self.grid.fixed_nodes(route.net).into_iter().collect();
-        nodes.extend(route.nodes.iter().map(|&index| self.grid.node(index)));
-        nodes
+        route_nodes(self.grid, route)
     }
 
     // A li1 node of the net on a pin crossing, nearest the middle row; where the net has none, a path to the
@@ -369,11 +371,13 @@ pub fn route(grid: Grid, terminals: &[Terminals]) -> Result<Routed, Unrouted> {
         let (first, rest): (Vec<usize>, Vec<usize>) = (0..order.len()).partition(|&slot| left.contains(&order[slot].net));
         sequence = first.into_iter().chain(rest).collect();
         if left.is_empty() {
+            for route in routes.iter_mut() {
+                if router.close_gaps(route).is_err() {
+                    return Err(unrouted(&grid, &BTreeSet::from([route.net]), pass));
+                }
+            }
             drop(router);
             let mut routed = Routed { grid, routes, passes: pass, shapes: Vec::new() };
-            if let Err((net, _)) = close_all_gaps(&mut routed) {
-                return Err(unrouted(&routed.grid, &BTreeSet::from([net]), pass));
-            }
             routed.shapes = draw(&routed);
             return Ok(routed);
         }
@@ -394,7 +398,6 @@ fn unrouted(grid: &Grid, nets: &BTreeSet<usize>, passes: usize) -> Unrouted {
     Unrouted { nets: names, passes }
 }
 
-
 // ---------------------------------------------------------------------------
 // Gaps of one net
 // ---------------------------------------------------------------------------
@@ -410,20 +413,6 @@ fn line(from: Node, to: Node) -> Vec<Node> {
 }
 
 impl<'a> Router<'a> {
-    // The router's occupancy of finished routes
-    fn holding(grid: &'a Grid, routes: &[NetRoute]) -> Router<'a> {
-        let mut router = Router::new(grid);
-        for route in routes {
-            for &index in &route.nodes {
-                router.users[index].push(route.net);
-            }
-            for position in router.own_vias(route) {
-                router.via_users[position].push(route.net);
-            }
-        }
-        router
-    }
-
     // Nodes of a net that come closer than the layer's spacing leave a gap within the net. A pair on different
     // tracks and rows with neither corner of their rectangle in the net gets a corner path where no other net's
     // clearance forbids it; then every pair along one row or track, and every two neighbouring nodes, is joined
@@ -524,10 +513,7 @@ impl<'a> Router<'a> {
                     }
                 }
                 for node in &path[1..path.len() - 1] {
-                    let index = self.grid.index(*node).unwrap();
-                    if self.grid.fixed(index) != Some(route.net) && route.nodes.insert(index) {
-                        self.users[index].push(route.net);
-                    }
+                    self.claim(route, *node);
                 }
             }
         }
@@ -546,24 +532,19 @@ impl<'a> Router<'a> {
     }
 }
 
-// Closes the gaps of every net of a finished routing, each net seeing the others as they stand.
-fn close_all_gaps(routed: &mut Routed) -> Result<(), (usize, String)> {
-    let mut routes = routed.routes.clone();
-    let mut router = Router::holding(&routed.grid, &routes);
-    for route in routes.iter_mut() {
-        router.close_gaps(route).map_err(|message| (route.net, message))?;
-    }
-    routed.routes = routes;
-    Ok(())
+// The nodes of a route's net: its fixed shapes and its route
+fn route_nodes(grid: &Grid, route: &NetRoute) -> BTreeSet<Node> {
+    let mut nodes: BTreeSet<Node> = grid.fixed_nodes(route.net).into_iter().collect();
+    nodes.extend(route.nodes.iter().map(|&index| grid.node(index)));
+    nodes
 }
 
 // The nodes of one net, fixed and routed
 pub fn net_nodes(routed: &Routed, net: usize) -> BTreeSet<Node> {
-    let mut nodes: BTreeSet<Node> = routed.grid.fixed_nodes(net).into_iter().collect();
-    for route in routed.routes.iter().filter(|route| route.net == net) {
-        nodes.extend(route.nodes.iter().map(|&index| routed.grid.node(index)));
+    match routed.routes.iter().find(|route| route.net == net) {
+        Some(route) => route_nodes(&routed.grid, route),
+        None => routed.grid.fixed_nodes(net).into_iter().collect(),
     }
-    nodes
 }
 
 // ---------------------------------------------------------------------------
@@ -651,6 +632,31 @@ fn join_runs(steps: &BTreeSet<(usize, usize, i64, i64)>) -> Vec<(usize, usize, i
 mod tests {
     use super::*;
     use crate::layout::grid::tests::uniform;
+
+    // The router's occupancy of routes laid by hand
+    fn holding<'a>(grid: &'a Grid, routes: &[NetRoute]) -> Router<'a> {
+        let mut router = Router::new(grid);
+        for route in routes {
+            for &index in &route.nodes {
+                router.users[index].push(route.net);
+            }
+            for position in router.own_vias(route) {
+                router.via_users[position].push(route.net);
+            }
+        }
+        router
+    }
+
+    // Closes the gaps of every net of routes laid by hand, as the router does before it returns
+    fn close_all_gaps(routed: &mut Routed) -> Result<(), (usize, String)> {
+        let mut routes = routed.routes.clone();
+        let mut router = holding(&routed.grid, &routes);
+        for route in routes.iter_mut() {
+            router.close_gaps(route).map_err(|message| (route.net, message))?;
+        }
+        routed.routes = routes;
+        Ok(())
+    }
 
     fn terminals(net: usize, groups: Vec<Vec<Node>>) -> Terminals {
         Terminals { net, groups, pin: false }
@@ -810,7 +816,7 @@ mod tests {
             grid.occupy(node, net).unwrap();
         }
         let routed = route(grid, &[terminals(0, vec![first, second])]).unwrap();
-        let mut router = Router::holding(&routed.grid, &routed.routes);
+        let mut router = holding(&routed.grid, &routed.routes);
         assert!(router.blocked_corners(&routed.routes[0]).is_empty());
         let mut route = routed.routes[0].clone();
         assert!(router.close_gaps(&mut route).is_ok());

@@ -62,10 +62,6 @@ impl Template {
         row * self.node_y()
     }
 
-    pub fn x_of(&self, column: i64) -> i64 {
-        column * self.node_x()
-    }
-
     pub fn height(&self) -> i64 {
         self.get("height")
     }

@@ -29,10 +29,10 @@ pub struct Terminals {
 pub fn tracks(template: &Template, placement: &Placement) -> Vec<i64> {
     let mut xs: BTreeSet<i64> = BTreeSet::new();
     for column in &placement.columns {
-        xs.insert(template.x_of(column.gate_column));
+        xs.insert(column.gate_x);
     }
     for contact in placement.contacts.values() {
-        xs.insert(template.x_of(contact.column));
+        xs.insert(contact.x);
     }
     for site in 0..placement.sites {
         xs.insert(template.get("pin_x0") + site * template.get("pin_x_pitch"));
@@ -78,8 +78,7 @@ pub fn grid(template: &Template, placement: &Placement, names: &[String]) -> Res
     Ok(grid)
 }
 
-fn track(grid: &Grid, template: &Template, column: i64) -> Result<i64> {
-    let x = template.x_of(column);
+fn track(grid: &Grid, x: i64) -> Result<i64> {
     grid.track_of(x).ok_or_else(|| Error::new(format!("no routing track at x = {} nm", x)))
 }
 
@@ -87,13 +86,21 @@ fn track(grid: &Grid, template: &Template, column: i64) -> Result<i64> {
 // Fixed shapes on the grid
 // ---------------------------------------------------------------------------
 
-// Most licons that any contact of the placement can hold, the first strap limit to try
+// Most licons that any contact strapped to its rail can hold, the first strap limit to try; a lower limit is the
+// only one that changes what is drawn.
 pub fn most_licons(template: &Template, placement: &Placement) -> usize {
-    let most = placement.contacts.values().map(|contact| {
-        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.column);
+    let most = placement.contacts.values().filter(|contact| contact.net == rail(contact.polarity)).map(|contact| {
+        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.x);
         licon_rows(template, contact.polarity, bottom, top, true).len()
     });
     most.max().unwrap_or(1).max(1)
+}
+
+fn rail(polarity: Polarity) -> &'static str {
+    match polarity {
+        Polarity::N => "VGND",
+        Polarity::P => "VPWR",
+    }
 }
 
 // Contact stacks and gate pads on the grid, the terminals of each net and the stacks drawn; a stack strapped to
@@ -105,12 +112,8 @@ pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut G
     let mut groups: BTreeMap<usize, Vec<Vec<Node>>> = BTreeMap::new();
     let mut stacks: Vec<Stack> = Vec::new();
     for contact in placement.contacts.values() {
-        let rail = match contact.polarity {
-            Polarity::N => "VGND",
-            Polarity::P => "VPWR",
-        };
-        let strapped = contact.net == rail;
-        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.column);
+        let strapped = contact.net == rail(contact.polarity);
+        let (bottom, top) = extents(&placement.columns, row_index(contact.polarity), contact.x);
         let mut rows_of_licons = licon_rows(template, contact.polarity, bottom, top, !strapped);
         if rows_of_licons.is_empty() {
             return Err(Error::new(format!("{}: no room for a contact on net {}", cell.name, contact.net)));
@@ -131,7 +134,7 @@ pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut G
             _ => (first - 1, last + 1),
         };
         let net = id(&contact.net);
-        let i = track(grid, template, contact.column)?;
+        let i = track(grid, contact.x)?;
         let nodes: Vec<Node> = (from..=to).map(|k| (LI1, i, k)).collect();
         for node in &nodes {
             grid.occupy(*node, net)?;
@@ -144,7 +147,7 @@ pub fn fix(cell: &Cell, template: &Template, placement: &Placement, grid: &mut G
     for column in &placement.columns {
         for (gate_net, pad_row) in &column.pads {
             let net = id(gate_net);
-            let i = track(grid, template, column.gate_column)?;
+            let i = track(grid, column.gate_x)?;
             let nodes: Vec<Node> = (pad_row - 1..=pad_row + 1).map(|k| (LI1, i, k)).collect();
             for node in &nodes {
                 grid.occupy(*node, net)?;
@@ -183,7 +186,7 @@ fn draw(template: &Template, stacks: &[Stack]) -> Vec<Shape> {
     let height = template.height();
     let mut shapes = Vec::new();
     for (contact, licon_rows, strapped) in stacks {
-        let x = template.x_of(contact.column);
+        let x = contact.x;
         let net = Some(contact.net.clone());
         for k in licon_rows {
             shapes.push(Shape { layer: Layer::Licon, rect: Rect::centred(x, template.y_of(*k), licon, licon), net: net.clone() });

@@ -317,6 +317,27 @@ impl Grid {
     }
 
     // Fixed nodes of one net
+    // Nodes of a layer whose wire, as wide as the layer's width, comes within the layer's spacing of a rectangle
+    pub fn nodes_near_rect(&self, layer: usize, rect: &crate::geom::Rect) -> Vec<usize> {
+        let half = i128::from(self.rules.width[layer] / 2);
+        let spacing = self.rules.spacing[layer];
+        let mut found = Vec::new();
+        for (i, &x) in self.xs.iter().enumerate() {
+            let gap_x = (i128::from(rect.x0) - i128::from(x)).max(i128::from(x) - i128::from(rect.x1)) - half;
+            if gap_x >= i128::from(spacing) {
+                continue;
+            }
+            for row in 0..=self.rows {
+                let y = row * self.node_y;
+                let gap_y = (i128::from(rect.y0) - i128::from(y)).max(i128::from(y) - i128::from(rect.y1)) - half;
+                if under_spacing(gap_x, gap_y, spacing) {
+                    found.push(self.index((layer, i as i64, row)).unwrap());
+                }
+            }
+        }
+        found
+    }
+
     pub fn fixed_nodes(&self, net: usize) -> Vec<Node> {
         (0..self.fixed.len()).filter(|&index| self.fixed[index] == Some(net)).map(|index| self.node(index)).collect()
     }

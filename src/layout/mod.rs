@@ -217,7 +217,8 @@ fn build_core(cell: &Cell, template: &Template) -> Result<Drawn> {
         return Err(Error::new(format!("{}: a core cell needs devices", cell.path.display())));
     }
     let fingers = fold_devices(cell, template)?;
-    let measure = |columns: &[Column]| place::measure(template, columns);
+    let outputs = order::outputs(cell);
+    let measure = |columns: &[Column]| place::measure(template, columns, &outputs);
     let ordering = order::arrange(cell, &fingers, &measure)?;
     let mut names: Vec<String> = cell.ports.clone();
     names.extend(cell.inner_nets());
@@ -240,8 +241,15 @@ fn fold_devices(cell: &Cell, template: &Template) -> Result<Vec<Vec<Finger>>> {
 // ---------------------------------------------------------------------------
 
 // Room tried after the candidate orders fail at their own width: one site more, at the right edge, then with
-// one node of it at the left edge
-const ROOMS: [Room; 3] = [Room::NONE, Room { sites: 1, left_nodes: 0 }, Room { sites: 1, left_nodes: 1 }];
+// one node of it at the left edge; then the columns spread to the routing pitch of the site grid, without and with
+// that site
+const ROOMS: [Room; 5] = [
+    Room::NONE,
+    Room { sites: 1, left_nodes: 0, spread: false },
+    Room { sites: 1, left_nodes: 1, spread: false },
+    Room { sites: 0, left_nodes: 0, spread: true },
+    Room { sites: 1, left_nodes: 1, spread: true },
+];
 
 struct Wired {
     placement: Placement,
@@ -280,7 +288,7 @@ fn wire(cell: &Cell, template: &Template, ordering: &order::Ordering, names: &[S
         }
     }
     Err(Error::new(format!(
-        "{}: {}; {} routings tried over {} orders, {} widths and every strap limit",
+        "{}: {}; {} routings tried over {} orders, {} placements and every strap limit",
         cell.name,
         last,
         routings,
@@ -338,12 +346,12 @@ mod tests {
         drawn.ports.iter().find(|port| port.name == name).unwrap()
     }
 
-    // X: the nfet (W 0.84) has 0.28 um of drain beside its gate, and the two pfet fingers (W 0.63 each) share
-    // one drain 0.31 um wide between their gates, so 0.84 * 0.28 + 0.63 * 0.31 = 0.4305 um2.
+    // X: the nfet (W 0.84) has 0.26 um of drain beside its gate, and the two pfet fingers (W 0.63 each) share
+    // one drain 0.27 um wide between their gates at the least pitch, so 0.84 * 0.26 + 0.63 * 0.27 = 0.3885 um2.
     #[test]
     fn shared_drain_counts_once() {
         let drawn = build_source("tests/cases/sch/test_buf.sp");
-        assert_eq!(port(&drawn, "X").diff_area_nm2, 840 * 280 + 630 * 310);
+        assert_eq!(port(&drawn, "X").diff_area_nm2, 840 * 260 + 630 * 270);
         assert_eq!(port(&drawn, "A").diff_area_nm2, 0);
         assert_eq!(port(&drawn, "A").gate_area_nm2, (640 + 420) * 150);
     }
@@ -404,6 +412,17 @@ mod tests {
         xs
     }
 
+    // nand2_1's pull-up fingers face each other across one Y drain, with VPWR at both outer ends; Y at both ends
+    // would double the output's junction area.
+    #[test]
+    fn nand2_pull_up_shares_its_output_drain() {
+        let drawn = build_source("cells/nand2_1.sp");
+        assert_eq!(contact_xs(&drawn, "Y", 0).len(), 1);
+        assert_eq!(contact_xs(&drawn, "VPWR", 0).len(), 2);
+        let vpwr = contact_xs(&drawn, "VPWR", 0);
+        assert!(vpwr[0] < contact_xs(&drawn, "Y", 0)[0] && contact_xs(&drawn, "Y", 0)[0] < vpwr[1]);
+    }
+
     // The loop of yolt__stress_both_ends puts ring at both ends of its three devices in each row.
     #[test]
     fn ring_has_contacts_at_both_ends_of_both_rows() {
@@ -441,6 +460,6 @@ mod tests {
         let cell = netlist::read_cell(&root().join("tests/cases/layout/yolt__stress_crossing.sp")).unwrap();
         let error = build(&cell, &template).unwrap_err();
         assert!(error.message.starts_with("yolt__stress_crossing: unrouted nets "), "{}", error);
-        assert!(error.message.contains("routings tried over") && error.message.contains("3 widths"), "{}", error);
+        assert!(error.message.contains("routings tried over") && error.message.contains("5 placements"), "{}", error);
     }
 }

@@ -2,9 +2,9 @@
 // order.rs: one gate order for both networks
 // ---------------------------------------------------------------------------
 
-use super::types::{row_index, Column, Finger, Gates};
+use super::types::{row_index, Column, Finger, Gates, Measure};
 use crate::error::{Error, Result};
-use crate::netlist::Cell;
+use crate::netlist::{port_role, Cell, PortRole};
 use std::collections::BTreeMap;
 
 // Columns a stage may hold before its orders are too many to try
@@ -63,17 +63,51 @@ fn ends(finger: &Finger, turn: usize) -> (&str, &str) {
     }
 }
 
-// Fewest breaks over both rows in one column order, each finger turned either way. Returns the breaks and, for
-// each row, which fingers are turned (drain on the left). Ties keep the source on the left.
-pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
+// Contacts that a column's fingers add on output nets: each right end, and each left end that the previous
+// finger of its row does not share. Each row gives its left net, its turn and whether source and drain are outputs.
+fn output_contacts(index: usize, left: [Option<&str>; 2], turns: [usize; 2], is_output: [[bool; 2]; 2], previous: [Option<(usize, &str)>; 2]) -> usize {
+    let mut count = 0;
+    for row in 0..2 {
+        let Some(left) = left[row] else { continue };
+        let [source, drain] = is_output[row];
+        let (left_output, right_output) = if turns[row] == 1 { (drain, source) } else { (source, drain) };
+        let shared = matches!(previous[row], Some((position, net)) if position + 1 == index && net == left);
+        count += usize::from(left_output && !shared) + usize::from(right_output);
+    }
+    count
+}
+
+// Fewest breaks over both rows in one column order, each finger turned either way, and among those the fewest
+// contacts on output nets, because an output drain at both ends of a parallel network doubles its junction area.
+// Returns the breaks, the output contacts and, for each row, which fingers are turned (drain on the left). Ties
+// keep the source on the left.
+pub fn orient(rows: [&[Option<&Finger>]; 2], outputs: &[String]) -> (usize, usize, [Vec<bool>; 2]) {
+    let touches = |finger: &Option<&Finger>| finger.is_some_and(|finger| outputs.contains(&finger.source) || outputs.contains(&finger.drain));
+    if rows.iter().any(|row| row.iter().any(touches)) {
+        turns::<true>(rows, outputs)
+    } else {
+        turns::<false>(rows, outputs)
+    }
+}
+
+// The search of `orient`, with the output contacts counted or, where no finger touches an output, left out of the
+// inner loop
+fn turns<const COUNT_OUTPUTS: bool>(rows: [&[Option<&Finger>]; 2], outputs: &[String]) -> (usize, usize, [Vec<bool>; 2]) {
     const NONE: usize = usize::MAX;
     let count = rows[0].len();
+    // a break outweighs every output contact that the columns can add, four at most per column
+    let weight = 4 * count + 1;
     // state: the turn of the last finger of each row, as p + 2 n
     let mut cost = vec![[NONE; 4]; count + 1];
     let mut back = vec![[0usize; 4]; count + 1];
     cost[0][0] = 0;
     let mut last: [Option<usize>; 2] = [None, None];
     for index in 0..count {
+        let is_output = if COUNT_OUTPUTS {
+            [0, 1].map(|row| rows[row][index].map_or([false; 2], |finger| [&finger.source, &finger.drain].map(|net| outputs.contains(net))))
+        } else {
+            [[false; 2]; 2]
+        };
         for state in 0..4 {
             if cost[index][state] == NONE {
                 continue;
@@ -84,7 +118,10 @@ pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
                 for turn_n in 0..if rows[1][index].is_some() { 2 } else { 1 } {
                     let turns = [turn_p, turn_n];
                     let left = [0, 1].map(|row| rows[row][index].map(|finger| ends(finger, turns[row]).0));
-                    let spent = cost[index][state] + step(index, left, previous);
+                    let mut spent = cost[index][state] + weight * step(index, left, previous);
+                    if COUNT_OUTPUTS {
+                        spent += output_contacts(index, left, turns, is_output, previous);
+                    }
                     let next = [0, 1].map(|row| if rows[row][index].is_some() { turns[row] } else { turns_before[row] });
                     let next_state = next[0] + 2 * next[1];
                     if spent < cost[index + 1][next_state] {
@@ -101,7 +138,7 @@ pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
         }
     }
     let mut state = (0..4).min_by_key(|&state| (cost[count][state], state)).unwrap();
-    let breaks = cost[count][state];
+    let (breaks, contacts) = (cost[count][state] / weight, cost[count][state] % weight);
     let mut turned = [vec![false; count], vec![false; count]];
     for index in (0..count).rev() {
         for row in 0..2 {
@@ -111,7 +148,7 @@ pub fn orient(rows: [&[Option<&Finger>]; 2]) -> (usize, [Vec<bool>; 2]) {
         }
         state = back[index + 1][state];
     }
-    (breaks, turned)
+    (breaks, contacts, turned)
 }
 
 // ---------------------------------------------------------------------------
@@ -212,7 +249,7 @@ fn column_sets(shared: &[Gates], lone: &[Vec<String>; 2]) -> Vec<Vec<Gates>> {
 }
 
 // The orders of one stage with the fewest breaks, and that number
-fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Vec<Candidate>, usize)> {
+fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize, outputs: &[String]) -> Result<(usize, Vec<Candidate>, usize)> {
     let rows = &fingers[stage];
     let counts = gate_counts(rows.iter().flatten());
     let mut shared: Vec<Gates> = Vec::new();
@@ -245,22 +282,22 @@ fn search_stage(fingers: &[[Vec<Finger>; 2]], stage: usize) -> Result<(usize, Ve
     let mut tried = 0;
     for labels in choices.iter().filter(|labels| labels.len() <= MOST_COLUMNS) {
         for gates in orders_of(labels) {
-            let mut total = usize::MAX;
+            let mut total = (usize::MAX, usize::MAX);
             let mut chosen: [Row; 2] = [Vec::new(), Vec::new()];
             let p_placings = placings(&gates, 0, &rows[0]);
             let n_placings = placings(&gates, 1, &rows[1]);
             for p_placing in &p_placings {
                 for n_placing in &n_placings {
                     tried += 1;
-                    let (breaks, _) = orient([&row_fingers(p_placing, &rows[0]), &row_fingers(n_placing, &rows[1])]);
-                    if breaks < total {
-                        total = breaks;
+                    let (breaks, contacts, _) = orient([&row_fingers(p_placing, &rows[0]), &row_fingers(n_placing, &rows[1])], outputs);
+                    if (breaks, contacts) < total {
+                        total = (breaks, contacts);
                         chosen = [p_placing.clone(), n_placing.clone()];
                     }
                 }
             }
             // fewer columns draw a narrower stage at equal breaks, as a split column does
-            let score = (total, gates.len());
+            let score = (total.0, gates.len());
             if score < best {
                 best = score;
                 kept.clear();
@@ -286,12 +323,12 @@ fn permutations(count: usize) -> Vec<Vec<usize>> {
 // orders and each stage's best orders all tried. They are ranked by the fewest breaks, then the narrowest cell that
 // `measure` draws, then the shortest summed span of the nets, and then by the order in which they were tried; the
 // best MOST_CANDIDATES are kept.
-pub fn order(stages: &[[Vec<Finger>; 2]], measure: &dyn Fn(&[Column]) -> Result<(usize, i64, i64)>) -> Result<Ordering> {
+pub fn order(stages: &[[Vec<Finger>; 2]], outputs: &[String], measure: &dyn Fn(&[Column]) -> Result<Measure>) -> Result<Ordering> {
     let mut found = Vec::new();
     let mut largest = 0;
     let mut tried = 0;
     for stage in 0..stages.len() {
-        let (_, mut kept, count) = search_stage(stages, stage)?;
+        let (_, mut kept, count) = search_stage(stages, stage, outputs)?;
         tried += count;
         largest = largest.max(kept.first().map_or(0, |candidate| candidate.gates.len()));
         kept.truncate(KEPT_PER_STAGE);
@@ -304,17 +341,16 @@ pub fn order(stages: &[[Vec<Finger>; 2]], measure: &dyn Fn(&[Column]) -> Result<
         found[widest].truncate(keep);
     }
 
-    // ranked by (breaks, drawn breaks, width, span, order tried)
+    // ranked by breaks, then as measured, then by the order tried
     let mut best: Vec<(Rank, Vec<Column>)> = Vec::new();
     let mut sequence = 0;
     for stage_order in &stage_orders {
         let mut choice = vec![0usize; stages.len()];
         loop {
-            let columns = join(stages, &found, stage_order, &choice);
+            let columns = join(stages, &found, stage_order, &choice, outputs);
             let breaks = columns_breaks(&columns);
             if best.first().map_or(true, |((least, ..), _)| breaks <= *least) {
-                let (drawn, width, span) = measure(&columns)?;
-                keep_best(&mut best, ((breaks, drawn, width, span, sequence), columns));
+                keep_best(&mut best, ((breaks, measure(&columns)?, sequence), columns));
             }
             sequence += 1;
             if !advance(&mut choice, &found) {
@@ -336,8 +372,8 @@ fn stage_orders(count: usize) -> Result<Vec<Vec<usize>>> {
     Ok(permutations(count))
 }
 
-// Breaks, drawn breaks, width, summed net span and the order in which a join was tried
-type Rank = (usize, usize, i64, i64, usize);
+// Breaks, the placement's measure and the order in which a join was tried
+type Rank = (usize, Measure, usize);
 
 // The ranked list keeps its best MOST_CANDIDATES distinct column lists.
 fn keep_best(best: &mut Vec<(Rank, Vec<Column>)>, entry: (Rank, Vec<Column>)) {
@@ -363,7 +399,7 @@ fn advance(choice: &mut [usize], found: &[Vec<Candidate>]) -> bool {
 }
 
 // The stages' chosen orders one after the other, every finger turned as the whole row is best served
-fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[usize], choice: &[usize]) -> Vec<Column> {
+fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[usize], choice: &[usize], outputs: &[String]) -> Vec<Column> {
     let mut gates: Vec<Gates> = Vec::new();
     let mut rows: [Vec<Option<&Finger>>; 2] = [Vec::new(), Vec::new()];
     for &stage in stage_order {
@@ -373,7 +409,7 @@ fn join(stages: &[[Vec<Finger>; 2]], found: &[Vec<Candidate>], stage_order: &[us
             rows[row].extend(row_fingers(&candidate.rows[row], &stages[stage][row]));
         }
     }
-    let (_, turned) = orient([&rows[0], &rows[1]]);
+    let (_, _, turned) = orient([&rows[0], &rows[1]], outputs);
     let oriented = |row: usize, index: usize| {
         rows[row][index].map(|finger| {
             let mut finger = finger.clone();
@@ -492,12 +528,17 @@ fn least_columns<'a>(fingers: impl Iterator<Item = &'a Finger>) -> usize {
     shared + lone_p.max(lone_n)
 }
 
+// The cell's output ports
+pub fn outputs(cell: &Cell) -> Vec<String> {
+    cell.ports.iter().filter(|port| port_role(port) == Some(PortRole::Output)).cloned().collect()
+}
+
 // Fingers of each device in stages and rows, ordered so that both networks share one gate order with the fewest
-// diffusion breaks; ties go to the narrowest placement that `measure` reports.
-pub fn arrange(cell: &Cell, fingers: &[Vec<Finger>], measure: &dyn Fn(&[Column]) -> Result<(usize, i64, i64)>) -> Result<Ordering> {
+// diffusion breaks; ties go to the placement that `measure` ranks first.
+pub fn arrange(cell: &Cell, fingers: &[Vec<Finger>], measure: &dyn Fn(&[Column]) -> Result<Measure>) -> Result<Ordering> {
     let grouped: Vec<[Vec<Finger>; 2]> =
         stages(cell, fingers).into_iter().map(|stage| rows(stage.iter().flat_map(|&index| fingers[index].iter().cloned()).collect())).collect();
-    order(&grouped, measure).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
+    order(&grouped, &outputs(cell), measure).map_err(|error| Error::new(format!("{}: {}", cell.name, error)))
 }
 
 // A cell drawn with more diffusion breaks than its ordering found is refused.
@@ -536,14 +577,14 @@ mod tests {
     fn orient_finds_the_shared_contacts() {
         let a = finger(Polarity::N, "XA", "Y", "A", "mid");
         let b = finger(Polarity::N, "XB", "VGND", "B", "mid");
-        let (breaks, turned) = orient([&[None, None], &[Some(&a), Some(&b)]]);
+        let (breaks, _, turned) = orient([&[None, None], &[Some(&a), Some(&b)]], &[]);
         assert_eq!(breaks, 0);
         assert_eq!(turned[1], vec![true, false]);
-        assert_eq!(orient([&[None, None, None], &[Some(&b), None, Some(&a)]]).0, 1);
+        assert_eq!(orient([&[None, None, None], &[Some(&b), None, Some(&a)]], &[]).0, 1);
         let c = finger(Polarity::N, "XC", "Z", "C", "W");
-        assert_eq!(orient([&[None, None], &[Some(&a), Some(&c)]]).0, 1);
-        assert_eq!(orient([&[None, None], &[Some(&c), Some(&a)]]).0, 1);
-        assert_eq!(orient([&[None, None], &[None, None]]).0, 0);
+        assert_eq!(orient([&[None, None], &[Some(&a), Some(&c)]], &[]).0, 1);
+        assert_eq!(orient([&[None, None], &[Some(&c), Some(&a)]], &[]).0, 1);
+        assert_eq!(orient([&[None, None], &[None, None]], &[]).0, 0);
     }
 
     // A break in one row pushes the column, and the other row breaks there too; the column counts once.
@@ -553,13 +594,41 @@ mod tests {
         let pb = finger(Polarity::P, "XPB", "Z", "B", "VPWR");
         let na = finger(Polarity::N, "XNA", "Y", "A", "VGND");
         let nb = finger(Polarity::N, "XNB", "Z", "B", "VGND");
-        let (breaks, _) = orient([&[Some(&pa), Some(&pb)], &[Some(&na), Some(&nb)]]);
+        let (breaks, _, _) = orient([&[Some(&pa), Some(&pb)], &[Some(&na), Some(&nb)]], &[]);
         assert_eq!(breaks, 0);
         let pc = finger(Polarity::P, "XPC", "Z", "B", "W");
-        let (breaks, _) = orient([&[Some(&pa), Some(&pc)], &[Some(&na), Some(&nb)]]);
+        let (breaks, _, _) = orient([&[Some(&pa), Some(&pc)], &[Some(&na), Some(&nb)]], &[]);
         assert_eq!(breaks, 1);
-        let (breaks, _) = orient([&[Some(&pc), Some(&pa)], &[Some(&nb), Some(&na)]]);
+        let (breaks, _, _) = orient([&[Some(&pc), Some(&pa)], &[Some(&nb), Some(&na)]], &[]);
         assert_eq!(breaks, 1);
+    }
+
+    // Both pull-up fingers of a nand turn so that they share one Y contact, and the pull-down's Y end counts once:
+    // two output contacts in either column order, where Y at both ends of the pull-up would make three.
+    #[test]
+    fn output_contacts_break_ties() {
+        let outputs = vec!["Y".to_string()];
+        let pa = finger(Polarity::P, "XPA", "Y", "A", "VPWR");
+        let pb = finger(Polarity::P, "XPB", "Y", "B", "VPWR");
+        let na = finger(Polarity::N, "XNA", "Y", "A", "mid");
+        let nb = finger(Polarity::N, "XNB", "mid", "B", "VGND");
+        for (p, n) in [([Some(&pa), Some(&pb)], [Some(&na), Some(&nb)]), ([Some(&pb), Some(&pa)], [Some(&nb), Some(&na)])] {
+            let (breaks, contacts, turned) = orient([&p, &n], &outputs);
+            assert_eq!((breaks, contacts), (0, 2), "{:?}", turned);
+            assert_ne!(turned[0][0], turned[0][1], "the pull-up fingers face each other: {:?}", turned);
+        }
+        let (_, contacts, _) = orient([&[Some(&pa), Some(&pb)], &[Some(&na), Some(&nb)]], &[]);
+        assert_eq!(contacts, 0);
+    }
+
+    // A break still outweighs any number of output contacts.
+    #[test]
+    fn breaks_outweigh_output_contacts() {
+        let outputs = vec!["Y".to_string(), "Z".to_string()];
+        let pa = finger(Polarity::P, "XPA", "Y", "A", "Z");
+        let pb = finger(Polarity::P, "XPB", "Z", "B", "Y");
+        let (breaks, contacts, _) = orient([&[Some(&pa), Some(&pb)], &[None, None]], &outputs);
+        assert_eq!((breaks, contacts), (0, 3));
     }
 
     #[test]
@@ -572,7 +641,7 @@ mod tests {
         assert_eq!(permutations(0), vec![Vec::<usize>::new()]);
     }
 
-    // The two-stage buffer built 7 sites wide as written and 5 with its first stage's drain and source swapped.
+    // The two-stage buffer builds alike as written and with its first stage's drain and source swapped, 4 sites wide.
     #[test]
     fn both_spellings_build_alike() {
         let template = kit_template();
@@ -587,7 +656,7 @@ mod tests {
             .collect();
         assert_eq!(built[0].width, built[1].width);
         assert_eq!(built[0].breaks, built[1].breaks);
-        assert_eq!(built[0].width, 5 * 460);
+        assert_eq!(built[0].width, 4 * 460);
         assert_eq!(built[0].breaks, 0);
     }
 

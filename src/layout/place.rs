@@ -2,13 +2,13 @@
 // place.rs: gate columns, diffusion and poly
 // ---------------------------------------------------------------------------
 
-use super::types::{row_index, Column, Contact, ContactMap, Finger, PlacedColumn, PlacedFinger};
+use super::types::{row_index, Column, Contact, ContactMap, Measure, PlacedColumn, PlacedFinger};
 use crate::error::{Error, Result};
 use crate::geom::{self, Rect, Shape};
 use crate::netlist::{self, Cell, Polarity};
 use crate::tech::Layer;
 use crate::template::Template;
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 // A placement: columns on node columns, the breaks drawn, the contacts on diffusion, the width in sites, and the
 // diffusion, poly and gate pads drawn with the diffusion area of each net
@@ -22,15 +22,18 @@ pub struct Placement {
     pub areas: BTreeMap<String, i64>,
 }
 
-// Room added to a placement: whole sites, with the given number of nodes of it on the left
+// Room added to a placement: whole sites, with the given number of routing nodes of it on the left, and whether
+// each contact stands at least a routing node from its gate, which spreads columns that the rules alone pack too
+// tightly to route
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Room {
     pub sites: i64,
     pub left_nodes: i64,
+    pub spread: bool,
 }
 
 impl Room {
-    pub const NONE: Room = Room { sites: 0, left_nodes: 0 };
+    pub const NONE: Room = Room { sites: 0, left_nodes: 0, spread: false };
 }
 
 // ---------------------------------------------------------------------------
@@ -41,118 +44,161 @@ fn round_up(value: i64, grid: i64) -> i64 {
     (value + grid - 1).div_euclid(grid) * grid
 }
 
-fn round_down(value: i64, grid: i64) -> i64 {
-    value.div_euclid(grid) * grid
-}
-
 // Half the side of a diffusion contact with its licon.5a enclosure
 fn contact_side(template: &Template) -> i64 {
     template.get("licon_diff_enclosure") + template.get("licon_width") / 2
 }
 
-// Node columns from a gate to its contacts: licon.11 to the licon and poly.7 to the diffusion's end.
+// Least distance from a gate's centre to a diffusion contact's: licon.11 to the licon and poly.7 to the
+// diffusion's end
 fn reach(length_nm: i64, template: &Template) -> i64 {
-    let half = (length_nm + 1) / 2;
+    let half = length_nm - length_nm / 2;
     let licon = template.get("licon_width") / 2 + template.get("licon_gate_spacing") + half;
     let overhang = template.get("diff_overhang") + half - contact_side(template);
-    let node = template.node_x();
-    (licon.max(overhang) + node - 1) / node
+    round_up(licon.max(overhang), netlist::GRID_NM)
 }
 
-// Contacts sit on node columns a reach either side of each gate; columns share a contact where the nets allow.
-// A widened column keeps one more node on its left.
-fn place(columns: &[Column], template: &Template, widen: &BTreeSet<usize>, left_nodes: i64) -> Result<(Vec<PlacedColumn>, usize)> {
-    let side = contact_side(template);
-    let spacing = template.get("diff_spacing");
-    let pad_clearance = template.get("licon_width") + 2 * template.get("licon_poly_enclosure") + template.get("poly_spacing");
-    let mut last: [Option<(i64, String)>; 2] = [None, None];
+fn longest(column: &Column) -> i64 {
+    [&column.p, &column.n].into_iter().flatten().map(|finger| finger.length_nm).max().unwrap()
+}
+
+// Half of a column's widest poly stripe
+fn stripe_half(column: &Column, template: &Template) -> i64 {
+    let stripe = longest(column).max(template.get("poly_width"));
+    stripe - stripe / 2
+}
+
+// Rules between neighbouring columns
+struct Spacings {
+    side: i64,
+    diffusion: i64,
+    poly: i64,
+    pad_half: i64,
+    pad_clearance: i64,
+    notch: i64,
+    first_contact: i64,
+}
+
+impl Spacings {
+    fn of(template: &Template) -> Spacings {
+        let t = |name: &str| template.get(name);
+        let pad = t("licon_width") + 2 * t("licon_poly_enclosure");
+        let side = contact_side(template);
+        Spacings {
+            side,
+            diffusion: t("diff_spacing"),
+            poly: t("poly_spacing"),
+            pad_half: pad / 2,
+            pad_clearance: pad + t("poly_spacing"),
+            notch: t("diff_overhang") + t("poly_diff_spacing"),
+            first_contact: t("diff_side_margin") + side,
+        }
+    }
+}
+
+// The last contact of a row: x, net and the width of the finger beside it
+type LastContact = Option<(i64, String, i64)>;
+
+// A column's left contact: the right contact of the column before, where every row of the column either shares
+// it or stands diff/tap.3 clear of the row's last contact; otherwise the nearest x where every row stands clear.
+fn left_contact(at: i64, column: &Column, last: &[LastContact; 2], spacings: &Spacings) -> i64 {
+    let fingers = [&column.p, &column.n];
+    let reach_clear = |x: i64, row: usize| match (fingers[row], &last[row]) {
+        (Some(finger), Some((contact, net, _))) => (*contact == x && *net == finger.source) || x - spacings.side >= contact + spacings.side + spacings.diffusion,
+        _ => true,
+    };
+    if (0..2).all(|row| reach_clear(at, row)) {
+        return at;
+    }
+    let mut x = at;
+    for row in 0..2 {
+        if let (Some(_), Some((contact, _, _))) = (fingers[row], &last[row]) {
+            x = x.max(contact + 2 * spacings.side + spacings.diffusion);
+        }
+    }
+    round_up(x, netlist::GRID_NM)
+}
+
+// Least x of a column's gate beside the column before: poly.2 between the stripes and from each gate pad to the
+// other stripe, a pad's poly.2 clearance beside a split column, and poly.7 plus poly.4 where fingers of unequal
+// width share the contact between them and the taller one is notched (DR-66)
+fn least_gate(previous: &PlacedColumn, before: &Column, column: &Column, unequal: bool, template: &Template, spacings: &Spacings) -> i64 {
+    let (left_stripe, right_stripe) = (stripe_half(before, template), stripe_half(column, template));
+    let mut pitch = (left_stripe + spacings.poly + right_stripe)
+        .max(spacings.pad_half + spacings.poly + right_stripe)
+        .max(left_stripe + spacings.poly + spacings.pad_half);
+    if column.is_split() || previous.pads.len() > 1 {
+        pitch = pitch.max(spacings.pad_clearance);
+    }
+    if unequal {
+        let right_half = [&before.p, &before.n].into_iter().flatten().map(|finger| finger.length_nm - finger.length_nm / 2).max().unwrap();
+        let left_half = [&column.p, &column.n].into_iter().flatten().map(|finger| finger.length_nm / 2).max().unwrap();
+        pitch = pitch.max(right_half + spacings.notch + left_half);
+    }
+    previous.gate_x + round_up(pitch, netlist::GRID_NM)
+}
+
+// Gate pads closer than a pad's clearance alternate rows; a split column takes both.
+fn pads(column: &Column, previous: Option<&PlacedColumn>, gate: i64, template: &Template, spacings: &Spacings) -> Vec<(String, i64)> {
+    let (low_row, high_row) = (template.get("gate_contact_n"), template.get("gate_contact_p"));
+    if column.is_split() {
+        return vec![(column.gate(0).to_string(), high_row), (column.gate(1).to_string(), low_row)];
+    }
+    let row = match previous {
+        Some(previous) if gate - previous.gate_x < spacings.pad_clearance && previous.pads.iter().any(|(_, k)| *k == low_row) => high_row,
+        _ => low_row,
+    };
+    vec![(column.gate(0).to_string(), row)]
+}
+
+// Columns from left to right, each gate at the least pitch that its contacts and its neighbour allow, with the
+// first contact the side margin and the room from the left edge. Returns the columns and the breaks drawn.
+fn place(columns: &[Column], template: &Template, left_room: i64, least_reach: i64) -> Result<(Vec<PlacedColumn>, usize)> {
+    let spacings = Spacings::of(template);
+    let mut last: [LastContact; 2] = [None, None];
     let mut placed: Vec<PlacedColumn> = Vec::new();
     let mut breaks = 0;
 
     for (index, column) in columns.iter().enumerate() {
-        let length = [&column.p, &column.n].into_iter().flatten().map(|finger| finger.length_nm).max().unwrap();
-        let reach = reach(length, template);
-        let mut fingers: [Option<(Finger, String, String)>; 2] = [None, None];
-        for (row, finger) in [&column.p, &column.n].into_iter().enumerate() {
-            if let Some(finger) = finger {
-                fingers[row] = Some((finger.clone(), finger.source.clone(), finger.drain.clone()));
-            }
-        }
-
-        // a split column's two pads take both pad rows, so it and its right neighbour stand one node further
-        // from the column before, still sharing its contact
-        let split = column.is_split();
-        let beside_split = placed.last().is_some_and(|previous| split || previous.pads.len() > 1);
-        let can_share = placed.last().is_some_and(|previous| {
-            (0..2).any(|row| matches!((&fingers[row], &last[row]), (Some((_, left, _)), Some((contact, net))) if *contact == previous.right_contact() && net == left))
-        });
-        let widened = if widen.contains(&index) || (beside_split && can_share) { 1 } else { 0 };
-        let mut gate = match placed.last() {
-            None => 2 + left_nodes + reach,
-            Some(previous) => previous.right_contact() + reach + widened,
+        let fingers = [&column.p, &column.n];
+        let reach = reach(longest(column), template).max(least_reach);
+        let left = match placed.last() {
+            None => round_up(spacings.first_contact + left_room, netlist::GRID_NM),
+            Some(previous) => left_contact(previous.right_contact(), column, &last, &spacings),
         };
-        loop {
-            let fits = (0..2).all(|row| match (&fingers[row], &last[row]) {
-                (Some((_, left, _)), Some((contact, net))) => {
-                    (*contact == gate - reach - widened && net == left)
-                        || template.x_of(gate - reach - widened) - side >= template.x_of(*contact) + side + spacing
-                }
-                _ => true,
-            });
-            // neither neighbour's pad may stand within poly.2 of a split column's
-            let pads_clear = match placed.last() {
-                Some(previous) if split || previous.pads.len() > 1 => template.x_of(gate - previous.gate_column) >= pad_clearance,
-                _ => true,
-            };
-            if fits && pads_clear {
-                break;
-            }
-            gate += 1;
-        }
-        // a column where any row starts a new island of diffusion is one break
-        let starts_island = (0..2).any(|row| match (&fingers[row], &last[row]) {
-            (Some((_, left, _)), Some((contact, net))) => !(*contact == gate - reach - widened && net == left),
+        let shared = [0, 1].map(|row| match (fingers[row], &last[row]) {
+            (Some(finger), Some((contact, net, _))) => *contact == left && *net == finger.source,
             _ => false,
         });
-        if starts_island {
+        // a column where any row starts a new island of diffusion is one break
+        if (0..2).any(|row| fingers[row].is_some() && last[row].is_some() && !shared[row]) {
             breaks += 1;
         }
+        let unequal = (0..2).any(|row| shared[row] && last[row].as_ref().map(|(_, _, width)| *width) != fingers[row].as_ref().map(|finger| finger.width_nm));
 
-        let mut result = PlacedColumn { gate_column: gate, reach, widened, shift: 0, p: None, n: None, pads: Vec::new() };
+        let mut gate = left + reach;
+        if let Some(previous) = placed.last() {
+            gate = gate.max(least_gate(previous, &columns[index - 1], column, unequal, template, &spacings));
+        }
+        let mut result = PlacedColumn { gate_x: gate, left_x: left, right_x: gate + reach, p: None, n: None, pads: Vec::new() };
         for row in 0..2 {
-            if let Some((finger, left, right)) = fingers[row].take() {
-                last[row] = Some((gate + reach, right.clone()));
-                let placed_finger = PlacedFinger { finger, left, right, bottom: 0, top: 0 };
-                if row == 0 {
-                    result.p = Some(placed_finger);
-                } else {
-                    result.n = Some(placed_finger);
-                }
+            let Some(finger) = fingers[row] else { continue };
+            last[row] = Some((gate + reach, finger.drain.clone(), finger.width_nm));
+            let placed_finger = PlacedFinger { finger: finger.clone(), left: finger.source.clone(), right: finger.drain.clone(), bottom: 0, top: 0 };
+            if row == 0 {
+                result.p = Some(placed_finger);
+            } else {
+                result.n = Some(placed_finger);
             }
         }
-
-        // gate pads closer than poly.2 alternate rows
-        let (low_row, high_row) = (template.get("gate_contact_n"), template.get("gate_contact_p"));
-        result.pads = if split {
-            vec![(column.gate(0).to_string(), high_row), (column.gate(1).to_string(), low_row)]
-        } else {
-            let row = match placed.last() {
-                Some(previous)
-                    if template.x_of(gate - previous.gate_column) < pad_clearance && previous.pads.iter().any(|(_, k)| *k == low_row) =>
-                {
-                    high_row
-                }
-                _ => low_row,
-            };
-            vec![(column.gate(0).to_string(), row)]
-        };
+        result.pads = pads(column, placed.last(), gate, template, &spacings);
         placed.push(result);
     }
     Ok((placed, breaks))
 }
 
 // ---------------------------------------------------------------------------
-// Row edges and gate shifts
+// Row edges
 // ---------------------------------------------------------------------------
 
 // Every finger of a row shares the edge nearer the gate pads; the edge keeps the most contacts, then the
@@ -188,105 +234,22 @@ fn row_edge(template: &Template, polarity: Polarity, contacts: &[&Contact]) -> O
     best.map(|(_, edge)| edge)
 }
 
-// Gate shifts in nm: neighbours of unequal height that share a contact need poly.7 on the taller one's diffusion
-// and poly.4 from its notch to the shorter one's gate; licon.11 and poly.7 bound each shift.
-// An unreachable notch names the column to widen.
-fn shifts(placed: &[PlacedColumn], template: &Template) -> std::result::Result<Vec<i64>, usize> {
-    let side = contact_side(template);
-    let licon_reach = template.get("licon_width") / 2 + template.get("licon_gate_spacing");
-    let overhang = template.get("diff_overhang");
-    let notch = overhang + template.get("poly_diff_spacing");
-    let grid = netlist::GRID_NM;
-    let mut lower = Vec::new();
-    let mut upper = Vec::new();
-    for column in placed {
-        let to_left = template.x_of(column.gate_column - column.left_contact());
-        let to_right = template.x_of(column.right_contact() - column.gate_column);
-        let mut low = i64::MIN;
-        let mut high = i64::MAX;
-        for finger in [&column.p, &column.n].into_iter().flatten() {
-            low = low.max(finger.left_half() + licon_reach - to_left).max(finger.left_half() + overhang - side - to_left);
-            high = high.min(to_right - licon_reach - finger.right_half()).min(to_right + side - overhang - finger.right_half());
-        }
-        lower.push(round_up(low, grid));
-        upper.push(round_down(high, grid));
-    }
-    let mut gaps: Vec<Option<i64>> = Vec::new();
-    for pair in placed.windows(2) {
-        let (left, right) = (&pair[0], &pair[1]);
-        let mut gap: Option<i64> = None;
-        if left.right_contact() == right.left_contact() {
-            for row in 0..2 {
-                if let (Some(a), Some(b)) = (left.finger(row), right.finger(row)) {
-                    if (a.bottom, a.top) != (b.bottom, b.top) {
-                        let between = template.x_of(right.gate_column) - b.left_half() - template.x_of(left.gate_column) - a.right_half();
-                        let need = round_up(notch - between, grid);
-                        gap = Some(gap.map_or(need, |known| known.max(need)));
-                    }
-                }
-            }
-        }
-        gaps.push(gap);
-    }
-
-    // least shifts from the left, then each pulled towards zero from the right
-    let count = placed.len();
-    let mut least = vec![0; count];
-    for index in 0..count {
-        least[index] = lower[index];
-        if index > 0 {
-            if let Some(gap) = gaps[index - 1] {
-                least[index] = least[index].max(least[index - 1] + gap);
-            }
-        }
-        if least[index] > upper[index] {
-            return Err(index);
-        }
-    }
-    let mut shift = vec![0; count];
-    for index in (0..count).rev() {
-        let mut value = least[index].max(0.min(upper[index]));
-        if index + 1 < count {
-            if let Some(gap) = gaps[index] {
-                value = value.min(shift[index + 1] - gap);
-            }
-        }
-        shift[index] = value;
-    }
-    Ok(shift)
-}
 
 // ---------------------------------------------------------------------------
 // Fitting
 // ---------------------------------------------------------------------------
 
-// Placement of the ordered columns, widening a junction where no gate shift reaches its notch
+// Placement of the ordered columns with the room given
 pub fn fit(cell: &Cell, template: &Template, columns: &[Column], room: Room) -> Result<Placement> {
-    let mut widen: BTreeSet<usize> = BTreeSet::new();
-    loop {
-        let (mut placed, breaks) = place(columns, template, &widen, room.left_nodes)?;
-        let contacts = contacts(cell, &placed)?;
-        hang_fingers(template, &contacts, &mut placed);
-        match shifts(&placed, template) {
-            Ok(shift) => {
-                for (column, value) in placed.iter_mut().zip(&shift) {
-                    column.shift = *value;
-                }
-                check_split_pads(&cell.name, template, &placed)?;
-                let sites = sites(template, &placed, room.left_nodes) + room.sites;
-                let (shapes, areas) = draw(cell, template, &placed)?;
-                return Ok(Placement { columns: placed, breaks, contacts, sites, shapes, areas });
-            }
-            Err(index) if widen.insert(index) => {}
-            Err(index) => {
-                return Err(Error::new(format!(
-                    "{}: fingers of unequal width share the contact at node column {}, and no gate shift within licon.11 gives poly.7 and poly.4 at its notch",
-                    cell.name,
-                    placed[index].left_contact()
-                )))
-            }
-        }
-    }
+    let left_room = room.left_nodes * template.node_x();
+    let least_reach = if room.spread { template.node_x() } else { 0 };
+    let (mut placed, breaks) = place(columns, template, left_room, least_reach)?;
+    let contacts = contacts(cell, &placed)?;
+    hang_fingers(template, &contacts, &mut placed);
+    check_split_pads(&cell.name, template, &placed)?;
+    let sites = sites(template, &placed, left_room) + room.sites;
+    let (shapes, areas) = draw(cell, template, &placed)?;
+    Ok(Placement { columns: placed, breaks, contacts, sites, shapes, areas })
 }
 
 // Vertical: a common edge for each row, fingers hanging from it
@@ -307,32 +270,62 @@ fn hang_fingers(template: &Template, contacts: &ContactMap, placed: &mut [Placed
     }
 }
 
-// Breaks, the rightmost contact and the summed span of the nets of an order placed without room, for the ordering
-// step's ranking. A net's span runs from its leftmost to its rightmost contact or gate, in nodes; rails have none.
-pub fn measure(template: &Template, columns: &[Column]) -> Result<(usize, i64, i64)> {
-    let (placed, breaks) = place(columns, template, &BTreeSet::new(), 0)?;
+// An order placed without room, for the ordering step's ranking: breaks, sites, the diffusion area of the contacts
+// on output nets, the rightmost contact, and the summed span of the nets from their leftmost to their rightmost
+// contact or gate (rails have none)
+pub fn measure(template: &Template, columns: &[Column], outputs: &[String]) -> Result<Measure> {
+    let (placed, breaks) = place(columns, template, 0, 0)?;
     let mut ends: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for (column, ordered) in placed.iter().zip(columns) {
         for row in 0..2 {
             let Some(finger) = column.finger(row) else { continue };
-            for (net, at) in [(&finger.left, column.left_contact()), (&finger.right, column.right_contact())] {
+            for (net, at) in [(&finger.left, column.left_contact()), (&finger.right, column.right_contact()), (&ordered.gate(row).to_string(), column.gate_x)] {
                 let entry = ends.entry(net.clone()).or_insert((at, at));
                 *entry = (entry.0.min(at), entry.1.max(at));
             }
-            let entry = ends.entry(ordered.gate(row).to_string()).or_insert((column.gate_column, column.gate_column));
-            *entry = (entry.0.min(column.gate_column), entry.1.max(column.gate_column));
         }
     }
     let span = ends.iter().filter(|(net, _)| !["VPWR", "VGND"].contains(&net.as_str())).map(|(_, (low, high))| high - low).sum();
-    Ok((breaks, placed.iter().map(|column| column.right_contact()).max().unwrap_or(0), span))
+    Ok(Measure {
+        breaks,
+        sites: sites(template, &placed, 0),
+        output_drain: output_drain(template, &placed, outputs),
+        width: placed.iter().map(|column| column.right_contact()).max().unwrap_or(0),
+        span,
+    })
 }
 
-// Sites the placed columns need, with the side margin past the last contact, not counting nodes of room added on
-// the left
-pub fn sites(template: &Template, placed: &[PlacedColumn], left_nodes: i64) -> i64 {
+// Diffusion area of the contacts on output nets, each as tall as its widest finger and running from the gate edge
+// on either side, or the contact's own side where no gate shares it
+fn output_drain(template: &Template, placed: &[PlacedColumn], outputs: &[String]) -> i64 {
     let side = contact_side(template);
-    let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap() - left_nodes;
-    let needed = template.x_of(last_contact) + side + template.get("diff_side_margin");
+    let mut spans: BTreeMap<(usize, i64), (i64, i64, i64)> = BTreeMap::new();
+    for column in placed {
+        for row in 0..2 {
+            let Some(finger) = column.finger(row) else { continue };
+            let ends = [(&finger.left, column.left_contact(), column.gate_x - finger.left_half(), false), (&finger.right, column.right_contact(), column.gate_x + finger.right_half(), true)];
+            for (net, x, edge, on_right) in ends {
+                if !outputs.contains(net) {
+                    continue;
+                }
+                let entry = spans.entry((row, x)).or_insert((x - side, x + side, 0));
+                if on_right {
+                    entry.0 = edge;
+                } else {
+                    entry.1 = edge;
+                }
+                entry.2 = entry.2.max(finger.finger.width_nm);
+            }
+        }
+    }
+    spans.values().map(|(left, right, height)| (right - left) * height).sum()
+}
+
+// Sites the placed columns need, with the side margin past the last contact, not counting the room on the left
+pub fn sites(template: &Template, placed: &[PlacedColumn], left_room: i64) -> i64 {
+    let side = contact_side(template);
+    let last_contact = placed.iter().map(|column| column.right_contact()).max().unwrap() - left_room;
+    let needed = last_contact + side + template.get("diff_side_margin");
     (needed + template.site_width() - 1) / template.site_width()
 }
 
@@ -345,15 +338,15 @@ pub fn contacts(cell: &Cell, placed: &[PlacedColumn]) -> Result<ContactMap> {
     for column in placed {
         for finger in [&column.p, &column.n].into_iter().flatten() {
             let row = row_index(finger.finger.polarity);
-            for (node, net) in [(column.left_contact(), &finger.left), (column.right_contact(), &finger.right)] {
-                let entry = contacts.entry((row, node)).or_insert(Contact {
+            for (x, net) in [(column.left_contact(), &finger.left), (column.right_contact(), &finger.right)] {
+                let entry = contacts.entry((row, x)).or_insert(Contact {
                     polarity: finger.finger.polarity,
-                    column: node,
+                    x,
                     net: net.clone(),
                     widths: Vec::new(),
                 });
                 if &entry.net != net {
-                    return Err(Error::new(format!("{}: contact column {} joins {} and {}", cell.name, node, entry.net, net)));
+                    return Err(Error::new(format!("{}: contact at x = {} nm joins {} and {}", cell.name, x, entry.net, net)));
                 }
                 entry.widths.push(finger.finger.width_nm);
             }
@@ -363,11 +356,11 @@ pub fn contacts(cell: &Cell, placed: &[PlacedColumn]) -> Result<ContactMap> {
 }
 
 // Diffusion every finger on a contact covers, from the highest bottom to the lowest top
-pub fn extents(placed: &[PlacedColumn], row: usize, node: i64) -> (i64, i64) {
+pub fn extents(placed: &[PlacedColumn], row: usize, x: i64) -> (i64, i64) {
     let mut span = (i64::MIN, i64::MAX);
     for column in placed {
         if let Some(finger) = column.finger(row) {
-            if column.left_contact() == node || column.right_contact() == node {
+            if column.left_contact() == x || column.right_contact() == x {
                 span = (span.0.max(finger.bottom), span.1.min(finger.top));
             }
         }
@@ -423,14 +416,14 @@ fn draw_diffusion(shapes: &mut Vec<Shape>, cell: &Cell, template: &Template, pla
     let notch_spacing = t("poly_diff_spacing");
     let mut diffusion: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     for (index, column) in placed.iter().enumerate() {
-        let x = template.x_of(column.gate_column) + column.shift;
+        let x = column.gate_x;
         for finger in [&column.p, &column.n].into_iter().flatten() {
             let row = row_index(finger.finger.polarity);
             let (bottom, top) = (finger.bottom, finger.top);
             let gate_left = x - finger.left_half();
             let gate_right = x + finger.right_half();
-            let mut left = template.x_of(column.left_contact()) - side;
-            let mut right = template.x_of(column.right_contact()) + side;
+            let mut left = column.left_contact() - side;
+            let mut right = column.right_contact() + side;
             let mut pieces: Vec<Rect> = Vec::new();
             let neighbours = [
                 (index.checked_sub(1).map(|before| &placed[before]), true),
@@ -447,7 +440,7 @@ fn draw_diffusion(shapes: &mut Vec<Shape>, cell: &Cell, template: &Template, pla
                 if partner.bottom <= bottom && partner.top >= top {
                     continue;
                 }
-                let other_x = template.x_of(other.gate_column) + other.shift;
+                let other_x = other.gate_x;
                 let (low, high) = (bottom.max(partner.bottom), top.min(partner.top));
                 if on_left {
                     let notch = other_x + partner.right_half() + notch_spacing;
@@ -488,9 +481,9 @@ pub fn check_split_pads(cell: &str, template: &Template, placed: &[PlacedColumn]
         let gap = (template.y_of(rows[0]) - template.y_of(rows[1])).abs() - pad_height;
         if gap < template.get("poly_spacing") {
             return Err(Error::new(format!(
-                "{}: the gate pads of the split column at node column {} are {} nm apart, under poly.2 ({} nm)",
+                "{}: the gate pads of the split column at x = {} nm are {} nm apart, under poly.2 ({} nm)",
                 cell,
-                column.gate_column,
+                column.gate_x,
                 gap,
                 template.get("poly_spacing")
             )));
@@ -506,8 +499,7 @@ fn draw_poly(shapes: &mut Vec<Shape>, template: &Template, placed: &[PlacedColum
     let licon = t("licon_width");
     let half = licon / 2;
     for column in placed {
-        let node_x = template.x_of(column.gate_column);
-        let x = node_x + column.shift;
+        let x = column.gate_x;
         // each stripe keeps its gate's length up to the pad, so that no notch opens under poly.2
         for (row, finger) in [&column.p, &column.n].into_iter().enumerate() {
             let Some(finger) = finger else { continue };
@@ -525,12 +517,12 @@ fn draw_poly(shapes: &mut Vec<Shape>, template: &Template, placed: &[PlacedColum
         for (gate_net, pad_row) in &column.pads {
             let contact_y = template.y_of(*pad_row);
             add(shapes, Layer::Poly,
-                Rect::centred(node_x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
+                Rect::centred(x, contact_y, licon + 2 * t("licon_poly_enclosure"), licon + 2 * t("licon_poly_enclosure_end")),
                 Some(gate_net),
             );
-            add(shapes, Layer::Licon, Rect::centred(node_x, contact_y, licon, licon), Some(gate_net));
+            add(shapes, Layer::Licon, Rect::centred(x, contact_y, licon, licon), Some(gate_net));
             let node_y = template.node_y();
-            add(shapes, Layer::Li1, Rect::new(node_x - half, contact_y - node_y - half, node_x + half, contact_y + node_y + half), Some(gate_net));
+            add(shapes, Layer::Li1, Rect::new(x - half, contact_y - node_y - half, x + half, contact_y + node_y + half), Some(gate_net));
         }
     }
 }
@@ -598,19 +590,20 @@ mod tests {
         for source in ["cells/inv_1.sp", "cells/nand2_1.sp", "tests/cases/layout/yolt__stress_tapered_stack.sp"] {
             let cell = netlist::read_cell(&root().join(source)).unwrap();
             let fingers = crate::layout::fold_devices(&cell, &template).unwrap();
-            let ordering = crate::layout::order::arrange(&cell, &fingers, &|columns: &[Column]| measure(&template, columns)).unwrap();
+            let outputs = crate::layout::order::outputs(&cell);
+            let ordering = crate::layout::order::arrange(&cell, &fingers, &|columns: &[Column]| measure(&template, columns, &outputs)).unwrap();
             let width = |room: Room| fit(&cell, &template, &ordering.candidates[0], room).unwrap().sites;
             let plain = width(Room::NONE);
-            assert_eq!(width(Room { sites: 1, left_nodes: 0 }), plain + 1, "{}", source);
-            assert_eq!(width(Room { sites: 1, left_nodes: 1 }), plain + 1, "{}", source);
+            assert_eq!(width(Room { sites: 1, left_nodes: 0, spread: false }), plain + 1, "{}", source);
+            assert_eq!(width(Room { sites: 1, left_nodes: 1, spread: false }), plain + 1, "{}", source);
         }
     }
 
-    // licon.11 gives one node up to L = 0.19 um (85 + 50 + 95 = 230 nm); poly.7 never binds first.
+    // licon.11 sets the reach (85 + 50 + L / 2, rounded up to the 5 nm grid); poly.7 asks 10 nm less at any L.
     #[test]
     fn reach_follows_the_gate_length() {
         let template = kit_template();
-        for (length, expected) in [(150, 1), (190, 1), (195, 2), (250, 2), (500, 2), (650, 2), (655, 3), (1000, 3)] {
+        for (length, expected) in [(150, 210), (155, 215), (160, 215), (190, 230), (250, 260), (500, 385), (1000, 635)] {
             assert_eq!(reach(length, &template), expected, "L = {} nm", length);
         }
     }
@@ -647,20 +640,54 @@ mod tests {
         assert!(gate_b.x0 - gate_a.x1 >= 325, "gates {:?} and {:?}", gate_a, gate_b);
     }
 
-    // Three unequal contacts in a row leave no shift for the third notch within licon.11, so its junction is
-    // widened by one node; the others keep the two-node pitch.
+    fn gate_pitches(drawn: &Drawn) -> Vec<i64> {
+        let diffusion: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff).map(|shape| shape.rect).collect();
+        let mut centres: Vec<i64> = gates(drawn, &diffusion).iter().map(|rect| (rect.x0 + rect.x1) / 2).collect();
+        centres.sort_unstable();
+        centres.dedup();
+        centres.windows(2).map(|pair| pair[1] - pair[0]).collect()
+    }
+
+    fn build_with(source: &str, rule: &str, more: i64) -> Drawn {
+        let mut template = kit_template();
+        template.rules.get_mut(rule).unwrap().value += more;
+        build(&netlist::read_cell(&root().join(source)).unwrap(), &template).unwrap()
+    }
+
+    // Gates with a contact between them stand poly 150 + licon 170 + 2 * licon.11 50 = 420 nm apart, and 5 nm more
+    // of licon.11 moves them 10 nm apart; pitches past 480 nm are diffusion breaks.
     #[test]
-    fn a_tapered_stack_widens_one_junction() {
+    fn gates_stand_at_the_least_pitch() {
+        for source in ["cells/nand2_1.sp", "cells/nor2_1.sp", "cells/conb_1.sp", "tests/cases/layout/yolt__stress_storage_node.sp"] {
+            let pitches = gate_pitches(&build_source(source));
+            assert!(pitches.contains(&420) && pitches.iter().all(|pitch| *pitch == 420 || *pitch > 480), "{}: {:?}", source, pitches);
+            let wider = gate_pitches(&build_with(source, "licon_gate_spacing", 5));
+            assert!(wider.contains(&430) && wider.iter().all(|pitch| *pitch == 430 || *pitch > 480), "{}: {:?}", source, wider);
+        }
+    }
+
+    // A split column's two pads take both pad rows, so each neighbour stands a pad and poly.2 away (270 + 210 =
+    // 480 nm); 5 nm more of poly.2 gives 485.
+    #[test]
+    fn split_columns_keep_their_neighbours_a_pad_away() {
+        for source in ["tests/cases/layout/yolt__stress_inverter_tgate.sp", "tests/cases/layout/yolt__stress_clocked_inverter.sp"] {
+            let pitches = gate_pitches(&build_source(source));
+            assert!(pitches.contains(&480) && pitches.iter().all(|pitch| *pitch >= 420), "{}: {:?}", source, pitches);
+            let wider = gate_pitches(&build_with(source, "poly_spacing", 5));
+            assert!(wider.contains(&485) && !wider.contains(&480), "{}: {:?}", source, wider);
+        }
+    }
+
+    // Three unequal contacts in a row each set their pitch by poly.7 past the taller finger's gate and poly.4 from
+    // its notch to the next gate: 75 + 250 + 75 + 75 = 475 nm, 55 nm past the least pitch of 420 nm.
+    #[test]
+    fn a_tapered_stack_spaces_each_notch() {
         let drawn = build_source("tests/cases/layout/yolt__stress_tapered_stack.sp");
         let n_top = kit_template().get("nrow_top");
         let diffusion: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff && shape.rect.y1 <= n_top).map(|shape| shape.rect).collect();
         let mut centres: Vec<i64> = gates(&drawn, &diffusion).iter().map(|rect| (rect.x0 + rect.x1) / 2).collect();
         centres.sort_unstable();
         let pitches: Vec<i64> = centres.windows(2).map(|pair| pair[1] - pair[0]).collect();
-        assert_eq!(pitches.len(), 3);
-        assert_eq!(pitches.iter().filter(|pitch| **pitch > 600).count(), 1, "{:?}", pitches);
-        for pitch in pitches {
-            assert!(pitch - 150 >= 325, "{} nm between gate centres", pitch);
-        }
+        assert_eq!(pitches, vec![475, 475, 475]);
     }
 }

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use super::contact::Terminals;
-use super::grid::Grid;
+use super::grid::{under_spacing, Grid};
 use super::types::{Node, LI1, MET1};
 use crate::geom::{Rect, Shape};
 use crate::tech::Layer;
@@ -16,6 +16,10 @@ const VIA_COST: i64 = 60;
 
 // Passes of rip-up and reroute before a placement is given up
 pub const MOST_PASSES: usize = 40;
+
+// Passes in a row that leave no fewer nets unresolved than the least so far before a routing is given up; the
+// library and stress cells resolve within 5 such passes
+pub const STALL_PASSES: usize = 15;
 
 // Cost of sharing clearance with one other net in the first negotiated pass, its growth per pass and its
 // ceiling; the ceiling leaves the history of shared nodes to decide the later passes
@@ -81,22 +85,30 @@ impl<'a> Router<'a> {
         self.grid.index((MET1, i, k)).unwrap()
     }
 
-    // Other nets whose routed shapes come within clearance of this node
-    fn others_near(&self, index: usize, net: usize) -> Vec<usize> {
-        let mut others: Vec<usize> = Vec::new();
+    // Count of other nets whose routed shapes come within clearance of this node; the search asks this of every
+    // node it enters, so the nets are gathered without allocating.
+    fn others_near(&self, index: usize, net: usize) -> usize {
+        let mut seen = [usize::MAX; 64];
+        let mut count = 0;
+        let mut note = |user: usize| {
+            if user != net && !seen[..count.min(64)].contains(&user) {
+                if count < 64 {
+                    seen[count] = user;
+                }
+                count += 1;
+            }
+        };
         for &near in std::iter::once(&index).chain(self.grid.near(index).iter()) {
-            others.extend(self.users[near].iter().filter(|&&user| user != net));
+            self.users[near].iter().for_each(|&user| note(user));
         }
         if self.grid.node(index).0 == MET1 {
             for &near in self.grid.pad_near(index) {
                 let (_, i, k) = self.grid.node(near);
                 let position = self.grid.index((LI1, i, k)).unwrap();
-                others.extend(self.via_users[position].iter().filter(|&&user| user != net));
+                self.via_users[position].iter().for_each(|&user| note(user));
             }
         }
-        others.sort_unstable();
-        others.dedup();
-        others
+        count
     }
 
     // Cost of entering a node, or None where the net may not go
@@ -109,7 +121,7 @@ impl<'a> Router<'a> {
         if !self.grid.in_range(self.grid.node(index)) || self.grid.fixed_block(index, net) {
             return None;
         }
-        let others = self.others_near(index, net).len() as i64;
+        let others = self.others_near(index, net) as i64;
         match mode {
             Mode::Walls if others > 0 => None,
             Mode::Walls => Some(0),
@@ -310,7 +322,7 @@ impl<'a> Router<'a> {
         for route in routes {
             let net = route.net;
             for &index in &route.nodes {
-                if !self.others_near(index, net).is_empty() {
+                if self.others_near(index, net) > 0 {
                     nodes.insert(index);
                     nets.insert(net);
                 }
@@ -331,7 +343,42 @@ impl<'a> Router<'a> {
                 }
             }
         }
+        self.reach_conflicts(routes, &mut nodes, &mut nets);
         (nodes, nets)
+    }
+
+    // A pad drawn out to a node of its net in its row is wider than the pad that the clearance lists know, so each
+    // such piece is measured against other nets' met1 wires, pads and pieces as drawn.
+    fn reach_conflicts(&self, routes: &[NetRoute], nodes: &mut BTreeSet<usize>, nets: &mut BTreeSet<usize>) {
+        let (pad_x, pad_y) = self.grid.rules.pad;
+        let spacing = self.grid.rules.spacing[MET1];
+        let mut pads: Vec<(usize, usize, Rect)> = Vec::new();
+        let mut pieces: Vec<(usize, usize, Rect)> = Vec::new();
+        for route in routes {
+            let own = route_nodes(self.grid, route);
+            for &(i, k) in &route.vias {
+                let position = self.grid.index((LI1, i, k)).unwrap();
+                pads.push((route.net, position, Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y)));
+                pieces.extend(pad_reaches(self.grid, (i, k), &own).into_iter().map(|piece| (route.net, position, piece)));
+            }
+        }
+        for &(net, position, piece) in &pieces {
+            for near in self.grid.nodes_near_rect(MET1, &piece) {
+                let owners = self.users[near].iter().copied().chain(self.grid.fixed(near));
+                if owners.filter(|&owner| owner != net).count() > 0 {
+                    nodes.extend([position, near]);
+                    nets.insert(net);
+                }
+            }
+            for &(other, other_position, shape) in pads.iter().chain(&pieces) {
+                let gap_x = i128::from((shape.x0 - piece.x1).max(piece.x0 - shape.x1));
+                let gap_y = i128::from((shape.y0 - piece.y1).max(piece.y0 - shape.y1));
+                if other != net && under_spacing(gap_x, gap_y, spacing) {
+                    nodes.extend([position, other_position]);
+                    nets.extend([net, other]);
+                }
+            }
+        }
     }
 }
 
@@ -351,6 +398,7 @@ pub fn route(grid: Grid, terminals: &[Terminals]) -> Result<Routed, Unrouted> {
     let mut mode = Mode::Walls;
     let mut left: BTreeSet<usize> = BTreeSet::new();
     let mut sequence: Vec<usize> = (0..order.len()).collect();
+    let (mut least, mut stalled) = (usize::MAX, 0);
     for pass in 1..=MOST_PASSES {
         left.clear();
         for &slot in &sequence {
@@ -380,6 +428,14 @@ pub fn route(grid: Grid, terminals: &[Terminals]) -> Result<Routed, Unrouted> {
             let mut routed = Routed { grid, routes, passes: pass, shapes: Vec::new() };
             routed.shapes = draw(&routed);
             return Ok(routed);
+        }
+        if left.len() < least {
+            (least, stalled) = (left.len(), 0);
+        } else {
+            stalled += 1;
+            if stalled == STALL_PASSES {
+                return Err(unrouted(&grid, &left, pass));
+            }
         }
         for index in shared {
             router.history[index] += HISTORY_STEP;
@@ -572,22 +628,34 @@ fn draw(routed: &Routed) -> Vec<Shape> {
             add(Layer::Li1, Rect::centred(x, y, rules.width[LI1], rules.width[LI1]), route.net);
             add(Layer::Mcon, Rect::centred(x, y, rules.cut, rules.cut), route.net);
             add(Layer::Met1, Rect::new(x - pad_x, y - pad_y, x + pad_x, y + pad_y), route.net);
-            let half = rules.width[MET1] / 2;
-            let met1 = grid.index((MET1, i, k)).unwrap();
-            for &other in grid.pad_near(met1) {
-                let (_, j, row) = grid.node(other);
-                if row != k || j == i || !nodes.contains(&(MET1, j, k)) {
-                    continue;
-                }
-                let step = (j - i).signum();
-                let edge = grid.x(j) - step * half;
-                if (edge - x) * step > pad_x {
-                    add(Layer::Met1, Rect::new(x + step * pad_x, y - pad_y, edge, y + pad_y), route.net);
-                }
+            for piece in pad_reaches(grid, (i, k), &nodes) {
+                add(Layer::Met1, piece, route.net);
             }
         }
     }
     shapes
+}
+
+// Pieces that draw a via's met1 pad out to the wire edge of each node of its net in the same row that comes
+// within met1.2 of the pad
+fn pad_reaches(grid: &Grid, (i, k): (i64, i64), nodes: &BTreeSet<Node>) -> Vec<Rect> {
+    let (pad_x, pad_y) = grid.rules.pad;
+    let half = grid.rules.width[MET1] / 2;
+    let (x, y) = (grid.x(i), grid.y(k));
+    let met1 = grid.index((MET1, i, k)).unwrap();
+    let mut pieces = Vec::new();
+    for &other in grid.pad_near(met1) {
+        let (_, j, row) = grid.node(other);
+        if row != k || j == i || !nodes.contains(&(MET1, j, k)) {
+            continue;
+        }
+        let step = (j - i).signum();
+        let edge = grid.x(j) - step * half;
+        if (edge - x) * step > pad_x {
+            pieces.push(Rect::new(x + step * pad_x, y - pad_y, edge, y + pad_y));
+        }
+    }
+    pieces
 }
 
 // Unit steps joined into straight runs, one rectangle each: layer, net and the two ends as (track, row)

@@ -53,6 +53,17 @@ pub fn row_index(polarity: Polarity) -> usize {
     }
 }
 
+// An order as placed for ranking: breaks drawn, width in sites, diffusion area of the contacts on output nets in
+// nm2, the rightmost contact's x and the summed span of the nets in nm
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Measure {
+    pub breaks: usize,
+    pub sites: i64,
+    pub output_drain: i64,
+    pub width: i64,
+    pub span: i64,
+}
+
 // ---------------------------------------------------------------------------
 // Placed columns
 // ---------------------------------------------------------------------------
@@ -76,13 +87,12 @@ impl PlacedFinger {
     }
 }
 
-// Positions count routing nodes of half a site from the cell's left edge.
+// Positions are x in nm from the cell's left edge: the gate's centre and the contacts on either side.
 #[derive(Debug, Clone)]
 pub struct PlacedColumn {
-    pub gate_column: i64,
-    pub reach: i64,
-    pub widened: i64,
-    pub shift: i64,
+    pub gate_x: i64,
+    pub left_x: i64,
+    pub right_x: i64,
     pub p: Option<PlacedFinger>,
     pub n: Option<PlacedFinger>,
     // gate net and half-track row of each gate pad; a split column has one for each half, p first
@@ -91,11 +101,11 @@ pub struct PlacedColumn {
 
 impl PlacedColumn {
     pub fn left_contact(&self) -> i64 {
-        self.gate_column - self.reach - self.widened
+        self.left_x
     }
 
     pub fn right_contact(&self) -> i64 {
-        self.gate_column + self.reach
+        self.right_x
     }
 
     pub fn finger(&self, row: usize) -> Option<&PlacedFinger> {
@@ -127,12 +137,12 @@ impl PlacedColumn {
 #[derive(Debug, Clone)]
 pub struct Contact {
     pub polarity: Polarity,
-    pub column: i64,
+    pub x: i64,
     pub net: String,
     pub widths: Vec<i64>,
 }
 
-// Contacts on diffusion by row and node column
+// Contacts on diffusion by row and x
 pub type ContactMap = BTreeMap<(usize, i64), Contact>;
 
 // A contact with its licon rows and whether it is strapped to its rail

@@ -31,6 +31,18 @@ fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: layer.to_string(), geometries: merged.iter().map(rect).collect(), ..Default::default() }
 }
 
+// Cuts are written one RECT each, as drawn, so that a router keeps its cut spacing to every one.
+fn cuts(rects: &[Rect]) -> LefLayerGeometries {
+    let mut rects = rects.to_vec();
+    rects.sort_unstable_by_key(|rect| (rect.y0, rect.x0, rect.y1, rect.x1));
+    rects.dedup();
+    LefLayerGeometries { layer_name: Layer::Mcon.lef_name().to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+fn on_net(drawn: &Drawn, layer: Layer, net: &str) -> Vec<Rect> {
+    drawn.shapes.iter().filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net)).map(|shape| shape.rect).collect()
+}
+
 fn header(text: String, source: &str) -> String {
     format!("# Written by yolt from {}\n{}", source, text)
 }
@@ -39,12 +51,18 @@ pub fn write_macro(drawn: &Drawn, template: &Template) -> Result<String> {
     let rail = template.get("rail_width") / 2;
     let mut pins = Vec::new();
     let mut obstructions: Vec<(Layer, Rect)> = Vec::new();
+    let mut nets_with_cuts: Vec<&str> = Vec::new();
     for port in &drawn.ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
         match port.name.as_str() {
             "VPWR" | "VGND" => {
                 let y = if port.name == "VPWR" { drawn.height } else { 0 };
                 layers.push(geometries("met1", &[Rect::new(0, y - rail, drawn.width, y + rail)]));
+                let straps = on_net(drawn, Layer::Mcon, &port.name);
+                if !straps.is_empty() {
+                    layers.push(cuts(&straps));
+                }
+                nets_with_cuts.push(&port.name);
             }
             "VPB" => {
                 let wells: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Nwell).map(|shape| shape.rect).collect();
@@ -55,16 +73,19 @@ pub fn write_macro(drawn: &Drawn, template: &Template) -> Result<String> {
             }
             _ => {
                 for layer in [Layer::Li1, Layer::Met1] {
-                    let rects: Vec<Rect> = drawn
-                        .shapes
-                        .iter()
-                        .filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(port.name.as_str()))
-                        .map(|shape| shape.rect)
-                        .collect();
+                    let rects = on_net(drawn, layer, &port.name);
                     if !rects.is_empty() {
                         layers.push(geometries(layer.lef_name(), &rects));
                     }
                 }
+                if layers.is_empty() {
+                    continue;
+                }
+                let vias = on_net(drawn, Layer::Mcon, &port.name);
+                if !vias.is_empty() {
+                    layers.push(cuts(&vias));
+                }
+                nets_with_cuts.push(&port.name);
             }
         }
         if layers.is_empty() {
@@ -120,6 +141,17 @@ pub fn write_macro(drawn: &Drawn, template: &Template) -> Result<String> {
         if !rects.is_empty() {
             obs.push(geometries(layer.lef_name(), &rects));
         }
+    }
+
+    // cuts of no pin
+    let loose: Vec<Rect> = drawn
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == Layer::Mcon && !shape.net.as_deref().is_some_and(|net| nets_with_cuts.contains(&net)))
+        .map(|shape| shape.rect)
+        .collect();
+    if !loose.is_empty() {
+        obs.push(cuts(&loose));
     }
 
     let class = match drawn.class {
@@ -178,11 +210,15 @@ mod tests {
     use crate::{layout, netlist, template};
     use std::path::Path;
 
-    fn inverter() -> (Drawn, Template) {
+    fn build_source(relative: &str) -> (Drawn, Template) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let template = template::load(&root.join("template/yolt12t.toml")).unwrap();
-        let cell = netlist::read_cell(&root.join("cells/inv_1.sp")).unwrap();
+        let cell = netlist::read_cell(&root.join(relative)).unwrap();
         (layout::build(&cell, &template).unwrap(), template)
+    }
+
+    fn inverter() -> (Drawn, Template) {
+        build_source("cells/inv_1.sp")
     }
 
     fn pin_rects(text: &str, pin: &str) -> Vec<Rect> {
@@ -215,6 +251,59 @@ mod tests {
                 assert!(a.x1 <= b.x0 || b.x1 <= a.x0 || a.y1 <= b.y0 || b.y1 <= a.y0, "{:?} overlaps {:?}", a, b);
             }
         }
+    }
+
+    // Owner of each mcon RECT, a PIN's name or OBS
+    fn written_cuts(text: &str) -> Vec<(String, Rect)> {
+        let nanometres = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
+        let mut owner = String::new();
+        let mut layer = String::new();
+        let mut found = Vec::new();
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["PIN", name] => owner = name.to_string(),
+                ["OBS"] => owner = "OBS".to_string(),
+                ["LAYER", name, ";"] => layer = name.to_string(),
+                ["RECT", x0, y0, x1, y1, ";"] if layer == "mcon" => {
+                    found.push((owner.clone(), Rect::new(nanometres(x0), nanometres(y0), nanometres(x1), nanometres(y1))));
+                }
+                _ => {}
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn every_cut_is_written_once_under_its_net() {
+        for relative in ["cells/nand2_1.sp", "cells/tap_1.sp", "tests/cases/layout/yolt__stress_latch.sp"] {
+            let (drawn, template) = build_source(relative);
+            let text = write_macro(&drawn, &template).unwrap();
+            let mut written = written_cuts(&text);
+            let mut expected: Vec<(String, Rect)> = drawn
+                .shapes
+                .iter()
+                .filter(|shape| shape.layer == Layer::Mcon)
+                .map(|shape| {
+                    let net = shape.net.clone().unwrap();
+                    let pinned = net == "VPWR" || net == "VGND" || drawn.ports.iter().any(|port| port.name == net && port.usage == Usage::Signal);
+                    (if pinned { net } else { "OBS".to_string() }, shape.rect)
+                })
+                .collect();
+            written.sort();
+            expected.sort();
+            expected.dedup();
+            assert_eq!(written, expected, "{}", relative);
+            assert!(written.iter().any(|(owner, _)| owner == "VPWR") && written.iter().any(|(owner, _)| owner == "VGND"), "{}", relative);
+        }
+    }
+
+    #[test]
+    fn latch_has_cuts_in_pins_and_obs() {
+        let (drawn, template) = build_source("tests/cases/layout/yolt__stress_latch.sp");
+        let owners: Vec<String> = written_cuts(&write_macro(&drawn, &template).unwrap()).into_iter().map(|(owner, _)| owner).collect();
+        assert!(owners.iter().any(|owner| owner == "OBS"), "{:?}", owners);
+        assert!(owners.iter().any(|owner| owner != "OBS" && owner != "VPWR" && owner != "VGND"), "{:?}", owners);
     }
 
     #[test]

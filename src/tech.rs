@@ -80,6 +80,7 @@ impl Layer {
     pub fn lef_name(self) -> &'static str {
         match self {
             Layer::Li1   => "li1",
+            Layer::Mcon  => "mcon",
             Layer::Met1  => "met1",
             Layer::Nwell => "nwell",
             Layer::Pwell => "pwell",

@@ -253,8 +253,11 @@ reader, because the net-name invariant of section 5 could not tell it from an au
 
 `yolt check-netlist` holds each reference netlist to its source: the subcircuit name, the ports in order, the
 directions of one `*.PININFO` line, each device with its terminals, model, W and L, and nothing but `.end` after
-`.ends`. `yolt cdl` reads the same logical lines and refuses the same faults. In the LEF each pin is written as
-the union of its shapes in disjoint rectangles. ANTENNADIFFAREA is the drawn source and drain area of the pin's
+`.ends`. `yolt cdl` reads the same logical lines and refuses the same faults. In the LEF the li1 and met1 of each
+pin are written as their union in disjoint rectangles. Each mcon is written as drawn, one RECT per cut, in the PORT
+of the pin whose net it joins (VPWR and VGND for the cuts of the rail straps) or under OBS on an inner net, so that
+a router keeps mcon.2 to the cuts of the cell. `tests/test_lef_cuts.py` holds the mcons of each built LEF to those
+of its GDS, cut for cut. ANTENNADIFFAREA is the drawn source and drain area of the pin's
 net, with a contact shared by two fingers counted once. The first line of a LEF or CDL file names its source by
 file name only, so the folder it was read from does not change the bytes.
 

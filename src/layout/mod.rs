@@ -412,6 +412,84 @@ mod tests {
         xs
     }
 
+    // Where a via dropped on a signal pin from outside the cell would break met1.2 to another net's met1 or mcon.2
+    // to any other mcon of the cell: an mcon on the pin's label with the kit's L1M1_PR pad (0.29 by 0.23 um)
+    fn access_fault(drawn: &Drawn, label: &Label, template: &Template) -> Option<String> {
+        let (x, y) = label.rect.centre();
+        let cut = template.get("mcon_width");
+        let cut_rect = Rect::centred(x, y, cut, cut);
+        let pad = Rect::centred(x, y, cut + 2 * template.get("met1_mcon_enclosure_end"), cut + 2 * template.get("met1_mcon_enclosure"));
+        let gap = |a: &Rect, b: &Rect| (i128::from((a.x0 - b.x1).max(b.x0 - a.x1)), i128::from((a.y0 - b.y1).max(b.y0 - a.y1)));
+        for shape in &drawn.shapes {
+            let (against, spacing) = match shape.layer {
+                Layer::Met1 if shape.net.as_deref() != Some(label.text.as_str()) => (&pad, template.get("met1_spacing")),
+                Layer::Mcon if shape.rect != cut_rect => (&cut_rect, template.get("mcon_spacing")),
+                _ => continue,
+            };
+            let (gap_x, gap_y) = gap(against, &shape.rect);
+            if grid::under_spacing(gap_x, gap_y, spacing) {
+                return Some(format!("{} pin {}: {:?} {:?} of net {:?}", drawn.name, label.text, shape.layer, shape.rect, shape.net));
+            }
+        }
+        None
+    }
+
+    fn signal_pins(drawn: &Drawn) -> Vec<Label> {
+        drawn.labels.iter().filter(|label| label.pin && label.layer == Layer::Li1).cloned().collect()
+    }
+
+    // Every signal pin of the library cells and the stress cells takes a via from outside the cell, so that a block
+    // router finds an access point on it.
+    #[test]
+    fn every_pin_takes_a_via() {
+        let template = kit_template();
+        let mut sources: Vec<std::path::PathBuf> = Vec::new();
+        for folder in ["cells", "tests/cases/layout"] {
+            for entry in std::fs::read_dir(root().join(folder)).unwrap() {
+                sources.push(entry.unwrap().path());
+            }
+        }
+        sources.sort();
+        let mut pins = 0;
+        for path in sources.iter().filter(|path| path.extension().is_some_and(|extension| extension == "sp")) {
+            let cell = netlist::read_cell(path).unwrap();
+            let drawn = build(&cell, &template).unwrap();
+            for label in signal_pins(&drawn) {
+                assert_eq!(access_fault(&drawn, &label, &template), None);
+                pins += 1;
+            }
+        }
+        assert!(pins >= 80, "{} pins", pins);
+    }
+
+    // Another net's met1 130 nm from the access pad, or an mcon 180 nm from its cut, is a fault; 140 and 190 nm are
+    // not.
+    #[test]
+    fn a_pin_crowded_past_each_spacing_has_no_access() {
+        let template = kit_template();
+        let drawn = build_source("cells/nand2_1.sp");
+        let label = signal_pins(&drawn).into_iter().find(|label| label.text == "A").unwrap();
+        let (x, y) = label.rect.centre();
+        for (layer, net, offset, faulty) in [
+            (Layer::Met1, "Y", 145 + 130, true),
+            (Layer::Met1, "Y", 145 + 140, false),
+            (Layer::Met1, "A", 145 + 10, false),
+            (Layer::Mcon, "Y", 85 + 180, true),
+            (Layer::Mcon, "A", 85 + 180, true),
+            (Layer::Mcon, "Y", 85 + 190, false),
+        ] {
+            for side in [-1, 1] {
+                let mut crowded = drawn.clone();
+                crowded.shapes.retain(|shape| !matches!(shape.layer, Layer::Met1 | Layer::Mcon) || shape.net.as_deref() == Some("VPWR") || shape.net.as_deref() == Some("VGND"));
+                let edge = x + side * offset;
+                let rect = if side > 0 { Rect::new(edge, y - 85, edge + 170, y + 85) } else { Rect::new(edge - 170, y - 85, edge, y + 85) };
+                crowded.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
+                assert_eq!(access_fault(&crowded, &label, &template).is_some(), faulty, "{:?} of {} at {} nm, side {}", layer, net, offset, side);
+            }
+        }
+        assert_eq!(access_fault(&Drawn { shapes: Vec::new(), ..drawn.clone() }, &label, &template), None);
+    }
+
     // nand2_1's pull-up fingers face each other across one Y drain, with VPWR at both outer ends; Y at both ends
     // would double the output's junction area.
     #[test]

@@ -254,14 +254,29 @@ impl<'a> Router<'a> {
         for &index in &route.nodes {
             self.users[index].retain(|&user| user != net);
         }
-        for &(i, k) in &route.vias {
-            let position = self.grid.index((LI1, i, k)).unwrap();
+        for position in self.own_vias(route) {
             self.via_users[position].retain(|&user| user != net);
         }
     }
 
+    // The net's vias, and its pin, where a router outside the cell will drop a via of its own
     fn own_vias(&self, route: &NetRoute) -> Vec<usize> {
-        route.vias.iter().map(|&(i, k)| self.grid.index((LI1, i, k)).unwrap()).collect()
+        let pin = route.pin.map(|(_, i, k)| (i, k));
+        route.vias.iter().chain(pin.iter()).map(|&(i, k)| self.grid.index((LI1, i, k)).unwrap()).collect()
+    }
+
+    // Whether a via could stand on a pin at this li1 node: room for its pad inside the cell, no fixed shape of
+    // another net within met1.2 of the pad, and no via of the net within mcon.2 or met1.2
+    fn access(&self, node: Node, net: usize, own: &[usize]) -> bool {
+        let position = self.grid.index(node).unwrap();
+        self.grid.via_room(position) && !self.grid.pad_blocked(self.met1_of(position), net) && !self.grid.via_near(position).iter().any(|near| own.contains(near))
+    }
+
+    // Whether another net's met1 or via stands within reach of the via that a pin at this li1 node would take
+    fn access_crowded(&self, node: Node, net: usize) -> bool {
+        let position = self.grid.index(node).unwrap();
+        let others = |list: &[usize], users: &[Vec<usize>]| list.iter().any(|&near| users[near].iter().any(|&user| user != net));
+        others(self.grid.pad_near(self.met1_of(position)), &self.users) || others(self.grid.via_near(position), &self.via_users)
     }
 
     // Joins each group to the tree grown from the first, nearest group first, then finds the pin.
@@ -283,7 +298,9 @@ impl<'a> Router<'a> {
             }
         }
         if terminals.pin {
-            route.pin = Some(self.pin(&mut route, mode)?);
+            let (_, i, k) = self.pin(&mut route, mode)?;
+            route.pin = Some((LI1, i, k));
+            self.via_users[self.grid.index((LI1, i, k)).unwrap()].push(route.net);
         }
         Some(route)
     }
@@ -292,19 +309,23 @@ impl<'a> Router<'a> {
         route_nodes(self.grid, route)
     }
 
-    // A li1 node of the net on a pin crossing, nearest the middle row; where the net has none, a path to the
-    // nearest free crossing whose last step runs on li1, so that two nodes of li1 meet li.6.
+    // A li1 node of the net on a pin crossing where a via can stand, with no other net in reach of that via first,
+    // then nearest the middle row; where the net has none, a path to the nearest such crossing whose last step
+    // runs on li1, so that two nodes of li1 meet li.6. A router outside the cell reaches the pin through that via.
     fn pin(&mut self, route: &mut NetRoute, mode: Mode) -> Option<Node> {
         let grid = self.grid;
         let nodes = self.nodes_of(route);
         let middle = grid.rows / 2;
-        let mut covered: Vec<Node> = nodes.iter().copied().filter(|&(layer, i, k)| layer == LI1 && grid.is_crossing(i, k)).collect();
-        covered.sort_by_key(|&(_, i, k)| ((k - middle).abs(), k, i));
+        let own = self.own_vias(route);
+        let mut covered: Vec<Node> =
+            nodes.iter().copied().filter(|&(layer, i, k)| layer == LI1 && grid.is_crossing(i, k) && self.access((layer, i, k), route.net, &own)).collect();
+        covered.sort_by_key(|&(layer, i, k)| (self.access_crowded((layer, i, k), route.net), (k - middle).abs(), k, i));
         if let Some(node) = covered.first() {
             return Some(*node);
         }
-        let own = self.own_vias(route);
-        let target = |(layer, i, k): Node, before: Option<Node>| layer == LI1 && grid.is_crossing(i, k) && before.is_some_and(|from| from.0 == LI1);
+        let target = |(layer, i, k): Node, before: Option<Node>| {
+            layer == LI1 && grid.is_crossing(i, k) && before.is_some_and(|from| from.0 == LI1) && self.access((layer, i, k), route.net, &own)
+        };
         let path = self.search(route.net, &nodes, &own, mode, &target)?;
         self.commit(route, &path);
         path.last().copied()

@@ -25,7 +25,19 @@ EXT  := $(CELLS:%=$(BUILD)/extracted/yolt__%.spice)
 
 # Each datasheet sets the cell beside the nearest sky130_fd_sc_hd cell.
 DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 buf_2:sky130_fd_sc_hd__buf_2 conb_1:sky130_fd_sc_hd__conb_1 nor2_1:sky130_fd_sc_hd__nor2_1 nand2_1:sky130_fd_sc_hd__nand2_1 inv_4:sky130_fd_sc_hd__inv_4 fill_2:sky130_fd_sc_hd__fill_2 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
-KIT_EXT    := $(foreach pair,$(DATASHEETS),$(BUILD)/extracted/kit/$(lastword $(subst :, ,$(pair))).spice)
+
+# Both cells of a pair are extracted alike: with R and C where both hold a MOS device, into extracted/ and
+# extracted/kit/, and with C only otherwise, into extracted/c/ and extracted/c/kit/. yolt extraction reads the two
+# netlists of each pair and writes its choice into datasheets.mk, which make reads once it is built.
+ifneq ($(MAKECMDGOALS),clean)
+include $(BUILD)/datasheets.mk
+endif
+pair-cell     = $(firstword $(subst :, ,$(1)))
+pair-kit      = $(lastword $(subst :, ,$(1)))
+pair-folder   = $(BUILD)/extracted$(if $(filter c,$(PARASITICS_$(call pair-cell,$(1)))),/c)
+DATASHEET_EXT := $(foreach pair,$(DATASHEETS),$(call pair-folder,$(pair))/kit/$(call pair-kit,$(pair)).spice \
+                     $(call pair-folder,$(pair))/yolt__$(call pair-cell,$(pair)).spice)
+
 LIBS := $(CORNERS:%=$(BUILD)/views/lib/%/yolt12t.lib)
 VLOG := $(CELLS:%=$(BUILD)/views/verilog/yolt__%.v)
 SITE := $(BUILD)/views/lef/yolt12t_site.lef
@@ -49,7 +61,7 @@ BLOCK_INPUTS  := $(BLOCK_NETLIST) $(GDS) $(SITE) $(LIBS) flow/route-violations \
 
 all: cells block
 
-cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(KIT_EXT) $(STRESS_GDS)
+cells: $(GDS) $(REF) $(CDL) $(SITE) $(CALIBRATION) $(LIBS) $(VLOG) $(DATASHEET_EXT) $(STRESS_GDS)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -92,8 +104,27 @@ $(BUILD)/views/cdl/yolt__%.cdl: $(BUILD)/xschem/yolt__%.spice $(YOLT)
 $(BUILD)/extracted/yolt__%.spice: $(BUILD)/gds/yolt__%.gds $(BUILD)/xschem/yolt__%.spice
 	signoff extract signoff/yolt.toml yolt__$* --out $(BUILD)/extract/yolt__$*
 
-$(BUILD)/extracted/kit/%.spice:
-	signoff extract signoff/yolt.toml $* --to $(BUILD)/extracted/kit --out $(BUILD)/extract/kit-$*
+# Datasheet pairs: the kit cell with R and C or C only, and the Yolt cell again with C only
+$(BUILD)/datasheets.mk: Makefile $(CELLS:%=cells/%.sp) $(YOLT)
+	mkdir -p $(@D)
+	for pair in $(DATASHEETS); do \
+	    cell=$${pair%%:*}; kit=$${pair#*:}; \
+	    parasitics=$$($(YOLT) extraction cells/$$cell.sp $$kit) || exit 1; \
+	    echo "PARASITICS_$$cell := $$parasitics"; \
+	done > $@.new
+	mv $@.new $@
+
+$(BUILD)/extracted/kit/%.spice: signoff/datasheet.toml
+	signoff extract signoff/datasheet.toml $* -D cell=$* -D parasitics=rc --to $(BUILD)/extracted/kit \
+	    --out $(BUILD)/extract/kit-$*
+
+$(BUILD)/extracted/c/kit/%.spice: signoff/datasheet.toml
+	signoff extract signoff/datasheet.toml $* -D cell=$* -D parasitics=c --to $(BUILD)/extracted/c/kit \
+	    --out $(BUILD)/extract/c-kit-$*
+
+$(BUILD)/extracted/c/yolt__%.spice: $(BUILD)/gds/yolt__%.gds $(BUILD)/xschem/yolt__%.spice signoff/datasheet.toml
+	signoff extract signoff/datasheet.toml yolt__$* -D cell=yolt__$* -D parasitics=c -D 'layout=$(BUILD)/gds/{cell}.gds' \
+	    -D 'schematic=$(BUILD)/xschem/{cell}.spice' --to $(BUILD)/extracted/c --out $(BUILD)/extract/c-yolt__$*
 
 $(LIBS) $(VLOG) &: $(EXT) $(CELLS:%=cells/%.sp) signoff/yolt.limits.toml $(YOLT)
 	$(YOLT) char $(CELLS:%=cells/%.sp) -j $(JOBS) --runs $(BUILD)/char
@@ -150,11 +181,11 @@ bench: $(YOLT) $(CALIBRATION) $(EXT) $(BLOCK_INPUTS)
 
 datasheets: cells
 	mkdir -p doc/datasheets
-	for pair in $(DATASHEETS); do \
-	    cell=$${pair%%:*}; kit=$${pair#*:}; \
+	for pair in $(foreach pair,$(DATASHEETS),$(pair):$(call pair-folder,$(pair))); do \
+	    cell=$${pair%%:*}; rest=$${pair#*:}; kit=$${rest%%:*}; folder=$${rest#*:}; \
 	    $(PYTHON) scripts/layout-picture $(BUILD)/gds/yolt__$$cell.gds doc/datasheets/$$cell.png || exit 1; \
-	    $(YOLT) datasheet cells/$$cell.sp --kit $$kit --picture $$cell.png --out doc/datasheets/$$cell.md \
-	        -j $(JOBS) --commit $(COMMIT) || exit 1; \
+	    $(YOLT) datasheet cells/$$cell.sp --kit $$kit --extracted $$folder --picture $$cell.png \
+	        --out doc/datasheets/$$cell.md -j $(JOBS) --commit $(COMMIT) || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------

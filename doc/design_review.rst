@@ -712,7 +712,9 @@ missing. The findings are listed below.
      - Each pair is extracted with R and C where both cells have transistors and with C only where either has
        none, stated on the page.
      - The datasheets of conb_1, tap_1 and fill_1 name their extraction.
-     - open: the datasheets still set Yolt's cells on R and C beside the kit's on C only
+     - open: ``make datasheets`` extracts each pair alike through ``signoff/datasheet.toml``, ``yolt datasheet``
+       refuses a pair extracted otherwise (``tests/cli_errors.rs``) and names the extraction in section 2
+       (``datasheet::tests``), and the committed pages are written again once the redrawn layouts are merged
    * - DR-71
      - high
      - A latch is left unrouted

@@ -46,7 +46,11 @@ const USAGE: &str = "usage:
             [--corners NAME,NAME] [--extracted DIR] [--kit-extracted DIR] [--lef DIR] [--kit-lef FILE]
             [--kit-lib FILE] [--runs DIR] [-j N]
                                              the cell's page beside the kit cell, both simulated in one
-                                             ngspice session per corner";
+                                             ngspice session per corner; the kit cell is read from
+                                             DIR/kit of --extracted unless --kit-extracted is given
+  yolt extraction CELL.sp KITCELL [--kit-netlist FILE]
+                                             the parasitics of a datasheet pair: rc where both cells hold
+                                             a MOS device, c otherwise";
 
 const DEFAULT_TEMPLATE: &str = "template/yolt12t.toml";
 
@@ -127,6 +131,7 @@ fn run(words: &[String]) -> Result<()> {
         "calibrate" => command_calibrate(rest),
         "char" => command_char(rest),
         "datasheet" => command_datasheet(rest),
+        "extraction" => command_extraction(rest),
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);
             Ok(())
@@ -339,6 +344,7 @@ fn command_datasheet(words: &[String]) -> Result<()> {
         None => kit_root()?.join("lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
     };
 
+    let extracted = path("--extracted", "build/extracted");
     let options = char::datasheet::Options {
         source,
         kit: required("--kit")?,
@@ -348,8 +354,8 @@ fn command_datasheet(words: &[String]) -> Result<()> {
         command: shown_command("datasheet", words),
         limits: path("--limits", "signoff/yolt.limits.toml"),
         corners: corner_names(&arguments)?,
-        extracted: path("--extracted", "build/extracted"),
-        kit_extracted: path("--kit-extracted", "build/extracted/kit"),
+        kit_extracted: arguments.value("--kit-extracted").map_or_else(|| extracted.join("kit"), PathBuf::from),
+        extracted,
         lef: path("--lef", "build/views/lef"),
         kit_lef,
         kit_lib,
@@ -357,6 +363,20 @@ fn command_datasheet(words: &[String]) -> Result<()> {
         workers: workers(&arguments)?,
     };
     char::datasheet::run(&options)
+}
+
+fn command_extraction(words: &[String]) -> Result<()> {
+    let arguments = Arguments::parse(words, &[], &["--kit-netlist"])?;
+    let (source, kit) = match arguments.positional.as_slice() {
+        [source, kit] => (PathBuf::from(source), kit.clone()),
+        _ => return Err(Error::new(format!("extraction needs a cell source and a kit cell\n{}", USAGE))),
+    };
+    let kit_netlist = match arguments.value("--kit-netlist") {
+        Some(path) => PathBuf::from(path),
+        None => pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+    };
+    println!("{}", char::datasheet::planned_extraction(&source, &kit, &kit_netlist)?.key());
+    Ok(())
 }
 
 fn command_calibrate(words: &[String]) -> Result<()> {

@@ -322,3 +322,104 @@ fn datasheet_refuses_missing_options() {
     let kit_missing = words(&["--kit", "nokit_inv_1", "--out", &page, "--commit", "abc1234", "--lef", "tests/cases/char/lef"]);
     refused_in(&out, "unknown_kit_cell", &kit_missing, &[], "no SIZE for MACRO nokit_inv_1");
 }
+
+// A pair extracted otherwise than its devices call for is refused before anything is simulated.
+fn datasheet_pair_refused(name: &str, cell: &str, kit: &str, extracted: &str, kit_extracted: &str, expected: &[&str]) {
+    let out = scratch(name);
+    let page = out.join(format!("{}.md", cell)).display().to_string();
+    let runs = scratch(&format!("{}-runs", name)).display().to_string();
+    let words: Vec<String> = [
+        "datasheet",
+        &format!("cells/{}.sp", cell),
+        "--kit",
+        kit,
+        "--out",
+        &page,
+        "--commit",
+        "abc1234",
+        "--lef",
+        "tests/cases/char/lef",
+        "--extracted",
+        &format!("tests/cases/datasheet/{}", extracted),
+        "--kit-extracted",
+        &format!("tests/cases/datasheet/{}/kit", kit_extracted),
+        "--runs",
+        &runs,
+    ]
+    .iter()
+    .map(|word| word.to_string())
+    .collect();
+    for line in expected {
+        refused_in(&out, name, &words, &[], line);
+    }
+}
+
+#[test]
+fn datasheet_refuses_a_pair_extracted_unlike() {
+    let inverter = "sky130_fd_sc_hd__inv_1";
+    let both = "Both hold a MOS device, so both must be extracted with R and C (signoff's parasitics = \"rc\").";
+    datasheet_pair_refused(
+        "pair_ours_rc",
+        "inv_1",
+        inverter,
+        "rc",
+        "c",
+        &[
+            "yolt__inv_1 and sky130_fd_sc_hd__inv_1 are extracted unlike: yolt__inv_1 with R and C (10 wire resistors in tests/cases/datasheet/rc/yolt__inv_1.spice), \
+             and sky130_fd_sc_hd__inv_1 with C only (no wire resistor in tests/cases/datasheet/c/kit/sky130_fd_sc_hd__inv_1.spice).",
+            both,
+        ],
+    );
+    datasheet_pair_refused("pair_kit_rc", "inv_1", inverter, "c", "rc", &["are extracted unlike: yolt__inv_1 with C only", both]);
+    datasheet_pair_refused("pair_both_c", "inv_1", inverter, "c", "c", &["are both extracted with C only", both]);
+}
+
+#[test]
+fn datasheet_refuses_resistors_where_c_only_is_due() {
+    let tie = "sky130_fd_sc_hd__conb_1";
+    let due = "sky130_fd_sc_hd__conb_1 holds no MOS device, so both must be extracted with C only (signoff's parasitics = \"c\").";
+    datasheet_pair_refused("tie_ours_rc", "conb_1", tie, "rc", "c", &["yolt__conb_1 with R and C (21 wire resistors in ", due]);
+    datasheet_pair_refused("tie_kit_rc", "conb_1", tie, "c", "rc", &["sky130_fd_sc_hd__conb_1 with R and C (4 wire resistors in ", due]);
+    datasheet_pair_refused("tie_both_rc", "conb_1", tie, "rc", "rc", &["are both extracted with R and C", due]);
+    datasheet_pair_refused("tie_no_kit", "conb_1", tie, "c", "none", &["tests/cases/datasheet/none/kit/sky130_fd_sc_hd__conb_1.spice"]);
+}
+
+#[test]
+fn extraction_of_a_pair_follows_the_devices() {
+    let kit = "tests/cases/datasheet/kit.spice";
+    for (cell, kit_cell, expected) in [
+        ("inv_1", "sky130_fd_sc_hd__inv_1", "rc"),
+        ("conb_1", "sky130_fd_sc_hd__conb_1", "c"),
+        ("tap_1", "sky130_fd_sc_hd__inv_1", "c"),
+        ("tap_1", "sky130_fd_sc_hd__tapvpwrvgnd_1", "c"),
+    ] {
+        let (passed, stdout, stderr) = yolt(&["extraction", &format!("cells/{}.sp", cell), kit_cell, "--kit-netlist", kit]);
+        assert!(passed, "{} {}: {}", cell, kit_cell, stderr);
+        assert_eq!(stdout, format!("{}\n", expected), "{} {}", cell, kit_cell);
+    }
+    let (passed, stdout, stderr) = yolt(&["extraction", "cells/inv_4.sp", "sky130_fd_sc_hd__inv_4"]);
+    assert!(passed && stdout == "rc\n", "{}", stderr);
+    let (passed, stdout, stderr) = yolt(&["extraction", "cells/conb_1.sp", "sky130_fd_sc_hd__conb_1"]);
+    assert!(passed && stdout == "c\n", "{}", stderr);
+
+    for (arguments, expected) in [
+        (vec!["cells/inv_1.sp", "sky130_fd_sc_hd__inv_9", "--kit-netlist", kit], "tests/cases/datasheet/kit.spice: no subcircuit sky130_fd_sc_hd__inv_9"),
+        (vec!["cells/inv_1.sp", "sky130_fd_sc_hd__inv_1", "--kit-netlist", "tests/cases/datasheet/none.spice"], "tests/cases/datasheet/none.spice"),
+        (vec!["cells/inv_9.sp", "sky130_fd_sc_hd__inv_1", "--kit-netlist", kit], "cells/inv_9.sp"),
+        (vec!["tests/cases/bad/garbled.sp", "sky130_fd_sc_hd__inv_1", "--kit-netlist", kit], "device 'XMN' needs four terminals"),
+        (vec!["cells/inv_1.sp"], "extraction needs a cell source and a kit cell"),
+        (vec!["cells/inv_1.sp", "sky130_fd_sc_hd__inv_1", "--kit-netlist"], "--kit-netlist needs a value"),
+    ] {
+        let mut words = vec!["extraction"];
+        words.extend(arguments.iter());
+        let (passed, stdout, stderr) = yolt(&words);
+        assert!(!passed && stdout.is_empty() && stderr.contains(expected), "{:?}: {}", arguments, stderr);
+    }
+    let output = Command::new(env!("CARGO_BIN_EXE_yolt"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["extraction", "cells/inv_1.sp", "sky130_fd_sc_hd__inv_1"])
+        .env("PDK_ROOT", "")
+        .output()
+        .unwrap();
+    assert!(!output.status.success() && String::from_utf8_lossy(&output.stderr).contains("PDK_ROOT is not set"));
+}

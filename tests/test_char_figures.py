@@ -22,6 +22,7 @@ DATASHEET     = Path(os.environ.get("YOLT_INV_1_DATASHEET", ROOT / "doc/datashee
 BUFFER        = "yolt__buf_2"
 TIE           = "yolt__conb_1"
 KIT_TIE       = "sky130_fd_sc_hd__conb_1"
+TIE_EXTRACTED = "build/extracted/c"
 BUFFER_DATASHEET = Path(os.environ.get("YOLT_BUF_2_DATASHEET", ROOT / "doc/datasheets/buf_2.md"))
 TIE_DATASHEET    = Path(os.environ.get("YOLT_CONB_1_DATASHEET", ROOT / "doc/datasheets/conb_1.md"))
 MODELS        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -484,7 +485,7 @@ def buffer_deck():
 
 
 def tie_deck():
-    tie, kit_tie = extracted(TIE), extracted(KIT_TIE, "build/extracted/kit")
+    tie, kit_tie = extracted(TIE, TIE_EXTRACTED), extracted(KIT_TIE, f"{TIE_EXTRACTED}/kit")
     lines = header(f"{TIE} and {KIT_TIE} power-up", [tie, kit_tie])
     lines += ["* every node at 0 V when the supplies start to rise"]
     lines += tie_lines("t", TIE, subckt_ports(tie, TIE))

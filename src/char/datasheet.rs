@@ -214,6 +214,172 @@ impl KitLiberty {
 }
 
 // ---------------------------------------------------------------------------
+// Extraction of a pair
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Parasitics {
+    ResistanceAndCapacitance,
+    Capacitance,
+}
+
+impl Parasitics {
+    // The value of signoff's parasitics key
+    pub fn key(self) -> &'static str {
+        match self {
+            Parasitics::ResistanceAndCapacitance => "rc",
+            Parasitics::Capacitance => "c",
+        }
+    }
+
+    fn described(self) -> &'static str {
+        match self {
+            Parasitics::ResistanceAndCapacitance => "with R and C",
+            Parasitics::Capacitance => "with C only",
+        }
+    }
+}
+
+// R and C where both cells hold a MOS device, C only where either holds none
+pub fn pair_parasitics(ours_mos: bool, kit_mos: bool) -> Parasitics {
+    if ours_mos && kit_mos {
+        Parasitics::ResistanceAndCapacitance
+    } else {
+        Parasitics::Capacitance
+    }
+}
+
+// A MOS model of the kit, such as sky130_fd_pr__nfet_01v8 or sky130_fd_pr__special_pfet_pass
+pub fn is_mos_model(model: &str) -> bool {
+    let lower = model.to_ascii_lowercase();
+    let Some(rest) = lower.strip_prefix("sky130_fd_pr__") else { return false };
+    let rest = rest.strip_prefix("special_").unwrap_or(rest);
+    rest.starts_with("nfet_") || rest.starts_with("pfet_")
+}
+
+// signoff names the wire resistors Rw0, Rw1 and so on. The ties that it adds at either extraction (Rtie, Rlabel,
+// Rfloat, Rsubstrate) carry no wiring, so they are not counted.
+fn is_wire_resistor(name: &str) -> bool {
+    let lower = name.to_ascii_lowercase();
+    lower.strip_prefix("rw").is_some_and(|number| !number.is_empty() && number.chars().all(|c| c.is_ascii_digit()))
+}
+
+// One subcircuit of a netlist: its capacitance, wire resistors and whether it holds a MOS device
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wiring {
+    pub path:      PathBuf,
+    pub name:      String,
+    pub farads:    f64,
+    pub resistors: usize,
+    pub mos:       bool,
+}
+
+pub fn read_wiring(path: &Path, name: &str) -> Result<Wiring> {
+    let text = crate::error::read_text(path)?;
+    let mut inside = false;
+    let mut found = false;
+    let mut wiring = Wiring { path: path.to_path_buf(), name: name.to_string(), farads: 0.0, resistors: 0, mos: false };
+    for (line, logical) in netlist::logical_lines(&text) {
+        let words: Vec<&str> = logical.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let first = first.to_ascii_lowercase();
+        if first == ".subckt" {
+            if inside {
+                return Err(Error::at(path, line, format!("a .subckt inside {}", name)));
+            }
+            inside = words.get(1) == Some(&name);
+            if inside && found {
+                return Err(Error::at(path, line, format!("a second subcircuit {}", name)));
+            }
+            found |= inside;
+        } else if first == ".ends" {
+            inside = false;
+        } else if !inside || first.starts_with('*') {
+            continue;
+        } else if first.starts_with('c') {
+            let value = words.get(3).and_then(|word| netlist::spice_number(word).ok()).ok_or_else(|| Error::at(path, line, format!("cannot read the capacitor '{}'", logical.trim())))?;
+            wiring.farads += value;
+        } else if is_wire_resistor(&first) {
+            words.get(3).and_then(|word| netlist::spice_number(word).ok()).ok_or_else(|| Error::at(path, line, format!("cannot read the resistor '{}'", logical.trim())))?;
+            wiring.resistors += 1;
+        } else if first.starts_with(['x', 'm']) {
+            wiring.mos |= words.iter().skip(1).any(|word| is_mos_model(word));
+        }
+    }
+    if !found {
+        return Err(Error::new(format!("{}: no subcircuit {}", path.display(), name)));
+    }
+    if inside {
+        return Err(Error::new(format!("{}: subcircuit {} has no .ends", path.display(), name)));
+    }
+    Ok(wiring)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct PairExtraction {
+    pub parasitics: Parasitics,
+    pub ours_mos:   bool,
+    pub kit_mos:    bool,
+}
+
+// The extraction that the devices of both netlists call for. A pair extracted otherwise, or extracted unlike, is
+// refused, because its comparison would be biased.
+pub fn pair_extraction(ours: &Wiring, kit: &Wiring) -> Result<PairExtraction> {
+    let parasitics = pair_parasitics(ours.mos, kit.mos);
+    let extraction = PairExtraction { parasitics, ours_mos: ours.mos, kit_mos: kit.mos };
+    let given = |wiring: &Wiring| if wiring.resistors > 0 { Parasitics::ResistanceAndCapacitance } else { Parasitics::Capacitance };
+    if given(ours) == parasitics && given(kit) == parasitics {
+        return Ok(extraction);
+    }
+
+    let found = |wiring: &Wiring| match given(wiring) {
+        Parasitics::ResistanceAndCapacitance => format!(
+            "{} with R and C ({} wire {} in {})",
+            wiring.name,
+            wiring.resistors,
+            if wiring.resistors == 1 { "resistor" } else { "resistors" },
+            wiring.path.display()
+        ),
+        Parasitics::Capacitance => format!("{} with C only (no wire resistor in {})", wiring.name, wiring.path.display()),
+    };
+    let reason = match (ours.mos, kit.mos) {
+        (true, true) => "Both hold a MOS device".to_string(),
+        (false, false) => "Neither holds a MOS device".to_string(),
+        (true, false) => format!("{} holds no MOS device", kit.name),
+        (false, true) => format!("{} holds no MOS device", ours.name),
+    };
+    let state = if given(ours) == given(kit) { format!("both extracted {}", given(ours).described()) } else { "extracted unlike".to_string() };
+    Err(Error::new(format!(
+        "{} and {} are {}: {}, and {}. {}, so both must be extracted {} (signoff's parasitics = \"{}\").",
+        ours.name,
+        kit.name,
+        state,
+        found(ours),
+        found(kit),
+        reason,
+        parasitics.described(),
+        parasitics.key()
+    )))
+}
+
+fn extraction_sentence(extraction: &PairExtraction, cell: &str, kit: &str) -> String {
+    match (extraction.parasitics, extraction.ours_mos, extraction.kit_mos) {
+        (Parasitics::ResistanceAndCapacitance, _, _) => "Both cells hold transistors and are extracted with R and C.".to_string(),
+        (Parasitics::Capacitance, true, false) => format!("Both cells are extracted with C only, because `{}` holds no transistor.", kit),
+        (Parasitics::Capacitance, false, true) => format!("Both cells are extracted with C only, because {} holds no transistor.", cell),
+        (Parasitics::Capacitance, _, _) => "Neither cell holds a transistor, and both are extracted with C only.".to_string(),
+    }
+}
+
+// The extraction of a pair before either cell is extracted: the devices of the cell's source and of the kit's
+// netlist
+pub fn planned_extraction(source: &Path, kit: &str, kit_netlist: &Path) -> Result<Parasitics> {
+    let cell = netlist::read_cell(source)?;
+    let kit_wiring = read_wiring(kit_netlist, kit)?;
+    Ok(pair_parasitics(!cell.devices.is_empty(), kit_wiring.mos))
+}
+
+// ---------------------------------------------------------------------------
 // Page
 // ---------------------------------------------------------------------------
 
@@ -262,6 +428,7 @@ pub struct Page<'a> {
     pub area:       (f64, f64),
     pub kit_area:   (f64, f64),
     pub wiring:     (f64, f64),
+    pub extraction: PairExtraction,
     pub picture:    Option<&'a str>,
     pub measured:   &'a [Measured],
     pub kit_lib:    Option<&'a KitLiberty>,
@@ -318,9 +485,10 @@ pub fn write_page(page: &Page) -> Result<String> {
     let _ = writeln!(
         text,
         "The size of each cell is read from its LEF. The wiring capacitance is the sum of the capacitors in the netlist that `signoff extract` writes. \
-         Yolt's cells with transistors are extracted with R and C, and the others and the kit's cells with C only. \
-         The figures below were made by `{}` at commit {}, and they hold at every corner.",
-        page.command, page.commit
+         {} The figures below were made by `{}` at commit {}, and they hold at every corner.",
+        extraction_sentence(&page.extraction, &cell.name, page.kit),
+        page.command,
+        page.commit
     );
     let _ = writeln!(text);
     table(
@@ -668,32 +836,6 @@ pub fn device_models(text: &str) -> Vec<(String, usize)> {
     found
 }
 
-// Sum of the capacitors of one extracted subcircuit
-pub fn wiring(path: &Path, name: &str) -> Result<f64> {
-    let text = crate::error::read_text(path)?;
-    let mut inside = false;
-    let mut found = false;
-    let mut total = 0.0;
-    for (line, logical) in netlist::logical_lines(&text) {
-        let words: Vec<&str> = logical.split_whitespace().collect();
-        let Some(first) = words.first() else { continue };
-        let first = first.to_ascii_lowercase();
-        if first == ".subckt" {
-            inside = words.get(1) == Some(&name);
-            found |= inside;
-        } else if first == ".ends" {
-            inside = false;
-        } else if inside && first.starts_with('c') {
-            let value = words.get(3).and_then(|word| word.parse::<f64>().ok()).ok_or_else(|| Error::at(path, line, format!("cannot read the capacitor '{}'", logical.trim())))?;
-            total += value;
-        }
-    }
-    if !found {
-        return Err(Error::new(format!("{}: no subcircuit {}", path.display(), name)));
-    }
-    Ok(total)
-}
-
 pub fn run(options: &Options) -> Result<()> {
     let cell = netlist::read_cell(&options.source)?;
     let corners = library::pick_corners(&library::read_corners(&options.limits)?, &options.corners)?;
@@ -702,7 +844,8 @@ pub fn run(options: &Options) -> Result<()> {
     let kit_area = library::lef_size(&options.kit_lef, &options.kit)?;
     let ours_path = options.extracted.join(format!("{}.spice", cell.name));
     let kit_path = options.kit_extracted.join(format!("{}.spice", options.kit));
-    let wiring = (wiring(&ours_path, &cell.name)?, wiring(&kit_path, &options.kit)?);
+    let (ours_wiring, kit_wiring) = (read_wiring(&ours_path, &cell.name)?, read_wiring(&kit_path, &options.kit)?);
+    let extraction = pair_extraction(&ours_wiring, &kit_wiring)?;
 
     let (measured, kit_models) = if cell.class == CellClass::Core {
         let ours = bench::read_extracted(&ours_path, &cell.name, &cell.ports, "yolt")?;
@@ -720,7 +863,8 @@ pub fn run(options: &Options) -> Result<()> {
         kit: &options.kit,
         area,
         kit_area,
-        wiring,
+        wiring: (ours_wiring.farads, kit_wiring.farads),
+        extraction,
         picture: options.picture.as_deref(),
         measured: &measured,
         kit_lib: kit_lib.as_ref(),
@@ -825,6 +969,7 @@ mod tests {
             area: (1.84, 4.08),
             kit_area: (1.38, 2.72),
             wiring: (2.41e-15, 2.33e-15),
+            extraction: PairExtraction { parasitics: Parasitics::Capacitance, ours_mos: true, kit_mos: false },
             picture: None,
             measured,
             kit_lib: Some(lib),
@@ -842,6 +987,7 @@ mod tests {
         let all = [measured(corner("tt_027C_1v80", "tt"), 1100.7e-12), measured(corner("ss_125C_1v80", "ss"), 1153.8e-12)];
         let text = write_page(&page(&cell, &lib, &all)).unwrap();
         for line in [
+            "writes. Both cells are extracted with C only, because `sky130_fd_sc_hd__conb_1` holds no transistor. The figures below",
             "HI is joined to VPWR by the pfet XMP, whose gate is LO, and by the pfet XMPD, which is connected as a diode. \
              LO is joined to VGND by the nfet XMN, whose gate is HI, and by the nfet XMND, which is connected as a diode.",
             "holds 2 devices of model `sky130_fd_pr__res_generic_po`. Because it has no transistor",
@@ -864,5 +1010,225 @@ mod tests {
         let mut no_figure = all.clone();
         no_figure[0].power_up.as_mut().unwrap().wrong.reach.pop();
         assert!(write_page(&page(&cell, &lib, &no_figure)).unwrap_err().message.contains("no power-up figure of LO"));
+    }
+
+    // ---------------------------------------------------------------------------
+    // Extraction of a pair
+    // ---------------------------------------------------------------------------
+
+    fn case(folder: &str, name: &str) -> Wiring {
+        let kit = if name.starts_with("sky130_") { "kit/" } else { "" };
+        read_wiring(&root().join(format!("tests/cases/datasheet/{}/{}{}.spice", folder, kit, name)), name).unwrap()
+    }
+
+    fn written(name: &str, text: &str) -> PathBuf {
+        let path = root().join("target/test-datasheet/wiring").join(name);
+        crate::error::write_file(&path, text.as_bytes()).unwrap();
+        path
+    }
+
+    const INV: &str = "yolt__inv_1";
+    const KIT_INV: &str = "sky130_fd_sc_hd__inv_1";
+    const TIE: &str = "yolt__conb_1";
+    const KIT_TIE: &str = "sky130_fd_sc_hd__conb_1";
+
+    #[test]
+    fn pair_parasitics_need_a_mos_device_in_both() {
+        assert_eq!(pair_parasitics(true, true), Parasitics::ResistanceAndCapacitance);
+        assert_eq!(pair_parasitics(true, false), Parasitics::Capacitance);
+        assert_eq!(pair_parasitics(false, true), Parasitics::Capacitance);
+        assert_eq!(pair_parasitics(false, false), Parasitics::Capacitance);
+        assert_eq!(Parasitics::ResistanceAndCapacitance.key(), "rc");
+        assert_eq!(Parasitics::Capacitance.key(), "c");
+    }
+
+    #[test]
+    fn mos_models_of_the_kit() {
+        for model in ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "SKY130_FD_PR__NFET_01V8_LVT", "sky130_fd_pr__special_nfet_latch"] {
+            assert!(is_mos_model(model), "{}", model);
+        }
+        for model in ["sky130_fd_pr__res_generic_po", "sky130_fd_pr__diode_pw2nd_05v5", "nfet_01v8", "sky130_fd_pr__nfet", "VPWR", "sky130_fd_sc_hd__inv_1"] {
+            assert!(!is_mos_model(model), "{}", model);
+        }
+    }
+
+    #[test]
+    fn wiring_of_the_sample_netlists() {
+        let ours = case("rc", INV);
+        assert_eq!((ours.resistors, ours.mos), (10, true));
+        assert!((ours.farads - 1.90121e-15).abs() < 1e-20, "{}", ours.farads);
+        assert_eq!((case("c", INV).resistors, case("c", INV).mos), (0, true));
+        assert_eq!((case("rc", KIT_INV).resistors, case("rc", KIT_INV).mos), (9, true));
+        assert_eq!((case("rc", KIT_TIE).resistors, case("rc", KIT_TIE).mos), (4, false));
+        assert_eq!((case("c", KIT_TIE).resistors, case("c", KIT_TIE).mos), (0, false));
+        let kit = read_wiring(&root().join("tests/cases/datasheet/kit.spice"), KIT_INV).unwrap();
+        assert_eq!((kit.resistors, kit.mos, kit.farads), (0, true, 0.0));
+        let tap = read_wiring(&root().join("tests/cases/datasheet/kit.spice"), "sky130_fd_sc_hd__tapvpwrvgnd_1").unwrap();
+        assert!(!tap.mos);
+    }
+
+    const SMALL: &str = "* small, extracted by Magic\n.subckt small A VGND VNB VPB VPWR Y\n\
+        X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nRw0 Y Y__1 12.5\nRtie0 VPB VPWR 1m\nRfloat0 n1 0 1e15\nCw0 A VGND 1e-17\n.ends small\n";
+
+    #[test]
+    fn only_wire_resistors_count() {
+        let one = read_wiring(&written("one.spice", SMALL), "small").unwrap();
+        assert_eq!((one.resistors, one.mos), (1, true));
+        let ties = read_wiring(&written("ties.spice", &SMALL.replace("Rw0 Y Y__1 12.5\n", "Rlabel0 Y Y_1 1\nRsubstrate untied_substrate 0 1m\n")), "small").unwrap();
+        assert_eq!(ties.resistors, 0);
+        let outside = read_wiring(&written("outside.spice", &format!("{}Rw9 a b 1\n.subckt other a\nRw0 a b 1\n.ends other\n", SMALL)), "small").unwrap();
+        assert_eq!(outside.resistors, 1);
+        let commented = read_wiring(&written("commented.spice", &SMALL.replace("Rw0", "* Rw0").replace("X0", "* X0")), "small").unwrap();
+        assert_eq!((commented.resistors, commented.mos), (0, false));
+        let continued = read_wiring(&written("continued.spice", &SMALL.replace("VNB sky130", "VNB\n+ sky130")), "small").unwrap();
+        assert!(continued.mos);
+        let scaled = read_wiring(&written("scaled.spice", &SMALL.replace("12.5", "1.2k").replace("1e-17", "10a")), "small").unwrap();
+        assert_eq!(scaled.resistors, 1);
+        assert!((scaled.farads - 1e-17).abs() < 1e-25, "{}", scaled.farads);
+    }
+
+    #[test]
+    fn garbled_or_missing_netlists_are_refused() {
+        for (name, text, expected) in [
+            ("resistor.spice", SMALL.replace("12.5", "12,5"), "cannot read the resistor 'Rw0 Y Y__1 12,5'"),
+            ("short.spice", SMALL.replace("Rw0 Y Y__1 12.5", "Rw0 Y"), "cannot read the resistor"),
+            ("capacitor.spice", SMALL.replace("1e-17", "1e-17x"), "cannot read the capacitor"),
+            ("no_value.spice", SMALL.replace("Cw0 A VGND 1e-17", "Cw0 A VGND"), "cannot read the capacitor"),
+            ("other.spice", SMALL.replace("subckt small", "subckt large"), "no subcircuit small"),
+            ("no_ends.spice", SMALL.replace(".ends small\n", ""), "subcircuit small has no .ends"),
+            ("nested.spice", SMALL.replace("Cw0", ".subckt inner a\nCw0"), "a .subckt inside small"),
+            ("twice.spice", format!("{}{}", SMALL, SMALL), "a second subcircuit small"),
+            ("empty.spice", String::new(), "no subcircuit small"),
+        ] {
+            let error = read_wiring(&written(name, &text), "small").unwrap_err();
+            assert!(error.message.contains(expected), "{}: {}", name, error);
+        }
+        assert!(read_wiring(&root().join("tests/cases/datasheet/none.spice"), "small").unwrap_err().message.contains("none.spice"));
+    }
+
+    #[test]
+    fn pairs_extracted_as_their_devices_call_for() {
+        let both = pair_extraction(&case("rc", INV), &case("rc", KIT_INV)).unwrap();
+        assert_eq!(both, PairExtraction { parasitics: Parasitics::ResistanceAndCapacitance, ours_mos: true, kit_mos: true });
+        let tie = pair_extraction(&case("c", TIE), &case("c", KIT_TIE)).unwrap();
+        assert_eq!(tie, PairExtraction { parasitics: Parasitics::Capacitance, ours_mos: true, kit_mos: false });
+
+        // a cell without a MOS device beside a kit cell with one, in both places
+        let tap = Wiring { path: PathBuf::from("tap.spice"), name: "yolt__tap_1".into(), farads: 4e-16, resistors: 0, mos: false };
+        let kit_tap = Wiring { name: "sky130_fd_sc_hd__tapvpwrvgnd_1".into(), ..tap.clone() };
+        assert_eq!(pair_extraction(&tap, &case("c", KIT_INV)).unwrap().parasitics, Parasitics::Capacitance);
+        assert_eq!(pair_extraction(&case("c", INV), &kit_tap).unwrap().parasitics, Parasitics::Capacitance);
+        assert_eq!(pair_extraction(&tap, &kit_tap).unwrap().parasitics, Parasitics::Capacitance);
+        let error = pair_extraction(&tap, &case("rc", KIT_INV)).unwrap_err();
+        assert!(error.message.contains("yolt__tap_1 holds no MOS device, so both must be extracted with C only"), "{}", error);
+    }
+
+    #[test]
+    fn pairs_extracted_unlike_or_wrongly_are_refused() {
+        for (ours, kit, expected) in [
+            (
+                case("rc", INV),
+                case("c", KIT_INV),
+                "yolt__inv_1 and sky130_fd_sc_hd__inv_1 are extracted unlike: yolt__inv_1 with R and C (10 wire resistors in ",
+            ),
+            (case("c", INV), case("rc", KIT_INV), "are extracted unlike: yolt__inv_1 with C only (no wire resistor in "),
+            (case("c", INV), case("c", KIT_INV), "are both extracted with C only: "),
+            (case("rc", TIE), case("c", KIT_TIE), "are extracted unlike: yolt__conb_1 with R and C (21 wire resistors in "),
+            (case("c", TIE), case("rc", KIT_TIE), "and sky130_fd_sc_hd__conb_1 with R and C (4 wire resistors in "),
+            (case("rc", TIE), case("rc", KIT_TIE), "are both extracted with R and C: "),
+        ] {
+            let error = pair_extraction(&ours, &kit).unwrap_err();
+            assert!(error.message.contains(expected), "{}", error);
+            let reason = if kit.mos {
+                "Both hold a MOS device, so both must be extracted with R and C (signoff's parasitics = \"rc\")."
+            } else {
+                "sky130_fd_sc_hd__conb_1 holds no MOS device, so both must be extracted with C only (signoff's parasitics = \"c\")."
+            };
+            assert!(error.message.ends_with(reason), "{}", error);
+        }
+
+        // one wire resistor is enough to make a netlist R and C
+        let single = Wiring { resistors: 1, ..case("c", TIE) };
+        assert!(pair_extraction(&single, &case("c", KIT_TIE)).unwrap_err().message.contains("yolt__conb_1 with R and C (1 wire resistor in "));
+        let single = Wiring { resistors: 1, ..case("c", KIT_INV) };
+        assert!(pair_extraction(&case("rc", INV), &single).is_ok());
+    }
+
+    #[test]
+    fn section_two_names_the_extraction() {
+        let pair = |parasitics, ours_mos, kit_mos| PairExtraction { parasitics, ours_mos, kit_mos };
+        assert_eq!(
+            extraction_sentence(&pair(Parasitics::ResistanceAndCapacitance, true, true), INV, KIT_INV),
+            "Both cells hold transistors and are extracted with R and C."
+        );
+        assert_eq!(
+            extraction_sentence(&pair(Parasitics::Capacitance, true, false), TIE, KIT_TIE),
+            "Both cells are extracted with C only, because `sky130_fd_sc_hd__conb_1` holds no transistor."
+        );
+        assert_eq!(
+            extraction_sentence(&pair(Parasitics::Capacitance, false, true), "yolt__tap_1", KIT_INV),
+            "Both cells are extracted with C only, because yolt__tap_1 holds no transistor."
+        );
+        assert_eq!(
+            extraction_sentence(&pair(Parasitics::Capacitance, false, false), "yolt__tap_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"),
+            "Neither cell holds a transistor, and both are extracted with C only."
+        );
+    }
+
+    #[test]
+    fn page_of_an_r_and_c_pair() {
+        let cell = netlist::read_cell(&root().join("cells/inv_1.sp")).unwrap();
+        let figures = Figures { rise_delay: 40e-12, fall_delay: 30e-12, rise_transition: 50e-12, fall_transition: 35e-12, energy: 1e-15, rise_charge: 2e-15, fall_charge: 2e-15 };
+        let point = ArcPoint { pin: "A".into(), output: "Y".into(), slew: POINTS[1].0, load: POINTS[1].1, cells: [figures; 2] };
+        let state = |high: bool| vec![("A".to_string(), high)];
+        let measured = [Measured {
+            corner: corner("tt_027C_1v80", "tt"),
+            version: "ngspice-45".to_string(),
+            points: vec![point],
+            leakage: vec![(state(false), [1e-12, 2e-12]), (state(true), [3e-12, 4e-12])],
+            power_up: None,
+        }];
+        let page = Page {
+            cell: &cell,
+            kit: KIT_INV,
+            area: (1.38, 4.08),
+            kit_area: (1.38, 2.72),
+            wiring: (1.67e-15, 2.1e-15),
+            extraction: PairExtraction { parasitics: Parasitics::ResistanceAndCapacitance, ours_mos: true, kit_mos: true },
+            picture: None,
+            measured: &measured,
+            kit_lib: None,
+            command: "yolt datasheet cells/inv_1.sp",
+            commit: "abc1234",
+            models: "the kit's models".to_string(),
+            kit_models: Vec::new(),
+        };
+        let text = write_page(&page).unwrap();
+        let sentence = "writes. Both cells hold transistors and are extracted with R and C. The figures below were made by `yolt datasheet cells/inv_1.sp` at commit abc1234";
+        assert!(text.contains(sentence), "{}", text);
+        assert!(!text.contains("C only"), "{}", text);
+        assert!(text.contains("| A to Y, 100.0 ps, 6.00 fF: delay, output rising | 40.0 | 40.0 |  |"), "{}", text);
+    }
+
+    #[test]
+    fn page_of_a_pair_without_transistors() {
+        let cell = netlist::read_cell(&root().join("cells/tap_1.sp")).unwrap();
+        let page = Page {
+            cell: &cell,
+            kit: "sky130_fd_sc_hd__tapvpwrvgnd_1",
+            area: (0.46, 4.08),
+            kit_area: (0.46, 2.72),
+            wiring: (0.44e-15, 0.1e-15),
+            extraction: PairExtraction { parasitics: Parasitics::Capacitance, ours_mos: false, kit_mos: false },
+            picture: None,
+            measured: &[],
+            kit_lib: None,
+            command: "yolt datasheet cells/tap_1.sp",
+            commit: "abc1234",
+            models: "the kit's models".to_string(),
+            kit_models: Vec::new(),
+        };
+        let text = write_page(&page).unwrap();
+        assert!(text.contains("writes. Neither cell holds a transistor, and both are extracted with C only. The figures below"), "{}", text);
     }
 }

@@ -318,8 +318,14 @@ ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
 sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__conb_1`,
-`sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. The kit's
-cells are extracted by `signoff extract` into `build/extracted/kit/`, which writes them with C only. For a cell with
+`sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. Both cells of a page are extracted alike by
+`signoff extract` with `signoff/datasheet.toml`. A pair in which both cells hold a MOS device is extracted with R and
+C, and the kit cell goes into `build/extracted/kit/` beside the library's own netlists. A pair in which either cell
+holds none (conb_1, whose kit cell is two poly resistors, tap_1 and the fills) is extracted with C only into
+`build/extracted/c/` and `build/extracted/c/kit/`, and the library keeps its R and C netlist of conb_1 in
+`build/extracted/`. `yolt extraction` reads the cell's source and the kit's netlist of each pair, and make writes
+its choices into `build/datasheets.mk`. `yolt datasheet` counts the wire resistors and MOS devices of both netlists,
+refuses a pair that is extracted otherwise, and states the extraction in section 2 of the page. For a cell with
 transistors, `yolt datasheet` simulates both cells in one ngspice session per corner, at three points that lie on
 neither library's grid, and sets the value interpolated from the kit's Liberty in a third column. The kit ships no
 Liberty at 27 C, so that column reads `sky130_fd_sc_hd__tt_025C_1v80.lib` at 25 C, and it is empty at

@@ -671,7 +671,10 @@ missing. The findings are listed below.
        transmission gate's pad li1 comes 0.04 um from its neighbours' contact li1.
      - Pitches are set per column pair from the rules, pads included.
      - Stress cells with a latch storage node and a transmission gate at the least pitch, drawn checks clean.
-     - open: gate columns still stand on the 0.46 um routing grid, and the least-pitch placement is not built
+     - closed: the placement sets each pitch from licon.11, poly.2 between stripes and from each pad to the other
+       stripe, and a pad's clearance beside a split column (DR-84); ``yolt__stress_storage_node`` and
+       ``yolt__stress_inverter_tgate`` pass the stress run, and ``split_columns_keep_their_neighbours_a_pad_away``
+       in ``src/layout/place.rs`` holds the 0.48 um pitch
    * - DR-67
      - high
      - Contacts at the least pitch cannot reach the 0.46 um li1 tracks
@@ -681,10 +684,8 @@ missing. The findings are listed below.
        the site grid, and clearance is measured between the drawn shapes of two nodes on any spacing of the
        tracks.
      - Every library and stress cell routes and passes the drawn checks at the least pitch.
-     - open: the router takes its tracks from the placement (``contact::tracks``) and its clearance from the
-       shapes (``uniform_tracks_give_the_eight_neighbours`` and ``vias_keep_two_tracks_or_three_rows`` in
-       ``src/layout/grid.rs``), and the library and stress cells route on it, but the least-pitch placement that
-       the covering run needs is not built
+     - closed: every library and stress cell routes at the least pitch and passes the GDS, ``.mag`` and stress
+       runs (the master-slave flip-flop with one more site, DR-91)
    * - DR-68
      - high
      - The constraint definition and the interpolation rule cannot both be met
@@ -712,9 +713,7 @@ missing. The findings are listed below.
      - Each pair is extracted with R and C where both cells have transistors and with C only where either has
        none, stated on the page.
      - The datasheets of conb_1, tap_1 and fill_1 name their extraction.
-     - open: ``make datasheets`` extracts each pair alike through ``signoff/datasheet.toml``, ``yolt datasheet``
-       refuses a pair extracted otherwise (``tests/cli_errors.rs``) and names the extraction in section 2
-       (``datasheet::tests``), and the committed pages are written again once the redrawn layouts are merged
+     - closed: see DR-86; every page names its extraction, and conb_1, tap_1 and the fills are on C only
    * - DR-71
      - high
      - A latch is left unrouted
@@ -826,7 +825,9 @@ missing. The findings are listed below.
        contact rows (3 to 6 and 18 to 21) lie two rows or more from the pad rows (9 to 15), and two contacts of
        one net stand two tracks or more apart.
      - None; the stress run would show such a gap as a DRC failure.
-     - open: to be judged again when the least-pitch placement moves the columns
+     - closed: judged again at the least pitch, where two contacts of one net stand at least 0.42 um apart and the
+       li1 of a gate pad stands li.3 (0.17 um) from the li1 of a contact on the same column pair, so no two fixed
+       shapes of one net come within a spacing of each other
    * - DR-80
      - medium
      - Uneven tracks leave pads and corners unguarded
@@ -877,6 +878,101 @@ missing. The findings are listed below.
      - The width is counted without the nodes added at the left, and the room's site is added once.
      - ``room_adds_one_site`` in ``src/layout/place.rs``, which failed on the code before the fix.
      - closed
+   * - DR-84
+     - high
+     - Cells with more than one gate are a site wider than the kit's
+     - nand2_1, nor2_1 and conb_1 were 4 sites against the kit's 3, buf_2 5 against 4 and inv_4 6 against 5,
+       because gates stood 0.46 um apart on the routing columns where licon.11's standard-cell spacing allows
+       0.42 um. nand2_1 and nor2_1 then had 2.00 times the kit's area, where the row height alone gives 1.50.
+     - Gate columns stand at the least pitch that the rules allow, set for each pair of columns: licon.11 from
+       each gate to a contact between them, poly.2 between the stripes and from each gate pad to the other stripe,
+       a pad's clearance (0.48 um) beside a split column, and poly.7 plus poly.4 at a notched junction of unequal
+       fingers (0.475 um). Contacts leave the routing columns, and only the cell edges and pins stay on the site
+       grid.
+     - ``gates_stand_at_the_least_pitch``, ``split_columns_keep_their_neighbours_a_pad_away`` and
+       ``a_tapered_stack_spaces_each_notch`` in ``src/layout/place.rs``, each with a rule 5 nm wider; the committed
+       LEFs through the ``rebuilt`` check (inv_1, nand2_1, nor2_1 and conb_1 3 sites, buf_2 4, inv_4 5); every
+       cell check of the GDS and ``.mag`` runs and the stress run.
+     - closed
+   * - DR-85
+     - medium
+     - An output drain at both ends of a parallel network
+     - nand2_1's pull-up was drawn with Y at both outer ends: 0.56 um2 of drain on Y (0.28 a device) against the
+       kit's shared middle drain of 0.27 um2. At ss_125C_1v80 with A and B high it leaked 60.9 pW against the
+       kit's 23.3 pW, and its output slew was 16 % slower.
+     - Each finger is turned so that the row has the fewest breaks and then the fewest contacts on output nets,
+       and among orders of equal breaks and sites the one with the least drain area on output nets wins.
+     - ``output_contacts_break_ties`` and ``breaks_outweigh_output_contacts`` in ``src/layout/order.rs``, and
+       ``nand2_pull_up_shares_its_output_drain`` in ``src/layout/mod.rs``.
+     - closed
+   * - DR-86
+     - medium
+     - Datasheets compare unlike extractions
+     - The datasheets set Yolt's cells, extracted with R and C, beside kit cells that ``signoff extract`` gave C
+       only, because a kit cell that no entry names takes "c". inv_4's rise delay at 100 ps and 24 fF read 116.9 ps
+       against 104.2 ps, where the kit on R and C gives 113.6 ps.
+     - ``signoff/datasheet.toml`` extracts each cell of a pair alike, R and C where both hold a MOS device and C
+       only where either has none, as ``yolt extraction`` decides from the netlists, and ``yolt datasheet``
+       refuses a pair extracted otherwise and names the extraction on the page.
+     - The extraction tests in ``src/char/datasheet.rs`` and ``tests/cli_errors.rs`` with the pairs of
+       ``tests/cases/datasheet/``, and the pages written by ``make datasheets``.
+     - closed
+   * - DR-87
+     - high
+     - No LEF declares its mcon cuts
+     - A block of about 830 cells routed by OpenROAD through the README's recipe had no detailed-route
+       violation but one ct.2 marker (mcon spacing 0.19 um) in the kit's KLayout deck: the router dropped a via
+       on nand2_1's Y pin 0.06 um from the cell's own mcon, which no LEF declared.
+     - Every mcon is written in the LEF as drawn, in the PORT of the pin whose net it joins (VPWR and VGND for the
+       rail straps) or under OBS.
+     - ``tests/test_lef_cuts.py`` reads each built LEF against its GDS, cut for cut, with its own wrong LEFs in
+       ``tests/cases/lef_cuts/``; signoff's ``lef`` check reads metals only.
+     - closed
+   * - DR-88
+     - medium
+     - The tests fail under the system Python
+     - ``tests/test_layout_picture.py`` called ``PixelBuffer.to_bytes``, which the system KLayout 0.30.8 module
+       does not have, so a clean clone run with ``env -i`` and no PYTHON_EXE failed ``make test`` with an
+       AttributeError, while ``.ci/run`` accepted that Python.
+     - The picture test compares the images with ``==``, which both KLayout versions provide.
+     - Clean-clone runs of ``.ci/run`` with and without PYTHON_EXE (KLayout 0.30.12 and 0.30.8).
+     - closed
+   * - DR-89
+     - high
+     - Pins at the least pitch give a block router no access
+     - The first ``make block`` after the least-pitch placement stopped in global routing with DRT-0073 ("No
+       access point") on buf_2/A, nand2_1/A and nor2_1/B: the cell's router had run another net's met1 within
+       met1.2 of any via on the pin (Y's met1 0.025 um from the pad of a via on nand2_1's A), and no LEF pin
+       offered another place.
+     - A pin stands on a crossing where a via with the kit's L1M1_PR pad fits inside the cell, clear of fixed
+       shapes of other nets and of the net's own vias, and holds that via's room in the negotiation like a via
+       of its own.
+     - ``every_pin_takes_a_via`` in ``src/layout/mod.rs``, which failed on buf_2's A on the code before the fix,
+       with ``a_pin_crowded_past_each_spacing_has_no_access``; ``make block`` and signoff ``routed``.
+     - closed
+   * - DR-90
+     - medium
+     - A pad drawn out to its wire is not in the router's clearance
+     - At the least pitch every routing of ``yolt__stress_latch_long_keeper`` was refused by the check step: the
+       piece that drew gate_bar's pad out to its wire came 50 by 110 nm (121 nm corner to corner) from store's
+       pad, which the clearance lists, built for pads and wires alone, did not see.
+     - The negotiation measures each such piece as drawn against other nets' met1 wires, pads and pieces, and
+       counts both nets as shared.
+     - ``a_pad_reach_is_measured_as_drawn`` in ``src/layout/route.rs``, which failed with the measure left out;
+       the latch with the long keeper routes at its first routing.
+     - closed
+   * - DR-91
+     - medium
+     - The master-slave flip-flop does not route at its least width
+     - At the least pitch ``yolt__stress_master_slave`` needs 17 sites, and none of its 8 orders routed there or
+       with one more site at the right edge. With a fourth and fifth placement at the routing grid's pitch it
+       routed after 63 routings and 47 s, each failing routing running its 40 passes.
+     - A routing is given up after 15 passes that leave no fewer nets unresolved than the least so far, only
+       strap limits that change the drawing are tried, and the search counts other nets without allocating. The
+       cell routes at 18 sites with the extra site split between the edges, at the 47th routing.
+     - ``yolt__stress_master_slave`` in the stress run; ``yolt cell --report`` in ``make bench`` prints its
+       routings and time.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -911,4 +1007,7 @@ were removed afterwards. DR-76 to DR-79 come from a review that fed wrong inputs
 router, the grid, the spacing check and the pipeline checks on a copy of the working tree, and each case was run
 against the code before its fix. DR-80 to DR-82 come from a second such review of the fixed code, on tracks the
 reviewer chose and on made-up module texts; the 112.8 nm of DR-80 was measured on one of about 2,800 random
-uneven grids that it routed. DR-83 was found by reading the change again before it was closed.
+uneven grids that it routed. DR-83 was found by reading the change again before it was closed. DR-84 to DR-88
+come from the fourth review of the library, whose figures were measured by that review on R and C extractions.
+DR-89 was found by the first ``make block`` at the least pitch, DR-90 and DR-91 by the first builds of the stress
+cells at the least pitch, counted by ``yolt cell`` in a build with printouts that were removed afterwards.

@@ -951,6 +951,29 @@ mod tests {
         assert!(met1.contains(&Rect::new(380 + 145, y - 115, 650 - 70, y + 115)), "{:?}", met1);
     }
 
+    // A's pad at x = 300 nm reaches its wire on the track at 645 nm with a piece from 445 to 575 nm, 230 nm tall.
+    // B's pad two rows up on the track at 790 nm stands 200 nm from A's pad but 70 by 110 nm (130 nm corner to
+    // corner) from the piece, under met1.2: both nets are shared. Without A's wire there is no piece and no
+    // conflict, and B one track further right keeps clear.
+    #[test]
+    fn a_pad_reach_is_measured_as_drawn() {
+        let grid = named(Grid::new(vec![300, 645, 790, 935, 1300], 24, 170, 1600, [(2, 22), (3, 21)], crate::layout::grid::tests::rules(), (230, 460, 170, 340)).unwrap(), &["A", "B"]);
+        let node = |layer, i, k| grid.index((layer, i, k)).unwrap();
+        let a = |reach: bool| NetRoute {
+            net: 0,
+            edges: if reach { vec![((MET1, 0, 7), (MET1, 1, 7))] } else { Vec::new() },
+            vias: vec![(0, 7)],
+            nodes: [node(LI1, 0, 7), node(MET1, 0, 7)].into_iter().chain(reach.then(|| node(MET1, 1, 7))).collect(),
+            pin: None,
+        };
+        let b = |track: i64| NetRoute { net: 1, edges: Vec::new(), vias: vec![(track, 9)], nodes: [node(LI1, track, 9), node(MET1, track, 9)].into_iter().collect(), pin: None };
+        for (reach, track, shared) in [(true, 2, true), (false, 2, false), (true, 3, false)] {
+            let routes = vec![a(reach), b(track)];
+            let (_, nets) = holding(&grid, &routes).conflicts(&routes);
+            assert_eq!(nets.len() == 2, shared, "reach {}, B on track {}: {:?}", reach, track, nets);
+        }
+    }
+
     // Two vias of one net on tracks 370 nm apart keep mcon.2 (200 nm between cuts) but bring their pads 80 nm
     // together, under met1.2; the second is refused. On tracks 460 nm apart both stand.
     #[test]

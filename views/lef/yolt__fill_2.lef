@@ -16,6 +16,9 @@ MACRO yolt__fill_2
         PORT 
             LAYER met1 ;
                 RECT 0.000 -0.240 0.920 0.240 ; 
+            LAYER mcon ;
+                RECT 0.145 -0.085 0.315 0.085 ; 
+                RECT 0.605 -0.085 0.775 0.085 ; 
         END 
     END VGND 
     PIN VNB 
@@ -41,6 +44,9 @@ MACRO yolt__fill_2
         PORT 
             LAYER met1 ;
                 RECT 0.000 3.840 0.920 4.320 ; 
+            LAYER mcon ;
+                RECT 0.145 3.995 0.315 4.165 ; 
+                RECT 0.605 3.995 0.775 4.165 ; 
         END 
     END VPWR 
     OBS 

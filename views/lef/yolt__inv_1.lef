@@ -15,7 +15,8 @@ MACRO yolt__inv_1
         ANTENNAGATEAREA 0.2475  ;
         PORT 
             LAYER li1 ;
-                RECT 0.605 1.445 0.775 1.955 ; 
+                RECT 0.145 1.445 0.555 1.615 ; 
+                RECT 0.385 1.615 0.555 1.955 ; 
         END 
     END A 
     PIN VGND 
@@ -25,6 +26,10 @@ MACRO yolt__inv_1
         PORT 
             LAYER met1 ;
                 RECT 0.000 -0.240 1.380 0.240 ; 
+            LAYER mcon ;
+                RECT 0.145 -0.085 0.315 0.085 ; 
+                RECT 0.605 -0.085 0.775 0.085 ; 
+                RECT 1.065 -0.085 1.235 0.085 ; 
         END 
     END VGND 
     PIN VNB 
@@ -50,27 +55,31 @@ MACRO yolt__inv_1
         PORT 
             LAYER met1 ;
                 RECT 0.000 3.840 1.380 4.320 ; 
+            LAYER mcon ;
+                RECT 0.145 3.995 0.315 4.165 ; 
+                RECT 0.605 3.995 0.775 4.165 ; 
+                RECT 1.065 3.995 1.235 4.165 ; 
         END 
     END VPWR 
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
-        ANTENNADIFFAREA 0.462  ;
+        ANTENNADIFFAREA 0.429  ;
         PORT 
             LAYER li1 ;
-                RECT 0.835 0.425 1.005 1.105 ; 
-                RECT 0.835 1.105 1.235 1.275 ; 
-                RECT 0.835 2.125 1.235 2.295 ; 
-                RECT 0.835 2.295 1.005 3.655 ; 
-                RECT 1.065 1.275 1.235 2.125 ; 
+                RECT 0.595 0.425 0.765 1.105 ; 
+                RECT 0.595 1.105 1.005 1.275 ; 
+                RECT 0.595 2.125 1.005 2.295 ; 
+                RECT 0.595 2.295 0.765 3.655 ; 
+                RECT 0.835 1.275 1.005 2.125 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 1.380 0.085 ; 
             RECT 0.000 3.995 1.380 4.165 ; 
-            RECT 0.375 0.085 0.545 1.275 ; 
-            RECT 0.375 2.805 0.545 3.995 ; 
+            RECT 0.175 0.085 0.345 1.275 ; 
+            RECT 0.175 2.805 0.345 3.995 ; 
     END 
 END yolt__inv_1 
 END LIBRARY 

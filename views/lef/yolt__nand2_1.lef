@@ -6,7 +6,7 @@ MACRO yolt__nand2_1
     CLASS CORE  ;
     FOREIGN yolt__nand2_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 1.840 BY 4.080 ;
+    SIZE 1.380 BY 4.080 ;
     SYMMETRY X Y ;
     SITE yolt12t ;
     PIN A 
@@ -15,7 +15,8 @@ MACRO yolt__nand2_1
         ANTENNAGATEAREA 0.2475  ;
         PORT 
             LAYER li1 ;
-                RECT 0.605 1.445 0.775 1.955 ; 
+                RECT 0.145 1.445 0.555 1.615 ; 
+                RECT 0.385 1.615 0.555 1.955 ; 
         END 
     END A 
     PIN B 
@@ -24,7 +25,8 @@ MACRO yolt__nand2_1
         ANTENNAGATEAREA 0.2475  ;
         PORT 
             LAYER li1 ;
-                RECT 1.065 2.125 1.235 2.635 ; 
+                RECT 0.605 2.465 0.975 2.635 ; 
+                RECT 0.805 2.125 0.975 2.465 ; 
         END 
     END B 
     PIN VGND 
@@ -33,7 +35,11 @@ MACRO yolt__nand2_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 -0.240 1.840 0.240 ; 
+                RECT 0.000 -0.240 1.380 0.240 ; 
+            LAYER mcon ;
+                RECT 0.145 -0.085 0.315 0.085 ; 
+                RECT 0.605 -0.085 0.775 0.085 ; 
+                RECT 1.065 -0.085 1.235 0.085 ; 
         END 
     END VGND 
     PIN VNB 
@@ -41,7 +47,7 @@ MACRO yolt__nand2_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.000 1.840 1.765 ; 
+                RECT 0.000 0.000 1.380 1.765 ; 
         END 
     END VNB 
     PIN VPB 
@@ -49,7 +55,7 @@ MACRO yolt__nand2_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.765 2.030 4.270 ; 
+                RECT -0.190 1.765 1.570 4.270 ; 
         END 
     END VPB 
     PIN VPWR 
@@ -58,36 +64,47 @@ MACRO yolt__nand2_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 3.840 1.840 4.320 ; 
+                RECT 0.000 3.840 1.380 4.320 ; 
+            LAYER mcon ;
+                RECT 0.145 3.995 0.315 4.165 ; 
+                RECT 0.605 3.995 0.775 4.165 ; 
+                RECT 1.065 3.995 1.235 4.165 ; 
         END 
     END VPWR 
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
-        ANTENNADIFFAREA 0.742  ;
+        ANTENNADIFFAREA 0.439  ;
         PORT 
             LAYER li1 ;
-                RECT 0.145 1.105 0.545 1.275 ; 
-                RECT 0.145 1.275 0.315 2.805 ; 
-                RECT 0.145 2.805 0.545 2.975 ; 
-                RECT 0.375 0.425 0.545 1.105 ; 
-                RECT 0.375 2.975 0.545 3.655 ; 
-                RECT 1.295 2.805 1.465 3.655 ; 
+                RECT 0.145 0.425 0.345 0.595 ; 
+                RECT 0.175 0.595 0.345 1.275 ; 
+                RECT 0.595 2.805 0.765 3.655 ; 
             LAYER met1 ;
-                RECT 0.315 2.775 0.620 2.820 ; 
-                RECT 0.315 2.820 1.525 2.960 ; 
-                RECT 0.315 2.960 0.620 3.005 ; 
-                RECT 1.220 2.775 1.525 2.820 ; 
-                RECT 1.220 2.960 1.525 3.005 ; 
+                RECT 0.115 0.905 0.405 1.120 ; 
+                RECT 0.115 1.120 0.750 1.135 ; 
+                RECT 0.190 1.135 0.750 1.260 ; 
+                RECT 0.190 2.140 0.540 2.280 ; 
+                RECT 0.190 2.280 0.330 2.990 ; 
+                RECT 0.190 2.990 0.825 3.130 ; 
+                RECT 0.400 1.970 0.750 2.110 ; 
+                RECT 0.400 2.110 0.540 2.140 ; 
+                RECT 0.535 2.945 0.825 2.990 ; 
+                RECT 0.535 3.130 0.825 3.175 ; 
+                RECT 0.610 1.260 0.750 1.970 ; 
+            LAYER mcon ;
+                RECT 0.175 0.935 0.345 1.105 ; 
+                RECT 0.595 2.975 0.765 3.145 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
-            RECT 0.000 -0.085 1.840 0.085 ; 
-            RECT 0.000 3.995 1.840 4.165 ; 
-            RECT 0.835 0.425 1.005 1.275 ; 
-            RECT 0.835 2.805 1.005 3.995 ; 
-            RECT 1.295 0.085 1.465 1.275 ; 
+            RECT 0.000 -0.085 1.380 0.085 ; 
+            RECT 0.000 3.995 1.380 4.165 ; 
+            RECT 0.175 2.805 0.345 3.995 ; 
+            RECT 0.595 0.425 0.765 1.275 ; 
+            RECT 1.015 0.085 1.185 1.275 ; 
+            RECT 1.015 2.805 1.185 3.995 ; 
     END 
 END yolt__nand2_1 
 END LIBRARY 

@@ -6,43 +6,44 @@ timestamp 0
 << nwell >>
 rect -38 353 314 854
 << pdiff >>
-rect 67 540 209 740
+rect 27 540 161 740
 << ndiff >>
-rect 67 107 209 237
+rect 27 107 161 237
 << poly >>
-rect 123 514 153 766
-rect 123 340 153 514
-rect 123 81 153 263
-rect 123 263 153 340
-rect 111 307 165 373
+rect 79 514 109 766
+rect 79 340 109 514
+rect 79 81 109 263
+rect 79 263 109 340
+rect 67 307 121 373
 << scpmoshvt >>
-rect 123 540 153 740
+rect 79 540 109 740
 << scnmos >>
-rect 123 107 153 237
+rect 79 107 109 237
 << polycont >>
-rect 121 323 155 357
+rect 77 323 111 357
 << pdiffc >>
-rect 75 595 109 629
-rect 75 663 109 697
-rect 167 595 201 629
-rect 167 663 201 697
+rect 35 595 69 629
+rect 35 663 69 697
+rect 119 595 153 629
+rect 119 663 153 697
 << ndiffc >>
-rect 75 119 109 153
-rect 75 187 109 221
-rect 167 119 201 153
-rect 167 187 201 221
+rect 35 119 69 153
+rect 35 187 69 221
+rect 119 119 153 153
+rect 119 187 153 221
 << locali >>
 rect 0 -17 276 17
 rect 0 799 276 833
-rect 121 289 155 391
-rect 75 561 109 816
-rect 167 561 201 731
-rect 75 0 109 255
-rect 167 85 201 255
-rect 167 221 247 255
-rect 167 425 247 459
-rect 167 425 201 595
-rect 213 221 247 459
+rect 77 289 111 391
+rect 35 561 69 816
+rect 119 561 153 731
+rect 35 0 69 255
+rect 119 85 153 255
+rect 29 289 111 323
+rect 119 221 201 255
+rect 119 425 201 459
+rect 119 425 153 595
+rect 167 221 201 459
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -54,9 +55,9 @@ rect 213 799 247 833
 rect 0 -48 276 48
 rect 0 768 276 864
 << labels >>
-flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
+flabel locali s 29 289 63 323 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 213 357 247 391 0 FreeSans 200 0 0 0 Y
+flabel locali s 121 425 155 459 0 FreeSans 200 0 0 0 Y
 port 6 nsew signal output
 flabel metal1 s 0 -48 276 48 0 FreeSans 200 0 0 0 VGND
 port 2 nsew ground bidirectional

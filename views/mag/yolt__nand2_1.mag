@@ -4,103 +4,106 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 353 406 854
+rect -38 353 314 854
 << pdiff >>
-rect 67 540 209 740
-rect 159 540 301 740
+rect 27 540 161 740
+rect 111 540 245 740
 << ndiff >>
-rect 67 107 209 237
-rect 159 107 301 237
+rect 27 107 161 237
+rect 111 107 245 237
 << poly >>
-rect 123 514 153 766
-rect 123 340 153 514
-rect 123 81 153 263
-rect 123 263 153 340
-rect 111 307 165 373
-rect 215 514 245 766
-rect 215 476 245 514
-rect 215 81 245 263
-rect 215 263 245 476
-rect 203 443 257 509
+rect 79 514 109 766
+rect 79 340 109 514
+rect 79 81 109 263
+rect 79 263 109 340
+rect 67 307 121 373
+rect 163 514 193 766
+rect 163 476 193 514
+rect 163 81 193 263
+rect 163 263 193 476
+rect 151 443 205 509
 << scpmoshvt >>
-rect 123 540 153 740
-rect 215 540 245 740
+rect 79 540 109 740
+rect 163 540 193 740
 << scnmos >>
-rect 123 107 153 237
-rect 215 107 245 237
+rect 79 107 109 237
+rect 163 107 193 237
 << polycont >>
-rect 121 323 155 357
-rect 213 459 247 493
+rect 77 323 111 357
+rect 161 459 195 493
 << pdiffc >>
-rect 75 595 109 629
-rect 75 663 109 697
-rect 167 595 201 629
-rect 167 663 201 697
-rect 259 595 293 629
-rect 259 663 293 697
+rect 35 595 69 629
+rect 35 663 69 697
+rect 119 595 153 629
+rect 119 663 153 697
+rect 203 595 237 629
+rect 203 663 237 697
 << ndiffc >>
-rect 75 119 109 153
-rect 75 187 109 221
-rect 167 119 201 153
-rect 167 187 201 221
-rect 259 119 293 153
-rect 259 187 293 221
+rect 35 119 69 153
+rect 35 187 69 221
+rect 119 119 153 153
+rect 119 187 153 221
+rect 203 119 237 153
+rect 203 187 237 221
 << locali >>
-rect 0 -17 368 17
-rect 0 799 368 833
-rect 121 289 155 391
-rect 213 425 247 527
-rect 75 561 109 731
-rect 167 561 201 816
-rect 259 561 293 731
-rect 75 85 109 255
-rect 167 85 201 255
-rect 259 0 293 255
-rect 29 221 109 255
-rect 29 561 109 595
-rect 29 221 63 595
-rect 75 561 109 595
-rect 259 561 293 595
+rect 0 -17 276 17
+rect 0 799 276 833
+rect 77 289 111 391
+rect 161 425 195 527
+rect 35 561 69 816
+rect 119 561 153 731
+rect 203 561 237 816
+rect 35 85 69 255
+rect 119 85 153 255
+rect 203 0 237 255
+rect 29 289 111 323
+rect 121 493 195 527
+rect 29 85 69 119
+rect 119 595 153 629
+rect 35 187 69 221
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
-rect 305 -17 339 17
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
-rect 305 799 339 833
-rect 75 561 109 595
-rect 259 561 293 595
+rect 119 595 153 629
+rect 35 187 69 221
 << metal1 >>
-rect 0 -48 368 48
-rect 0 768 368 864
-rect 78 564 290 592
-rect 63 555 121 601
-rect 121 555 124 601
-rect 247 555 305 601
-rect 244 555 247 601
+rect 0 -48 276 48
+rect 0 768 276 864
+rect 38 224 150 252
+rect 80 394 150 422
+rect 38 428 108 456
+rect 38 598 150 626
+rect 38 190 66 252
+rect 38 428 66 626
+rect 80 394 108 456
+rect 122 224 150 422
+rect 107 589 165 635
+rect 23 181 81 227
 << labels >>
-flabel locali s 121 357 155 391 0 FreeSans 200 0 0 0 A
+flabel locali s 29 289 63 323 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 213 425 247 459 0 FreeSans 200 0 0 0 B
+flabel locali s 121 493 155 527 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 29 357 63 391 0 FreeSans 200 0 0 0 Y
+flabel locali s 29 85 63 119 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
-flabel locali s 167 85 201 119 0 FreeSans 200 0 0 0 pull_down
-flabel metal1 s 0 -48 368 48 0 FreeSans 200 0 0 0 VGND
+flabel locali s 119 85 153 119 0 FreeSans 200 0 0 0 pull_down
+flabel metal1 s 0 -48 276 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s 29 799 63 833 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 s 0 768 368 864 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 768 276 864 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 368 816
-string MASKHINTS_NSDM 0 -38 368 310
-string MASKHINTS_PSDM 0 515 368 854
-string MASKHINTS_HVTP 0 504 368 816
-string MASKHINTS_NPC 0 303 368 513
-string MASKHINTS_STDCELL 0 0 368 816
+string FIXED_BBOX 0 0 276 816
+string MASKHINTS_NSDM 0 -38 276 310
+string MASKHINTS_PSDM 0 515 276 854
+string MASKHINTS_HVTP 0 504 276 816
+string MASKHINTS_NPC 0 303 276 513
+string MASKHINTS_STDCELL 0 0 276 816
 << end >>

@@ -30,7 +30,7 @@ module yolt__buf_2 (
 
     // Delays at input slew 0.0530 ns and load 0.0070 pF
     specify
-        (A +=> X) = (0.1261, 0.1613);
+        (A +=> X) = (0.1266, 0.1630);
     endspecify
 endmodule
 `endcelldefine

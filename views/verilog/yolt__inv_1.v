@@ -30,7 +30,7 @@ module yolt__inv_1 (
 
     // Delays at input slew 0.0530 ns and load 0.0035 pF
     specify
-        (A -=> Y) = (0.0722, 0.0421);
+        (A -=> Y) = (0.0724, 0.0421);
     endspecify
 endmodule
 `endcelldefine

@@ -30,7 +30,7 @@ module yolt__inv_4 (
 
     // Delays at input slew 0.0530 ns and load 0.0140 pF
     specify
-        (A -=> Y) = (0.0735, 0.0426);
+        (A -=> Y) = (0.0704, 0.0413);
     endspecify
 endmodule
 `endcelldefine

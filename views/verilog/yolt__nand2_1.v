@@ -32,8 +32,8 @@ module yolt__nand2_1 (
 
     // Delays at input slew 0.0530 ns and load 0.0035 pF
     specify
-        (A -=> Y) = (0.0794, 0.0588);
-        (B -=> Y) = (0.0897, 0.0634);
+        (A -=> Y) = (0.0769, 0.0565);
+        (B -=> Y) = (0.0868, 0.0608);
     endspecify
 endmodule
 `endcelldefine

@@ -32,8 +32,8 @@ module yolt__nor2_1 (
 
     // Delays at input slew 0.0530 ns and load 0.0035 pF
     specify
-        (A -=> Y) = (0.1423, 0.0496);
-        (B -=> Y) = (0.1261, 0.0458);
+        (A -=> Y) = (0.1340, 0.0479);
+        (B -=> Y) = (0.1185, 0.0442);
     endspecify
 endmodule
 `endcelldefine

@@ -57,23 +57,28 @@ channels of 0.25, 0.5 and 1.0 um, a gate tied to VPWR, an aoi21 and an oai22, an
 inverter and a transmission gate. The sequential shapes are drawn as well: a positive-edge TSPC flip-flop, a static
 latch with an input transmission gate and a clocked feedback inverter, a static master-slave flip-flop of two such
 latches, an xnor2 as an OAI21 of A, B and their NAND, a pulse generator, and long-channel variants of the latch
-keeper (L = 0.5 um) and of the TSPC (L = 0.18 um). Two more load the router: four nets that cross the columns
+keeper (L = 0.5 um) and of the TSPC (L = 0.18 um). Two show the least pitch beside gate pads: a latch whose storage
+node joins a clocked input inverter and a clocked feedback inverter, and a transmission gate whose split column
+shares its input contact with an inverter. Two more load the router: four nets that cross the columns
 between a five-input NAND and a four-input NOR, and a net that closes a loop of three series devices in each row and
 so has contacts at both ends of both rows. `make` builds them into `build/stress/`, and `signoff/stress.toml`,
 which takes each source as its schematic, runs the drawn checks on them. A failing check makes the run SIGNOFF
-FAIL. Their widths are listed below, as `yolt cell --report` printed them.
+FAIL. The widths of the sequential and router cases are listed below, as `yolt cell --report` printed them at
+the least pitch. The master-slave flip-flop routes only with one more site, after 47 routings.
 
 | stress cell | devices | sites |
 |---|---|---|
-| `yolt__stress_tspc` | 11 | 11 |
-| `yolt__stress_tspc_long` | 11 | 12 |
-| `yolt__stress_latch` | 12 | 11 |
-| `yolt__stress_latch_long_keeper` | 12 | 14 |
-| `yolt__stress_master_slave` | 22 | 21 |
-| `yolt__stress_xnor2` | 10 | 9 |
-| `yolt__stress_pulse` | 12 | 11 |
-| `yolt__stress_crossing` | 18 | 11 |
-| `yolt__stress_both_ends` | 8 | 8 |
+| `yolt__stress_tspc` | 11 | 9 |
+| `yolt__stress_tspc_long` | 11 | 10 |
+| `yolt__stress_latch` | 12 | 9 |
+| `yolt__stress_latch_long_keeper` | 12 | 12 |
+| `yolt__stress_storage_node` | 14 | 11 |
+| `yolt__stress_inverter_tgate` | 6 | 5 |
+| `yolt__stress_master_slave` | 22 | 18 |
+| `yolt__stress_xnor2` | 10 | 7 |
+| `yolt__stress_pulse` | 12 | 9 |
+| `yolt__stress_crossing` | 18 | 10 |
+| `yolt__stress_both_ends` | 8 | 6 |
 
 ```
 signoff run signoff/stress.toml --only drc,abutment,lvs,lef,pex
@@ -112,24 +117,31 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | cell           | function                                  | sites |
 |----------------|-------------------------------------------|-------|
 | `yolt__inv_1`  | Y = !A                                    | 3     |
-| `yolt__inv_4`  | Y = !A, drive 4 (pfet 4.0 um in four fingers, nfet 2.6 um in three) | 6 |
-| `yolt__buf_2`  | X = A, in two stages (inner net `mid`)    | 5     |
-| `yolt__conb_1` | HI = 1 and LO = 0                         | 4     |
-| `yolt__nor2_1` | Y = !(A \| B)                              | 4     |
-| `yolt__nand2_1` | Y = !(A & B)                             | 4     |
+| `yolt__inv_4`  | Y = !A, drive 4 (pfet 4.0 um in four fingers, nfet 2.6 um in three) | 5 |
+| `yolt__buf_2`  | X = A, in two stages (inner net `mid`)    | 4     |
+| `yolt__conb_1` | HI = 1 and LO = 0                         | 3     |
+| `yolt__nor2_1` | Y = !(A \| B)                              | 3     |
+| `yolt__nand2_1` | Y = !(A & B)                             | 3     |
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
 | `yolt__fill_2` | filler                                    | 2     |
 
 Each cell has a datasheet in `doc/datasheets/` beside the nearest cell of sky130_fd_sc_hd (section 6).
 
-buf_2 is sized as sky130_fd_sc_hd__buf_2 and is one site wider than it. Its three gates are 0.46 um apart, because
-the diffusion contacts stand on the 0.23 um columns of the routing grid. Four contacts with their licon.5a enclosure
-and the diff/tap.3 margin at both edges then need 1.90 um, more than the kit's four sites (1.84 um), while the kit
-draws the pitch between the two output gates at 0.42 um. conb_1, nor2_1 and nand2_1 are each one site wider
-than their kit cells (three sites) for the same reason, because two gates need 1.44 um. inv_4 is one site wider
-than sky130_fd_sc_hd__inv_4 (five sites): its pfet needs four fingers in a p row of 1.145 um, and four gates need
-2.36 um. A filler is as many sites wide as the number that its name ends in. conb_1 holds HI and LO through transistors only. A pfet
+Every cell is as many sites wide as its sky130_fd_sc_hd counterpart, with the gate columns at the least pitch of
+section 4. The width that each cell needs, from the left edge to the margin past its last contact, is listed below
+beside its sites.
+
+| cell | gates | width needed (um) | sites | kit cell's sites |
+|---|---|---|---|---|
+| inv_1 | 1 | 0.94 | 3 | 3 |
+| nand2_1, nor2_1, conb_1 | 2 | 1.36 | 3 | 3 |
+| buf_2 | 3 | 1.835 | 4 | 4 |
+| inv_4 | 4 | 2.255 | 5 | 5 |
+
+buf_2 has 5 nm to spare: its first stage's fingers (0.64 and 0.42 um) share a VPWR and a VGND contact with the
+second stage's taller ones (1.0 and 0.65 um), so that junction takes the notched pitch of 0.475 um. inv_1 needs only
+0.94 um, but two sites (0.92 um) leave no room for diff/tap.3 at both edges. A filler is as many sites wide as the number that its name ends in. conb_1 holds HI and LO through transistors only. A pfet
 pulls HI up with its gate on LO, an nfet pulls LO down with its gate on HI, and a diode-connected pfet on HI and
 nfet on LO leave the circuit one stable state from any power-up state. No gate of conb_1 is tied to a rail.
 
@@ -169,18 +181,32 @@ long as the stage still needs no more than 8 columns. A latch or flip-flop, whos
 over the cell, is thus split into stages that the search can take. Every distinct order of a stage's gates is
 tried, with each finger turned both ways, and a stage joined through diffusion into more than 8 columns is refused
 by name. The stages are then joined in every order (at most 8192 joins, so at most 7 stages), with up to 8 best
-orders of each. The fewest diffusion breaks win, then the narrowest placement, then the shortest summed span of the
-nets from their leftmost to their rightmost contact or gate, then the first order tried, so builds stay
-byte-identical. The span keeps the nets of a flip-flop short enough to route. A break is a column
+orders of each. The fewest diffusion breaks win, then the fewest sites, then the least diffusion area on the
+contacts of output nets, then the narrowest placement, then the shortest summed span of the nets from their
+leftmost to their rightmost contact or gate, then the first order tried, so builds stay byte-identical. Each
+finger is turned so that the row has the fewest breaks and, among those, the fewest contacts on output nets,
+because an output drain at both ends of a parallel network doubles its junction area and its load: nand2_1's
+pull-up fingers face each other across one Y drain with VPWR at both outer ends. The span keeps the nets of a
+flip-flop short enough to route. A break is a column
 where some row starts a new island of diffusion. A break in one row moves the whole column, so the other row breaks
 there too. The placement takes the columns, their gate nets and the orientation of each finger as the ordering step
 gives them, and a drawn cell with more breaks than the ordering's minimum fails the build. Fingers of a gate that
 has more p than n fingers, or the reverse, stand alone in their row, and the ordering step also tries each pairing
 of a lone p finger with a lone n finger of another gate into a split column. A split column's poly is cut between
 the rows, and each half runs to its own gate pad, the p half to the pad row near the p row and the n half to the one
-near the n row, 0.35 um apart across the cut (poly.2 asks 0.21 um). Because a split column fills both pad rows, it
-and the column after it stand one node further from their left neighbour, still sharing its contact. At equal
-breaks the ordering step takes the set with fewer columns. The values below are
+near the n row, 0.35 um apart across the cut (poly.2 asks 0.21 um). Because a split column fills both pad rows, its
+neighbours stand a pad and poly.2 away from it (0.27 + 0.21 = 0.48 um), still sharing their contacts. At equal
+breaks the ordering step takes the set with fewer columns.
+
+Gate columns stand at the least pitch that the rules allow, set for each pair of neighbouring columns, and only the
+cell edges and the pins lie on the site grid. A diffusion contact lies licon.11's standard-cell spacing (0.050 um,
+which `yolt template` reads from the tech file) from each gate beside it, so two gates of L = 0.15 um with a contact
+between them stand 0.15 + 0.17 + 2 x 0.05 = 0.42 um apart. Each pair also keeps poly.2 between the two stripes and
+from each gate pad (0.27 um wide) to the other stripe, which at L = 0.15 um asks the same 0.42 um. Gate pads closer
+than 0.48 um alternate between the two pad rows. The first contact stands half of diff/tap.3 plus the contact's
+half side (0.135 + 0.125 = 0.26 um) from the left edge, and the cell takes as many sites as its last contact and
+the same margin need. Where a placement at the least pitch does not route, it is tried again with each contact at
+least a routing node (0.23 um) from its gate, as in section 4's order of fallbacks. The values below are
 those of `template/yolt12t.toml` and come from the rules named beside them.
 
 | value | n row | p row | rule |
@@ -192,10 +218,11 @@ those of `template/yolt12t.toml` and come from the rules named beside them.
 Every finger of a row hangs from one edge nearer the gate pads, which the generator chooses so that the fingers
 keep the most contacts and then the shortest gates. A contact between fingers of unequal width holds licons only
 within the shorter finger, and the taller finger's diffusion is notched poly.4 short of the shorter finger's gate.
-The gates of such a junction are shifted apart by up to the licon.11 margin, so that the taller finger keeps
-poly.7 past its own gate, and a junction that no shift can serve is widened by one node. The distance from a gate to
-its contacts follows its L (licon.11 and poly.7), so channels from 0.15 to 1.0 um are drawn, and a longer L is
-refused. `yolt cell` also derives the template's values again from the rules on file, and a missing, garbled or
+The gates of such a junction stand far enough apart for the taller finger to keep poly.7 past its own gate and
+poly.4 from its notch to the other gate (0.075 + 0.25 + 0.075 + 0.075 = 0.475 um at L = 0.15 um). inv_4's nfet of
+2.6 um folds into fingers of 0.865, 0.865 and 0.87 um, so one of its junctions takes that pitch. The distance from a
+gate to its contacts follows its L (licon.11 and poly.7), so channels from 0.15 to 1.0 um are drawn, and a longer L
+is refused. `yolt cell` also derives the template's values again from the rules on file, and a missing, garbled or
 inconsistent value is refused by its name and rule.
 
 The router connects every net on li1 and met1. Its vertical tracks are taken from the placement: every contact
@@ -209,15 +236,22 @@ within li.3 of a gate pad fails by name. The first pass routes one net at a time
 the routes already laid as walls. Where a net is left unrouted or two nets share clearance, every net is ripped up
 and routed again at a growing cost for each node that it shares with another net and a cost that accumulates on
 nodes shared in earlier passes (negotiated congestion, as in PathFinder), with the nets left over moved to the front
-of the next pass. The passes are bounded by count (40). Each signal port gets a pin on a li1 node of its net at a
-track crossing of the site grid, nearest the middle row, or at the end of a path to the nearest free crossing whose
-last step runs on li1, so that the pin's li1 meets li.6.
+of the next pass. The passes are bounded by count (40), and a routing is given up after 15 passes in a row that
+leave no fewer nets unresolved than the least so far (the library and stress cells resolve within 5 such passes).
+Each signal port gets a pin on a li1 node of its net at a track crossing of the site grid where a block router can
+drop a via: the via's mcon and its 0.29 by 0.23 um met1 pad (the kit's L1M1_PR) must fit inside the cell, clear of
+fixed shapes of other nets and of the net's own vias. Crossings with no other net's met1 or via in reach of that
+via come first, then those nearest the middle row. Where the net covers no such crossing, a path runs to the
+nearest one, with its last step on li1 so that the pin's li1 meets li.6. The pin then holds that via's room in the
+negotiation, so that no other net's met1 comes within met1.2 of its pad and no via within mcon.2 or met1.2.
 
 Where routing fails, the next placements are tried in a fixed order, each bounded by count: the straps to the
 rails give up their innermost contacts one at a time, then the next of the ordering step's best orders (up to 8,
-all with the fewest breaks) is placed, and then each of these is placed one site wider, with the extra room at
-the right edge and then split between both edges. A cell that fails after all of them is refused with the nets
-left, or the spacing fault of its last routing, and the number of routings tried.
+all with the fewest breaks) is placed, then each of these is placed one site wider, with the extra room at the
+right edge and then split between both edges, and last each is placed with its contacts at least a routing node
+from their gates, without and with that site. A strap limit below the most licons of any strapped contact is the
+only one that changes what is drawn, so only those are tried. A cell that fails after all of them is refused with
+the nets left, or the spacing fault of its last routing, and the number of routings tried.
 
 Before the router returns, the gaps within each net are closed, so that no gap under li.3 or met1.2 opens
 between two shapes of one net. Nodes of one net on neighbouring tracks or rows, or within the layer's spacing along
@@ -226,7 +260,8 @@ a corner path where no other net's clearance forbids it. A diagonal that no corn
 in the negotiation, so the net is routed again. A via's met1 pad (0.29 by 0.23 um, met1.4 and met1.5 around the
 mcon) reaches out to the near edge of each wire of its net in its row that comes within met1.2, 15 nm on tracks
 0.23 um apart, and no further: a pad drawn out to the wire's centre comes 0.139 um from another net's pad two
-tracks and two rows away. Gaps between two fixed shapes of one net are left as the shapes draw them, because the
+tracks and two rows away. Such a piece is taller than the wire that it reaches, so the negotiation measures each
+piece as drawn against other nets' met1 wires, pads and pieces. Gaps between two fixed shapes of one net are left as the shapes draw them, because the
 template puts no two such shapes on neighbouring tracks or rows. Last, the check step measures the
 drawn li1, met1 and mcon shapes of different nets against li.3 and met1.2, and every two mcons against mcon.2. A
 routing whose drawing fails is set aside like an unrouted one and the next is tried, and the last failure is

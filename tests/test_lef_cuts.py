@@ -120,14 +120,18 @@ def read_geometry(reader, abstract, owner):
             reader.fail(f"'{word}' in {owner}, which has no END")
 
 
+def read_end(reader, owner, name):
+    closing = reader.next(owner)
+    if closing != name:
+        reader.fail(f"END {closing} closes {owner}")
+
+
 def read_pin(reader, abstract, name):
     owner = f"PIN {name}"
     while True:
         word = reader.next(owner)
         if word == "END":
-            closing = reader.next(owner)
-            if closing != name:
-                reader.fail(f"END {closing} closes {owner}")
+            read_end(reader, owner, name)
             return
         if word == "PORT":
             read_geometry(reader, abstract, owner)
@@ -142,9 +146,7 @@ def read_macro(reader, name):
     while True:
         word = reader.next(owner)
         if word == "END":
-            closing = reader.next(owner)
-            if closing != name:
-                reader.fail(f"END {closing} closes {owner}")
+            read_end(reader, owner, name)
             return abstract
         if word == "PIN":
             read_pin(reader, abstract, reader.next(owner))

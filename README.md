@@ -490,16 +490,16 @@ judges with DRC in KLayout and Magic, with LVS against the cell schematics, and 
 layouts. `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
-The figures of the library block are listed below, from the clean-clone run of `.ci/run` at commit 80e68a3 on two
-cores (`taskset -c 0,1`). The worst slack is the one that timing-driven placement reports.
+The figures of the library block are listed below, from the clean-clone run of `.ci/run` at commit 42159b7 on two
+cores (`taskset -c 0,1`, without PYTHON_EXE). The worst slack is the one that timing-driven placement reports.
 
 | figure | value |
 |---|---|
 | die | 59.80 by 48.96 um |
 | core | 2064.5 um2 (110 sites by 10 rows) |
-| instances | 515 (8 each of inv_1, inv_4, buf_2, conb_1, nor2_1 and nand2_1, 18 tap_1, 425 fill_2, 24 fill_1) |
-| utilisation | 20.5 % (424.2 um2 of cells, fill excluded) |
-| signal wire | 491 um |
+| instances | 534 (8 each of inv_1, inv_4, buf_2, conb_1, nor2_1 and nand2_1, 18 tap_1, 446 fill_2, 22 fill_1) |
+| utilisation | 16.9 % (349.1 um2 of cells, fill excluded) |
+| signal wire | 478 um |
 | detailed-route violations | 0 |
-| worst slack | 5.49 ns |
-| flow wall time | 57 s |
+| worst slack | 5.50 ns |
+| flow wall time | 54 s |

@@ -103,11 +103,11 @@ type LastContact = Option<(i64, String, i64)>;
 // it or stands diff/tap.3 clear of the row's last contact; otherwise the nearest x where every row stands clear.
 fn left_contact(at: i64, column: &Column, last: &[LastContact; 2], spacings: &Spacings) -> i64 {
     let fingers = [&column.p, &column.n];
-    let reach_clear = |x: i64, row: usize| match (fingers[row], &last[row]) {
+    let shares_or_clears = |x: i64, row: usize| match (fingers[row], &last[row]) {
         (Some(finger), Some((contact, net, _))) => (*contact == x && *net == finger.source) || x - spacings.side >= contact + spacings.side + spacings.diffusion,
         _ => true,
     };
-    if (0..2).all(|row| reach_clear(at, row)) {
+    if (0..2).all(|row| shares_or_clears(at, row)) {
         return at;
     }
     let mut x = at;

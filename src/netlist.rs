@@ -91,8 +91,42 @@ pub struct Cell {
     pub devices: Vec<Device>,
     pub probes: Vec<String>,
     pub functions: Vec<Function>,
+    pub storage: Option<Storage>,
     pub class: CellClass,
     pub path: PathBuf,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum StorageKind {
+    Ff,
+    Latch,
+}
+
+// One "* storage:" line: Liberty's ff (next_state, clocked_on) or latch (data_in, enable) group
+#[derive(Debug, Clone, PartialEq)]
+pub struct Storage {
+    pub kind:     StorageKind,
+    pub state:    String,
+    pub inverted: String,
+    pub data:     Expr,
+    pub clock:    Expr,
+    pub line:     usize,
+}
+
+impl StorageKind {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            StorageKind::Ff => "ff",
+            StorageKind::Latch => "latch",
+        }
+    }
+
+    pub fn keys(self) -> [&'static str; 2] {
+        match self {
+            StorageKind::Ff => ["next_state", "clocked_on"],
+            StorageKind::Latch => ["data_in", "enable"],
+        }
+    }
 }
 
 // One "* function: OUTPUT = EXPRESSION" line of the source
@@ -133,6 +167,7 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     let mut devices: Vec<Device> = Vec::new();
     let mut probes: Vec<String> = Vec::new();
     let mut functions: Vec<Function> = Vec::new();
+    let mut storage: Option<Storage> = None;
     let mut class = CellClass::Core;
     let mut ended = false;
 
@@ -152,6 +187,11 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
                     .ok_or_else(|| Error::at(path, line_number, "a function line reads '* function: OUTPUT = EXPRESSION'"))?;
                 let expression = function::parse(text.trim()).map_err(|error| Error::at(path, line_number, error))?;
                 functions.push(Function { output: output.trim().to_string(), expression, line: line_number });
+            } else if let Some(rest) = comment.strip_prefix("storage:") {
+                if storage.is_some() {
+                    return Err(Error::at(path, line_number, "a second storage line; a cell holds one ff or latch"));
+                }
+                storage = Some(parse_storage(rest).map_err(|error| Error::at(path, line_number, error))?.at(line_number));
             } else if let Some(rest) = comment.strip_prefix("class:") {
                 class = match rest.trim() {
                     "core" => CellClass::Core,
@@ -220,9 +260,45 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<Cell> {
     if !ended {
         return Err(Error::new(format!("{}: .subckt {} has no .ends", path.display(), name)));
     }
-    let cell = Cell { name, ports, devices, probes, functions, class, path: path.to_path_buf() };
+    let cell = Cell { name, ports, devices, probes, functions, storage, class, path: path.to_path_buf() };
     check_cell(&cell)?;
     Ok(cell)
+}
+
+// "ff IQ IQ_N next_state D clocked_on CLK" or "latch IQ IQ_N data_in D enable GATE"
+fn parse_storage(text: &str) -> std::result::Result<Storage, String> {
+    const FORM: &str = "a storage line reads '* storage: ff STATE STATE_N next_state EXPRESSION clocked_on EXPRESSION' \
+        or '* storage: latch STATE STATE_N data_in EXPRESSION enable EXPRESSION'";
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let kind = match words.first() {
+        Some(&"ff") => StorageKind::Ff,
+        Some(&"latch") => StorageKind::Latch,
+        _ => return Err(FORM.to_string()),
+    };
+    let [data_key, clock_key] = kind.keys();
+    let (Some(state), Some(inverted)) = (words.get(1), words.get(2)) else { return Err(FORM.to_string()) };
+    let at = |key: &str| words.iter().position(|word| *word == key);
+    let (Some(data_at), Some(clock_at)) = (at(data_key), at(clock_key)) else { return Err(FORM.to_string()) };
+    if data_at != 3 || clock_at <= data_at + 1 || clock_at + 1 >= words.len() {
+        return Err(FORM.to_string());
+    }
+    if state == inverted || [data_key, clock_key].contains(state) || [data_key, clock_key].contains(inverted) {
+        return Err(format!("storage names '{}' and '{}' must differ from each other and from the keys", state, inverted));
+    }
+    let data = function::parse(&words[data_at + 1..clock_at].join(" ")).map_err(|error| error.message)?;
+    let clock = function::parse(&words[clock_at + 1..].join(" ")).map_err(|error| error.message)?;
+    Ok(Storage { kind, state: state.to_string(), inverted: inverted.to_string(), data, clock, line: 0 })
+}
+
+impl Storage {
+    fn at(mut self, line: usize) -> Storage {
+        self.line = line;
+        self
+    }
+
+    pub fn names(&self) -> [&str; 2] {
+        [&self.state, &self.inverted]
+    }
 }
 
 // Names that xschem gives unnamed wires (net1, #net2) and Magic gives unlabelled nodes (a#0). A source net
@@ -480,9 +556,27 @@ fn check_cell(cell: &Cell) -> Result<()> {
             return Err(at(format!("a second function of {}", function.output)));
         }
         for pin in function.expression.pins() {
-            if !cell.ports.contains(&pin) || port_role(&pin) != Some(PortRole::Input) {
+            let stored = cell.storage.as_ref().is_some_and(|storage| storage.names().contains(&pin.as_str()));
+            if !stored && (!cell.ports.contains(&pin) || port_role(&pin) != Some(PortRole::Input)) {
                 return Err(at(format!("function of {} reads '{}', which is no input port of {}", function.output, pin, cell.name)));
             }
+        }
+    }
+    if let Some(storage) = &cell.storage {
+        for (key, expression) in storage.kind.keys().iter().zip([&storage.data, &storage.clock]) {
+            for pin in expression.pins() {
+                if !cell.ports.contains(&pin) || port_role(&pin) != Some(PortRole::Input) {
+                    return Err(Error::at(path, storage.line, format!("{} reads '{}', which is no input port of {}", key, pin, cell.name)));
+                }
+            }
+        }
+        for name in storage.names() {
+            if cell.ports.iter().any(|port| port == name) || cell.inner_nets().iter().any(|net| net == name) {
+                return Err(Error::at(path, storage.line, format!("storage name '{}' is also a net of {}", name, cell.name)));
+            }
+        }
+        if !cell.functions.iter().any(|function| function.expression.pins().iter().any(|pin| storage.names().contains(&pin.as_str()))) {
+            return Err(Error::at(path, storage.line, format!("no function of {} reads {} or {}", cell.name, storage.state, storage.inverted)));
         }
     }
     let inner = cell.inner_nets();
@@ -523,6 +617,51 @@ mod tests {
     const INVERTER: &str = "* probe:\n.subckt yolt__inv_1 A VGND VNB VPB VPWR Y\n\
         XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15\n\
         XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15\n.ends\n";
+
+    const FLOP: &str = "* storage: ff IQ IQ_N next_state D clocked_on CLK\n* function: Q = IQ\n\
+        .subckt yolt__tspcff_1 CLK D Q VGND VNB VPB VPWR\n\
+        XMP Q D held VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15\n\
+        XMC held CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15\n\
+        XMN Q D VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15\n.ends\n";
+
+    #[test]
+    fn reads_a_storage_line_and_refuses_wrong_ones() {
+        let cell = parse(FLOP).unwrap();
+        let storage = cell.storage.as_ref().unwrap();
+        assert_eq!((storage.kind, storage.state.as_str(), storage.inverted.as_str(), storage.line), (StorageKind::Ff, "IQ", "IQ_N", 1));
+        assert_eq!((storage.data.liberty(), storage.clock.liberty()), ("D".to_string(), "CLK".to_string()));
+        let latch = parse(&FLOP.replace("ff IQ IQ_N next_state D clocked_on CLK", "latch IQ IQ_N data_in D enable !CLK")).unwrap();
+        assert_eq!(latch.storage.unwrap().clock.liberty(), "(!CLK)");
+        assert!(parse(INVERTER).unwrap().storage.is_none());
+
+        for (storage, function, expected) in [
+            ("ff IQ IQ_N next_state D clocked_on CLK", "Q = IQ_N", ""),
+            ("ff IQ IQ_N next_state D clocked_on CLK", "Q = IQB", "no input port"),
+            ("ff IQ IQ_N next_state D clocked_on CLK", "Q = D", "no function of yolt__tspcff_1 reads IQ or IQ_N"),
+            ("ff IQ IQ_N next_state Q clocked_on CLK", "Q = IQ", "next_state reads 'Q'"),
+            ("ff IQ IQ_N next_state D clocked_on VPWR", "Q = IQ", "clocked_on reads 'VPWR'"),
+            ("ff held IQ_N next_state D clocked_on CLK", "Q = held", "'held' is also a net"),
+            ("ff IQ IQ next_state D clocked_on CLK", "Q = IQ", "must differ"),
+            ("ff IQ IQ_N data_in D enable CLK", "Q = IQ", "a storage line reads"),
+            ("latch IQ IQ_N next_state D clocked_on CLK", "Q = IQ", "a storage line reads"),
+            ("ff IQ IQ_N clocked_on CLK next_state D", "Q = IQ", "a storage line reads"),
+            ("ff IQ IQ_N next_state D clocked_on", "Q = IQ", "a storage line reads"),
+            ("ff IQ IQ_N next_state (D clocked_on CLK", "Q = IQ", "not closed"),
+            ("flop IQ IQ_N next_state D clocked_on CLK", "Q = IQ", "a storage line reads"),
+            ("", "Q = IQ", "a storage line reads"),
+        ] {
+            let text = FLOP.replace("ff IQ IQ_N next_state D clocked_on CLK", storage).replace("Q = IQ\n", &format!("{}\n", function));
+            match parse(&text) {
+                Ok(_) => assert!(expected.is_empty(), "{} / {} parsed", storage, function),
+                Err(error) => {
+                    assert!(!expected.is_empty() && error.message.contains(expected), "{} / {}: {}", storage, function, error);
+                    assert!(error.message.starts_with("cells/test.sp:1:") || error.message.starts_with("cells/test.sp:2:"), "{}", error);
+                }
+            }
+        }
+        let twice = FLOP.replace("* function", "* storage: ff IQ IQ_N next_state D clocked_on CLK\n* function");
+        assert!(parse(&twice).unwrap_err().message.contains("a second storage line"));
+    }
 
     #[test]
     fn reads_an_inverter() {

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "flow/platform/yolt12t"
 CHECK = ROOT / "flow/route-violations"
 RECIPE = ROOT / "tests/cases/flow/config.mk"
+COUNTER = ROOT / "tests/cases/flow/counter/config.mk"
+COUNTER_ASYNC = ROOT / "tests/cases/flow/counter_async_reset/config.mk"
+REGISTERS = PLATFORM / "registers.tcl"
 TEMPLATE = ROOT / "template/yolt12t.toml"
 VIEWS = ROOT / "build/views"
 SCRATCH = ROOT / "build/test-flow-recipe"
@@ -175,10 +178,99 @@ class LibraryNetlist(unittest.TestCase):
         (self.folder / "lef/yolt__inv_1.lef").write_text("MACRO yolt__inv_1\n    PIN A\n    END A\nEND yolt__inv_1\n")
         self.assert_refused(self.generate(["yolt__inv_1"]), "pin A of yolt__inv_1 has no USE or DIRECTION")
 
-    def test_clocked_cell_is_refused(self):
+    def flip_flop(self, storage, name="tspcff_1"):
+        devices = "XM1 Q D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+        if storage:
+            devices = f"* storage: {storage}\n{devices}"
+        self.cell(name, "CLK D Q", devices, [("CLK", "INPUT"), ("D", "INPUT"), ("Q", "OUTPUT")])
+
+    def test_sequential_cell_is_clocked_from_the_clock_port(self):
+        self.cell("inv_1", "A Y", "XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n",
+                  [("A", "INPUT"), ("Y", "OUTPUT")])
+        self.flip_flop("ff IQ IQ_N next_state D clocked_on CLK")
+        result = self.generate(["yolt__inv_1", "yolt__tspcff_1"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.out.read_text()
+        self.assertIn("module yolt_library (\n    CLK,", text)
+        self.assertIn("input  CLK;", text)
+        self.assertIn("yolt__inv_1 inv_1_1 (.A(a_1), .Y(y_1));", text)
+        self.assertIn("yolt__tspcff_1 tspcff_1_0 (.CLK(CLK), .D(y_0), .Q(tspcff_1_0_q));", text)
+        self.assertIn("yolt__tspcff_1 tspcff_1_1 (.CLK(CLK), .D(y_1), .Q(tspcff_1_1_q));", text)
+        self.assertIn("output tspcff_1_1_q;", text)
+        self.assertIn("output y_1;", text)
+
+    def test_sequential_cell_ahead_of_the_chain_takes_its_end(self):
+        self.flip_flop("ff IQ IQ_N next_state D clocked_on CLK")
+        self.cell("inv_1", "A Y", "XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n",
+                  [("A", "INPUT"), ("Y", "OUTPUT")])
+        result = self.generate(["yolt__tspcff_1", "yolt__inv_1"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("yolt__tspcff_1 tspcff_1_0 (.CLK(CLK), .D(y_0), .Q(tspcff_1_0_q));", self.out.read_text())
+
+    def test_latch_enable_and_extra_input(self):
         device = "XM1 Q D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
-        self.cell("dfxtp_1", "CLK D Q", device, [("CLK", "INPUT"), ("D", "INPUT"), ("Q", "OUTPUT")])
-        self.assert_refused(self.generate(["yolt__dfxtp_1"]), "clock or gate input")
+        self.cell("plat_1", "GATE D B Q", f"* storage: latch IQ IQ_N data_in D & !B enable GATE\n{device}",
+                  [("D", "INPUT"), ("B", "INPUT"), ("GATE", "INPUT"), ("Q", "OUTPUT")])
+        result = self.generate(["yolt__plat_1"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.out.read_text()
+        self.assertIn("yolt__plat_1 plat_1_1 (.GATE(CLK), .D(a_1), .B(plat_1_1_b), .Q(plat_1_1_q));", text)
+        self.assertIn("input  plat_1_1_b;", text)
+
+    def test_no_sequential_cell_gives_no_clock_port(self):
+        self.cell("inv_1", "A Y", "XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n",
+                  [("A", "INPUT"), ("Y", "OUTPUT")])
+        result = self.generate(["yolt__inv_1"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertNotIn("CLK", self.out.read_text())
+
+    def test_clocked_cell_without_storage_is_refused(self):
+        self.flip_flop("", name="dfxtp_1")
+        self.assert_refused(self.generate(["yolt__dfxtp_1"]), r"clock or gate input, but .*dfxtp_1\.sp holds no storage line")
+
+    def test_garbled_storage_line_fails(self):
+        cases = {
+            "ff": "a storage line reads",
+            "flop IQ IQ_N next_state D clocked_on CLK": "a storage line reads",
+            "ff IQ IQ_N next_state D": "a storage line reads",
+            "ff IQ IQ_N next_state D clocked_on": "a storage line reads",
+            "ff IQ IQ_N next_state clocked_on CLK": "a storage line reads",
+            "ff IQ IQ_N clocked_on CLK next_state D": "a storage line reads",
+            "latch IQ IQ_N next_state D clocked_on CLK": "a storage line reads",
+            "ff IQ IQ next_state D clocked_on CLK": "must differ",
+            "ff IQ IQ_N next_state D clocked_on CLK;": "clocked_on is no expression",
+            "ff IQ IQ_N next_state (D clocked_on CLK": "next_state is no expression",
+            "ff IQ IQ_N next_state D & & D clocked_on CLK": "next_state is no expression",
+            "ff IQ IQ_N next_state D CLK clocked_on CLK": "next_state is no expression",
+            "ff IQ IQ_N next_state D clocked_on 1": "clocked_on reads no pin",
+            "ff IQ IQ_N next_state D clocked_on CK": "clocked_on reads 'CK', which is no port",
+            "ff IQ IQ_N next_state D clocked_on D": "reads D as data and clock",
+        }
+        for storage, expected in cases.items():
+            with self.subTest(storage=storage):
+                self.out.unlink(missing_ok=True)
+                self.flip_flop(storage)
+                self.assert_refused(self.generate(["yolt__tspcff_1"]), expected)
+
+    def test_second_storage_line_fails(self):
+        self.flip_flop("ff IQ IQ_N next_state D clocked_on CLK")
+        source = self.folder / "cells/tspcff_1.sp"
+        source.write_text("* storage: ff IQ IQ_N next_state D clocked_on CLK\n" + source.read_text())
+        self.assert_refused(self.generate(["yolt__tspcff_1"]), r"tspcff_1\.sp:3: a second storage line")
+
+    def test_clock_that_is_no_lef_input_fails(self):
+        device = "XM1 Q D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+        self.cell("tspcff_1", "CLK D Q", f"* storage: ff IQ IQ_N next_state D clocked_on CLK\n{device}",
+                  [("D", "INPUT"), ("Q", "OUTPUT")])
+        self.assert_refused(self.generate(["yolt__tspcff_1"]), "reads CLK, which is no input pin of its LEF")
+
+    def test_unreadable_source_fails(self):
+        (self.folder / "cells/tspcff_1.sp").write_bytes(b"* storage: ff \xff\xfe\n.subckt yolt__tspcff_1 CLK D Q\n")
+        self.assert_refused(self.generate(["yolt__tspcff_1"]), r"tspcff_1\.sp: .*codec can't decode")
+
+    def test_source_without_subcircuit_fails(self):
+        (self.folder / "cells/tspcff_1.sp").write_text("* storage: ff IQ IQ_N next_state D clocked_on CLK\n")
+        self.assert_refused(self.generate(["yolt__tspcff_1"]), r"tspcff_1\.sp: no \.subckt")
 
     def test_library_without_a_chain_fails(self):
         self.cell("conb_1", "HI LO", "XM1 HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15\n",
@@ -259,36 +351,153 @@ class TapDistance(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# The platform's register check
+# ---------------------------------------------------------------------------
+
+class AsyncRegisters(unittest.TestCase):
+    """registers.tcl on small designs in Yosys, as synthesis runs it after reading the sources."""
+
+    def check(self, verilog, top):
+        folder = SCRATCH / "registers" / self.id().split(".")[-1]
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        (folder / "design.v").write_text(verilog)
+        (folder / "check.tcl").write_text("\n".join([
+            "yosys -import",
+            f"read_verilog -defer -sv {folder / 'design.v'}",
+            f"hierarchy -check -top {top}",
+            f"source {REGISTERS}",
+            f"write_rtlil {folder / 'after.il'}",
+            "puts CHECK-DONE",
+        ]) + "\n")
+        return subprocess.run(["yosys", "-q", "-c", str(folder / "check.tcl")], capture_output=True, text=True,
+                              env=quiet_environment(), timeout=120, cwd=folder)
+
+    def assert_refused(self, result, *expected):
+        output = result.stdout + result.stderr
+        self.assertNotEqual(result.returncode, 0, output)
+        self.assertNotIn("CHECK-DONE", output)
+        self.assertIn("yolt__tspcff_1 has no set or reset", output)
+        for text in expected:
+            self.assertIn(text, output)
+
+    def test_synchronous_reset_passes(self):
+        result = self.check("module top (input clk, input reset, input d, output reg q);\n"
+                            "  always @(posedge clk) if (reset) q <= 1'b0; else q <= d;\nendmodule\n", "top")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("no register has an asynchronous set, reset or load", result.stdout)
+        self.assertIn("CHECK-DONE", result.stdout)
+
+    def test_asynchronous_reset_is_named(self):
+        result = self.check("module top (input clk, input reset_n, input d, output reg [1:0] q);\n"
+                            "  always @(posedge clk or negedge reset_n) if (!reset_n) q <= 2'b0; else q <= {q[0], d};\n"
+                            "endmodule\n", "top")
+        self.assert_refused(result, "register top.q has an asynchronous set or reset", "1 register(s)")
+
+    def test_asynchronous_set_is_named(self):
+        result = self.check("module top (input clk, input set, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge set) if (set) q <= 1'b1; else q <= d;\nendmodule\n", "top")
+        self.assert_refused(result, "register top.q has an asynchronous set or reset")
+
+    def test_set_and_reset_are_named(self):
+        result = self.check("module top (input clk, input set, input reset, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge set or posedge reset)\n"
+                            "    if (reset) q <= 1'b0; else if (set) q <= 1'b1; else q <= d;\nendmodule\n", "top")
+        self.assert_refused(result, "register top.q has an asynchronous set and reset")
+
+    def test_asynchronous_load_is_named(self):
+        result = self.check("module top (input clk, input load, input value, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge load) if (load) q <= value; else q <= d;\nendmodule\n",
+                            "top")
+        self.assert_refused(result, "register top.q has an asynchronous load")
+
+    def test_register_in_a_submodule_is_named(self):
+        result = self.check("module inner (input clk, input reset, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge reset) if (reset) q <= 1'b0; else q <= d;\nendmodule\n"
+                            "module top (input clk, input reset, input d, output q, output reg r);\n"
+                            "  always @(posedge clk) r <= d;\n"
+                            "  inner held (.clk(clk), .reset(reset), .d(d), .q(q));\nendmodule\n", "top")
+        self.assert_refused(result, "register inner.q has an asynchronous set or reset", "1 register(s)")
+        self.assertNotIn("top.r", result.stdout + result.stderr)
+
+    def test_design_is_left_as_read(self):
+        result = self.check("module top (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n",
+                            "top")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        after = (SCRATCH / "registers/test_design_is_left_as_read/after.il").read_text()
+        self.assertIn("process", after)
+        self.assertNotIn("$dff", after)
+
+
+# ---------------------------------------------------------------------------
 # The recipe: stock ORFS Makefile, Yolt platform, detailed routing
 # ---------------------------------------------------------------------------
 
+def run_recipe(config, work, target):
+    shutil.rmtree(work, ignore_errors=True)
+    command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}", f"PLATFORM_DIR={PLATFORM}",
+               f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", target]
+    return subprocess.run(command, capture_output=True, text=True, env=quiet_environment(), cwd=ROOT,
+                          timeout=FLOW_TIMEOUT_S)
+
+
+def masters(database, work):
+    """Instance name and master of each instance in a database, one pair a line."""
+    script = work / "masters.tcl"
+    script.write_text(f"read_db {database}\n"
+                      "foreach inst [[ord::get_db_block] getInsts] {\n"
+                      "  puts \"INSTANCE [$inst getName] [[$inst getMaster] getName]\"\n"
+                      "}\n")
+    listed = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
+                            text=True, env=quiet_environment(), timeout=120)
+    if listed.returncode != 0:
+        raise AssertionError(listed.stdout + listed.stderr)
+    return [line.split()[1:] for line in listed.stdout.splitlines() if line.startswith("INSTANCE ")]
+
+
 class FlowRecipe(unittest.TestCase):
 
-    def test_chain_routes_without_violations(self):
-        work = SCRATCH / "chain"
-        shutil.rmtree(work, ignore_errors=True)
-        command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={RECIPE}", f"PLATFORM_DIR={PLATFORM}",
-                   f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", "route"]
-        result = subprocess.run(command, capture_output=True, text=True, env=quiet_environment(), cwd=ROOT,
-                                timeout=FLOW_TIMEOUT_S)
-        self.assertEqual(result.returncode, 0, (result.stdout + result.stderr)[-4000:])
-        self.assertIn("every site lies within", result.stdout)
-
-        logs, reports = work / "logs/yolt12t/yolt_chain/base", work / "reports/yolt12t/yolt_chain/base"
+    def assert_routed_clean(self, work, design):
+        logs, reports = work / f"logs/yolt12t/{design}/base", work / f"reports/yolt12t/{design}/base"
         counted = count_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
         self.assertEqual(counted.returncode, 0, counted.stdout + counted.stderr)
         self.assertIn("PASS route-violations: 0 detailed-route violations", counted.stdout)
 
-        stages = work / "stages.tcl"
-        stages.write_text(f"read_db {work / 'results/yolt12t/yolt_chain/base/5_route.odb'}\n"
-                          "foreach inst [[ord::get_db_block] getInsts] {\n"
-                          "  if {[string match stage_* [$inst getName]]} { puts \"STAGE [[$inst getMaster] getName]\" }\n"
-                          "}\n")
-        listed = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(stages)], capture_output=True,
-                                text=True, env=quiet_environment(), timeout=120)
-        self.assertEqual(listed.returncode, 0, listed.stdout + listed.stderr)
-        self.assertEqual(listed.stdout.count("STAGE yolt__buf_2"), 10, listed.stdout)
-        self.assertEqual(listed.stdout.count("STAGE yolt__inv_1"), 10, listed.stdout)
+    def test_chain_routes_without_violations(self):
+        work = SCRATCH / "chain"
+        result = run_recipe(RECIPE, work, "route")
+        self.assertEqual(result.returncode, 0, (result.stdout + result.stderr)[-4000:])
+        self.assertIn("every site lies within", result.stdout)
+        self.assert_routed_clean(work, "yolt_chain")
+
+        stages = [master for name, master in masters(work / "results/yolt12t/yolt_chain/base/5_route.odb", work)
+                  if name.startswith("stage_")]
+        self.assertEqual(stages.count("yolt__buf_2"), 10, stages)
+        self.assertEqual(stages.count("yolt__inv_1"), 10, stages)
+
+    def test_counter_routes_without_violations(self):
+        work = SCRATCH / "counter"
+        result = run_recipe(COUNTER, work, "route")
+        self.assertEqual(result.returncode, 0, (result.stdout + result.stderr)[-4000:])
+        self.assertIn("no register has an asynchronous set, reset or load", result.stdout)
+        self.assertIn("every site lies within", result.stdout)
+        self.assert_routed_clean(work, "yolt_counter")
+
+        placed = masters(work / "results/yolt12t/yolt_counter/base/5_route.odb", work)
+        registers = [name for name, master in placed if master == "yolt__tspcff_1"]
+        self.assertEqual(len(registers), 4, placed)
+        clock_buffers = [master for name, master in placed if name.startswith("clkbuf_")]
+        self.assertTrue(clock_buffers, placed)
+        self.assertEqual(set(clock_buffers), {"yolt__buf_2"}, placed)
+
+    def test_asynchronous_reset_stops_synthesis(self):
+        work = SCRATCH / "counter_async_reset"
+        result = run_recipe(COUNTER_ASYNC, work, "synth")
+        output = result.stdout + result.stderr
+        self.assertNotEqual(result.returncode, 0, output[-4000:])
+        self.assertIn("yolt12t: register yolt_counter_async.count has an asynchronous set or reset", output)
+        self.assertIn("yolt__tspcff_1 has no set or reset", output)
+        self.assertFalse((work / "results/yolt12t/yolt_counter_async/base/1_2_yosys.v").exists())
 
 
 if __name__ == "__main__":

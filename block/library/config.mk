@@ -21,6 +21,12 @@ export PRE_FLOORPLAN_TCL      = $(BLOCK_HOME)/dont_touch.tcl
 export DONT_BUFFER_PORTS      = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 
+# The registers are open to CTS alone, which repairs no timing, so no
+# instance is resized while they are.
+export PRE_CTS_TCL            = $(BLOCK_HOME)/release_registers.tcl
+export POST_CTS_TCL           = $(BLOCK_HOME)/keep_registers.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+
 # A core of 110 sites by 10 rows, about two tap pitches wide.
 export DIE_AREA  = 0 0 59.80 48.96
 export CORE_AREA = 4.60 4.08 55.20 44.88

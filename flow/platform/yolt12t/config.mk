@@ -60,6 +60,11 @@ export MIN_BUF_CELL_AND_PORTS = yolt__buf_2 A X
 export ABC_DRIVER_CELL        = yolt__buf_2
 export ABC_LOAD_IN_FF         = 5
 
+# Flip-flops map onto yolt__tspcff_1, which has no set or reset, and a
+# register with an asynchronous one is refused by name before synthesis.
+export DFF_LIB_FILE           ?= $(YOLT_LIB)
+export SYNTH_CANONICALIZE_TCL ?= $(PLATFORM_DIR)/registers.tcl
+
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
@@ -76,6 +81,7 @@ export TAPCELL_TCL   ?= $(PLATFORM_DIR)/tapcell.tcl
 # ---------------------------------------------------------------------------
 
 export PLACE_DENSITY         ?= 0.60
+export CTS_BUF_LIST          ?= yolt__buf_2
 export MIN_ROUTING_LAYER     ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER     ?= met5

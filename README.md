@@ -451,9 +451,9 @@ make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk PLATFORM_DIR=/path/to/y
 
 `PLATFORM_DIR` must name the platform inside a Yolt tree that `make` has built, because the platform finds the
 views from its place in that tree (`YOLT_BUILD` names another build folder). The results are written under
-`results/yolt12t/` of the current folder, or under `WORK_HOME` when it is given. `tests/cases/flow/` holds a worked
-example, a chain of ten buf_2 and ten inv_1 by turns, which `make test` takes to detailed routing and holds to zero
-violations.
+`results/yolt12t/` of the current folder, or under `WORK_HOME` when it is given. `tests/cases/flow/` holds two
+worked examples, a chain of ten buf_2 and ten inv_1 by turns and a 4-bit counter with a synchronous reset and an
+enable (`counter/`), which `make test` takes to detailed routing and holds to zero violations.
 
 The settings of the platform are listed below.
 
@@ -467,7 +467,38 @@ The settings of the platform are listed below.
 | well taps | `yolt__tap_1`, every 25.76 um in each row, offset by half that pitch in the neighbouring rows |
 | filler | `yolt__fill_1` |
 | tie cell and buffer | `yolt__conb_1` (HI and LO) and `yolt__buf_2` |
+| flip-flop | `yolt__tspcff_1`, mapped by Yosys `dfflibmap` from the Liberty of `YOLT_CORNER` (`DFF_LIB_FILE`) |
+| clock-tree buffer | `yolt__buf_2` (`CTS_BUF_LIST`) |
+| register check | `registers.tcl` (`SYNTH_CANONICALIZE_TCL`), which refuses an asynchronous set, reset or load |
 | parasitics | layer R and C of the technology LEF |
+
+A sequential design needs nothing more than a combinational one. Its SDC declares the clock on its port, as the
+counter's does:
+
+```
+create_clock -name clk -period 10.0 [get_ports clk]
+set_input_delay  2.0 -clock clk [all_inputs -no_clocks]
+set_output_delay 2.0 -clock clk [all_outputs]
+```
+
+Every register is mapped onto yolt__tspcff_1, the only flip-flop of the library. A synchronous reset or an enable
+becomes logic in front of its D input, and a register clocked on the falling edge takes an inverter on its clock.
+yolt__tspcff_1 has no set or reset, so a register with an asynchronous set, reset or load cannot be mapped. Such a
+register stops the flow in its first synthesis step, before any mapping, with one line for each register and the
+reason:
+
+```
+yolt12t: register yolt_counter_async.count has an asynchronous set or reset
+yolt12t: yolt__tspcff_1 has no set or reset, so 1 register(s) with an asynchronous set, reset or load cannot be mapped; give them a synchronous reset
+```
+
+`tests/cases/flow/counter_async_reset/` is such a design, and `make test` holds the flow to that stop. A design
+that sets its own `SYNTH_CANONICALIZE_TCL` replaces the check. Yosys `dfflibmap` then still stops on the same
+register, under an automatic name, with `cannot be legalized: dffs with async set or reset are not supported`. A
+latch is not mapped either, and stops `dfflibmap` with `D latches are not supported`.
+
+The clock tree is built by TritonCTS from yolt__buf_2, which `CTS_BUF_LIST` names, and is routed on met3 to met5.
+TritonCTS builds its trees of buffers, so no inverter is listed.
 
 LU.2 allows 15 um from any point of a well to a tap (`max_tap_distance` of `template/yolt12t.toml`). The tapcell
 step measures the distance from the centre of each site to the nearest tap of the same well, in its row or in the
@@ -482,12 +513,19 @@ that must keep its buffers sets `GPL_TIMING_DRIVEN = 0`, as the example does, or
 
 `make` places and routes the library block after the cells, with `FLOW_CORES` cores (default `JOBS`).
 `block/library/netlist.py` writes its netlist from `[library] cells` of `signoff/yolt.toml`. The netlist has eight
-lanes, and each lane chains the cells with inputs from an input port to an output port and holds one conb_1 with
-both outputs on ports. Tap and fill cells are placed by the flow. No instance is resized and no port is buffered.
-The ports are timed against a virtual clock of 10 ns, because the block has no sequential cell. The routed database
-and GDS are copied to `build/block/library/6_final.odb` and `6_final.gds`, which the `routed` check of sign-off
-judges with DRC in KLayout and Magic, with LVS against the cell schematics, and cell by cell against the drawn
-layouts. `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
+lanes, and each lane chains the combinational cells with inputs from an input port to an output port and holds one
+conb_1 with both outputs on ports. A cell whose source holds a `* storage:` line is sequential. In each lane it
+takes the chain's output on its data input and the block's `CLK` port on the clock pins that its `clocked_on` or
+`enable` expression reads, and drives ports of its own. A source that cannot be read, or a storage line that does
+not parse, stops netlist.py with the file name and line, and so does a cell with a CLK or GATE input but no storage
+line. Tap and fill cells are placed by the flow. No instance is resized and no port is buffered. The SDC puts a
+10 ns clock on `CLK` and times the other ports against it with 2 ns of input and output delay. Clock-tree synthesis
+must move each register's clock pin onto a buffer, which `set_dont_touch` forbids, so `release_registers.tcl`
+releases the registers before it and `keep_registers.tcl` marks them again after it. The timing repair of the CTS
+step is skipped (`SKIP_CTS_REPAIR_TIMING`), so that nothing is resized meanwhile. The routed database and GDS are
+copied to `build/block/library/6_final.odb` and `6_final.gds`, which the `routed` check of sign-off judges with DRC
+in KLayout and Magic, with LVS against the cell schematics, and cell by cell against the drawn layouts.
+`flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
 The figures of the library block are listed below, from the clean-clone run of `.ci/run` at commit 42159b7 on two

@@ -25,7 +25,6 @@ foreach {kind reason} $yolt_async_kinds {
     if { $cell eq "" } {
       continue
     }
-    set module [lindex [split $cell /] 0]
     set wires [tee -q -s result.string select -list $cell %co w:* %i]
     set names {}
     foreach wire [split [string trim $wires] "\n"] {

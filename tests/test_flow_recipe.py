@@ -417,8 +417,27 @@ class AsyncRegisters(unittest.TestCase):
                             "module top (input clk, input reset, input d, output q, output reg r);\n"
                             "  always @(posedge clk) r <= d;\n"
                             "  inner held (.clk(clk), .reset(reset), .d(d), .q(q));\nendmodule\n", "top")
-        self.assert_refused(result, "register inner.q has an asynchronous set or reset", "1 register(s)")
+        self.assert_refused(result, "register top.held.q has an asynchronous set or reset", "1 register(s)")
         self.assertNotIn("top.r", result.stdout + result.stderr)
+
+    def test_reset_tied_off_passes(self):
+        result = self.check("module inner (input clk, input reset, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge reset) if (reset) q <= 1'b0; else q <= d;\nendmodule\n"
+                            "module top (input clk, input d, output q);\n"
+                            "  inner held (.clk(clk), .reset(1'b0), .d(d), .q(q));\nendmodule\n", "top")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("CHECK-DONE", result.stdout)
+
+    def test_each_register_is_named(self):
+        result = self.check("module inner (input clk, input reset, input d, output reg q);\n"
+                            "  always @(posedge clk or posedge reset) if (reset) q <= 1'b0; else q <= d;\nendmodule\n"
+                            "module top (input clk, input reset, input set, input d, output q, output p, output reg r);\n"
+                            "  always @(posedge clk or posedge set) if (set) r <= 1'b1; else r <= d;\n"
+                            "  inner first (.clk(clk), .reset(reset), .d(d), .q(q));\n"
+                            "  inner second (.clk(clk), .reset(1'b0), .d(d), .q(p));\nendmodule\n", "top")
+        self.assert_refused(result, "register top.first.q has an asynchronous set or reset",
+                            "register top.r has an asynchronous set or reset", "2 register(s)")
+        self.assertNotIn("second", result.stdout + result.stderr)
 
     def test_design_is_left_as_read(self):
         result = self.check("module top (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n",

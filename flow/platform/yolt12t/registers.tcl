@@ -4,8 +4,9 @@
 
 # yolt__tspcff_1 is the platform's only flip-flop and has no set or reset.
 # Yosys would stop later in dfflibmap on such a register under an automatic
-# name, so the design is elaborated here on a copy and each register with an
-# asynchronous set, reset or load is named with its reason.
+# name, so a copy of the design is elaborated and flattened here, and each
+# register with an asynchronous set, reset or load is named with its reason.
+# A set or reset tied to a constant is folded away first, as synthesis does.
 set yolt_async_kinds {
   $adff   {an asynchronous set or reset}
   $adffe  {an asynchronous set or reset}
@@ -17,6 +18,9 @@ set yolt_async_kinds {
 
 design -save yolt_registers
 yosys proc
+yosys flatten
+yosys opt_expr
+yosys opt_dff -nodffe -nosdff
 
 set yolt_refused {}
 foreach {kind reason} $yolt_async_kinds {

@@ -485,17 +485,20 @@ Every register is mapped onto yolt__tspcff_1, the only flip-flop of the library.
 becomes logic in front of its D input, and a register clocked on the falling edge takes an inverter on its clock.
 yolt__tspcff_1 has no set or reset, so a register with an asynchronous set, reset or load cannot be mapped. Such a
 register stops the flow in its first synthesis step, before any mapping, with one line for each register and the
-reason:
+reason. A register in a submodule is named by its instance path, and a set or reset tied to a constant is folded
+away first, as synthesis does. The counter of `tests/cases/flow/counter_async_reset/` stops with the lines below
+(the last one is wrapped here).
 
 ```
 yolt12t: register yolt_counter_async.count has an asynchronous set or reset
-yolt12t: yolt__tspcff_1 has no set or reset, so 1 register(s) with an asynchronous set, reset or load cannot be mapped; give them a synchronous reset
+ERROR: TCL interpreter returned an error: yolt12t: yolt__tspcff_1 has no set or reset, so 1 register(s) with an
+asynchronous set, reset or load cannot be mapped; give them a synchronous reset
 ```
 
-`tests/cases/flow/counter_async_reset/` is such a design, and `make test` holds the flow to that stop. A design
-that sets its own `SYNTH_CANONICALIZE_TCL` replaces the check. Yosys `dfflibmap` then still stops on the same
-register, under an automatic name, with `cannot be legalized: dffs with async set or reset are not supported`. A
-latch is not mapped either, and stops `dfflibmap` with `D latches are not supported`.
+`make test` holds the flow to that stop. A design that sets its own `SYNTH_CANONICALIZE_TCL` replaces the check.
+Yosys `dfflibmap` then still stops on the same register, under an automatic name, with `cannot be legalized: dffs
+with async set or reset are not supported`. A latch is not mapped either, and stops `dfflibmap` with `D latches are
+not supported`.
 
 The clock tree is built by TritonCTS from yolt__buf_2, which `CTS_BUF_LIST` names, and is routed on met3 to met5.
 TritonCTS builds its trees of buffers, so no inverter is listed.

@@ -439,6 +439,26 @@ class AsyncRegisters(unittest.TestCase):
                             "register top.r has an asynchronous set or reset", "2 register(s)")
         self.assertNotIn("second", result.stdout + result.stderr)
 
+    def test_initial_value_is_named(self):
+        result = self.check("module top (input clk, input d, output reg [1:0] q, output reg r);\n"
+                            "  initial q = 2'b01;\n  always @(posedge clk) q <= {q[0], d};\n"
+                            "  always @(posedge clk) r <= d;\nendmodule\n", "top")
+        output = result.stdout + result.stderr
+        self.assertNotEqual(result.returncode, 0, output)
+        self.assertNotIn("CHECK-DONE", output)
+        self.assertIn("register top.q has an initial value", output)
+        self.assertIn("1 register(s) with an initial", output)
+        self.assertNotIn("top.r", output)
+
+    def test_initial_value_in_a_declaration_is_named(self):
+        result = self.check("module inner (input clk, input d, output reg q = 1'b1);\n"
+                            "  always @(posedge clk) q <= d;\nendmodule\n"
+                            "module top (input clk, input d, output q);\n"
+                            "  inner held (.clk(clk), .d(d), .q(q));\nendmodule\n", "top")
+        output = result.stdout + result.stderr
+        self.assertNotEqual(result.returncode, 0, output)
+        self.assertIn("register top.held.q has an initial value", output)
+
     def test_design_is_left_as_read(self):
         result = self.check("module top (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n",
                             "top")

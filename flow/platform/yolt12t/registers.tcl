@@ -41,9 +41,26 @@ foreach {kind reason} $yolt_async_kinds {
   }
 }
 
+# Synthesis would drop an initial value without a word, and tspcff_1 powers up
+# in either state.
+set yolt_initial {}
+set wires [tee -q -s result.string select -list w:* a:init %i]
+foreach wire [split [string trim $wires] "\n"] {
+  if { $wire ne "" } {
+    lappend yolt_initial "register [string map [list / .] $wire] has an initial value"
+  }
+}
+
 design -load yolt_registers
 design -delete yolt_registers
 
+if { $yolt_initial ne {} } {
+  foreach line $yolt_initial {
+    puts "yolt12t: $line"
+  }
+  error "yolt12t: yolt__tspcff_1 powers up in either state, so [llength $yolt_initial] register(s) with an initial\
+    value cannot be mapped; give them a synchronous reset"
+}
 if { $yolt_refused ne {} } {
   foreach line $yolt_refused {
     puts "yolt12t: $line"

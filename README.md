@@ -469,7 +469,7 @@ The settings of the platform are listed below.
 | tie cell and buffer | `yolt__conb_1` (HI and LO) and `yolt__buf_2` |
 | flip-flop | `yolt__tspcff_1`, mapped by Yosys `dfflibmap` from the Liberty of `YOLT_CORNER` (`DFF_LIB_FILE`) |
 | clock-tree buffer | `yolt__buf_2` (`CTS_BUF_LIST`) |
-| register check | `registers.tcl` (`SYNTH_CANONICALIZE_TCL`), which refuses an asynchronous set, reset or load |
+| register check | `registers.tcl` (`SYNTH_CANONICALIZE_TCL`), which refuses an asynchronous set, reset or load and an initial value |
 | parasitics | layer R and C of the technology LEF |
 
 A sequential design needs nothing more than a combinational one. Its SDC declares the clock on its port, as the
@@ -494,6 +494,11 @@ yolt12t: register yolt_counter_async.count has an asynchronous set or reset
 ERROR: TCL interpreter returned an error: yolt12t: yolt__tspcff_1 has no set or reset, so 1 register(s) with an
 asynchronous set, reset or load cannot be mapped; give them a synchronous reset
 ```
+
+A register with an initial value (`initial q = 1'b1;` or `reg q = 1'b1;`) is refused in the same step, with the
+line `register NAME has an initial value`, because yolt__tspcff_1 powers up in either state and synthesis would
+otherwise drop the value without a message. The read_slang front end removes initial values before this step, so
+the check serves designs read by Yosys `read_verilog`, the platform's default.
 
 `make test` holds the flow to that stop. A design that sets its own `SYNTH_CANONICALIZE_TCL` replaces the check.
 Yosys `dfflibmap` then still stops on the same register, under an automatic name, with `cannot be legalized: dffs

@@ -2,7 +2,7 @@
 # Makefile: build and test the Yolt cell library
 # ---------------------------------------------------------------------------
 
-CELLS      := inv_1 inv_4 buf_2 conb_1 nor2_1 nand2_1 tap_1 fill_1 fill_2
+CELLS      := inv_1 inv_4 buf_2 conb_1 nor2_1 nand2_1 tspcff_1 tap_1 fill_1 fill_2
 BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)

@@ -303,6 +303,12 @@ fn char_refuses_bad_netlists_and_corners() {
 }
 
 #[test]
+fn char_refuses_a_storage_line_clocked_on_no_input() {
+    let arguments = ["--extracted", "tests/cases/char/good", "--corners", "tt_027C_1v80"];
+    char_source_refused("char_clock_not_input", "tests/cases/char/clock_not_input.sp", &arguments, "clocked_on reads 'GATE', which is no input port of yolt__tspcff_1");
+}
+
+#[test]
 fn char_refuses_a_function_the_devices_do_not_compute() {
     let arguments = ["--extracted", "tests/cases/char/good", "--corners", "tt_027C_1v80"];
     char_source_refused("char_follower", "tests/cases/char/follower.sp", &arguments, "output Y stays at 0.000 V after A rises with no other input, where the function gives 1");

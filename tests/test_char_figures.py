@@ -55,6 +55,19 @@ BUFFER_DATASHEET_POINT = (100e-12, 12e-15)
 BUFFER_GRID_POINT      = (0.122e-9, 2 * 0.0254e-12)
 BUFFER_DATASHEET_ROW   = "A to X, 100.0 ps, 12.00 fF"
 
+# tspcff_1: a clock cycle with D toggling at a point of every table it reads, and leakage in two states of
+# different Q, each written with edges of 122 ps and read over the last 2 us of a 10 us hold, as yolt char does
+FLOP             = "yolt__tspcff_1"
+FLOP_SLEW        = 0.122e-9
+FLOP_LOAD        = 0.0035e-12
+FLOP_PERIOD      = 4e-9
+FLOP_FIRST       = 0.5e-9
+FLOP_HOLD        = 10e-6
+FLOP_LEAK_WINDOW = 2e-6
+FLOP_WRITE_HALF  = 1e-9
+FLOP_STATES      = ("!CLK&!D&Q", "CLK&D&!Q")
+LOOK             = 1e-12
+
 # Power-up of conb_1: VPWR and VPB ramp from 0 V, every node starts at 0 V (uic), each output loaded
 POWER_RAMP     = 1e-9
 POWER_STOP     = 10e-9
@@ -70,6 +83,8 @@ LEVEL_ALLOWANCE        = 2e-3
 ENERGY_TOLERANCE       = 0.03
 ENERGY_ALLOWANCE       = 0.2e-15
 LONE_DEVICE_TOLERANCE  = 0.25
+FLOP_ENERGY_TOLERANCE  = 0.03
+FLOP_LEAKAGE_TOLERANCE = 0.10
 KIT_LEAKAGE_TOLERANCE  = 0.02
 NFET_GMIN_MARGIN       = 3.0
 PFET_GMIN_MARGIN       = 1.5
@@ -169,6 +184,47 @@ def liberty_leakage(path, cell, when):
     if len(found) != 1:
         raise FigureError(f'{where}: {len(found)} groups for when "{when}" where one is expected')
     return found[0]
+
+
+def liberty_pin(path, cell, pin):
+    where = f"{path} {cell} pin {pin}"
+    bodies = group_bodies(liberty_cell(path, cell), r'pin\s*\(\s*"' + re.escape(pin) + r'"\s*\)', where)
+    if len(bodies) != 1:
+        raise FigureError(f"{where}: {len(bodies)} groups where one is expected")
+    return bodies[0]
+
+
+# Energy of TABLE in the internal_power group of PIN whose when is WHEN ("" for none) or whose related_pin is
+# RELATED, at SLEW (ns) and, for a table by load too, LOAD (pF)
+def liberty_power(path, cell, pin, table, slew, load=None, when=None, related=None):
+    where = f"{path} {cell} pin {pin} internal_power"
+    groups = []
+    for body in group_bodies(liberty_pin(path, cell, pin), r"internal_power\s*\(\s*\)", where):
+        found_when = re.search(r'\bwhen\s*:\s*"([^"]*)"\s*;', body)
+        found_related = re.search(r'\brelated_pin\s*:\s*"([^"]*)"\s*;', body)
+        if when is not None and (found_when.group(1) if found_when else "") != when:
+            continue
+        if related is not None and (found_related.group(1) if found_related else "") != related:
+            continue
+        groups.append(body)
+    where += f" when '{when}'" if related is None else f" related to {related}"
+    if len(groups) != 1:
+        raise FigureError(f"{where}: {len(groups)} groups where one is expected")
+    tables = group_bodies(groups[0], table + r"\s*\([^)]*\)", where)
+    if len(tables) != 1:
+        raise FigureError(f"{where}: {len(tables)} {table} tables where one is expected")
+    index_1 = liberty_list(tables[0], "index_1", where)
+    values = liberty_list(tables[0], "values", where)
+    if len(index_1) != 1:
+        raise FigureError(f"{where}: an index holds more than one list")
+    if load is None:
+        if len(values) != 1 or len(values[0]) != len(index_1[0]):
+            raise FigureError(f"{where}: values do not span {len(index_1[0])}")
+        return values[0][grid_position(index_1[0], slew, where)]
+    index_2 = liberty_list(tables[0], "index_2", where)
+    if len(values) != len(index_1[0]) or any(len(row) != len(index_2[0]) for row in values):
+        raise FigureError(f"{where}: values do not span {len(index_1[0])} by {len(index_2[0])}")
+    return values[grid_position(index_1[0], slew, where)][grid_position(index_2[0], load, where)]
 
 
 def liberty_attribute(path, name):
@@ -515,6 +571,105 @@ def run_tie_simulation():
     return figures
 
 
+# ---------------------------------------------------------------------------
+# Second simulation of tspcff_1
+# ---------------------------------------------------------------------------
+
+def pwl(points, stop):
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + f" {stop + 1e-9:.6e} {points[-1][1]})"
+
+
+# Piecewise-linear ramps between the rails, each given by its 50 % time and new level
+def edges(start, changes, slew):
+    rise = slew / RAMP_SHARE
+    points, level = [(0.0, VDD if start else 0.0)], start
+    for time, high in changes:
+        if high == level:
+            continue
+        points += [(time - 0.5 * rise, VDD if level else 0.0), (time + 0.5 * rise, VDD if high else 0.0)]
+        level = high
+    return points
+
+
+def flop_lines(tag, ports, clock, data, load):
+    lines = [f"x{tag} {' '.join(f'{tag}_{port.lower()}' for port in ports)} {FLOP}"]
+    for port in ports:
+        net = f"{tag}_{port.lower()}"
+        if port in SUPPLY_LEVELS:
+            lines.append(f"v{tag}_{port.lower()} {net} 0 {SUPPLY_LEVELS[port]}")
+        elif port == "CLK":
+            lines.append(f"v{tag}_clk {net} 0 {clock}")
+        elif port == "D":
+            lines.append(f"v{tag}_d {net} 0 {data}")
+        elif port == "Q":
+            lines.append(f"c{tag}_q {net} 0 {load:.6e}")
+        else:
+            raise FigureError(f"{FLOP}: port {port} is not one of CLK, D, Q and the supplies")
+    return lines
+
+
+# Four clock cycles, D moving in each low phase so that every edge from the second on flips Q; the window holds
+# the third and fourth, from a quiet point before one rising edge to the same point before the edge two later.
+def flop_cycle_window():
+    return FLOP_FIRST + 2 * FLOP_PERIOD - FLOP_PERIOD / 8, FLOP_FIRST + 4 * FLOP_PERIOD - FLOP_PERIOD / 8
+
+
+def flop_energy_deck():
+    flop = extracted(FLOP)
+    ports = subckt_ports(flop, FLOP)
+    stop = FLOP_FIRST + 4 * FLOP_PERIOD
+    rises = [FLOP_FIRST + cycle * FLOP_PERIOD for cycle in range(4)]
+    clock = edges(False, [(time, high) for rise in rises for time, high in ((rise, True), (rise + FLOP_PERIOD / 2, False))], FLOP_SLEW)
+    data = edges(False, [(rise + 0.75 * FLOP_PERIOD, cycle % 2 == 0) for cycle, rise in enumerate(rises)], FLOP_SLEW)
+    start, end = flop_cycle_window()
+    lines = header(f"{FLOP} energy per cycle", [flop])
+    lines += flop_lines("f", ports, pwl(clock, stop), pwl(data, stop), FLOP_LOAD)
+    for supply in ("vpwr", "vpb"):
+        lines.append(f".meas tran f_charge_{supply} integ i(vf_{supply}) from={start:.6e} to={end:.6e}")
+    lines += [f".meas tran f_start find v(f_q) at={start:.6e}", f".meas tran f_middle find v(f_q) at={start + FLOP_PERIOD:.6e}",
+              f".meas tran f_end find v(f_q) at={end:.6e}"]
+    lines += [f".tran 1p {stop:.6e} 0 5p", ".end", ""]
+    return "\n".join(lines)
+
+
+# One state of CLK, D and Q, written by a clock edge that stores Q, then held
+def flop_leakage_deck(state):
+    levels = {}
+    for word in state.split("&"):
+        levels[word.lstrip("!")] = not word.startswith("!")
+    if sorted(levels) != ["CLK", "D", "Q"]:
+        raise FigureError(f"state '{state}' does not name CLK, D and Q")
+    flop = extracted(FLOP)
+    ports = subckt_ports(flop, FLOP)
+    rise = FLOP_FIRST
+    clock = edges(False, [(rise, True)] + ([] if levels["CLK"] else [(rise + FLOP_WRITE_HALF, False)]), FLOP_SLEW)
+    data = edges(levels["Q"], [(rise + 1.5 * FLOP_WRITE_HALF, levels["D"])], FLOP_SLEW)
+    stop = rise + 1.5 * FLOP_WRITE_HALF + FLOP_HOLD
+    lines = header(f"{FLOP} leakage when {state}", [flop])
+    lines += flop_lines("l", ports, pwl(clock, stop), pwl(data, stop), FLOP_LOAD)
+    levels_of = {port: level for port, level in SUPPLY_LEVELS.items() if port in ports}
+    levels_of.update({"CLK": VDD if levels["CLK"] else 0.0, "D": VDD if levels["D"] else 0.0})
+    lines += [f".option gmin={LEAKAGE_GMIN:e}", ".control", f"tran 1n {stop:.6e} 0 {FLOP_HOLD / 200:.6e}",
+              f"let leak = {power('l', levels_of)}",
+              f"meas tran l_leak avg leak from={stop - FLOP_LEAK_WINDOW - LOOK:.6e} to={stop - LOOK:.6e}",
+              f"meas tran l_q find v(l_q) at={stop - LOOK:.6e}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_flop_simulation():
+    figures = run_deck("flop_energy", flop_energy_deck(), ["f_charge_vpwr", "f_charge_vpb", "f_start", "f_middle", "f_end"])
+    for name, target in (("f_start", VDD), ("f_middle", 0.0), ("f_end", VDD)):
+        if abs(figures[name] - target) > SETTLED_V:
+            raise FigureError(f"Q of {FLOP} is at {figures[name]} V where {target} V is expected")
+    for state in FLOP_STATES:
+        found = run_deck(f"flop_leakage_{state.replace('!', 'n').replace('&', '_')}", flop_leakage_deck(state), ["l_leak", "l_q"])
+        target = VDD if "!Q" not in state.split("&") else 0.0
+        if abs(found["l_q"] - target) > SETTLED_V:
+            raise FigureError(f"Q of {FLOP} is at {found['l_q']} V at the end of the hold when {state}")
+        figures[f"leak_{state}"] = found["l_leak"]
+    return figures
+
+
 SIMULATION = {}
 
 
@@ -539,6 +694,10 @@ def buffer_simulation():
 
 def tie_simulation():
     return cached("tie", run_tie_simulation)
+
+
+def flop_simulation():
+    return cached("flop", run_flop_simulation)
 
 
 # ---------------------------------------------------------------------------
@@ -657,6 +816,52 @@ class SecondFigures(unittest.TestCase):
             found = self.read(datasheet_figure, TIE_DATASHEET, CORNER, "during power-up", "mV", "LO", cell)
             self.assert_near(found * 1e-3, figures[f"{tag}_lo_highest"], LEVEL_TOLERANCE, LEVEL_ALLOWANCE,
                              f"{cell} highest LO")
+
+
+class FlopFigures(unittest.TestCase):
+
+    def read(self, reader, *arguments, **keywords):
+        try:
+            return reader(*arguments, **keywords)
+        except FigureError as error:
+            raise self.failureException(str(error)) from None
+
+    def assert_near(self, found, expected, relative, absolute, what):
+        allowed = relative * abs(expected) + absolute
+        self.assertLessEqual(abs(found - expected), allowed,
+                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+
+    # Within 3 % plus 0.2 fJ, as for inv_1's edges. The cycle holds Q rising and falling on CLK, CLK falling with D
+    # and Q high and with both low, and D rising and falling with CLK low; the load's C V^2 is drawn once. At
+    # tt_027C_1v80 the least part is 1.8 fJ (D rising), so a factor of 2 in any part moves the sum by more than the
+    # 1.7 fJ allowed.
+    def test_liberty_energy_of_a_clock_cycle_with_data_toggling(self):
+        figures = self.read(flop_simulation)
+        slew, load = FLOP_SLEW * 1e9, FLOP_LOAD * 1e12
+        parts = [
+            self.read(liberty_power, LIBERTY, FLOP, "Q", "rise_power", slew, load, related="CLK"),
+            self.read(liberty_power, LIBERTY, FLOP, "Q", "fall_power", slew, load, related="CLK"),
+            self.read(liberty_power, LIBERTY, FLOP, "CLK", "fall_power", slew, when="D&Q"),
+            self.read(liberty_power, LIBERTY, FLOP, "CLK", "fall_power", slew, when="!D&!Q"),
+            self.read(liberty_power, LIBERTY, FLOP, "D", "rise_power", slew, when=""),
+            self.read(liberty_power, LIBERTY, FLOP, "D", "fall_power", slew, when=""),
+        ]
+        found = sum(parts) * 1e-12
+        supplied = -VDD * (figures["f_charge_vpwr"] + figures["f_charge_vpb"])
+        expected = supplied - FLOP_LOAD * VDD ** 2
+        print(f"\n{FLOP} cycle at {FLOP_SLEW * 1e12:.0f} ps, {FLOP_LOAD * 1e15:.1f} fF: Liberty {found * 1e15:.3f} fJ "
+              f"({', '.join(f'{part * 1e3:.3f}' for part in parts)} fJ), simulated {expected * 1e15:.3f} fJ")
+        self.assert_near(found, expected, FLOP_ENERGY_TOLERANCE, ENERGY_ALLOWANCE, "energy of a clock cycle with D toggling")
+
+    # Within 10 %: both benches write the state alike and read the same window. The two states differ by about
+    # twice, so a swapped state or a figure off by 2 fails.
+    def test_liberty_leakage_in_two_states_of_different_q(self):
+        figures = self.read(flop_simulation)
+        for state in FLOP_STATES:
+            found = self.read(liberty_leakage, LIBERTY, FLOP, state) * 1e-9
+            expected = figures[f"leak_{state}"]
+            print(f"\n{FLOP} when {state}: Liberty {found * 1e12:.4g} pW, simulated {expected * 1e12:.4g} pW")
+            self.assert_near(found, expected, FLOP_LEAKAGE_TOLERANCE, 0.0, f'{FLOP} leakage when "{state}"')
 
 
 # ---------------------------------------------------------------------------

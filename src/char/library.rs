@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use super::bench::{self, Dut};
+use super::flop::{self, Capture, CapturePoint, Flop, Reference};
 use super::function::{self, Sensitising};
-use super::liberty::{self, Arc, InputPin, OutputPin, PgType, Table};
+use super::liberty::{self, Arc, Constraint, ConstraintTable, Curve, Ff, InputPin, InputPower, OutputPin, PgType, PulseWidth, Table};
 use super::ngspice::{Session, Setup};
 use super::pool;
 use crate::error::{Error, Result};
@@ -18,8 +19,17 @@ pub const LIBRARY_NAME: &str = "yolt12t";
 pub const SLEWS_NS:    [f64; 7] = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
 pub const LOADS_PF:    [f64; 7] = [0.0005, 0.0013, 0.0035, 0.0095, 0.0254, 0.0679, 0.1813];
 
-// Transients a combinational cell may spend at one corner
+// Transients a combinational and a sequential cell may spend at one corner
 pub const COMBINATIONAL_BUDGET: usize = 250;
+pub const SEQUENTIAL_BUDGET:    usize = 400;
+
+// Constraint tables take these data slews of the grid, and the first, middle and last clock slew that works.
+pub const CONSTRAINT_DATA_SLEWS: [usize; 3] = [0, 3, 6];
+
+// Steps of a constraint search from its seed: wide with nothing known, narrow from a neighbouring point
+const FIRST_STEP_S:     f64 = 20e-12;
+const NEIGHBOUR_STEP_S: f64 = 4e-12;
+const FIRST_PULSE_S:    f64 = 100e-12;
 
 // ---------------------------------------------------------------------------
 // Corners of the specification
@@ -131,7 +141,14 @@ fn comment(cell: &netlist::Cell) -> String {
     match cell.class {
         CellClass::Tap => "tap: VPB to VPWR and VNB to VGND".to_string(),
         CellClass::Fill => "filler".to_string(),
-        CellClass::Core => cell.functions.iter().map(|function| format!("{} = {}", function.output, function.expression.liberty())).collect::<Vec<_>>().join(", "),
+        CellClass::Core => {
+            let mut parts: Vec<String> = cell.storage.iter().map(|storage| {
+                let [data, clock] = storage.kind.keys();
+                format!("{} {} {} {} {} {} {}", storage.kind.liberty(), storage.state, storage.inverted, data, storage.data.liberty(), clock, storage.clock.liberty())
+            }).collect();
+            parts.extend(cell.functions.iter().map(|function| format!("{} = {}", function.output, function.expression.liberty())));
+            parts.join(", ")
+        }
     }
 }
 
@@ -143,6 +160,8 @@ pub struct Characterised {
     pub cell:        liberty::Cell,
     pub transients:  usize,
     pub cpu_seconds: f64,
+    pub budget:      usize,
+    pub notes:       Vec<String>,
 }
 
 pub fn grid(name: &str) -> (Vec<f64>, Vec<f64>) {
@@ -164,15 +183,26 @@ pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) ->
         inputs: Vec::new(),
         outputs: Vec::new(),
         leakage: Vec::new(),
+        ff: None,
     };
     let Some(dut) = &job.dut else {
-        return Ok(Characterised { cell, transients: 0, cpu_seconds: 0.0 });
+        return Ok(Characterised { cell, transients: 0, cpu_seconds: 0.0, budget: COMBINATIONAL_BUDGET, notes: Vec::new() });
+    };
+    let flop = match &job.cell.storage {
+        Some(_) => Some(Flop::of(&job.cell)?),
+        None => None,
     };
 
     let circuit = bench::deck(std::slice::from_ref(dut), corner.vdd)?;
     let mut session = Session::start(setup, folder, &format!("{}_{}", job.cell.name, corner.name), &corner.process, &circuit)?;
     session.set_temperature(corner.temp)?;
     let vdd = corner.vdd;
+    if let Some(flop) = flop {
+        let (transients, notes) = characterise_ff(&mut session, job, dut, &flop, corner, &mut cell)?;
+        let cpu_seconds = session.cpu_seconds()?;
+        session.finish()?;
+        return Ok(Characterised { cell, transients, cpu_seconds, budget: SEQUENTIAL_BUDGET, notes });
+    }
     let inputs = dut.inputs();
 
     // Arcs, with the slowest side state at each point
@@ -204,7 +234,7 @@ pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) ->
                 }
             }
             let [cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power] = tables;
-            arcs.push(Arc { related: pin.clone(), sense: sense.liberty().to_string(), cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power });
+            arcs.push(Arc { related: pin.clone(), sense: sense.liberty().to_string(), timing_type: "combinational".to_string(), cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power });
         }
         // An output may not drive a net slower than the slews that the tables of the next cell cover.
         let max_transition = *slews.last().expect("seven slews");
@@ -230,12 +260,211 @@ pub fn characterise(setup: &Setup, folder: &Path, job: &Job, corner: &Corner) ->
             return Err(Error::new(format!("{}: input {} reaches no output, so its capacitance is not measured", job.cell.name, pin)));
         }
         let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64 / vdd;
-        cell.inputs.push(InputPin { name: pin, rise_capacitance: mean(&rising), fall_capacitance: mean(&falling), max_transition: *slews.last().expect("seven slews") });
+        cell.inputs.push(InputPin::plain(&pin, mean(&rising), mean(&falling), *slews.last().expect("seven slews")));
     }
 
     let cpu_seconds = session.cpu_seconds()?;
     session.finish()?;
-    Ok(Characterised { cell, transients, cpu_seconds })
+    Ok(Characterised { cell, transients, cpu_seconds, budget: COMBINATIONAL_BUDGET, notes: Vec::new() })
+}
+
+// ---------------------------------------------------------------------------
+// Characterisation of a flip-flop
+// ---------------------------------------------------------------------------
+
+fn curve(slews: &[f64], values: Vec<f64>) -> Curve {
+    Curve { slews: slews.to_vec(), values }
+}
+
+// The next seed of a constraint search from its neighbours in the table: the value at the last data slew, moved
+// as the previous clock slew moved between the same data slews
+fn seed(values: &[[f64; 3]; 3], clock: usize, data: usize) -> (f64, f64) {
+    match (clock, data) {
+        (0, 0) => (0.0, FIRST_STEP_S),
+        (_, 0) => (values[clock - 1][0], NEIGHBOUR_STEP_S),
+        (0, _) => (values[0][data - 1], NEIGHBOUR_STEP_S),
+        _ => (values[clock][data - 1] + values[clock - 1][data] - values[clock - 1][data - 1], NEIGHBOUR_STEP_S),
+    }
+}
+
+fn characterise_ff(session: &mut Session, job: &Job, dut: &Dut, flop: &Flop, corner: &Corner, cell: &mut liberty::Cell) -> Result<(usize, Vec<String>)> {
+    let storage = job.cell.storage.as_ref().ok_or_else(|| Error::new(format!("{}: no storage line", job.cell.name)))?;
+    let vdd = corner.vdd;
+    let name = &job.cell.name;
+    let mut transients = 0;
+    let mut notes = Vec::new();
+
+    // Leakage first, so that each window of the energies can take off its own state's
+    let (slews, loads) = grid(name);
+    let (leakage, count) = flop::leakages(session, dut, flop, loads[0], vdd)?;
+    transients += count;
+    for (data, clock, output) in flop::states() {
+        cell.leakage.push((flop::when(flop, data, clock, output), leakage.of(data, clock, output)));
+    }
+
+    // Clock to Q, the clock slews in rising order until one fails to capture at the least load
+    let mut rows: Vec<Vec<CapturePoint>> = Vec::new();
+    'slews: for (i, slew) in slews.iter().enumerate() {
+        let mut row = Vec::new();
+        for (j, load) in loads.iter().enumerate() {
+            let found = flop::capture(session, dut, flop, *slew, *load, j == 0, &leakage, vdd)?;
+            transients += found.transients;
+            match found.capture {
+                Capture::Works(point) => row.push(point),
+                Capture::Fails(reason) if j == 0 && i > 0 => {
+                    notes.push(format!("clock slews stop at {:.4} ns: at {:.4} ns and {:.4} pF {}", slews[i - 1] / 1e-9, slew / 1e-9, load / 1e-12, reason));
+                    break 'slews;
+                }
+                Capture::Fails(reason) => {
+                    return Err(Error::new(format!("{}: fails to capture at clock slew {:.4} ns and load {:.4} pF, inside the clock slews that work: {}", name, slew / 1e-9, load / 1e-12, reason)));
+                }
+            }
+        }
+        rows.push(row);
+    }
+    let clock_slews: Vec<f64> = slews[..rows.len()].to_vec();
+    let table = |value: &dyn Fn(usize, &CapturePoint, f64) -> f64| Table {
+        slews: clock_slews.clone(),
+        loads: loads.clone(),
+        values: rows.iter().enumerate().map(|(i, row)| row.iter().zip(&loads).map(|(point, load)| value(i, point, *load)).collect()).collect(),
+    };
+    let quiet: Vec<flop::QuietClock> = rows.iter().map(|row| row[0].quiet.ok_or_else(|| Error::new(format!("{}: a row has no quiet clock cycles", name)))).collect::<Result<_>>()?;
+
+    // Each Q edge's energy runs over the clock's fall too, less that fall in a cycle with Q steady.
+    let half_energy = |load: f64| 0.5 * load * vdd * vdd;
+    let arc = Arc {
+        related: flop.clock.clone(),
+        sense: "non_unate".to_string(),
+        timing_type: "rising_edge".to_string(),
+        cell_rise: table(&|_, point, _| point.rise.delay),
+        cell_fall: table(&|_, point, _| point.fall.delay),
+        rise_transition: table(&|_, point, _| point.rise.transition),
+        fall_transition: table(&|_, point, _| point.fall.transition),
+        rise_power: table(&|i, point, load| point.rise.energy - quiet[i].high[1] - half_energy(load)),
+        fall_power: table(&|i, point, load| point.fall.energy - quiet[i].low[1] - half_energy(load)),
+    };
+
+    // The clock's own edges with Q steady, at the least load
+    let clock_power = vec![
+        InputPower {
+            when: format!("{}&{}", flop.data, flop.output),
+            rise: curve(&clock_slews, quiet.iter().map(|edges| edges.high[0]).collect()),
+            fall: curve(&clock_slews, quiet.iter().map(|edges| edges.high[1]).collect()),
+        },
+        InputPower {
+            when: format!("!{}&!{}", flop.data, flop.output),
+            rise: curve(&clock_slews, quiet.iter().map(|edges| edges.low[0]).collect()),
+            fall: curve(&clock_slews, quiet.iter().map(|edges| edges.low[1]).collect()),
+        },
+    ];
+    let mean = |values: Vec<f64>| values.iter().sum::<f64>() / values.len() as f64;
+    let clock_capacitance = (mean(quiet.iter().map(|edges| edges.rise_charge).collect()) / vdd, mean(quiet.iter().map(|edges| edges.fall_charge).collect()) / vdd);
+
+    // Data edges with the clock low, at every slew of the grid
+    let mut data = Vec::new();
+    for slew in &slews {
+        let (edges, count) = flop::data_edges(session, dut, flop, *slew, loads[0], &leakage, vdd)?;
+        transients += count;
+        data.push(edges);
+    }
+    let data_power = InputPower {
+        when: String::new(),
+        rise: curve(&slews, data.iter().map(|edges| edges.rise_energy).collect()),
+        fall: curve(&slews, data.iter().map(|edges| edges.fall_energy).collect()),
+    };
+    let data_capacitance = (mean(data.iter().map(|edges| edges.rise_charge).collect()) / vdd, mean(data.iter().map(|edges| edges.fall_charge).collect()) / vdd);
+
+    // Setup and hold on three data slews by three clock slews, at the least load
+    if rows.len() < 3 {
+        return Err(Error::new(format!("{}: only {} clock slews capture, where the constraint tables need three", name, rows.len())));
+    }
+    let clock_picks = [0, (rows.len() - 1) / 2, rows.len() - 1];
+    let data_slews: Vec<f64> = CONSTRAINT_DATA_SLEWS.iter().map(|index| slews[*index]).collect();
+    let constraint_clocks: Vec<f64> = clock_picks.iter().map(|index| clock_slews[*index]).collect();
+    let references: Vec<Reference> = clock_picks.iter().map(|index| Reference { rise: rows[*index][0].rise.delay, fall: rows[*index][0].fall.delay }).collect();
+    let constraint_load = loads[0];
+    let mut values = [[[0.0; 3]; 3]; 4];
+    for clock in 0..3 {
+        for datum in 0..3 {
+            let mut seeds = [0.0; 4];
+            let mut step = 0.0f64;
+            for (slot, table) in values.iter().enumerate() {
+                let (value, width) = seed(table, clock, datum);
+                seeds[slot] = value;
+                step = step.max(width);
+            }
+            let found = flop::constraints(session, dut, flop, data_slews[datum], constraint_clocks[clock], constraint_load, &seeds, step, &references[clock], vdd)?;
+            transients += found.transients;
+            for (slot, value) in found.values.iter().enumerate() {
+                values[slot][clock][datum] = *value;
+            }
+        }
+    }
+    let constraint_table = |slot: usize| ConstraintTable {
+        data_slews: data_slews.clone(),
+        clock_slews: constraint_clocks.clone(),
+        values: (0..3).map(|datum| (0..3).map(|clock| values[slot][clock][datum]).collect()).collect(),
+    };
+    let constraints = vec![
+        Constraint { related: flop.clock.clone(), timing_type: "setup_rising".to_string(), rise: constraint_table(flop::SETUP_RISE), fall: constraint_table(flop::SETUP_FALL) },
+        Constraint { related: flop.clock.clone(), timing_type: "hold_rising".to_string(), rise: constraint_table(flop::HOLD_RISE), fall: constraint_table(flop::HOLD_FALL) },
+    ];
+
+    // Pulse widths at the constraint tables' clock slews
+    let mut pulses: Vec<flop::PulsePoint> = Vec::new();
+    for (clock, slew) in constraint_clocks.iter().enumerate() {
+        let ramp = slew / (bench::SLEW_HIGH - bench::SLEW_LOW);
+        let (seeds, step) = match pulses.last() {
+            None => ([ramp + FIRST_PULSE_S; 4], FIRST_STEP_S),
+            Some(last) => {
+                let shift = ramp - constraint_clocks[clock - 1] / (bench::SLEW_HIGH - bench::SLEW_LOW);
+                (last.values.map(|value| value + shift), NEIGHBOUR_STEP_S)
+            }
+        };
+        let found = flop::pulse_widths(session, dut, flop, *slew, constraint_load, &seeds, step, &references[clock], vdd)?;
+        transients += found.transients;
+        pulses.push(found);
+    }
+    let pulse = PulseWidth {
+        high: curve(&constraint_clocks, pulses.iter().map(|point| point.high).collect()),
+        low: curve(&constraint_clocks, pulses.iter().map(|point| point.low).collect()),
+    };
+
+    // Pins in the order of the ports
+    for port in &job.cell.ports {
+        if *port == flop.clock {
+            cell.inputs.push(InputPin {
+                name: port.clone(),
+                rise_capacitance: clock_capacitance.0,
+                fall_capacitance: clock_capacitance.1,
+                max_transition: *clock_slews.last().expect("a clock slew works"),
+                clock: true,
+                power: clock_power.clone(),
+                constraints: Vec::new(),
+                pulse: Some(pulse.clone()),
+            });
+        } else if *port == flop.data {
+            cell.inputs.push(InputPin {
+                name: port.clone(),
+                rise_capacitance: data_capacitance.0,
+                fall_capacitance: data_capacitance.1,
+                max_transition: *slews.last().expect("seven slews"),
+                clock: false,
+                power: vec![data_power.clone()],
+                constraints: constraints.clone(),
+                pulse: None,
+            });
+        }
+    }
+    cell.outputs.push(OutputPin {
+        name: flop.output.clone(),
+        function: storage.state.clone(),
+        max_capacitance: *loads.last().expect("seven loads"),
+        max_transition: *slews.last().expect("seven slews"),
+        arcs: vec![arc],
+    });
+    cell.ff = Some(Ff { state: storage.state.clone(), inverted: storage.inverted.clone(), next_state: flop.data.clone(), clocked_on: flop.clock.clone() });
+    Ok((transients, notes))
 }
 
 // ---------------------------------------------------------------------------
@@ -255,14 +484,18 @@ pub struct Options {
 
 pub fn library(corner: &Corner, cells: Vec<liberty::Cell>, command: &str) -> liberty::Library {
     let (slews, loads) = grid("unit_1");
+    let mut header = vec![
+        format!("Generated by {}", command),
+        format!("{} at corner {}: process {}, {} V, {} C", LIBRARY_NAME, corner.name, corner.process, corner.vdd, corner.temp),
+        "Delay at 50 % of the supply, slew from 20 to 80 %, input driven by a straight ramp".to_string(),
+        "Internal energy per edge: supply energy less leakage and half the load's C V^2; leakage at gmin 1e-15 from every source, 0 within 1 fW".to_string(),
+    ];
+    if cells.iter().any(|cell| cell.ff.is_some()) {
+        header.extend(flop::header());
+    }
     liberty::Library {
         name: format!("{}_{}", LIBRARY_NAME, corner.name),
-        header: vec![
-            format!("Generated by {}", command),
-            format!("{} at corner {}: process {}, {} V, {} C", LIBRARY_NAME, corner.name, corner.process, corner.vdd, corner.temp),
-            "Delay at 50 % of the supply, slew from 20 to 80 %, input driven by a straight ramp".to_string(),
-            "Internal energy per edge: supply energy less leakage and half the load's C V^2; leakage at gmin 1e-15 from every source, 0 within 1 fW".to_string(),
-        ],
+        header,
         corner: corner.name.clone(),
         process: corner.process.clone(),
         vdd: corner.vdd,
@@ -293,8 +526,11 @@ pub fn run(cells: Vec<netlist::Cell>, options: &Options) -> Result<()> {
                 corner.name,
                 result.transients,
                 result.cpu_seconds,
-                if result.transients > COMBINATIONAL_BUDGET { "  over the budget of 250" } else { "" }
+                if result.transients > result.budget { format!("  over the budget of {}", result.budget) } else { String::new() }
             );
+            for note in &result.notes {
+                println!("char: {:<14} {:<13} {}", result.cell.name, corner.name, note);
+            }
             cells.push(result.cell.clone());
         }
         let path = options.out.join("lib").join(&corner.name).join(format!("{}.lib", LIBRARY_NAME));

@@ -2,15 +2,18 @@
 // verilog.rs: behavioural models with delays from Liberty
 // ---------------------------------------------------------------------------
 
+use super::function::Expr;
 use super::liberty;
 use crate::error::{Error, Result};
-use crate::netlist::{self, PortRole};
+use crate::netlist::{self, PortRole, StorageKind};
 use std::fmt::Write;
 use std::path::Path;
 
-// The specify delays are the typical tables at this point of the grid.
+// The specify delays are the typical tables at this point of the grid, and the constraints at the middle of
+// theirs.
 pub const SPECIFY_SLEW_INDEX: usize = 2;
 pub const SPECIFY_LOAD_INDEX: usize = 2;
+pub const SPECIFY_CONSTRAINT_INDEX: usize = 1;
 
 fn polarity(sense: &str) -> Result<&'static str> {
     match sense {
@@ -37,6 +40,7 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
         for timing in pin.children("timing") {
             let related = timing.attribute("related_pin").ok_or_else(|| Error::at(lib_path, timing.line, "timing without related_pin"))?;
             let sense = timing.attribute("timing_sense").ok_or_else(|| Error::at(lib_path, timing.line, "timing without timing_sense"))?;
+            let timing_type = timing.attribute("timing_type").unwrap_or("combinational");
             let mut delays = Vec::new();
             for kind in ["cell_rise", "cell_fall"] {
                 let group = timing.children(kind).next().ok_or_else(|| Error::at(lib_path, timing.line, format!("timing without {}", kind)))?;
@@ -46,7 +50,12 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
                 point = Some((slew, load));
                 delays.push(table.values[SPECIFY_SLEW_INDEX][SPECIFY_LOAD_INDEX] / 1e-9);
             }
-            paths.push(format!("        ({} {} {}) = ({:.4}, {:.4});", related, polarity(sense)?, function.output, delays[0], delays[1]));
+            let path = match (timing_type, &cell.storage) {
+                ("combinational", None) => format!("({} {} {})", related, polarity(sense)?, function.output),
+                ("rising_edge", Some(storage)) if storage.kind == StorageKind::Ff => format!("(posedge {} => ({} +: {}))", related, function.output, storage.data.verilog()),
+                (other, _) => return Err(Error::at(lib_path, timing.line, format!("timing_type {} of {} has no Verilog path in a cell {} storage line", other, function.output, if cell.storage.is_some() { "with a" } else { "without a" }))),
+            };
+            paths.push(format!("        {} = ({:.4}, {:.4});", path, delays[0], delays[1]));
         }
     }
 
@@ -84,6 +93,15 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
         }
         let _ = writeln!(text, "`endif");
     }
+    let checks = match &cell.storage {
+        Some(storage) => {
+            let _ = writeln!(text);
+            let reads_inverted = cell.functions.iter().any(|function| function.expression.pins().contains(&storage.inverted));
+            let _ = write!(text, "{}", state(storage, reads_inverted)?);
+            Some(timing_checks(&library, found, storage, lib_path, &units)?)
+        }
+        None => None,
+    };
     if !cell.functions.is_empty() {
         let _ = writeln!(text);
         for function in &cell.functions {
@@ -92,16 +110,107 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
     }
     if let Some((slew, load)) = point {
         let _ = writeln!(text);
-        let _ = writeln!(text, "    // Delays at input slew {:.4} ns and load {:.4} pF", slew / 1e-9, load / 1e-12);
+        match &checks {
+            None => {
+                let _ = writeln!(text, "    // Delays at input slew {:.4} ns and load {:.4} pF", slew / 1e-9, load / 1e-12);
+            }
+            Some(checks) => {
+                let _ = writeln!(text, "    // Delays at clock slew {:.4} ns and load {:.4} pF; {}", slew / 1e-9, load / 1e-12, checks.point);
+            }
+        }
         let _ = writeln!(text, "    specify");
         for path in &paths {
             let _ = writeln!(text, "{}", path);
         }
+        for line in checks.iter().flat_map(|checks| &checks.lines) {
+            let _ = writeln!(text, "        {}", line);
+        }
         let _ = writeln!(text, "    endspecify");
+    } else if cell.storage.is_some() {
+        return Err(Error::new(format!("{}: {} has no clock-to-output arc", lib_path.display(), cell.name)));
     }
     let _ = writeln!(text, "endmodule");
     let _ = writeln!(text, "`endcelldefine");
     Ok(text)
+}
+
+// The stored state: a register written on the clock's edge
+fn state(storage: &netlist::Storage, reads_inverted: bool) -> Result<String> {
+    let edge = match &storage.clock {
+        Expr::Pin(clock) => format!("posedge {}", clock),
+        Expr::Not(inner) => match inner.as_ref() {
+            Expr::Pin(clock) => format!("negedge {}", clock),
+            other => return Err(Error::new(format!("clocked_on '{}' is no edge of one pin", other.liberty()))),
+        },
+        other => return Err(Error::new(format!("clocked_on '{}' is no edge of one pin", other.liberty()))),
+    };
+    if storage.kind != StorageKind::Ff {
+        return Err(Error::new(format!("a {} storage line has no Verilog model yet", storage.kind.liberty())));
+    }
+    let mut text = String::new();
+    let _ = writeln!(text, "    reg {};", storage.state);
+    if reads_inverted {
+        let _ = writeln!(text, "    wire {} = ~{};", storage.inverted, storage.state);
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(text, "    always @({})", edge);
+    let _ = writeln!(text, "        {} <= {};", storage.state, storage.data.verilog());
+    Ok(text)
+}
+
+struct Checks {
+    point: String,
+    lines: Vec<String>,
+}
+
+// Setup and hold of each data edge and the pulse widths on the clock, from the middle of their tables
+fn timing_checks(library: &liberty::Group, found: &liberty::Group, storage: &netlist::Storage, lib_path: &Path, units: &liberty::Units) -> Result<Checks> {
+    let (Expr::Pin(clock), Expr::Pin(data)) = (&storage.clock, &storage.data) else {
+        return Err(Error::new(format!("{}: timing checks need a clock pin and a data pin", lib_path.display())));
+    };
+    let missing = |what: String| Error::new(format!("{}: {} of {}", lib_path.display(), what, found.name()));
+    let data_pin = found.child("pin", data).ok_or_else(|| missing(format!("no pin {}", data)))?;
+    let clock_pin = found.child("pin", clock).ok_or_else(|| missing(format!("no pin {}", clock)))?;
+    fn timing<'a>(pin: &'a liberty::Group, kind: &str) -> Option<&'a liberty::Group> {
+        pin.children("timing").find(|timing| timing.attribute("timing_type") == Some(kind))
+    }
+    let index = SPECIFY_CONSTRAINT_INDEX;
+    let mut point = None;
+    let mut constraint = |timing: &liberty::Group, kind: &str| -> Result<f64> {
+        let group = timing.children(kind).next().ok_or_else(|| Error::at(lib_path, timing.line, format!("timing without {}", kind)))?;
+        let table = liberty::constraint_table(library, group, lib_path, units)?;
+        let (Some(data_slew), Some(clock_slew)) = (table.data_slews.get(index), table.clock_slews.get(index)) else {
+            return Err(Error::at(lib_path, group.line, "the constraint table has too few slews"));
+        };
+        point = Some((*data_slew, *clock_slew));
+        Ok(table.values[index][index] / 1e-9)
+    };
+    let setup = timing(data_pin, "setup_rising").ok_or_else(|| missing(format!("no setup_rising timing on {}", data)))?;
+    let hold = timing(data_pin, "hold_rising").ok_or_else(|| missing(format!("no hold_rising timing on {}", data)))?;
+    let mut lines = Vec::new();
+    for (edge, kind) in [("posedge", "rise_constraint"), ("negedge", "fall_constraint")] {
+        lines.push(format!("$setuphold(posedge {}, {} {}, {:.4}, {:.4});", clock, edge, data, constraint(setup, kind)?, constraint(hold, kind)?));
+    }
+    let (data_slew, clock_slew) = point.ok_or_else(|| missing("no constraint table".to_string()))?;
+
+    let pulse = timing(clock_pin, "min_pulse_width").ok_or_else(|| missing(format!("no min_pulse_width timing on {}", clock)))?;
+    let mut pulse_slew = 0.0;
+    for (edge, kind) in [("posedge", "rise_constraint"), ("negedge", "fall_constraint")] {
+        let group = pulse.children(kind).next().ok_or_else(|| Error::at(lib_path, pulse.line, format!("timing without {}", kind)))?;
+        let curve = liberty::curve(library, group, lib_path, units, units.time)?;
+        let (Some(slew), Some(width)) = (curve.slews.get(index), curve.values.get(index)) else {
+            return Err(Error::at(lib_path, group.line, "the pulse width table has too few slews"));
+        };
+        pulse_slew = *slew;
+        lines.push(format!("$width({} {}, {:.4});", edge, clock, width / 1e-9));
+    }
+    let point = format!(
+        "setup and hold at data slew {:.4} ns and clock slew {:.4} ns; widths at clock slew {:.4} ns",
+        data_slew / 1e-9,
+        clock_slew / 1e-9,
+        pulse_slew / 1e-9
+    );
+    Ok(Checks { point, lines })
 }
 
 // ---------------------------------------------------------------------------
@@ -111,7 +220,7 @@ pub fn write(cell: &netlist::Cell, lib_path: &Path, corner: &str) -> Result<Stri
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::liberty::{Arc, Cell, InputPin, Library, OutputPin, PgType, Table};
+    use crate::char::liberty::{Arc, Cell, Constraint, ConstraintTable, Curve, Ff, InputPin, Library, OutputPin, PgType, PulseWidth, Table};
     use std::path::PathBuf;
 
     fn root() -> PathBuf {
@@ -131,7 +240,7 @@ mod tests {
             ("VPB".to_string(), PgType::Nwell),
             ("VPWR".to_string(), PgType::PrimaryPower),
         ];
-        Cell { name: name.to_string(), area: 5.0, comment: String::new(), physical: false, pg_pins, inputs, outputs, leakage: vec![(String::new(), 1e-12)] }
+        Cell { name: name.to_string(), area: 5.0, comment: String::new(), physical: false, pg_pins, inputs, outputs, leakage: vec![(String::new(), 1e-12)], ff: None }
     }
 
     fn written(folder: &str) -> PathBuf {
@@ -140,6 +249,7 @@ mod tests {
         let arc = Arc {
             related: "A".to_string(),
             sense: "positive_unate".to_string(),
+            timing_type: "combinational".to_string(),
             cell_rise: table(&double, 100.0),
             cell_fall: table(&double, 200.0),
             rise_transition: table(&double, 50.0),
@@ -150,7 +260,7 @@ mod tests {
         let buffer = liberty_cell(
             "yolt__buf_2",
             vec![OutputPin { name: "X".to_string(), function: "A".to_string(), max_capacitance: 32e-15, max_transition: 0.2e-9, arcs: vec![arc] }],
-            vec![InputPin { name: "A".to_string(), rise_capacitance: 2e-15, fall_capacitance: 2e-15, max_transition: 0.2e-9 }],
+            vec![InputPin::plain("A", 2e-15, 2e-15, 0.2e-9)],
         );
         let constant = |name: &str, function: &str| OutputPin { name: name.to_string(), function: function.to_string(), max_capacitance: 16e-15, max_transition: 0.2e-9, arcs: Vec::new() };
         let tie = liberty_cell("yolt__conb_1", vec![constant("HI", "1"), constant("LO", "0")], Vec::new());
@@ -193,5 +303,109 @@ mod tests {
         let cell = netlist::read_cell(&root().join("cells/inv_1.sp")).unwrap();
         assert!(write(&cell, &written("missing"), "tt_027C_1v80").unwrap_err().message.contains("no cell yolt__inv_1"));
         assert!(write(&cell, &root().join("target/test-verilog/none.lib"), "tt_027C_1v80").is_err());
+    }
+
+    // A flop on the 3 by 3 grid: clock to Q 300 + i + 10 j ps, constraints and widths by their own index
+    fn flop_library(folder: &str, change: impl Fn(String) -> String) -> PathBuf {
+        let unit = vec![1e-15, 4e-15, 16e-15];
+        let arc = Arc {
+            related: "CLK".to_string(),
+            sense: "non_unate".to_string(),
+            timing_type: "rising_edge".to_string(),
+            cell_rise: table(&unit, 300.0),
+            cell_fall: table(&unit, 400.0),
+            rise_transition: table(&unit, 50.0),
+            fall_transition: table(&unit, 60.0),
+            rise_power: table(&unit, 1.0),
+            fall_power: table(&unit, 2.0),
+        };
+        let slews = vec![0.01e-9, 0.05e-9, 0.2e-9];
+        let curve = |values: [f64; 3]| Curve { slews: slews.clone(), values: values.iter().map(|value| value * 1e-12).collect() };
+        let grid = |base: f64| ConstraintTable {
+            data_slews: slews.clone(),
+            clock_slews: slews.clone(),
+            values: (0..3).map(|data| (0..3).map(|clock| (base + data as f64 + 10.0 * clock as f64) * 1e-12).collect()).collect(),
+        };
+        let clock = InputPin {
+            clock: true,
+            pulse: Some(PulseWidth { high: curve([80.0, 90.0, 300.0]), low: curve([110.0, 120.0, 330.0]) }),
+            ..InputPin::plain("CLK", 4e-15, 4e-15, 0.2e-9)
+        };
+        let data = InputPin {
+            constraints: vec![
+                Constraint { related: "CLK".to_string(), timing_type: "setup_rising".to_string(), rise: grid(-5.0), fall: grid(120.0) },
+                Constraint { related: "CLK".to_string(), timing_type: "hold_rising".to_string(), rise: grid(40.0), fall: grid(-70.0) },
+            ],
+            ..InputPin::plain("D", 2e-15, 2e-15, 0.2e-9)
+        };
+        let mut flop = liberty_cell(
+            "yolt__tspcff_1",
+            vec![OutputPin { name: "Q".to_string(), function: "IQ".to_string(), max_capacitance: 16e-15, max_transition: 0.2e-9, arcs: vec![arc] }],
+            vec![clock, data],
+        );
+        flop.ff = Some(Ff { state: "IQ".to_string(), inverted: "IQ_N".to_string(), next_state: "D".to_string(), clocked_on: "CLK".to_string() });
+        let library = Library {
+            name: "test".to_string(),
+            header: Vec::new(),
+            corner: "tt_027C_1v80".to_string(),
+            process: "tt".to_string(),
+            vdd: 1.8,
+            temperature: 27.0,
+            slews,
+            loads: unit,
+            cells: vec![flop],
+        };
+        let path = root().join("target/test-verilog").join(folder).join("test.lib");
+        crate::error::write_file(&path, change(liberty::write(&library).unwrap()).as_bytes()).unwrap();
+        path
+    }
+
+    fn flop() -> netlist::Cell {
+        netlist::read_cell(&root().join("tests/cases/char/flop.sp")).unwrap()
+    }
+
+    #[test]
+    fn a_flop_holds_its_state_and_times_its_checks() {
+        let text = write(&flop(), &flop_library("flop", |text| text), "tt_027C_1v80").unwrap();
+        for line in [
+            "    reg IQ;\n\n    always @(posedge CLK)\n        IQ <= D;\n",
+            "    assign Q = IQ;\n",
+            "    // Delays at clock slew 0.2000 ns and load 0.0160 pF; setup and hold at data slew 0.0500 ns and clock slew 0.0500 ns; widths at clock slew 0.0500 ns\n",
+            "        (posedge CLK => (Q +: D)) = (0.3220, 0.4220);\n",
+            "        $setuphold(posedge CLK, posedge D, 0.0060, 0.0510);\n",
+            "        $setuphold(posedge CLK, negedge D, 0.1310, -0.0590);\n",
+            "        $width(posedge CLK, 0.0900);\n",
+            "        $width(negedge CLK, 0.1200);\n",
+        ] {
+            assert!(text.contains(line), "no '{}' in\n{}", line, text);
+        }
+        assert!(!text.contains("IQ_N"), "{}", text);
+    }
+
+    #[test]
+    fn a_flop_without_its_checks_or_with_a_garbled_table_fails() {
+        let cell = flop();
+        let without = flop_library("no_hold", |text| text.replace("timing_type : hold_rising;", "timing_type : hold_falling;"));
+        assert!(write(&cell, &without, "tt_027C_1v80").unwrap_err().message.contains("no hold_rising timing on D of yolt__tspcff_1"));
+        let without = flop_library("no_width", |text| text.replace("timing_type : min_pulse_width;", "timing_type : minimum_period;"));
+        assert!(write(&cell, &without, "tt_027C_1v80").unwrap_err().message.contains("no min_pulse_width timing on CLK"));
+        let garbled = flop_library("garbled", |text| text.replacen("\"0.1200000, 0.1300000, 0.1400000\"", "\"0.1200000, 0.13O0000, 0.1400000\"", 1));
+        let error = write(&cell, &garbled, "tt_027C_1v80").unwrap_err();
+        assert!(error.message.contains("values: '0.13O0000' is not a number"), "{}", error);
+        let short = flop_library("short", |text| text.replacen("values (\"0.08000000, 0.09000000, 0.3000000\");", "values (\"0.08000000, 0.09000000\");", 1));
+        assert!(write(&cell, &short, "tt_027C_1v80").unwrap_err().message.contains("values do not fit an index of 3"));
+        let combinational = flop_library("combinational", |text| text.replace("timing_type : rising_edge;", "timing_type : combinational;"));
+        assert!(write(&cell, &combinational, "tt_027C_1v80").unwrap_err().message.contains("timing_type combinational of Q has no Verilog path in a cell with a storage line"));
+
+        // an inverter's model is refused a flop's arc
+        let inverter = netlist::read_cell(&root().join("cells/inv_1.sp")).unwrap();
+        let renamed = flop_library("renamed", |text| text.replace("yolt__tspcff_1", "yolt__inv_1").replace("pin (\"Q\")", "pin (\"Y\")"));
+        assert!(write(&inverter, &renamed, "tt_027C_1v80").unwrap_err().message.contains("timing_type rising_edge of Y has no Verilog path in a cell without a storage line"));
+    }
+
+    #[test]
+    fn a_storage_line_clocked_on_no_input_is_refused() {
+        let error = netlist::read_cell(&root().join("tests/cases/char/clock_not_input.sp")).unwrap_err();
+        assert!(error.message.contains("clocked_on reads 'GATE', which is no input port of yolt__tspcff_1"), "{}", error);
     }
 }

@@ -932,6 +932,46 @@ class Readers(unittest.TestCase):
         with self.assertRaisesRegex(FigureError, "no single column"):
             self.tie(CASES / "conb_1.md", column="sky130_fd_sc_hd__conb_1 Liberty")
 
+    def flop(self, path, pin="CLK", table="fall_power", slew=0.122, load=None, when="D&Q", related=None):
+        return liberty_power(path, FLOP, pin, table, slew, load, when=when, related=related)
+
+    def test_flop_sample_reads(self):
+        path = CASES / "tspcff_1.lib"
+        self.assertEqual(self.flop(path), 0.004285310)
+        self.assertEqual(self.flop(path, when="!D&!Q", table="rise_power", slew=0.053), 0.008053834)
+        self.assertEqual(self.flop(path, pin="D", when=""), 0.009930452)
+        self.assertEqual(self.flop(path, pin="Q", table="rise_power", load=0.0035, when=None, related="CLK"), 0.01073445)
+        self.assertEqual(self.flop(path, pin="Q", slew=0.053, load=0.0013, when=None, related="CLK"), 0.01093518)
+        self.assertEqual(liberty_leakage(path, FLOP, "CLK&D&!Q"), 0.009623395)
+
+    def test_flop_sample_missing_or_garbled(self):
+        with self.assertRaisesRegex(FigureError, "cannot be read"):
+            self.flop(self.folder / "none.lib")
+        with self.assertRaisesRegex(FigureError, "internal_power when 'D&!Q': 0 groups"):
+            self.flop(CASES / "tspcff_1.lib", when="D&!Q")
+        with self.assertRaisesRegex(FigureError, "pin QN: 0 groups"):
+            self.flop(CASES / "tspcff_1.lib", pin="QN", when=None, related="CLK")
+        with self.assertRaisesRegex(FigureError, "related to D: 0 groups"):
+            self.flop(CASES / "tspcff_1.lib", pin="Q", load=0.0035, when=None, related="D")
+        with self.assertRaisesRegex(FigureError, "0.1 is not on the index"):
+            self.flop(CASES / "tspcff_1.lib", slew=0.1)
+        path = self.variant("tspcff_1.lib", '"0.004249617, 0.004285310"', '"0.004249617, 0.00428S310"')
+        with self.assertRaisesRegex(FigureError, "not a number"):
+            self.flop(path)
+        path = self.variant("tspcff_1.lib", '"0.004249617, 0.004285310"', '"0.004249617"')
+        with self.assertRaisesRegex(FigureError, "values do not span 2"):
+            self.flop(path)
+        path = self.variant("tspcff_1.lib", '"0.007048840, 0.01073445" );', '"0.007048840" );')
+        with self.assertRaisesRegex(FigureError, "values do not span 2 by 2"):
+            self.flop(path, pin="Q", table="rise_power", load=0.0035, when=None, related="CLK")
+        path = self.variant("tspcff_1.lib", 'when : "!D&!Q";', 'when : "D&Q";')
+        with self.assertRaisesRegex(FigureError, "when 'D&Q': 2 groups"):
+            self.flop(path)
+        with self.assertRaisesRegex(FigureError, "does not name CLK, D and Q"):
+            flop_leakage_deck("CLK&D")
+        with self.assertRaisesRegex(FigureError, "port GATE is not one of CLK, D, Q"):
+            flop_lines("f", ["CLK", "GATE", "Q"], "0", "0", 1e-15)
+
     def test_second_decks_refuse_missing_or_unknown_input(self):
         with self.assertRaisesRegex(FigureError, "is missing: run signoff extract first"):
             extracted("yolt__none_1")

@@ -276,6 +276,36 @@ fn curve(slews: &[f64], values: Vec<f64>) -> Curve {
     Curve { slews: slews.to_vec(), values }
 }
 
+// Rows of the clock-to-Q tables, by clock slew in rising order, until a clock slew fails to capture at the least
+// load; that one and the slower ones are left out, with a note. A failure at any other point, or at the fastest
+// clock slew, fails the run.
+fn capture_rows<T, F>(name: &str, slews: &[f64], loads: &[f64], mut capture: F) -> Result<(Vec<Vec<T>>, Option<String>)>
+where
+    F: FnMut(f64, f64, bool) -> Result<std::result::Result<T, String>>,
+{
+    let mut rows = Vec::new();
+    for (i, slew) in slews.iter().enumerate() {
+        let mut row = Vec::new();
+        for (j, load) in loads.iter().enumerate() {
+            match capture(*slew, *load, j == 0)? {
+                Ok(point) => row.push(point),
+                Err(reason) if j == 0 && i > 0 => {
+                    let note = format!("clock slews stop at {:.4} ns: at {:.4} ns and {:.4} pF {}", slews[i - 1] / 1e-9, slew / 1e-9, load / 1e-12, reason);
+                    return Ok((rows, Some(note)));
+                }
+                Err(reason) if j == 0 => {
+                    return Err(Error::new(format!("{}: fails to capture at the fastest clock slew, {:.4} ns, and load {:.4} pF: {}", name, slew / 1e-9, load / 1e-12, reason)));
+                }
+                Err(reason) => {
+                    return Err(Error::new(format!("{}: fails to capture at clock slew {:.4} ns and load {:.4} pF, inside the clock slews that work: {}", name, slew / 1e-9, load / 1e-12, reason)));
+                }
+            }
+        }
+        rows.push(row);
+    }
+    Ok((rows, None))
+}
+
 // The next seed of a constraint search from its neighbours in the table: the value at the last data slew, moved
 // as the previous clock slew moved between the same data slews
 fn seed(values: &[[f64; 3]; 3], clock: usize, data: usize) -> (f64, f64) {
@@ -303,25 +333,15 @@ fn characterise_ff(session: &mut Session, job: &Job, dut: &Dut, flop: &Flop, cor
     }
 
     // Clock to Q, the clock slews in rising order until one fails to capture at the least load
-    let mut rows: Vec<Vec<CapturePoint>> = Vec::new();
-    'slews: for (i, slew) in slews.iter().enumerate() {
-        let mut row = Vec::new();
-        for (j, load) in loads.iter().enumerate() {
-            let found = flop::capture(session, dut, flop, *slew, *load, j == 0, &leakage, vdd)?;
-            transients += found.transients;
-            match found.capture {
-                Capture::Works(point) => row.push(point),
-                Capture::Fails(reason) if j == 0 && i > 0 => {
-                    notes.push(format!("clock slews stop at {:.4} ns: at {:.4} ns and {:.4} pF {}", slews[i - 1] / 1e-9, slew / 1e-9, load / 1e-12, reason));
-                    break 'slews;
-                }
-                Capture::Fails(reason) => {
-                    return Err(Error::new(format!("{}: fails to capture at clock slew {:.4} ns and load {:.4} pF, inside the clock slews that work: {}", name, slew / 1e-9, load / 1e-12, reason)));
-                }
-            }
-        }
-        rows.push(row);
-    }
+    let (rows, stop) = capture_rows(name, &slews, &loads, |slew, load, first| {
+        let found = flop::capture(session, dut, flop, slew, load, first, &leakage, vdd)?;
+        transients += found.transients;
+        Ok(match found.capture {
+            Capture::Works(point) => Ok(point),
+            Capture::Fails(reason) => Err(reason),
+        })
+    })?;
+    notes.extend(stop);
     let clock_slews: Vec<f64> = slews[..rows.len()].to_vec();
     let table = |value: &dyn Fn(usize, &CapturePoint, f64) -> f64| Table {
         slews: clock_slews.clone(),
@@ -612,6 +632,51 @@ mod tests {
         let corner = Corner { name: "tt_027C_1v80".to_string(), process: "tt".to_string(), vdd: 1.8, temp: 27.0 };
         let job = job(netlist::read_cell(&cases.join(source))?, &cases.join(extracted), &cases.join("lef"))?;
         characterise(&Setup::kit()?, &runs, &job, &corner)
+    }
+
+    // A capture that fails where `fails` says, each point's value being its clock slew and load in picoseconds and
+    // femtofarads
+    fn rows(fails: impl Fn(usize, usize) -> bool) -> Result<(Vec<Vec<f64>>, Option<String>)> {
+        let slews = [10e-12, 20e-12, 40e-12];
+        let loads = [1e-15, 2e-15];
+        capture_rows("yolt__dff_1", &slews, &loads, |slew, load, _| {
+            let i = slews.iter().position(|known| *known == slew).unwrap();
+            let j = loads.iter().position(|known| *known == load).unwrap();
+            Ok(if fails(i, j) { Err("stores nothing".to_string()) } else { Ok(slew / 1e-12 + load / 1e-15) })
+        })
+    }
+
+    #[test]
+    fn clock_slews_stop_where_capture_fails_at_the_least_load() {
+        let (found, note) = rows(|_, _| false).unwrap();
+        assert_eq!(found, vec![vec![11.0, 12.0], vec![21.0, 22.0], vec![41.0, 42.0]]);
+        assert_eq!(note, None);
+
+        let (found, note) = rows(|i, _| i == 2).unwrap();
+        assert_eq!(found.len(), 2);
+        assert_eq!(note.unwrap(), "clock slews stop at 0.0200 ns: at 0.0400 ns and 0.0010 pF stores nothing");
+        let (found, _) = rows(|i, _| i >= 1).unwrap();
+        assert_eq!(found.len(), 1);
+
+        // a failure inside the range, past the least load, or at the fastest clock slew fails the run by name
+        let error = rows(|i, j| i == 1 && j == 1).unwrap_err();
+        assert_eq!(error.message, "yolt__dff_1: fails to capture at clock slew 0.0200 ns and load 0.0020 pF, inside the clock slews that work: stores nothing");
+        let error = rows(|i, j| i == 0 && j == 1).unwrap_err();
+        assert!(error.message.contains("fails to capture at clock slew 0.0100 ns and load 0.0020 pF, inside"), "{}", error);
+        let error = rows(|i, _| i == 0).unwrap_err();
+        assert!(error.message.contains("fails to capture at the fastest clock slew, 0.0100 ns"), "{}", error);
+    }
+
+    #[test]
+    fn constraint_seeds_come_from_the_neighbours() {
+        let values = [[10e-12, 30e-12, 0.0], [14e-12, 0.0, 0.0], [0.0; 3]];
+        assert_eq!(seed(&values, 0, 0), (0.0, FIRST_STEP_S));
+        assert_eq!(seed(&values, 0, 1), (10e-12, NEIGHBOUR_STEP_S));
+        assert_eq!(seed(&values, 1, 0), (10e-12, NEIGHBOUR_STEP_S));
+        // the previous clock slew moved by 20 ps between the first two data slews
+        let (found, step) = seed(&values, 1, 1);
+        assert!((found - 34e-12).abs() < 1e-18 && step == NEIGHBOUR_STEP_S, "{}", found);
+        assert_eq!(seed(&values, 0, 2), (30e-12, NEIGHBOUR_STEP_S));
     }
 
     #[test]

@@ -40,12 +40,13 @@ const PLATEAU_S:      f64 = 1e-12;
 pub fn header() -> Vec<String> {
     vec![
         format!(
-            "Flip-flops: clock to Q from a long setup; setup, hold and pulse width are the least margins at which Q stores with clock to Q at most {} % above it, by bisection to {} ps",
+            "Flip-flops: clock to Q from a long setup; setup, hold and pulse width at the least load are the least margins at which Q stores with clock to Q at most {:.0} % above it, by bisection to {:.1} ps",
             PUSH * 100.0,
             search::RESOLUTION_S / 1e-12
         ),
+        "Flip-flop energy: Q's edges on CLK up to the next data edge, less CLK falling with Q steady; CLK's own with D and Q steady; D's with CLK low after Q stored the opposite value".to_string(),
         format!(
-            "Sequential leakage: each state written by a transient with edges of {} ps at gmin 1e-15 and read as the mean power of every source over the last {} us of a {} us hold",
+            "Sequential leakage: each state written by a transient with edges of {:.0} ps at gmin 1e-15 and read as the mean power of every source over the last {:.0} us of a {:.0} us hold",
             LEAK_SLEW_S / 1e-12,
             LEAK_WINDOW_S / 1e-6,
             LEAK_HOLD_S / 1e-6
@@ -817,6 +818,13 @@ mod tests {
         assert!(Flop::of(&plain).unwrap_err().message.contains("has no storage line"));
         let error = Flop::of(&cell(&FLOP.replace("CLK D Q VGND", "CLK D GATE Q VGND")).unwrap()).unwrap_err();
         assert!(error.message.contains("has inputs CLK D GATE"), "{}", error);
+    }
+
+    #[test]
+    fn the_header_states_the_method_in_round_figures() {
+        let lines = header();
+        assert!(lines[0].contains("at most 10 % above it, by bisection to 0.1 ps"), "{}", lines[0]);
+        assert!(lines[2].ends_with("edges of 122 ps at gmin 1e-15 and read as the mean power of every source over the last 2 us of a 10 us hold"), "{}", lines[2]);
     }
 
     #[test]

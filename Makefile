@@ -24,7 +24,7 @@ CDL  := $(CELLS:%=$(BUILD)/views/cdl/yolt__%.cdl)
 EXT  := $(CELLS:%=$(BUILD)/extracted/yolt__%.spice)
 
 # Each datasheet sets the cell beside the nearest sky130_fd_sc_hd cell.
-DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 buf_2:sky130_fd_sc_hd__buf_2 conb_1:sky130_fd_sc_hd__conb_1 nor2_1:sky130_fd_sc_hd__nor2_1 nand2_1:sky130_fd_sc_hd__nand2_1 inv_4:sky130_fd_sc_hd__inv_4 fill_2:sky130_fd_sc_hd__fill_2 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
+DATASHEETS := inv_1:sky130_fd_sc_hd__inv_1 buf_2:sky130_fd_sc_hd__buf_2 conb_1:sky130_fd_sc_hd__conb_1 nor2_1:sky130_fd_sc_hd__nor2_1 nand2_1:sky130_fd_sc_hd__nand2_1 inv_4:sky130_fd_sc_hd__inv_4 tspcff_1:sky130_fd_sc_hd__dfxtp_1 fill_2:sky130_fd_sc_hd__fill_2 tap_1:sky130_fd_sc_hd__tapvpwrvgnd_1 fill_1:sky130_fd_sc_hd__fill_1
 
 # Both cells of a pair are extracted alike: with R and C where both hold a MOS device, into extracted/ and
 # extracted/kit/, and with C only otherwise, into extracted/c/ and extracted/c/kit/. yolt extraction reads the two

@@ -14,6 +14,8 @@ use crate::netlist::{self, CellClass, Polarity};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
+pub mod sequential;
+
 // Input slew (20 to 80 %) and load of the three points, for a drive of one; none lies on either library's grid.
 pub const POINTS: [(f64, f64); 3] = [(0.04e-9, 2e-15), (0.1e-9, 6e-15), (0.4e-9, 40e-15)];
 
@@ -66,6 +68,7 @@ pub struct Measured {
     pub points:   Vec<ArcPoint>,
     pub leakage:  Vec<(Vec<(String, bool)>, [f64; 2])>,
     pub power_up: Option<PowerUp>,
+    pub flop:     Option<sequential::FlopMeasured>,
 }
 
 fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], corner: &Corner) -> Result<Measured> {
@@ -127,7 +130,7 @@ fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], 
         _ => None,
     };
     session.finish()?;
-    Ok(Measured { corner: corner.clone(), version, points, leakage, power_up })
+    Ok(Measured { corner: corner.clone(), version, points, leakage, power_up, flop: None })
 }
 
 // ---------------------------------------------------------------------------
@@ -442,6 +445,13 @@ fn provenance(page: &Page, corner: &str) -> String {
     format!("`{}` at commit {}, corner {}", page.command, page.commit, corner)
 }
 
+fn kit_heading(page: &Page, kit_lib: Option<&KitLiberty>) -> String {
+    match kit_lib {
+        Some(lib) => format!("{} Liberty ({} C)", page.kit, lib.temperature),
+        None => format!("{} Liberty", page.kit),
+    }
+}
+
 pub fn write_page(page: &Page) -> Result<String> {
     let cell = page.cell;
     let short = cell.name.trim_start_matches(netlist::CELL_PREFIX);
@@ -458,7 +468,23 @@ pub fn write_page(page: &Page) -> Result<String> {
         CellClass::Fill => "The cell fills one site of the row and continues the rails, wells and implants. It holds no transistor.".to_string(),
         CellClass::Core => {
             let functions: Vec<String> = cell.functions.iter().map(|function| format!("{} = {}", function.output, function.expression.liberty())).collect();
-            format!("The cell computes {}.", functions.join(" and "))
+            match &cell.storage {
+                Some(storage) if storage.kind == netlist::StorageKind::Ff => format!(
+                    "The cell is a flip-flop that stores {} as its state {} on the rising edge of {}, and computes {}.",
+                    storage.data.liberty(),
+                    storage.state,
+                    storage.clock.liberty(),
+                    functions.join(" and ")
+                ),
+                Some(storage) => format!(
+                    "The cell is a latch whose state {} follows {} while {} is high, and computes {}.",
+                    storage.state,
+                    storage.data.liberty(),
+                    storage.clock.liberty(),
+                    functions.join(" and ")
+                ),
+                None => format!("The cell computes {}.", functions.join(" and ")),
+            }
         }
     };
     let _ = writeln!(text, "{} It is compared with `{}`, the nearest cell of sky130_fd_sc_hd. Its ports are listed below.", what, page.kit);
@@ -518,6 +544,10 @@ pub fn write_page(page: &Page) -> Result<String> {
         constant_figures(page, &mut text)?;
         return Ok(text);
     }
+    if cell.storage.is_some() || page.measured.iter().any(|measured| measured.flop.is_some()) {
+        sequential::write_figures(page, &mut text)?;
+        return Ok(text);
+    }
 
     // Simulated figures, corner by corner
     let _ = writeln!(text, "## 3. Simulated figures");
@@ -534,10 +564,7 @@ pub fn write_page(page: &Page) -> Result<String> {
     for measured in page.measured {
         let corner = &measured.corner;
         let kit_lib = page.kit_lib.filter(|_| corner.process == "tt");
-        let kit_heading = match kit_lib {
-            Some(lib) => format!("{} Liberty ({} C)", page.kit, lib.temperature),
-            None => format!("{} Liberty", page.kit),
-        };
+        let kit_heading = kit_heading(page, kit_lib);
         let _ = writeln!(text, "### 3.{} Corner {}", section, corner.name);
         section += 1;
         let _ = writeln!(text);
@@ -738,10 +765,7 @@ fn constant_figures(page: &Page, text: &mut String) -> Result<()> {
         let corner = &measured.corner;
         let power_up = measured.power_up.as_ref().ok_or_else(|| Error::new(format!("{}: corner {} has no power-up", cell.name, corner.name)))?;
         let kit_lib = page.kit_lib.filter(|_| corner.process == "tt");
-        let kit_heading = match kit_lib {
-            Some(lib) => format!("{} Liberty ({} C)", page.kit, lib.temperature),
-            None => format!("{} Liberty", page.kit),
-        };
+        let kit_heading = kit_heading(page, kit_lib);
         let _ = writeln!(text, "### 4.{} Corner {}", section, corner.name);
         let _ = writeln!(text);
         let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
@@ -955,6 +979,7 @@ mod tests {
             version: "ngspice-45".to_string(),
             points: Vec::new(),
             leakage: vec![(Vec::new(), [0.0, 0.5e-12])],
+            flop: None,
             power_up: Some(PowerUp {
                 cold: vec![start(&[("HI", hi)], &[("LO", 0.1356)]), start(&[("HI", 0.9e-9)], &[("LO", 0.0)])],
                 wrong: start(&[("HI", 651.6e-12), ("LO", 528.7e-12)], &[]),
@@ -1187,6 +1212,7 @@ mod tests {
             points: vec![point],
             leakage: vec![(state(false), [1e-12, 2e-12]), (state(true), [3e-12, 4e-12])],
             power_up: None,
+            flop: None,
         }];
         let page = Page {
             cell: &cell,

@@ -89,6 +89,12 @@ fn measure(setup: &Setup, folder: &Path, cell: &netlist::Cell, duts: &[Dut; 2], 
     let version = session.version()?;
     session.set_temperature(corner.temp)?;
     let vdd = corner.vdd;
+    if cell.storage.is_some() {
+        let (flop, leakage, transients) = sequential::measure(&mut session, cell, duts, vdd)?;
+        println!("datasheet: {} and {} at {}: {} transients, {:.1} s of ngspice CPU time", duts[0].name, duts[1].name, corner.name, transients, session.cpu_seconds()?);
+        session.finish()?;
+        return Ok(Measured { corner: corner.clone(), version, points: Vec::new(), leakage, power_up: None, flop: Some(flop) });
+    }
     let inputs = duts[0].inputs();
 
     let mut leakage = Vec::new();

@@ -27,14 +27,14 @@ const MAX_STEP_S:     f64 = 200e-12;
 // A state is written with edges of 122 ps, a slew of the grid, and held for 10 us, by which time the currents
 // that charge the dynamic nodes have died down: with 10 ps edges, the clock couples a floating node below ground
 // and the supplies take back current from it for some microseconds.
-const LEAK_SLEW_S:    f64 = 0.122e-9;
-const LEAK_HOLD_S:    f64 = 10e-6;
-const LEAK_WINDOW_S:  f64 = 2e-6;
+pub const LEAK_SLEW_S:   f64 = 0.122e-9;
+pub const LEAK_HOLD_S:   f64 = 10e-6;
+pub const LEAK_WINDOW_S: f64 = 2e-6;
 const LEAK_MAX_STEP_S: f64 = 50e-9;
 const DEFAULT_GMIN:   f64 = 1e-12;
 const WIDEST_PULSE_S: f64 = 20e-9;
 // The narrowest pulse has a flat top of 1 ps, so that its two ramps keep their points apart.
-const PLATEAU_S:      f64 = 1e-12;
+pub const PLATEAU_S:  f64 = 1e-12;
 
 // Lines for the Liberty header of a library with flip-flops
 pub fn header() -> Vec<String> {

@@ -3,9 +3,13 @@
 // ---------------------------------------------------------------------------
 
 use super::{ff, fj, kit_heading, provenance, ps, pw, table, KitLiberty, Page, POINTS};
+use crate::char::bench::{self, Dut, SLEW_HIGH, SLEW_LOW, SUPPLIES};
+use crate::char::flop::{self, Capture, CapturePoint, Flop, Reference, StateLeakage, Wave};
 use crate::char::function;
 use crate::char::liberty::{self, Group, Table};
+use crate::char::ngspice::Session;
 use crate::error::{Error, Result};
+use crate::netlist;
 use std::fmt::Write;
 
 // Setup, hold and pulse width at the middle point, with data and clock at the same slew
@@ -29,20 +33,24 @@ pub struct ClockToOutput {
     pub fall_transition: f64,
 }
 
-// Energy of one clock cycle less leakage: with data and output steady low and high, and with data toggling
+// Energy of one clock cycle less leakage: with data and output steady low and high, and with data toggling. The
+// clock's charge on its rising edge is what its driver draws from its own supply.
 #[derive(Debug, Clone, Copy, PartialEq, Default)]
 pub struct CycleEnergy {
-    pub steady:   [f64; 2],
-    pub toggling: f64,
+    pub steady:       [f64; 2],
+    pub toggling:     f64,
+    pub clock_charge: f64,
 }
 
 // One cell at one corner. Constraints are setup of data rising and falling, then hold of data rising and
-// falling; pulse widths are the clock high and low; charges are of the rising and the falling input.
+// falling; pulse widths are the clock high and low, no less than the narrowest pulse that the bench draws;
+// charges are of the rising and the falling input.
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct FlopFigures {
     pub clock_to_output: Vec<ClockToOutput>,
     pub constraints:     [f64; 4],
     pub pulse:           [f64; 2],
+    pub pulse_floor:     f64,
     pub data_charge:     [f64; 2],
     pub clock_charge:    [f64; 2],
     pub energy:          Vec<CycleEnergy>,
@@ -54,6 +62,163 @@ pub struct FlopMeasured {
     pub data:   String,
     pub output: String,
     pub cells:  [FlopFigures; 2],
+}
+
+// ---------------------------------------------------------------------------
+// Measurement: each cell of the session in turn
+// ---------------------------------------------------------------------------
+
+// A constraint search starts from zero and a pulse search from the clock ramp and 100 ps, with steps of 20 ps.
+const FIRST_STEP_S:    f64 = 20e-12;
+const FIRST_PULSE_S:   f64 = 100e-12;
+// The toggling cycles: the first edge, the settling time in each half period and the step limit
+const FIRST_EDGE_S:    f64 = 100e-12;
+const SETTLE_S:        f64 = 600e-12;
+const SETTLE_PER_F:    f64 = 30e-12 / 1e-15;
+const WINDOW_TRIES:    usize = 4;
+const MAX_STEP_S:      f64 = 50e-12;
+
+fn ramp(slew: f64) -> f64 {
+    slew / (SLEW_HIGH - SLEW_LOW)
+}
+
+fn captured(found: flop::Captured, dut: &Dut, slew: f64, load: f64) -> Result<(CapturePoint, usize)> {
+    match found.capture {
+        Capture::Works(point) => Ok((point, found.transients)),
+        Capture::Fails(reason) => Err(Error::new(format!("{} does not capture at clock slew {} ps and load {} fF: {}", dut.name, ps(slew), ff(load), reason))),
+    }
+}
+
+// Energy of one clock cycle with data toggling: the data changes in the middle of every low phase, the output
+// rises in one cycle and falls in the next, and the energy of both cycles less leakage is halved. The load's
+// charge is drawn from the supplies like any other.
+pub fn toggling_energy(session: &mut Session, dut: &Dut, flop: &Flop, slew: f64, load: f64, leakage: &StateLeakage, vdd: f64) -> Result<(f64, usize)> {
+    session.run(&format!("alter {} = {:e}", dut.load(&flop.output), load))?;
+    let edge = ramp(slew);
+    let output = dut.net(&flop.output);
+    let plan = [false, true, false, true];
+    let mut settle = SETTLE_S + SETTLE_PER_F * load;
+    for tries in 1..=WINDOW_TRIES {
+        let half = 2.0 * edge + settle;
+        let rise_at = |cycle: usize| FIRST_EDGE_S + 0.5 * edge + cycle as f64 * 2.0 * half;
+        let data_at = |cycle: usize| rise_at(cycle) - 0.5 * half;
+        let mut clock_wave = Wave::new(&flop.clock, false);
+        let mut data_wave = Wave::new(&flop.data, false);
+        for (cycle, value) in plan.iter().enumerate() {
+            if cycle > 0 {
+                data_wave.set(*value, data_at(cycle), edge)?;
+            }
+            clock_wave.set(true, rise_at(cycle), edge)?;
+            clock_wave.set(false, rise_at(cycle) + half, edge)?;
+        }
+        let stop = rise_at(plan.len()) - 0.5 * edge;
+        for (pin, wave) in [(&flop.clock, &clock_wave), (&flop.data, &data_wave)] {
+            session.run(&format!("alter @{}[pwl] = {}", dut.source(pin), wave.pwl(stop, vdd)))?;
+        }
+        session.run(&format!("tran {:e} {:e} 0 {:e}", MAX_STEP_S, stop, MAX_STEP_S))?;
+
+        // The output at the end of each high and low phase
+        let mut settled = true;
+        for (cycle, value) in plan.iter().enumerate() {
+            for at in [rise_at(cycle) + half - 0.5 * edge, data_at(cycle + 1) - 0.5 * edge] {
+                let level = session.measure(&format!("meas tran level find v({}) at={:e}", output, at))?;
+                if (level > 0.5 * vdd) != *value {
+                    return Err(Error::new(format!(
+                        "{}: output {} is at {:.3} V at {} ps with {} toggling, where the clock edge at {} ps stores {}",
+                        dut.name,
+                        flop.output,
+                        level,
+                        ps(at),
+                        flop.data,
+                        ps(rise_at(cycle)),
+                        *value as u8
+                    )));
+                }
+                settled &= bench::settled(level, *value, vdd);
+            }
+        }
+        if !settled {
+            settle *= 2.0;
+            continue;
+        }
+
+        // Two cycles from the second rising edge, less the leakage of each state they pass through
+        let (start, end) = (rise_at(1) - 0.5 * edge, rise_at(3) - 0.5 * edge);
+        let mut energy = 0.0;
+        for (port, high) in SUPPLIES {
+            if high && dut.ports.iter().any(|known| known == port) {
+                energy += -vdd * session.measure(&format!("meas tran charge integ i({}) from={:e} to={:e}", dut.source(port), start, end))?;
+            }
+        }
+        for cycle in 1..3 {
+            let stored = plan[cycle];
+            let next = plan[cycle + 1];
+            let (high_start, low_start) = (rise_at(cycle) - 0.5 * edge, rise_at(cycle) + half - 0.5 * edge);
+            let (data_edge, cycle_end) = (data_at(cycle + 1), rise_at(cycle + 1) - 0.5 * edge);
+            energy -= leakage.of(stored, true, stored) * (low_start - high_start);
+            energy -= leakage.of(stored, false, stored) * (data_edge - low_start);
+            energy -= leakage.of(next, false, stored) * (cycle_end - data_edge);
+        }
+        return Ok((0.5 * energy, tries));
+    }
+    Err(Error::new(format!("{}: output {} does not settle with {} toggling at slew {} ps and load {} fF", dut.name, flop.output, flop.data, ps(slew), ff(load))))
+}
+
+// Every figure of one flip-flop, and its leakage in the states of clock, data and output
+pub fn measure_cell(session: &mut Session, dut: &Dut, flop: &Flop, vdd: f64) -> Result<(FlopFigures, StateLeakage, usize)> {
+    let mut figures = FlopFigures::default();
+    let (leakage, mut transients) = flop::leakages(session, dut, flop, LIGHT_LOAD_F, vdd)?;
+
+    // Clock to output and the quiet cycles at the points, then at the light load
+    let mut points = Vec::new();
+    for (slew, load) in POINTS.iter().chain([&ENERGY_POINTS[0]]) {
+        let (point, count) = captured(flop::capture(session, dut, flop, *slew, *load, true, &leakage, vdd)?, dut, *slew, *load)?;
+        transients += count;
+        points.push(((*slew, *load), point));
+    }
+    let at = |wanted: (f64, f64)| points.iter().find(|(known, _)| *known == wanted).map(|(_, point)| *point).expect("the point was captured");
+    for (slew, load) in POINTS {
+        let point = at((slew, load));
+        figures.clock_to_output.push(ClockToOutput { rise_delay: point.rise.delay, fall_delay: point.fall.delay, rise_transition: point.rise.transition, fall_transition: point.fall.transition });
+    }
+    for (slew, load) in ENERGY_POINTS {
+        let quiet = at((slew, load)).quiet.ok_or_else(|| Error::new(format!("{}: no quiet clock cycles at clock slew {} ps and load {} fF", dut.name, ps(slew), ff(load))))?;
+        let (toggling, count) = toggling_energy(session, dut, flop, slew, load, &leakage, vdd)?;
+        transients += count;
+        figures.energy.push(CycleEnergy { steady: [quiet.low[0] + quiet.low[1], quiet.high[0] + quiet.high[1]], toggling, clock_charge: quiet.rise_charge });
+    }
+
+    // Pin charges, setup, hold and pulse widths at the constraint point
+    let (slew, load) = CONSTRAINT_POINT;
+    let point = at(CONSTRAINT_POINT);
+    let quiet = point.quiet.ok_or_else(|| Error::new(format!("{}: no quiet clock cycles at the constraint point", dut.name)))?;
+    figures.clock_charge = [quiet.rise_charge, quiet.fall_charge];
+    let (edges, count) = flop::data_edges(session, dut, flop, slew, load, &leakage, vdd)?;
+    transients += count;
+    figures.data_charge = [edges.rise_charge, edges.fall_charge];
+    let reference = Reference { rise: point.rise.delay, fall: point.fall.delay };
+    let found = flop::constraints(session, dut, flop, slew, slew, load, &[0.0; 4], FIRST_STEP_S, &reference, vdd)?;
+    transients += found.transients;
+    figures.constraints = found.values;
+    let pulses = flop::pulse_widths(session, dut, flop, slew, load, &[ramp(slew) + FIRST_PULSE_S; 4], FIRST_STEP_S, &reference, vdd)?;
+    transients += pulses.transients;
+    figures.pulse = [pulses.high, pulses.low];
+    figures.pulse_floor = ramp(slew) + flop::PLATEAU_S;
+    Ok((figures, leakage, transients))
+}
+
+// Both cells, the first the library's and the second the kit's, with their leakage listed by state
+pub fn measure(session: &mut Session, cell: &netlist::Cell, duts: &[Dut; 2], vdd: f64) -> Result<(FlopMeasured, Vec<(Vec<(String, bool)>, [f64; 2])>, usize)> {
+    let flop = Flop::of(cell)?;
+    let (ours, our_leakage, our_count) = measure_cell(session, &duts[0], &flop, vdd)?;
+    let (kit, kit_leakage, kit_count) = measure_cell(session, &duts[1], &flop, vdd)?;
+    let mut leakage = Vec::new();
+    for (data, clock, output) in flop::states() {
+        let state = vec![(flop.clock.clone(), clock), (flop.data.clone(), data), (flop.output.clone(), output)];
+        leakage.push((state, [our_leakage.of(data, clock, output), kit_leakage.of(data, clock, output)]));
+    }
+    let measured = FlopMeasured { clock: flop.clock.clone(), data: flop.data.clone(), output: flop.output.clone(), cells: [ours, kit] };
+    Ok((measured, leakage, our_count + kit_count))
 }
 
 // ---------------------------------------------------------------------------
@@ -130,45 +295,27 @@ impl KitLiberty {
     fn lookup(&self, holder: &Group, kind: &str, at: &[(&str, f64)], unit: f64) -> Result<f64> {
         let group = holder.children(kind).next().ok_or_else(|| Error::at(&self.path, holder.line, format!("no {}", kind)))?;
         let fail = |what: String| Error::at(&self.path, group.line, format!("{} table: {}", kind, what));
-        let template = liberty::template(&self.library, group, &self.path)?;
-        let mut indexes = Vec::new();
+        let table = liberty::indexed(&self.library, group, &self.path, &self.units, unit)?;
         let mut values_at = Vec::new();
-        for number in 1..=3 {
-            let Some(variable) = template.attribute(&format!("variable_{}", number)) else { break };
-            let value = at.iter().find(|(name, _)| *name == variable).map(|(_, value)| *value);
-            let value = value.ok_or_else(|| fail(format!("template '{}' has variable_{} '{}', which is not read here", template.name(), number, variable)))?;
-            let key = format!("index_{}", number);
-            let words = group.values(&key).or_else(|| template.values(&key)).ok_or_else(|| fail(format!("no {}", key)))?;
-            let scale = if variable == "total_output_net_capacitance" { self.units.cap } else { self.units.time };
-            let index = liberty::numbers(&words.join(",")).map_err(|error| fail(format!("{}: {}", key, error.message)))?;
-            indexes.push(index.into_iter().map(|value| value * scale).collect::<Vec<f64>>());
-            values_at.push(value);
+        for variable in &table.variables {
+            let value = at.iter().find(|(name, _)| name == variable).map(|(_, value)| *value);
+            values_at.push(value.ok_or_else(|| fail(format!("variable '{}' is not read here", variable)))?);
         }
-        let rows = group.values("values").ok_or_else(|| fail("no values".to_string()))?;
-        let rows: Vec<Vec<f64>> = rows
-            .iter()
-            .map(|row| liberty::numbers(row).map(|row| row.into_iter().map(|value| value * unit).collect()).map_err(|error| fail(format!("values: {}", error.message))))
-            .collect::<Result<_>>()?;
-        let table = match (indexes.as_slice(), rows.as_slice()) {
-            ([index], [row]) => Table { slews: index.clone(), loads: vec![0.0], values: row.iter().map(|value| vec![*value]).collect() },
-            ([first, second], _) => Table { slews: first.clone(), loads: second.clone(), values: rows.clone() },
-            _ => return Err(fail(format!("{} variables and {} rows, where one row of one variable or a table of two is read", indexes.len(), rows.len()))),
+        if table.indexes.iter().flatten().any(|value| !value.is_finite()) {
+            return Err(fail("an index is not finite".to_string()));
+        }
+        let found = match (table.indexes.as_slice(), values_at.as_slice()) {
+            ([index], [value]) => {
+                let values = table.values[0].iter().map(|value| vec![*value]).collect();
+                Table { slews: index.clone(), loads: vec![0.0], values }.lookup(*value, 0.0)?
+            }
+            ([first, second], [first_value, second_value]) => Table { slews: first.clone(), loads: second.clone(), values: table.values.clone() }.lookup(*first_value, *second_value)?,
+            _ => return Err(fail(format!("{} variables", table.variables.len()))),
         };
-        let fits = table.values.len() == table.slews.len() && table.values.iter().all(|row| row.len() == table.loads.len());
-        if !fits || table.slews.is_empty() {
-            return Err(fail(format!("{} values do not fit an index of {} by {}", table.values.iter().map(Vec::len).sum::<usize>(), table.slews.len(), table.loads.len())));
+        if !found.is_finite() {
+            return Err(fail(format!("{} at {:?} is not a number", kind, values_at)));
         }
-        if [&table.slews, &table.loads].iter().any(|index| index.windows(2).any(|pair| pair[1] <= pair[0])) {
-            return Err(fail("an index does not rise".to_string()));
-        }
-        if table.values.iter().flatten().any(|value| !value.is_finite()) {
-            return Err(fail("a value is not finite".to_string()));
-        }
-        match values_at.as_slice() {
-            [one] => table.lookup(*one, 0.0),
-            [first, second] => table.lookup(*first, *second),
-            _ => Err(fail("no variable".to_string())),
-        }
+        Ok(found)
     }
 
     // setup_rising or hold_rising of a data pin, rise_constraint for data rising and fall_constraint for falling
@@ -215,8 +362,13 @@ pub fn kit_cycle_energy(lib: &KitLiberty, kit: &str, flop: &FlopMeasured, slew: 
 // Page
 // ---------------------------------------------------------------------------
 
+// Two significant digits, and at least two places
 fn ratio_text(value: f64) -> String {
-    format!("{:.2}", value)
+    if value == 0.0 || !value.is_finite() {
+        return format!("{:.2}", value);
+    }
+    let places = (1 - value.abs().log10().floor() as i32).clamp(2, 6) as usize;
+    format!("{:.*}", places, value)
 }
 
 pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
@@ -383,6 +535,21 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
             ]);
         }
         table(text, &["pulse", short, page.kit, &heading], &rows);
+        for (figures, name) in flop.cells.iter().zip([short, page.kit]) {
+            let at_floor: Vec<&str> = ["high", "low"].into_iter().zip(figures.pulse).filter(|(_, width)| *width <= figures.pulse_floor).map(|(label, _)| label).collect();
+            if !at_floor.is_empty() {
+                let _ = writeln!(
+                    text,
+                    "The {} pulse of {} {} the narrowest that the bench draws at this slew (the ramp and a flat top of {} ps). {} stores at that width, so its least width lies below it.",
+                    at_floor.join(" and the "),
+                    name,
+                    if at_floor.len() == 1 { "is" } else { "are" },
+                    ps(figures.pulse_floor - ramp(slew)),
+                    name
+                );
+                let _ = writeln!(text);
+            }
+        }
 
         // Clock energy per cycle
         let _ = writeln!(
@@ -390,8 +557,9 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
             "Table 3.{}.5 gives the energy drawn from VPWR and VPB over one whole clock cycle (a rising and a falling edge of {}), less leakage, in fJ. \
              With {} steady, {} does not switch. With {} toggling, {} changes while {} is low in every cycle, {} switches at every rising edge, \
              and the figure is the mean of a cycle in which {} rises and one in which it falls, with the charge that the load draws. \
+             The driver of {} spends the supply times the charge that {} takes on its rising edge, which is given in a row of its own. \
              The kit's Liberty column adds {}'s rise_power and fall_power, and with {} toggling also half of the rise_power and fall_power of {} from {}, \
-             half of those of {} and half of the load's C V^2, as a power tool adds them up.",
+             half of those of {} and half of the load's C V^2, as a power tool adds them up. Its driver row is rise_capacitance times the square of the supply.",
             section,
             flop.clock,
             flop.data,
@@ -402,6 +570,8 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
             flop.output,
             flop.output,
             flop.clock,
+            flop.clock,
+            flop.clock,
             flop.data,
             flop.output,
             flop.clock,
@@ -410,47 +580,76 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
         let _ = writeln!(text);
         let mut rows = Vec::new();
         let mut steady_ratio: Option<(String, f64)> = None;
+        let mut driven_ratio: Option<(String, f64)> = None;
+        let greatest = |slot: &mut Option<(String, f64)>, label: &str, ratio: f64| {
+            if slot.as_ref().is_none_or(|(_, known)| ratio > *known) {
+                *slot = Some((label.to_string(), ratio));
+            }
+        };
         for (point, (slew, load)) in ENERGY_POINTS.iter().enumerate() {
             let at = format!("{} ps, {} fF", ps(*slew), ff(*load));
-            let cases = [
-                (format!("{} and {} low", flop.data, flop.output), ours.energy[point].steady[0], theirs.energy[point].steady[0], false),
-                (format!("{} and {} high", flop.data, flop.output), ours.energy[point].steady[1], theirs.energy[point].steady[1], false),
-                (format!("{} toggling", flop.data), ours.energy[point].toggling, theirs.energy[point].toggling, true),
-            ];
-            for (label, mine, kit, toggling) in cases {
-                let label = format!("{}, {}", label, at);
-                let ratio = energy_ratio(mine, kit, &format!("{} at corner {}, {}", cell.name, corner.name, label))?;
-                if !toggling && steady_ratio.as_ref().is_none_or(|(_, known)| ratio > *known) {
-                    steady_ratio = Some((label.clone(), ratio));
-                }
+            let [mine, kit] = [&ours.energy[point], &theirs.energy[point]];
+            let driver = [mine.clock_charge * corner.vdd, kit.clock_charge * corner.vdd];
+            let what = |label: &str| format!("{} at corner {}, {}", cell.name, corner.name, label);
+            for (state, name) in ["low", "high"].into_iter().enumerate() {
+                let label = format!("{} and {} {}, {}", flop.data, flop.output, name, at);
+                let ratio = energy_ratio(mine.steady[state], kit.steady[state], &what(&label))?;
+                greatest(&mut steady_ratio, &label, ratio);
+                greatest(&mut driven_ratio, &label, energy_ratio(mine.steady[state] + driver[0], kit.steady[state] + driver[1], &what(&label))?);
                 rows.push(vec![
                     label,
-                    fj(mine),
-                    fj(kit),
+                    fj(mine.steady[state]),
+                    fj(kit.steady[state]),
                     ratio_text(ratio),
-                    kit_value(&|lib| kit_cycle_energy(lib, page.kit, flop, *slew, *load, corner.vdd, toggling), fj)?,
+                    kit_value(&|lib| kit_cycle_energy(lib, page.kit, flop, *slew, *load, corner.vdd, false), fj)?,
                 ]);
             }
+            let label = format!("{} toggling, {}", flop.data, at);
+            rows.push(vec![
+                label.clone(),
+                fj(mine.toggling),
+                fj(kit.toggling),
+                ratio_text(energy_ratio(mine.toggling, kit.toggling, &what(&label))?),
+                kit_value(&|lib| kit_cycle_energy(lib, page.kit, flop, *slew, *load, corner.vdd, true), fj)?,
+            ]);
+            let label = format!("driver of {}, {}", flop.clock, at);
+            rows.push(vec![
+                label.clone(),
+                fj(driver[0]),
+                fj(driver[1]),
+                ratio_text(energy_ratio(driver[0], driver[1], &what(&label))?),
+                kit_value(&|lib| Ok(lib.capacitance(page.kit, &flop.clock, "rise_capacitance")? * corner.vdd * corner.vdd), fj)?,
+            ]);
         }
         table(text, &["cycle", short, page.kit, "ratio", &heading], &rows);
-        let (label, ratio) = steady_ratio.expect("energy points are listed");
+        let (steady, driven) = (steady_ratio.expect("energy points are listed"), driven_ratio.expect("energy points are listed"));
         let _ = writeln!(
             text,
-            "With {} steady, {} draws at most {} times the energy per clock cycle of {} ({}).",
+            "With {} steady, {} draws at most {} times the energy per clock cycle of {} from its supplies ({}). \
+             With the energy of the driver of {} added to each cell, the greatest ratio is {} ({}).",
             flop.data,
             short,
-            ratio_text(ratio),
+            ratio_text(steady.1),
             page.kit,
-            label
+            steady.0,
+            flop.clock,
+            ratio_text(driven.1),
+            driven.0
         );
         let _ = writeln!(text);
 
         // Leakage
         let _ = writeln!(
             text,
-            "Table 3.{}.6 gives the leakage in each state of {}, {} and {}, in pW, as the power from every source at gmin 1e-15. \
-             Each state is written by clock and data edges and held, and the power is read as the mean over the end of the hold.",
-            section, flop.clock, flop.data, flop.output
+            "Table 3.{}.6 gives the leakage of each state of {}, {} and {}, in pW, as the power from every source at gmin 1e-15. \
+             Each state is written by clock and data edges of {:.0} ps and held for {:.0} us, and the power is the mean over the last {:.0} us of the hold.",
+            section,
+            flop.clock,
+            flop.data,
+            flop.output,
+            flop::LEAK_SLEW_S / 1e-12,
+            flop::LEAK_HOLD_S / 1e-6,
+            flop::LEAK_WINDOW_S / 1e-6
         );
         let _ = writeln!(text);
         let mut rows = Vec::new();
@@ -590,10 +789,14 @@ mod tests {
         for (name, old, new, expected) in [
             ("garbled_pulse.lib", "0.1686861000", "0.16868x1000", "values: '0.16868x1000' is not a number"),
             ("garbled_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, 0.5O00000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1: '0.5O00000000' is not a number"),
-            ("short_pulse.lib", "0.1686861000, 0.8333333000, 2.5000000000", "0.1686861000, 0.8333333000", "2 values do not fit an index of 3 by 1"),
-            ("falling_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.5000000000, 0.0100000000, 1.5000000000\");\n                    values(\"0.1686861000", "an index does not rise"),
+            ("short_pulse.lib", "0.1686861000, 0.8333333000, 2.5000000000", "0.1686861000, 0.8333333000", "values do not fit an index of 3"),
+            ("falling_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.5000000000, 0.0100000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1 does not rise"),
+            ("index_not_a_number.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, nan, 1.5000000000\");\n                    values(\"0.1686861000", "an index is not finite"),
+            ("not_a_number.lib", "0.1686861000", "nan", "values do not fit an index of 3"),
+            ("endless_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, inf, 1.5000000000\");\n                    values(\"0.1686861000", "index_1 does not rise"),
+            ("empty_values.lib", "values(\"0.1686861000, 0.8333333000, 2.5000000000\")", "values(\"\")", "values: '' is not a number"),
             ("no_template.lib", "lu_table_template (\"constraint_3_0_1\")", "lu_table_template (\"constraint_other\")", "no template 'constraint_3_0_1'"),
-            ("odd_variable.lib", "variable_1 : \"related_pin_transition\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 : \"output_voltage\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 'output_voltage', which is not read here"),
+            ("odd_variable.lib", "variable_1 : \"related_pin_transition\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 : \"output_voltage\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 'output_voltage', which is not read"),
         ] {
             let error = changed(name, old, new).pulse_width(KIT, "CLK", true, slew).unwrap_err();
             assert!(error.message.contains(expected), "{}: {}", name, error);
@@ -605,9 +808,57 @@ mod tests {
         assert!(garbled.input_energy(KIT, "CLK", slew).unwrap_err().message.contains("'O.0178184000' is not a number"));
         let twice = changed("two_powers.lib", "            max_transition : 1.5000000000;\n            rise_capacitance : 0.0018770000;", "            internal_power () { }\n            max_transition : 1.5000000000;\n            rise_capacitance : 0.0018770000;");
         assert!(twice.input_energy(KIT, "CLK", slew).unwrap_err().message.contains("CLK has 2 internal_power groups where one is read"));
+        let state = vec![("CLK".to_string(), true), ("D".to_string(), true), ("Q".to_string(), true)];
+        let unlisted = changed("unlisted_state.lib", "when : \"CLK&D&Q\";", "when : \"CLK&D&Q&!D\";");
+        assert!(unlisted.leakage(KIT, &state).unwrap_err().message.contains("has 0 leakage groups for state CLK&D&Q"));
         assert!(case().constraint(KIT, "D", "CLK", "recovery_rising", true, slew, slew).unwrap_err().message.contains("0 recovery_rising groups"));
         assert!(case().pulse_width(KIT, "GATE", true, slew).unwrap_err().message.contains("has no pin GATE"));
         assert!(case().pulse_width("sky130_fd_sc_hd__dfxtp_2", "CLK", true, slew).unwrap_err().message.contains("no cell sky130_fd_sc_hd__dfxtp_2"));
+    }
+
+    // ---------------------------------------------------------------------------
+    // Toggling energy
+    // ---------------------------------------------------------------------------
+
+    fn toggle(source: &str, name: &str, folder: &str, loads: &[f64]) -> Result<Vec<f64>> {
+        let cell = netlist::read_cell(&root().join("cells/tspcff_1.sp"))?;
+        let flop = Flop::of(&cell)?;
+        let dut = bench::read_extracted(&root().join(source), name, &cell.ports, "yolt")?;
+        let circuit = bench::deck(std::slice::from_ref(&dut), 1.8)?;
+        let runs = root().join("target/test-datasheet/toggle").join(folder);
+        let _ = std::fs::remove_dir_all(&runs);
+        std::fs::create_dir_all(&runs).unwrap();
+        let mut session = Session::start(&crate::char::ngspice::Setup::kit()?, &runs, "toggle", "tt", &circuit)?;
+        session.set_temperature(27.0)?;
+        let mut found = Vec::new();
+        for load in loads {
+            found.push(toggling_energy(&mut session, &dut, &flop, 100.0 * PS, *load, &StateLeakage::none(), 1.8)?.0);
+        }
+        session.finish()?;
+        Ok(found)
+    }
+
+    // The source netlist of tspcff_1 stands in for an extracted one. 5.5 fF more load takes half its C V^2 more
+    // in a cycle, 8.9 fJ; the cell's own share moves a little with the load.
+    #[test]
+    fn toggling_energy_takes_the_load_once_in_two_cycles() {
+        let found = toggle("cells/tspcff_1.sp", "yolt__tspcff_1", "source", &[LIGHT_LOAD_F, 6.0 * FF]).unwrap();
+        assert!(found[0] > 2.0 * FF && found[0] < 100.0 * FF, "{:?}", found);
+        let extra = found[1] - found[0];
+        assert!(extra > 0.8 * 8.91 * FF && extra < 1.2 * 8.91 * FF, "{:?}", found);
+    }
+
+    #[test]
+    fn a_cell_that_does_not_store_fails_the_toggling_cycle() {
+        let error = toggle("tests/cases/datasheet/stuck_flop.sp", "yolt__stuck_1", "stuck", &[LIGHT_LOAD_F]).unwrap_err();
+        assert!(error.message.starts_with("yolt__stuck_1: output Q is at "), "{}", error);
+        assert!(error.message.contains(" V at 2945.0 ps with D toggling, where the clock edge at 2080.0 ps stores 1"), "{}", error);
+    }
+
+    #[test]
+    fn an_output_that_does_not_settle_fails_by_name() {
+        let error = toggle("tests/cases/datasheet/slow_flop.sp", "yolt__slow_1", "slow", &[6.0 * FF]).unwrap_err();
+        assert_eq!(error.message, "yolt__slow_1: output Q does not settle with D toggling at slew 100.0 ps and load 6.00 fF");
     }
 
     // ---------------------------------------------------------------------------
@@ -640,6 +891,16 @@ mod tests {
     }
 
     #[test]
+    fn ratios_keep_two_digits() {
+        assert_eq!(ratio_text(0.58), "0.58");
+        assert_eq!(ratio_text(0.3966), "0.40");
+        assert_eq!(ratio_text(0.0015), "0.0015");
+        assert_eq!(ratio_text(5.0), "5.00");
+        assert_eq!(ratio_text(12.345), "12.35");
+        assert_eq!(ratio_text(0.0), "0.00");
+    }
+
+    #[test]
     fn leakage_without_a_ratio_is_refused() {
         let zero = states(&[(false, false, false, 1e-12, 2e-12), (true, false, false, 1e-12, 0.0)]);
         assert!(leakage_summary(&zero, ["ours", "kit"]).unwrap_err().message.contains("kit leaks 0e0 W in state CLK&!D&!Q, so no ratio can be formed"));
@@ -667,9 +928,13 @@ mod tests {
             clock_to_output: (0..POINTS.len()).map(point).collect(),
             constraints: [scale * 40.0 * PS, scale * 60.0 * PS, scale * -20.0 * PS, scale * -30.0 * PS],
             pulse: [scale * 150.0 * PS, scale * 170.0 * PS],
+            pulse_floor: 100.0 * PS,
             data_charge: [scale * 1.8 * 1.5 * FF, scale * 1.8 * 1.4 * FF],
             clock_charge: [scale * 1.8 * 2.5 * FF, scale * 1.8 * 2.4 * FF],
-            energy: vec![CycleEnergy { steady, toggling: 3.0 * steady[0] }, CycleEnergy { steady, toggling: 4.0 * steady[0] }],
+            energy: vec![
+                CycleEnergy { steady, toggling: 3.0 * steady[0], clock_charge: scale * 2.0 * FF },
+                CycleEnergy { steady, toggling: 4.0 * steady[0], clock_charge: scale * 2.5 * FF },
+            ],
         }
     }
 
@@ -759,9 +1024,12 @@ mod tests {
             "| D and Q low, 100.0 ps, 0.50 fF | 5.00 | 20.00 | 0.25 |",
             "| D and Q high, 100.0 ps, 6.00 fF | 7.00 | 20.00 | 0.35 |",
             "| D toggling, 100.0 ps, 6.00 fF | 20.00 | 80.00 | 0.25 |",
-            "With D steady, tspcff_1 draws at most 0.35 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 (D and Q high, 100.0 ps, 0.50 fF).",
+            "With D steady, tspcff_1 draws at most 0.35 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 from its supplies (D and Q high, 100.0 ps, 0.50 fF). \
+             With the energy of the driver of CLK added to each cell, the greatest ratio is 0.40 (D and Q high, 100.0 ps, 6.00 fF).",
+            "| driver of CLK, 100.0 ps, 0.50 fF | 3.60 | 7.20 | 0.50 | 6.08 |",
             "| `CLK&D&!Q` | 1.50 | 8.00 | 9.13 |",
             "| `CLK&!D&Q` | 0.500 | 0.100 | 8.47 |",
+            "Each state is written by clock and data edges of 122 ps and held for 10 us, and the power is the mean over the last 2 us of the hold.",
             "### 3.2 Corner ss_125C_1v80",
             "The kit ships no Liberty file at this corner, so its column is empty.",
             "| setup, D rising | 60.0 | 120.0 |  |",
@@ -778,6 +1046,8 @@ mod tests {
             }
         }
 
+        assert!(!text.contains("the narrowest that the bench draws"), "{}", text);
+
         // the kit's toggling cycle at the light load, from the case file at 100 ps
         let toggling = kit_cycle_energy(&lib, KIT, &all[0].flop.clone().unwrap(), 0.1 * NS, LIGHT_LOAD_F, 1.8, true).unwrap();
         assert!(close(toggling, 61.136 * FF, 0.005 * FF), "{}", toggling);
@@ -785,10 +1055,32 @@ mod tests {
     }
 
     #[test]
+    fn a_pulse_at_the_narrowest_width_is_named() {
+        let lib = case();
+        let leakage = eight([1e-12; 8], [2e-12; 8]);
+        let mut flop = measured_flop(1.0, 1.0);
+        flop.cells[0].pulse = [ramp(100.0 * PS) + 1.0 * PS, 180.0 * PS];
+        flop.cells[0].pulse_floor = ramp(100.0 * PS) + 1.0 * PS;
+        let text = write(&[measured(corner("tt_027C_1v80", "tt", 27.0), flop.clone(), leakage.clone())], Some(&lib)).unwrap();
+        assert!(text.contains("| CLK high | 167.7 | 150.0 | 290.8 |"), "{}", text);
+        assert!(text.contains("The high pulse of tspcff_1 is the narrowest that the bench draws at this slew (the ramp and a flat top of 1.0 ps). tspcff_1 stores at that width, so its least width lies below it."), "{}", text);
+        assert!(!text.contains("pulse of sky130_fd_sc_hd__dfxtp_1 is the narrowest"), "{}", text);
+
+        // both widths of the kit cell at its floor, and just above it none
+        flop.cells[1].pulse_floor = 180.0 * PS;
+        flop.cells[1].pulse = [180.0 * PS, 180.0 * PS];
+        let text = write(&[measured(corner("tt_027C_1v80", "tt", 27.0), flop.clone(), leakage.clone())], Some(&lib)).unwrap();
+        assert!(text.contains("The high and the low pulse of sky130_fd_sc_hd__dfxtp_1 are the narrowest"), "{}", text);
+        flop.cells[1].pulse = [180.1 * PS, 180.1 * PS];
+        let text = write(&[measured(corner("tt_027C_1v80", "tt", 27.0), flop, leakage)], Some(&lib)).unwrap();
+        assert!(!text.contains("pulse of sky130_fd_sc_hd__dfxtp_1 is the narrowest"), "{}", text);
+    }
+
+    #[test]
     fn steady_energy_ratio_is_the_greater_in_either_order() {
         let lib = case();
         let leakage = eight([1e-12; 8], [2e-12; 8]);
-        for (steady, expected) in [([5.0 * FF, 9.0 * FF], "0.45 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 (D and Q high, 100.0 ps, 0.50 fF)"), ([9.0 * FF, 5.0 * FF], "0.45 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 (D and Q low, 100.0 ps, 0.50 fF)")] {
+        for (steady, expected) in [([5.0 * FF, 9.0 * FF], "0.45 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 from its supplies (D and Q high, 100.0 ps, 0.50 fF)"), ([9.0 * FF, 5.0 * FF], "0.45 times the energy per clock cycle of sky130_fd_sc_hd__dfxtp_1 from its supplies (D and Q low, 100.0 ps, 0.50 fF)")] {
             let mut flop = measured_flop(1.0, 1.0);
             flop.cells[0].energy[0].steady = steady;
             flop.cells[0].energy[1].steady = [4.0 * FF, 4.0 * FF];

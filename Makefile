@@ -2,7 +2,7 @@
 # Makefile: build and test the Yolt cell library
 # ---------------------------------------------------------------------------
 
-CELLS      := inv_1 inv_4 buf_2 conb_1 nor2_1 nand2_1 tap_1 fill_1 fill_2
+CELLS      := inv_1 inv_4 buf_2 conb_1 nor2_1 nand2_1 tspcff_1 tap_1 fill_1 fill_2
 BUILD      := build
 YOLT       := target/release/yolt
 SOURCES    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
@@ -56,7 +56,7 @@ BLOCK_FINAL   := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
 BLOCK_INPUTS  := $(BLOCK_NETLIST) $(GDS) $(SITE) $(LIBS) flow/route-violations \
                  $(wildcard block/library/*.mk block/library/*.sdc block/library/*.tcl $(PLATFORM_DIR)/*)
 
-.PHONY: all cells block views test calibrate bench datasheets clean
+.PHONY: all cells block views test calibrate bench datasheets sizing clean
 .SECONDARY:
 
 all: cells block
@@ -178,6 +178,10 @@ bench: $(YOLT) $(CALIBRATION) $(EXT) $(BLOCK_INPUTS)
 	$(call run-block,$(BUILD)/bench/block)
 	@echo "bench: library block flow $$(cat $(BUILD)/bench/block/wall_s) s wall on $(FLOW_CORES) cores"
 	@grep '^yolt_library:' $(BUILD)/bench/block/summary.txt | sed 's/^/bench: /'
+
+# tspcff_1's candidate sizes beside dfxtp_1, into build/study/tspcff_1
+sizing: $(YOLT)
+	scripts/tspcff-sizing -j $(JOBS)
 
 datasheets: cells
 	mkdir -p doc/datasheets

@@ -695,7 +695,8 @@ missing. The findings are listed below.
      - Bisection to 0.1 ps, the 2 % rule for delay and slew tables as 2 % or 1 ps, and near-zero constraints
        taken to signoff as they are.
      - The first flip-flop's constraints through signoff ``arcs`` at both corners.
-     - open: no flip-flop is characterised yet
+     - closed: tspcff_1's setup, hold and pulse widths pass signoff ``arcs`` at both corners, the D-rising setup
+       of about -9 ps taken as it is
    * - DR-69
      - high
      - The characterisation budget does not hold
@@ -704,7 +705,7 @@ missing. The findings are listed below.
      - At most 400 transients per sequential cell and corner, index values placed outside CI and fixed, and CI
        checking the centres of one cell only.
      - ``make bench`` prints transients and time per cell and corner, and CI stays within its budget.
-     - open: no sequential cell is characterised yet
+     - closed for tspcff_1, which takes about 230 transients per corner
    * - DR-70
      - medium
      - R and C extraction for every datasheet fails on cells without transistors
@@ -973,6 +974,87 @@ missing. The findings are listed below.
      - ``yolt__stress_master_slave`` in the stress run; ``yolt cell --report`` in ``make bench`` prints its
        routings and time.
      - closed
+   * - DR-92
+     - high
+     - The only eight-site stack order of tspcff_1 loses its precharged node
+     - ``yolt cell`` draws tspcff_1 in 8 sites only with the clocked pfet at VPWR and the D pfet at ``sampled``
+       (with the output stage's precharged nfet on top). There ``input_up`` is charged while CLK is low and shares
+       its charge with ``sampled`` when D falls while CLK is high. Before layout, at ss_125C_1v80 with CLK parked
+       high after storing 1, ``sampled`` rose to 0.31 V and ``precharged`` fell from 1.97 V to 1.57 V 108 ns after
+       the park, where the order with the D pfet at VPWR held 1.97 V.
+     - The D pfet stays at VPWR and the clocked pfet at ``sampled``. The cell takes 9 sites, with two diffusion
+       breaks of 0.52 um each beside the shared contacts at 0.42 um.
+     - The retention bench of row tspcff_1_retention, which parks the clock with D driven to the opposite value
+       (DR-18).
+     - open: the retention bench is not built yet; the source keeps the safe order
+   * - DR-93
+     - high
+     - A design with registers stops in synthesis
+     - The counter of ``tests/cases/flow/counter/`` stops in ``dfflibmap`` with ``cannot be legalized: D
+       flip-flops are not supported``, because the platform's Liberty had no flip-flop and ``DFF_LIB_FILE`` was
+       not set.
+     - The platform sets ``DFF_LIB_FILE`` to its Liberty, so that registers are mapped onto tspcff_1.
+     - ``tests/test_flow_recipe.py`` takes the counter through the README's recipe to detailed routing with zero
+       violations.
+     - closed
+   * - DR-94
+     - medium
+     - A register with an asynchronous set, reset or load stops under an automatic name
+     - ``dfflibmap`` stops on such a register with ``dffs with async set or reset are not supported`` and names the
+       cell that Yosys made, not the register of the source.
+     - ``flow/platform/yolt12t/registers.tcl`` runs as ``SYNTH_CANONICALIZE_TCL`` on a flattened copy, folds resets
+       tied to a constant and names each such register by its instance path before it stops.
+     - ``AsyncRegisters`` of ``tests/test_flow_recipe.py`` and the case ``tests/cases/flow/counter_async_reset/``.
+     - closed
+   * - DR-95
+     - medium
+     - Initial values of registers are dropped without a message
+     - ``reg [1:0] q = 2'b01`` was mapped by Yosys onto two tspcff_1, which power up in either state, and no
+       message named the lost value.
+     - ``registers.tcl`` refuses every register with an initial value, by its instance path.
+     - ``test_initial_value_is_named`` and ``test_initial_value_in_a_declaration_is_named`` of
+       ``tests/test_flow_recipe.py``.
+     - closed
+   * - DR-96
+     - medium
+     - Clock-tree synthesis stops on kept registers
+     - CTS of the clocked library block stopped with ``ODB-0370 Attempt to disconnect term CLK of dont_touch
+       instance tspcff_1_7``, because every cell of the block is kept from resizing.
+     - ``block/library/release_registers.tcl`` clears ``dont_touch`` on the registers before CTS and
+       ``keep_registers.tcl`` sets it again after, with ``SKIP_CTS_REPAIR_TIMING`` so that nothing is resized
+       meanwhile.
+     - ``make block`` and signoff ``routed``.
+     - closed
+   * - DR-97
+     - high
+     - The leakage of a flip-flop state is read through a floating node
+     - With a 50 ns hold after a 10 ps clock fall, state ``!CLK&!D&Q`` read -1.07 nW at ss_125C_1v80: the fall
+       coupled ``output_bar`` to -0.22 V and the supplies took current back for microseconds. Read from the DC
+       operating point instead, the state lost its floating node, and at a 50 ns hold about 1 nW was read where
+       signoff's ``arcs`` gave 103 pW.
+     - Each state is written with 122 ps edges and read as the mean power of every source over the last 2 us of a
+       10 us hold, at gmin 1e-15.
+     - ``tests/test_char_figures.py`` compares two states of different Q with a second simulation, and signoff
+       ``arcs`` compares the states that its operating point keeps.
+     - closed
+   * - DR-98
+     - medium
+     - The energy of Q on CLK missed part of the cycle
+     - Without the clock fall that follows the switching edge, a cycle with D toggling came out 5 % short of a
+       second simulation of the whole cycle.
+     - The energy of Q runs from the switching clock edge to the next edge of D, less a quiet clock fall and half
+       the load's C V^2.
+     - ``tests/test_char_figures.py`` compares the energy of one cycle with D toggling at 122 ps and 3.5 fF with a
+       second simulation.
+     - closed
+   * - DR-99
+     - medium
+     - Verilog cannot state the negative hold of tspcff_1
+     - The hold of D falling is about -160 ps, and ``$hold`` takes no negative limit.
+     - The ``specify`` block gives ``$setuphold`` for each edge of D, as the kit's models do, and ``$width`` for each
+       level of CLK.
+     - signoff ``liberty`` reads every ``specify`` figure against the tables.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -1010,4 +1092,10 @@ reviewer chose and on made-up module texts; the 112.8 nm of DR-80 was measured o
 uneven grids that it routed. DR-83 was found by reading the change again before it was closed. DR-84 to DR-88
 come from the fourth review of the library, whose figures were measured by that review on R and C extractions.
 DR-89 was found by the first ``make block`` at the least pitch, DR-90 and DR-91 by the first builds of the stress
-cells at the least pitch, counted by ``yolt cell`` in a build with printouts that were removed afterwards.
+cells at the least pitch, counted by ``yolt cell`` in a build with printouts that were removed afterwards. DR-92 to
+DR-99 come from the work on tspcff_1. DR-92 was found by building eight stack orders of its source with ``yolt
+cell`` in a build with printouts that were removed afterwards, and its figures come from an ngspice run of the
+source before layout. DR-93, DR-94 and DR-96 were found by the first runs of the recipe and of ``make block`` with
+a flip-flop, each from the message quoted, and DR-95 by a Yosys run on a register with an initial value. DR-97 and
+DR-98 were found by the first characterisation runs and the second simulations of ``tests/test_char_figures.py``,
+and DR-99 by reading the limits of ``$hold``.

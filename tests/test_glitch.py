@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -17,7 +16,7 @@ EXTRACTED = ROOT / "build/extracted" / f"{CELL}.spice"
 CONFIG    = "signoff/yolt.toml"
 BENCH     = "glitch"
 MODELS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-RUN       = Path(tempfile.gettempdir()) / "yolt-test-glitch"
+RUN       = ROOT / "build/test-glitch"
 
 CORNER      = "tt_027C_1v80"
 PROCESS     = "tt"
@@ -398,20 +397,20 @@ class Comparison(unittest.TestCase):
         self.assertTrue(disagreements({}, {"q_rise_q0_v": 0.1}))
 
     def test_log_reads(self):
-        figures = logged_figures(CASES / "run.log", ["q_rise_q0_v", "output_bar_rise_q0_v"])
+        figures = logged_figures(CASES / "run_log.txt", ["q_rise_q0_v", "output_bar_rise_q0_v"])
         self.assertEqual(figures, {"q_rise_q0_v": 0.021, "output_bar_rise_q0_v": 0.64})
 
     def test_log_without_a_figure_fails(self):
         with self.assertRaises(GlitchError):
-            logged_figures(CASES / "run.log", ["q_rise_q0_v", "q_fall_q0_v"])
+            logged_figures(CASES / "run_log.txt", ["q_rise_q0_v", "q_fall_q0_v"])
 
     def test_garbled_log_fails(self):
         with self.assertRaises(GlitchError):
-            logged_figures(CASES / "run_garbled.log", ["q_rise_q0_v"])
+            logged_figures(CASES / "run_garbled_log.txt", ["q_rise_q0_v"])
 
     def test_figure_printed_twice_fails(self):
         with self.assertRaises(GlitchError):
-            logged_figures(CASES / "run_twice.log", ["q_rise_q0_v"])
+            logged_figures(CASES / "run_twice_log.txt", ["q_rise_q0_v"])
 
     def test_missing_log_fails(self):
         with self.assertRaises(GlitchError):

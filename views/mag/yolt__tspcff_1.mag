@@ -6,96 +6,86 @@ timestamp 0
 << nwell >>
 rect -38 353 866 854
 << pdiff >>
-rect 27 579 161 709
-rect 111 579 245 709
-rect 299 579 433 709
-rect 571 579 705 709
-rect 655 579 789 709
+rect 27 557 161 641
+rect 111 557 245 641
+rect 383 557 517 641
+rect 467 557 601 641
+rect 655 557 789 757
 << ndiff >>
 rect 27 153 161 237
 rect 111 153 245 237
-rect 299 107 433 237
-rect 383 107 517 237
-rect 571 107 705 237
+rect 195 153 329 237
+rect 383 153 517 237
+rect 467 153 601 237
 rect 655 107 789 237
 << poly >>
-rect 79 553 109 735
-rect 79 340 109 553
+rect 79 531 109 667
+rect 79 340 109 531
 rect 79 127 109 263
 rect 79 263 109 340
 rect 67 307 121 373
-rect 163 553 193 735
-rect 163 476 193 553
+rect 163 531 193 667
+rect 163 476 193 531
 rect 163 127 193 263
 rect 163 263 193 476
 rect 151 443 205 509
-rect 351 553 381 735
-rect 351 340 381 553
-rect 351 81 381 263
-rect 351 263 381 340
-rect 339 307 393 373
-rect 435 81 465 263
-rect 435 263 465 476
-rect 423 443 477 509
-rect 623 553 653 735
-rect 623 340 653 553
-rect 623 81 653 263
-rect 623 263 653 340
-rect 611 307 665 373
-rect 707 553 737 735
-rect 707 476 737 553
+rect 247 127 277 263
+rect 247 263 277 340
+rect 235 307 289 373
+rect 435 531 465 667
+rect 435 340 465 531
+rect 435 127 465 263
+rect 435 263 465 340
+rect 423 307 477 373
+rect 519 531 549 667
+rect 519 476 549 531
+rect 519 127 549 263
+rect 519 263 549 476
+rect 507 443 561 509
+rect 707 531 737 783
+rect 707 340 737 531
 rect 707 81 737 263
-rect 707 263 737 476
-rect 695 443 749 509
+rect 707 263 737 340
+rect 695 307 749 373
 << scpmoshvt >>
-rect 79 579 109 709
-rect 163 579 193 709
-rect 351 579 381 709
-rect 623 579 653 709
-rect 707 579 737 709
+rect 79 557 109 641
+rect 163 557 193 641
+rect 435 557 465 641
+rect 519 557 549 641
+rect 707 557 737 757
 << scnmos >>
 rect 79 153 109 237
 rect 163 153 193 237
-rect 351 107 381 237
-rect 435 107 465 237
-rect 623 107 653 237
+rect 247 153 277 237
+rect 435 153 465 237
+rect 519 153 549 237
 rect 707 107 737 237
 << polycont >>
 rect 77 323 111 357
 rect 161 459 195 493
-rect 349 323 383 357
-rect 433 459 467 493
-rect 621 323 655 357
-rect 705 459 739 493
+rect 245 323 279 357
+rect 433 323 467 357
+rect 517 459 551 493
+rect 705 323 739 357
 << pdiffc >>
 rect 35 595 69 629
-rect 35 663 69 697
 rect 119 595 153 629
-rect 119 663 153 697
 rect 203 595 237 629
-rect 203 663 237 697
-rect 307 595 341 629
-rect 307 663 341 697
 rect 391 595 425 629
-rect 391 663 425 697
-rect 579 595 613 629
-rect 579 663 613 697
-rect 663 595 697 629
-rect 663 663 697 697
+rect 475 595 509 629
+rect 559 595 593 629
+rect 663 629 697 663
+rect 663 697 697 731
 rect 747 595 781 629
 rect 747 663 781 697
 << ndiffc >>
 rect 35 187 69 221
 rect 119 187 153 221
 rect 203 187 237 221
-rect 307 119 341 153
-rect 307 187 341 221
-rect 391 119 425 153
+rect 287 187 321 221
 rect 391 187 425 221
-rect 475 119 509 153
 rect 475 187 509 221
-rect 579 119 613 153
-rect 579 187 613 221
+rect 559 187 593 221
 rect 663 119 697 153
 rect 663 187 697 221
 rect 747 119 781 153
@@ -105,50 +95,50 @@ rect 0 -17 828 17
 rect 0 799 828 833
 rect 77 289 111 391
 rect 161 425 195 527
-rect 349 289 383 391
-rect 433 425 467 527
-rect 621 289 655 391
-rect 705 425 739 527
-rect 35 561 69 731
-rect 119 561 153 816
-rect 203 561 237 731
-rect 307 561 341 731
-rect 391 561 425 731
-rect 579 561 613 731
-rect 663 561 697 816
+rect 245 289 279 391
+rect 433 289 467 391
+rect 517 425 551 527
+rect 705 289 739 391
+rect 35 561 69 816
+rect 119 561 153 663
+rect 203 561 237 663
+rect 391 561 425 663
+rect 475 561 509 816
+rect 559 561 593 663
+rect 663 595 697 816
 rect 747 561 781 731
 rect 35 153 69 255
 rect 119 0 153 255
 rect 203 153 237 255
-rect 307 0 341 255
-rect 391 85 425 255
-rect 475 85 509 255
-rect 579 85 613 255
-rect 663 85 697 255
-rect 747 0 781 255
-rect 349 357 655 391
-rect 121 425 195 459
-rect 29 561 69 595
-rect 203 561 341 595
-rect 203 357 293 391
-rect 259 493 467 527
-rect 663 425 739 459
-rect 663 459 739 493
-rect 579 493 739 527
-rect 77 289 153 323
-rect 35 425 69 595
-rect 203 221 237 391
-rect 259 357 293 527
+rect 287 153 321 255
+rect 391 153 425 255
+rect 475 153 509 255
+rect 559 0 593 255
+rect 663 0 697 255
+rect 747 85 781 255
+rect 121 493 195 527
+rect 29 357 111 391
+rect 747 425 799 459
+rect 161 289 279 323
+rect 203 561 279 595
+rect 348 493 551 527
+rect 673 357 739 391
+rect 161 391 195 459
+rect 747 425 781 595
+rect 245 357 279 595
+rect 348 289 382 527
 rect 391 493 425 595
-rect 579 493 613 595
-rect 663 425 697 527
-rect 747 561 781 595
-rect 579 221 613 255
-rect 119 289 153 323
-rect 663 425 697 459
-rect 475 153 509 187
-rect 35 425 69 459
-rect 35 221 69 255
+rect 559 561 593 595
+rect 673 357 707 391
+rect 391 187 425 221
+rect 348 289 382 323
+rect 287 187 321 221
+rect 161 289 195 323
+rect 35 187 69 221
+rect 161 391 195 425
+rect 433 357 467 391
+rect 765 425 799 459
+rect 747 221 781 255
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -168,43 +158,64 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 747 561 781 595
-rect 579 221 613 255
-rect 119 289 153 323
-rect 663 425 697 459
-rect 475 153 509 187
-rect 35 425 69 459
-rect 35 221 69 255
+rect 559 561 593 595
+rect 673 357 707 391
+rect 391 187 425 221
+rect 348 289 382 323
+rect 287 187 321 221
+rect 161 289 195 323
+rect 35 187 69 221
+rect 161 391 195 425
+rect 433 357 467 391
+rect 765 425 799 459
+rect 747 221 781 255
 << metal1 >>
 rect 0 -48 828 48
 rect 0 768 828 864
-rect 478 156 694 184
-rect 122 292 610 320
-rect 582 564 778 592
-rect 38 224 66 456
-rect 666 156 694 456
-rect 582 224 610 592
-rect 735 555 793 601
-rect 567 215 625 261
-rect 107 283 165 329
-rect 651 419 709 465
-rect 463 147 521 193
-rect 521 147 537 193
-rect 23 419 81 465
-rect 23 215 81 261
+rect 164 360 464 388
+rect 750 292 796 320
+rect 38 224 108 252
+rect 80 292 192 320
+rect 290 292 379 320
+rect 394 224 464 252
+rect 436 292 548 320
+rect 520 360 704 388
+rect 164 360 192 422
+rect 750 224 778 320
+rect 768 292 796 456
+rect 38 190 66 252
+rect 80 224 108 320
+rect 290 190 318 320
+rect 394 190 422 252
+rect 436 224 464 320
+rect 520 292 548 388
+rect 562 360 590 592
+rect 547 555 605 601
+rect 661 351 719 397
+rect 653 351 661 397
+rect 379 181 437 227
+rect 336 283 394 329
+rect 318 283 336 329
+rect 275 181 333 227
+rect 149 283 207 329
+rect 23 181 81 227
+rect 149 385 207 431
+rect 421 351 479 397
+rect 753 419 811 465
+rect 735 215 793 261
 << labels >>
-flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 CLK
+flabel locali s 121 493 155 527 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 121 425 155 459 0 FreeSans 200 0 0 0 D
+flabel locali s 29 357 63 391 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 29 561 63 595 0 FreeSans 200 0 0 0 Q
+flabel locali s 765 425 799 459 0 FreeSans 200 0 0 0 Q
 port 3 nsew signal output
-flabel locali s 203 561 237 595 0 FreeSans 200 0 0 0 input_up
-flabel locali s 203 153 237 187 0 FreeSans 200 0 0 0 sampled
-flabel locali s 475 85 509 119 0 FreeSans 200 0 0 0 precharged
-flabel locali s 391 85 425 119 0 FreeSans 200 0 0 0 evaluate_down
-flabel locali s 77 289 111 323 0 FreeSans 200 0 0 0 output_bar
-flabel locali s 663 85 697 119 0 FreeSans 200 0 0 0 output_down
+flabel locali s 119 561 153 595 0 FreeSans 200 0 0 0 input_up
+flabel locali s 35 153 69 187 0 FreeSans 200 0 0 0 sampled
+flabel locali s 287 153 321 187 0 FreeSans 200 0 0 0 precharged
+flabel locali s 203 153 237 187 0 FreeSans 200 0 0 0 evaluate_down
+flabel locali s 391 153 425 187 0 FreeSans 200 0 0 0 output_bar
+flabel locali s 475 153 509 187 0 FreeSans 200 0 0 0 output_down
 flabel metal1 s 0 -48 828 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB

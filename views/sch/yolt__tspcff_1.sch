@@ -11,17 +11,17 @@ C {iopin.sym} 20 230 0 0 {name=p4 lab=VGND}
 C {iopin.sym} 20 200 0 0 {name=p5 lab=VNB}
 C {iopin.sym} 20 0 0 0 {name=p6 lab=VPB}
 C {iopin.sym} 20 -30 0 0 {name=p7 lab=VPWR}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=P1 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 0 0 0 {name=P2 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=P1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 0 0 0 {name=P2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=N1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 0 0 0 {name=P3 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=N2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=N3 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=P4 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=N4 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=N5 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 0 0 0 {name=PO L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=NO L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 0 0 0 {name=P3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=N2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=N3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=P4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=N4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=N5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 0 0 0 {name=PO L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=NO L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=input_up}
 C {lab_pin.sym} 260 30 0 1 {name=l2 sig_type=std_logic lab=sampled}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 sig_type=std_logic lab=input_up}

@@ -1055,6 +1055,16 @@ missing. The findings are listed below.
        level of CLK.
      - signoff ``liberty`` reads every ``specify`` figure against the tables.
      - closed
+   * - DR-100
+     - medium
+     - Test inputs of the glitch test were missing from a clone
+     - ``tests/test_glitch.py`` read three cases named ``*.log``, which ``.gitignore`` hides, so the merged tree
+       lacked them and ``make test`` failed on ``tests/cases/glitch/run.log``. The test also ran its decks in one
+       folder under the system's temporary directory, so two runs at once on one machine read each other's
+       waveforms, and three of its tests failed while another worktree ran it.
+     - The cases are committed as ``*_log.txt``, and the test runs under ``build/test-glitch`` of its own tree.
+     - ``make test`` on a clean clone in ``.ci/run``.
+     - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes
@@ -1098,4 +1108,4 @@ cell`` in a build with printouts that were removed afterwards, and its figures c
 source before layout. DR-93, DR-94 and DR-96 were found by the first runs of the recipe and of ``make block`` with
 a flip-flop, each from the message quoted, and DR-95 by a Yosys run on a register with an initial value. DR-97 and
 DR-98 were found by the first characterisation runs and the second simulations of ``tests/test_char_figures.py``,
-and DR-99 by reading the limits of ``$hold``.
+and DR-99 by reading the limits of ``$hold``. DR-100 was found by the first ``make test`` after the merge.

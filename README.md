@@ -122,6 +122,7 @@ The cells built so far are listed below. Each is generated from `cells/NAME.sp`.
 | `yolt__conb_1` | HI = 1 and LO = 0                         | 3     |
 | `yolt__nor2_1` | Y = !(A \| B)                              | 3     |
 | `yolt__nand2_1` | Y = !(A & B)                             | 3     |
+| `yolt__tspcff_1` | Q = D at the rising edge of CLK, true single-phase clocking, no set or reset | 9 |
 | `yolt__tap_1`  | ties the n-well to VPWR and the substrate to VGND | 1 |
 | `yolt__fill_1` | filler                                    | 1     |
 | `yolt__fill_2` | filler                                    | 2     |
@@ -138,12 +139,86 @@ beside its sites.
 | nand2_1, nor2_1, conb_1 | 2 | 1.36 | 3 | 3 |
 | buf_2 | 3 | 1.835 | 4 | 4 |
 | inv_4 | 4 | 2.255 | 5 | 5 |
+| tspcff_1 | 6 | 4.08 | 9 | 16 (dfxtp_1) |
 
 buf_2 has 5 nm to spare: its first stage's fingers (0.64 and 0.42 um) share a VPWR and a VGND contact with the
 second stage's taller ones (1.0 and 0.65 um), so that junction takes the notched pitch of 0.475 um. inv_1 needs only
 0.94 um, but two sites (0.92 um) leave no room for diff/tap.3 at both edges. A filler is as many sites wide as the number that its name ends in. conb_1 holds HI and LO through transistors only. A pfet
 pulls HI up with its gate on LO, an nfet pulls LO down with its gate on HI, and a diode-connected pfet on HI and
 nfet on LO leave the circuit one stable state from any power-up state. No gate of conb_1 is tied to a rail.
+
+### tspcff_1
+
+`yolt__tspcff_1` is a positive-edge D flip-flop in true single-phase clocking (TSPC), compared with
+sky130_fd_sc_hd__dfxtp_1. Its four stages are listed below. Q is driven by a static inverter and never by a dynamic
+node, and the probe line of the source labels every inner net so that benches can reach it.
+
+| stage | devices | inner nets | CLK low | CLK high |
+|---|---|---|---|---|
+| input | XP1, XP2, XN1 | input_up, sampled | `sampled` follows the inverse of D | `sampled` keeps its level and can only be pulled low |
+| precharged | XP3, XN2, XN3 | precharged, evaluate_down | `precharged` is pulled to VPWR | `precharged` is discharged where `sampled` is high |
+| output | XP4, XN4, XN5 | output_bar, output_down | `output_bar` keeps its level | `output_bar` takes the inverse of `precharged` |
+| inverter | XPO, XNO | | Q is the inverse of `output_bar` | the same |
+
+The sizes were chosen by `make sizing` (`scripts/tspcff-sizing`), which builds each candidate of
+`benches/study/tspcff_1.candidates`, extracts it with R and C, and simulates it beside dfxtp_1 in one ngspice
+session per corner and clock slew. The chosen sizes and their reasons are listed below. Every length is 0.15 um.
+
+| devices | W (um) | reason |
+|---|---|---|
+| XP2, XP3, XN3, XN4 (gates on CLK) | 0.42 | the width floor, because the charge of the CLK pin is the largest energy term of a cycle. XN3 at 0.65 um costs about 1 fJ a cycle and a site |
+| XN2 | 0.42 | at 0.65 um its channel pulls `sampled` 0.28 V below VPWR when the clock parks high (0.137 V at 0.42 um), which fails the retention bound of 0.18 V |
+| XP4, XN5 (gates on `precharged`) | 0.42 | `precharged` is charged again in every cycle while D is 0, and their gates load it |
+| XP1, XN1 | 0.42 | on the D path only |
+| XPO, XNO | 1.0, 0.65 | the drive of the kit's inv_1. The stress cell's 0.65 and 0.42 um inverter was 1.29 times slower than dfxtp_1 at 181.3 fF |
+
+A length of 0.18 um on XN4 and XN5 gave no energy gain and a slightly larger glitch, and 0.21 um on XN4 cost a site.
+The figures of the study below are from `scripts/tspcff-sizing` at commit 4698c91, at tt_027C_1v80.
+
+| figure | tspcff_1 | dfxtp_1 |
+|---|---|---|
+| clock to Q at 0.01 ns and 3.5 fF, rise and fall | 116 and 217 ps | 316 and 331 ps |
+| clock to Q at 1.5 ns and 181.3 fF, rise and fall | 1697 and 968 ps | 1965 and 1185 ps |
+| clock energy per cycle at 0.122 ns, D held at 0, from the supplies and into CLK | 16.7 and 10.9 fJ | 41.0 and 6.6 fJ |
+| clock energy per cycle at 0.122 ns, D held at 1, from the supplies and into CLK | 0.0 and 9.4 fJ | 41.0 and 6.6 fJ |
+| energy per cycle with D toggling, D pin included | 34.3 fJ | 88.1 fJ |
+| width | 9 sites (4.14 um) | 7.36 um |
+
+Over clock slews of 0.01 to 1.5 ns and loads of 0.5 to 181.3 fF, clock to Q is at most 0.89 times dfxtp_1's at tt
+and at ss. The energy drawn from the supplies with D held at 0 is 0.41 times dfxtp_1's, but the CLK pin takes
+3.1 fF against dfxtp_1's 2.0 fF, so with the energy that the clock driver spends the ratio is 0.58. The cell
+captures correctly for clock slews up to 4 ns at tt and ss, and Q moves less than 0.18 V at the edges that keep it
+for slews up to 3 ns. In the study a floating node moved 0.18 V towards the other rail only after 17 us or more at
+-40, 27 and 125 C. The retention row of the specification is judged by its own bench, which is not built yet.
+
+The width is set by two diffusion breaks of 0.52 um each beside shared contacts at a 0.42 um pitch. The six gate
+columns need 4.08 um, and one break fewer would fit eight sites. The one stack order that `yolt cell` draws in eight
+sites puts the clocked pfet of the input stage at VPWR. There `input_up` shares its charge with `sampled` when D falls
+while CLK is high, and before layout at ss_125C_1v80 `precharged` fell by 0.40 V within 108 ns of the clock parking
+high (DR-92). The source therefore keeps the D pfet at VPWR.
+
+A TSPC output stage can pull `output_bar` partway down at a rising clock edge before `precharged` falls, so Q can
+glitch when it keeps 0. `benches/glitch.sp` measures Q, `output_bar` and `precharged` from the level that each
+holds, at every clock edge that keeps Q, for clock slews of 0.01 and 1.5 ns with 0.5 fF on Q. signoff runs a bench
+only for a spec row, so the stretch rows `tspcff_1_glitch_tt` and `tspcff_1_glitch_ss` of `signoff/yolt.toml`
+carry the figure `q_worst_v` of each corner to a goal that bounds it at 0.18 V (10 % of the supply). The figures
+below are from `signoff sim signoff/yolt.toml glitch` at commit 4698c91, in mV.
+
+| node and edge | tt_027C_1v80 | ss_125C_1v80 |
+|---|---|---|
+| Q, rising edge, Q = 0 | 62.1 | 56.5 |
+| Q, falling edge, Q = 0 | 21.5 | 29.3 |
+| Q, falling edge, Q = 1 | 50.1 | 56.0 |
+| Q, rising edge, Q = 1 | 65.2 | 70.3 |
+| `output_bar`, rising edge, Q = 0 | 978 | 944 |
+| `output_bar`, other edges | 151 to 251 | 157 to 252 |
+| `precharged`, pushed above VPWR at the edges with Q = 1 | 342 and 367 | 352 and 371 |
+
+The worst figure of Q comes from the fast clock at every edge. `output_bar` dips by about half the supply at a
+rising edge that keeps Q at 0, and the inverter holds Q within 65 mV of its rail. `tests/test_glitch.py` runs a
+second ngspice deck at a 2 ps step, reads the waveforms with `wrdata` and compares each figure with the bench's
+within 5 % and 1 mV. The bench with the stress cell's sizes (commit a9eb5d8) moved Q by 473 mV at tt and 668 mV at
+ss, and both goals failed.
 
 ## 4. Flow
 
@@ -348,15 +423,34 @@ The Verilog model of each cell assigns the function of its source. The supplies 
 typical Liberty file at the third slew and the third load of the grid (0.053 ns, 3.5 fF). A cell without inputs
 assigns its constants and has no `specify` block.
 
+Cells with a storage line (`* storage: ff IQ IQ_N next_state D clocked_on CLK`) are characterised as flip-flops
+that store on the rising edge of their clock. The Liberty cell holds an `ff` group with the names of the storage
+line, CLK carries `clock : true`, and the function of Q is the state (`"IQ"`). The method is summarised below.
+
+| item | method |
+|------|--------|
+| clock to Q | `rising_edge` tables of Q on CLK, clock slew by load on the library's grid, with D set up long before each edge. Clock slews are simulated in rising order, and the first one at which Q fails to store at the least load ends the index and sets the `max_transition` of CLK. A failure at any other point fails the run |
+| setup and hold | `setup_rising` and `hold_rising` tables of D, by data slew (0.01, 0.122 and 1.5 ns) and clock slew (the first, middle and last that work), at the least load. Each figure is the least margin at which Q stores with a clock-to-Q delay at most 10 % above the table's value at that clock slew, found by bisection to 0.1 ps. A search starts from its neighbour in the table and doubles its step until a failing and a passing margin bracket the answer, and a search that takes more than 40 simulations fails the run by name. The four searches of a point share each transient, and each trial follows a clock edge with long margins that stores the opposite value |
+| pulse width | `min_pulse_width` of CLK at the clock slews of the constraint tables, found in the same way for the high pulse (`rise_constraint`) and the low pulse (`fall_constraint`). Each is the greater of the widths that store 1 and 0, and no width is below the clock ramp plus 1 ps, at which the pulse just reaches the rail |
+| energy | the energy of Q on CLK runs from the clock edge that switches Q to the next edge of D, less a quiet clock fall and half the load's C V^2. CLK has its own energy with D and Q both high and both low (`when : "D&Q"` and `"!D&!Q"`), from cycles in which Q does not switch. The energy of D is taken with CLK low, rising after Q stored 0 and falling after Q stored 1 |
+| pin capacitance | charge over swing of CLK in the cycles with Q steady, and of D on its edges |
+| leakage | the eight states of CLK, D and Q, each written by a transient with 122 ps edges at gmin 1e-15 and read as the mean power of every source over the last 2 us of a 10 us hold. With a sharper clock edge or a shorter hold, a floating node is coupled below ground and the supplies take current back from it for some microseconds |
+
+The Verilog model of a flip-flop holds the state in a register written on `posedge CLK`, and Q is assigned from
+it. Its `specify` block gives the clock-to-Q path at the grid point of the combinational delays, `$setuphold` for
+each edge of D and `$width` for each level of CLK, read from the middle of the typical tables (data and clock slew
+of 0.122 ns). `$setuphold` is used because only it takes a negative limit, and the hold of D falling is negative.
+
 `make bench` runs `yolt char` once more into `build/bench/` and prints the transients and CPU seconds of each cell
-and corner, against the budget of 250 transients for a combinational cell and corner. inv_1 takes 49 transients
+and corner, against the budget of 250 transients for a combinational cell and 400 for a sequential cell and corner. inv_1 takes 49 transients
 at each corner and one more for each window that had to grow. In `make bench JOBS=2` on two cores at commit
 5f8c4a0, inv_1 took 58 transients and 9.4 s of ngspice CPU time at tt_027C_1v80, and 62 transients and 9.9 s at
 ss_125C_1v80.
+In `make -j4 JOBS=4 all` at commit a24706a, tspcff_1 took 232 transients and 166.1 s of ngspice CPU time at
+tt_027C_1v80, and 238 transients and 163.8 s at ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
-sky130_fd_sc_hd: `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__conb_1`,
-`sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1`. Both cells of a page are extracted alike by
+sky130_fd_sc_hd, named by `DATASHEETS` in the Makefile (tspcff_1 beside `sky130_fd_sc_hd__dfxtp_1`). Both cells of a page are extracted alike by
 `signoff extract` with `signoff/datasheet.toml`. A pair in which both cells hold a MOS device is extracted with R and
 C, and the kit cell goes into `build/extracted/kit/` beside the library's own netlists. A pair in which either cell
 holds none (conb_1, whose kit cell is two poly resistors, tap_1 and the fills) is extracted with C only into
@@ -378,12 +472,27 @@ of the ramp, and the highest level of LO. A second instance of yolt__conb_1 in t
 supplies up, HI at 0 V and LO at the supply, and the page gives the time at which each output comes within 10 % of
 the supply from its rail. An output that is not within 10 % of the supply from its rail after 10 ns fails the run.
 
+The page of tspcff_1 sets it beside sky130_fd_sc_hd__dfxtp_1, and each cell is measured on its own instance by the
+flip-flop measurements of `yolt char`. It gives setup and hold of D rising and falling at a data and clock slew of
+100 ps and a load of 6 fF, clock-to-Q delay and Q slew at the three points, the least CLK pulse high and low, the
+capacitance of D (taken with CLK low) and of CLK (taken over cycles that leave Q unchanged), the clock energy per
+cycle and the leakage in the eight states of CLK, D and Q. The clock energy per cycle is drawn from VPWR and VPB over
+a rising and a falling CLK edge, less leakage, with D held at 0, with D held at 1 and with D toggling, at 0.5 fF and
+at 6 fF. With D toggling it is the mean of a cycle in which Q rises and one in which it falls. A row of its own gives
+the supply times the charge that CLK takes on its rising edge, which the clock driver spends. The kit's column reads
+dfxtp_1's setup_rising, hold_rising, min_pulse_width and rising_edge tables, pin capacitances, internal power and
+leakage_power groups. A measurement that does not converge and a cell that does not capture stop the page by name.
+`tests/test_flop_datasheet.py` checks the page's energies and clock-to-Q delays with its own ngspice run.
+
 The figures that signoff does not simulate again are compared with a second simulation in
 `tests/test_char_figures.py`, which writes its own ngspice decks: a datasheet delay and slew off the grid, the
 rise and fall internal energy of one table point, and the leakage of inv_1 in both states against a lone off device
 at its operating point. They also compare the buf_2 delays at one table point on its own load axis (122 ps,
 50.8 fF) and at one datasheet point, and the power-up time of HI and the highest LO of both tie cells against a
-transient started with `uic`.
+transient started with `uic`. For tspcff_1 they compare the energy of one clock cycle with D toggling at 122 ps and
+3.5 fF and the leakage in two states of different Q. In `make test` at commit 478becc the cycle read 41.19 fJ from
+the Liberty and 41.26 fJ in the second run, `!CLK&!D&Q` 4.666 and 4.655 pW, and `CLK&D&!Q` 12.29 pW in both. The glitch of tspcff_1 is compared with a second run in
+`tests/test_glitch.py` (section 3).
 
 ## 7. Calibration and the ngspice driver
 
@@ -536,16 +645,16 @@ in KLayout and Magic, with LVS against the cell schematics, and cell by cell aga
 `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
-The figures of the library block are listed below, from the clean-clone run of `.ci/run` at commit 42159b7 on two
-cores (`taskset -c 0,1`, without PYTHON_EXE). The worst slack is the one that timing-driven placement reports.
+The figures of the library block are listed below, from `make -j4 JOBS=4 FLOW_CORES=4 all` at commit a24706a on four
+cores. The worst slacks are those that timing-driven placement and the finishing report give, at the 10 ns clock.
 
 | figure | value |
 |---|---|
 | die | 59.80 by 48.96 um |
 | core | 2064.5 um2 (110 sites by 10 rows) |
-| instances | 534 (8 each of inv_1, inv_4, buf_2, conb_1, nor2_1 and nand2_1, 18 tap_1, 446 fill_2, 22 fill_1) |
-| utilisation | 16.9 % (349.1 um2 of cells, fill excluded) |
-| signal wire | 478 um |
+| instances | 503 (8 each of inv_1, inv_4, conb_1, nor2_1, nand2_1 and tspcff_1, 11 buf_2 of which 3 are clock buffers, 18 tap_1, 404 fill_2, 22 fill_1) |
+| utilisation | 24.5 % (506.7 um2 of cells, fill excluded) |
+| signal wire | 610 um |
 | detailed-route violations | 0 |
-| worst slack | 5.50 ns |
-| flow wall time | 54 s |
+| worst slack | 5.47 ns in placement, 5.41 ns at finish |
+| flow wall time | 61 s |

@@ -704,21 +704,24 @@ def flop_simulation():
 # Figures against the second simulation
 # ---------------------------------------------------------------------------
 
-class CharFigures(unittest.TestCase):
+class FigureCase(unittest.TestCase):
 
-    def read(self, reader, *arguments):
+    def read(self, reader, *arguments, **keywords):
         try:
-            return reader(*arguments)
+            return reader(*arguments, **keywords)
         except FigureError as error:
             raise self.failureException(str(error)) from None
-
-    def figures(self):
-        return self.read(simulation)
 
     def assert_near(self, found, expected, relative, absolute, what):
         allowed = relative * abs(expected) + absolute
         self.assertLessEqual(abs(found - expected), allowed,
                              f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+
+
+class CharFigures(FigureCase):
+
+    def figures(self):
+        return self.read(simulation)
 
     def assert_units(self):
         for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1nW"),
@@ -775,18 +778,7 @@ class CharFigures(unittest.TestCase):
             self.assert_near(found * 1e-12, figures[name], KIT_LEAKAGE_TOLERANCE, 0.0, f"{KIT_CELL} leakage {state}")
 
 
-class SecondFigures(unittest.TestCase):
-
-    def read(self, reader, *arguments):
-        try:
-            return reader(*arguments)
-        except FigureError as error:
-            raise self.failureException(str(error)) from None
-
-    def assert_near(self, found, expected, relative, absolute, what):
-        allowed = relative * abs(expected) + absolute
-        self.assertLessEqual(abs(found - expected), allowed,
-                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+class SecondFigures(FigureCase):
 
     # Within 2 %, as for inv_1. At this point rise and fall differ by a sixth, so a swapped edge fails, and a load
     # axis not scaled by the drive has no 50.8 fF on it.
@@ -818,18 +810,7 @@ class SecondFigures(unittest.TestCase):
                              f"{cell} highest LO")
 
 
-class FlopFigures(unittest.TestCase):
-
-    def read(self, reader, *arguments, **keywords):
-        try:
-            return reader(*arguments, **keywords)
-        except FigureError as error:
-            raise self.failureException(str(error)) from None
-
-    def assert_near(self, found, expected, relative, absolute, what):
-        allowed = relative * abs(expected) + absolute
-        self.assertLessEqual(abs(found - expected), allowed,
-                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+class FlopFigures(FigureCase):
 
     # Within 3 % plus 0.2 fJ, as for inv_1's edges. The cycle holds Q rising and falling on CLK, CLK falling with D
     # and Q high and with both low, and D rising and falling with CLK low; the load's C V^2 is drawn once. At

@@ -6,7 +6,7 @@ import os
 import unittest
 from pathlib import Path
 
-from test_char_figures import (CORNER, MODELS, PROCESS, RAMP_SHARE, ROOT, TEMPERATURE, VDD, FigureError,
+from test_char_figures import (CORNER, MODELS, PROCESS, RAMP_SHARE, ROOT, TEMPERATURE, VDD, FigureCase, FigureError,
                                datasheet_figure, run_deck, subckt_ports)
 
 FLOP       = "yolt__tspcff_1"
@@ -129,18 +129,7 @@ def flop_simulation():
     return SIMULATION["flop"]
 
 
-class FlopDatasheet(unittest.TestCase):
-
-    def read(self, reader, *arguments):
-        try:
-            return reader(*arguments)
-        except FigureError as error:
-            raise self.failureException(str(error)) from None
-
-    def assert_near(self, found, expected, relative, absolute, what):
-        allowed = relative * abs(expected) + absolute
-        self.assertLessEqual(abs(found - expected), allowed,
-                             f"{what}: {found:.6g} against {expected:.6g} simulated, {allowed:.3g} allowed")
+class FlopDatasheet(FigureCase):
 
     # Within 3 % and 0.2 fJ: the page subtracts leakage and steps differently. With D held low the precharged
     # node is discharged in every cycle and with D high it is not, so a swapped row is far outside.

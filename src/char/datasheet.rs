@@ -451,6 +451,23 @@ fn provenance(page: &Page, corner: &str) -> String {
     format!("`{}` at commit {}, corner {}", page.command, page.commit, corner)
 }
 
+// The heading of one corner's section, its provenance and the source of the kit's column
+fn corner_intro(text: &mut String, page: &Page, measured: &Measured, number: &str, kit_lib: Option<&KitLiberty>) {
+    let corner = &measured.corner;
+    let _ = writeln!(text, "### {} Corner {}", number, corner.name);
+    let _ = writeln!(text);
+    let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
+    match kit_lib {
+        Some(lib) => {
+            let _ = writeln!(text, "The kit's Liberty column is read from `{}`.", lib.name);
+        }
+        None => {
+            let _ = writeln!(text, "The kit ships no Liberty file at this corner, so its column is empty.");
+        }
+    }
+    let _ = writeln!(text);
+}
+
 fn kit_heading(page: &Page, kit_lib: Option<&KitLiberty>) -> String {
     match kit_lib {
         Some(lib) => format!("{} Liberty ({} C)", page.kit, lib.temperature),
@@ -571,16 +588,8 @@ pub fn write_page(page: &Page) -> Result<String> {
         let corner = &measured.corner;
         let kit_lib = page.kit_lib.filter(|_| corner.process == "tt");
         let kit_heading = kit_heading(page, kit_lib);
-        let _ = writeln!(text, "### 3.{} Corner {}", section, corner.name);
+        corner_intro(&mut text, page, measured, &format!("3.{}", section), kit_lib);
         section += 1;
-        let _ = writeln!(text);
-        let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
-        if kit_lib.is_none() {
-            let _ = writeln!(text, "The kit ships no Liberty file at this corner, so its column is empty.");
-        } else if let Some(lib) = kit_lib {
-            let _ = writeln!(text, "The kit's Liberty column is read from `{}`.", lib.name);
-        }
-        let _ = writeln!(text);
         let kit_value = |value: Result<f64>, format: fn(f64) -> String| -> Result<String> {
             match kit_lib {
                 Some(_) => value.map(format),
@@ -772,18 +781,7 @@ fn constant_figures(page: &Page, text: &mut String) -> Result<()> {
         let power_up = measured.power_up.as_ref().ok_or_else(|| Error::new(format!("{}: corner {} has no power-up", cell.name, corner.name)))?;
         let kit_lib = page.kit_lib.filter(|_| corner.process == "tt");
         let kit_heading = kit_heading(page, kit_lib);
-        let _ = writeln!(text, "### 4.{} Corner {}", section, corner.name);
-        let _ = writeln!(text);
-        let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
-        match kit_lib {
-            Some(lib) => {
-                let _ = writeln!(text, "The kit's Liberty column is read from `{}`.", lib.name);
-            }
-            None => {
-                let _ = writeln!(text, "The kit ships no Liberty file at this corner, so its column is empty.");
-            }
-        }
-        let _ = writeln!(text);
+        corner_intro(text, page, measured, &format!("4.{}", section), kit_lib);
 
         let _ = writeln!(
             text,

@@ -2,7 +2,7 @@
 // sequential.rs: flip-flop pages beside the kit's flip-flop
 // ---------------------------------------------------------------------------
 
-use super::{ff, fj, kit_heading, provenance, ps, pw, table, KitLiberty, Page, POINTS};
+use super::{corner_intro, ff, fj, kit_heading, ps, pw, table, KitLiberty, Page, POINTS};
 use crate::char::bench::{self, Dut, SLEW_HIGH, SLEW_LOW, SUPPLIES};
 use crate::char::flop::{self, Capture, CapturePoint, Flop, Reference, StateLeakage, Wave};
 use crate::char::function;
@@ -413,18 +413,7 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
                 None => Ok(String::new()),
             }
         };
-        let _ = writeln!(text, "### 3.{} Corner {}", section, corner.name);
-        let _ = writeln!(text);
-        let _ = writeln!(text, "The figures below were made by {} ({}).", provenance(page, &corner.name), measured.version);
-        match kit_lib {
-            Some(lib) => {
-                let _ = writeln!(text, "The kit's Liberty column is read from `{}`.", lib.name);
-            }
-            None => {
-                let _ = writeln!(text, "The kit ships no Liberty file at this corner, so its column is empty.");
-            }
-        }
-        let _ = writeln!(text);
+        corner_intro(text, page, measured, &format!("3.{}", section), kit_lib);
         let (slew, load) = CONSTRAINT_POINT;
 
         // Pin capacitance

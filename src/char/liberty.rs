@@ -917,6 +917,9 @@ pub fn indexed(library: &Group, group: &Group, path: &Path, units: &Units, value
         let key = format!("index_{}", number);
         let values = group.values(&key).or_else(|| template.values(&key)).ok_or_else(|| at(&format!("no {} in the table or its template '{}'", key, template.name())))?;
         let index = numbers(&values.join(",")).map_err(|error| at(&format!("{}: {}", key, error.message)))?;
+        if index.iter().any(|value| !value.is_finite()) {
+            return Err(at(&format!("{}: an index is not finite", key)));
+        }
         if index.is_empty() || index.windows(2).any(|pair| pair[1] <= pair[0]) {
             return Err(at(&format!("{} does not rise", key)));
         }
@@ -1417,6 +1420,8 @@ mod tests {
             ("\"0.1190000, 0.1210000\"", "\"0.1190000\"", "values do not fit an index of 2 by 2"),
             ("\"0.1190000, 0.1210000\"", "\"0.11x0000, 0.1210000\"", "values: '0.11x0000' is not a number"),
             ("(\"constraint_2x2\") {\n                    index_1 (\"0.01000000, 0.1000000\");", "(\"constraint_2x2\") {\n                    index_1 (\"0.1000000, 0.01000000\");", "index_1 does not rise"),
+            ("(\"constraint_2x2\") {\n                    index_1 (\"0.01000000, 0.1000000\");", "(\"constraint_2x2\") {\n                    index_1 (\"0.01000000, nan\");", "index_1: an index is not finite"),
+            ("(\"constraint_2x2\") {\n                    index_1 (\"0.01000000, 0.1000000\");", "(\"constraint_2x2\") {\n                    index_1 (\"nan, 0.1000000\");", "index_1: an index is not finite"),
         ] {
             let at = text.find("fall_constraint (\"constraint_2x2\")").unwrap();
             let changed = if old.starts_with("variable") { text.replacen(old, new, 1) } else { format!("{}{}", &text[..at], text[at..].replacen(old, new, 1)) };

@@ -301,9 +301,6 @@ impl KitLiberty {
             let value = at.iter().find(|(name, _)| name == variable).map(|(_, value)| *value);
             values_at.push(value.ok_or_else(|| fail(format!("variable '{}' is not read here", variable)))?);
         }
-        if table.indexes.iter().flatten().any(|value| !value.is_finite()) {
-            return Err(fail("an index is not finite".to_string()));
-        }
         let found = match (table.indexes.as_slice(), values_at.as_slice()) {
             ([index], [value]) => {
                 let values = table.values[0].iter().map(|value| vec![*value]).collect();
@@ -782,7 +779,7 @@ mod tests {
             ("falling_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.5000000000, 0.0100000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1 does not rise"),
             ("index_not_a_number.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, nan, 1.5000000000\");\n                    values(\"0.1686861000", "an index is not finite"),
             ("not_a_number.lib", "0.1686861000", "nan", "values do not fit an index of 3"),
-            ("endless_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, inf, 1.5000000000\");\n                    values(\"0.1686861000", "index_1 does not rise"),
+            ("endless_index.lib", "index_1(\"0.0100000000, 0.5000000000, 1.5000000000\");\n                    values(\"0.1686861000", "index_1(\"0.0100000000, inf, 1.5000000000\");\n                    values(\"0.1686861000", "index_1: an index is not finite"),
             ("empty_values.lib", "values(\"0.1686861000, 0.8333333000, 2.5000000000\")", "values(\"\")", "values: '' is not a number"),
             ("no_template.lib", "lu_table_template (\"constraint_3_0_1\")", "lu_table_template (\"constraint_other\")", "no template 'constraint_3_0_1'"),
             ("odd_variable.lib", "variable_1 : \"related_pin_transition\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 : \"output_voltage\";\n        index_1(\"1, 2, 3\");\n    }\n    lu_table_template (\"del_1_7_7\")", "variable_1 'output_voltage', which is not read"),

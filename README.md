@@ -184,9 +184,9 @@ The figures of the study below are from `scripts/tspcff-sizing` at commit 4698c9
 | energy per cycle with D toggling, D pin included | 34.3 fJ | 88.1 fJ |
 | width | 9 sites (4.14 um) | 7.36 um |
 
-Over clock slews of 0.01 to 1.5 ns and loads of 0.5 to 181.3 fF, clock to Q is at most 0.89 times dfxtp_1's at tt
-and at ss. The energy drawn from the supplies with D held at 0 is 0.41 times dfxtp_1's, but the CLK pin takes
-3.1 fF against dfxtp_1's 2.0 fF, so with the energy that the clock driver spends the ratio is 0.58. The cell
+At four clock slews from 0.01 to 1.5 ns and four loads from 0.5 to 181.3 fF, clock to Q is at most 0.89 times
+dfxtp_1's at tt and at ss. The energy drawn from the supplies with D held at 0 is 0.41 times dfxtp_1's, but the CLK
+pin takes 3.1 fF against dfxtp_1's 2.0 fF, so with the energy that the clock driver spends the ratio is 0.58. The cell
 captures correctly for clock slews up to 4 ns at tt and ss, and Q moves less than 0.18 V at the edges that keep it
 for slews up to 3 ns. In the study a floating node moved 0.18 V towards the other rail only after 17 us or more at
 -40, 27 and 125 C. The retention row of the specification is judged by its own bench, which is not built yet.

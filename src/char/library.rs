@@ -700,4 +700,70 @@ mod tests {
         let error = characterised("swapped_constants.sp", "good").err().unwrap();
         assert!(error.message.contains("yolt__conb_1: output HI sits at 1.800 V with no input, where the function gives 0"), "{}", error);
     }
+
+    fn outcome(found: flop::Captured) -> std::result::Result<CapturePoint, String> {
+        match found.capture {
+            Capture::Works(point) => Ok(point),
+            Capture::Fails(reason) => Err(reason),
+        }
+    }
+
+    // yolt__tspcff_1 before its output stage was gated by D: at ff 125 C a 1.5 ns clock edge that keeps Q at 0
+    // pulses Q through mid-supply, while a 0.122 ns edge keeps it down.
+    #[test]
+    fn a_pulse_of_q_at_a_kept_clock_edge_ends_the_clock_slews() {
+        const VDD: f64 = 1.8;
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let source = root.join("tests/cases/kept_edges/tspcff_1_ungated.sp");
+        let runs = root.join("target/test-library/a_pulse_of_q_at_a_kept_clock_edge_ends_the_clock_slews");
+        let _ = std::fs::remove_dir_all(&runs);
+        std::fs::create_dir_all(&runs).unwrap();
+        let cell = netlist::read_cell(&source).unwrap();
+        let flop = Flop::of(&cell).unwrap();
+        let dut = bench::read_extracted(&source, &cell.name, &cell.ports, "dut").unwrap();
+        let circuit = bench::deck(std::slice::from_ref(&dut), VDD).unwrap();
+        let mut session = Session::start(&Setup::kit().unwrap(), &runs, "tspcff_1_ungated_ff_125C", "ff", &circuit).unwrap();
+        session.set_temperature(125.0).unwrap();
+        let leakage = flop::StateLeakage::none();
+        let (slews, loads) = grid(&cell.name);
+        let (fast, slow, least) = (slews[3], slews[6], loads[0]);
+        assert!((fast - 0.122e-9).abs() < 1e-18 && (slow - 1.5e-9).abs() < 1e-18 && (least - 0.5e-15).abs() < 1e-24);
+
+        // Quiet capture at the least load
+        let reason = outcome(flop::capture(&mut session, &dut, &flop, slow, least, true, &leakage, VDD).unwrap()).unwrap_err();
+        println!("{} at a clock slew of {:.3} ns: {}", cell.name, slow / 1e-9, reason);
+        let (level, cycle) = reason
+            .strip_prefix("output Q reaches ")
+            .and_then(|rest| rest.split_once(" V in the clock cycle at "))
+            .unwrap_or_else(|| panic!("{}", reason));
+        assert!(cycle.ends_with(" ps, which stores 0 again"), "{}", reason);
+        assert!(level.parse::<f64>().unwrap() > bench::DELAY_SHARE * VDD, "{}", reason);
+        let point = outcome(flop::capture(&mut session, &dut, &flop, fast, least, true, &leakage, VDD).unwrap()).unwrap();
+        assert!(point.quiet.is_some());
+
+        // Rows as characterise_ff takes them: the slow slew ends the table, and CLK keeps the fast one
+        let tried = [fast, slow];
+        let (rows, note) = capture_rows(&cell.name, &tried, &loads[..1], |slew, load, first| {
+            Ok(outcome(flop::capture(&mut session, &dut, &flop, slew, load, first, &leakage, VDD)?))
+        })
+        .unwrap();
+        assert_eq!(rows.len(), 1);
+        assert_eq!(tried[..rows.len()].last(), Some(&fast));
+        let note = note.unwrap();
+        assert!(note.starts_with("clock slews stop at 0.1220 ns: at 1.5000 ns and 0.0005 pF output Q reaches "), "{}", note);
+        assert!(note.ends_with(" ps, which stores 0 again"), "{}", note);
+
+        // The same failure at the fastest clock slew
+        let error = capture_rows(&cell.name, &[slow], &loads[..1], |slew, load, first| {
+            Ok(outcome(flop::capture(&mut session, &dut, &flop, slew, load, first, &leakage, VDD)?))
+        })
+        .unwrap_err();
+        assert!(error.message.starts_with("yolt__tspcff_1: fails to capture at the fastest clock slew, 1.5000 ns, and load 0.0005 pF: output Q reaches "), "{}", error);
+        assert!(error.message.ends_with(" ps, which stores 0 again"), "{}", error);
+
+        // The runs were at 125 C
+        let printed = session.run("rusage temp").unwrap();
+        assert!(printed.iter().any(|line| line.trim() == "Operating temperature = 125"), "{:?}", printed);
+        session.finish().unwrap();
+    }
 }

@@ -2,8 +2,10 @@
 # test_tspcff_sizing.py: readers and measures of the tspcff_1 sizing study
 # ---------------------------------------------------------------------------
 
+import contextlib
 import importlib.machinery
 import importlib.util
+import io
 import unittest
 from pathlib import Path
 
@@ -30,9 +32,17 @@ class Candidates(unittest.TestCase):
         self.assertEqual(candidates["base"]["XN4"], (0.42, 0.15))
 
     def test_faulty_candidates_fail(self):
-        for name in ("missing_device", "unknown_device", "off_grid", "narrow", "short", "late_from",
-                     "unknown_from", "twice", "garbled"):
-            with self.subTest(name), self.assertRaises(study.StudyError):
+        faults = {"missing_device": "no size for XNO$",
+                  "unknown_device": "XN9 is not a device",
+                  "off_grid":       "0.423 um is off the 5 nm grid",
+                  "narrow":         "W = 0.415 um is under the floor",
+                  "short":          "L = 0.145 um is under",
+                  "late_from":      "from= must come before",
+                  "unknown_from":   "from=base names no earlier candidate",
+                  "twice":          "base is given twice",
+                  "garbled":        "'wide' is not W/L"}
+        for name, message in faults.items():
+            with self.subTest(name), self.assertRaisesRegex(study.StudyError, message):
                 study.read_candidates(CASES / f"{name}.candidates")
 
     def test_floor_itself_passes(self):
@@ -45,7 +55,8 @@ class Candidates(unittest.TestCase):
     def test_source_takes_every_size(self):
         sizes = study.read_candidates(CASES / "good.candidates")["longer"]
         text = study.sized_source(study.SOURCE.read_text(), sizes)
-        self.assertRegex(text, r"\nXN4 output_bar CLK output_down VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.18\n")
+        self.assertRegex(text, r"\nXN4 output_bar CLK output_clocked VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.18\n")
+        self.assertRegex(text, r"\nXN6 output_clocked D output_down VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n")
         self.assertIn("* probe:", text)
 
     def test_sizes_keep_one_decimal(self):
@@ -61,6 +72,52 @@ class Candidates(unittest.TestCase):
         text = "\n".join(line for line in study.SOURCE.read_text().splitlines() if not line.startswith("XN5 "))
         with self.assertRaises(study.StudyError):
             study.sized_source(text, sizes)
+
+
+class Options(unittest.TestCase):
+
+    def test_retention_corners_default_to_tt_and_ss(self):
+        self.assertEqual(study.retention_processes(",".join(study.RETENTION_CORNERS)), ("tt", "ss"))
+
+    def test_retention_corners_take_the_kit_sections(self):
+        self.assertEqual(study.retention_processes("tt,ss,ff,fs"), ("tt", "ss", "ff", "fs"))
+        self.assertEqual(study.retention_processes("sf"), ("sf",))
+
+    def test_unknown_retention_corner_fails_by_name(self):
+        for text in ("tt,xx", "tt,TT", "tt,", "tt_mm"):
+            with self.subTest(text), self.assertRaisesRegex(study.StudyError, repr(text.split(",")[-1])):
+                study.retention_processes(text)
+
+    def test_retention_corner_given_twice_fails(self):
+        with self.assertRaisesRegex(study.StudyError, "twice"):
+            study.retention_processes("tt,ff,tt")
+
+    def test_study_stops_on_an_unknown_retention_corner(self):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            self.assertEqual(study.main(["--only", "lean", "--retention-corners", "ff,xx"]), 1)
+        self.assertIn("'xx' is not a process", errors.getvalue())
+
+
+class Retention(unittest.TestCase):
+
+    def test_cases_cover_park_store_and_d(self):
+        cases = {(park, stored, driven) for _, park, stored, driven, _ in study.RETENTION_CASES}
+        self.assertEqual(cases, {(park, stored, driven) for park in ("low", "high") for stored in (0, 1)
+                                 for driven in (False, True)})
+
+    def test_nodes_are_probed_by_the_source(self):
+        probe = next(line for line in study.SOURCE.read_text().splitlines() if line.startswith("* probe:"))
+        for name, _, _, _, nodes in study.RETENTION_CASES:
+            with self.subTest(name):
+                self.assertTrue(nodes)
+                self.assertLessEqual(set(nodes), set(probe.split()[2:]))
+                self.assertLessEqual(set(nodes.values()), {0, 1})
+
+    def test_output_bar_floats_when_d_turns_xn6_off(self):
+        nodes = {name: nodes for name, _, _, _, nodes in study.RETENTION_CASES}
+        self.assertEqual(nodes["high_1_driven"]["output_bar"], 0)
+        self.assertNotIn("output_bar", nodes["high_1_held"])
 
 
 class Waveforms(unittest.TestCase):

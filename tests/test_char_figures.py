@@ -56,14 +56,16 @@ BUFFER_GRID_POINT      = (0.122e-9, 2 * 0.0254e-12)
 BUFFER_DATASHEET_ROW   = "A to X, 100.0 ps, 12.00 fF"
 
 # tspcff_1: a clock cycle with D toggling at a point of every table it reads, and leakage in two states of
-# different Q, each written with edges of 122 ps and read over the last 2 us of a 10 us hold, as yolt char does
+# different Q, each written with edges of 122 ps and held for 10 us and for 100 us, the lesser mean over the last
+# fifth of the holds that keep Q, as yolt char does
 FLOP             = "yolt__tspcff_1"
 FLOP_SLEW        = 0.122e-9
 FLOP_LOAD        = 0.0035e-12
 FLOP_PERIOD      = 4e-9
 FLOP_FIRST       = 0.5e-9
-FLOP_HOLD        = 10e-6
-FLOP_LEAK_WINDOW = 2e-6
+FLOP_HOLDS       = (10e-6, 100e-6)
+FLOP_LEAK_SHARE  = 0.2
+FLOP_HELD_SHARE  = 0.1
 FLOP_WRITE_HALF  = 1e-9
 FLOP_STATES      = ("!CLK&!D&Q", "CLK&D&!Q")
 LOOK             = 1e-12
@@ -633,7 +635,7 @@ def flop_energy_deck():
 
 
 # One state of CLK, D and Q, written by a clock edge that stores Q, then held
-def flop_leakage_deck(state):
+def flop_leakage_deck(state, hold):
     levels = {}
     for word in state.split("&"):
         levels[word.lstrip("!")] = not word.startswith("!")
@@ -644,14 +646,14 @@ def flop_leakage_deck(state):
     rise = FLOP_FIRST
     clock = edges(False, [(rise, True)] + ([] if levels["CLK"] else [(rise + FLOP_WRITE_HALF, False)]), FLOP_SLEW)
     data = edges(levels["Q"], [(rise + 1.5 * FLOP_WRITE_HALF, levels["D"])], FLOP_SLEW)
-    stop = rise + 1.5 * FLOP_WRITE_HALF + FLOP_HOLD
+    stop = rise + 1.5 * FLOP_WRITE_HALF + hold
     lines = header(f"{FLOP} leakage when {state}", [flop])
     lines += flop_lines("l", ports, pwl(clock, stop), pwl(data, stop), FLOP_LOAD)
     levels_of = {port: level for port, level in SUPPLY_LEVELS.items() if port in ports}
     levels_of.update({"CLK": VDD if levels["CLK"] else 0.0, "D": VDD if levels["D"] else 0.0})
-    lines += [f".option gmin={LEAKAGE_GMIN:e}", ".control", f"tran 1n {stop:.6e} 0 {FLOP_HOLD / 200:.6e}",
+    lines += [f".option gmin={LEAKAGE_GMIN:e}", ".control", f"tran 1n {stop:.6e} 0 {hold / 200:.6e}",
               f"let leak = {power('l', levels_of)}",
-              f"meas tran l_leak avg leak from={stop - FLOP_LEAK_WINDOW - LOOK:.6e} to={stop - LOOK:.6e}",
+              f"meas tran l_leak avg leak from={stop - FLOP_LEAK_SHARE * hold - LOOK:.6e} to={stop - LOOK:.6e}",
               f"meas tran l_q find v(l_q) at={stop - LOOK:.6e}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -662,11 +664,17 @@ def run_flop_simulation():
         if abs(figures[name] - target) > SETTLED_V:
             raise FigureError(f"Q of {FLOP} is at {figures[name]} V where {target} V is expected")
     for state in FLOP_STATES:
-        found = run_deck(f"flop_leakage_{state.replace('!', 'n').replace('&', '_')}", flop_leakage_deck(state), ["l_leak", "l_q"])
         target = VDD if "!Q" not in state.split("&") else 0.0
-        if abs(found["l_q"] - target) > SETTLED_V:
-            raise FigureError(f"Q of {FLOP} is at {found['l_q']} V at the end of the hold when {state}")
-        figures[f"leak_{state}"] = found["l_leak"]
+        powers = []
+        for hold in FLOP_HOLDS:
+            tag = f"flop_leakage_{state.replace('!', 'n').replace('&', '_')}_{hold * 1e6:.0f}us"
+            found = run_deck(tag, flop_leakage_deck(state, hold), ["l_leak", "l_q"])
+            if not powers and abs(found["l_q"] - target) > SETTLED_V:
+                raise FigureError(f"Q of {FLOP} is at {found['l_q']} V at the end of the {hold * 1e6:.0f} us hold when {state}")
+            if abs(found["l_q"] - target) > FLOP_HELD_SHARE * VDD:
+                break
+            powers.append(found["l_leak"])
+        figures[f"leak_{state}"] = min(powers)
     return figures
 
 

@@ -24,13 +24,16 @@ const SETTLE_PER_F:   f64 = 30e-12 / 1e-15;
 const SEARCH_SETTLE_S: f64 = 1.5e-9;
 const WINDOW_TRIES:   usize = 4;
 const MAX_STEP_S:     f64 = 200e-12;
-// A state is written with edges of 122 ps, a slew of the grid, and held for 10 us, by which time the currents
-// that charge the dynamic nodes have died down: with 10 ps edges, the clock couples a floating node below ground
-// and the supplies take back current from it for some microseconds.
+// A state is written with edges of 122 ps, a slew of the grid, and held twice, for 10 us and for 100 us; its
+// power is the lesser of the means over the last fifth of each hold. The clock edge couples a floating node below
+// ground, and the supplies take current back from it: for some microseconds through an on device, and for about
+// a hundred where the node lies between two off devices (output_down of tspcff_1 with CLK high and D low). A
+// dynamic node that decays draws more the longer it is held, and a state lost by the end of the longer hold is read
+// from the shorter one alone.
 pub const LEAK_SLEW_S:   f64 = 0.122e-9;
-pub const LEAK_HOLD_S:   f64 = 10e-6;
-pub const LEAK_WINDOW_S: f64 = 2e-6;
-const LEAK_MAX_STEP_S: f64 = 50e-9;
+pub const LEAK_HOLDS_S:  [f64; 2] = [10e-6, 100e-6];
+pub const LEAK_WINDOW_SHARE: f64 = 0.2;
+const LEAK_STEPS:      f64 = 200.0;
 const DEFAULT_GMIN:   f64 = 1e-12;
 const WIDEST_PULSE_S: f64 = 20e-9;
 // The narrowest pulse has a flat top of 1 ps, so that its two ramps keep their points apart.
@@ -46,10 +49,11 @@ pub fn header() -> Vec<String> {
         ),
         "Flip-flop energy: Q's edges on CLK up to the next data edge, less CLK falling with Q steady; CLK's own with D and Q steady; D's with CLK low after Q stored the opposite value".to_string(),
         format!(
-            "Sequential leakage: each state written by a transient with edges of {:.0} ps at gmin 1e-15 and read as the mean power of every source over the last {:.0} us of a {:.0} us hold",
+            "Sequential leakage: each state written by a transient with edges of {:.0} ps at gmin 1e-15 and held for {:.0} us and for {:.0} us, the lesser mean power of every source over the last {:.0} % of each hold, a state lost in the longer hold read from the shorter",
             LEAK_SLEW_S / 1e-12,
-            LEAK_WINDOW_S / 1e-6,
-            LEAK_HOLD_S / 1e-6
+            LEAK_HOLDS_S[0] / 1e-6,
+            LEAK_HOLDS_S[1] / 1e-6,
+            LEAK_WINDOW_SHARE * 100.0
         ),
     ]
 }
@@ -264,8 +268,34 @@ pub fn when(flop: &Flop, data: bool, clock: bool, output: bool) -> String {
 }
 
 // The output is written by a clock edge, the clock parked and the data set; after a quiet hold the static
-// power is the mean over the last part of it, at gmin 1e-15, from the supplies and the inputs alike.
-pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock: bool, output: bool, load: f64, vdd: f64) -> Result<f64> {
+// power is the mean over the last part of it, at gmin 1e-15, from the supplies and the inputs alike. Each hold of
+// LEAK_HOLDS_S is one transient, and the lesser power of the holds that keep the state is taken.
+pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock: bool, output: bool, load: f64, vdd: f64) -> Result<(f64, usize)> {
+    let mut least: Option<f64> = None;
+    let mut transients = 0;
+    for (index, hold) in LEAK_HOLDS_S.iter().enumerate() {
+        let found = held_power(session, dut, flop, data, clock, output, load, *hold, vdd);
+        transients += 1;
+        match found? {
+            Some(power) => least = Some(least.map_or(power, |known| known.min(power))),
+            None if index == 0 => {
+                return Err(Error::new(format!(
+                    "{}: output {} leaves state {} within the {:.0} us hold that the leakage bench writes",
+                    dut.name,
+                    flop.output,
+                    when(flop, data, clock, output),
+                    hold / 1e-6
+                )))
+            }
+            None => break,
+        }
+    }
+    let power = least.ok_or_else(|| Error::new(format!("{}: no leakage hold in state {}", dut.name, when(flop, data, clock, output))))?;
+    Ok((power, transients))
+}
+
+// The mean power over the last LEAK_WINDOW_SHARE of one hold, or None where the output has left the state
+fn held_power(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock: bool, output: bool, load: f64, hold: f64, vdd: f64) -> Result<Option<f64>> {
     session.run(&format!("alter {} = {:e}", dut.load(&flop.output), load))?;
     let edge = ramp(LEAK_SLEW_S);
     let half = edge + SETTLE_S + SETTLE_PER_F * load;
@@ -278,17 +308,17 @@ pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock:
     }
     let last = rise + 1.5 * half;
     data_wave.set(data, last, edge)?;
-    let stop = last + LEAK_HOLD_S;
+    let stop = last + hold;
 
     session.run(&format!("option gmin={:e}", LEAKAGE_GMIN))?;
     let found = (|| {
-        run(session, dut, flop, &clock_wave, &data_wave, stop, vdd, LEAK_MAX_STEP_S)?;
+        run(session, dut, flop, &clock_wave, &data_wave, stop, vdd, hold / LEAK_STEPS)?;
         let end = stop - LOOK_S;
         let held = level(session, &dut.net(&flop.output), end)?;
-        let state = when(flop, data, clock, output);
         if !captured(held, output, vdd) {
-            return Err(Error::new(format!("{}: output {} ends at {:.3} V in state {}, which the leakage bench writes", dut.name, flop.output, held, state)));
+            return Ok(None);
         }
+        let state = when(flop, data, clock, output);
         let mut terms = Vec::new();
         for (port, high) in SUPPLIES {
             if high && dut.ports.iter().any(|known| known == port) {
@@ -301,8 +331,8 @@ pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock:
             }
         }
         session.run(&format!("let leak_{} = {}", dut.tag, terms.join(" ")))?;
-        let power = session.measure(&format!("meas tran leak avg leak_{} from={:e} to={:e}", dut.tag, end - LEAK_WINDOW_S, end))?;
-        bench::resolved(power).map_err(|error| Error::new(format!("{} in state {}: {}", dut.name, state, error.message)))
+        let power = session.measure(&format!("meas tran leak avg leak_{} from={:e} to={:e}", dut.tag, end - LEAK_WINDOW_SHARE * hold, end))?;
+        bench::resolved(power).map(Some).map_err(|error| Error::new(format!("{} in state {}: {}", dut.name, state, error.message)))
     })();
     session.run(&format!("option gmin={:e}", DEFAULT_GMIN))?;
     found
@@ -312,8 +342,9 @@ pub fn leakages(session: &mut Session, dut: &Dut, flop: &Flop, load: f64, vdd: f
     let mut found = StateLeakage::none();
     let mut transients = 0;
     for (data, clock, output) in states() {
-        found.values[data as usize][clock as usize][output as usize] = leakage(session, dut, flop, data, clock, output, load, vdd)?;
-        transients += 1;
+        let (power, count) = leakage(session, dut, flop, data, clock, output, load, vdd)?;
+        found.values[data as usize][clock as usize][output as usize] = power;
+        transients += count;
     }
     Ok((found, transients))
 }
@@ -824,7 +855,7 @@ mod tests {
     fn the_header_states_the_method_in_round_figures() {
         let lines = header();
         assert!(lines[0].contains("at most 10 % above it, by bisection to 0.1 ps"), "{}", lines[0]);
-        assert!(lines[2].ends_with("edges of 122 ps at gmin 1e-15 and read as the mean power of every source over the last 2 us of a 10 us hold"), "{}", lines[2]);
+        assert!(lines[2].ends_with("edges of 122 ps at gmin 1e-15 and held for 10 us and for 100 us, the lesser mean power of every source over the last 20 % of each hold, a state lost in the longer hold read from the shorter"), "{}", lines[2]);
     }
 
     #[test]

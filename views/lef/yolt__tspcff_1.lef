@@ -12,31 +12,27 @@ MACRO yolt__tspcff_1
     PIN CLK 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
-        ANTENNAGATEAREA 0.252  ;
+        ANTENNAGATEAREA 0.2865  ;
         PORT 
             LAYER li1 ;
-                RECT 0.605 2.465 0.975 2.635 ; 
-                RECT 0.805 1.955 0.975 2.465 ; 
-                RECT 2.165 1.445 2.335 1.955 ; 
-            LAYER met1 ;
-                RECT 0.745 1.925 2.395 1.940 ; 
-                RECT 0.745 1.940 1.035 2.155 ; 
-                RECT 0.820 1.800 2.395 1.925 ; 
-                RECT 2.105 1.755 2.395 1.800 ; 
-                RECT 2.105 1.940 2.395 1.985 ; 
-            LAYER mcon ;
-                RECT 2.165 1.785 2.335 1.955 ; 
-                RECT 0.805 1.955 0.975 2.125 ; 
+                RECT 0.860 2.125 1.030 2.465 ; 
+                RECT 0.860 2.465 2.155 2.635 ; 
+                RECT 1.985 1.785 2.390 1.955 ; 
+                RECT 1.985 1.955 2.155 2.465 ; 
+                RECT 2.220 1.445 2.390 1.785 ; 
         END 
     END CLK 
     PIN D 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
-        ANTENNAGATEAREA 0.126  ;
+        ANTENNAGATEAREA 0.189  ;
         PORT 
             LAYER li1 ;
-                RECT 0.145 1.785 0.555 1.955 ; 
-                RECT 0.385 1.445 0.555 1.785 ; 
+                RECT 2.695 2.125 2.865 2.295 ; 
+                RECT 2.695 2.295 3.755 2.465 ; 
+                RECT 2.695 2.465 3.075 2.635 ; 
+                RECT 3.585 2.125 3.755 2.295 ; 
+                RECT 3.585 2.465 3.755 2.635 ; 
         END 
     END D 
     PIN Q 
@@ -45,18 +41,16 @@ MACRO yolt__tspcff_1
         ANTENNADIFFAREA 0.429  ;
         PORT 
             LAYER li1 ;
-                RECT 3.735 0.425 3.905 1.275 ; 
-                RECT 3.735 2.125 3.995 2.295 ; 
-                RECT 3.735 2.295 3.905 3.655 ; 
+                RECT 0.145 0.425 0.345 0.595 ; 
+                RECT 0.175 0.595 0.345 1.275 ; 
+                RECT 0.175 2.125 0.345 3.655 ; 
             LAYER met1 ;
-                RECT 3.675 1.075 3.965 1.305 ; 
-                RECT 3.750 1.305 3.890 1.460 ; 
-                RECT 3.750 1.460 3.980 1.600 ; 
-                RECT 3.765 2.095 4.055 2.325 ; 
-                RECT 3.840 1.600 3.980 2.095 ; 
+                RECT 0.115 1.075 0.405 1.305 ; 
+                RECT 0.115 2.095 0.405 2.325 ; 
+                RECT 0.190 1.305 0.330 2.095 ; 
             LAYER mcon ;
-                RECT 3.735 1.105 3.905 1.275 ; 
-                RECT 3.825 2.125 3.995 2.295 ; 
+                RECT 0.175 1.105 0.345 1.275 ; 
+                RECT 0.175 2.125 0.345 2.295 ; 
         END 
     END Q 
     PIN VGND 
@@ -117,60 +111,69 @@ MACRO yolt__tspcff_1
         LAYER li1 ;
             RECT 0.000 -0.085 4.140 0.085 ; 
             RECT 0.000 3.995 4.140 4.165 ; 
-            RECT 0.175 0.765 0.345 1.275 ; 
-            RECT 0.175 2.805 0.345 3.995 ; 
+            RECT 0.385 1.445 0.555 1.785 ; 
+            RECT 0.385 1.785 0.765 1.955 ; 
             RECT 0.595 0.085 0.765 1.275 ; 
-            RECT 0.595 2.805 0.765 3.315 ; 
-            RECT 0.805 1.445 1.395 1.615 ; 
-            RECT 1.015 0.765 1.185 1.275 ; 
-            RECT 1.015 2.805 1.395 2.975 ; 
-            RECT 1.015 2.975 1.185 3.315 ; 
-            RECT 1.225 1.615 1.395 2.805 ; 
-            RECT 1.435 0.765 1.605 1.275 ; 
-            RECT 1.740 1.445 1.910 2.465 ; 
-            RECT 1.740 2.465 2.755 2.635 ; 
-            RECT 1.955 0.765 2.125 1.275 ; 
-            RECT 1.955 2.635 2.125 3.315 ; 
-            RECT 2.375 0.765 2.545 1.275 ; 
-            RECT 2.375 2.805 2.545 3.995 ; 
-            RECT 2.585 2.125 2.755 2.465 ; 
-            RECT 2.795 0.085 2.965 1.275 ; 
-            RECT 2.795 2.805 2.965 3.315 ; 
-            RECT 3.315 0.085 3.485 1.275 ; 
-            RECT 3.315 2.975 3.485 3.995 ; 
-            RECT 3.365 1.785 3.695 1.955 ; 
-            RECT 3.525 1.445 3.695 1.785 ; 
+            RECT 0.595 2.805 0.765 3.995 ; 
+            RECT 1.070 0.765 1.240 1.275 ; 
+            RECT 1.070 2.805 1.240 3.315 ; 
+            RECT 1.280 1.445 1.450 1.785 ; 
+            RECT 1.280 1.785 1.660 1.955 ; 
+            RECT 1.490 0.765 1.660 1.275 ; 
+            RECT 1.490 1.955 1.660 2.295 ; 
+            RECT 2.010 0.765 2.180 1.275 ; 
+            RECT 2.010 2.805 2.180 3.315 ; 
+            RECT 2.430 0.765 2.600 1.275 ; 
+            RECT 2.430 2.805 2.600 3.315 ; 
+            RECT 2.905 0.765 3.075 1.275 ; 
+            RECT 2.905 2.805 3.075 3.995 ; 
+            RECT 3.140 1.445 3.310 1.955 ; 
+            RECT 3.365 2.805 3.545 2.975 ; 
+            RECT 3.375 0.085 3.545 1.275 ; 
+            RECT 3.375 2.975 3.545 3.315 ; 
+            RECT 3.795 0.765 3.965 1.275 ; 
         LAYER met1 ;
-            RECT 0.115 0.905 0.405 1.120 ; 
-            RECT 0.115 1.120 0.540 1.135 ; 
-            RECT 0.190 1.135 0.540 1.260 ; 
-            RECT 0.400 1.260 0.540 1.460 ; 
-            RECT 0.400 1.460 1.035 1.600 ; 
-            RECT 0.745 1.415 1.035 1.460 ; 
-            RECT 0.745 1.600 1.035 1.645 ; 
-            RECT 1.375 0.905 1.665 1.135 ; 
-            RECT 1.450 1.135 1.590 1.415 ; 
-            RECT 1.450 1.415 1.970 1.600 ; 
-            RECT 1.590 1.600 1.970 1.645 ; 
-            RECT 1.895 0.905 2.185 1.120 ; 
-            RECT 1.895 1.120 2.320 1.135 ; 
-            RECT 1.970 1.135 2.320 1.260 ; 
-            RECT 2.180 1.260 2.320 1.460 ; 
-            RECT 2.180 1.460 2.740 1.600 ; 
-            RECT 2.600 1.600 2.740 1.800 ; 
-            RECT 2.600 1.800 3.595 1.940 ; 
-            RECT 2.735 2.775 3.025 3.005 ; 
-            RECT 2.810 1.940 2.950 2.775 ; 
-            RECT 3.265 1.755 3.595 1.800 ; 
-            RECT 3.265 1.940 3.595 1.985 ; 
+            RECT 0.535 1.755 0.825 1.985 ; 
+            RECT 0.610 0.780 2.240 0.920 ; 
+            RECT 0.610 0.920 0.750 1.755 ; 
+            RECT 0.610 1.985 0.750 3.160 ; 
+            RECT 0.610 3.160 1.645 3.300 ; 
+            RECT 1.010 2.775 1.300 3.005 ; 
+            RECT 1.085 1.800 1.435 1.940 ; 
+            RECT 1.085 1.940 1.225 2.775 ; 
+            RECT 1.295 1.630 1.680 1.770 ; 
+            RECT 1.295 1.770 1.435 1.800 ; 
+            RECT 1.430 1.075 1.720 1.305 ; 
+            RECT 1.430 2.095 1.770 2.140 ; 
+            RECT 1.430 2.140 3.950 2.280 ; 
+            RECT 1.430 2.280 1.770 2.325 ; 
+            RECT 1.505 1.305 1.645 1.460 ; 
+            RECT 1.505 1.460 3.370 1.600 ; 
+            RECT 1.505 1.600 1.680 1.630 ; 
+            RECT 1.505 2.820 3.595 2.960 ; 
+            RECT 1.505 2.960 1.645 3.160 ; 
+            RECT 1.910 0.735 2.240 0.780 ; 
+            RECT 1.910 0.920 2.240 0.965 ; 
+            RECT 1.950 3.115 2.240 3.160 ; 
+            RECT 1.950 3.160 3.950 3.300 ; 
+            RECT 1.950 3.300 2.240 3.345 ; 
+            RECT 3.060 1.415 3.370 1.460 ; 
+            RECT 3.060 1.600 3.370 1.645 ; 
+            RECT 3.175 2.775 3.595 2.820 ; 
+            RECT 3.175 2.960 3.595 3.005 ; 
+            RECT 3.735 1.075 4.025 1.305 ; 
+            RECT 3.810 1.305 3.950 2.140 ; 
+            RECT 3.810 2.280 3.950 3.160 ; 
         LAYER mcon ;
-            RECT 0.175 0.935 0.345 1.105 ; 
-            RECT 1.435 0.935 1.605 1.105 ; 
-            RECT 1.955 0.935 2.125 1.105 ; 
-            RECT 0.805 1.445 0.975 1.615 ; 
-            RECT 1.740 1.445 1.910 1.615 ; 
-            RECT 3.365 1.785 3.535 1.955 ; 
-            RECT 2.795 2.805 2.965 2.975 ; 
+            RECT 2.010 0.765 2.180 0.935 ; 
+            RECT 1.490 1.105 1.660 1.275 ; 
+            RECT 3.795 1.105 3.965 1.275 ; 
+            RECT 3.140 1.445 3.310 1.615 ; 
+            RECT 0.595 1.785 0.765 1.955 ; 
+            RECT 1.490 2.125 1.660 2.295 ; 
+            RECT 1.070 2.805 1.240 2.975 ; 
+            RECT 3.365 2.805 3.535 2.975 ; 
+            RECT 2.010 3.145 2.180 3.315 ; 
     END 
 END yolt__tspcff_1 
 END LIBRARY 

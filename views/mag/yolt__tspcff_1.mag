@@ -6,139 +6,145 @@ timestamp 0
 << nwell >>
 rect -38 353 866 854
 << pdiff >>
-rect 27 557 161 641
-rect 111 557 245 641
-rect 383 557 517 641
-rect 467 557 601 641
-rect 655 557 789 757
+rect 159 557 161 641
+rect 27 557 159 757
+rect 111 557 256 641
+rect 526 557 528 641
+rect 394 557 526 687
+rect 478 557 623 641
+rect 573 557 717 641
 << ndiff >>
-rect 27 153 161 237
-rect 111 153 245 237
-rect 195 153 329 237
-rect 383 153 517 237
-rect 467 153 601 237
-rect 655 107 789 237
+rect 159 153 161 237
+rect 27 107 159 237
+rect 111 153 256 237
+rect 206 153 340 237
+rect 394 153 528 237
+rect 478 153 623 237
+rect 573 153 717 237
+rect 667 153 801 237
 << poly >>
-rect 79 531 109 667
+rect 79 531 109 783
 rect 79 340 109 531
-rect 79 127 109 263
+rect 79 81 109 263
 rect 79 263 109 340
 rect 67 307 121 373
-rect 163 531 193 667
-rect 163 476 193 531
-rect 163 127 193 263
-rect 163 263 193 476
-rect 151 443 205 509
-rect 247 127 277 263
-rect 247 263 277 340
-rect 235 307 289 373
-rect 435 531 465 667
-rect 435 340 465 531
-rect 435 127 465 263
-rect 435 263 465 340
-rect 423 307 477 373
-rect 519 531 549 667
-rect 519 476 549 531
-rect 519 127 549 263
-rect 519 263 549 476
-rect 507 443 561 509
-rect 707 531 737 783
-rect 707 340 737 531
-rect 707 81 737 263
-rect 707 263 737 340
-rect 695 307 749 373
+rect 174 531 204 667
+rect 174 476 204 531
+rect 174 127 204 263
+rect 174 263 204 476
+rect 162 443 216 509
+rect 258 127 288 263
+rect 258 263 288 340
+rect 246 307 300 373
+rect 446 531 476 713
+rect 446 340 476 531
+rect 446 127 476 263
+rect 446 263 476 340
+rect 434 307 488 373
+rect 541 531 571 667
+rect 541 476 571 531
+rect 541 127 571 263
+rect 541 263 571 476
+rect 529 443 583 509
+rect 625 531 665 667
+rect 625 340 665 531
+rect 630 127 660 263
+rect 630 263 660 340
+rect 618 307 672 373
+rect 719 127 749 263
+rect 719 263 749 476
+rect 707 443 761 509
 << scpmoshvt >>
-rect 79 557 109 641
-rect 163 557 193 641
-rect 435 557 465 641
-rect 519 557 549 641
-rect 707 557 737 757
+rect 79 557 109 757
+rect 174 557 204 641
+rect 446 557 476 687
+rect 541 557 571 641
+rect 625 557 665 641
 << scnmos >>
-rect 79 153 109 237
-rect 163 153 193 237
-rect 247 153 277 237
-rect 435 153 465 237
-rect 519 153 549 237
-rect 707 107 737 237
+rect 79 107 109 237
+rect 174 153 204 237
+rect 258 153 288 237
+rect 446 153 476 237
+rect 541 153 571 237
+rect 630 153 660 237
+rect 719 153 749 237
 << polycont >>
 rect 77 323 111 357
-rect 161 459 195 493
-rect 245 323 279 357
-rect 433 323 467 357
-rect 517 459 551 493
-rect 705 323 739 357
+rect 172 459 206 493
+rect 256 323 290 357
+rect 444 323 478 357
+rect 539 459 573 493
+rect 628 323 662 357
+rect 717 459 751 493
 << pdiffc >>
 rect 35 595 69 629
+rect 35 663 69 697
 rect 119 595 153 629
-rect 203 595 237 629
-rect 391 595 425 629
-rect 475 595 509 629
-rect 559 595 593 629
-rect 663 629 697 663
-rect 663 697 697 731
-rect 747 595 781 629
-rect 747 663 781 697
+rect 214 595 248 629
+rect 402 595 436 629
+rect 486 595 520 629
+rect 581 595 615 629
+rect 675 595 709 629
 << ndiffc >>
+rect 35 119 69 153
 rect 35 187 69 221
 rect 119 187 153 221
-rect 203 187 237 221
-rect 287 187 321 221
-rect 391 187 425 221
-rect 475 187 509 221
-rect 559 187 593 221
-rect 663 119 697 153
-rect 663 187 697 221
-rect 747 119 781 153
-rect 747 187 781 221
+rect 214 187 248 221
+rect 298 187 332 221
+rect 402 187 436 221
+rect 486 187 520 221
+rect 581 187 615 221
+rect 675 187 709 221
+rect 759 187 793 221
 << locali >>
 rect 0 -17 828 17
 rect 0 799 828 833
 rect 77 289 111 391
-rect 161 425 195 527
-rect 245 289 279 391
-rect 433 289 467 391
-rect 517 425 551 527
-rect 705 289 739 391
-rect 35 561 69 816
-rect 119 561 153 663
-rect 203 561 237 663
-rect 391 561 425 663
-rect 475 561 509 816
-rect 559 561 593 663
-rect 663 595 697 816
-rect 747 561 781 731
-rect 35 153 69 255
+rect 172 425 206 527
+rect 256 289 290 391
+rect 444 289 478 391
+rect 539 425 573 527
+rect 628 289 662 391
+rect 717 425 751 527
+rect 35 561 69 731
+rect 119 561 153 816
+rect 214 561 248 663
+rect 402 561 436 663
+rect 486 561 520 663
+rect 581 561 615 816
+rect 675 561 709 663
+rect 35 85 69 255
 rect 119 0 153 255
-rect 203 153 237 255
-rect 287 153 321 255
-rect 391 153 425 255
-rect 475 153 509 255
-rect 559 0 593 255
-rect 663 0 697 255
-rect 747 85 781 255
-rect 121 493 195 527
-rect 29 357 111 391
-rect 747 425 799 459
-rect 161 289 279 323
-rect 203 561 279 595
-rect 348 493 551 527
-rect 673 357 739 391
-rect 161 391 195 459
-rect 747 425 781 595
-rect 245 357 279 595
-rect 348 289 382 527
-rect 391 493 425 595
-rect 559 561 593 595
-rect 673 357 707 391
-rect 391 187 425 221
-rect 348 289 382 323
-rect 287 187 321 221
-rect 161 289 195 323
-rect 35 187 69 221
-rect 161 391 195 425
-rect 433 357 467 391
-rect 765 425 799 459
-rect 747 221 781 255
+rect 214 153 248 255
+rect 298 153 332 255
+rect 402 153 436 255
+rect 486 153 520 255
+rect 581 153 615 255
+rect 675 0 709 255
+rect 759 153 793 255
+rect 397 357 478 391
+rect 172 493 431 527
+rect 539 459 751 493
+rect 539 493 615 527
+rect 29 85 69 119
+rect 256 357 332 391
+rect 77 357 153 391
+rect 673 561 709 595
+rect 397 357 431 527
+rect 581 459 615 527
+rect 35 425 69 595
+rect 298 357 332 459
+rect 673 561 707 595
+rect 119 357 153 391
+rect 402 153 436 187
+rect 214 561 248 595
+rect 298 221 332 255
+rect 628 289 662 323
+rect 402 629 436 663
+rect 759 221 793 255
+rect 298 425 332 459
+rect 35 425 69 459
+rect 35 221 69 255
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -158,64 +164,66 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 559 561 593 595
-rect 673 357 707 391
-rect 391 187 425 221
-rect 348 289 382 323
-rect 287 187 321 221
-rect 161 289 195 323
-rect 35 187 69 221
-rect 161 391 195 425
-rect 433 357 467 391
-rect 765 425 799 459
-rect 747 221 781 255
+rect 673 561 707 595
+rect 119 357 153 391
+rect 402 153 436 187
+rect 214 561 248 595
+rect 298 221 332 255
+rect 628 289 662 323
+rect 402 629 436 663
+rect 759 221 793 255
+rect 298 425 332 459
+rect 35 425 69 459
+rect 35 221 69 255
 << metal1 >>
 rect 0 -48 828 48
 rect 0 768 828 864
-rect 164 360 464 388
-rect 750 292 796 320
-rect 38 224 108 252
-rect 80 292 192 320
-rect 290 292 379 320
-rect 394 224 464 252
-rect 436 292 548 320
-rect 520 360 704 388
-rect 164 360 192 422
-rect 750 224 778 320
-rect 768 292 796 456
-rect 38 190 66 252
-rect 80 224 108 320
-rect 290 190 318 320
-rect 394 190 422 252
-rect 436 224 464 320
-rect 520 292 548 388
-rect 562 360 590 592
-rect 547 555 605 601
-rect 661 351 719 397
-rect 653 351 661 397
-rect 379 181 437 227
-rect 336 283 394 329
-rect 318 283 336 329
-rect 275 181 333 227
-rect 149 283 207 329
-rect 23 181 81 227
-rect 149 385 207 431
-rect 421 351 479 397
-rect 753 419 811 465
-rect 735 215 793 261
+rect 301 428 790 456
+rect 405 632 790 660
+rect 301 292 659 320
+rect 259 326 336 354
+rect 217 360 287 388
+rect 122 156 433 184
+rect 301 564 704 592
+rect 122 632 329 660
+rect 38 224 66 456
+rect 762 224 790 660
+rect 217 360 245 592
+rect 259 326 287 388
+rect 301 224 329 354
+rect 308 292 336 354
+rect 122 156 150 660
+rect 301 564 329 660
+rect 661 555 719 601
+rect 635 555 661 601
+rect 659 555 661 601
+rect 107 351 165 397
+rect 390 147 448 193
+rect 382 147 390 193
+rect 202 555 260 601
+rect 286 215 344 261
+rect 616 283 674 329
+rect 612 283 616 329
+rect 390 623 448 669
+rect 747 215 805 261
+rect 286 419 344 465
+rect 344 419 354 465
+rect 23 419 81 465
+rect 23 215 81 261
 << labels >>
-flabel locali s 121 493 155 527 0 FreeSans 200 0 0 0 CLK
+flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 29 357 63 391 0 FreeSans 200 0 0 0 D
+flabel locali s 581 493 615 527 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 765 425 799 459 0 FreeSans 200 0 0 0 Q
+flabel locali s 29 85 63 119 0 FreeSans 200 0 0 0 Q
 port 3 nsew signal output
-flabel locali s 119 561 153 595 0 FreeSans 200 0 0 0 input_up
-flabel locali s 35 153 69 187 0 FreeSans 200 0 0 0 sampled
-flabel locali s 287 153 321 187 0 FreeSans 200 0 0 0 precharged
-flabel locali s 203 153 237 187 0 FreeSans 200 0 0 0 evaluate_down
-flabel locali s 391 153 425 187 0 FreeSans 200 0 0 0 output_bar
-flabel locali s 475 153 509 187 0 FreeSans 200 0 0 0 output_down
+flabel locali s 486 561 520 595 0 FreeSans 200 0 0 0 input_up
+flabel locali s 256 289 290 323 0 FreeSans 200 0 0 0 sampled
+flabel locali s 214 561 248 595 0 FreeSans 200 0 0 0 precharged
+flabel locali s 214 153 248 187 0 FreeSans 200 0 0 0 evaluate_down
+flabel locali s 77 289 111 323 0 FreeSans 200 0 0 0 output_bar
+flabel locali s 486 153 520 187 0 FreeSans 200 0 0 0 output_clocked
+flabel locali s 581 153 615 187 0 FreeSans 200 0 0 0 output_down
 flabel metal1 s 0 -48 828 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional
 flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB

@@ -628,14 +628,15 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
         let _ = writeln!(
             text,
             "Table 3.{}.6 gives the leakage of each state of {}, {} and {}, in pW, as the power from every source at gmin 1e-15. \
-             Each state is written by clock and data edges of {:.0} ps and held for {:.0} us, and the power is the mean over the last {:.0} us of the hold.",
+             Each state is written by clock and data edges of {:.0} ps and held for {:.0} us and for {:.0} us, and the power is the lesser mean over the last {:.0} % of each hold, that of the shorter hold where the state is lost in the longer.",
             section,
             flop.clock,
             flop.data,
             flop.output,
             flop::LEAK_SLEW_S / 1e-12,
-            flop::LEAK_HOLD_S / 1e-6,
-            flop::LEAK_WINDOW_S / 1e-6
+            flop::LEAK_HOLDS_S[0] / 1e-6,
+            flop::LEAK_HOLDS_S[1] / 1e-6,
+            flop::LEAK_WINDOW_SHARE * 100.0
         );
         let _ = writeln!(text);
         let mut rows = Vec::new();
@@ -1015,7 +1016,7 @@ mod tests {
             "| driver of CLK, 100.0 ps, 0.50 fF | 3.60 | 7.20 | 0.50 | 6.08 |",
             "| `CLK&D&!Q` | 1.50 | 8.00 | 9.13 |",
             "| `CLK&!D&Q` | 0.500 | 0.100 | 8.47 |",
-            "Each state is written by clock and data edges of 122 ps and held for 10 us, and the power is the mean over the last 2 us of the hold.",
+            "Each state is written by clock and data edges of 122 ps and held for 10 us and for 100 us, and the power is the lesser mean over the last 20 % of each hold, that of the shorter hold where the state is lost in the longer.",
             "### 3.2 Corner ss_125C_1v80",
             "The kit ships no Liberty file at this corner, so its column is empty.",
             "| setup, D rising | 60.0 | 120.0 |  |",

@@ -982,8 +982,7 @@ missing. The findings are listed below.
        its charge with ``sampled`` when D falls while CLK is high. Before layout, at ss_125C_1v80 with CLK parked
        high after storing 1, ``sampled`` rose to 0.31 V and ``precharged`` fell from 1.97 V to 1.57 V 108 ns after
        the park, where the order with the D pfet at VPWR held 1.97 V.
-     - The D pfet stays at VPWR and the clocked pfet at ``sampled``. The cell takes 9 sites, with two diffusion
-       breaks of 0.52 um each beside the shared contacts at 0.42 um.
+     - The D pfet stays at VPWR and the clocked pfet at ``sampled``. The cell takes 9 sites.
      - The retention bench of row tspcff_1_retention, which parks the clock with D driven to the opposite value
        (DR-18).
      - open: the retention bench is not built yet; the source keeps the safe order
@@ -1032,8 +1031,8 @@ missing. The findings are listed below.
        coupled ``output_bar`` to -0.22 V and the supplies took current back for microseconds. Read from the DC
        operating point instead, the state lost its floating node, and at a 50 ns hold about 1 nW was read where
        signoff's ``arcs`` gave 103 pW.
-     - Each state is written with 122 ps edges and read as the mean power of every source over the last 2 us of a
-       10 us hold, at gmin 1e-15.
+     - Each state is written with 122 ps edges and held for 10 us and for 100 us, at gmin 1e-15, and read as the
+       lesser mean power of every source over the last fifth of the holds that keep the state.
      - ``tests/test_char_figures.py`` compares two states of different Q with a second simulation, and signoff
        ``arcs`` compares the states that its operating point keeps.
      - closed
@@ -1064,6 +1063,13 @@ missing. The findings are listed below.
        waveforms, and three of its tests failed while another worktree ran it.
      - The cases are committed as ``*_log.txt``, and the test runs under ``build/test-glitch`` of its own tree.
      - ``make test`` on a clean clone in ``.ci/run``.
+     - closed
+   * - DR-101
+     - high
+     - Q of tspcff_1 pulses at slow kept clock edges
+     - At a 1.5 ns clock, Q crossed mid-supply twice at ff 125 C.
+     - XN6 gates the output stack by D.
+     - Kept-edge rows over pairs and mismatch.
      - closed
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading

@@ -957,7 +957,7 @@ class Readers(unittest.TestCase):
         with self.assertRaisesRegex(FigureError, "when 'D&Q': 2 groups"):
             self.flop(path)
         with self.assertRaisesRegex(FigureError, "does not name CLK, D and Q"):
-            flop_leakage_deck("CLK&D")
+            flop_leakage_deck("CLK&D", FLOP_HOLDS[0])
         with self.assertRaisesRegex(FigureError, "port GATE is not one of CLK, D, Q"):
             flop_lines("f", ["CLK", "GATE", "Q"], "0", "0", 1e-15)
 

@@ -89,15 +89,17 @@ The bench `benches/calibration.sp` prints the switching threshold of the referen
 and gates nothing. signoff requires each bench to use a library cell, so the deck also sweeps yolt__inv_1 and prints
 its threshold as `inv_1_vsp_v`.
 
-Three faults are planted to show that LVS sees the bugs of the schematic emitter and of the ordering step. Each is a
+Four faults are planted. Three show that LVS sees the bugs of the schematic emitter and of the ordering step, and
+one that the kept-edge rows of section 3 see a flip-flop whose Q pulses at a clock edge that keeps it. Each is a
 patch in `tests/faults/` that signoff applies to a copy of the project, and a `[[fault]]` entry of
-`signoff/yolt.toml` whose build remakes one view of one cell. They are listed below.
+`signoff/yolt.toml` whose build remakes the views of one cell. They are listed below.
 
 | patch | change | build | must fail |
 |---|---|---|---|
 | `pfet_body_to_vss.patch` | the emitter wires the first pfet's body to VGND | inv_1's reference netlist | `lvs:yolt__inv_1` |
 | `pullup_not_hvt.patch` | the emitter writes the first pull-up as `pfet_01v8` | inv_1's reference netlist | `lvs:yolt__inv_1` |
 | `euler_pullup_reversed.patch` | the p fingers are mirrored across the columns after ordering, each column keeping its gate net | nor2_1's layout | `lvs:yolt__nor2_1` |
+| `tspcff_output_ungated.patch` | tspcff_1's source loses XN6, so that its output stack is gated by CLK and `precharged` alone | tspcff_1's layout and reference netlist | `spec:tspcff_1_kept_edge_crossings_pairs` |
 
 The mirrored fingers are each turned end for end, so the diffusion still shares its contacts, the build
 completes with no extra break, and the fault shows in LVS alone. It is judged on nor2_1, whose pull-up is A over B
@@ -139,7 +141,7 @@ beside its sites.
 | nand2_1, nor2_1, conb_1 | 2 | 1.36 | 3 | 3 |
 | buf_2 | 3 | 1.835 | 4 | 4 |
 | inv_4 | 4 | 2.255 | 5 | 5 |
-| tspcff_1 | 6 | 4.08 | 9 | 16 (dfxtp_1) |
+| tspcff_1 | 7 | 4.035 | 9 | 16 (dfxtp_1) |
 
 buf_2 has 5 nm to spare: its first stage's fingers (0.64 and 0.42 um) share a VPWR and a VGND contact with the
 second stage's taller ones (1.0 and 0.65 um), so that junction takes the notched pitch of 0.475 um. inv_1 needs only
@@ -157,68 +159,107 @@ node, and the probe line of the source labels every inner net so that benches ca
 |---|---|---|---|---|
 | input | XP1, XP2, XN1 | input_up, sampled | `sampled` follows the inverse of D | `sampled` keeps its level and can only be pulled low |
 | precharged | XP3, XN2, XN3 | precharged, evaluate_down | `precharged` is pulled to VPWR | `precharged` is discharged where `sampled` is high |
-| output | XP4, XN4, XN5 | output_bar, output_down | `output_bar` keeps its level | `output_bar` takes the inverse of `precharged` |
+| output | XP4, XN4, XN6, XN5 | output_bar, output_clocked, output_down | `output_bar` keeps its level | `output_bar` takes the inverse of `precharged`, and its pull-down conducts only while D is high |
 | inverter | XPO, XNO | | Q is the inverse of `output_bar` | the same |
+
+The pull-down of the output stage is XN4 (CLK), XN6 (D) and XN5 (`precharged`) in series. At a rising clock edge
+`precharged` falls only once XN2 and XN3 overcome XP3, and with a slow clock edge XP3 conducts for most of the
+ramp. A stack of XN4 and XN5 alone then discharges `output_bar` at an edge that keeps Q at 0 until `precharged`
+has fallen. XN6 keeps the stack off at such an edge, because D is 0 there from the setup time to the hold time,
+whatever the clock slew. The cost is a third series device on the rise of Q, 1.1 fF more on D and a positive hold
+time for D falling (the Liberty's hold_rising tables).
 
 The sizes were chosen by `make sizing` (`scripts/tspcff-sizing`), which builds each candidate of
 `benches/study/tspcff_1.candidates`, extracts it with R and C, and simulates it beside dfxtp_1 in one ngspice
-session per corner and clock slew. The chosen sizes and their reasons are listed below. Every length is 0.15 um.
+session per corner and clock slew. The chosen sizes (candidate `gated`) and their reasons are listed below. Every
+length is 0.15 um except that of XP4.
 
 | devices | W (um) | reason |
 |---|---|---|
-| XP2, XP3, XN3, XN4 (gates on CLK) | 0.42 | the width floor, because the charge of the CLK pin is the largest energy term of a cycle. XN3 at 0.65 um costs about 1 fJ a cycle and a site |
-| XN2 | 0.42 | at 0.65 um its channel pulls `sampled` 0.28 V below VPWR when the clock parks high (0.137 V at 0.42 um), which fails the retention bound of 0.18 V |
-| XP4, XN5 (gates on `precharged`) | 0.42 | `precharged` is charged again in every cycle while D is 0, and their gates load it |
+| XP3, XN3, XN4 (gates on CLK) | 0.42 | the width floor, because the charge of the CLK pin is the largest energy term of a cycle |
+| XP2 (gate on CLK) | 0.65 | `sampled` runs beside `precharged` across the cell, and when `precharged` falls at a rising edge that stores 0 it pulls the floating `sampled` down. The larger overlap of XP2 with CLK lifts `sampled` at the same edge. At 0.42 um (candidate `lean`, `scripts/tspcff-sizing --only lean` at commit 6f575de) `sampled` parked at 1.618 V at tt and 27 C with the clock parked high, 0.182 V below VPWR and past the retention bound of 0.18 V |
+| XN2 | 0.42 | a wider XN2 pulls `sampled` further down when `precharged` falls |
+| XP4 (gate on `precharged`) | 0.42, L = 0.2 | with the clock parked high after storing 1 and D driven to 0, XN6 is off and `output_bar` floats low, while the fall of `output_bar` at the edge has coupled the floating `precharged` about 0.3 V below VPWR. XP4 then leaks into `output_bar`, and at L = 0.15 um the leakage of state `CLK&!D&Q` at ss_125C_1v80 was 412 pW (datasheet at 63b86aa), over dfxtp_1's 192 pW, and at 0.2 um it is 144 pW (Liberty at a3057fe) |
+| XN5 (gate on `precharged`) | 0.42 | `precharged` is charged again in every cycle while D is 0, and its gate loads it |
+| XN6 (gate on D) | 0.42 | it only has to keep the stack off while D is 0 |
 | XP1, XN1 | 0.42 | on the D path only |
-| XPO, XNO | 1.0, 0.65 | the drive of the kit's inv_1. The stress cell's 0.65 and 0.42 um inverter was 1.29 times slower than dfxtp_1 at 181.3 fF |
+| XPO, XNO | 1.0, 0.65 | the drive of the kit's inv_1 |
 
-A length of 0.18 um on XN4 and XN5 gave no energy gain and a slightly larger glitch, and 0.21 um on XN4 cost a site.
-The figures of the study below are from `scripts/tspcff-sizing` at commit 4698c91, at tt_027C_1v80.
+The figures of the study below are from `scripts/tspcff-sizing --only gated -j 3 --retention-corners tt,ss,ff,sf,fs` at
+commit a3057fe, at tt_027C_1v80.
 
 | figure | tspcff_1 | dfxtp_1 |
 |---|---|---|
-| clock to Q at 0.01 ns and 3.5 fF, rise and fall | 116 and 217 ps | 316 and 331 ps |
-| clock to Q at 1.5 ns and 181.3 fF, rise and fall | 1697 and 968 ps | 1965 and 1185 ps |
-| clock energy per cycle at 0.122 ns, D held at 0, from the supplies and into CLK | 16.7 and 10.9 fJ | 41.0 and 6.6 fJ |
-| clock energy per cycle at 0.122 ns, D held at 1, from the supplies and into CLK | 0.0 and 9.4 fJ | 41.0 and 6.6 fJ |
-| energy per cycle with D toggling, D pin included | 34.3 fJ | 88.1 fJ |
+| clock to Q at 0.01 ns and 3.5 fF, rise and fall | 162 and 249 ps | 316 and 331 ps |
+| clock to Q at 1.5 ns and 181.3 fF, rise and fall | 1886 and 1058 ps | 1965 and 1185 ps |
+| clock energy per cycle at 0.122 ns, D held at 0, from the supplies and into CLK | 11.6 and 10.8 fJ | 41.0 and 6.6 fJ |
+| clock energy per cycle at 0.122 ns, D held at 1, from the supplies and into CLK | 0.0 and 9.3 fJ | 41.0 and 6.6 fJ |
+| energy per cycle with D toggling, D pin included | 38.8 fJ | 88.1 fJ |
 | width | 9 sites (4.14 um) | 7.36 um |
 
-At four clock slews from 0.01 to 1.5 ns and four loads from 0.5 to 181.3 fF, clock to Q is at most 0.89 times
-dfxtp_1's at tt and at ss. The energy drawn from the supplies with D held at 0 is 0.41 times dfxtp_1's, but the CLK
-pin takes 3.1 fF against dfxtp_1's 2.0 fF, so with the energy that the clock driver spends the ratio is 0.58. The cell
-captures correctly for clock slews up to 4 ns at tt and ss, and Q moves less than 0.18 V at the edges that keep it
-for slews up to 3 ns. In the study a floating node moved 0.18 V towards the other rail only after 17 us or more at
--40, 27 and 125 C. The retention row of the specification is judged by its own bench, which is not built yet.
+At four clock slews from 0.01 to 1.5 ns and four loads from 0.5 to 181.3 fF, clock to Q is at most 0.97 times
+dfxtp_1's at tt and 0.96 times at ss, both at 181.3 fF, where the output inverter sets it. The energy drawn from the
+supplies with D held at 0 is 0.28 times dfxtp_1's, but the CLK pin takes 3.1 fF against dfxtp_1's 2.0 fF, so with
+the energy that the clock driver spends the ratio is 0.47. The cell captures correctly for clock slews up to 12 ns,
+the largest tried, at tt and ss, and Q moves at most 7 mV at the edges that keep it over those slews. In the study's
+retention part at tt and ss, no floating node moved 0.18 V from its rail within 20 us at -40 and 27 C, nor at ss at
+125 C, and at tt and 125 C the first took 16.1 us (`precharged`, with the clock parked high after storing 1 and D
+driven to 0). At ff, sf and fs at 125 C a floating node moves 0.18 V within 1.2 to 1.7 us, still well above the
+specification's 100 ns. The retention row of the specification is judged by its own bench, which is not built yet.
 
-The width is set by two diffusion breaks of 0.52 um each beside shared contacts at a 0.42 um pitch. The six gate
-columns need 4.08 um, and one break fewer would fit eight sites. The one stack order that `yolt cell` draws in eight
-sites puts the clocked pfet of the input stage at VPWR. There `input_up` shares its charge with `sampled` when D falls
-while CLK is high, and before layout at ss_125C_1v80 `precharged` fell by 0.40 V within 108 ns of the clock parking
-high (DR-92). The source therefore keeps the D pfet at VPWR.
+The width is set by seven gate columns with one diffusion break. VPWR meets four p devices (XP1, XP3, XP4 and XPO),
+so the p network cannot run as one strip of diffusion, and the seven columns need 4.035 um of the 4.14 um of nine
+sites. In the order that `yolt cell` finds, XN6 shares its column with XP1 and XN4 with XP2, so the input stage's p
+devices stand over the output stack, and `sampled` runs from the gate of XN2 on one side of the break to XP2 and XN1
+on the other. The input stage keeps the D pfet at VPWR, because with the clocked pfet there `input_up` shares its
+charge with `sampled` when D falls while CLK is high (DR-92).
 
-A TSPC output stage can pull `output_bar` partway down at a rising clock edge before `precharged` falls, so Q can
-glitch when it keeps 0. `benches/glitch.sp` measures Q, `output_bar` and `precharged` from the level that each
-holds, at every clock edge that keeps Q, for clock slews of 0.01 and 1.5 ns with 0.5 fF on Q. signoff runs a bench
-only for a spec row, so the stretch rows `tspcff_1_glitch_tt` and `tspcff_1_glitch_ss` of `signoff/yolt.toml`
-carry the figure `q_worst_v` of each corner to a goal that bounds it at 0.18 V (10 % of the supply). The figures
-below are from `signoff sim signoff/yolt.toml glitch` at commit 4698c91, in mV.
+`benches/kept-edges` measures Q at every clock edge that keeps it. It runs one instance of the extracted cell for
+each clock slew of the Liberty grid up to CLK's max_transition (0.01 to 1.5 ns), with 0.5 fF on Q, a 10 ns clock and
+122 ps edges on D. D moves a quarter period before each rising edge that stores. Before each edge that keeps Q, D
+pulses to the other value from the middle of the high phase before it, across the falling edge, and returns a
+quarter period before the edge. In every window in which Q must hold (each cycle whose rising edge keeps Q, and each
+cycle whose rising edge stores from a quarter period after that edge) the bench reports the largest move of Q from
+its level when the window opens and the mid-supply crossings of Q. Four rows of `signoff/yolt.toml` bind these
+figures: no crossing and a move of at most 0.18 V in 10 mismatch samples at each of tt_027C_1v80 and ss_125C_1v80,
+and the same over the fifteen pairs of `make corners` (tt, ss, ff, sf and fs at -40, 27 and 125 C), which the bench
+runs itself from the kit's model sections. The planted fault `tests/faults/tspcff_output_ungated.patch` removes XN6
+and must fail the row over the fifteen pairs. The figures below are the largest move of Q at each clock slew, from
+`signoff run signoff/yolt.toml` at commit a3057fe, in mV. No sample and no pair crossed mid-supply.
+
+| clock slew (ns) | tt_027C_1v80, 10 samples | ss_125C_1v80, 10 samples |
+|---|---|---|
+| 0.01 | 86.2 | 86.4 |
+| 0.023 | 51.6 | 50.9 |
+| 0.053 | 30.5 | 29.1 |
+| 0.122 | 18.5 | 17.3 |
+| 0.282 | 14.9 | 12.8 |
+| 0.651 | 15.0 | 12.8 |
+| 1.5 | 14.7 | 13.0 |
+
+Over the fifteen pairs Q moves at most 87.1 mV (sf at 125 C) and `output_bar` at most 0.51 V (fs at 27 C).
+`tests/test_kept_edges.py` runs the bench and a deck of its own on the cell before XN6 at ff and 125 C with a 1.5 ns
+clock, where both find Q crossing mid-supply in four windows, and compares the moves within 5 % and 10 mV.
+
+`benches/glitch.sp` measures Q, `output_bar` and `precharged` from the level that each holds at every clock edge
+that keeps Q, for clock slews of 0.01 and 1.5 ns with 0.5 fF on Q and nominal devices. signoff runs a bench only for
+a spec row, so the stretch rows `tspcff_1_glitch_tt` and `tspcff_1_glitch_ss` of `signoff/yolt.toml` carry the
+figure `q_worst_v` of each corner to a goal that bounds it at 0.18 V (10 % of the supply). The figures below are
+from `signoff run signoff/yolt.toml` at commit a3057fe, in mV.
 
 | node and edge | tt_027C_1v80 | ss_125C_1v80 |
 |---|---|---|
-| Q, rising edge, Q = 0 | 62.1 | 56.5 |
-| Q, falling edge, Q = 0 | 21.5 | 29.3 |
-| Q, falling edge, Q = 1 | 50.1 | 56.0 |
-| Q, rising edge, Q = 1 | 65.2 | 70.3 |
-| `output_bar`, rising edge, Q = 0 | 978 | 944 |
-| `output_bar`, other edges | 151 to 251 | 157 to 252 |
-| `precharged`, pushed above VPWR at the edges with Q = 1 | 342 and 367 | 352 and 371 |
+| Q, rising edge, Q = 0 | 40.6 | 38.7 |
+| Q, falling edge, Q = 0 | 31.5 | 37.4 |
+| Q, falling edge, Q = 1 | 68.9 | 71.2 |
+| Q, rising edge, Q = 1 | 80.5 | 82.0 |
+| `output_bar`, rising edge, Q = 0 | 193 | 198 |
+| `output_bar`, other edges | 189 to 248 | 188 to 249 |
+| `precharged`, falling and rising edges with Q = 1 | 197 and 239 | 209 and 246 |
 
-The worst figure of Q comes from the fast clock at every edge. `output_bar` dips by about half the supply at a
-rising edge that keeps Q at 0, and the inverter holds Q within 65 mV of its rail. `tests/test_glitch.py` runs a
-second ngspice deck at a 2 ps step, reads the waveforms with `wrdata` and compares each figure with the bench's
-within 5 % and 1 mV. The bench with the stress cell's sizes (commit a9eb5d8) moved Q by 473 mV at tt and 668 mV at
-ss, and both goals failed.
+The worst figure of Q comes from the fast clock at every edge, and `output_bar` moves at most 0.25 V.
+`tests/test_glitch.py` runs a second ngspice deck at a 2 ps step, reads the waveforms with `wrdata` and compares each
+figure with the bench's within 5 % and 1 mV.
 
 ## 4. Flow
 
@@ -434,20 +475,20 @@ line, CLK carries `clock : true`, and the function of Q is the state (`"IQ"`). T
 | pulse width | `min_pulse_width` of CLK at the clock slews of the constraint tables, found in the same way for the high pulse (`rise_constraint`) and the low pulse (`fall_constraint`). Each is the greater of the widths that store 1 and 0, and no width is below the clock ramp plus 1 ps, at which the pulse just reaches the rail |
 | energy | the energy of Q on CLK runs from the clock edge that switches Q to the next edge of D, less a quiet clock fall and half the load's C V^2. CLK has its own energy with D and Q both high and both low (`when : "D&Q"` and `"!D&!Q"`), from cycles in which Q does not switch. The energy of D is taken with CLK low, rising after Q stored 0 and falling after Q stored 1 |
 | pin capacitance | charge over swing of CLK in the cycles with Q steady, and of D on its edges |
-| leakage | the eight states of CLK, D and Q, each written by a transient with 122 ps edges at gmin 1e-15 and read as the mean power of every source over the last 2 us of a 10 us hold. With a sharper clock edge or a shorter hold, a floating node is coupled below ground and the supplies take current back from it for some microseconds |
+| leakage | the eight states of CLK, D and Q, each written by a transient with 122 ps edges at gmin 1e-15 and held twice, for 10 us and for 100 us. The power is the lesser mean power of every source over the last fifth of each hold, and a state lost in the longer hold is read from the shorter. The clock edge couples a floating node below ground, and the supplies take current back from it for some microseconds, or for about a hundred where the node lies between two off devices (`output_down` of tspcff_1 with CLK high and D low), while a dynamic node that decays draws more the longer it is held |
 
 The Verilog model of a flip-flop holds the state in a register written on `posedge CLK`, and Q is assigned from
 it. Its `specify` block gives the clock-to-Q path at the grid point of the combinational delays, `$setuphold` for
 each edge of D and `$width` for each level of CLK, read from the middle of the typical tables (data and clock slew
-of 0.122 ns). `$setuphold` is used because only it takes a negative limit, and the hold of D falling is negative.
+of 0.122 ns). `$setuphold` is used, as in the kit's models, because only it takes a negative limit, and some setup and hold values of the tables are negative.
 
 `make bench` runs `yolt char` once more into `build/bench/` and prints the transients and CPU seconds of each cell
 and corner, against the budget of 250 transients for a combinational cell and 400 for a sequential cell and corner. inv_1 takes 49 transients
 at each corner and one more for each window that had to grow. In `make bench JOBS=2` on two cores at commit
 5f8c4a0, inv_1 took 58 transients and 9.4 s of ngspice CPU time at tt_027C_1v80, and 62 transients and 9.9 s at
 ss_125C_1v80.
-In `make -j4 JOBS=4 all` at commit a24706a, tspcff_1 took 232 transients and 166.1 s of ngspice CPU time at
-tt_027C_1v80, and 238 transients and 163.8 s at ss_125C_1v80.
+In `make -j4 JOBS=4 all` at commit a3057fe, tspcff_1 took 262 transients and 303.6 s of ngspice CPU time at
+tt_027C_1v80, and 264 transients and 286.8 s at ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
 sky130_fd_sc_hd, named by `DATASHEETS` in the Makefile (tspcff_1 beside `sky130_fd_sc_hd__dfxtp_1`). Both cells of a page are extracted alike by
@@ -490,8 +531,9 @@ rise and fall internal energy of one table point, and the leakage of inv_1 in bo
 at its operating point. They also compare the buf_2 delays at one table point on its own load axis (122 ps,
 50.8 fF) and at one datasheet point, and the power-up time of HI and the highest LO of both tie cells against a
 transient started with `uic`. For tspcff_1 they compare the energy of one clock cycle with D toggling at 122 ps and
-3.5 fF and the leakage in two states of different Q. In `make test` at commit 478becc the cycle read 41.19 fJ from
-the Liberty and 41.26 fJ in the second run, `!CLK&!D&Q` 4.666 and 4.655 pW, and `CLK&D&!Q` 12.29 pW in both. The glitch of tspcff_1 is compared with a second run in
+3.5 fF and the leakage in two states of different Q. In `python3 -m unittest test_char_figures` at commit a3057fe the
+cycle read 47.38 fJ from the Liberty and 47.09 fJ in the second run, `!CLK&!D&Q` 2.395 and 2.372 pW, and `CLK&D&!Q`
+7.406 and 7.411 pW. The glitch of tspcff_1 is compared with a second run in
 `tests/test_glitch.py` (section 3).
 
 ## 7. Calibration and the ngspice driver
@@ -645,16 +687,16 @@ in KLayout and Magic, with LVS against the cell schematics, and cell by cell aga
 `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
-The figures of the library block are listed below, from `make -j4 JOBS=4 FLOW_CORES=4 all` at commit a24706a on four
+The figures of the library block are listed below, from `make -j4 JOBS=4 FLOW_CORES=4 all` at commit a3057fe on four
 cores. The worst slacks are those that timing-driven placement and the finishing report give, at the 10 ns clock.
 
 | figure | value |
 |---|---|
 | die | 59.80 by 48.96 um |
 | core | 2064.5 um2 (110 sites by 10 rows) |
-| instances | 503 (8 each of inv_1, inv_4, conb_1, nor2_1, nand2_1 and tspcff_1, 11 buf_2 of which 3 are clock buffers, 18 tap_1, 404 fill_2, 22 fill_1) |
+| instances | 502 (8 each of inv_1, inv_4, conb_1, nor2_1, nand2_1 and tspcff_1, 11 buf_2 of which 3 are clock buffers, 18 tap_1, 405 fill_2, 20 fill_1) |
 | utilisation | 24.5 % (506.7 um2 of cells, fill excluded) |
-| signal wire | 610 um |
+| signal wire | 728 um |
 | detailed-route violations | 0 |
-| worst slack | 5.47 ns in placement, 5.41 ns at finish |
-| flow wall time | 61 s |
+| worst slack | 5.46 ns in placement, 5.41 ns at finish |
+| flow wall time | 70 s |

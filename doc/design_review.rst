@@ -1008,7 +1008,7 @@ missing. The findings are listed below.
    * - DR-95
      - medium
      - Initial values of registers are dropped without a message
-     - ``reg [1:0] q = 2'b01`` was mapped by Yosys onto two tspcff_1, which power up in either state, and no
+     - ``reg [1:0] q = 2'b01`` was mapped by Yosys onto two tspcff_1, which power up in an unknown state, and no
        message named the lost value.
      - ``registers.tcl`` refuses every register with an initial value, by its instance path.
      - ``test_initial_value_is_named`` and ``test_initial_value_in_a_declaration_is_named`` of

@@ -647,8 +647,9 @@ asynchronous set, reset or load cannot be mapped; give them a synchronous reset
 ```
 
 A register with an initial value (`initial q = 1'b1;` or `reg q = 1'b1;`) is refused in the same step, with the
-line `register NAME has an initial value`, because yolt__tspcff_1 powers up in either state and synthesis would
-otherwise drop the value without a message. The read_slang front end removes initial values before this step, so
+line `register NAME has an initial value`, because yolt__tspcff_1 powers up in an unknown state (while CLK stays low
+after power-up, Q can rest between the rails until the first rising edge of CLK) and synthesis would otherwise drop
+the value without a message. The read_slang front end removes initial values before this step, so
 the check serves designs read by Yosys `read_verilog`, the platform's default.
 
 `make test` holds the flow to that stop. A design that sets its own `SYNTH_CANONICALIZE_TCL` replaces the check.

@@ -369,7 +369,8 @@ impl<'a> Router<'a> {
     }
 
     // A pad drawn out to a node of its net in its row is wider than the pad that the clearance lists know, so each
-    // such piece is measured against other nets' met1 wires, pads and pieces as drawn.
+    // such piece is measured against other nets' met1 wires, pads and pieces as drawn, and against the pad of the
+    // via that a router outside the cell drops on each pin.
     fn reach_conflicts(&self, routes: &[NetRoute], nodes: &mut BTreeSet<usize>, nets: &mut BTreeSet<usize>) {
         let (pad_x, pad_y) = self.grid.rules.pad;
         let spacing = self.grid.rules.spacing[MET1];
@@ -381,6 +382,10 @@ impl<'a> Router<'a> {
                 let position = self.grid.index((LI1, i, k)).unwrap();
                 pads.push((route.net, position, Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y)));
                 pieces.extend(pad_reaches(self.grid, (i, k), &own).into_iter().map(|piece| (route.net, position, piece)));
+            }
+            if let Some((_, i, k)) = route.pin {
+                let position = self.grid.index((LI1, i, k)).unwrap();
+                pads.push((route.net, position, Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y)));
             }
         }
         for &(net, position, piece) in &pieces {

@@ -9,7 +9,8 @@ use super::search::{self, Search};
 use crate::error::{Error, Result};
 use crate::netlist::{self, PortRole, StorageKind};
 
-// A setup, hold or pulse width holds while clock to Q is at most 10 % above its value with long margins.
+// A setup, hold or pulse width holds while clock to Q is at most 10 % above its value with long margins: a long
+// setup for setup and hold, and the same test at a long pulse for a pulse width.
 pub const PUSH:           f64 = 0.10;
 // Q has captured when it ends within 10 % of the supply from its rail.
 pub const CAPTURED_SHARE: f64 = 0.10;
@@ -36,6 +37,7 @@ pub const LEAK_WINDOW_SHARE: f64 = 0.2;
 const LEAK_STEPS:      f64 = 200.0;
 const DEFAULT_GMIN:   f64 = 1e-12;
 const WIDEST_PULSE_S: f64 = 20e-9;
+const LONG_PULSE_S:   f64 = 10e-9;
 // The narrowest pulse has a flat top of 1 ps, so that its two ramps keep their points apart.
 pub const PLATEAU_S:  f64 = 1e-12;
 
@@ -43,8 +45,9 @@ pub const PLATEAU_S:  f64 = 1e-12;
 pub fn header() -> Vec<String> {
     vec![
         format!(
-            "Flip-flops: clock to Q from a long setup; setup, hold and pulse width at the least load are the least margins at which Q stores with clock to Q at most {:.0} % above it, by bisection to {:.1} ps",
+            "Flip-flops: clock to Q from a long setup; setup, hold and pulse width at the least load are the least margins at which Q stores with clock to Q at most {:.0} % above it, a pulse test's own at a {:.0} ns pulse for the widths, by bisection to {:.1} ps",
             PUSH * 100.0,
+            LONG_PULSE_S / 1e-9,
             search::RESOLUTION_S / 1e-12
         ),
         "Flip-flop energy: Q's edges on CLK up to the next data edge, less CLK falling with Q steady; CLK's own with D and Q steady; D's with CLK low after Q stored the opposite value".to_string(),
@@ -578,7 +581,7 @@ struct Trial {
     name:   &'static str,
 }
 
-fn judge(session: &mut Session, dut: &Dut, flop: &Flop, trial: &Trial, clock_ramp: f64, reference: &Reference, vdd: f64) -> Result<bool> {
+fn judge(session: &mut Session, dut: &Dut, flop: &Flop, trial: &Trial, clock_ramp: f64, reference: f64, vdd: f64) -> Result<bool> {
     let output = dut.net(&flop.output);
     let held = level(session, &output, trial.before)?;
     if !captured(held, !trial.value, vdd) {
@@ -597,7 +600,7 @@ fn judge(session: &mut Session, dut: &Dut, flop: &Flop, trial: &Trial, clock_ram
         return Ok(false);
     }
     let found = delay(session, dut, flop, trial.edge - 0.5 * clock_ramp - LOOK_S, true, trial.value, vdd)?;
-    Ok(found <= (1.0 + PUSH) * reference.of(trial.value))
+    Ok(found <= (1.0 + PUSH) * reference)
 }
 
 // The order of the four searches of one transient
@@ -683,7 +686,7 @@ pub fn constraint_trial(session: &mut Session, dut: &Dut, flop: &Flop, data_slew
     run(session, dut, flop, &clock_wave, &data_wave, stop, vdd, MAX_STEP_S)?;
     let mut passed = [false; 4];
     for (slot, trial) in [SETUP_RISE, SETUP_FALL, HOLD_RISE, HOLD_FALL].into_iter().zip(&trials) {
-        passed[slot] = judge(session, dut, flop, trial, clock_ramp, reference, vdd)?;
+        passed[slot] = judge(session, dut, flop, trial, clock_ramp, reference.of(trial.value), vdd)?;
     }
     Ok(passed)
 }
@@ -715,8 +718,45 @@ pub const LOW_FALL:  usize = 3;
 pub const PULSE_NAMES: [&str; 4] = ["high pulse storing 1", "high pulse storing 0", "low pulse storing 1", "low pulse storing 0"];
 
 // Widths at 50 % of the supply: a high pulse that stores 1 and one that stores 0, then a low pulse before an
-// edge that stores 1 and one before an edge that stores 0
-pub fn pulse_trial(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, widths: &[f64; 4], reference: &Reference, vdd: f64) -> Result<[bool; 4]> {
+// edge that stores 1 and one before an edge that stores 0, each judged against the clock to output of its own
+// test at a long pulse
+pub fn pulse_trial(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, widths: &[f64; 4], references: &[f64; 4], vdd: f64) -> Result<[bool; 4]> {
+    let (trials, clock_ramp) = pulse_run(session, dut, flop, clock_slew, widths, vdd)?;
+    let mut passed = [false; 4];
+    for (slot, trial) in trials.iter().enumerate() {
+        passed[slot] = judge(session, dut, flop, trial, clock_ramp, references[slot], vdd)?;
+    }
+    Ok(passed)
+}
+
+// Clock to output of each pulse test at LONG_PULSE_S. A pulse test moves the data in the clock phase before its
+// pulse, which can leave a dynamic node elsewhere than a long setup does (in tspcff_1, `sampled` falling while
+// `output_bar` floats couples it down), so each test is judged against its own long pulse.
+pub fn pulse_references(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, vdd: f64) -> Result<[f64; 4]> {
+    let (trials, clock_ramp) = pulse_run(session, dut, flop, clock_slew, &[LONG_PULSE_S; 4], vdd)?;
+    let output = dut.net(&flop.output);
+    let mut found = [0.0; 4];
+    for (slot, trial) in trials.iter().enumerate() {
+        let ended = level(session, &output, trial.after)?;
+        if !captured(ended, trial.value, vdd) {
+            return Err(Error::new(format!(
+                "{}: output {} ends at {:.3} V after the {} test at a {:.1} ns pulse and clock slew {:e} s, where it stores {}",
+                dut.name,
+                flop.output,
+                ended,
+                trial.name,
+                LONG_PULSE_S / 1e-9,
+                clock_slew,
+                trial.value as u8
+            )));
+        }
+        found[slot] = delay(session, dut, flop, trial.edge - 0.5 * clock_ramp - LOOK_S, true, trial.value, vdd)?;
+    }
+    Ok(found)
+}
+
+// The transient of the four pulse tests, and the clock ramp
+fn pulse_run(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, widths: &[f64; 4], vdd: f64) -> Result<(Vec<Trial>, f64)> {
     let clock_ramp = ramp(clock_slew);
     let data_ramp = ramp(10e-12);
     for (index, width) in widths.iter().enumerate() {
@@ -769,11 +809,7 @@ pub fn pulse_trial(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f6
 
     let stop = at - 0.5 * clock_ramp;
     run(session, dut, flop, &clock_wave, &data_wave, stop, vdd, MAX_STEP_S)?;
-    let mut passed = [false; 4];
-    for (slot, trial) in trials.iter().enumerate() {
-        passed[slot] = judge(session, dut, flop, trial, clock_ramp, reference, vdd)?;
-    }
-    Ok(passed)
+    Ok((trials, clock_ramp))
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -786,8 +822,9 @@ pub struct PulsePoint {
 
 // The least high and low clock pulses, each the greater of its two stored values. No width is below the clock
 // ramp and the 1 ps flat top, at which the pulse just reaches the rail.
-pub fn pulse_widths(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, load: f64, seeds: &[f64; 4], step: f64, reference: &Reference, vdd: f64) -> Result<PulsePoint> {
+pub fn pulse_widths(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f64, load: f64, seeds: &[f64; 4], step: f64, vdd: f64) -> Result<PulsePoint> {
     session.run(&format!("alter {} = {:e}", dut.load(&flop.output), load))?;
+    let references = pulse_references(session, dut, flop, clock_slew, vdd)?;
     let at = format!("{} at clock slew {:.4} ns", dut.name, clock_slew / 1e-9);
     let floor = ramp(clock_slew) + PLATEAU_S;
     let mut searches: Vec<Search> = PULSE_NAMES
@@ -797,13 +834,13 @@ pub fn pulse_widths(session: &mut Session, dut: &Dut, flop: &Flop, clock_slew: f
         .collect::<Result<_>>()?;
     let transients = search::lockstep(&mut searches, |widths| {
         let widths: [f64; 4] = widths.try_into().map_err(|_| Error::new(format!("{}: four widths expected", at)))?;
-        pulse_trial(session, dut, flop, clock_slew, &widths, reference, vdd).map(|passed| passed.to_vec())
+        pulse_trial(session, dut, flop, clock_slew, &widths, &references, vdd).map(|passed| passed.to_vec())
     })?;
     let mut values = [0.0; 4];
     for (slot, search) in searches.iter().enumerate() {
         values[slot] = search.result()?;
     }
-    Ok(PulsePoint { high: values[HIGH_RISE].max(values[HIGH_FALL]), low: values[LOW_RISE].max(values[LOW_FALL]), values, transients })
+    Ok(PulsePoint { high: values[HIGH_RISE].max(values[HIGH_FALL]), low: values[LOW_RISE].max(values[LOW_FALL]), values, transients: transients + 1 })
 }
 
 // ---------------------------------------------------------------------------
@@ -854,7 +891,7 @@ mod tests {
     #[test]
     fn the_header_states_the_method_in_round_figures() {
         let lines = header();
-        assert!(lines[0].contains("at most 10 % above it, by bisection to 0.1 ps"), "{}", lines[0]);
+        assert!(lines[0].contains("at most 10 % above it, a pulse test's own at a 10 ns pulse for the widths, by bisection to 0.1 ps"), "{}", lines[0]);
         assert!(lines[2].ends_with("edges of 122 ps at gmin 1e-15 and held for 10 us and for 100 us, the lesser mean power of every source over the last 20 % of each hold, a state lost in the longer hold read from the shorter"), "{}", lines[2]);
     }
 

@@ -441,7 +441,7 @@ fn characterise_ff(session: &mut Session, job: &Job, dut: &Dut, flop: &Flop, cor
                 (last.values.map(|value| value + shift), NEIGHBOUR_STEP_S)
             }
         };
-        let found = flop::pulse_widths(session, dut, flop, *slew, constraint_load, &seeds, step, &references[clock], vdd)?;
+        let found = flop::pulse_widths(session, dut, flop, *slew, constraint_load, &seeds, step, vdd)?;
         transients += found.transients;
         pulses.push(found);
     }

@@ -30,8 +30,8 @@ MACRO yolt__tspcff_1
             LAYER li1 ;
                 RECT 2.695 2.125 2.865 2.295 ; 
                 RECT 2.695 2.295 3.755 2.465 ; 
-                RECT 2.695 2.465 3.075 2.635 ; 
-                RECT 3.585 2.125 3.755 2.295 ; 
+                RECT 2.695 2.465 2.865 2.635 ; 
+                RECT 3.365 2.125 3.755 2.295 ; 
                 RECT 3.585 2.465 3.755 2.635 ; 
         END 
     END D 
@@ -128,9 +128,8 @@ MACRO yolt__tspcff_1
             RECT 2.905 0.765 3.075 1.275 ; 
             RECT 2.905 2.805 3.075 3.995 ; 
             RECT 3.140 1.445 3.310 1.955 ; 
-            RECT 3.365 2.805 3.545 2.975 ; 
             RECT 3.375 0.085 3.545 1.275 ; 
-            RECT 3.375 2.975 3.545 3.315 ; 
+            RECT 3.375 2.805 3.545 3.315 ; 
             RECT 3.795 0.765 3.965 1.275 ; 
         LAYER met1 ;
             RECT 0.535 1.755 0.825 1.985 ; 
@@ -144,13 +143,13 @@ MACRO yolt__tspcff_1
             RECT 1.295 1.630 1.680 1.770 ; 
             RECT 1.295 1.770 1.435 1.800 ; 
             RECT 1.430 1.075 1.720 1.305 ; 
-            RECT 1.430 2.095 1.770 2.140 ; 
-            RECT 1.430 2.140 3.950 2.280 ; 
-            RECT 1.430 2.280 1.770 2.325 ; 
+            RECT 1.430 2.095 1.720 2.325 ; 
             RECT 1.505 1.305 1.645 1.460 ; 
             RECT 1.505 1.460 3.370 1.600 ; 
             RECT 1.505 1.600 1.680 1.630 ; 
-            RECT 1.505 2.820 3.595 2.960 ; 
+            RECT 1.505 2.325 1.645 2.480 ; 
+            RECT 1.505 2.480 3.950 2.620 ; 
+            RECT 1.505 2.820 3.605 2.960 ; 
             RECT 1.505 2.960 1.645 3.160 ; 
             RECT 1.910 0.735 2.240 0.780 ; 
             RECT 1.910 0.920 2.240 0.965 ; 
@@ -159,11 +158,11 @@ MACRO yolt__tspcff_1
             RECT 1.950 3.300 2.240 3.345 ; 
             RECT 3.060 1.415 3.370 1.460 ; 
             RECT 3.060 1.600 3.370 1.645 ; 
-            RECT 3.175 2.775 3.595 2.820 ; 
-            RECT 3.175 2.960 3.595 3.005 ; 
+            RECT 3.295 2.775 3.605 2.820 ; 
+            RECT 3.295 2.960 3.605 3.005 ; 
             RECT 3.735 1.075 4.025 1.305 ; 
-            RECT 3.810 1.305 3.950 2.140 ; 
-            RECT 3.810 2.280 3.950 3.160 ; 
+            RECT 3.810 1.305 3.950 2.480 ; 
+            RECT 3.810 2.620 3.950 3.160 ; 
         LAYER mcon ;
             RECT 2.010 0.765 2.180 0.935 ; 
             RECT 1.490 1.105 1.660 1.275 ; 
@@ -172,7 +171,7 @@ MACRO yolt__tspcff_1
             RECT 0.595 1.785 0.765 1.955 ; 
             RECT 1.490 2.125 1.660 2.295 ; 
             RECT 1.070 2.805 1.240 2.975 ; 
-            RECT 3.365 2.805 3.535 2.975 ; 
+            RECT 3.375 2.805 3.545 2.975 ; 
             RECT 2.010 3.145 2.180 3.315 ; 
     END 
 END yolt__tspcff_1 

@@ -124,17 +124,16 @@ rect 675 0 709 255
 rect 759 153 793 255
 rect 397 357 478 391
 rect 172 493 431 527
+rect 673 425 751 459
 rect 539 459 751 493
-rect 539 493 615 527
 rect 29 85 69 119
 rect 256 357 332 391
 rect 77 357 153 391
-rect 673 561 709 595
 rect 397 357 431 527
-rect 581 459 615 527
+rect 673 425 707 493
 rect 35 425 69 595
 rect 298 357 332 459
-rect 673 561 707 595
+rect 675 561 709 595
 rect 119 357 153 391
 rect 402 153 436 187
 rect 214 561 248 595
@@ -164,7 +163,7 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 673 561 707 595
+rect 675 561 709 595
 rect 119 357 153 391
 rect 402 153 436 187
 rect 214 561 248 595
@@ -178,15 +177,16 @@ rect 35 221 69 255
 << metal1 >>
 rect 0 -48 828 48
 rect 0 768 828 864
-rect 301 428 790 456
+rect 301 496 790 524
 rect 405 632 790 660
 rect 301 292 659 320
 rect 259 326 336 354
 rect 217 360 287 388
 rect 122 156 433 184
-rect 301 564 704 592
+rect 301 564 706 592
 rect 122 632 329 660
 rect 38 224 66 456
+rect 301 428 329 524
 rect 762 224 790 660
 rect 217 360 245 592
 rect 259 326 287 388
@@ -194,9 +194,8 @@ rect 301 224 329 354
 rect 308 292 336 354
 rect 122 156 150 660
 rect 301 564 329 660
-rect 661 555 719 601
-rect 635 555 661 601
-rect 659 555 661 601
+rect 663 555 721 601
+rect 659 555 663 601
 rect 107 351 165 397
 rect 390 147 448 193
 rect 382 147 390 193
@@ -207,13 +206,12 @@ rect 612 283 616 329
 rect 390 623 448 669
 rect 747 215 805 261
 rect 286 419 344 465
-rect 344 419 354 465
 rect 23 419 81 465
 rect 23 215 81 261
 << labels >>
 flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 581 493 615 527 0 FreeSans 200 0 0 0 D
+flabel locali s 673 425 707 459 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
 flabel locali s 29 85 63 119 0 FreeSans 200 0 0 0 Q
 port 3 nsew signal output

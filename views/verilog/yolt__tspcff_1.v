@@ -37,11 +37,11 @@ module yolt__tspcff_1 (
 
     // Delays at clock slew 0.0530 ns and load 0.0035 pF; setup and hold at data slew 0.1220 ns and clock slew 0.1220 ns; widths at clock slew 0.1220 ns
     specify
-        (posedge CLK => (Q +: D)) = (0.1776, 0.2616);
-        $setuphold(posedge CLK, posedge D, 0.0192, 0.0740);
-        $setuphold(posedge CLK, negedge D, 0.2552, 0.1624);
+        (posedge CLK => (Q +: D)) = (0.1762, 0.2585);
+        $setuphold(posedge CLK, posedge D, 0.0189, 0.0757);
+        $setuphold(posedge CLK, negedge D, 0.2590, 0.1612);
         $width(posedge CLK, 0.2043);
-        $width(negedge CLK, 0.3022);
+        $width(negedge CLK, 0.2620);
     endspecify
 endmodule
 `endcelldefine

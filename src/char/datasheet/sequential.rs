@@ -200,7 +200,7 @@ pub fn measure_cell(session: &mut Session, dut: &Dut, flop: &Flop, vdd: f64) -> 
     let found = flop::constraints(session, dut, flop, slew, slew, load, &[0.0; 4], FIRST_STEP_S, &reference, vdd)?;
     transients += found.transients;
     figures.constraints = found.values;
-    let pulses = flop::pulse_widths(session, dut, flop, slew, load, &[ramp(slew) + FIRST_PULSE_S; 4], FIRST_STEP_S, &reference, vdd)?;
+    let pulses = flop::pulse_widths(session, dut, flop, slew, load, &[ramp(slew) + FIRST_PULSE_S; 4], FIRST_STEP_S, vdd)?;
     transients += pulses.transients;
     figures.pulse = [pulses.high, pulses.low];
     figures.pulse_floor = ramp(slew) + flop::PLATEAU_S;
@@ -503,7 +503,7 @@ pub fn write_figures(page: &Page, text: &mut String) -> Result<()> {
         let _ = writeln!(
             text,
             "Table 3.{}.4 gives the least width of a {} pulse, in ps, at 50 % of the supply, at a clock slew of {} ps and a load of {} fF. \
-             A high pulse must store either value, and a low pulse must let the next rising edge store either value, by the 10 % rule of table 3.{}.2.",
+             A high pulse must store either value, and a low pulse must let the next rising edge store either value, by the 10 % rule of table 3.{}.2 against the same test with a 10 ns pulse.",
             section,
             flop.clock,
             ps(slew),

@@ -179,22 +179,22 @@ length is 0.15 um except that of XP4.
 | XP3, XN3, XN4 (gates on CLK) | 0.42 | the width floor, because the charge of the CLK pin is the largest energy term of a cycle |
 | XP2 (gate on CLK) | 0.65 | `sampled` runs beside `precharged` across the cell, and when `precharged` falls at a rising edge that stores 0 it pulls the floating `sampled` down. The larger overlap of XP2 with CLK lifts `sampled` at the same edge. At 0.42 um (candidate `lean`, `scripts/tspcff-sizing --only lean` at commit 6f575de) `sampled` parked at 1.618 V at tt and 27 C with the clock parked high, 0.182 V below VPWR and past the retention bound of 0.18 V |
 | XN2 | 0.42 | a wider XN2 pulls `sampled` further down when `precharged` falls |
-| XP4 (gate on `precharged`) | 0.42, L = 0.2 | with the clock parked high after storing 1 and D driven to 0, XN6 is off and `output_bar` floats low, while the fall of `output_bar` at the edge has coupled the floating `precharged` about 0.3 V below VPWR. XP4 then leaks into `output_bar`, and at L = 0.15 um the leakage of state `CLK&!D&Q` at ss_125C_1v80 was 412 pW (datasheet at 63b86aa), over dfxtp_1's 192 pW, and at 0.2 um it is 144 pW (Liberty at a3057fe) |
+| XP4 (gate on `precharged`) | 0.42, L = 0.2 | with the clock parked high after storing 1 and D driven to 0, XN6 is off and `output_bar` floats low, while the fall of `output_bar` at the edge has coupled the floating `precharged` about 0.3 V below VPWR. XP4 then leaks into `output_bar`, and at L = 0.15 um the leakage of state `CLK&!D&Q` at ss_125C_1v80 was 412 pW (datasheet at 63b86aa), over dfxtp_1's 192 pW, and at 0.2 um it is 151 pW (Liberty at 2a2e1f3) |
 | XN5 (gate on `precharged`) | 0.42 | `precharged` is charged again in every cycle while D is 0, and its gate loads it |
 | XN6 (gate on D) | 0.42 | it only has to keep the stack off while D is 0 |
 | XP1, XN1 | 0.42 | on the D path only |
 | XPO, XNO | 1.0, 0.65 | the drive of the kit's inv_1 |
 
 The figures of the study below are from `scripts/tspcff-sizing --only gated -j 3 --retention-corners tt,ss,ff,sf,fs` at
-commit a3057fe, at tt_027C_1v80.
+commit 2a2e1f3, at tt_027C_1v80.
 
 | figure | tspcff_1 | dfxtp_1 |
 |---|---|---|
-| clock to Q at 0.01 ns and 3.5 fF, rise and fall | 162 and 249 ps | 316 and 331 ps |
-| clock to Q at 1.5 ns and 181.3 fF, rise and fall | 1886 and 1058 ps | 1965 and 1185 ps |
-| clock energy per cycle at 0.122 ns, D held at 0, from the supplies and into CLK | 11.6 and 10.8 fJ | 41.0 and 6.6 fJ |
+| clock to Q at 0.01 ns and 3.5 fF, rise and fall | 161 and 246 ps | 316 and 331 ps |
+| clock to Q at 1.5 ns and 181.3 fF, rise and fall | 1883 and 1055 ps | 1965 and 1185 ps |
+| clock energy per cycle at 0.122 ns, D held at 0, from the supplies and into CLK | 11.6 and 10.7 fJ | 41.0 and 6.6 fJ |
 | clock energy per cycle at 0.122 ns, D held at 1, from the supplies and into CLK | 0.0 and 9.3 fJ | 41.0 and 6.6 fJ |
-| energy per cycle with D toggling, D pin included | 38.8 fJ | 88.1 fJ |
+| energy per cycle with D toggling, D pin included | 38.7 fJ | 88.1 fJ |
 | width | 9 sites (4.14 um) | 7.36 um |
 
 At four clock slews from 0.01 to 1.5 ns and four loads from 0.5 to 181.3 fF, clock to Q is at most 0.97 times
@@ -203,8 +203,8 @@ supplies with D held at 0 is 0.28 times dfxtp_1's, but the CLK pin takes 3.1 fF 
 the energy that the clock driver spends the ratio is 0.47. The cell captures correctly for clock slews up to 12 ns,
 the largest tried, at tt and ss, and Q moves at most 7 mV at the edges that keep it over those slews. In the study's
 retention part at tt and ss, no floating node moved 0.18 V from its rail within 20 us at -40 and 27 C, nor at ss at
-125 C, and at tt and 125 C the first took 16.1 us (`precharged`, with the clock parked high after storing 1 and D
-driven to 0). At ff, sf and fs at 125 C a floating node moves 0.18 V within 1.2 to 1.7 us, still well above the
+125 C, and at tt and 125 C the first took 16.2 us (`precharged`, with the clock parked high after storing 1 and D
+driven to 0). At ff, sf and fs at 125 C a floating node moves 0.18 V within 1.6 to 1.8 us, still well above the
 specification's 100 ns. The retention row of the specification is judged by its own bench, which is not built yet.
 
 The width is set by seven gate columns with one diffusion break. VPWR meets four p devices (XP1, XP3, XP4 and XPO),
@@ -225,19 +225,19 @@ figures: no crossing and a move of at most 0.18 V in 10 mismatch samples at each
 and the same over the fifteen pairs of `make corners` (tt, ss, ff, sf and fs at -40, 27 and 125 C), which the bench
 runs itself from the kit's model sections. The planted fault `tests/faults/tspcff_output_ungated.patch` removes XN6
 and must fail the row over the fifteen pairs. The figures below are the largest move of Q at each clock slew, from
-`signoff run signoff/yolt.toml` at commit a3057fe, in mV. No sample and no pair crossed mid-supply.
+`signoff run signoff/yolt.toml` at commit 2a2e1f3, in mV. No sample and no pair crossed mid-supply.
 
 | clock slew (ns) | tt_027C_1v80, 10 samples | ss_125C_1v80, 10 samples |
 |---|---|---|
-| 0.01 | 86.2 | 86.4 |
-| 0.023 | 51.6 | 50.9 |
-| 0.053 | 30.5 | 29.1 |
-| 0.122 | 18.5 | 17.3 |
-| 0.282 | 14.9 | 12.8 |
-| 0.651 | 15.0 | 12.8 |
-| 1.5 | 14.7 | 13.0 |
+| 0.01 | 84.8 | 85.1 |
+| 0.023 | 50.5 | 50.0 |
+| 0.053 | 29.9 | 28.5 |
+| 0.122 | 18.2 | 16.9 |
+| 0.282 | 17.7 | 15.3 |
+| 0.651 | 17.7 | 15.4 |
+| 1.5 | 17.4 | 15.5 |
 
-Over the fifteen pairs Q moves at most 87.1 mV (sf at 125 C) and `output_bar` at most 0.51 V (fs at 27 C).
+Over the fifteen pairs Q moves at most 86.7 mV (sf at 125 C) and `output_bar` at most 0.55 V (fs at 27 C).
 `tests/test_kept_edges.py` runs the bench and a deck of its own on the cell before XN6 at ff and 125 C with a 1.5 ns
 clock, where both find Q crossing mid-supply in four windows, and compares the moves within 5 % and 10 mV.
 
@@ -245,17 +245,17 @@ clock, where both find Q crossing mid-supply in four windows, and compares the m
 that keeps Q, for clock slews of 0.01 and 1.5 ns with 0.5 fF on Q and nominal devices. signoff runs a bench only for
 a spec row, so the stretch rows `tspcff_1_glitch_tt` and `tspcff_1_glitch_ss` of `signoff/yolt.toml` carry the
 figure `q_worst_v` of each corner to a goal that bounds it at 0.18 V (10 % of the supply). The figures below are
-from `signoff run signoff/yolt.toml` at commit a3057fe, in mV.
+from `signoff run signoff/yolt.toml` at commit 2a2e1f3, in mV.
 
 | node and edge | tt_027C_1v80 | ss_125C_1v80 |
 |---|---|---|
-| Q, rising edge, Q = 0 | 40.6 | 38.7 |
+| Q, rising edge, Q = 0 | 40.5 | 38.8 |
 | Q, falling edge, Q = 0 | 31.5 | 37.4 |
-| Q, falling edge, Q = 1 | 68.9 | 71.2 |
-| Q, rising edge, Q = 1 | 80.5 | 82.0 |
-| `output_bar`, rising edge, Q = 0 | 193 | 198 |
-| `output_bar`, other edges | 189 to 248 | 188 to 249 |
-| `precharged`, falling and rising edges with Q = 1 | 197 and 239 | 209 and 246 |
+| Q, falling edge, Q = 1 | 67.9 | 70.3 |
+| Q, rising edge, Q = 1 | 79.2 | 80.8 |
+| `output_bar`, rising edge, Q = 0 | 194 | 199 |
+| `output_bar`, other edges | 190 to 243 | 189 to 245 |
+| `precharged`, falling and rising edges with Q = 1 | 197 and 237 | 208 and 245 |
 
 The worst figure of Q comes from the fast clock at every edge, and `output_bar` moves at most 0.25 V.
 `tests/test_glitch.py` runs a second ngspice deck at a 2 ps step, reads the waveforms with `wrdata` and compares each
@@ -472,7 +472,7 @@ line, CLK carries `clock : true`, and the function of Q is the state (`"IQ"`). T
 |------|--------|
 | clock to Q | `rising_edge` tables of Q on CLK, clock slew by load on the library's grid, with D set up long before each edge. Clock slews are simulated in rising order, and the first one at which Q fails to store at the least load ends the index and sets the `max_transition` of CLK. A failure at any other point fails the run |
 | setup and hold | `setup_rising` and `hold_rising` tables of D, by data slew (0.01, 0.122 and 1.5 ns) and clock slew (the first, middle and last that work), at the least load. Each figure is the least margin at which Q stores with a clock-to-Q delay at most 10 % above the table's value at that clock slew, found by bisection to 0.1 ps. A search starts from its neighbour in the table and doubles its step until a failing and a passing margin bracket the answer, and a search that takes more than 40 simulations fails the run by name. The four searches of a point share each transient, and each trial follows a clock edge with long margins that stores the opposite value |
-| pulse width | `min_pulse_width` of CLK at the clock slews of the constraint tables, found in the same way for the high pulse (`rise_constraint`) and the low pulse (`fall_constraint`). Each is the greater of the widths that store 1 and 0, and no width is below the clock ramp plus 1 ps, at which the pulse just reaches the rail |
+| pulse width | `min_pulse_width` of CLK at the clock slews of the constraint tables, found in the same way for the high pulse (`rise_constraint`) and the low pulse (`fall_constraint`), each test against its own clock to Q at a 10 ns pulse, because it moves D in the clock phase before the pulse and a long setup does not. Each is the greater of the widths that store 1 and 0, and no width is below the clock ramp plus 1 ps, at which the pulse just reaches the rail |
 | energy | the energy of Q on CLK runs from the clock edge that switches Q to the next edge of D, less a quiet clock fall and half the load's C V^2. CLK has its own energy with D and Q both high and both low (`when : "D&Q"` and `"!D&!Q"`), from cycles in which Q does not switch. The energy of D is taken with CLK low, rising after Q stored 0 and falling after Q stored 1 |
 | pin capacitance | charge over swing of CLK in the cycles with Q steady, and of D on its edges |
 | leakage | the eight states of CLK, D and Q, each written by a transient with 122 ps edges at gmin 1e-15 and held twice, for 10 us and for 100 us. The power is the lesser mean power of every source over the last fifth of each hold, and a state lost in the longer hold is read from the shorter. The clock edge couples a floating node below ground, and the supplies take current back from it for some microseconds, or for about a hundred where the node lies between two off devices (`output_down` of tspcff_1 with CLK high and D low), while a dynamic node that decays draws more the longer it is held |
@@ -487,8 +487,8 @@ and corner, against the budget of 250 transients for a combinational cell and 40
 at each corner and one more for each window that had to grow. In `make bench JOBS=2` on two cores at commit
 5f8c4a0, inv_1 took 58 transients and 9.4 s of ngspice CPU time at tt_027C_1v80, and 62 transients and 9.9 s at
 ss_125C_1v80.
-In `make -j4 JOBS=4 all` at commit a3057fe, tspcff_1 took 262 transients and 303.6 s of ngspice CPU time at
-tt_027C_1v80, and 264 transients and 286.8 s at ss_125C_1v80.
+In `make -j4 JOBS=4 all` at commit 2a2e1f3, tspcff_1 took 264 transients and 203.0 s of ngspice CPU time at
+tt_027C_1v80, and 268 transients and 195.8 s at ss_125C_1v80.
 
 `make datasheets` writes one page for each cell into `doc/datasheets/`, beside the nearest cell of
 sky130_fd_sc_hd, named by `DATASHEETS` in the Makefile (tspcff_1 beside `sky130_fd_sc_hd__dfxtp_1`). Both cells of a page are extracted alike by
@@ -531,9 +531,9 @@ rise and fall internal energy of one table point, and the leakage of inv_1 in bo
 at its operating point. They also compare the buf_2 delays at one table point on its own load axis (122 ps,
 50.8 fF) and at one datasheet point, and the power-up time of HI and the highest LO of both tie cells against a
 transient started with `uic`. For tspcff_1 they compare the energy of one clock cycle with D toggling at 122 ps and
-3.5 fF and the leakage in two states of different Q. In `python3 -m unittest test_char_figures` at commit a3057fe the
-cycle read 47.38 fJ from the Liberty and 47.09 fJ in the second run, `!CLK&!D&Q` 2.395 and 2.372 pW, and `CLK&D&!Q`
-7.406 and 7.411 pW. The glitch of tspcff_1 is compared with a second run in
+3.5 fF and the leakage in two states of different Q. In `python3 -m unittest test_char_figures` at commit 2a2e1f3 the
+cycle read 47.20 fJ from the Liberty and 46.90 fJ in the second run, `!CLK&!D&Q` 4.253 and 4.192 pW, and `CLK&D&!Q`
+7.380 and 7.373 pW. The glitch of tspcff_1 is compared with a second run in
 `tests/test_glitch.py` (section 3).
 
 ## 7. Calibration and the ngspice driver
@@ -688,7 +688,7 @@ in KLayout and Magic, with LVS against the cell schematics, and cell by cell aga
 `flow/route-violations` fails the build on a detailed-route violation, or when the count cannot be read.
 `make bench` runs the flow again into `build/bench/block/` and prints its wall time and instance counts.
 
-The figures of the library block are listed below, from `make -j4 JOBS=4 FLOW_CORES=4 all` at commit a3057fe on four
+The figures of the library block are listed below, from `make -j4 JOBS=4 FLOW_CORES=4 all` at commit 2a2e1f3 on four
 cores. The worst slacks are those that timing-driven placement and the finishing report give, at the 10 ns clock.
 
 | figure | value |
@@ -697,7 +697,7 @@ cores. The worst slacks are those that timing-driven placement and the finishing
 | core | 2064.5 um2 (110 sites by 10 rows) |
 | instances | 502 (8 each of inv_1, inv_4, conb_1, nor2_1, nand2_1 and tspcff_1, 11 buf_2 of which 3 are clock buffers, 18 tap_1, 405 fill_2, 20 fill_1) |
 | utilisation | 24.5 % (506.7 um2 of cells, fill excluded) |
-| signal wire | 728 um |
+| signal wire | 720 um |
 | detailed-route violations | 0 |
 | worst slack | 5.46 ns in placement, 5.41 ns at finish |
-| flow wall time | 70 s |
+| flow wall time | 62 s |

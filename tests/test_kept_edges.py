@@ -602,19 +602,13 @@ class Main(unittest.TestCase):
         self.assertEqual(result.returncode, 1, result.stderr)
         self.assertIn(message, result.stderr)
 
-    def test_netlist_unset_fails(self):
-        settings = self.settings()
-        del settings["SIGNOFF_NETLIST"]
-        for arguments in ([], ["--pairs"]):
-            with self.subTest(arguments=arguments):
-                self.assert_fails(self.run_script(arguments, **settings), "SIGNOFF_NETLIST")
-
-    def test_folder_unset_fails(self):
-        settings = self.settings()
-        del settings["SIGNOFF_DIR"]
-        for arguments in ([], ["--pairs"]):
-            with self.subTest(arguments=arguments):
-                self.assert_fails(self.run_script(arguments, **settings), "SIGNOFF_DIR")
+    def test_netlist_or_folder_unset_fails(self):
+        for unset in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            settings = self.settings()
+            del settings[unset]
+            for arguments in ([], ["--pairs"]):
+                with self.subTest(unset=unset, arguments=arguments):
+                    self.assert_fails(self.run_script(arguments, **settings), unset)
 
     def test_header_unset_fails(self):
         settings = self.settings()

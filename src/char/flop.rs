@@ -272,29 +272,26 @@ pub fn when(flop: &Flop, data: bool, clock: bool, output: bool) -> String {
 
 // The output is written by a clock edge, the clock parked and the data set; after a quiet hold the static
 // power is the mean over the last part of it, at gmin 1e-15, from the supplies and the inputs alike. Each hold of
-// LEAK_HOLDS_S is one transient, and the lesser power of the holds that keep the state is taken.
+// LEAK_HOLDS_S is one transient.
 pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock: bool, output: bool, load: f64, vdd: f64) -> Result<(f64, usize)> {
-    let mut least: Option<f64> = None;
-    let mut transients = 0;
-    for (index, hold) in LEAK_HOLDS_S.iter().enumerate() {
-        let found = held_power(session, dut, flop, data, clock, output, load, *hold, vdd);
-        transients += 1;
-        match found? {
-            Some(power) => least = Some(least.map_or(power, |known| known.min(power))),
-            None if index == 0 => {
-                return Err(Error::new(format!(
-                    "{}: output {} leaves state {} within the {:.0} us hold that the leakage bench writes",
-                    dut.name,
-                    flop.output,
-                    when(flop, data, clock, output),
-                    hold / 1e-6
-                )))
-            }
-            None => break,
-        }
-    }
-    let power = least.ok_or_else(|| Error::new(format!("{}: no leakage hold in state {}", dut.name, when(flop, data, clock, output))))?;
-    Ok((power, transients))
+    let [short, long] = LEAK_HOLDS_S;
+    let held = held_power(session, dut, flop, data, clock, output, load, short, vdd)?;
+    let longer = held_power(session, dut, flop, data, clock, output, load, long, vdd)?;
+    let power = lesser_held(held, longer).ok_or_else(|| {
+        Error::new(format!(
+            "{}: output {} leaves state {} within the {:.0} us hold that the leakage bench writes",
+            dut.name,
+            flop.output,
+            when(flop, data, clock, output),
+            short / 1e-6
+        ))
+    })?;
+    Ok((power, LEAK_HOLDS_S.len()))
+}
+
+// The lesser power of the holds that keep the state; none where the shorter hold loses it
+fn lesser_held(short: Option<f64>, long: Option<f64>) -> Option<f64> {
+    short.map(|power| long.map_or(power, |longer| power.min(longer)))
 }
 
 // The mean power over the last LEAK_WINDOW_SHARE of one hold, or None where the output has left the state
@@ -886,6 +883,15 @@ mod tests {
         assert!(Flop::of(&plain).unwrap_err().message.contains("has no storage line"));
         let error = Flop::of(&cell(&FLOP.replace("CLK D Q VGND", "CLK D GATE Q VGND")).unwrap()).unwrap_err();
         assert!(error.message.contains("has inputs CLK D GATE"), "{}", error);
+    }
+
+    #[test]
+    fn leakage_takes_the_lesser_hold_that_keeps_the_state() {
+        assert_eq!(lesser_held(Some(7.4e-12), Some(12.6e-12)), Some(7.4e-12));
+        assert_eq!(lesser_held(Some(12.6e-12), Some(7.4e-12)), Some(7.4e-12));
+        assert_eq!(lesser_held(Some(109e-12), None), Some(109e-12));
+        assert_eq!(lesser_held(None, Some(7.4e-12)), None);
+        assert_eq!(lesser_held(None, None), None);
     }
 
     #[test]

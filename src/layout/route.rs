@@ -376,16 +376,17 @@ impl<'a> Router<'a> {
         let spacing = self.grid.rules.spacing[MET1];
         let mut pads: Vec<(usize, usize, Rect)> = Vec::new();
         let mut pieces: Vec<(usize, usize, Rect)> = Vec::new();
+        let pad = |(i, k): (i64, i64)| (self.grid.index((LI1, i, k)).unwrap(), Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y));
         for route in routes {
             let own = route_nodes(self.grid, route);
             for &(i, k) in &route.vias {
-                let position = self.grid.index((LI1, i, k)).unwrap();
-                pads.push((route.net, position, Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y)));
+                let (position, rect) = pad((i, k));
+                pads.push((route.net, position, rect));
                 pieces.extend(pad_reaches(self.grid, (i, k), &own).into_iter().map(|piece| (route.net, position, piece)));
             }
             if let Some((_, i, k)) = route.pin {
-                let position = self.grid.index((LI1, i, k)).unwrap();
-                pads.push((route.net, position, Rect::centred(self.grid.x(i), self.grid.y(k), 2 * pad_x, 2 * pad_y)));
+                let (position, rect) = pad((i, k));
+                pads.push((route.net, position, rect));
             }
         }
         for &(net, position, piece) in &pieces {

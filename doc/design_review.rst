@@ -1071,6 +1071,13 @@ missing. The findings are listed below.
      - XN6 gates the output stack by D.
      - Kept-edge rows over pairs and mismatch.
      - closed
+   * - DR-102
+     - medium
+     - Retention figures omit the storing park
+     - Parked high by the edge that stores 1, with D then falling, ``output_bar`` moves several times sooner.
+     - The README states the park.
+     - Row ``tspcff_1_retention`` with a storing park.
+     - open: bench not built
 
 DR-17 (Yolt architecture, sections 2.7 and 3) and DR-18 (Yolt architecture, section 3) come from a second reading
 of the plan. Nothing was simulated for them, and the figures in their failing cases are worked examples. DR-19 comes

@@ -201,11 +201,18 @@ At four clock slews from 0.01 to 1.5 ns and four loads from 0.5 to 181.3 fF, clo
 dfxtp_1's at tt and 0.96 times at ss, both at 181.3 fF, where the output inverter sets it. The energy drawn from the
 supplies with D held at 0 is 0.28 times dfxtp_1's, but the CLK pin takes 3.1 fF against dfxtp_1's 2.0 fF, so with
 the energy that the clock driver spends the ratio is 0.47. The cell captures correctly for clock slews up to 12 ns,
-the largest tried, at tt and ss, and Q moves at most 7 mV at the edges that keep it over those slews. In the study's
-retention part at tt and ss, no floating node moved 0.18 V from its rail within 20 us at -40 and 27 C, nor at ss at
-125 C, and at tt and 125 C the first took 16.2 us (`precharged`, with the clock parked high after storing 1 and D
-driven to 0). At ff, sf and fs at 125 C a floating node moves 0.18 V within 1.6 to 1.8 us, still well above the
-specification's 100 ns. The retention row of the specification is judged by its own bench, which is not built yet.
+the largest tried, at tt and ss, and Q moves at most 7 mV at the edges that keep it over those slews.
+
+The retention part of the study writes the stored value at one rising edge of CLK and parks the clock at a later edge
+that keeps Q, and its figures hold only for such a park. At tt and ss, no floating node moved 0.18 V from its rail
+within 20 us at -40 and 27 C, nor at ss at 125 C, and at tt and 125 C the first took 16.2 us (`precharged`, with the
+clock parked high after storing 1 and D driven to 0). At ff, sf and fs at 125 C a floating node moves 0.18 V within 1.6
+to 1.8 us, still well above the specification's 100 ns. Retention is shorter when the rising edge that parks the clock
+high is the edge that stores 1 and D falls after it. `output_bar` then falls at the parking edge and couples the
+floating `precharged` below VPWR, as the XP4 row above describes. With D at 0, XN6 is off and `output_bar` floats low
+while XP4 conducts into it, and it moves several times sooner than in the study's case. At ff and 125 C the stored 1 can
+then be lost in less than the 1.6 us given above. The study does not run this case, and no figure for it is given here.
+The retention row of the specification is judged by its own bench, which is not built yet.
 
 The width is set by seven gate columns with one diffusion break. VPWR meets four p devices (XP1, XP3, XP4 and XPO),
 so the p network cannot run as one strip of diffusion, and the seven columns need 4.035 um of the 4.14 um of nine

@@ -275,9 +275,7 @@ pub fn when(flop: &Flop, data: bool, clock: bool, output: bool) -> String {
 // LEAK_HOLDS_S is one transient.
 pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock: bool, output: bool, load: f64, vdd: f64) -> Result<(f64, usize)> {
     let [short, long] = LEAK_HOLDS_S;
-    let held = held_power(session, dut, flop, data, clock, output, load, short, vdd)?;
-    let longer = held_power(session, dut, flop, data, clock, output, load, long, vdd)?;
-    let power = lesser_held(held, longer).ok_or_else(|| {
+    let held = held_power(session, dut, flop, data, clock, output, load, short, vdd)?.ok_or_else(|| {
         Error::new(format!(
             "{}: output {} leaves state {} within the {:.0} us hold that the leakage bench writes",
             dut.name,
@@ -286,12 +284,13 @@ pub fn leakage(session: &mut Session, dut: &Dut, flop: &Flop, data: bool, clock:
             short / 1e-6
         ))
     })?;
-    Ok((power, LEAK_HOLDS_S.len()))
+    let longer = held_power(session, dut, flop, data, clock, output, load, long, vdd)?;
+    Ok((lesser_held(held, longer), LEAK_HOLDS_S.len()))
 }
 
-// The lesser power of the holds that keep the state; none where the shorter hold loses it
-fn lesser_held(short: Option<f64>, long: Option<f64>) -> Option<f64> {
-    short.map(|power| long.map_or(power, |longer| power.min(longer)))
+// The lesser power of the shorter hold and of the longer one where it keeps the state
+fn lesser_held(short: f64, long: Option<f64>) -> f64 {
+    long.map_or(short, |longer| short.min(longer))
 }
 
 // The mean power over the last LEAK_WINDOW_SHARE of one hold, or None where the output has left the state
@@ -887,11 +886,9 @@ mod tests {
 
     #[test]
     fn leakage_takes_the_lesser_hold_that_keeps_the_state() {
-        assert_eq!(lesser_held(Some(7.4e-12), Some(12.6e-12)), Some(7.4e-12));
-        assert_eq!(lesser_held(Some(12.6e-12), Some(7.4e-12)), Some(7.4e-12));
-        assert_eq!(lesser_held(Some(109e-12), None), Some(109e-12));
-        assert_eq!(lesser_held(None, Some(7.4e-12)), None);
-        assert_eq!(lesser_held(None, None), None);
+        assert_eq!(lesser_held(7.4e-12, Some(12.6e-12)), 7.4e-12);
+        assert_eq!(lesser_held(12.6e-12, Some(7.4e-12)), 7.4e-12);
+        assert_eq!(lesser_held(109e-12, None), 109e-12);
     }
 
     #[test]
